@@ -1,0 +1,33 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/daedal_quad.toml
+
+.PHONY: setup test signoff sim plots full-loop clean
+
+$(PY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $(PY)
+
+setup: $(PY)
+
+test: $(PY)
+	$(PY) -m pytest -q tests
+
+signoff: $(PY)
+	signoff run $(CONFIG)
+
+sim: $(PY)
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+plots: $(PY)
+	$(PY) -m benches.vco_plot
+	$(PY) -m benches.plots
+
+full-loop: $(PY)
+	$(PY) -m benches.full_loop
+
+clean:
+	rm -rf build sim_build

@@ -1,0 +1,292 @@
+from collections import OrderedDict
+
+import numpy as np
+
+from benches import measure, spice
+
+PERIOD = 4e-9
+HIGH = 1.8e-9
+EDGE = 20e-12
+START = 30e-12
+SETTLE = 20e-12
+STEP = "1p"
+GAIN = 417e-12
+FINE_BITS = 6
+COARSE_TAPS = 16
+FULL_CODE = 1023
+FINE_TOP = (1 << FINE_BITS) - 1
+
+COARSE_CODES = [k << FINE_BITS for k in range(COARSE_TAPS)]
+FINE_CODES = list(range(1, FINE_TOP + 1))
+
+# The operating point does not converge with the flip-flop loads unless the
+# DTC's nets are held at their rest state (.ic) while it is found. The flip-flops
+# still need gmin stepping, so the plain Newton attempt is skipped (noopiter).
+OPTIONS = ".options method=trap abstol=1e-10 noopiter"
+
+
+def code_bits(code):
+    if not 0 <= code <= FULL_CODE or int(code) != code:
+        raise ValueError(f"code {code} is not an integer from 0 to {FULL_CODE}")
+    return [(int(code) >> k) & 1 for k in range(10)]
+
+
+def delay_code(delay, lsb, coarse_step_lsb):
+    """Code for a delay, mapped onto coarse and fine as the logic does it."""
+    if not (lsb > 0 and coarse_step_lsb > 0 and delay >= 0):
+        raise measure.MeasurementError("delay, step and coarse step must be positive")
+    steps = delay / lsb
+    coarse = min(int(steps // coarse_step_lsb), COARSE_TAPS - 1)
+    fine = int(round(steps - coarse * coarse_step_lsb))
+    return (coarse << FINE_BITS) | min(max(fine, 0), FINE_TOP)
+
+
+def straight_line_deviation(values):
+    """Largest deviation of equally spaced values from their least-squares line."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise measure.MeasurementError("need three or more values")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("a value is not finite")
+    index = np.arange(values.size)
+    slope, offset = np.polyfit(index, values, 1)
+    return float(np.max(np.abs(values - (slope * index + offset))))
+
+
+def mean_step(values):
+    """Mean step of a sweep from its end points; the sweep must rise."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("need two or more finite values")
+    step = (values[-1] - values[0]) / (values.size - 1)
+    if step <= 0:
+        raise measure.MeasurementError("delay does not grow with code")
+    return float(step)
+
+
+def extra_edges(input_rises, output_rises):
+    """Output rising edges beyond one for each input rising edge.
+
+    Each input edge owns the output edges up to the next input edge. An input
+    edge with no output edge is an error, not a count."""
+    inputs = np.sort(np.asarray(input_rises, dtype=float))
+    outputs = np.asarray(output_rises, dtype=float)
+    if inputs.size == 0:
+        raise measure.MeasurementError("no input edge")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise measure.MeasurementError("an edge time is not finite")
+    bounds = np.append(inputs, np.inf)
+    extra = 0
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        count = int(np.count_nonzero((outputs >= start) & (outputs < stop)))
+        if count == 0:
+            raise measure.MeasurementError(f"no output edge after the input edge at {start:.4g} s")
+        extra += count - 1
+    return extra
+
+
+def rest_state(code, vdd, name="xdtc"):
+    """Voltages of the DTC's nets with in low."""
+    high = {"r0", "o0", "l1"}
+    low = {"l0", "mx", "f"}
+    high |= {f"t{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, COARSE_TAPS)}
+    low |= {f"u{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, COARSE_TAPS)}
+    low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}
+    low |= {f"w{b}" for b in range(FINE_BITS)}
+    bits = code_bits(code)
+    for k in range(FINE_BITS, 10):
+        (high if bits[k] else low).add(f"s{k}")
+        (low if bits[k] else high).add(f"p{k}")
+    for k in range(FINE_BITS):
+        (high if bits[k] else low).add(f"g{k}")
+        (low if bits[k] else high).add(f"a{k}")
+    state = {f"{name}.{node}": vdd for node in high}
+    state.update({f"{name}.{node}": 0.0 for node in low})
+    return state
+
+
+def common_lines(code, vdd):
+    """Divider output stage, DTC, phase detector load and rest state."""
+    pins = " ".join(f"c{k}" for k in range(10))
+    lines = [
+        "Vdd VDD 0 {vdd}",
+        "Vdtc vdtc 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vsource source 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {HIGH} {PERIOD})",
+        "* divider output stage",
+        "Xdriver0 source div VDD VSS dtc_inverter fins=2",
+        "Xdriver1 div in VDD VSS dtc_inverter fins=4",
+        f"Xdtc in {pins} out last vdtc VSS dtc",
+        "* phase detector fb input",
+        "Xflop0 VSS VDD out VDD VDD VDD q0 DFFASRHQNx1_ASAP7_75t_L",
+        "Xflop1 VSS VDD out VDD VDD VDD q1 DFFASRHQNx1_ASAP7_75t_L",
+    ]
+    lines += [f"Cwire{net} {net} VSS {{cwire}}" for net in ("div", "in", "out", "last", "q0", "q1")]
+    lines += [f"Cwirec{k} c{k} VSS {{cwire}}" for k in range(10)]
+    state = rest_state(code, vdd)
+    state.update({"in": 0.0, "div": vdd, "out": 0.0, "last": 0.0})
+    lines += [f".ic v({node})={value:.4g}" for node, value in sorted(state.items())]
+    return lines
+
+
+def static_deck(code, stop, vdd, power=False):
+    lines = common_lines(code, vdd)
+    lines += [f"Vc{k} c{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(code_bits(code))]
+    lines += [
+        OPTIONS,
+        f".tran {STEP} {stop:.4g} 0 {STEP}",
+        f".meas tran delay trig v(in) val={{vdd/2}} rise=1 targ v(out) val={{vdd/2}} rise=1 td={SETTLE}",
+        ".meas tran input when v(in)={vdd/2} rise=1",
+    ]
+    measures = ["delay", "input"]
+    if power:
+        lines += [
+            f".meas tran last trig v(in) val={{vdd/2}} rise=1 targ v(last) val={{vdd/2}} rise=1 td={SETTLE}",
+            f".meas tran current avg i(vdtc) from={START} to={START + PERIOD}",
+        ]
+        measures += ["last", "current"]
+    return "\n".join(lines), measures
+
+
+def static_stop(code):
+    # a coarse tap costs at most 100 ps and a fine step 3.5 ps at the slow corner with doubled wire loads
+    return START + 0.45e-9 + (code >> FINE_BITS) * 0.1e-9 + (code & FINE_TOP) * 3.5e-12
+
+
+def run_static(corner, code, stop, power=False):
+    body, measures = static_deck(code, stop, corner.vdd, power)
+    return code, spice.simulate(corner, f"code{code}", body, measures)
+
+
+def characterise(corner):
+    # three short runs bound the others, so that each run stops soon after its edge
+    first = dict(spice.run_many([(run_static, (corner, code, static_stop(code))) for code in (0, FINE_TOP, COARSE_CODES[-1])]))
+    edge = first[0]["input"] + first[0]["delay"]
+    tap = (first[COARSE_CODES[-1]]["delay"] - first[0]["delay"]) / (COARSE_TAPS - 1)
+    step = (first[FINE_TOP]["delay"] - first[0]["delay"]) / FINE_TOP
+
+    def stop(code):
+        return edge + 1.1 * (tap * (code >> FINE_BITS) + step * (code & FINE_TOP)) + 30e-12
+
+    jobs = [(run_static, (corner, FULL_CODE, START + PERIOD + 0.1e-9, True))]
+    jobs += [(run_static, (corner, code, stop(code))) for code in COARSE_CODES + FINE_CODES if code not in first]
+    results = {**first, **dict(spice.run_many(jobs))}
+
+    delays = {code: results[code]["delay"] * 1e12 for code in sorted(results)}
+    coarse = [delays[code] for code in COARSE_CODES]
+    fine = [delays[code] for code in [0] + FINE_CODES]
+    table = OrderedDict()
+    table["delays_ps"] = delays
+    table["input_s"] = results[0]["input"]
+    table["last_ps"] = results[FULL_CODE]["last"] * 1e12
+    table["lsb_ps"] = mean_step(fine)
+    table["coarse_step_ps"] = mean_step(coarse)
+    table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
+    table["range_ps"] = delays[FULL_CODE] - delays[0]
+    table["coarse_inl_ps"] = straight_line_deviation(coarse)
+    table["fine_inl_ps"] = straight_line_deviation(fine)
+    table["power_uw"] = -results[FULL_CODE]["current"] * corner.vdd * 1e6
+    return table
+
+
+def hazard_deck(code_from, code_to, change, stop, vdd, name):
+    lines = common_lines(code_from, vdd)
+    for k, (old, new) in enumerate(zip(code_bits(code_from), code_bits(code_to))):
+        if old == new:
+            lines.append(f"Vc{k} c{k} 0 {{{'vdd' if old else 0}}}")
+            continue
+        # code register output: an inverter fed with the opposite level
+        before, after = ("0", "{vdd}") if old else ("{vdd}", "0")
+        lines += [
+            f"Vc{k} register{k} 0 pwl(0 {before} {change - EDGE / 2:.6g} {before} {change + EDGE / 2:.6g} {after})",
+            f"Xregister{k} register{k} c{k} VDD VSS dtc_inverter fins=2",
+            f"Cwireregister{k} register{k} VSS {{cwire}}",
+        ]
+    watch = max(k for k in range(10) if (code_from ^ code_to) >> k & 1)
+    lines += [
+        OPTIONS,
+        f".tran {STEP} {stop:.4g} 0 {STEP}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        f"write {name}.raw v(in) v(out) v(last) v(c{watch})",
+        ".endc",
+    ]
+    return "\n".join(lines), f"v(c{watch})"
+
+
+def run_hazard(corner, name, code_from, code_to, change, stop):
+    body, pin = hazard_deck(code_from, code_to, change, stop, corner.vdd, name)
+    spice.simulate(corner, name, body)
+    wave = spice.read_raw(corner.folder / name / f"{name}.raw")
+    keep = wave["time"] >= SETTLE
+    time = wave["time"][keep]
+    level = corner.vdd / 2
+
+    def crossings(vector, rising):
+        return measure.edges(time, wave[vector][keep], level, rising=rising)
+
+    return {
+        "in_rise": crossings("v(in)", True),
+        "in_fall": crossings("v(in)", False),
+        "out_rise": crossings("v(out)", True),
+        "out_fall": crossings("v(out)", False),
+        "last_rise": crossings("v(last)", True),
+        "code": np.sort(np.concatenate([crossings(pin, True), crossings(pin, False)])),
+    }
+
+
+def hazard(corner, table):
+    """Code changes from q = 0.2 to q = 0.8 of a 417 ps gain in the first input pulse.
+
+    The plan's timing changes the code 100 ps after out rises, the fixed timing
+    100 ps after last rises. Returns the extra out edges of each."""
+    early = delay_code(0.2 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
+    late = delay_code(0.8 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
+    if early == late:
+        raise measure.MeasurementError("q = 0.2 and q = 0.8 map onto one code")
+    t_in = table["input_s"]
+    if early in table["delays_ps"]:
+        early_delay = table["delays_ps"][early] * 1e-12
+    else:
+        early_delay = run_static(corner, early, static_stop(early))[1]["delay"]
+    changes = {"plan": t_in + early_delay + 100e-12, "fixed": t_in + table["last_ps"] * 1e-12 + 100e-12}
+    stop = START + HIGH + EDGE + (table["delays_ps"][FULL_CODE] + 100) * 1e-12
+    jobs = [(run_hazard, (corner, f"hazard_{case}", early, late, change, stop)) for case, change in changes.items()]
+    found = dict(zip(changes, spice.run_many(jobs)))
+
+    result = {"early_code": early, "late_code": late}
+    for case, edges in found.items():
+        if edges["code"].size != 1:
+            raise measure.MeasurementError(f"{case}: the code pin did not switch exactly once")
+        if edges["in_fall"].size == 0 or edges["out_fall"].size < edges["in_fall"].size:
+            raise measure.MeasurementError(f"{case}: a falling input edge did not reach out")
+        change = edges["code"][0]
+        last = edges["last_rise"][0]
+        fall = edges["in_fall"][0]
+        if case == "plan" and abs(change - edges["out_rise"][0] - 100e-12) > 30e-12:
+            raise measure.MeasurementError("plan case: the code did not change 100 ps after out rose")
+        if case == "fixed" and not last + 50e-12 <= change <= fall - 100e-12:
+            raise measure.MeasurementError("fixed case: the code did not change inside its window")
+        result[case] = extra_edges(edges["in_rise"], edges["out_rise"])
+        result[f"{case}_window_ps"] = (fall - 100e-12 - last - 50e-12) * 1e12
+    return result
+
+
+def summary(table, found):
+    figures = OrderedDict()
+    figures["range_ps"] = table["range_ps"]
+    figures["lsb_ps"] = table["lsb_ps"]
+    figures["coarse_step_ps"] = table["coarse_step_ps"]
+    figures["coarse_step_lsb"] = table["coarse_step_lsb"]
+    figures["inl_ps"] = max(table["coarse_inl_ps"], table["fine_inl_ps"])
+    figures["extra_edges"] = found["fixed"]
+    figures["extra_edges_plan_timing"] = found["plan"]
+    figures["code_window_ps"] = found["fixed_window_ps"]
+    figures["power_uw"] = table["power_uw"]
+    return figures
+
+
+def figures(corner):
+    table = characterise(corner)
+    return summary(table, hazard(corner, table))

@@ -1,0 +1,283 @@
+import sys
+
+import numpy as np
+
+from benches import measure, spice
+
+CODES = range(8)
+PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+SWEEP_PS = [-30, -20, -10, -5, 0, 5, 10, 20, 30]
+FLAG_PS = [20, -20, 40, -40, 60, -60, 100, -100]
+
+DRIVER = """
+.subckt pump_driver a y VDD VSS
+NP1 x a VDD VDD pmos_lvt l=20n nfin=2
+NN1 x a VSS VSS nmos_lvt l=20n nfin=2
+NP2 y x VDD VDD pmos_lvt l=20n nfin=2
+NN2 y x VSS VSS nmos_lvt l=20n nfin=2
+Cx x VSS {cwire}
+.ends pump_driver
+.subckt pump_load a VDD VSS
+NP y a VDD VDD pmos_lvt l=20n nfin=2
+NN y a VSS VSS nmos_lvt l=20n nfin=2
+Cy y VSS {cwire}
+.ends pump_load
+"""
+
+
+def nominal_current(corner, code):
+    """Design value of I_cp at a corner: 16 uA x 1.155^code, scaled by VDD/0.7 over rscale."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code} outside 0 to 7")
+    return 16e-6 * 1.155**code * (corner.vdd / 0.7) / corner.rscale
+
+
+def code_bits(code):
+    return ["VDD" if (code >> bit) & 1 else "VSS" for bit in range(3)]
+
+
+def cp_currents(corner, code=None, vctrl_values=(0.2, 0.35, None), name="cp_currents"):
+    """Up and dn currents of the pump with vctrl held by a DC source.
+
+    code None runs every code, one deck a code. A vctrl of None stands for VDD - 0.2 V.
+    Returns {code: {"vctrl": array, "up": array, "dn": array}} in volts and amperes."""
+    codes = list(CODES) if code is None else [code]
+    values = [corner.vdd - 0.2 if v is None else float(v) for v in vctrl_values]
+    if not values:
+        raise ValueError("no vctrl values")
+    return {k: code_currents(corner, k, values, f"{name}_{k}") for k in codes}
+
+
+def code_currents(corner, code, values, name):
+    bits = " ".join(code_bits(code))
+    body = ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vhold hold 0 {values[0]:.6g}"]
+    for side, levels in (("up", "VDD VSS"), ("dn", "VSS VDD")):
+        body.append(f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias")
+        body.append(f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
+        body.append(f"Vsense{side} hold vctrl{side} 0")
+    body.append(".control")
+    for index, v in enumerate(values):
+        body.append(f"alter Vhold dc={v:.6g}")
+        body.append("op")
+        for side in ("up", "dn"):
+            body.append(f"let current = i(Vsense{side})")
+            body.append(f"echo current_{side}_{index} = $&current")
+    body.append(".endc")
+    measures = [f"current_{side}_{i}" for side in ("up", "dn") for i in range(len(values))]
+    result = spice.simulate(corner, name, "\n".join(body), measures=measures)
+    # current into the held node is positive for up and negative for dn
+    up = np.array([-result[f"current_up_{i}"] for i in range(len(values))])
+    dn = np.array([result[f"current_dn_{i}"] for i in range(len(values))])
+    return {"vctrl": np.array(values), "up": up, "dn": dn}
+
+
+def current_errors(corner, table):
+    """Worst up/dn mismatch and worst departure from the design value, as fractions."""
+    mismatch = []
+    departure = []
+    for k, row in table.items():
+        nominal = nominal_current(corner, k)
+        up = np.asarray(row["up"], dtype=float)
+        dn = np.asarray(row["dn"], dtype=float)
+        if up.size == 0 or up.shape != dn.shape:
+            raise measure.MeasurementError(f"code {k}: up and dn differ in length")
+        mismatch.extend(2 * (up - dn) / (up + dn))
+        departure.extend(up / nominal - 1)
+        departure.extend(dn / nominal - 1)
+    return measure.worst(mismatch), measure.worst(departure)
+
+
+def fb_edges(errors_ps):
+    """Reference and feedback rising-edge times for one comparison a cycle."""
+    ref = FIRST_EDGE + PERIOD * np.arange(len(errors_ps))
+    return ref, ref + np.asarray(errors_ps, dtype=float) * 1e-12
+
+
+def pulse_train(edges, vdd, width=PERIOD / 2, slope=20e-12):
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t - slope / 2, 0.0), (t + slope / 2, vdd), (t + width - slope / 2, vdd), (t + width + slope / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def net_charges(time, current, centres, before, after):
+    """Charge of current over [centre - before, centre + after] for each centre."""
+    time, current = measure._checked(time, current)
+    charges = []
+    for c in np.asarray(centres, dtype=float):
+        start, stop = c - before, c + after
+        if start < time[0] or stop > time[-1]:
+            raise measure.MeasurementError("charge window outside the waveform")
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+        charges.append(float(np.trapezoid(i, t)))
+    return np.array(charges)
+
+
+def overlap_widths(time, up, dn, level, centres, span):
+    """Time that up and dn are both above level near each centre (within span after it)."""
+    widths = []
+    for c in np.asarray(centres, dtype=float):
+        rises = []
+        falls = []
+        for wave in (up, dn):
+            r = measure.edges(time, wave, level, rising=True)
+            f = measure.edges(time, wave, level, rising=False)
+            r = r[(r >= c - span) & (r < c + span)]
+            f = f[(f >= c - span) & (f < c + span)]
+            if r.size != 1 or f.size != 1 or f[0] <= r[0]:
+                raise measure.MeasurementError(f"no single pulse near {c:.4e} s")
+            rises.append(r[0])
+            falls.append(f[0])
+        widths.append(min(falls) - max(rises))
+    return np.array(widths)
+
+
+def levels_at(time, wave, times, vdd):
+    """Logic value (0 or 1) of wave at each time; a level between 30% and 70% of VDD fails."""
+    time, wave = measure._checked(time, wave)
+    values = np.interp(np.asarray(times, dtype=float), time, wave)
+    if np.any((values > 0.3 * vdd) & (values < 0.7 * vdd)):
+        raise measure.MeasurementError("logic level undecided")
+    return (values >= 0.5 * vdd).astype(int)
+
+
+def dead_zone_ratio(errors_ps, charges, inner_ps=10):
+    """Slope of charge against error within +-inner_ps over the slope of the whole sweep.
+
+    Near 1 when the transfer has no dead zone; near 0 when it is flat around zero."""
+    e = np.asarray(errors_ps, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if e.shape != q.shape or e.size < 4 or not np.all(np.isfinite(q)):
+        raise measure.MeasurementError("errors and charges must be equal finite arrays")
+    inner = np.abs(e) <= inner_ps
+    if np.count_nonzero(inner) < 2 or np.ptp(e[inner]) == 0:
+        raise measure.MeasurementError("fewer than two distinct errors inside the inner span")
+    whole = np.polyfit(e, q, 1)[0]
+    if whole == 0:
+        raise measure.MeasurementError("charge does not move with phase error")
+    return float(np.polyfit(e[inner], q[inner], 1)[0] / whole)
+
+
+def pfd_check(corner, code=3, vctrl=None, name="pfd_check", group=3):
+    """PFD and pump on a held vctrl, with ref and fb behind transistor drivers at 250 MHz.
+
+    The comparisons run in short decks of a warm-up cycle and `group` comparisons each.
+    Returns reset pulse widths (ps), net charge per comparison (C) against phase error,
+    early and in_window flags, and the supply power of pfd, cp and bias (W)."""
+    vhold = corner.vdd / 2 if vctrl is None else vctrl
+    errors = SWEEP_PS + FLAG_PS
+    chunks = [errors[i:i + group] for i in range(0, len(errors), group)]
+    jobs = [(comparison_run, (corner, chunk, code, vhold, f"{name}_{index}")) for index, chunk in enumerate(chunks)]
+    runs = spice.run_many(jobs)
+    merged = {key: np.concatenate([run[key] for run in runs]) for key in ("charge", "width", "early", "window")}
+    power = {block: float(np.mean([run["power"][block] for run in runs])) for block in ("pfd", "cp", "bias")}
+    return pfd_figures(corner, np.asarray(errors), merged, power, code)
+
+
+def comparison_run(corner, chunk, code, vhold, name):
+    errors = [0] + list(chunk)
+    ref_edges, fb_edge_times = fb_edges(errors)
+    # an odd stop time and maximum step keep ngspice from landing a step a few zeptoseconds
+    # short of a source breakpoint or of the stop time, where it aborts on a too-small step
+    stop = ref_edges[-1] + PERIOD + 13.7e-12
+    body = DRIVER + "\n".join([
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "Vdd_pfd VDD_PFD 0 {vdd}",
+        "Vdd_cp VDD_CP 0 {vdd}",
+        "Vdd_bias VDD_BIAS 0 {vdd}",
+        f"Vref ref_source 0 PWL({pulse_train(ref_edges, corner.vdd)})",
+        f"Vfb fb_source 0 PWL({pulse_train(fb_edge_times, corner.vdd)})",
+        "Vrst rst_source 0 PWL(0 0 0.3n 0 0.32n {vdd})",
+        "Xref_driver ref_source ref VDD VSS pump_driver",
+        "Xfb_driver fb_source fb VDD VSS pump_driver",
+        "Xrst_driver rst_source rst_n VDD VSS pump_driver",
+        "Xpfd ref fb rst_n up dn early in_window VDD_PFD VSS pfd",
+        "Xearly_load early VDD VSS pump_load",
+        "Xwindow_load in_window VDD VSS pump_load",
+        "Xbias VDD_BIAS ibp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD_BIAS VSS bias",
+        "Vsink ibn_vco 0 {vdd/2}",
+        "Vsink2 ibn_dtc 0 {vdd/2}",
+        "Vsink3 ibn_smp 0 {vdd/2}",
+        f"Xcp up dn {' '.join(code_bits(code))} ibp vctrl VSS VSS vmid vlo vhi VDD_CP VSS cp",
+        "Rhold vctrl held 50",
+        "Cfilter vctrl 0 50f",
+        f"Vhold held 0 {vhold:.6g}",
+        ".options method=trap",
+        f".tran 1p {stop:.6e} 0 3.7p",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        "write wave.raw v(ref) v(fb) v(up) v(dn) v(early) v(in_window) i(Vhold) i(Vdd_pfd) i(Vdd_cp) i(Vdd_bias)",
+        ".endc",
+    ])
+    spice.simulate(corner, name, body)
+    wave = spice.read_raw(corner.folder / name / "wave.raw")
+    t = wave["time"]
+    half = corner.vdd / 2
+    if measure.edges(t, wave["v(ref)"], half).size != len(errors) or measure.edges(t, wave["v(fb)"], half).size != len(errors):
+        raise measure.MeasurementError(f"{name}: driver edges missing")
+    edges = ref_edges[1:]
+    start, stop = ref_edges[1] - PERIOD / 4, ref_edges[-1] + 3 * PERIOD / 4
+    return {
+        # i(Vhold) is positive for current that the pump pushes into the held node
+        "charge": net_charges(t, wave["i(vhold)"], edges, PERIOD / 4, 3 * PERIOD / 4),
+        "width": overlap_widths(t, wave["v(up)"], wave["v(dn)"], half, edges, 300e-12),
+        "early": levels_at(t, wave["v(early)"], edges + 1e-9, corner.vdd),
+        "window": levels_at(t, wave["v(in_window)"], edges + 1.5e-9, corner.vdd),
+        "power": {
+            block: measure.average_power(t, -wave[f"i(vdd_{block})"], corner.vdd, start, stop)
+            for block in ("pfd", "cp", "bias")
+        },
+    }
+
+
+def pfd_figures(corner, errors, merged, power, code):
+    sweep = slice(0, len(SWEEP_PS))
+    flags = slice(len(SWEEP_PS), None)
+    e = errors[sweep]
+    charge = merged["charge"][sweep]
+    widths = merged["width"]
+    return {
+        "errors_ps": e,
+        "charge": charge,
+        "offset_ps": float(charge[e == 0][0] / nominal_current(corner, code) * 1e12),
+        "gain_ua": float(np.polyfit(e * 1e-12, charge, 1)[0] * 1e6),
+        "dead_zone_ratio": dead_zone_ratio(e, charge),
+        "reset_ps": widths[sweep] * 1e12,
+        "reset_ps_min": float(np.min(widths) * 1e12),
+        "reset_ps_max": float(np.max(widths) * 1e12),
+        "flag_errors_ps": errors[flags],
+        "early": merged["early"][flags],
+        "in_window": merged["window"][flags],
+        "power": power,
+    }
+
+
+def report(name):
+    corner = spice.local_corner(name, folder=spice.ROOT / "build" / "pump" / name)
+    lines = [f"corner {name}"]
+    table = cp_currents(corner)
+    for k, row in table.items():
+        nominal = nominal_current(corner, k)
+        cells = " ".join(f"{v:.3f}V up {u * 1e6:.2f} dn {d * 1e6:.2f}" for v, u, d in zip(row["vctrl"], row["up"], row["dn"]))
+        lines.append(f"code {k} nominal {nominal * 1e6:.2f} uA: {cells}")
+    mismatch, departure = current_errors(corner, table)
+    lines.append(f"worst up/dn mismatch {mismatch * 100:.2f}%  worst departure from nominal {departure * 100:.2f}%")
+    check = pfd_check(corner)
+    lines.append("reset pulse ps " + " ".join(f"{w:.1f}" for w in check["reset_ps"]))
+    lines.append(f"reset pulse min {check['reset_ps_min']:.1f} max {check['reset_ps_max']:.1f} ps")
+    lines.append("charge fC " + " ".join(f"{e:+d}:{q * 1e15:.3f}" for e, q in zip(check["errors_ps"], check["charge"])))
+    lines.append(f"gain {check['gain_ua']:.2f} uA  offset {check['offset_ps']:.2f} ps  dead-zone ratio {check['dead_zone_ratio']:.3f}")
+    lines.append("early " + " ".join(f"{e:+d}:{f}" for e, f in zip(check["flag_errors_ps"], check["early"])))
+    lines.append("in_window " + " ".join(f"{e:+d}:{f}" for e, f in zip(check["flag_errors_ps"], check["in_window"])))
+    lines.append("power uW " + " ".join(f"{b} {p * 1e6:.1f}" for b, p in check["power"].items()))
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    for name in sys.argv[1:] or ["tt"]:
+        print(report(name), flush=True)

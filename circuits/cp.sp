@@ -1,0 +1,218 @@
+.subckt cp up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi VDD VSS sigvt=0
+* ibp takes 20 uA at tt (vmid over 17.5 kohm) sourced by the bias block
+* I_cp is 16 uA x 1.155^code, and the loop presets code 4 (28.5 uA), the nearest to 27 uA
+
+* mode decode
+Xf0 force0 force0_n VDD VSS cp_inverter sigvt={sigvt}
+Xf1 force1 force1_n VDD VSS cp_inverter sigvt={sigvt}
+Xenable force0 force1 enable VDD VSS cp_nor sigvt={sigvt}
+Xlo_n force0 force1_n lo_n VDD VSS cp_nand sigvt={sigvt}
+Xmid_n force0_n force1 mid_n VDD VSS cp_nand sigvt={sigvt}
+Xhi_n force0 force1 hi_n VDD VSS cp_nand sigvt={sigvt}
+Xlo lo_n lo VDD VSS cp_inverter sigvt={sigvt}
+Xmid mid_n mid VDD VSS cp_inverter sigvt={sigvt}
+Xhi hi_n hi VDD VSS cp_inverter sigvt={sigvt}
+
+* forcing switches
+Xtie_lo vctrl vlo lo lo_n VDD VSS cp_switch sigvt={sigvt}
+Xtie_mid vctrl vmid mid mid_n VDD VSS cp_switch sigvt={sigvt}
+Xtie_hi vctrl vhi hi hi_n VDD VSS cp_switch sigvt={sigvt}
+
+* steering drive
+Xup_n up enable up_n VDD VSS cp_nand sigvt={sigvt}
+Xup_on up_n up_gate VDD VSS cp_pass sigvt={sigvt}
+Xup_off up_n up_spill VDD VSS cp_inverter sigvt={sigvt}
+Xdn_n dn enable dn_n VDD VSS cp_nand sigvt={sigvt}
+Xdn_on dn_n dn_gate VDD VSS cp_inverter sigvt={sigvt}
+Xdn_off dn_n dn_spill VDD VSS cp_pass sigvt={sigvt}
+
+* trim decode, segment j on while the code is below j
+Xc2 icp2 c2_n VDD VSS cp_inverter sigvt={sigvt}
+Xand10_n icp1 icp0 and10_n VDD VSS cp_nand sigvt={sigvt}
+Xand10 and10_n and10 VDD VSS cp_inverter sigvt={sigvt}
+Xor10_n icp1 icp0 or10_n VDD VSS cp_nor sigvt={sigvt}
+Xor10 or10_n or10 VDD VSS cp_inverter sigvt={sigvt}
+Xt1 icp0 icp1 icp2 below1 VDD VSS cp_nor3 sigvt={sigvt}
+Xt2 icp1 icp2 below2 VDD VSS cp_nor sigvt={sigvt}
+Xt3 and10 icp2 below3 VDD VSS cp_nor sigvt={sigvt}
+Xt5 or10 icp2 below5 VDD VSS cp_nand sigvt={sigvt}
+Xt6 icp1 icp2 below6 VDD VSS cp_nand sigvt={sigvt}
+Xt7 icp0 icp1 icp2 below7 VDD VSS cp_nand3 sigvt={sigvt}
+
+* reference, wide-swing cascode with switched fins
+* fins 20 + 7 7 5 5 4 4 3: 55 to 20 for 1.155 per code
+* 20 fins each: always-on base
+NNref_base y_ref ibp VSS VSS nmos_lvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}
+NNref_cascode ibp cascode_gate y_ref VSS nmos_lvt l=20n nfin=20 delvtrand={sigvt*agauss(0,1,1)}
+Xseg1 below1 ibp cascode_gate VDD VSS cp_segment fins=7 sigvt={sigvt}
+Xseg2 below2 ibp cascode_gate VDD VSS cp_segment fins=7 sigvt={sigvt}
+Xseg3 below3 ibp cascode_gate VDD VSS cp_segment fins=5 sigvt={sigvt}
+Xseg4 c2_n ibp cascode_gate VDD VSS cp_segment fins=5 sigvt={sigvt}
+Xseg5 below5 ibp cascode_gate VDD VSS cp_segment fins=4 sigvt={sigvt}
+Xseg6 below6 ibp cascode_gate VDD VSS cp_segment fins=4 sigvt={sigvt}
+Xseg7 below7 ibp cascode_gate VDD VSS cp_segment fins=3 sigvt={sigvt}
+
+* bias branches
+* 8 fins: pmos gate bias at reference density
+NNbias gp_bias ibp VSS VSS nmos_lvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+NPbias gp_bias gp_bias VDD VDD pmos_lvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+* 4 fins into 1 fin at 4x length: cascode gate about 0.1 V above the cascodes
+NPcascode cascode_gate gp_bias VDD VDD pmos_lvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+NNcascode cascode_gate cascode_gate VSS VSS nmos_lvt l=80n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+
+* pump
+* 44 fins: 16 to 44 uA in weak inversion, 0.2 V headroom
+NNsource y ibp VSS VSS nmos_lvt l=40n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
+NNcascode_out z cascode_gate y VSS nmos_lvt l=20n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
+NPsource p gp VDD VDD pmos_lvt l=40n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
+* 8 fins: under 20 mV drop at 44 uA
+NNdn z dn_gate vctrl VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+NNdn_spill z dn_spill dummy VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+NPup p up_gate vctrl VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+NPup_spill p up_spill dummy VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+
+* replica at quarter size sets the up sources equal to the down sources
+* quarter of the pump devices
+NPreplica p_replica gp VDD VDD pmos_lvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+NPreplica_switch p_replica VSS replica VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica_switch z_replica VDD replica VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica_cascode z_replica cascode_gate y_replica VSS nmos_lvt l=20n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica y_replica ibp VSS VSS nmos_lvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+Xmatch replica vctrl gp ibp gp_bias VDD VSS cp_amplifier pair=2 tail=4 sigvt={sigvt}
+Cmatch gp VDD {2p*cscale}
+
+* unity-gain dummy
+Xfollow vctrl dummy dummy ibp gp_bias VDD VSS cp_amplifier pair=12 tail=48 sigvt={sigvt}
+Cdummy dummy VSS {1p*cscale}
+
+Cw1 force0_n VSS {cwire}
+Cw2 force1_n VSS {cwire}
+Cw3 enable VSS {cwire}
+Cw4 lo_n VSS {cwire}
+Cw5 mid_n VSS {cwire}
+Cw6 hi_n VSS {cwire}
+Cw7 lo VSS {cwire}
+Cw8 mid VSS {cwire}
+Cw9 hi VSS {cwire}
+Cw10 up_n VSS {cwire}
+Cw11 up_gate VSS {cwire}
+Cw12 up_spill VSS {cwire}
+Cw13 dn_n VSS {cwire}
+Cw14 dn_gate VSS {cwire}
+Cw15 dn_spill VSS {cwire}
+Cw18 c2_n VSS {cwire}
+Cw19 and10_n VSS {cwire}
+Cw20 and10 VSS {cwire}
+Cw21 or10_n VSS {cwire}
+Cw22 or10 VSS {cwire}
+Cw23 below1 VSS {cwire}
+Cw24 below2 VSS {cwire}
+Cw25 below3 VSS {cwire}
+Cw26 below5 VSS {cwire}
+Cw27 below6 VSS {cwire}
+Cw28 below7 VSS {cwire}
+Cw29 y_ref VSS {cwire}
+Cw31 gp_bias VSS {cwire}
+Cw32 cascode_gate VSS {cwire}
+Cw33 y VSS {cwire}
+Cw34 z VSS {cwire}
+Cw35 p VSS {cwire}
+Cw36 gp VSS {cwire}
+Cw37 p_replica VSS {cwire}
+Cw38 replica VSS {cwire}
+Cw39 z_replica VSS {cwire}
+Cw40 y_replica VSS {cwire}
+Cw41 dummy VSS {cwire}
+.ends cp
+
+.subckt cp_amplifier inp inn out gn gp VDD VSS pair=8 tail=16 sigvt=0
+* complementary pairs on one output cover the 0.2 V to VDD - 0.2 V window, out rises with inp
+NNa n_mirror inp n_tail VSS nmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NNb out inn n_tail VSS nmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NPa n_mirror n_mirror VDD VDD pmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NPb out n_mirror VDD VDD pmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NNt n_tail gn VSS VSS nmos_lvt l=40n nfin={tail} delvtrand={sigvt*agauss(0,1,1)}
+NPc p_mirror inp p_tail VDD pmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NPd out inn p_tail VDD pmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NNc p_mirror p_mirror VSS VSS nmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NNd out p_mirror VSS VSS nmos_lvt l=40n nfin={pair} delvtrand={sigvt*agauss(0,1,1)}
+NPt p_tail gp VDD VDD pmos_lvt l=40n nfin={tail} delvtrand={sigvt*agauss(0,1,1)}
+Cw1 n_mirror VSS {cwire}
+Cw2 n_tail VSS {cwire}
+Cw3 p_mirror VSS {cwire}
+Cw4 p_tail VSS {cwire}
+.ends cp_amplifier
+
+.subckt cp_segment on top cascode_gate VDD VSS fins=1 sigvt=0
+* its own cascode keeps the density of every segment equal to the pump's
+* 1 fin: static gate switches
+NPinv on_n on VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNinv on_n on VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNpass top on gate VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNclamp gate on_n VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNref drain gate VSS VSS nmos_lvt l=40n nfin={fins} delvtrand={sigvt*agauss(0,1,1)}
+NNcascode top cascode_gate drain VSS nmos_lvt l=20n nfin={fins} delvtrand={sigvt*agauss(0,1,1)}
+Cw1 on_n VSS {cwire}
+Cw2 gate VSS {cwire}
+Cw3 drain VSS {cwire}
+.ends cp_segment
+
+.subckt cp_switch a b on on_n VDD VSS sigvt=0
+* 4 fins: 1 kohm beside the ladder's 2.8 kohm
+NN a on b VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+NP a on_n b VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+.ends cp_switch
+
+.subckt cp_pass a y VDD VSS sigvt=0
+* 2 fins: always-on gate, matches an inverter delay
+NN a VDD y VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NP a VSS y VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+.ends cp_pass
+
+.subckt cp_inverter a y VDD VSS sigvt=0
+* 2 fins: drives the 8-fin switches
+NP y a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+.ends cp_inverter
+
+.subckt cp_nand a b y VDD VSS sigvt=0
+* 2 fins, stack of 4: drives the switch inverters
+NPa y a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NPb y b VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNa y a mid VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+NNb mid b VSS VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Cw mid VSS {cwire}
+.ends cp_nand
+
+.subckt cp_nor a b y VDD VSS sigvt=0
+* 1 fin: static decode
+NPa mid a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPb y b mid VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNa y a VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNb y b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Cw mid VSS {cwire}
+.ends cp_nor
+
+.subckt cp_nand3 a b c y VDD VSS sigvt=0
+* 1 fin: static decode
+NPa y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPb y b VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPc y c VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNa y a mid1 VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNb mid1 b mid2 VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNc mid2 c VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Cw1 mid1 VSS {cwire}
+Cw2 mid2 VSS {cwire}
+.ends cp_nand3
+
+.subckt cp_nor3 a b c y VDD VSS sigvt=0
+* 1 fin: static decode
+NPa mid1 a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPb mid2 b mid1 VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPc y c mid2 VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNa y a VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNb y b VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNc y c VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Cw1 mid1 VSS {cwire}
+Cw2 mid2 VSS {cwire}
+.ends cp_nor3

@@ -1,0 +1,112 @@
+.subckt pfd ref fb rst_n up dn early in_window VDD VSS sigvt=0
+* phase flops
+Xref_flop VSS VDD ref VDD reset_n VDD up_n DFFASRHQNx1_ASAP7_75t_L
+Xfb_flop VSS VDD fb VDD reset_n VDD dn_n DFFASRHQNx1_ASAP7_75t_L
+Xup_gate up_n reset up VDD VSS pfd_nor sigvt={sigvt}
+Xdn_gate dn_n reset dn VDD VSS pfd_nor sigvt={sigvt}
+
+* reset path
+Xboth up_n dn_n both VDD VSS pfd_nor sigvt={sigvt}
+Xdelay both both_late_n bias_n VDD VSS pfd_starved_stage sigvt={sigvt}
+Xreset both_late_n rst_n reset VDD VSS pfd_nand sigvt={sigvt}
+Xreset_driver reset reset_n VDD VSS pfd_inverter_x2 sigvt={sigvt}
+
+* starving bias at 0.3 VDD
+* Gate delay grows from ff to ss but a near-threshold stage speeds up when hot,
+* so the reset delay is split between the two to hold 40 to 60 ps at every corner.
+Rbias_top VDD bias_n {140k*rscale}
+Rbias_bottom bias_n VSS {60k*rscale}
+Cbias bias_n VSS {50f*cscale}
+
+* early flag and its load twin on ref
+Xearly_flop VSS VDD fb ref VDD VDD early_n DFFASRHQNx1_ASAP7_75t_L
+Xearly_driver early_n early VDD VSS pfd_inverter sigvt={sigvt}
+Xtwin_flop VSS VDD ref fb VDD VDD twin_n DFFASRHQNx1_ASAP7_75t_L
+
+* window flag
+Xup_late1 up up_late1 bias_n VDD VSS pfd_starved_stage sigvt={sigvt}
+Xup_late2 up_late1 up_late2 VDD VSS pfd_inverter sigvt={sigvt}
+Xup_late3 up_late2 up_late3 bias_n VDD VSS pfd_window_stage sigvt={sigvt}
+Xup_late4 up_late3 up_late4 VDD VSS pfd_slow_stage sigvt={sigvt}
+Xup_late5 up_late4 up_late VDD VSS pfd_slow_stage sigvt={sigvt}
+Xdn_late1 dn dn_late1 bias_n VDD VSS pfd_starved_stage sigvt={sigvt}
+Xdn_late2 dn_late1 dn_late2 VDD VSS pfd_inverter sigvt={sigvt}
+Xdn_late3 dn_late2 dn_late3 bias_n VDD VSS pfd_window_stage sigvt={sigvt}
+Xdn_late4 dn_late3 dn_late4 VDD VSS pfd_slow_stage sigvt={sigvt}
+Xdn_late5 dn_late4 dn_late VDD VSS pfd_slow_stage sigvt={sigvt}
+Xeither up_late dn_late late VDD VSS pfd_nand sigvt={sigvt}
+Xwindow_flop VSS VDD reset late VDD rst_n in_window DFFASRHQNx1_ASAP7_75t_L
+
+Cw1 up_n VSS {cwire}
+Cw2 dn_n VSS {cwire}
+Cw3 both VSS {cwire}
+Cw5 both_late_n VSS {cwire}
+Cw18 bias_n VSS {cwire}
+Cw6 reset VSS {cwire}
+Cw7 reset_n VSS {cwire}
+Cw8 early_n VSS {cwire}
+Cw9 twin_n VSS {cwire}
+Cw10 up_late1 VSS {cwire}
+Cw11 up_late2 VSS {cwire}
+Cw12 up_late VSS {cwire}
+Cw13 dn_late1 VSS {cwire}
+Cw14 dn_late2 VSS {cwire}
+Cw15 dn_late VSS {cwire}
+Cw16 late VSS {cwire}
+Cw4 up_late3 VSS {cwire}
+Cw17 up_late4 VSS {cwire}
+Cw19 dn_late3 VSS {cwire}
+Cw20 dn_late4 VSS {cwire}
+.ends pfd
+
+.subckt pfd_inverter a y VDD VSS sigvt=0
+* 1 fin: flags and delay chain
+NP y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+.ends pfd_inverter
+
+.subckt pfd_inverter_x2 a y VDD VSS sigvt=0
+* 2 fins: drives two reset pins
+NP y a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+.ends pfd_inverter_x2
+
+.subckt pfd_nand a b y VDD VSS sigvt=0
+* 2 fins: stack of two
+NPA y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NPB y b VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNA y a mid VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNB mid b VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cw mid VSS {cwire}
+.ends pfd_nand
+
+.subckt pfd_nor a b y VDD VSS sigvt=0
+* 2 fins: drives the pump inputs
+NPA mid a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NPB y b mid VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNA y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NNB y b VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cw mid VSS {cwire}
+.ends pfd_nor
+
+.subckt pfd_starved_stage a y bias_n VDD VSS sigvt=0
+* 15 fins near threshold: 22 ps fall into one gate
+NP y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NN y a foot VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NS foot bias_n VSS VSS nmos_lvt l=20n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
+Cw foot VSS {cwire}
+.ends pfd_starved_stage
+
+.subckt pfd_window_stage a y bias_n VDD VSS sigvt=0
+* 18 fins near threshold: half of the 50 ps window
+NP y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NN y a foot VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+NS foot bias_n VSS VSS nmos_lvt l=20n nfin=18 delvtrand={sigvt*agauss(0,1,1)}
+Cw foot VSS {cwire}
+.ends pfd_window_stage
+
+.subckt pfd_slow_stage a y VDD VSS sigvt=0
+* 1 fin at 3x length: other half of the window, slow at ss where the starved half is fast
+NP y a VDD VDD pmos_lvt l=60n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=60n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+.ends pfd_slow_stage

@@ -1,0 +1,167 @@
+.subckt vco_stage in out top bottom VDD VSS sigvt=0
+* 720 and 360 fins: equal rise and fall, about 8 mW of ring current at tt
+Npull_up out in top VDD pmos_lvt l=20n nfin=720 delvtrand={sigvt*agauss(0,1,1)}
+Npull_down out in bottom VSS nmos_lvt l=20n nfin=360 delvtrand={sigvt*agauss(0,1,1)}
+.ends vco_stage
+
+.subckt vco_cross in out top bottom en enb VDD VSS sigvt=0
+* The two crossing stages open while en is low, so the ring rests in a static
+* differential state and restarts from it with a known sign.
+* 720 and 360 fins: as vco_stage
+Npull_up out in upper VDD pmos_lvt l=20n nfin=720 delvtrand={sigvt*agauss(0,1,1)}
+Npull_down out in lower VSS nmos_lvt l=20n nfin=360 delvtrand={sigvt*agauss(0,1,1)}
+* 1440 and 720 fins: twice the stage, so the series drop is small
+Nenable_up upper enb top VDD pmos_lvt l=20n nfin=1440 delvtrand={sigvt*agauss(0,1,1)}
+Nenable_down lower en bottom VSS nmos_lvt l=20n nfin=720 delvtrand={sigvt*agauss(0,1,1)}
+Cwire_upper upper VSS {cwire}
+Cwire_lower lower VSS {cwire}
+.ends vco_cross
+
+.subckt vco_latch a b top bottom VDD VSS sigvt=0
+* 180 and 90 fins: a quarter of a stage, holds each pair apart without slowing the ring
+Nup_a b a top VDD pmos_lvt l=20n nfin=180 delvtrand={sigvt*agauss(0,1,1)}
+Ndown_a b a bottom VSS nmos_lvt l=20n nfin=90 delvtrand={sigvt*agauss(0,1,1)}
+Nup_b a b top VDD pmos_lvt l=20n nfin=180 delvtrand={sigvt*agauss(0,1,1)}
+Ndown_b a b bottom VSS nmos_lvt l=20n nfin=90 delvtrand={sigvt*agauss(0,1,1)}
+.ends vco_latch
+
+.subckt vco_load node VDD VSS sigvt=0
+* 740 fins at l=100n each: MOS load that sets the fast end and does not move with cscale
+Nload_n VSS node VSS VSS nmos_lvt l=100n nfin=740 delvtrand={sigvt*agauss(0,1,1)}
+Nload_p VDD node VDD VDD pmos_lvt l=100n nfin=740 delvtrand={sigvt*agauss(0,1,1)}
+.ends vco_load
+
+.subckt vco_bank node band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS sigvt=0
+* 28.5f unit: fast-end step below 0.7 of a band at ss
+* 190 fins a unit: switch resistance times its capacitor near 1 ps
+* 40k a unit: plate bias, over 1 ns against a period under 1 ns
+Cband0 node plate0 {28.5f*cscale}
+Nswitch0 plate0 band0 VSS VSS nmos_lvt l=20n nfin=190 delvtrand={sigvt*agauss(0,1,1)}
+Rbias0 plate0 bandb0 {40k*rscale}
+Cwire_plate0 plate0 VSS {cwire}
+Cband1 node plate1 {57f*cscale}
+Nswitch1 plate1 band1 VSS VSS nmos_lvt l=20n nfin=380 delvtrand={sigvt*agauss(0,1,1)}
+Rbias1 plate1 bandb1 {20k*rscale}
+Cwire_plate1 plate1 VSS {cwire}
+Cband2 node plate2 {114f*cscale}
+Nswitch2 plate2 band2 VSS VSS nmos_lvt l=20n nfin=760 delvtrand={sigvt*agauss(0,1,1)}
+Rbias2 plate2 bandb2 {10k*rscale}
+Cwire_plate2 plate2 VSS {cwire}
+Cband3 node plate3 {228f*cscale}
+Nswitch3 plate3 band3 VSS VSS nmos_lvt l=20n nfin=1520 delvtrand={sigvt*agauss(0,1,1)}
+Rbias3 plate3 bandb3 {5k*rscale}
+Cwire_plate3 plate3 VSS {cwire}
+Cband4 node plate4 {456f*cscale}
+Nswitch4 plate4 band4 VSS VSS nmos_lvt l=20n nfin=3040 delvtrand={sigvt*agauss(0,1,1)}
+Rbias4 plate4 bandb4 {2.5k*rscale}
+Cwire_plate4 plate4 VSS {cwire}
+.ends vco_bank
+
+.subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0
+* enable and band complements
+* 16 and 8 fins: drives the crossing stages' enable gates
+Nenable_up enb en VDD VDD pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Nenable_down enb en VSS VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+* 2 fins: static gates
+Nbandb_up0 bandb0 band0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_down0 bandb0 band0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_up1 bandb1 band1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_down1 bandb1 band1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_up2 bandb2 band2 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_down2 bandb2 band2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_up3 bandb3 band3 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_down3 bandb3 band3 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_up4 bandb4 band4 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbandb_down4 bandb4 band4 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+
+* control replica
+* 90 fins: 1/16 of the control header
+Nreplica_load vbp vbp VDD VDD pmos_lvt l=40n nfin=90 delvtrand={sigvt*agauss(0,1,1)}
+Nreplica_switch vbp en vreplica VSS nmos_lvt l=20n nfin=45 delvtrand={sigvt*agauss(0,1,1)}
+* 45 fins: 1/16 of the control footer
+Nreplica_control vreplica vctrl VSS VSS nmos_lvt l=40n nfin=45 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: holds the header off while disabled
+Nreplica_off vbp en VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+
+* supply starving
+* 1200 and 600 fins: always-on supply, most of the ring current
+Nheader_fixed top VSS VDD VDD pmos_lvt l=40n nfin=1200 delvtrand={sigvt*agauss(0,1,1)}
+Nfooter_fixed bottom VDD VSS VSS nmos_lvt l=40n nfin=600 delvtrand={sigvt*agauss(0,1,1)}
+* 1440 and 720 fins: vctrl share that sets k_f near 0.5 per volt
+Nheader_control top vbp VDD VDD pmos_lvt l=40n nfin=1440 delvtrand={sigvt*agauss(0,1,1)}
+Nfooter_control vfooter vctrl VSS VSS nmos_lvt l=40n nfin=720 delvtrand={sigvt*agauss(0,1,1)}
+* 720 fins: small drop in series with the control footer
+Nfooter_switch bottom en vfooter VSS nmos_lvt l=20n nfin=720 delvtrand={sigvt*agauss(0,1,1)}
+
+* ring
+Xstage_p0 p0 p1 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xstage_p1 p1 p2 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xstage_p2 p2 p3 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xcross_p3 p3 n0 top bottom en enb VDD VSS vco_cross sigvt={sigvt}
+Xstage_n0 n0 n1 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xstage_n1 n1 n2 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xstage_n2 n2 n3 top bottom VDD VSS vco_stage sigvt={sigvt}
+Xcross_n3 n3 p0 top bottom en enb VDD VSS vco_cross sigvt={sigvt}
+Xlatch0 p0 n0 top bottom VDD VSS vco_latch sigvt={sigvt}
+Xlatch1 p1 n1 top bottom VDD VSS vco_latch sigvt={sigvt}
+Xlatch2 p2 n2 top bottom VDD VSS vco_latch sigvt={sigvt}
+Xlatch3 p3 n3 top bottom VDD VSS vco_latch sigvt={sigvt}
+Xload_p0 p0 VDD VSS vco_load sigvt={sigvt}
+Xload_p1 p1 VDD VSS vco_load sigvt={sigvt}
+Xload_p2 p2 VDD VSS vco_load sigvt={sigvt}
+Xload_p3 p3 VDD VSS vco_load sigvt={sigvt}
+Xload_n0 n0 VDD VSS vco_load sigvt={sigvt}
+Xload_n1 n1 VDD VSS vco_load sigvt={sigvt}
+Xload_n2 n2 VDD VSS vco_load sigvt={sigvt}
+Xload_n3 n3 VDD VSS vco_load sigvt={sigvt}
+Xbank_p0 p0 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_p1 p1 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_p2 p2 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_p3 p3 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_n0 n0 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_n1 n1 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_n2 n2 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+Xbank_n3 n3 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
+* 240 and 120 fins: overpower latch0 so the held state is never its balance point
+Nhold_p0 p0 en VDD VDD pmos_lvt l=20n nfin=240 delvtrand={sigvt*agauss(0,1,1)}
+Nhold_n0 n0 enb VSS VSS nmos_lvt l=20n nfin=120 delvtrand={sigvt*agauss(0,1,1)}
+
+* output buffers
+* 6 and 3 fins: light on the ring
+Nfirst_up_ck xck p0 VDD VDD pmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_down_ck xck p0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_up_ckb xckb n0 VDD VDD pmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_down_ckb xckb n0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+* 4 and 2 fins: puts the crossing of ck and ckb where p0 and n0 cross
+Nacross_up_ck xckb xck VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Nacross_down_ck xckb xck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nacross_up_ckb xck xckb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Nacross_down_ckb xck xckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* 12 and 6 fins: drives the divider's clock gates
+Nsecond_up_ck ck xck VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_down_ck ck xck VSS VSS nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_up_ckb ckb xckb VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_down_ckb ckb xckb VSS VSS nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+
+Cwire_p0 p0 VSS {cwire}
+Cwire_p1 p1 VSS {cwire}
+Cwire_p2 p2 VSS {cwire}
+Cwire_p3 p3 VSS {cwire}
+Cwire_n0 n0 VSS {cwire}
+Cwire_n1 n1 VSS {cwire}
+Cwire_n2 n2 VSS {cwire}
+Cwire_n3 n3 VSS {cwire}
+Cwire_top top VSS {cwire}
+Cwire_bottom bottom VSS {cwire}
+Cwire_vfooter vfooter VSS {cwire}
+Cwire_vbp vbp VSS {cwire}
+Cwire_vreplica vreplica VSS {cwire}
+Cwire_enb enb VSS {cwire}
+Cwire_xck xck VSS {cwire}
+Cwire_xckb xckb VSS {cwire}
+Cwire_bandb0 bandb0 VSS {cwire}
+Cwire_bandb1 bandb1 VSS {cwire}
+Cwire_bandb2 bandb2 VSS {cwire}
+Cwire_bandb3 bandb3 VSS {cwire}
+Cwire_bandb4 bandb4 VSS {cwire}
+.ends vco

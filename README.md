@@ -1,0 +1,62 @@
+# daedal-quad
+
+daedal-quad is a fractional-N ring PLL on ASAP7 low-threshold FinFETs at 0.7 V. It multiplies a
+250 MHz reference to quadrature clocks I, Q, IB and QB at 1.6 to 2.4 GHz for the PHY of a wide
+stacked-memory interface. A first-order accumulator dithers a multi-modulus divider between two
+moduli, and a digital-to-time converter (DTC) on the feedback edge cancels the resulting phase
+ramp, so the phase detector sees a clean edge at every fractional ratio from 6.4 to 9.6. The DTC's
+gain is held in a register that an LMS loop will learn; in this release it is preset from the
+DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not yet built.
+
+```
+ ref 250 MHz ──► PFD ──up/dn──► CP ──► loop filter ──vctrl──► VCO 3.2-4.8 GHz ─ck/ckb─► DIV2 ──► I Q IB QB ──► BUF ──► PHY (4 x 50 fF)
+                  ▲  early, in_window                       band[4:0]                  │  I
+                  │                                                                   ▼
+                  └──── fb ◄── DTC ◄── div ◄── MMD (2/3 x 3, moduli 6-10) ◄── I
+                          │     ▲ code[9:0]      ▲ modulus[3:0], registered on div
+                          └─last┴──── frac_accum (clocked by last) ──┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+"Schematic" figures come from ngspice runs of the hand-written transistor netlists with estimated
+wire loads; no layout is drawn, so no figure is extracted. Rows not yet met or not yet built are
+listed in signoff/pending with their reasons, and CI prints that list.
+
+## Getting started
+
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with
+XSPICE and d_cosim, Icarus Verilog, make and Python 3.11 with venv. The ASAP7 kit is read from
+`$PDK_ROOT/asap7`. Two commands do everything on a fresh machine:
+
+```
+make signoff    # creates the Python environment, then runs signoff run signoff/daedal_quad.toml
+make test       # creates the Python environment, then runs the pytest suite
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every
+failing item is on the pending list, which is the state of this release. `make sim BENCH=loop
+CORNER=tt` runs one bench at one corner while designing.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block |
+| rtl/ | synthesisable SystemVerilog |
+| benches/ | the bench script (`python -m benches vco\|dtc\|loop`), measurements, d_cosim glue, quick design checks |
+| benches/behavioural/ | behavioural oscillator and MMD, used only by the loop's settling run |
+| tests/ | pytest and cocotb tests; tests/cases/ holds inputs written by the project |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and plots |
+
+## Closed-loop runs
+
+RUN_NOTES
+
+## CI
+
+`.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending. CI_TIME

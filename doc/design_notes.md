@@ -1,0 +1,53 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Divide-by-2
+
+**Reset fought the running clock.** While ck is high during reset, the master latch's clocked inverter drives against the reset devices. With 2-fin pmos reset devices the master node reached only 0.42 V at tt and 0.38 V at ss, and I sat at 40 mV at ss. The pmos reset device and its tied-off twins went to 4 fins, which brings the node to 0.53 V at ss and I to about 1 mV.
+
+**Buffered duty was low.** With equal fins the buffered duty was 48.9% at tt, because three inversions put two pmos pull-ups in the rising path and the pmos is 10 to 20% weaker per fin. A stronger second-stage pmos made it worse. The last buffer stage went to 38 pmos against 32 nmos fins and the divider's output inverter to 5 nmos against 4 pmos, which gives 49.4 to 50.2% over the corners.
+
+**Slow buffer edges at ss.** A 24-fin last stage rose in 53 ps at ss into 50 fF. It went to 38/32 fins, which gives 37/33 ps.
+
+**Floating bench ground.** The first divider check found no operating point (NaN on every node) because the bench's VSS was not tied to ground. A 0 V source now ties it.
+
+## Logic in the loop deck
+
+**No reset in co-simulation.** The accumulator's outputs stayed unknown in ngspice, because d_cosim starts every input at 0 with no falling edge, so the asynchronous reset never fired. The bench-only wrapper passes rst_n through an always_comb, which runs once at time zero and gives the reset its edge. The RTL is unchanged.
+
+**Singular-matrix warning beside the logic outputs.** Capacitors alone on the bridge outputs gave a singular matrix at the operating point, which ngspice recovered from by gmin stepping. Each logic output now drives a transistor buffer, and the bench script treats only an unrecovered singular matrix as an error.
+
+**Two Icarus images in one deck crash.** ngspice can run one Icarus design a process, so the settling run compiles the accumulator and the behavioural MMD into one image (a bench-only wrapper) instead of two d_cosim instances.
+
+## Multi-modulus divider
+
+**Wrong periods when switching between 6 or 7 and 8 to 10.** With the third 2/3 cell free-running and only an OR at the second cell's modulus input, 7 to 9 gave periods of 11 then 5, and 10 to 6 gave 10 then 4, because the third cell was in an arbitrary phase at the switch. The third cell is now held in reset while the registered m3 is low, and the chain restarts from its state just before a div rise.
+
+**Flop released into the wrong state.** A NOR reset in both latches of the chain's flops lets Q rise when reset is released with the clock high. The master latch now resets through a NAND with reset_n and the slave through a NOR with reset.
+
+**Operating point at ff.** The bistable flops gave no operating point at ff. The MMD check ramps both supplies from zero over 200 ps.
+
+## DTC
+
+**Chain delay spread with ideal load capacitors.** With ideal capacitors loading the coarse chain the ss to ff delay ratio was 2.8, so at ss the chain outlasted the 1.8 ns div pulse. Dummy inverter gates now load the chain, which brings the ratio to about 1.6.
+
+**PMOS fine switches on a rising node.** They conduct only above |Vtp|, so bit 5 gave 2.6 ps instead of about 20 ps. The fine switches are NMOS, matched to the rising edge they load.
+
+**Code-dependent chain load.** With the mux wired straight to the taps, the selected path loaded the chain differently for each code, giving 5 ps coarse INL in a four-tap pattern. Each tap now drives its own buffer, and the coarse INL is 0.3 to 0.4 ps.
+
+**Uneven fine weights.** On a fast bare edge the switch resistance made the bit weights 0.90 to 0.99 LSB, with 3.3 ps INL and a 2.3 ps step at 31 to 32. A fixed 192 fF load on the fine node and stronger switches cut the fine INL to 0.14 to 0.27 ps.
+
+**Non-monotonic code at ff.** With 1-fin gate drivers the fine node coupled into the large switches' gates, and code 32 came out below code 31. Each switch gate now has a driver of an eighth of its fins.
+
+**Wrong-state wave at start.** Starting from zero node voltages (uic) sent a wrong-state wave down the chain and left the fine node settling, giving 6 ps delay errors. The DTC bench holds the DTC's nets at their rest state with .ic, and the operating point then converges with the flip-flop loads.
+
+**Singular matrix from tied MOS capacitors.** MOS capacitors with all terminals tied gave singular-matrix warnings, so dummy inverters serve as loads.
+
+## Loop deck
+
+**Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). The loop decks run with a 3 ps largest step and fall back to 2 ps and then 1 ps when ngspice gives up.
+
+**A bare phase step settles too slowly for CI.** From a 120 ps phase step alone, the linear loop leaves the phase error above 10 ps for about 600 ns, through its two slow modes near the filter's zero, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step. The settling run now also presets vctrl and the filter's integrating node so that the start has no component in the two slow modes, which leaves the fast mode (about 7 MHz) to settle the error in tens of nanoseconds.
+
+**Unloaded logic clock.** The DTC's last output drove only the XSPICE bridge in the first loop deck, so the node had almost no capacitance, overshot to 0.73 V and stalled the time step at every edge. The loop decks now load last with the logic's clock buffer, early and in_window with a logic input each, and the bias block's current outputs with their users' diodes, after which the 3 ps step runs through.
