@@ -54,7 +54,27 @@ CORNER=tt` runs one bench at one corner while designing.
 
 ## Closed-loop runs
 
-RUN_NOTES
+The loop bench (`python -m benches loop`) works at channel 9.6 (2.4 GHz) from presets that it
+measures itself at the corner: it searches the band at mid-window on the transistor VCO, takes a
+five-point tuning table of that band, sets vctrl for 2.4 GHz and the I_cp trim for a 1.7 MHz
+crossover from the measured k_f, reads the DTC's fine and coarse steps from three static codes
+for the accumulator's gain and coarse step, and measures the MMD's clock-to-div delay. It then
+makes two runs side by side, each of which names the figures it gives.
+
+| Run | What is on transistors | Start | Figures |
+|---|---|---|---|
+| settling | PFD, CP, bias, filter, DTC and every logic buffer; the accumulator and a behavioural MMD in one Icarus image through d_cosim; a behavioural oscillator (XSPICE d_osc) with the band's tuning table | feedback 120 ps behind the reference, vctrl and the filter's integrating node preset so that only the loop's fast mode is excited | start_error_ps, phase_error_ps |
+| locked | every analog block of the loop, the four buffers into 50 fF, the MMD's clock dummies and the monitor stubs; the accumulator through d_cosim | in lock, feedback 40 ps behind the reference at the PFD pins | count_error, correction_sign, power_mw |
+
+A bare 120 ps phase step takes about 600 ns to settle below 10 ps through the filter's two slow
+modes, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step at the 3 ps largest step
+that ASAP7 decks need, so the settling run starts with the slow modes cancelled. The state is
+found from the linear loop at the corner's measured k_f and I_cp, evolved back over the time
+the phase detector is held in reset. Both runs are first made once with the phase detector held
+in reset, which gives the feedback edge times and the reference path's delay, so the reference
+can be placed against them. The phase detector compares at its own ref and fb pins.
+
+FULL_RUN
 
 ## CI
 
