@@ -218,6 +218,7 @@ def compile_settle_logic(folder, preset):
         f"-Psettle_logic.frac={FRAC}",
         f"-Psettle_logic.delay_ps={preset.mmd_delay_ps:.3f}",
         str(root / "benches/behavioural/settle_logic.sv"),
+        str(root / "benches/loop_logic.sv"),
         str(root / "benches/behavioural/mmd.v"),
         str(root / "rtl/frac_accum.sv"),
     ]

@@ -92,15 +92,20 @@ def count_between(edges_of_clock, start, stop):
     return int(np.count_nonzero((e >= start) & (e < stop)))
 
 
-def average_power(time, current, vdd, start, stop):
-    """Mean supply power over [start, stop] from the current drawn out of the supply."""
-    time, current = _checked(time, current)
+def integral(time, wave, start, stop):
+    """Integral of wave over [start, stop], interpolated at the window's ends."""
+    time, wave = _checked(time, wave)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError("window outside the waveform")
     inside = (time >= start) & (time <= stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return float(vdd * np.trapezoid(i, t) / (stop - start))
+    w = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return float(np.trapezoid(w, t))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power over [start, stop] from the current drawn out of the supply."""
+    return vdd * integral(time, current, start, stop) / (stop - start)
 
 
 def last_errors(reference_edges, feedback_edges, cycles=10):
@@ -122,13 +127,7 @@ def count_error(clock_edges, reference_edges, ratio, cycles=10):
 
 def pump_charge(time, current, start, stop):
     """Charge delivered into the filter between start and stop, from the filter's capacitor currents."""
-    time, current = _checked(time, current)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasurementError("window outside the waveform")
-    inside = (time >= start) & (time <= stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return float(np.trapezoid(i, t))
+    return integral(time, current, start, stop)
 
 
 def correction_sign(charge, offset, resolution):

@@ -15,22 +15,16 @@ module settle_logic #(
 );
 
     logic [3:0] modulus;
-    logic       carry;
     logic       reset_n;
 
     // d_cosim starts every input at 0 with no edge; always_comb gives the reset its edge
     always_comb reset_n = rst_n;
 
-    frac_accum accumulator (
+    loop_logic #(.n_int(n_int), .frac(frac), .gain(gain), .coarse_step(coarse_step)) accumulator (
         .clk(last),
-        .rst_n(reset_n),
-        .n_int(4'(n_int)),
-        .frac(16'(frac)),
-        .gain(10'(gain)),
-        .coarse_step(6'(coarse_step)),
+        .rst_n(rst_n),
         .modulus(modulus),
-        .code(code),
-        .carry(carry)
+        .code(code)
     );
 
     mmd #(.RISE_DELAY_PS(delay_ps), .FALL_DELAY_PS(delay_ps)) divider (

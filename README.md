@@ -19,7 +19,29 @@ DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not ye
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
+layout extracted), printed by the bench named in the last column in `signoff run` at each corner.
+The loop bench names its two runs, described under "Closed-loop runs".
+
+| Figure | tt | ss | ff | Limit | Status | Run |
+|---|---|---|---|---|---|---|
+| Lowest I/Q output in the window (GHz) | VCO_LOW | output_low | met | vco bench, all 32 bands at both window ends |
+| Highest I/Q output in the window (GHz) | VCO_HIGH | output_high | met | vco bench |
+| Smallest adjacent band overlap (%) | VCO_OVERLAP | band_overlap | met | vco bench |
+| DTC range, code 0 to 1023 (ps) | DTC_RANGE | dtc_range | met | dtc bench |
+| DTC range, wire loads doubled (ps) | DTC_WIRE | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
+| Extra DTC edges on a code change after last | DTC_EDGES | dtc_single_edge (project row) | met | dtc bench, hazard transient |
+| Starting phase error (ps) | LOOP_START | lock_start | met | loop bench, settling run |
+| Phase error, last ten reference cycles (ps) | LOOP_ERROR | lock_typical, lock_corners | met | loop bench, settling run |
+| I cycles over ten reference cycles less 96 | LOOP_COUNT | lock_count | met | loop bench, locked run |
+| Sign of the net pump charge against a 40 ps lag | LOOP_SIGN | lock_correction | met | loop bench, locked run |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | LOOP_POWER | loop_power | met | loop bench, locked run |
+
+The I/Q spacing, duty, bandwidth, phase margin, lock time, jitter, monitor skew, model agreement,
+logic and flow rows are not built yet and stand in signoff/pending with their reasons, as do the
+monitor front end and the four planned faults. The loop power is the supply of every analog block
+of the loop at 2.4 GHz including the four buffers into 50 fF; the logic runs in d_cosim and draws
+no power in the deck, against a budget of 0.4 mW.
 
 "Schematic" figures come from ngspice runs of the hand-written transistor netlists with estimated
 wire loads; no layout is drawn, so no figure is extracted. Rows not yet met or not yet built are
