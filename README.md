@@ -20,32 +20,30 @@ DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not ye
 ## Results
 
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
-layout extracted), printed by the bench named in the last column in `signoff run` at each corner.
-The loop bench names its two runs, described under "Closed-loop runs".
+layout extracted). Each was printed by the bench named in the last column in the `signoff run`
+that `.ci/run` made on a clean clone of commit e6db944 with an empty HOME, which ended SIGNOFF
+OPEN. The loop bench names its two runs, described under "Closed-loop runs". The loop power row
+is judged at tt only, so signoff records no ss or ff value for it.
 
-| Figure | tt | ss | ff | Limit | Status | Run |
-|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | VCO_LOW | output_low | met | vco bench, all 32 bands at both window ends |
-| Highest I/Q output in the window (GHz) | VCO_HIGH | output_high | met | vco bench |
-| Smallest adjacent band overlap (%) | VCO_OVERLAP | band_overlap | met | vco bench |
-| DTC range, code 0 to 1023 (ps) | DTC_RANGE | dtc_range | met | dtc bench |
-| DTC range, wire loads doubled (ps) | DTC_WIRE | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
-| Extra DTC edges on a code change after last | DTC_EDGES | dtc_single_edge (project row) | met | dtc bench, hazard transient |
-| Starting phase error (ps) | LOOP_START | lock_start | met | loop bench, settling run |
-| Phase error, last ten reference cycles (ps) | LOOP_ERROR | lock_typical, lock_corners | met | loop bench, settling run |
-| I cycles over ten reference cycles less 96 | LOOP_COUNT | lock_count | met | loop bench, locked run |
-| Sign of the net pump charge against a 40 ps lag | LOOP_SIGN | lock_correction | met | loop bench, locked run |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | LOOP_POWER | loop_power | met | loop bench, locked run |
+| Figure | tt | ss | ff | Limit | Row | Status | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | vco bench, all 32 bands at both window ends |
+| Highest I/Q output in the window (GHz) | 3.310 | 2.644 | 3.714 | at least 2.4 | output_high | met | vco bench |
+| Smallest adjacent band overlap (%) | 53.9 | 32.0 | 71.6 | at least 25 | band_overlap | met | vco bench |
+| DTC range, code 0 to 1023 (ps) | 1005 | 1377 | 796 | at least 700 | dtc_range | met | dtc bench |
+| DTC range, wire loads doubled (ps) | 1087 | 1494 | 855 | at least 700 | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | dtc bench, hazard transient |
+| Starting phase error (ps) | 120.0 | 119.8 | 119.4 | at least 50 | lock_start | met | loop bench, settling run |
+| Phase error, last ten reference cycles (ps) | 2.49 | 6.04 | 4.90 | at most 20 | lock_typical, lock_corners | met | loop bench, settling run |
+| I cycles over ten reference cycles less 96 | 0 | 0 | 0 | at most 0 | lock_count | met | loop bench, locked run |
+| Sign of the net pump charge against a 40 ps lag | 1 | 1 | 1 | at least 1 | lock_correction | met | loop bench, locked run |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.23 |  |  | at most 32 (tt) | loop_power | met | loop bench, locked run |
 
 The I/Q spacing, duty, bandwidth, phase margin, lock time, jitter, monitor skew, model agreement,
 logic and flow rows are not built yet and stand in signoff/pending with their reasons, as do the
-monitor front end and the four planned faults. The loop power is the supply of every analog block
-of the loop at 2.4 GHz including the four buffers into 50 fF; the logic runs in d_cosim and draws
-no power in the deck, against a budget of 0.4 mW.
-
-"Schematic" figures come from ngspice runs of the hand-written transistor netlists with estimated
-wire loads; no layout is drawn, so no figure is extracted. Rows not yet met or not yet built are
-listed in signoff/pending with their reasons, and CI prints that list.
+monitor front end and the four planned faults. CI prints that list. The loop power is the supply
+of every analog block of the loop at 2.4 GHz, including the four buffers into 50 fF. The logic
+runs in d_cosim and draws no power in the deck, so its 0.4 mW budget is not included.
 
 ## Getting started
 
@@ -96,9 +94,17 @@ the phase detector is held in reset. Both runs are first made once with the phas
 in reset, which gives the feedback edge times and the reference path's delay, so the reference
 can be placed against them. The phase detector compares at its own ref and fb pins.
 
-FULL_RUN
+The full transistor loop (`make full-loop`, benches/full_loop.py) was timed once at tt: the
+locked run's deck with the settling run's start and 36 reference cycles. An earlier version of
+its start calculation did not yet allow for the phase drift before the first comparison, so it
+started at 71 ps instead of 120 ps. Its 148.5 ns of simulated time took 48 minutes of wall time,
+52 minutes with its reset pre-run, on the 8-core machine shared with other runs, and its last ten
+reference cycles showed at most 9.7 ps. That is over the 30 minutes that CI allows a corner, so
+CI uses the two runs above.
 
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending. CI_TIME
+signoff/, and prints signoff/pending. On this 8-core machine the whole of it took 2486 s (41
+minutes) on a clean clone of commit e6db944, of which the loop bench at three corners side by side
+was the longest part; CI's limit is two hours.

@@ -77,10 +77,54 @@ model gives each of the four phases its own edge errors.
 
 ## Results
 
-RESULTS_TABLE
+The sign-off rows, from the `signoff run` that `.ci/run` made on a clean clone of commit e6db944,
+at each corner on the schematic (no layout is drawn):
+
+| Figure | tt | ss | ff | Limit | Row | Status | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | vco bench, all 32 bands at both window ends |
+| Highest I/Q output in the window (GHz) | 3.310 | 2.644 | 3.714 | at least 2.4 | output_high | met | vco bench |
+| Smallest adjacent band overlap (%) | 53.9 | 32.0 | 71.6 | at least 25 | band_overlap | met | vco bench |
+| DTC range, code 0 to 1023 (ps) | 1005 | 1377 | 796 | at least 700 | dtc_range | met | dtc bench |
+| DTC range, wire loads doubled (ps) | 1087 | 1494 | 855 | at least 700 | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | dtc bench, hazard transient |
+| Starting phase error (ps) | 120.0 | 119.8 | 119.4 | at least 50 | lock_start | met | loop bench, settling run |
+| Phase error, last ten reference cycles (ps) | 2.49 | 6.04 | 4.90 | at most 20 | lock_typical, lock_corners | met | loop bench, settling run |
+| I cycles over ten reference cycles less 96 | 0 | 0 | 0 | at most 0 | lock_count | met | loop bench, locked run |
+| Sign of the net pump charge against a 40 ps lag | 1 | 1 | 1 | at least 1 | lock_correction | met | loop bench, locked run |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.23 |  |  | at most 32 (tt) | loop_power | met | loop bench, locked run |
+
+Block figures from the design checks, nominal (no mismatch), on the schematic. These runs are
+not part of CI and gate nothing. Each names its script.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| VCO power at 4.8 GHz (mW) | 7.7 | | | benches/vco.py frequency, band 4, vctrl 0.35 V |
+| k_f over the 32 bands (1/V) | 0.469 to 0.475 | 0.500 to 0.510 | 0.430 to 0.434 | vco bench, band ends |
+| DTC fine step (ps) | 1.81 | 3.11 | 1.11 | dtc bench |
+| DTC coarse step (ps) | 59.4 | 78.8 | 48.4 | dtc bench |
+| DTC INL, coarse and fine (ps) | 0.34, 0.18 | 0.43, 0.25 | 0.29, 0.14 | dtc bench |
+| DTC power at 250 MHz, code 1023 (uW) | 72.5 | 76.1 | 76.8 | dtc bench |
+| I/Q spacing error at 2.4 GHz, nominal (ps) | 0.0006 | 0.002 | 0.0008 | benches/div2_check.py |
+| Buffered duty at 2.4 GHz, nominal (%) | 49.99 | 49.49 | 50.15 | benches/div2_check.py |
+| Power of div2 and of the four buffers (mW) | 0.014, 0.27 | 0.012, 0.29 | 0.017, 0.26 | benches/div2_check.py |
+| MMD clock to div rise (ps) | 36.6 | 48.4 | 29.4 | benches/mmd_check.py |
+| MMD power at 2.4 GHz (uW) | 11.4 | 10.0 | 13.8 | benches/mmd_check.py |
+| PFD reset pulse (ps) | 52.8 to 56.5 | 48.5 to 51.8 | 41.2 to 44.7 | benches/pump.py pfd_check |
+| I_cp at code 0, 3, 7 and vctrl 0.35 V (uA) | 16.4, 24.9, 44.6 | 13.0, 19.8, 35.2 | 21.6, 32.9, 58.8 | benches/pump.py cp_currents |
+| Worst up/dn mismatch over the window (%) | 0.42 | 1.51 | 0.40 | benches/pump.py cp_currents |
+| Static PFD and CP offset at zero error (ps) | -6.2 | -7.9 | -5.6 | benches/pump.py pfd_check |
+| PFD, CP and bias power (uW) | 7, 64, 91 | 6, 48, 66 | 9, 91, 133 | benches/pump.py |
+
+The PFD and CP lock with fb about 6 ps late; the cause is not yet known. in_window switches
+between 40 and 60 ps at tt, between 60 and 100 ps at ss and near 40 ps at ff. At ss the top of
+band 0 is 5.29 GHz and the smallest overlap 32%, short of the design aims of 5.3 GHz and 35%
+but inside the specification's limits. These gate no row yet.
 
 ## Plots
 
-The tuning curves of all 32 bands at tt (doc/vco_tuning.png) come from `benches.vco_plot`, and
-the lock transient at tt (doc/lock_transient.png) from `benches.plots`, which runs the loop's
-settling run. Both are schematic simulations.
+Both plots are generated and committed with their generators (`make plots` remakes them), from
+schematic simulations at tt. doc/vco_tuning.png holds the tuning curves of all 32 bands, from
+`benches.vco_plot`. doc/lock_transient.png holds the phase error at the PFD pins and vctrl in the
+loop bench's settling run at 9.6, from `benches.plots`; the committed copy was drawn from the raw
+file of `signoff sim signoff/daedal_quad.toml loop --corner tt`.
