@@ -12,6 +12,42 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floating bench ground.** The first divider check found no operating point (NaN on every node) because the bench's VSS was not tied to ground. A 0 V source now ties it.
 
+## VCO
+
+**Ring stuck at start-up.** Enabling from a rest state with every node high let the ring settle into the even-ring latch state (each p node equal to its n node), which the quarter-size cross-coupled pairs cannot break, so it never oscillated. en now opens the two crossing stages, which gives a static differential rest state, and the ring restarts from it with a known sign.
+
+**Rest state at its balance point.** A 1-fin hold left the DC solution at p0 = n0 = 0.37 V, drawing 5.6 mA. Holds of 240 fins on p0 and 120 fins on n0 now overpower the cross-coupled pair.
+
+**ck duty at 52.3%.** The output buffer switched at about 0.34 V while p0 and n0 cross near 0.39 V. A small cross-coupled pair between the two buffer paths brought the duty to 50.1%.
+
+**Range against overlap at ss.** With ideal fixed load capacitors the spread from ss to ff was about 2.8 times, and the step from band 0 to band 1 at ss left only 23 to 27% overlap. The fixed load is now a MOS load, which does not move with cscale, so the fast end does not slow with cscale at ss.
+
+**Aborted oscillator runs.** Runs stopped with "timestep too small" at steps above about 5 ps whenever the divide-by-2 loaded the VCO. The VCO bench caps the step at 3 ps, which is why its sweep takes 6 to 10 minutes a corner.
+
+## PFD, charge pump and bias
+
+**Reset pulse of 110 ps.** The kit flip-flop takes about 70 ps from RESETN to QN. up and dn are now gated by a NOR on the internal reset, which holds until both flops have cleared.
+
+**Reset pulse spread over corners.** Plain long-length delay stages gave 40, 49 and 66 ps at ff, tt and ss, a ratio that cannot fit 40 to 60 ps. Most of the delay now comes from one near-threshold stage biased at 0.3 VDD from a resistor divider, which speeds up when hot, giving 41, 53 and 48 ps.
+
+**Pump current in nanoamperes.** The ibp port was never joined to the reference node. It is now.
+
+**vmid 10 mV high.** The 16-fin foot switch of the ladder dropped 20 mV and raised I_cp by 3%. Equal 32-fin head and foot switches fixed it.
+
+**Output conductance.** A plain diode reference cannot hold the current within 5% over a 0.3 V window, since its output conductance is about 0.32% per 10 mV at any length of 40 nm or more. The reference is a wide-swing cascode, the dn sinks are cascoded, and the up sources are set by a replica amplifier held at vctrl.
+
+**Code-dependent current error.** With one shared reference cascode the error was +5% at code 0 and -0.5% at code 7, because the cascode ran at a different current density from the pump's. Each trim segment now has its own cascode.
+
+**Cascode gate bias.** It was first too low (y at 20 to 50 mV) and then too high (0.16 V). It is now 4 fins into 1 fin at 80 nm, which puts y near 0.12 V.
+
+**Weak dummy follower.** The unity-gain follower could not hold the dummy with 16-fin tails. The tails went to 48 fins.
+
+**Aborted pump benches.** A 57 ns pump deck stopped with "timestep too small" at a source edge with both trap and Gear integration. The pump benches run four-cycle decks with a 3.7 ps largest step.
+
+**Sixteen pumps in one DC deck.** The operating point stalled in gmin stepping, so each trim code has its own deck.
+
+**Static offset, not yet mended.** At zero phase error the pump delivers about -0.155 fC a cycle, so the loop locks with fb about 6 ps late. The likely cause is the different turn-on paths of the up and dn switches (a pass gate against an inverter), or unequal charge injection. It is not yet confirmed.
+
 ## Logic in the loop deck
 
 **No reset in co-simulation.** The accumulator's outputs stayed unknown in ngspice, because d_cosim starts every input at 0 with no falling edge, so the asynchronous reset never fired. The bench-only wrapper passes rst_n through an always_comb, which runs once at time zero and gives the reset its edge. The RTL is unchanged.
