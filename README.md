@@ -21,8 +21,8 @@ DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not ye
 
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted). Each was printed by the bench named in the last column in the `signoff run`
-that `.ci/run` made on a clean clone of commit e6db944 with an empty HOME, which ended SIGNOFF
-OPEN. The loop bench names its two runs, described under "Closed-loop runs". The loop power row
+that `.ci/run` made on clean clones of commits e6db944 and 098c1d4 with an empty HOME. Both ended
+SIGNOFF OPEN with identical figures. The loop bench names its two runs, described under "Closed-loop runs". The loop power row
 is judged at tt only, so signoff records no ss or ff value for it.
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
@@ -105,6 +105,6 @@ CI uses the two runs above.
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending. On this 8-core machine the whole of it took 2486 s (41
-minutes) on a clean clone of commit e6db944, of which the loop bench at three corners side by side
-was the longest part; CI's limit is two hours.
+signoff/, and prints signoff/pending. On this 8-core machine the whole of it took 2486 s on a
+clean clone of commit e6db944 and 2259 s (38 minutes) on one of commit 098c1d4. The loop bench at
+three corners side by side is the longest part. CI's limit is two hours.

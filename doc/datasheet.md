@@ -77,8 +77,8 @@ model gives each of the four phases its own edge errors.
 
 ## Results
 
-The sign-off rows, from the `signoff run` that `.ci/run` made on a clean clone of commit e6db944,
-at each corner on the schematic (no layout is drawn):
+The sign-off rows, from the `signoff run` that `.ci/run` made on clean clones of commits e6db944
+and 098c1d4 (identical figures), at each corner on the schematic (no layout is drawn):
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
