@@ -1,7 +1,6 @@
 import sys
 import time
 
-import numpy as np
 
 from benches import loop, measure, spice
 
