@@ -1,7 +1,6 @@
 import sys
 import time
 
-
 from benches import loop, measure, spice
 
 
