@@ -87,3 +87,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **A bare phase step settles too slowly for CI.** From a 120 ps phase step alone, the linear loop leaves the phase error above 10 ps for about 600 ns, through its two slow modes near the filter's zero, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step. The settling run now also presets vctrl and the filter's integrating node so that the start has no component in the two slow modes, which leaves the fast mode (about 7 MHz) to settle the error in tens of nanoseconds.
 
 **Unloaded logic clock.** The DTC's last output drove only the XSPICE bridge in the first loop deck, so the node had almost no capacitance, overshot to 0.73 V and stalled the time step at every edge. The loop decks now load last with the logic's clock buffer, early and in_window with a logic input each, and the bias block's current outputs with their users' diodes, after which the 3 ps step runs through.
+
+**Start error short of the target.** The first settling runs began at 72 ps instead of 120 ps. The preset filter voltages moved the oscillator's frequency from time zero, and the filter relaxed through R while the phase detector was still held in reset, so the feedback edge drifted before the first comparison. The bench now finds the filter voltages by evolving the wanted state back over the held time, and places the reference from a pre-run made with those same voltages.
+
+**Locked lag of 13 ps instead of 40 ps.** The reference was placed from the source's time, but the PFD compares at its own ref pin, about 27 ps later behind the pad and two inverters. The pre-runs now measure that path delay and the reference is placed against it.
+
+**No retry after a stalled step.** The bench script read ngspice's non-zero exit code before the log, so a "timestep too small" abort was reported as a bare exit code and the shorter-step retry never ran. The log is now read first, so the abort is named and retried.
