@@ -49,6 +49,9 @@ def logic_lines(
 ):
     """SPICE lines that run the loop logic in d_cosim between analog nets.
 
+    folder must be the deck's own run folder: ngspice lowers the case of the netlist, so the
+    image is named relative to the folder, never by its absolute path.
+
     modulus and code list their nets from the most significant bit down. Every
     d_cosim instance in a deck needs its own irreversible number, and only one of
     them can be an Icarus image."""
@@ -60,7 +63,7 @@ def logic_lines(
         [
             f".model {name}_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12",
             f".model {name}_output dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p",
-            f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{image}"] delay={delay:.6g} irreversible={irreversible}',
+            f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay={delay:.6g} irreversible={irreversible}',
             f"a{name}_input [{clk} {rst_n}] [{name}_clk {name}_rst_n] {name}_input",
             f"a{name} [{name}_clk {name}_rst_n] [{' '.join(outputs)}] {name}_cosim",
             f"a{name}_output [{' '.join(outputs)}] [{' '.join(list(modulus) + list(code))}] {name}_output",

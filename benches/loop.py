@@ -190,7 +190,7 @@ def settling_deck(corner, preset, folder, reference_first, pfd_release, stop, vc
     return DRIVERS + common_lines(corner, preset, reference_first, pfd_release, vctrl, integ) + phase_lines + f"""
 .model settle_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 .model settle_output dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=15p t_fall=15p
-.model settle_cosim d_cosim simulation="ivlng" sim_args=["{image}"] delay=20p irreversible=1
+.model settle_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=20p irreversible=1
 asettle_input [last rst_n] [last_digital rst_n_digital] settle_input
 asettle [iclk last_digital rst_n_digital] [{digital}] settle_cosim
 asettle_output [{digital}] [{analog}] settle_output

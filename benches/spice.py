@@ -35,6 +35,8 @@ ERROR_PATTERNS = [
         r"unknown (?:subckt|model|parameter)",
         r"no such vector",
         r"is not available or has zero length",
+        r"unable to open input file",
+        r"mismatched xspice/co-simulator",
     )
 ]
 

@@ -29,6 +29,8 @@ def test_missing_value_fails():
         "tran simulation(s) aborted",
         "Error on line 12 or its substitute:",
         "measure tq failed!",
+        "/tmp/run/loop_logic.vvp: Unable to open input file.",
+        "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.",
     ],
 )
 def test_errors_fail(line):
