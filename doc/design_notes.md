@@ -93,3 +93,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Locked lag of 13 ps instead of 40 ps.** The reference was placed from the source's time, but the PFD compares at its own ref pin, about 27 ps later behind the pad and two inverters. The pre-runs now measure that path delay and the reference is placed against it.
 
 **No retry after a stalled step.** The bench script read ngspice's non-zero exit code before the log, so a "timestep too small" abort was reported as a bare exit code and the shorter-step retry never ran. The log is now read first, so the abort is named and retried.
+
+**Logic image not found in a folder with capitals.** In a clone whose path held capital letters the d_cosim tests read every logic output as 0. ngspice lowers the case of the netlist, so the absolute path of the Icarus image no longer named the file, and ngspice only warned. The decks now name the image relative to their run folder, and the bench script fails on "Unable to open input file" and on a co-simulator with mismatched port counts.
