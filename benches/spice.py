@@ -149,7 +149,7 @@ def local_corner(name="tt", folder=None, cwire=None):
 def corner():
     if os.environ.get("SIGNOFF_DIR"):
         return corner_from_env()
-    return local_corner(os.environ.get("DAEDAL_CORNER", "tt"))
+    return local_corner(os.environ.get("DAEDAL_CORNER", "tt"), folder=os.environ.get("DAEDAL_RUN_DIR"))
 
 
 def simulate(corner, name, body, measures=(), timeout=1800, extra_init=""):
@@ -206,7 +206,8 @@ def parse_log(text, measures, name, returncode=0):
 
 def run_many(jobs, workers=None):
     """Run (function, args) pairs side by side, one ngspice thread each."""
-    workers = workers or int(os.environ.get("DAEDAL_JOBS", "2"))
+    cores = len(os.sched_getaffinity(0))
+    workers = workers or min(int(os.environ.get("DAEDAL_JOBS", "2")), cores)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(fn, *args) for fn, args in jobs]
         return [f.result() for f in futures]
