@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+
+from benches import dtc, measure, mmd_check, pump, spice, vco
+from benches.spice import SimulationError
+
+REFERENCE_HZ = 250e6
+CROSSOVER_HZ = 1.7e6
+FILTER_R = 4e3
+BAND_BITS = 5
+WINDOW_MARGIN = 0.2
+TABLE_POINTS = 5
+ICP_CODES = range(8)
+MMD_MODULUS = 9
+DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
+
+
+def choose_band(corner, target_hz):
+    """Binary search at mid-window as the band search does, then the nearer neighbour."""
+    vmid = corner.vdd / 2
+    low, high = 0, 2**BAND_BITS - 1
+    seen = {}
+
+    def f_i(band):
+        if band not in seen:
+            seen[band] = vco.frequency(corner, band, vmid)[0] / 2
+        return seen[band]
+
+    while low < high:
+        middle = (low + high) // 2
+        if f_i(middle) > target_hz:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [b for b in (low - 1, low) if 0 <= b < 2**BAND_BITS]
+    return min(candidates, key=lambda b: abs(f_i(b) - target_hz))
+
+
+def tuning_table(corner, band):
+    """I-clock frequency at evenly spaced control voltages across the window, as (vctrl, f_I) pairs."""
+    controls = np.linspace(WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, TABLE_POINTS)
+    results = spice.run_many([(vco.frequency, (corner, band, float(v))) for v in controls])
+    return [(float(v), float(r[0]) / 2) for v, r in zip(controls, results)]
+
+
+def operating_point_from(table, target_hz):
+    """vctrl that gives target_hz on a tuning table, and k_f = (df/dvctrl) / f there in 1/V."""
+    controls = np.array([v for v, _ in table], dtype=float)
+    freqs = np.array([f for _, f in table], dtype=float)
+    if controls.size < 3 or not (np.all(np.isfinite(controls)) and np.all(np.isfinite(freqs))):
+        raise measure.MeasurementError("a tuning table needs three or more finite points")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasurementError("the tuning table does not rise with vctrl")
+    if not freqs[0] <= target_hz <= freqs[-1]:
+        raise SimulationError(
+            f"the band spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9} GHz"
+        )
+    vctrl = float(np.interp(target_hz, freqs, controls))
+    slope = np.gradient(freqs, controls)
+    return vctrl, float(np.interp(vctrl, controls, slope) / target_hz)
+
+
+def operating_point(corner, band, target_hz):
+    return operating_point_from(tuning_table(corner, band), target_hz)
+
+
+def dtc_steps(corner):
+    """Fine step, coarse step and code-0 delay of the DTC at this corner (s), from three static codes."""
+    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code))) for code in DTC_CODES]))
+    delay = [results[code]["delay"] for code in DTC_CODES]
+    return steps_from(delay)
+
+
+def steps_from(delay):
+    zero, fine_top, coarse_top = delay
+    lsb = (fine_top - zero) / dtc.FINE_TOP
+    coarse = (coarse_top - zero) / (dtc.COARSE_TAPS - 1)
+    if not (lsb > 0 and coarse > 0 and zero > 0):
+        raise SimulationError(f"dtc delays do not rise with the code: {delay}")
+    return lsb, coarse, zero
+
+
+def mmd_delay(corner, f_i_hz):
+    """Clock-to-div delay of the transistor MMD at this corner (s), for its behavioural twin."""
+    period = 1 / f_i_hz
+    stop = mmd_check.RESET_RELEASE + (2 * MMD_MODULUS + 2) * period
+    name = f"mmd_delay_{round(f_i_hz / 1e6)}mhz"
+    time, clock, _, div, _ = mmd_check.simulate(corner, name, f_i_hz, [MMD_MODULUS], [], stop)
+    level = corner.vdd / 2
+    rises = measure.edges(time, div, level)
+    rises = rises[rises > mmd_check.RESET_RELEASE]
+    cycles = mmd_check.div_cycles(
+        measure.edges(time, clock, level), rises, measure.edges(time, div, level, rising=False)
+    )
+    if not cycles or any(c["clocks"] != MMD_MODULUS for c in cycles):
+        raise SimulationError(f"mmd at modulus {MMD_MODULUS} gave {[c['clocks'] for c in cycles]} clocks")
+    return float(np.median([c["delay"] for c in cycles]))
+
+
+def pump_current(corner, code, vctrl):
+    """Measured I_cp (A) at one trim code with vctrl held: the mean of the up and dn currents."""
+    name = f"pump_current_{round(vctrl * 1e4):04d}"
+    row = pump.cp_currents(corner, code=code, vctrl_values=(vctrl,), name=name)[code]
+    return mean_current(row["up"][0], row["dn"][0])
+
+
+def mean_current(up, dn):
+    if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
+        raise measure.MeasurementError(f"pump currents up {up} and dn {dn} are not both positive")
+    return float(up + dn) / 2
+
+
+def icp_target(corner, k_f):
+    """I_cp that puts the crossover I_cp R k_f f_ref / 2 pi at its design value."""
+    if not (np.isfinite(k_f) and k_f > 0):
+        raise measure.MeasurementError(f"k_f {k_f} is not positive")
+    return 2 * math.pi * CROSSOVER_HZ / (FILTER_R * corner.rscale * k_f * REFERENCE_HZ)
+
+
+def nearest_code(currents, target):
+    """Trim code whose current is nearest the target on a log scale, and that current."""
+    currents = [float(i) for i in currents]
+    if len(currents) != len(ICP_CODES) or not all(np.isfinite(i) and i > 0 for i in currents):
+        raise measure.MeasurementError(f"need {len(ICP_CODES)} positive pump currents, got {currents}")
+    if any(b <= a for a, b in zip(currents, currents[1:])):
+        raise measure.MeasurementError("pump current does not rise with the trim code")
+    code = min(ICP_CODES, key=lambda k: abs(math.log(currents[k] / target)))
+    return code, currents[code]
+
+
+def choose_icp_code(corner, k_f, vctrl):
+    """Trim code and its measured I_cp (A) for the design crossover at this k_f.
+
+    Every code is measured at the operating vctrl, so the choice follows the pump as built;
+    I_cp R does not move with rscale, so the code follows k_f alone."""
+    target = icp_target(corner, k_f)
+    currents = spice.run_many([(pump_current, (corner, code, vctrl)) for code in ICP_CODES])
+    return nearest_code(currents, target)

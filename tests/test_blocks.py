@@ -1,0 +1,128 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.measure import MeasurementError
+from benches.spice import Corner, SimulationError
+
+
+def corner(rscale=1.0, vdd=0.7):
+    return Corner("tt", "tt", vdd, 25, rscale, 1.0, 1.5e-16, None, None, None)
+
+
+@pytest.mark.parametrize("target, expected", [(2.40e9, 4), (2.33e9, 5), (2.38e9, 4), (2.36e9, 5)])
+def test_choose_band_picks_the_nearer_band(monkeypatch, target, expected):
+    table = {b: 2 * (2.6e9 - 0.05e9 * b) for b in range(32)}
+    calls = []
+
+    def fake(c, band, vctrl):
+        calls.append(band)
+        return table[band], 0.0
+
+    monkeypatch.setattr(blocks.vco, "frequency", fake)
+    assert blocks.choose_band(corner(), target) == expected
+    assert len(set(calls)) <= 7
+
+
+def test_tuning_table_halves_the_vco_frequency(monkeypatch):
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (4e9 + 2e9 * v, 1e-3))
+    table = blocks.tuning_table(corner(), 3)
+    assert [v for v, _ in table] == pytest.approx([0.2, 0.275, 0.35, 0.425, 0.5])
+    assert table[2][1] == pytest.approx((4e9 + 0.7e9) / 2)
+
+
+def test_operating_point_known_answer():
+    table = [(v, 2.0e9 * (1 + 0.5 * (v - 0.2))) for v in (0.2, 0.3, 0.4, 0.5)]
+    vctrl, k_f = blocks.operating_point_from(table, 2.2e9)
+    assert vctrl == pytest.approx(0.4)
+    assert k_f == pytest.approx(1e9 / 2.2e9)
+
+
+def test_operating_point_outside_the_band_fails():
+    table = [(0.2, 2.0e9), (0.35, 2.2e9), (0.5, 2.3e9)]
+    with pytest.raises(SimulationError):
+        blocks.operating_point_from(table, 2.4e9)
+
+
+@pytest.mark.parametrize("table", [
+    [(0.2, 2.0e9), (0.35, 2.2e9)],
+    [(0.2, 2.0e9), (0.35, 1.9e9), (0.5, 2.3e9)],
+    [(0.2, 2.0e9), (0.35, float("nan")), (0.5, 2.3e9)],
+    [(0.35, 2.0e9), (0.2, 2.2e9), (0.5, 2.3e9)],
+])
+def test_operating_point_garbled_table_fails(table):
+    with pytest.raises(MeasurementError):
+        blocks.operating_point_from(table, 2.1e9)
+
+
+def test_dtc_steps_known_answer():
+    lsb, coarse, zero = blocks.steps_from([100e-12, 100e-12 + 63 * 2e-12, 100e-12 + 15 * 80e-12])
+    assert lsb == pytest.approx(2e-12)
+    assert coarse == pytest.approx(80e-12)
+    assert zero == pytest.approx(100e-12)
+
+
+def test_dtc_steps_falling_delay_fails():
+    with pytest.raises(SimulationError):
+        blocks.steps_from([100e-12, 90e-12, 900e-12])
+
+
+def test_mean_current_and_garbled_current():
+    assert blocks.mean_current(30e-6, 26e-6) == pytest.approx(28e-6)
+    for up, dn in ((30e-6, -26e-6), (float("nan"), 26e-6), (0.0, 26e-6)):
+        with pytest.raises(MeasurementError):
+            blocks.mean_current(up, dn)
+
+
+def test_icp_target_tracks_resistor_and_gain():
+    nominal = blocks.icp_target(corner(), 0.4)
+    assert nominal * 4e3 * 0.4 * 250e6 / (2 * math.pi) == pytest.approx(1.7e6)
+    assert blocks.icp_target(corner(rscale=1.2), 0.4) == pytest.approx(nominal / 1.2)
+    assert blocks.icp_target(corner(), 0.8) == pytest.approx(nominal / 2)
+    with pytest.raises(MeasurementError):
+        blocks.icp_target(corner(), 0.0)
+
+
+def test_nearest_code_is_chosen_from_the_measured_currents():
+    currents = [16e-6 * 1.155**k for k in range(8)]
+    assert blocks.nearest_code(currents, 27e-6) == (4, pytest.approx(currents[4]))
+    shifted = [i * 1.21 for i in currents]
+    code, current = blocks.nearest_code(shifted, 27e-6)
+    assert code == 2
+    assert current == pytest.approx(shifted[2])
+
+
+def test_nearest_code_at_the_rails():
+    currents = [16e-6 * 1.155**k for k in range(8)]
+    assert blocks.nearest_code(currents, 5e-6)[0] == 0
+    assert blocks.nearest_code(currents, 90e-6)[0] == 7
+
+
+@pytest.mark.parametrize("currents", [
+    [16e-6 * 1.155**k for k in range(7)],
+    [16e-6 * 1.155**k for k in range(7)] + [1e-6],
+    [float("nan")] + [16e-6 * 1.155**k for k in range(1, 8)],
+])
+def test_nearest_code_garbled_currents_fail(currents):
+    with pytest.raises(MeasurementError):
+        blocks.nearest_code(currents, 27e-6)
+
+
+def test_choose_icp_code_uses_the_pump_at_the_corner(monkeypatch):
+    seen = []
+
+    def fake(c, code, vctrl):
+        seen.append((code, vctrl))
+        return 16e-6 * 1.155**code * (c.vdd / 0.7) / c.rscale
+
+    monkeypatch.setattr(blocks, "pump_current", fake)
+    slow = corner(rscale=1.2, vdd=0.665)
+    code, current = blocks.choose_icp_code(slow, 0.5, 0.31)
+    assert sorted(seen) == [(k, 0.31) for k in range(8)]
+    target = blocks.icp_target(slow, 0.5)
+    assert current == pytest.approx(fake(slow, code, 0.31))
+    others = [fake(slow, k, 0.31) for k in range(8)]
+    assert all(abs(math.log(current / target)) <= abs(math.log(i / target)) + 1e-12 for i in others)
+    assert np.isclose(current * 4e3 * 1.2, 16e-6 * 1.155**code * 0.95 * 4e3)
