@@ -1,6 +1,8 @@
 import numpy as np
 from scipy.optimize import brentq
-from scipy.signal import lti, step as lti_step
+from scipy.signal import lfilter, lti, step as lti_step
+
+from model.filter import advance
 
 
 def filter_impedance(p, s):
@@ -87,3 +89,91 @@ def linear_step_response(p, lag_s, cycles):
     time = np.arange(cycles) * p.period
     _, response = lti_step(error, T=time)
     return p.pump_offset + (lag_s - p.pump_offset) * response
+
+
+def sampled_step_response(p, lag_s, cycles):
+    """Error at each reference edge of the linear sampled loop: the inverse z transform of
+    lag_s / (1 + L(z)), with L(z) over the common denominator (z - 1)^2 (z - a)."""
+    total = p.c1 + p.c2
+    tau = p.r * p.c1 * p.c2 / total
+    a = np.exp(-p.period / tau)
+    resistive = p.r * (p.c1 / total) ** 2
+    denominator = np.polymul(np.polymul([1.0, -1.0], [1.0, -1.0]), [1.0, -a])
+    numerator = p.icp * p.k_f * np.polymul(
+        [1.0, 0.0], np.polyadd(np.array([1.0, -a]) * p.period / total, np.array([1.0, -1.0]) * resistive * (1 - a))
+    )
+    steps = np.full(cycles, lag_s - p.pump_offset)
+    return p.pump_offset + lfilter(denominator, np.polyadd(denominator, numerator), steps)
+
+
+class EventLoop:
+    """The loop one reference cycle at a time, exact between edges.
+
+    The state is the feedback lag x (s) and the filter's deviations from the locked state.
+    x changes at -k_f (vctrl - vctrl_locked). The divider and DTC pass the oscillator's
+    crossing on after the path delay D, so the feedback edge of reference edge t_k falls
+    where t - t_k = x(t - D). Each comparison drives a net pump pulse of width
+    |e - pump_offset| from the earlier of the two edges."""
+
+    def __init__(self, p, lag_s):
+        self.p = p
+        self.delay = p.mmd_delay + p.dtc_code0_delay
+        self.time = -p.period
+        self.lag = lag_s
+        self.v = 0.0
+        self.vint = 0.0
+
+    def _evolve(self, current, duration, v=None, vint=None, lag=None):
+        v = self.v if v is None else v
+        vint = self.vint if vint is None else vint
+        lag = self.lag if lag is None else lag
+        v, vint, integral = advance(self.p.r, self.p.c1, self.p.c2, v, vint, current, duration)
+        return lag - self.p.k_f * integral, v, vint
+
+    def _lag_at(self, start, error, t):
+        """Lag at time t with the pulse of this error starting at start."""
+        p = self.p
+        if t <= start:
+            return self._evolve(0.0, t - self.time)[0]
+        width = abs(error - p.pump_offset)
+        current = p.icp if error > p.pump_offset else -p.icp
+        lag, v, vint = self._evolve(0.0, start - self.time)
+        inside = min(t - start, width)
+        lag, v, vint = self._evolve(current, inside, v, vint, lag)
+        if t - start > width:
+            lag = self._evolve(0.0, t - start - width, v, vint, lag)[0]
+        return lag
+
+    def compare(self, reference_time):
+        error = self._evolve(0.0, reference_time - self.delay - self.time)[0]
+        start = reference_time if error >= 0 else None
+        for _ in range(60):
+            pulse_start = reference_time + min(error, 0.0) if start is None else start
+            updated = self._lag_at(pulse_start, error, reference_time + error - self.delay)
+            if abs(updated - error) < 1e-19:
+                break
+            error = updated
+        self._pulse(reference_time + min(error, 0.0), error)
+        return error
+
+    def _pulse(self, start, error):
+        p = self.p
+        width = abs(error - p.pump_offset)
+        current = p.icp if error > p.pump_offset else -p.icp
+        self.lag, self.v, self.vint = self._evolve(0.0, start - self.time)
+        self.time = start
+        self.lag, self.v, self.vint = self._evolve(current, width)
+        self.time = start + width
+
+
+def step_response(p, lag_s, cycles):
+    """Feedback-minus-reference error (s) at each of cycles reference edges after a step.
+
+    The filter starts in its locked state and only the reference moves, so the first
+    comparison sees lag_s. An up pulse that starts more than the path delay before the
+    feedback edge speeds the oscillator before that edge, so the starting lag is raised by
+    that drift."""
+    probe = EventLoop(p, 0.0)
+    drift = probe._lag_at(0.0, lag_s, lag_s - probe.delay) if lag_s > 0 else 0.0
+    loop = EventLoop(p, lag_s - drift)
+    return np.array([loop.compare(k * p.period) for k in range(cycles)])

@@ -2,8 +2,6 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from benches import loop as loop_bench
-from benches.spice import Corner
 from model import loop
 from model.parameters import LoopParameters, plan_values
 
@@ -79,10 +77,19 @@ def test_larger_c2_lowers_the_margin_and_smaller_raises_it():
     assert large < 50
 
 
-def test_linear_step_matches_the_loop_bench_matrix():
+def averaged_matrix(p):
+    return np.array(
+        [
+            [0.0, -p.k_f, 0.0],
+            [p.icp / (p.c2 * p.period), -1 / (p.r * p.c2), 1 / (p.r * p.c2)],
+            [0.0, 1 / (p.r * p.c1), -1 / (p.r * p.c1)],
+        ]
+    )
+
+
+def test_linear_step_matches_the_averaged_state_matrix():
     p = plan_values()
-    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, None, None, None)
-    matrix = loop_bench.loop_matrix(p.k_f, p.icp, corner)
+    matrix = averaged_matrix(p)
     cycles = 150
     reference = np.array([(expm(matrix * k * p.period) @ [120e-12, 0, 0])[0] for k in range(cycles)])
     response = loop.linear_step_response(p, 120e-12, cycles)
@@ -105,3 +112,60 @@ def test_parameters_refuse_a_garbled_value(name, value):
 def test_parameters_need_every_measured_value():
     with pytest.raises(TypeError):
         LoopParameters(ratio=9.6, k_f=0.4, icp=27e-6, r=4e3, c1=90e-12, c2=4.5e-12)
+
+
+def first_zero_crossing(errors, period):
+    index = np.nonzero(errors < 0)[0][0]
+    before, after = errors[index - 1], errors[index]
+    return (index - 1 + before / (before - after)) * period
+
+
+def test_small_step_matches_the_sampled_linear_loop():
+    p = plan_values()
+    event = loop.step_response(p, 1e-12, 400)
+    sampled = loop.sampled_step_response(p, 1e-12, 400)
+    assert np.max(np.abs(event - sampled)) < 1e-3 * 1e-12
+
+
+def test_small_step_matches_the_inverse_transform_of_the_averaged_loop():
+    p = plan_values()
+    event = loop.step_response(p, 1e-12, 400)
+    averaged = loop.linear_step_response(p, 1e-12, 400)
+    assert np.max(np.abs(event - averaged)) < 0.025 * 1e-12
+
+
+def test_step_of_120_ps_at_the_plan_values():
+    p = plan_values()
+    errors = loop.step_response(p, 120e-12, 400)
+    assert errors[0] == pytest.approx(120e-12, abs=1e-18)
+    assert 160e-9 < first_zero_crossing(errors, p.period) < 185e-9
+    assert 0.14 < -errors.min() / 120e-12 < 0.19
+    assert abs(errors[-1]) < 1e-12
+
+
+def test_step_response_crosses_sooner_with_twice_the_pump_current():
+    nominal = first_zero_crossing(loop.step_response(plan_values(), 120e-12, 400), 4e-9)
+    doubled = first_zero_crossing(loop.step_response(plan_values(icp=54e-6), 120e-12, 400), 4e-9)
+    assert doubled < 0.75 * nominal
+
+
+def test_lead_and_lag_steps_mirror():
+    p = plan_values()
+    lag = loop.step_response(p, 60e-12, 300)
+    lead = loop.step_response(p, -60e-12, 300)
+    assert lead[0] == pytest.approx(-60e-12)
+    assert np.max(np.abs(lag + lead)) < 0.01 * 60e-12
+
+
+def test_step_settles_to_the_static_offset():
+    p = plan_values(pump_offset=6e-12)
+    errors = loop.step_response(p, 120e-12, 1500)
+    assert errors[0] == pytest.approx(120e-12, abs=1e-18)
+    assert errors[-1] == pytest.approx(6e-12, abs=0.05e-12)
+    assert errors.min() < 6e-12 - 0.1 * 114e-12
+
+
+def test_locked_loop_stays_at_the_offset():
+    p = plan_values(pump_offset=-4e-12)
+    errors = loop.step_response(p, -4e-12, 50)
+    assert np.max(np.abs(errors + 4e-12)) < 1e-18

@@ -1,0 +1,171 @@
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model.filter import advance, advance_forced
+
+BANDS = 32
+ICP_CODES = 8
+FINE_BITS = 6
+
+
+@dataclass(kw_only=True)
+class PlantParameters:
+    """The analog loop at one corner as the logic sees it, in SI units.
+
+    band_frequency and band_k_f give each band's I frequency at v_mid and its fractional gain,
+    so f_I = band_frequency (1 + band_k_f (vctrl - v_mid)). early reads 1 when the feedback
+    edge lags the reference by more than early_offset plus the trim's delay."""
+
+    f_ref: float = 250e6
+    vdd: float
+    v_low: float
+    v_mid: float
+    v_high: float
+    band_frequency: list
+    band_k_f: list
+    icp: list
+    r: float
+    c1: float
+    c2: float
+    dtc_lsb: float
+    dtc_coarse_step: float
+    dtc_code0_delay: float
+    dtc_last_delay: float
+    mmd_delay: float
+    pump_offset: float = 0.0
+    early_offset: float = 0.0
+    early_trim_step: float = 1e-12
+    window: float = 50e-12
+    dtc_inl: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.band_frequency = [float(f) for f in self.band_frequency]
+        self.band_k_f = [float(k) for k in self.band_k_f]
+        self.icp = [float(i) for i in self.icp]
+        self.dtc_inl = [float(x) for x in self.dtc_inl]
+        if len(self.band_frequency) != BANDS or len(self.band_k_f) != BANDS:
+            raise ValueError(f"need {BANDS} band frequencies and gains")
+        if len(self.icp) != ICP_CODES:
+            raise ValueError(f"need {ICP_CODES} pump currents")
+        if self.dtc_inl and len(self.dtc_inl) != 1 << (FINE_BITS + 4):
+            raise ValueError("dtc_inl needs one value a code")
+        checked = self.band_frequency + self.icp + [self.f_ref, self.vdd, self.r, self.c1, self.c2]
+        if not all(np.isfinite(x) and x > 0 for x in checked):
+            raise ValueError("frequencies, currents and passives must be positive and finite")
+        if not all(np.isfinite(k) and k > 0 for k in self.band_k_f):
+            raise ValueError("every band's k_f must be positive")
+        if not 0 < self.v_low < self.v_mid < self.v_high < self.vdd:
+            raise ValueError("the taps must lie in order inside the supply")
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def load(cls, path):
+        return cls(**json.loads(Path(path).read_text()))
+
+
+class Plant:
+    """Oscillator, dividers, DTC, PFD, pump and filter, stepped from one event to the next.
+
+    The state is the time of the last committed event, vctrl, the integrating node, and the
+    I phase in cycles. The target phase of each div edge is the last one plus the modulus, so
+    the count carries no rounding from edge to edge."""
+
+    def __init__(self, parameters):
+        self.p = parameters
+        self.band = 0
+        self.icp_code = 0
+        self.force = 0
+        self.early_trim = 0
+        self.reset()
+
+    def reset(self, time=0.0):
+        self.time = time
+        self.v = self.p.v_mid
+        self.vint = self.p.v_mid
+        self.phase = 0.0
+        self.target = 0.0
+
+    @property
+    def vctrl(self):
+        return self.v
+
+    def frequency(self, v):
+        p = self.p
+        return p.band_frequency[self.band] * (1 + p.band_k_f[self.band] * (v - p.v_mid))
+
+    def tap(self):
+        return {1: self.p.v_low, 2: self.p.v_mid, 3: self.p.v_high}[self.force]
+
+    def _evolve(self, current, duration):
+        """vctrl, the integrating node and the I phase after duration."""
+        p = self.p
+        if self.force:
+            v, vint, integral = advance_forced(p.r, p.c1, self.tap(), self.vint, duration)
+        else:
+            v, vint, integral = advance(p.r, p.c1, p.c2, self.v, self.vint, current, duration)
+        f_mid = p.band_frequency[self.band]
+        k_f = p.band_k_f[self.band]
+        phase = self.phase + f_mid * (duration + k_f * (integral - p.v_mid * duration))
+        return v, vint, phase
+
+    def _commit(self, current, duration):
+        self.v, self.vint, self.phase = self._evolve(current, duration)
+        self.v = min(max(self.v, 0.0), self.p.vdd)
+        self.vint = min(max(self.vint, 0.0), self.p.vdd)
+        self.time += duration
+
+    def next_div_edge(self, modulus):
+        """Time of the div edge that ends the next modulus I cycles."""
+        if not 1 <= modulus <= 31:
+            raise ValueError(f"modulus {modulus} out of range")
+        self.target += modulus
+        v_now = self.tap() if self.force else self.v
+        duration = (self.target - self.phase) / self.frequency(v_now)
+        for _ in range(40):
+            v, _, phase = self._evolve(0.0, duration)
+            step = (self.target - phase) / self.frequency(v)
+            duration += step
+            if abs(step) < 1e-19:
+                break
+        else:
+            raise RuntimeError("the I phase did not converge on the div edge")
+        return self.time + duration + self.p.mmd_delay
+
+    def dtc_delay(self, code):
+        p = self.p
+        if not 0 <= code < 1 << (FINE_BITS + 4):
+            raise ValueError(f"dtc code {code} out of range")
+        coarse, fine = code >> FINE_BITS, code & ((1 << FINE_BITS) - 1)
+        inl = p.dtc_inl[code] if p.dtc_inl else 0.0
+        return p.dtc_code0_delay + coarse * p.dtc_coarse_step + fine * p.dtc_lsb + inl
+
+    def feedback_edge(self, t_div, code):
+        return t_div + self.dtc_delay(code)
+
+    def last_edge(self, t_div):
+        """The DTC's last output, which clocks the logic that sets the next code."""
+        return t_div + self.p.dtc_last_delay
+
+    def compare(self, t_ref, t_fb):
+        """One phase comparison: the flags, and the pump's net charge on the filter.
+
+        The net pulse runs from the earlier edge for |error - pump_offset|. A pulse that would
+        start before the last committed event starts at it instead."""
+        p = self.p
+        error = t_fb - t_ref
+        early = int(error > p.early_offset + self.early_trim * p.early_trim_step)
+        in_window = int(abs(error) < p.window)
+        start = max(min(t_ref, t_fb), self.time)
+        if self.force:
+            self._commit(0.0, start - self.time)
+            return early, in_window
+        width = abs(error - p.pump_offset)
+        current = p.icp[self.icp_code] * (1.0 if error > p.pump_offset else -1.0)
+        self._commit(0.0, start - self.time)
+        self._commit(current, width)
+        return early, in_window

@@ -1,0 +1,173 @@
+import json
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.parameters import plan_values
+from model.plant import Plant, PlantParameters
+
+F_REF = 250e6
+
+
+def plant_values(**changes):
+    values = dict(
+        vdd=0.7,
+        v_low=0.2,
+        v_mid=0.35,
+        v_high=0.5,
+        band_frequency=[2.6e9 * 0.97**band for band in range(32)],
+        band_k_f=[0.4] * 32,
+        icp=[16e-6 * 1.155**code for code in range(8)],
+        r=4e3,
+        c1=90e-12,
+        c2=4.5e-12,
+        dtc_lsb=1.8e-12,
+        dtc_coarse_step=115e-12,
+        dtc_code0_delay=150e-12,
+        dtc_last_delay=300e-12,
+        mmd_delay=80e-12,
+    )
+    values.update(changes)
+    return PlantParameters(**values)
+
+
+def test_forced_taps_set_the_div_period():
+    plant = Plant(plant_values())
+    plant.band = 3
+    f_mid = 2.6e9 * 0.97**3
+    for force, v in [(1, 0.2), (2, 0.35), (3, 0.5)]:
+        plant.force = force
+        first = plant.next_div_edge(9)
+        plant.compare(first, first)
+        second = plant.next_div_edge(9)
+        plant.compare(second, second)
+        assert second - first == pytest.approx(9 / (f_mid * (1 + 0.4 * (v - 0.35))), rel=1e-9)
+        assert plant.vctrl == v
+
+
+def test_first_div_edge_counts_from_reset_and_adds_the_divider_delay():
+    plant = Plant(plant_values())
+    plant.force = 2
+    assert plant.next_div_edge(7) == pytest.approx(7 / 2.6e9 + 80e-12, rel=1e-12)
+
+
+def test_dtc_delay_splits_coarse_and_fine():
+    plant = Plant(plant_values())
+    assert plant.feedback_edge(1e-6, 0) == pytest.approx(1e-6 + 150e-12)
+    assert plant.feedback_edge(0.0, 64) == pytest.approx(150e-12 + 115e-12)
+    assert plant.feedback_edge(0.0, 3 * 64 + 5) == pytest.approx(150e-12 + 3 * 115e-12 + 5 * 1.8e-12)
+    assert plant.last_edge(1e-6) == pytest.approx(1e-6 + 300e-12)
+    with pytest.raises(ValueError):
+        plant.feedback_edge(0.0, 1024)
+
+
+def test_lag_raises_vctrl_and_lead_lowers_it():
+    late = Plant(plant_values())
+    late.compare(10e-9, 10e-9 + 40e-12)
+    early = Plant(plant_values())
+    early.compare(10e-9, 10e-9 - 40e-12)
+    charge = 16e-6 * 40e-12
+    assert late.vctrl - 0.35 == pytest.approx(charge / 4.5e-12, rel=0.05)
+    assert early.vctrl - 0.35 == pytest.approx(-charge / 4.5e-12, rel=0.05)
+
+
+def test_pump_current_follows_the_trim_code():
+    rises = []
+    for code in (0, 7):
+        plant = Plant(plant_values())
+        plant.icp_code = code
+        plant.compare(10e-9, 10e-9 + 40e-12)
+        rises.append(plant.vctrl - 0.35)
+    assert rises[1] / rises[0] == pytest.approx(1.155**7, rel=1e-3)
+
+
+def test_forced_plant_ignores_the_pump():
+    plant = Plant(plant_values())
+    plant.force = 2
+    plant.compare(10e-9, 10e-9 + 40e-12)
+    assert plant.vctrl == 0.35
+
+
+@pytest.mark.parametrize(
+    "error, trim, expected",
+    [(10e-12, 0, (1, 1)), (-10e-12, 0, (0, 1)), (60e-12, 0, (1, 0)), (-60e-12, 0, (0, 0)), (10e-12, 12, (0, 1))],
+)
+def test_flags(error, trim, expected):
+    plant = Plant(plant_values(early_offset=2e-12))
+    plant.early_trim = trim
+    assert plant.compare(10e-9, 10e-9 + error) == expected
+
+
+def test_static_offset_sets_the_locked_error():
+    plant = Plant(plant_values(pump_offset=6e-12))
+    plant.compare(10e-9, 10e-9 + 6e-12)
+    assert plant.vctrl == pytest.approx(0.35, abs=1e-12)
+
+
+def lock_run(plant, modulus, cycles, lag):
+    t_div = plant.next_div_edge(modulus)
+    t_fb = plant.feedback_edge(t_div, 0)
+    first = t_fb - lag
+    errors = []
+    for k in range(cycles):
+        t_ref = first + k / F_REF
+        errors.append(t_fb - t_ref)
+        plant.compare(t_ref, t_fb)
+        t_fb = plant.feedback_edge(plant.next_div_edge(modulus), 0)
+    return np.array(errors)
+
+
+def test_plant_step_matches_the_event_loop():
+    values = plant_values(pump_offset=5e-12)
+    values.band_frequency[4] = 9 * F_REF
+    plant = Plant(values)
+    plant.band = 4
+    plant.icp_code = 4
+    errors = lock_run(plant, 9, 300, 120e-12)
+    p = plan_values(icp=16e-6 * 1.155**4, pump_offset=5e-12, mmd_delay=80e-12, dtc_code0_delay=150e-12)
+    expected = loop.step_response(p, 120e-12, 300)
+    assert np.max(np.abs(errors - expected)) < 1e-16
+
+
+def test_plant_pulls_in_from_a_frequency_offset():
+    values = plant_values()
+    values.band_frequency[4] = 9 * F_REF * 1.002
+    plant = Plant(values)
+    plant.band = 4
+    plant.icp_code = 4
+    errors = lock_run(plant, 9, 3000, 0.0)
+    assert abs(errors[-1]) < 0.05e-12
+    assert plant.vctrl == pytest.approx(0.35 - 0.002 / 1.002 / 0.4, abs=1e-4)
+
+
+def test_parameters_round_trip_through_json(tmp_path):
+    values = plant_values(pump_offset=4e-12)
+    path = tmp_path / "plant.json"
+    values.save(path)
+    assert PlantParameters.load(path) == values
+
+
+def test_parameters_refuse_a_short_band_table(tmp_path):
+    path = tmp_path / "plant.json"
+    plant_values().save(path)
+    data = json.loads(path.read_text())
+    data["band_k_f"] = data["band_k_f"][:31]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        PlantParameters.load(path)
+
+
+def test_parameters_refuse_a_missing_field(tmp_path):
+    path = tmp_path / "plant.json"
+    plant_values().save(path)
+    data = json.loads(path.read_text())
+    del data["mmd_delay"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(TypeError):
+        PlantParameters.load(path)
+
+
+def test_parameters_refuse_taps_out_of_order():
+    with pytest.raises(ValueError):
+        plant_values(v_low=0.4)
