@@ -57,8 +57,11 @@ def operating_point_from(table, target_hz):
             f"the band spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9} GHz"
         )
     vctrl = float(np.interp(target_hz, freqs, controls))
-    slope = np.gradient(freqs, controls)
-    return vctrl, float(np.interp(vctrl, controls, slope) / target_hz)
+    # slope of the parabola through the three points nearest vctrl, since a kink in the curve
+    # further away would bend a slope taken across the whole table
+    nearest = np.sort(np.argsort(np.abs(controls - vctrl))[:3])
+    curve = np.polyfit(controls[nearest], freqs[nearest], 2)
+    return vctrl, float(np.polyval(np.polyder(curve), vctrl) / target_hz)
 
 
 def operating_point(corner, band, target_hz):
@@ -137,3 +140,24 @@ def choose_icp_code(corner, k_f, vctrl):
     target = icp_target(corner, k_f)
     currents = spice.run_many([(pump_current, (corner, code, vctrl)) for code in ICP_CODES])
     return nearest_code(currents, target)
+
+
+def pump_offset(corner, code, vctrl):
+    """Locked static offset of the PFD and pump (s, positive when feedback lags): the phase error at
+    which the net charge of a comparison is zero, from comparisons 10 ps either side of zero."""
+    errors_ps = [-10, 10]
+    name = f"pump_offset_{code}_{round(vctrl * 1e4):04d}"
+    run = pump.comparison_run(corner, errors_ps, code, vctrl, name)
+    return zero_charge_error(np.array(errors_ps) * 1e-12, run["charge"])
+
+
+def zero_charge_error(errors, charges):
+    """Error at which a straight line through (error, charge) crosses zero charge."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise measure.MeasurementError("need equal finite lists of two or more errors and charges")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise measure.MeasurementError("net charge does not rise with the feedback lag")
+    return float(-intercept / slope)

@@ -40,6 +40,17 @@ def test_operating_point_known_answer():
     assert k_f == pytest.approx(1e9 / 2.2e9)
 
 
+def test_operating_point_slope_is_local():
+    # a parabola from 0.275 V on, with a flat stretch below it that must not bend the slope
+    def f(v):
+        return 2.4e9 + 1.6e9 * (v - 0.35) - 2.0e9 * (v - 0.35) ** 2
+
+    table = [(0.2, 2.25e9)] + [(v, f(v)) for v in (0.275, 0.35, 0.425, 0.5)]
+    vctrl, k_f = blocks.operating_point_from(table, f(0.345))
+    assert vctrl == pytest.approx(0.345, abs=3e-3)
+    assert k_f == pytest.approx((1.6e9 - 4.0e9 * (vctrl - 0.35)) / f(0.345), rel=1e-6)
+
+
 def test_operating_point_outside_the_band_fails():
     table = [(0.2, 2.0e9), (0.35, 2.2e9), (0.5, 2.3e9)]
     with pytest.raises(SimulationError):
@@ -126,3 +137,17 @@ def test_choose_icp_code_uses_the_pump_at_the_corner(monkeypatch):
     others = [fake(slow, k, 0.31) for k in range(8)]
     assert all(abs(math.log(current / target)) <= abs(math.log(i / target)) + 1e-12 for i in others)
     assert np.isclose(current * 4e3 * 1.2, 16e-6 * 1.155**code * 0.95 * 4e3)
+
+
+def test_zero_charge_error_known_answer():
+    errors = np.array([-10e-12, 10e-12])
+    charges = 27e-6 * (errors - 6e-12)
+    assert blocks.zero_charge_error(errors, charges) == pytest.approx(6e-12)
+    assert blocks.zero_charge_error(errors[::-1], charges[::-1]) == pytest.approx(6e-12)
+    assert blocks.zero_charge_error(errors, 27e-6 * (errors + 4e-12)) == pytest.approx(-4e-12)
+
+
+@pytest.mark.parametrize("charges", [[1e-15, -1e-15], [1e-15, float("nan")], [1e-15]])
+def test_zero_charge_error_garbled_fails(charges):
+    with pytest.raises(MeasurementError):
+        blocks.zero_charge_error([-10e-12, 10e-12], charges)
