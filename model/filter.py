@@ -1,4 +1,4 @@
-import numpy as np
+import math
 
 
 def advance(r, c1, c2, v, vint, current, duration):
@@ -12,7 +12,7 @@ def advance(r, c1, c2, v, vint, current, duration):
     common = (c2 * v + c1 * vint) / total
     difference = v - vint
     settled = current * tau / c2
-    decay = np.exp(-duration / tau)
+    decay = math.exp(-duration / tau)
     common_end = common + current * duration / total
     difference_end = settled + (difference - settled) * decay
     v_end = common_end + c1 / total * difference_end
@@ -26,5 +26,5 @@ def advance(r, c1, c2, v, vint, current, duration):
 
 def advance_forced(r, c1, tap, vint, duration):
     """vctrl held at a tap: the integrating node relaxes toward it through R."""
-    vint_end = tap + (vint - tap) * np.exp(-duration / (r * c1))
+    vint_end = tap + (vint - tap) * math.exp(-duration / (r * c1))
     return tap, vint_end, tap * duration

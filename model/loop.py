@@ -144,12 +144,15 @@ class EventLoop:
             lag = self._evolve(0.0, t - start - width, v, vint, lag)[0]
         return lag
 
-    def compare(self, reference_time):
-        error = self._evolve(0.0, reference_time - self.delay - self.time)[0]
+    def compare(self, reference_time, extra_delay=0.0):
+        """Error of the feedback edge at this reference edge, with extra_delay added to the
+        path after the oscillator (the DTC's departure from its ideal delay)."""
+        delay = self.delay + extra_delay
+        error = extra_delay + self._evolve(0.0, reference_time - delay - self.time)[0]
         start = reference_time if error >= 0 else None
         for _ in range(60):
             pulse_start = reference_time + min(error, 0.0) if start is None else start
-            updated = self._lag_at(pulse_start, error, reference_time + error - self.delay)
+            updated = extra_delay + self._lag_at(pulse_start, error, reference_time + error - delay)
             if abs(updated - error) < 1e-19:
                 break
             error = updated
