@@ -1,0 +1,149 @@
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+from xml.etree import ElementTree
+
+from benches.spice import ROOT, SimulationError
+
+SOURCES = [
+    "synchroniser.sv", "band_search.sv", "frac_accum.sv", "dtc_lms.sv", "icp_trim.sv",
+    "lock_detect.sv", "regs.sv", "sequencer.sv", "pll_logic.sv",
+]
+TOP = "pll_logic"
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+
+    build_dir = Path(folder) / "build"
+    runner = get_runner("icarus")
+    try:
+        runner.build(
+            sources=[ROOT / "rtl" / name for name in SOURCES],
+            hdl_toplevel=TOP,
+            build_dir=build_dir,
+            timescale=("1ps", "1ps"),
+            always=True,
+            log_file=Path(folder) / "build.log",
+        )
+    except (SystemExit, RuntimeError) as exc:
+        raise SimulationError(f"the logic did not build ({exc}); see {Path(folder) / 'build.log'}") from exc
+    return build_dir
+
+
+def run_test(build_dir, folder, module, environment):
+    """One cocotb test module in its own folder; SimulationError unless it passed."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    try:
+        results = runner.test(
+            hdl_toplevel=TOP,
+            hdl_toplevel_lang="verilog",
+            test_module=module,
+            build_dir=build_dir,
+            test_dir=folder,
+            results_xml=str(folder / "results.xml"),
+            extra_env=environment,
+            seed=1,
+            log_file=folder / "sim.log",
+        )
+    except (SystemExit, RuntimeError) as exc:
+        raise SimulationError(f"{folder.name}: the simulator failed ({exc})") from exc
+    cases = list(ElementTree.parse(results).getroot().iter("testcase"))
+    if not cases:
+        raise SimulationError(f"{folder.name}: no test ran")
+    for case in cases:
+        failed = [child for child in case if child.tag in ("failure", "error")]
+        if failed:
+            raise SimulationError(f"{folder.name}: {failed[0].get('message') or 'failed'}; see {folder / 'sim.log'}")
+
+
+def workers():
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(int(os.environ.get("DAEDAL_JOBS", "2")), cores))
+
+
+def run_case(build_dir, folder, case):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    case_file = folder / "case.json"
+    result_file = folder / "result.json"
+    case_file.write_text(json.dumps(case, indent=1))
+    result_file.unlink(missing_ok=True)
+    run_test(build_dir, folder, "tests.logic.closed_loop", {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file)})
+    if not result_file.is_file():
+        raise SimulationError(f"{folder.name}: the bench wrote no result")
+    return json.loads(result_file.read_text())
+
+
+def reset_unknowns(build_dir, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result_file = folder / "result.json"
+    result_file.unlink(missing_ok=True)
+    run_test(build_dir, folder, "tests.logic.reset_check", {"LOGIC_RESULT": str(result_file)})
+    if not result_file.is_file():
+        raise SimulationError("reset: the test wrote no result")
+    result = json.loads(result_file.read_text())
+    return result["count"], result["unknown"]
+
+
+def cold_start(plant_parameters, ratio, seed, folder=None):
+    """Reset to lock of the RTL top around model.plant.Plant from one reset preset.
+
+    plant_parameters is a model.plant.PlantParameters. Returns lock_time_us (None when it
+    never locked), band, icp_code, gain and cal_fail."""
+    import tempfile
+
+    from tests.logic.plants import split_ratio
+
+    with tempfile.TemporaryDirectory(prefix="cold_start_", dir=folder) as scratch:
+        build_dir = build(scratch)
+        n_int, frac = split_ratio(ratio)
+        case = {"plant": asdict(plant_parameters), "n_int": n_int, "frac": frac, "seed": seed, "stop_us": 45.0}
+        result = run_case(build_dir, Path(scratch) / "run", case)
+    return {name: result[name] for name in ("lock_time_us", "band", "icp_code", "gain", "cal_fail")}
+
+
+def figures(corner):
+    import sys
+
+    from tests.logic.cases import build_cases, checks, worst_lock_time
+
+    folder = Path(corner.folder) / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = build(folder)
+    cases = build_cases()
+
+    def one(name):
+        return name, run_case(build_dir, folder / name, cases[name])
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        results = dict(pool.map(one, sorted(cases)))
+    unknowns, where = reset_unknowns(build_dir, folder / "reset")
+
+    failures = 0
+    lines = []
+    for name in sorted(cases):
+        for check, passed, detail in checks(cases[name], results[name]):
+            failures += not passed
+            lines.append(f"{name} {check} {'pass' if passed else 'FAIL'}: {detail}")
+    lines.append(f"reset unknown outputs: {where}")
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        if "FAIL" in line:
+            print(line, file=sys.stderr)
+
+    worst, worst_case = worst_lock_time(results)
+    print(f"slowest lock: {worst_case}", file=sys.stderr)
+    return {
+        "failures": failures,
+        "cases": len(cases),
+        "reset_unknowns": unknowns,
+        "lock_time_max_us": worst,
+    }

@@ -1,0 +1,205 @@
+module dtc_lms (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic        train,
+    input  logic        trim,
+    input  logic        early,
+    input  logic        regressor,
+    input  logic        sawtooth,
+    input  logic [9:0]  gain_preset,
+    input  logic [5:0]  coarse_preset,
+    input  logic [4:0]  trim_preset,
+    input  logic [3:0]  coarse_shift,
+    input  logic [3:0]  fine_shift,
+    input  logic [3:0]  settle_reversals,
+    input  logic [3:0]  block_log2,
+    output logic [9:0]  gain,
+    output logic [5:0]  coarse_step,
+    output logic [4:0]  early_trim,
+    output logic        fine_gear,
+    output logic        settled,
+    output logic        at_limit
+);
+
+    localparam logic [17:0] GAIN_LOW = 18'd256;
+    localparam logic [17:0] GAIN_HIGH = 18'd261888;
+    localparam logic [5:0] COARSE_LOW = 6'd8;
+    localparam logic [5:0] COARSE_HIGH = 6'd63;
+
+    logic [17:0] weight;
+    logic [3:0]  shift;
+    logic [17:0] rate;
+    logic        limited;
+    logic        informative;
+    logic        last_regressor;
+    logic [11:0] limit_count;
+
+    logic [15:0] block_timer;
+    logic [15:0] block_last;
+    logic [15:0] gain_sum;
+    logic [15:0] coarse_sum;
+    logic [15:0] decisive;
+    logic        lower;
+    logic        direction;
+    logic        direction_known;
+    logic [3:0]  reversals;
+
+    logic [17:0] per_coarse;
+    logic        coarse_learns;
+    logic        coarse_up;
+    logic        coarse_down;
+    logic [19:0] stepped;
+    logic [19:0] moved;
+
+    logic [5:0]  trim_timer;
+    logic [6:0]  trim_sum;
+
+    // rounded to whole codes for the accumulator
+    assign gain = weight[17:8] == 10'h3ff ? 10'h3ff : weight[17:8] + {9'd0, weight[7]};
+
+    assign limited = weight <= GAIN_LOW || weight >= GAIN_HIGH
+                  || coarse_step <= COARSE_LOW || coarse_step >= COARSE_HIGH;
+    assign informative = regressor != last_regressor;
+
+    // each block moves the gain by one step against the sign of its summed correlation, and
+    // the step halves at each reversal from the coarse gear down to the fine one
+    assign rate = 18'd1 << shift;
+    assign block_last = (16'd1 << block_log2) - 16'd1;
+    assign lower = !gain_sum[15];
+    assign decisive = 16'd1 << (block_log2 - 4'd2);
+
+    // the coarse step learns once the gain is within a few steps, since a large gain error
+    // leaks into the sawtooth's correlation; each coarse step moves the gain by g / C too,
+    // which keeps the delay's slope and so the loop's error where it was
+    assign coarse_learns = shift + 4'd2 <= coarse_shift;
+    assign per_coarse = weight / {12'd0, coarse_step};
+    assign coarse_down = coarse_learns && $signed(coarse_sum) >= $signed(decisive) && coarse_step > COARSE_LOW;
+    assign coarse_up = coarse_learns && $signed(coarse_sum) <= -$signed(decisive) && coarse_step < COARSE_HIGH;
+
+    always_comb begin
+        if (gain_sum == 16'd0)
+            stepped = {2'b00, weight};
+        else if (lower)
+            stepped = {2'b00, weight} - {2'b00, rate};
+        else
+            stepped = {2'b00, weight} + {2'b00, rate};
+        if (coarse_up)
+            moved = stepped + {2'b00, per_coarse};
+        else if (coarse_down)
+            moved = stepped - {2'b00, per_coarse};
+        else
+            moved = stepped;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            weight          <= 18'd0;
+            coarse_step     <= 6'd0;
+            early_trim      <= 5'd0;
+            shift           <= 4'd0;
+            fine_gear       <= 1'b0;
+            settled         <= 1'b0;
+            at_limit        <= 1'b0;
+            last_regressor  <= 1'b0;
+            limit_count     <= 12'd0;
+            block_timer     <= 16'd0;
+            gain_sum        <= 16'd0;
+            coarse_sum      <= 16'd0;
+            direction       <= 1'b0;
+            direction_known <= 1'b0;
+            reversals       <= 4'd0;
+            trim_timer      <= 6'd0;
+            trim_sum        <= 7'd0;
+        end else begin
+            last_regressor <= regressor;
+
+            if (load) begin
+                weight      <= {gain_preset, 8'd0};
+                coarse_step <= coarse_preset;
+                early_trim  <= trim_preset;
+            end
+
+            if (!train) begin
+                shift           <= coarse_shift;
+                fine_gear       <= 1'b0;
+                settled         <= 1'b0;
+                at_limit        <= 1'b0;
+                limit_count     <= 12'd0;
+                block_timer     <= 16'd0;
+                gain_sum        <= 16'd0;
+                coarse_sum      <= 16'd0;
+                direction_known <= 1'b0;
+                reversals       <= 4'd0;
+            end else begin
+                // a late feedback edge on a large q means too much gain, and on a large
+                // fine code too large a coarse step
+                if (block_timer == block_last) begin
+                    block_timer <= 16'd0;
+                    gain_sum    <= 16'd0;
+                    coarse_sum  <= 16'd0;
+
+                    if (moved[19] || moved[18:0] <= {1'b0, GAIN_LOW})
+                        weight <= GAIN_LOW;
+                    else if (moved[18:0] >= {1'b0, GAIN_HIGH})
+                        weight <= GAIN_HIGH;
+                    else
+                        weight <= moved[17:0];
+
+                    if (coarse_down)
+                        coarse_step <= coarse_step - 6'd1;
+                    else if (coarse_up)
+                        coarse_step <= coarse_step + 6'd1;
+
+                    if (gain_sum != 16'd0) begin
+                        direction       <= lower;
+                        direction_known <= 1'b1;
+                        if (direction_known && direction != lower) begin
+                            if (shift > fine_shift) begin
+                                shift <= shift - 4'd1;
+                            end else begin
+                                fine_gear <= 1'b1;
+                                if (reversals != 4'hf)
+                                    reversals <= reversals + 4'd1;
+                            end
+                        end
+                    end
+
+                end else begin
+                    block_timer <= block_timer + 16'd1;
+                    gain_sum    <= early == regressor ? gain_sum + 16'd1 : gain_sum - 16'd1;
+                    coarse_sum  <= early == sawtooth ? coarse_sum + 16'd1 : coarse_sum - 16'd1;
+                end
+
+                if (fine_gear && reversals >= settle_reversals)
+                    settled <= 1'b1;
+
+                // code limit, counted on cycles whose regressor toggled
+                if (!limited)
+                    limit_count <= 12'd0;
+                else if (informative && limit_count != 12'hfff)
+                    limit_count <= limit_count + 12'd1;
+                if (limit_count == 12'hfff)
+                    at_limit <= 1'b1;
+            end
+
+            // early flop trim, one code a block until early averages zero
+            if (!trim) begin
+                trim_timer <= 6'd0;
+                trim_sum   <= 7'd0;
+            end else begin
+                trim_timer <= trim_timer + 6'd1;
+                if (trim_timer == 6'd63) begin
+                    trim_sum <= 7'd0;
+                    if ($signed(trim_sum) >= 7'sd8 && early_trim != 5'd31)
+                        early_trim <= early_trim + 5'd1;
+                    else if ($signed(trim_sum) <= -7'sd8 && early_trim != 5'd0)
+                        early_trim <= early_trim - 5'd1;
+                end else begin
+                    trim_sum <= early ? trim_sum + 7'd1 : trim_sum - 7'd1;
+                end
+            end
+        end
+    end
+
+endmodule

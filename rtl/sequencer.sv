@@ -1,0 +1,392 @@
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic [3:0]  n_int,
+    input  logic [15:0] frac,
+    input  logic [2:0]  icp_preset,
+    input  logic [7:0]  half_window,
+    input  logic [15:0] bias_time,
+    input  logic [15:0] acquire_time,
+    input  logic [15:0] lms_time,
+    input  logic [15:0] lock_time,
+    input  logic [15:0] settle_time,
+
+    output logic        count_start,
+    output logic        long_count,
+    input  logic        count_busy,
+    input  logic        count_done,
+    input  logic [11:0] count,
+
+    output logic        trim_start,
+    input  logic        trim_done,
+    input  logic [2:0]  trim_code,
+
+    input  logic        lms_settled,
+    input  logic        lms_limit,
+    input  logic        locked,
+    input  logic        lost,
+
+    output logic [3:0]  state,
+    output logic        bias_en,
+    output logic [4:0]  band,
+    output logic [1:0]  force_mode,
+    output logic [2:0]  icp_code,
+    output logic        accumulate,
+    output logic        load,
+    output logic        train,
+    output logic        trim,
+    output logic        detect,
+    output logic        cal_fail,
+    output logic [2:0]  cause,
+    output logic [11:0] low_count,
+    output logic [11:0] high_count
+);
+
+    localparam logic [3:0] IDLE = 4'd0;
+    localparam logic [3:0] BIAS = 4'd1;
+    localparam logic [3:0] SEARCH = 4'd2;
+    localparam logic [3:0] NEIGHBOUR = 4'd3;
+    localparam logic [3:0] COVER = 4'd4;
+    localparam logic [3:0] ICP = 4'd5;
+    localparam logic [3:0] ACQUIRE = 4'd6;
+    localparam logic [3:0] SETTLE = 4'd7;
+    localparam logic [3:0] TRAIN = 4'd8;
+    localparam logic [3:0] DETECT = 4'd9;
+    localparam logic [3:0] LOCKED = 4'd10;
+    localparam logic [3:0] FAIL = 4'd15;
+
+    localparam logic [2:0] NO_BAND = 3'd1;
+    localparam logic [2:0] NO_ACQUISITION = 3'd2;
+    localparam logic [2:0] LMS_LIMIT = 3'd3;
+    localparam logic [2:0] LMS_TIMEOUT = 3'd4;
+    localparam logic [2:0] NO_LOCK = 3'd5;
+
+    localparam logic [15:0] FORCE_SETTLE = 16'd32;
+
+    logic [15:0] timer;
+    logic        counting;
+    logic        high_side;
+    logic [2:0]  bit_index;
+    logic [4:0]  prefix;
+    logic [4:0]  trial;
+    logic        trial_kept;
+    logic [11:0] trial_count;
+    logic [4:0]  candidate [2];
+    logic        second;
+    logic        has_second;
+    logic        reached;
+
+    logic [19:0] channel;
+    logic [24:0] scaled;
+    logic        faster;
+    logic [24:0] distance;
+    logic [24:0] trial_distance;
+    logic [12:0] count_sum;
+    logic [12:0] count_span;
+    logic [22:0] centre;
+    logic [22:0] offset;
+    logic        covered;
+    logic        integer_channel;
+
+    assign channel = {n_int, frac};
+
+    // the MMD divides by n_int while forced, so a count is compared as count n_int 2^9
+    // against N 2^16 (128 reference cycles)
+    assign scaled = 25'(count) * 25'(n_int) << 9;
+    assign faster = scaled > 25'(channel);
+    assign distance = faster ? scaled - 25'(channel) : 25'(channel) - scaled;
+    assign trial_distance = (25'(trial_count) * 25'(n_int) << 9) > 25'(channel)
+                          ? (25'(trial_count) * 25'(n_int) << 9) - 25'(channel)
+                          : 25'(channel) - (25'(trial_count) * 25'(n_int) << 9);
+
+    // the vctrl that reaches the channel, from counts over 512 cycles 100 mV apart, must lie
+    // within half_window (mV) of mid: |N - 64 n_int (low + high)| 25 <= 32 W n_int (high - low)
+    assign count_sum = {1'b0, low_count} + {1'b0, high_count};
+    assign count_span = {1'b0, high_count} - {1'b0, low_count};
+    assign centre = 23'(count_sum) * 23'(n_int) << 6;
+    assign offset = 23'(channel) > centre ? 23'(channel) - centre : centre - 23'(channel);
+    assign covered = high_count > low_count
+                  && 32'(offset) * 32'd25 <= 32'(count_span) * 32'(half_window) * 32'(n_int) << 5;
+
+    assign integer_channel = frac == 16'd0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            timer        <= 16'd0;
+            counting     <= 1'b0;
+            high_side    <= 1'b0;
+            bit_index    <= 3'd4;
+            prefix       <= 5'd0;
+            trial        <= 5'd0;
+            trial_kept   <= 1'b0;
+            trial_count  <= 12'd0;
+            candidate[0] <= 5'd0;
+            candidate[1] <= 5'd0;
+            second       <= 1'b0;
+            has_second   <= 1'b0;
+            reached      <= 1'b0;
+            bias_en      <= 1'b0;
+            band         <= 5'd16;
+            force_mode        <= 2'd2;
+            icp_code     <= 3'd0;
+            accumulate   <= 1'b0;
+            load         <= 1'b1;
+            train        <= 1'b0;
+            trim         <= 1'b0;
+            detect       <= 1'b0;
+            cal_fail     <= 1'b0;
+            cause        <= 3'd0;
+            low_count    <= 12'd0;
+            high_count   <= 12'd0;
+            count_start  <= 1'b0;
+            long_count   <= 1'b0;
+            trim_start   <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            trim_start  <= 1'b0;
+            if (timer != 16'd0)
+                timer <= timer - 16'd1;
+
+            if (!run) begin
+                state      <= IDLE;
+                bias_en    <= 1'b0;
+                force_mode      <= 2'd2;
+                band       <= 5'd16;
+                accumulate <= 1'b0;
+                load       <= 1'b1;
+                train      <= 1'b0;
+                trim       <= 1'b0;
+                detect     <= 1'b0;
+                cal_fail   <= 1'b0;
+                cause      <= 3'd0;
+                counting   <= 1'b0;
+                icp_code   <= icp_preset;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        state   <= BIAS;
+                        bias_en <= 1'b1;
+                        timer   <= bias_time;
+                    end
+
+                    BIAS: if (timer == 16'd0) begin
+                        load <= 1'b0;
+                        state <= SEARCH;
+                        bit_index <= 3'd4;
+                        prefix <= 5'd0;
+                        band <= 5'd16;
+                        trial <= 5'd16;
+                        timer <= FORCE_SETTLE;
+                    end
+
+                    // binary search at mid-window, highest band code slowest
+                    SEARCH: begin
+                        if (!counting && timer == 16'd0 && !count_busy) begin
+                            count_start <= 1'b1;
+                            long_count  <= 1'b0;
+                            counting    <= 1'b1;
+                        end else if (counting && count_done) begin
+                            counting    <= 1'b0;
+                            trial_kept  <= faster;
+                            trial_count <= count;
+                            timer       <= FORCE_SETTLE;
+                            if (bit_index == 3'd0) begin
+                                prefix <= faster ? trial : prefix;
+                                state  <= NEIGHBOUR;
+                                if (faster && trial == 5'd31) begin
+                                    candidate[0] <= trial;
+                                    has_second   <= 1'b0;
+                                    state        <= COVER;
+                                    second       <= 1'b0;
+                                    reached      <= 1'b0;
+                                    high_side    <= 1'b0;
+                                    force_mode        <= 2'd1;
+                                end else begin
+                                    band <= faster ? trial + 5'd1 : trial - 5'd1;
+                                end
+                            end else begin
+                                prefix    <= faster ? trial : prefix;
+                                trial     <= (faster ? trial : prefix) | (5'd1 << (bit_index - 3'd1));
+                                band      <= (faster ? trial : prefix) | (5'd1 << (bit_index - 3'd1));
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end
+                    end
+
+                    // the other side of the channel, then the nearer of the two first
+                    NEIGHBOUR: begin
+                        if (!counting && timer == 16'd0 && !count_busy) begin
+                            count_start <= 1'b1;
+                            long_count  <= 1'b0;
+                            counting    <= 1'b1;
+                        end else if (counting && count_done) begin
+                            counting   <= 1'b0;
+                            has_second <= 1'b1;
+                            second     <= 1'b0;
+                            reached    <= 1'b0;
+                            high_side  <= 1'b0;
+                            force_mode      <= 2'd1;
+                            timer      <= FORCE_SETTLE;
+                            state      <= COVER;
+                            if (distance < trial_distance) begin
+                                candidate[0] <= band;
+                                candidate[1] <= trial;
+                            end else begin
+                                candidate[0] <= trial;
+                                candidate[1] <= band;
+                                band         <= trial;
+                            end
+                        end
+                    end
+
+                    // counts at mid -50 mV and +50 mV over 512 cycles
+                    COVER: begin
+                        if (!counting && timer == 16'd0 && !count_busy) begin
+                            count_start <= 1'b1;
+                            long_count  <= 1'b1;
+                            counting    <= 1'b1;
+                        end else if (counting && count_done) begin
+                            counting <= 1'b0;
+                            timer    <= FORCE_SETTLE;
+                            if (!high_side) begin
+                                low_count <= count;
+                                high_side <= 1'b1;
+                                force_mode     <= 2'd3;
+                            end else begin
+                                high_count <= count;
+                                high_side  <= 1'b0;
+                                force_mode      <= 2'd2;
+                                state      <= ICP;
+                            end
+                        end
+                    end
+
+                    ICP: begin
+                        if (!covered) begin
+                            if (has_second && !second) begin
+                                second <= 1'b1;
+                                band   <= candidate[1];
+                                force_mode  <= 2'd1;
+                                timer  <= FORCE_SETTLE;
+                                state  <= COVER;
+                            end else begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                                cause    <= reached ? NO_ACQUISITION : NO_BAND;
+                            end
+                        end else if (!counting) begin
+                            trim_start <= 1'b1;
+                            counting   <= 1'b1;
+                        end else if (trim_done) begin
+                            counting   <= 1'b0;
+                            icp_code   <= trim_code;
+                            reached    <= 1'b1;
+                            force_mode      <= 2'd0;
+                            accumulate <= 1'b1;
+                            timer      <= acquire_time;
+                            state      <= ACQUIRE;
+                        end
+                    end
+
+                    // acquisition: div count within one of 128 over 128 reference cycles
+                    ACQUIRE: begin
+                        if (counting && count_done && count >= 12'd127 && count <= 12'd129) begin
+                            counting <= 1'b0;
+                            trim     <= 1'b1;
+                            timer    <= settle_time;
+                            state    <= SETTLE;
+                        end else if (timer == 16'd0) begin
+                            counting   <= 1'b0;
+                            accumulate <= 1'b0;
+                            if (has_second && !second) begin
+                                second <= 1'b1;
+                                band   <= candidate[1];
+                                force_mode  <= 2'd1;
+                                timer  <= FORCE_SETTLE;
+                                state  <= COVER;
+                            end else begin
+                                force_mode    <= 2'd2;
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                                cause    <= NO_ACQUISITION;
+                            end
+                        end else if (counting && count_done) begin
+                            counting <= 1'b0;
+                        end else if (!counting && !count_busy) begin
+                            count_start <= 1'b1;
+                            long_count  <= 1'b0;
+                            counting    <= 1'b1;
+                        end
+                    end
+
+                    // integer channels hold the code at zero and skip LMS
+                    SETTLE: if (timer == 16'd0) begin
+                        if (integer_channel) begin
+                            detect <= 1'b1;
+                            timer  <= lock_time;
+                            state  <= DETECT;
+                        end else begin
+                            train <= 1'b1;
+                            timer <= lms_time;
+                            state <= TRAIN;
+                        end
+                    end
+
+                    TRAIN: begin
+                        if (lms_limit) begin
+                            state    <= FAIL;
+                            cal_fail <= 1'b1;
+                            cause    <= LMS_LIMIT;
+                        end else if (lms_settled) begin
+                            detect <= 1'b1;
+                            timer  <= lock_time;
+                            state  <= DETECT;
+                        end else if (timer == 16'd0) begin
+                            state    <= FAIL;
+                            cal_fail <= 1'b1;
+                            cause    <= LMS_TIMEOUT;
+                        end
+                    end
+
+                    DETECT: begin
+                        if (locked) begin
+                            state <= LOCKED;
+                        end else if (timer == 16'd0) begin
+                            state    <= FAIL;
+                            cal_fail <= 1'b1;
+                            cause    <= NO_LOCK;
+                        end
+                    end
+
+                    // loss of lock restarts from band search with the learned gain kept
+                    LOCKED: if (lost) begin
+                        accumulate <= 1'b0;
+                        train      <= 1'b0;
+                        trim       <= 1'b0;
+                        detect     <= 1'b0;
+                        force_mode      <= 2'd2;
+                        state      <= SEARCH;
+                        bit_index  <= 3'd4;
+                        prefix     <= 5'd0;
+                        band       <= 5'd16;
+                        trial      <= 5'd16;
+                        timer      <= FORCE_SETTLE;
+                    end
+
+                    FAIL: begin
+                        accumulate <= 1'b0;
+                        train      <= 1'b0;
+                        trim       <= 1'b0;
+                        detect     <= 1'b0;
+                        force_mode      <= 2'd2;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,158 @@
+import math
+from dataclasses import asdict, replace
+
+from tests.logic import plants
+
+COLD_RATIOS = [6.4, 7.3, 9.6]
+LOCK_LIMIT_US = 40.0
+RESIDUAL_LIMIT_PS = 3.0
+TRIM_TOLERANCE = 3
+NO_BAND_LIMIT_US = 15.0
+RELOCK_LIMIT_US = 40.0
+LOSS_DELAY_US = 1.0
+
+
+class CaseError(ValueError):
+    pass
+
+
+def channel(ratio):
+    n_int, frac = plants.split_ratio(ratio)
+    return {"n_int": n_int, "frac": frac}
+
+
+def midway_ratio(parameters):
+    """A channel at the geometric middle of two band centres, inside 6.4 to 9.6."""
+    for band in range(31):
+        middle = math.sqrt(parameters.band_frequency[band] * parameters.band_frequency[band + 1])
+        if 6.4 * parameters.f_ref <= middle <= 9.6 * parameters.f_ref:
+            return middle / parameters.f_ref, band
+    raise CaseError("no two band centres straddle a channel")
+
+
+def build_cases():
+    """Every case the logic bench runs, each with the plant it closes around."""
+    corners = {corner: plants.load(corner) for corner in ("tt", "ss", "ff")}
+    cases = {}
+    for corner, parameters in corners.items():
+        for ratio in COLD_RATIOS:
+            cases[f"cold_{corner}_{ratio}"] = {
+                "kind": "cold", "corner": corner, "ratio": ratio, "plant": asdict(parameters),
+                **channel(ratio), "stop_us": 45.0,
+            }
+
+    tt = corners["tt"]
+    near = 8 + 2**-16
+    cases["near_integer_tt"] = {
+        "kind": "near_integer", "corner": "tt", "ratio": near, "plant": asdict(tt), **channel(near), "stop_us": 45.0,
+    }
+    cases["integer_tt"] = {
+        "kind": "integer", "corner": "tt", "ratio": 8.0, "plant": asdict(tt), **channel(8.0), "stop_us": 45.0,
+    }
+
+    ss = corners["ss"]
+    slow = replace(ss, band_frequency=[f * 0.85 for f in ss.band_frequency])
+    cases["no_band_ss"] = {
+        "kind": "no_band", "corner": "ss", "ratio": 9.6, "plant": asdict(slow), **channel(9.6), "stop_us": 30.0,
+    }
+    ratio, band = midway_ratio(ss)
+    cases["midway_ss"] = {
+        "kind": "midway", "corner": "ss", "ratio": ratio, "pair": [band, band + 1], "plant": asdict(ss),
+        **channel(ratio), "stop_us": 45.0,
+    }
+
+    cases["relock_tt"] = {
+        "kind": "relock", "corner": "tt", "ratio": 7.3, "plant": asdict(tt), **channel(7.3),
+        "phase_jump_ps": 1500.0, "phase_jump_after_us": 1.0, "locks": 2, "stop_us": 100.0,
+    }
+    trim_end = replace(tt, early_offset=tt.pump_offset - 30 * tt.early_trim_step)
+    cases["early_trim_end_tt"] = {
+        "kind": "early_end", "corner": "tt", "ratio": 7.3, "plant": asdict(trim_end), **channel(7.3),
+        "stop_us": 45.0,
+    }
+    return cases
+
+
+def residual_ps(result):
+    rms, mean = result["rms_error_ps"], result["mean_error_ps"]
+    return math.sqrt(max(rms * rms - mean * mean, 0.0))
+
+
+def expected_trim(parameters):
+    return (parameters["pump_offset"] - parameters["early_offset"]) / parameters["early_trim_step"]
+
+
+def checks(case, result):
+    """(name, passed, detail) for every check of one case; a missing figure fails its check."""
+    p = case["plant"]
+    parameters = plants.PlantParameters(**p)
+    target = case["ratio"] * p["f_ref"]
+    out = []
+
+    def check(name, test, detail):
+        try:
+            passed = bool(test())
+        except (KeyError, TypeError, ValueError) as exc:
+            passed, detail = False, f"unreadable result: {exc!r}"
+        out.append((name, passed, detail))
+
+    def locked_once():
+        return result["lock_time_us"] is not None and result["cal_fail"] == 0
+
+    kind = case["kind"]
+    if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock"):
+        check("locked", locked_once, f"lock at {result.get('lock_time_us')} us, cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
+        check("lock_time", lambda: result["lock_time_us"] <= LOCK_LIMIT_US, f"{result.get('lock_time_us')} us against {LOCK_LIMIT_US}")
+    if kind in ("cold", "near_integer", "integer", "early_end"):
+        covering = plants.covering_bands(parameters, target)
+        check("band", lambda: result["band"] in covering, f"band {result.get('band')}, covering {covering}")
+        span = (p["v_high"] - p["v_low"]) / 0.1
+        wanted = plants.icp_code(p["band_k_f"][result.get("band", 0)] * span)
+        check("icp_code", lambda: abs(result["icp_code"] - wanted) <= 1, f"code {result.get('icp_code')}, relation gives {wanted}")
+        check("early_trim", lambda: abs(result["early_trim"] - expected_trim(p)) <= TRIM_TOLERANCE,
+              f"trim {result.get('early_trim')}, offset needs {expected_trim(p):.1f}")
+    if kind in ("cold", "near_integer", "midway", "early_end", "relock"):
+        check("lms_settled", lambda: result["settled"] == 1, f"settled {result.get('settled')}")
+        check("residual", lambda: residual_ps(result) <= RESIDUAL_LIMIT_PS,
+              f"{residual_ps(result) if result.get('rms_error_ps') is not None else None} ps rms about the mean, limit {RESIDUAL_LIMIT_PS}")
+    if kind in ("cold", "midway", "early_end", "relock"):
+        n_int = case["n_int"]
+        check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")
+    if kind == "near_integer":
+        n_int = case["n_int"]
+        check("moduli", lambda: set(result["moduli"]) <= {n_int - 1, n_int, n_int + 1} and min(result["moduli"]) >= 6
+              and max(result["moduli"]) <= 10, f"moduli {result.get('moduli')}")
+        check("code_range", lambda: result["max_code"] >= 1 and delay(p, result["max_code"]) <= 1.25 / target + p["dtc_code0_delay"] + 3 * p["dtc_lsb"] + p["dtc_coarse_step"],
+              f"largest code {result.get('max_code')}")
+    if kind == "integer":
+        check("code_zero", lambda: result["max_code"] == 0 and result["settled"] == 0,
+              f"largest code {result.get('max_code')}, LMS settled {result.get('settled')}")
+    if kind == "midway":
+        check("band", lambda: result["band"] in case["pair"], f"band {result.get('band')}, pair {case['pair']}")
+    if kind == "no_band":
+        check("cal_fail", lambda: result["cal_fail"] == 1 and result["cause"] == 1,
+              f"cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
+        check("never_locked", lambda: result["lock_time_us"] is None, f"lock at {result.get('lock_time_us')}")
+        check("fail_time", lambda: result["end_us"] <= NO_BAND_LIMIT_US, f"stopped at {result.get('end_us')} us")
+    if kind == "relock":
+        check("loss", lambda: len(result["loss_times_us"]) >= 1
+              and 0 <= result["loss_times_us"][0] - result["jump_us"] <= LOSS_DELAY_US,
+              f"jump at {result.get('jump_us')} us, losses {result.get('loss_times_us')}")
+        check("relock", lambda: len(result["lock_times_us"]) >= 2
+              and result["lock_times_us"][1] - result["loss_times_us"][0] <= RELOCK_LIMIT_US,
+              f"locks {result.get('lock_times_us')}")
+    if kind == "early_end":
+        check("trim_end", lambda: result["early_trim"] >= 28, f"trim {result.get('early_trim')}")
+    return out
+
+
+def delay(p, code):
+    return p["dtc_code0_delay"] + (code >> 6) * p["dtc_coarse_step"] + (code & 63) * p["dtc_lsb"]
+
+
+def worst_lock_time(results):
+    """The longest lock time among results that locked, with its case name."""
+    timed = [(value["lock_time_us"], name) for name, value in results.items() if value.get("lock_time_us") is not None]
+    if not timed:
+        raise CaseError("no case locked")
+    return max(timed)
