@@ -164,7 +164,6 @@ module dtc_lms (
                             end
                         end
                     end
-
                 end else begin
                     block_timer <= block_timer + 16'd1;
                     gain_sum    <= early == regressor ? gain_sum + 16'd1 : gain_sum - 16'd1;

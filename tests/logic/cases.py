@@ -92,6 +92,7 @@ def checks(case, result):
     def check(name, test, detail):
         try:
             passed = bool(test())
+            detail = detail() if callable(detail) else detail
         except (KeyError, TypeError, ValueError) as exc:
             passed, detail = False, f"unreadable result: {exc!r}"
         out.append((name, passed, detail))
@@ -110,11 +111,11 @@ def checks(case, result):
         wanted = plants.icp_code(p["band_k_f"][result.get("band", 0)] * span)
         check("icp_code", lambda: abs(result["icp_code"] - wanted) <= 1, f"code {result.get('icp_code')}, relation gives {wanted}")
         check("early_trim", lambda: abs(result["early_trim"] - expected_trim(p)) <= TRIM_TOLERANCE,
-              f"trim {result.get('early_trim')}, offset needs {expected_trim(p):.1f}")
+              lambda: f"trim {result['early_trim']}, offset needs {expected_trim(p):.1f}")
     if kind in ("cold", "near_integer", "midway", "early_end", "relock"):
         check("lms_settled", lambda: result["settled"] == 1, f"settled {result.get('settled')}")
         check("residual", lambda: residual_ps(result) <= RESIDUAL_LIMIT_PS,
-              f"{residual_ps(result) if result.get('rms_error_ps') is not None else None} ps rms about the mean, limit {RESIDUAL_LIMIT_PS}")
+              lambda: f"{residual_ps(result):.2f} ps rms about the mean, limit {RESIDUAL_LIMIT_PS}")
     if kind in ("cold", "midway", "early_end", "relock"):
         n_int = case["n_int"]
         check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")

@@ -1,0 +1,113 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from tests.logic.plants import ICP_C0, ICP_K0, icp_code
+
+PAIRS = [(500, 530), (530, 500), (520, 541), (510, 540), (500, 560), (480, 600), (530, 532), (400, 700), (600, 606)]
+
+
+async def tick(clock, period_ps=4000):
+    clock.value = 1
+    await Timer(period_ps // 2, unit="ps")
+    clock.value = 0
+    await Timer(period_ps // 2, unit="ps")
+
+
+async def reset(dut, clock):
+    clock.value = 0
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 1
+    await tick(clock)
+
+
+@cocotb.test()
+async def icp_trim_relation(dut):
+    """The pump code from two counts 100 mV apart against clamp(round(c0 + log_1.155(k0 / k_f)))."""
+    dut.start.value = 0
+    dut.c0.value = ICP_C0
+    dut.k0.value = round(ICP_K0 * 4096)
+    await reset(dut, dut.clk)
+    for low, high in PAIRS:
+        dut.low_count.value = low
+        dut.high_count.value = high
+        dut.start.value = 1
+        await tick(dut.clk)
+        dut.start.value = 0
+        for _ in range(12):
+            await tick(dut.clk)
+            if int(dut.done.value):
+                break
+        else:
+            raise AssertionError("no done")
+        k_f = 20 * (high - low) / (high + low)
+        wanted = icp_code(k_f) if high > low else 7
+        assert int(dut.code.value) == wanted, (low, high, k_f, int(dut.code.value), wanted)
+
+
+@cocotb.test()
+async def band_search_count(dut):
+    """div at 4000/3766 and 4000/5334 of ref reads within one of 136 and 96 over 128 cycles, four times that over 512."""
+    dut.start.value = 0
+    dut.long_count.value = 0
+    dut.rst_n.value = 0
+    dut.ref_clk.value = 0
+    dut.div.value = 0
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 1
+    Clock(dut.ref_clk, 4000, unit="ps").start()
+    await Timer(777, unit="ps")
+
+    for div_period in (3766, 5334):
+        divider = Clock(dut.div, div_period, unit="ps")
+        divider.start()
+        for long_count in (0, 1):
+            length = 512 if long_count else 128
+            wanted = length * 4000 / div_period
+            await RisingEdge(dut.ref_clk)
+            while int(dut.busy.value):
+                await RisingEdge(dut.ref_clk)
+            dut.start.value = 1
+            dut.long_count.value = long_count
+            await RisingEdge(dut.ref_clk)
+            dut.start.value = 0
+            for _ in range(length + 64):
+                await RisingEdge(dut.ref_clk)
+                await Timer(1, unit="ps")
+                if int(dut.done.value):
+                    break
+            else:
+                raise AssertionError("no count")
+            assert abs(int(dut.count.value) - wanted) <= 1, (div_period, length, int(dut.count.value), wanted)
+        divider.stop()
+
+
+@cocotb.test()
+async def lock_detect_counts(dut):
+    """Lock after 256 consecutive hits, held through 3 misses in 16, lost on the fourth."""
+    dut.enable.value = 1
+    dut.in_window.value = 1
+    await reset(dut, dut.clk)
+    for cycle in range(300):
+        if cycle == 100:
+            dut.in_window.value = 0
+        if cycle == 101:
+            dut.in_window.value = 1
+        await tick(dut.clk)
+        if cycle < 101 + 256:
+            assert int(dut.locked.value) == 0, cycle
+    for _ in range(100):
+        await tick(dut.clk)
+    assert int(dut.locked.value) == 1
+
+    pattern = [0, 1, 1, 0, 1, 1, 1, 0] + [1] * 20
+    for value in pattern:
+        dut.in_window.value = value
+        await tick(dut.clk)
+    assert int(dut.locked.value) == 1, "three misses in sixteen dropped lock"
+
+    for value in [0, 1, 0, 1, 0, 1, 0, 1, 1, 1]:
+        dut.in_window.value = value
+        await tick(dut.clk)
+    assert int(dut.locked.value) == 0, "four misses in sixteen kept lock"

@@ -1,0 +1,208 @@
+import json
+import math
+from dataclasses import asdict
+from pathlib import Path
+from types import SimpleNamespace
+from xml.etree import ElementTree
+
+import pytest
+
+from tests.logic import cases, plants
+from tests.logic.reset_check import OUTPUTS, unknown_outputs
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_split_ratio_known_answers():
+    assert plants.split_ratio(9.6) == (9, 39322)
+    assert plants.split_ratio(6.4) == (6, 26214)
+    assert plants.split_ratio(8 + 2**-16) == (8, 1)
+    assert plants.split_ratio(9 - 2**-16) == (8, 65535)
+
+
+def test_icp_relation_known_answers():
+    k0, step = plants.ICP_K0, plants.ICP_STEP
+    assert plants.icp_code(k0) == 4
+    assert plants.icp_code(k0 / step) == 5
+    assert plants.icp_code(k0 * step) == 3
+    assert plants.icp_code(k0 / step**0.49) == 4
+    assert plants.icp_code(k0 / step**0.51) == 5
+    assert plants.icp_code(k0 * 100) == 0
+    assert plants.icp_code(k0 / 100) == 7
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_plants_load_and_reach_the_range(corner):
+    parameters = plants.load(corner)
+    bands = parameters.band_frequency
+    assert all(a > b for a, b in zip(bands, bands[1:]))
+    for ratio in (6.4, 7.3, 9.6):
+        assert plants.covering_bands(parameters, ratio * parameters.f_ref)
+
+
+def test_plants_are_what_the_generator_writes():
+    from tests.logic.make_plants import plant
+
+    for corner in ("tt", "ss", "ff"):
+        written = json.loads((plants.CASES / f"logic_plant_{corner}.json").read_text())
+        assert "written by the project" in written["about"]
+        generated = asdict(plant(corner))
+        for name, value in generated.items():
+            assert written[name] == pytest.approx(value), (corner, name)
+
+
+def test_missing_plant_fails():
+    with pytest.raises(plants.PlantError):
+        plants.load("nokit")
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        lambda text: text[: len(text) // 2],
+        lambda text: json.dumps({**json.loads(text), "band_frequency": json.loads(text)["band_frequency"][:31]}),
+        lambda text: json.dumps({**json.loads(text), "icp": "27u"}),
+        lambda text: json.dumps({key: value for key, value in json.loads(text).items() if key != "r"}),
+    ],
+)
+def test_garbled_plant_fails(tmp_path, monkeypatch, damage):
+    text = (plants.CASES / "logic_plant_tt.json").read_text()
+    (tmp_path / "logic_plant_tt.json").write_text(damage(text))
+    monkeypatch.setattr(plants, "CASES", tmp_path)
+    with pytest.raises(plants.PlantError):
+        plants.load("tt")
+
+
+def good_result(case):
+    parameters = plants.PlantParameters(**case["plant"])
+    band = plants.covering_bands(parameters, case["ratio"] * parameters.f_ref)[0]
+    span = (parameters.v_high - parameters.v_low) / 0.1
+    return {
+        "lock_time_us": 18.0, "lock_times_us": [18.0], "loss_times_us": [], "cal_fail": 0, "cause": 0,
+        "band": band, "icp_code": plants.icp_code(parameters.band_k_f[band] * span), "early_trim": 6,
+        "settled": 1, "rms_error_ps": 6.1, "mean_error_ps": 6.0, "moduli": [case["n_int"], case["n_int"] + 1],
+        "max_code": 500, "end_us": 20.0, "jump_us": None,
+    }
+
+
+@pytest.fixture(scope="module")
+def every_case():
+    return cases.build_cases()
+
+
+def test_case_list(every_case):
+    kinds = {case["kind"] for case in every_case.values()}
+    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end"} <= kinds
+    assert sum(case["kind"] == "cold" for case in every_case.values()) == 9
+    assert every_case["near_integer_tt"]["frac"] == 1
+
+
+def test_checks_pass_a_good_cold_start(every_case):
+    case = every_case["cold_tt_7.3"]
+    outcome = cases.checks(case, good_result(case))
+    assert outcome and all(passed for _, passed, _ in outcome), outcome
+
+
+@pytest.mark.parametrize(
+    "change, failing",
+    [
+        ({"cal_fail": 1, "cause": 4}, "locked"),
+        ({"lock_time_us": 40.5, "lock_times_us": [40.5]}, "lock_time"),
+        ({"lock_time_us": None}, "locked"),
+        ({"rms_error_ps": 9.0, "mean_error_ps": 6.0}, "residual"),
+        ({"icp_code": 7}, "icp_code"),
+        ({"early_trim": 16}, "early_trim"),
+        ({"band": 31}, "band"),
+        ({"moduli": [7, 8, 9]}, "moduli"),
+        ({"settled": 0}, "lms_settled"),
+    ],
+)
+def test_checks_catch_a_bad_cold_start(every_case, change, failing):
+    case = every_case["cold_tt_7.3"]
+    result = {**good_result(case), **change}
+    outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+    assert outcome[failing] is False, outcome
+
+
+def test_garbled_result_fails_its_checks(every_case):
+    case = every_case["cold_tt_7.3"]
+    result = good_result(case)
+    del result["settled"]
+    result["rms_error_ps"] = "six"
+    outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+    assert outcome["lms_settled"] is False
+    assert outcome["residual"] is False
+
+
+def test_no_band_case_wants_cal_fail(every_case):
+    case = every_case["no_band_ss"]
+    failed = {"lock_time_us": None, "cal_fail": 1, "cause": 1, "end_us": 9.0}
+    assert all(passed for _, passed, _ in cases.checks(case, failed))
+    locked = {"lock_time_us": 20.0, "cal_fail": 0, "cause": 0, "end_us": 22.0}
+    assert not any(passed for _, passed, _ in cases.checks(case, locked))
+
+
+def test_worst_lock_time_in_both_orders():
+    assert cases.worst_lock_time({"a": {"lock_time_us": 12.0}, "b": {"lock_time_us": 31.0}}) == (31.0, "b")
+    assert cases.worst_lock_time({"b": {"lock_time_us": 31.0}, "a": {"lock_time_us": 12.0}}) == (31.0, "b")
+    assert cases.worst_lock_time({"a": {"lock_time_us": None}, "b": {"lock_time_us": 5.0}}) == (5.0, "b")
+    with pytest.raises(cases.CaseError):
+        cases.worst_lock_time({"a": {"lock_time_us": None}})
+
+
+def test_reset_check_counts_unknown_outputs():
+    def port(known):
+        return SimpleNamespace(value=SimpleNamespace(is_resolvable=known))
+
+    dut = SimpleNamespace(**{name: port(True) for name in OUTPUTS})
+    assert unknown_outputs(dut) == []
+    dut.code = port(False)
+    dut.lock = port(False)
+    assert unknown_outputs(dut) == ["code", "lock"]
+
+
+def run_unit(top, testcase, tmp_path):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / "synchroniser.sv", ROOT / "rtl" / f"{top}.sv"]
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=tmp_path / "build", timescale=("1ps", "1ps"), always=True)
+    results = runner.test(
+        hdl_toplevel=top, hdl_toplevel_lang="verilog", test_module="tests.logic.units", testcase=testcase,
+        build_dir=tmp_path / "build", test_dir=tmp_path, seed=1,
+    )
+    outcomes = [
+        [child.tag for child in case if child.tag in ("failure", "error")]
+        for case in ElementTree.parse(results).getroot().iter("testcase")
+    ]
+    assert outcomes == [[]], outcomes
+
+
+def test_rtl_icp_trim(tmp_path):
+    run_unit("icp_trim", "icp_trim_relation", tmp_path)
+
+
+def test_rtl_band_search(tmp_path):
+    run_unit("band_search", "band_search_count", tmp_path)
+
+
+def test_rtl_lock_detect(tmp_path):
+    run_unit("lock_detect", "lock_detect_counts", tmp_path)
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    from benches import logic
+
+    build_dir = logic.build(tmp_path)
+    count, where = logic.reset_unknowns(build_dir, tmp_path / "reset")
+    assert count == 0, where
+
+
+def test_cold_start_at_typical(tmp_path):
+    from benches import logic
+
+    result = logic.cold_start(plants.load("tt"), 9.6, seed=3, folder=tmp_path)
+    assert set(result) == {"lock_time_us", "band", "icp_code", "gain", "cal_fail"}
+    assert result["cal_fail"] == 0
+    assert 0 < result["lock_time_us"] <= 40
+    assert result["gain"] == pytest.approx(1 / 2.4e9 / 1.81e-12, rel=0.1)
