@@ -13,11 +13,16 @@ LIMITS = ROOT / "signoff" / "daedal_quad.limits.toml"
 BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_stub"]
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
+# The default chgtol of 1e-14 C is far above an ASAP7 node's charge, so the
+# truncation error never limits the step. The step grows to the deck's largest,
+# a step across an edge fails Newton, and the retries fail at every shorter step.
+# A 1e-16 C floor with trtol=1 keeps the error check active on fF nodes.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 osdi {osdi}
+option chgtol=1e-16 trtol=1
 """
 
 ERROR_PATTERNS = [

@@ -63,3 +63,55 @@ def test_not_a_raw_file_fails(tmp_path):
     raw.write_text("garbage\n")
     with pytest.raises(SimulationError):
         spice.read_raw(raw)
+
+
+
+CHAIN = """
+Vdd vdd 0 {{vdd}}
+Vsource source 0 pulse(0 {{vdd}} 30p 20p 20p 1.8n 4n)
+Rsource source a {{1k*rscale}}
+Np1 b a vdd vdd pmos_lvt l=20n nfin=2
+Nn1 b a 0 0 nmos_lvt l=20n nfin=2
+Np2 c b vdd vdd pmos_lvt l=20n nfin=4
+Nn2 c b 0 0 nmos_lvt l=20n nfin=4
+Np3 d c vdd vdd pmos_lvt l=20n nfin=16
+Nn3 d c 0 0 nmos_lvt l=20n nfin=16
+Np4 e d vdd vdd pmos_lvt l=20n nfin=4
+Nn4 e d 0 0 nmos_lvt l=20n nfin=4
+Ca a 0 {{cwire}}
+Cb b 0 {{cwire}}
+Cc c 0 {{cwire}}
+Cd d 0 {{cwire}}
+Ce e 0 {{cwire}}
+.options method=trap {options}
+.tran 1p 4.5n 0 {largest}
+.meas tran rise trig v(a) val={{vdd/2}} rise=1 targ v(d) val={{vdd/2}} fall=1
+.meas tran fall trig v(a) val={{vdd/2}} fall=1 targ v(d) val={{vdd/2}} rise=1
+"""
+
+
+def test_long_steps_keep_edge_times(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    fine = spice.simulate(corner, "fine", CHAIN.format(options="", largest="1p"), ["rise", "fall"])
+    long = spice.simulate(corner, "long", CHAIN.format(options="", largest="50p"), ["rise", "fall"])
+    assert 5e-12 < fine["rise"] < 40e-12
+    assert 5e-12 < fine["fall"] < 40e-12
+    assert long["rise"] == pytest.approx(fine["rise"], abs=0.2e-12)
+    assert long["fall"] == pytest.approx(fine["fall"], abs=0.2e-12)
+
+
+def test_default_charge_tolerance_stalls(tmp_path):
+    # ngspice's own defaults, restored by the deck, abort at the second input edge
+    corner = spice.local_corner("tt", folder=tmp_path)
+    with pytest.raises(SimulationError, match="(?i)timestep too small"):
+        spice.simulate(corner, "stall", CHAIN.format(options="chgtol=1e-14 trtol=7", largest="20p"), ["rise", "fall"])
+
+
+def test_start_up_file_sets_step_control(tmp_path):
+    text = spice.SPICEINIT.format(osdi="bsimcmg.osdi")
+    options = dict(
+        item.split("=") for line in text.splitlines() if line.startswith("option ") for item in line.split()[1:]
+    )
+    assert float(options["chgtol"]) == pytest.approx(1e-16)
+    assert float(options["trtol"]) == pytest.approx(1.0)
+    assert "set num_threads=1" in text
