@@ -96,8 +96,9 @@ def reset_unknowns(build_dir, folder):
 def cold_start(plant_parameters, ratio, seed, folder=None):
     """Reset to lock of the RTL top around model.plant.Plant from one reset preset.
 
-    plant_parameters is a model.plant.PlantParameters. Returns lock_time_us (None when it
-    never locked), band, icp_code, gain and cal_fail."""
+    plant_parameters is a model.plant.PlantParameters, and seed sets the reference's starting
+    phase against div. Returns lock_time_us (None when it never locked), band, icp_code, gain
+    and cal_fail."""
     import tempfile
 
     from tests.logic.plants import split_ratio
@@ -121,7 +122,10 @@ def figures(corner):
     cases = build_cases()
 
     def one(name):
-        return name, run_case(build_dir, folder / name, cases[name])
+        try:
+            return name, run_case(build_dir, folder / name, cases[name])
+        except SimulationError as exc:
+            return name, exc
 
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         results = dict(pool.map(one, sorted(cases)))
@@ -130,6 +134,10 @@ def figures(corner):
     failures = 0
     lines = []
     for name in sorted(cases):
+        if isinstance(results[name], SimulationError):
+            failures += 1
+            lines.append(f"{name} simulation FAIL: {results[name]}")
+            continue
         for check, passed, detail in checks(cases[name], results[name]):
             failures += not passed
             lines.append(f"{name} {check} {'pass' if passed else 'FAIL'}: {detail}")
@@ -139,11 +147,9 @@ def figures(corner):
         if "FAIL" in line:
             print(line, file=sys.stderr)
 
-    worst, worst_case = worst_lock_time(results)
-    print(f"slowest lock: {worst_case}", file=sys.stderr)
-    return {
-        "failures": failures,
-        "cases": len(cases),
-        "reset_unknowns": unknowns,
-        "lock_time_max_us": worst,
-    }
+    values = {"failures": failures, "cases": len(cases), "reset_unknowns": unknowns}
+    simulated = {name: value for name, value in results.items() if isinstance(value, dict)}
+    if any(value.get("lock_time_us") is not None for value in simulated.values()):
+        values["lock_time_max_us"], slowest = worst_lock_time(simulated)
+        print(f"slowest lock: {slowest}", file=sys.stderr)
+    return values

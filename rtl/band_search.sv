@@ -44,7 +44,7 @@ module band_search (
         end
     end
 
-    // done back on ref; the frozen count is read only after it
+    // done back on ref, after which the frozen count is read
     synchroniser done_sync (.clk(ref_clk), .rst_n(rst_n), .d(counted), .q(counted_ref));
 
     always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -62,18 +62,18 @@ module dtc_lms (
                   || coarse_step <= COARSE_LOW || coarse_step >= COARSE_HIGH;
     assign informative = regressor != last_regressor;
 
-    // each block moves the gain by one step against the sign of its summed correlation, and
-    // the step halves at each reversal from the coarse gear down to the fine one
+    // Each block moves the gain by one step against the sign of its summed correlation, and
+    // the step halves at each reversal from the coarse gear down to the fine one.
     assign rate = 18'd1 << shift;
     assign block_last = (16'd1 << block_log2) - 16'd1;
     assign lower = !gain_sum[15];
     assign decisive = 16'd1 << (block_log2 - 4'd2);
 
-    // the coarse step learns once the gain is within a few steps, since a large gain error
-    // leaks into the sawtooth's correlation; each coarse step moves the gain by g / C too,
-    // which keeps the delay's slope and so the loop's error where it was
+    // The coarse step learns only once the gain is within a few steps, because a large gain
+    // error leaks into the sawtooth's correlation. Each coarse step also moves the gain by
+    // g / C, which keeps the delay's slope, and so the loop's error, where they were.
     assign coarse_learns = shift + 4'd2 <= coarse_shift;
-    assign per_coarse = weight / {12'd0, coarse_step};
+    assign per_coarse = weight / {12'd0, coarse_step < COARSE_LOW ? COARSE_LOW : coarse_step};
     assign coarse_down = coarse_learns && $signed(coarse_sum) >= $signed(decisive) && coarse_step > COARSE_LOW;
     assign coarse_up = coarse_learns && $signed(coarse_sum) <= -$signed(decisive) && coarse_step < COARSE_HIGH;
 

@@ -10,9 +10,9 @@ module icp_trim (
     output logic [2:0]  code
 );
 
-    // k_f = 20 (high - low) / (high + low) per volt from counts 100 mV apart, and
-    // code = clamp(round(c0 + log_1.155(k0 / k_f))): code c is passed while
-    // k_f <= k0 1.155^(c0 + 0.5 - c), so the steps are counted one a cycle
+    // k_f is 20 (high - low) / (high + low) per volt from counts 100 mV apart, and the code
+    // is clamp(round(c0 + log_1.155(k0 / k_f))). Code c is passed while
+    // k_f <= k0 1.155^(c0 + 0.5 - c), so the steps are counted one a cycle.
     logic [15:0] powers [14];
     assign powers = '{16'd6422, 16'd7417, 16'd8566, 16'd9894, 16'd11428, 16'd13199, 16'd15245,
                       16'd17608, 16'd20337, 16'd23490, 16'd27130, 16'd31336, 16'd36193, 16'd41803};

@@ -155,7 +155,7 @@ module pll_logic (
     synchroniser settled_sync (.clk(ref_clk), .rst_n(rst_n), .d(settled), .q(settled_ref));
     synchroniser limit_sync (.clk(ref_clk), .rst_n(rst_n), .d(at_limit), .q(at_limit_ref));
 
-    // status copies of the learned values; a read while LMS moves them can be torn
+    // Status copies of the learned values. A read while LMS moves them can be torn.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             gain_first   <= 10'd0;

@@ -91,8 +91,8 @@ module sequencer (
 
     assign channel = {n_int, frac};
 
-    // the MMD divides by n_int while forced, so a count is compared as count n_int 2^9
-    // against N 2^16 (128 reference cycles)
+    // The MMD divides by n_int while forced, so a count over 128 reference cycles is
+    // compared as count n_int 2^9 against N 2^16.
     assign scaled = 25'(count) * 25'(n_int) << 9;
     assign faster = scaled > 25'(channel);
     assign distance = faster ? scaled - 25'(channel) : 25'(channel) - scaled;
@@ -100,8 +100,8 @@ module sequencer (
                           ? (25'(trial_count) * 25'(n_int) << 9) - 25'(channel)
                           : 25'(channel) - (25'(trial_count) * 25'(n_int) << 9);
 
-    // the vctrl that reaches the channel, from counts over 512 cycles 100 mV apart, must lie
-    // within half_window (mV) of mid: |N - 64 n_int (low + high)| 25 <= 32 W n_int (high - low)
+    // The vctrl that reaches the channel, from counts over 512 cycles 100 mV apart, must lie
+    // within half_window (mV) of mid, which is |N - 64 n_int (low + high)| 25 <= 32 W n_int (high - low).
     assign count_sum = {1'b0, low_count} + {1'b0, high_count};
     assign count_span = {1'b0, high_count} - {1'b0, low_count};
     assign centre = 23'(count_sum) * 23'(n_int) << 6;
@@ -290,7 +290,7 @@ module sequencer (
                         end
                     end
 
-                    // acquisition: div count within one of 128 over 128 reference cycles
+                    // acquired once a div count over 128 cycles is within one of 128
                     ACQUIRE: begin
                         if (counting && count_done && count >= 12'd127 && count <= 12'd129) begin
                             counting <= 1'b0;
