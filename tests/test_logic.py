@@ -92,8 +92,9 @@ def every_case():
 
 def test_case_list(every_case):
     kinds = {case["kind"] for case in every_case.values()}
-    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end"} <= kinds
+    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end", "fail"} <= kinds
     assert sum(case["kind"] == "cold" for case in every_case.values()) == 9
+    assert sorted(case["cause"] for case in every_case.values() if case["kind"] == "fail") == [2, 3, 4, 5]
     assert every_case["near_integer_tt"]["frac"] == 1
 
 
@@ -140,6 +141,14 @@ def test_no_band_case_wants_cal_fail(every_case):
     assert all(passed for _, passed, _ in cases.checks(case, failed))
     locked = {"lock_time_us": 20.0, "cal_fail": 0, "cause": 0, "end_us": 22.0}
     assert not any(passed for _, passed, _ in cases.checks(case, locked))
+
+
+def test_fail_case_wants_its_own_cause(every_case):
+    case = every_case["no_acquisition_ss"]
+    right = {"lock_time_us": None, "cal_fail": 1, "cause": 2, "fail_time_us": 25.0}
+    assert all(passed for _, passed, _ in cases.checks(case, right))
+    for wrong in ({**right, "cause": 5}, {**right, "fail_time_us": 9.0}, {**right, "cal_fail": 0}, {**right, "lock_time_us": 20.0}):
+        assert not all(passed for _, passed, _ in cases.checks(case, wrong)), wrong
 
 
 def test_worst_lock_time_in_both_orders():

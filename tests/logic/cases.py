@@ -61,10 +61,32 @@ def build_cases():
         **channel(ratio), "stop_us": 45.0,
     }
 
+    dead_pump = replace(ss, icp=[current * 1e-3 for current in ss.icp])
+    cases["no_acquisition_ss"] = {
+        "kind": "fail", "cause": 2, "fail_after_us": 16.0, "corner": "ss", "ratio": ratio, "plant": asdict(dead_pump),
+        **channel(ratio), "stop_us": 45.0,
+    }
+
     cases["relock_tt"] = {
         "kind": "relock", "corner": "tt", "ratio": 7.3, "plant": asdict(tt), **channel(7.3),
         "phase_jump_ps": 1500.0, "phase_jump_after_us": 1.0, "locks": 2, "stop_us": 100.0,
     }
+
+    fine_dtc = replace(tt, dtc_lsb=tt.dtc_lsb / 4, dtc_coarse_step=tt.dtc_coarse_step / 4)
+    cases["lms_limit_tt"] = {
+        "kind": "fail", "cause": 3, "fail_after_us": 16.0, "corner": "tt", "ratio": 6.5, "plant": asdict(fine_dtc),
+        **channel(6.5), "writes": [["gain_preset", 1000], ["lms_time", 20000]], "stop_us": 60.0,
+    }
+    cases["lms_timeout_tt"] = {
+        "kind": "fail", "cause": 4, "fail_after_us": 0.0, "corner": "tt", "ratio": 7.3, "plant": asdict(tt),
+        **channel(7.3), "writes": [["lms_time", 100]], "stop_us": 45.0,
+    }
+    narrow = replace(tt, window=0.05e-12)
+    cases["no_lock_tt"] = {
+        "kind": "fail", "cause": 5, "fail_after_us": 4.0, "corner": "tt", "ratio": 7.3, "plant": asdict(narrow),
+        **channel(7.3), "stop_us": 45.0,
+    }
+
     trim_end = replace(tt, early_offset=tt.pump_offset - 30 * tt.early_trim_step)
     cases["early_trim_end_tt"] = {
         "kind": "early_end", "corner": "tt", "ratio": 7.3, "plant": asdict(trim_end), **channel(7.3),
@@ -135,6 +157,12 @@ def checks(case, result):
               f"cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
         check("never_locked", lambda: result["lock_time_us"] is None, f"lock at {result.get('lock_time_us')}")
         check("fail_time", lambda: result["end_us"] <= NO_BAND_LIMIT_US, f"stopped at {result.get('end_us')} us")
+    if kind == "fail":
+        check("cal_fail", lambda: result["cal_fail"] == 1 and result["cause"] == case["cause"],
+              f"cal_fail {result.get('cal_fail')} cause {result.get('cause')}, wanted cause {case['cause']}")
+        check("never_locked", lambda: result["lock_time_us"] is None, f"lock at {result.get('lock_time_us')}")
+        check("fail_time", lambda: case["fail_after_us"] <= result["fail_time_us"] <= LOCK_LIMIT_US,
+              f"cal_fail at {result.get('fail_time_us')} us, not before {case['fail_after_us']}")
     if kind == "relock":
         check("loss", lambda: len(result["loss_times_us"]) >= 1
               and 0 <= result["loss_times_us"][0] - result["jump_us"] <= LOSS_DELAY_US,

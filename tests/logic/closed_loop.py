@@ -67,6 +67,7 @@ class ClosedLoop:
         self.cal_fail = 0
         self.states = []
         self.release = None
+        self.fail_time = None
         self.hooks = []
 
     def push(self, time, kind, data=None):
@@ -130,7 +131,10 @@ class ClosedLoop:
         if self.locked and not locked:
             self.loss_times.append(time)
         self.locked = locked
-        self.cal_fail = read(dut.cal_fail, "cal_fail")
+        cal_fail = read(dut.cal_fail, "cal_fail")
+        if cal_fail and not self.cal_fail:
+            self.fail_time = time
+        self.cal_fail = cal_fail
         if self.ref_index % 32 == 0:
             self.states.append((
                 time,
@@ -230,6 +234,7 @@ class ClosedLoop:
             "mean_error_ps": sum(tail) / len(tail) * 1e12 if tail else None,
             "states": [(round((t - release) * 1e6, 3), *rest) for t, *rest in self.states],
             "end_us": (self.now_ps * 1e-12 - release) * 1e6,
+            "fail_time_us": (self.fail_time - release) * 1e6 if self.fail_time is not None else None,
         }
 
 
