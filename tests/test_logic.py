@@ -199,6 +199,10 @@ def test_rtl_lock_detect(tmp_path):
     run_unit("lock_detect", "lock_detect_counts", tmp_path)
 
 
+def test_rtl_frac_accum_dither(tmp_path):
+    run_unit("frac_accum", "frac_accum_dither", tmp_path)
+
+
 def test_reset_leaves_no_unknown_output(tmp_path):
     from benches import logic
 

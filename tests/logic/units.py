@@ -111,3 +111,41 @@ async def lock_detect_counts(dut):
         dut.in_window.value = value
         await tick(dut.clk)
     assert int(dut.locked.value) == 0, "four misses in sixteen kept lock"
+
+
+@cocotb.test()
+async def frac_accum_dither(dut):
+    """Near an integer the dithered accumulator keeps sum(modulus - n_int) + (q - D) equal to k F."""
+    for n_int, frac, offset, toggling in ((8, 1, 0, True), (7, 1023, 0, False), (8, 65535, 16384, True), (6, 64513, 16384, False)):
+        dut.n_int.value = n_int
+        dut.frac.value = frac
+        dut.gain.value = 300
+        dut.coarse_step.value = 33
+        await reset(dut, dut.clk)
+        dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 1
+        total = 0
+        toggles = 0
+        shifted = int(dut.shifted.value)
+        last_regressor = None
+        for k in range(1, 201):
+            await tick(dut.clk)
+            modulus = int(dut.modulus.value)
+            assert 6 <= modulus <= 10 and abs(modulus - n_int) <= 2, (n_int, frac, k, modulus)
+            total += modulus - n_int
+
+            delay = (shifted * 300 + 32768) >> 16
+            coarse = min(delay // 33, 15)
+            assert int(dut.code.value) == 64 * coarse + min(delay - 33 * coarse, 63), (n_int, frac, k, delay)
+            assert int(dut.regressor.value) == (shifted >= 32768), (n_int, frac, k)
+
+            shifted = int(dut.shifted.value)
+            assert 0 <= shifted < 5 * 16384, (n_int, frac, k, shifted)
+            assert total * 65536 + shifted - offset == k * frac, (n_int, frac, k, total, shifted)
+
+            regressor = int(dut.regressor.value)
+            toggles += last_regressor is not None and regressor != last_regressor
+            last_regressor = regressor
+        if toggling:
+            assert toggles >= 190, (n_int, frac, toggles)
