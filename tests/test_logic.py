@@ -1,5 +1,4 @@
 import json
-import math
 from dataclasses import asdict
 from pathlib import Path
 from types import SimpleNamespace

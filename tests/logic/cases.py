@@ -124,14 +124,17 @@ def checks(case, result):
 
     kind = case["kind"]
     if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock"):
-        check("locked", locked_once, f"lock at {result.get('lock_time_us')} us, cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
-        check("lock_time", lambda: result["lock_time_us"] <= LOCK_LIMIT_US, f"{result.get('lock_time_us')} us against {LOCK_LIMIT_US}")
+        check("locked", locked_once,
+              f"lock at {result.get('lock_time_us')} us, cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
+        check("lock_time", lambda: result["lock_time_us"] <= LOCK_LIMIT_US,
+              f"{result.get('lock_time_us')} us against {LOCK_LIMIT_US}")
     if kind in ("cold", "near_integer", "integer", "early_end"):
         covering = plants.covering_bands(parameters, target)
         check("band", lambda: result["band"] in covering, f"band {result.get('band')}, covering {covering}")
         span = (p["v_high"] - p["v_low"]) / 0.1
         wanted = plants.icp_code(p["band_k_f"][result.get("band", 0)] * span)
-        check("icp_code", lambda: abs(result["icp_code"] - wanted) <= 1, f"code {result.get('icp_code')}, relation gives {wanted}")
+        check("icp_code", lambda: abs(result["icp_code"] - wanted) <= 1,
+              f"code {result.get('icp_code')}, relation gives {wanted}")
         check("early_trim", lambda: abs(result["early_trim"] - expected_trim(p)) <= TRIM_TOLERANCE,
               lambda: f"trim {result['early_trim']}, offset needs {expected_trim(p):.1f}")
     if kind in ("cold", "near_integer", "midway", "early_end", "relock"):
@@ -143,9 +146,11 @@ def checks(case, result):
         check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")
     if kind == "near_integer":
         n_int = case["n_int"]
-        check("moduli", lambda: set(result["moduli"]) <= {n_int - 1, n_int, n_int + 1} and min(result["moduli"]) >= 6
-              and max(result["moduli"]) <= 10, f"moduli {result.get('moduli')}")
-        check("code_range", lambda: result["max_code"] >= 1 and delay(p, result["max_code"]) <= 1.25 / target + p["dtc_code0_delay"] + 3 * p["dtc_lsb"] + p["dtc_coarse_step"],
+        check("moduli", lambda: set(result["moduli"]) <= {n_int - 1, n_int, n_int + 1}
+              and min(result["moduli"]) >= 6 and max(result["moduli"]) <= 10, f"moduli {result.get('moduli')}")
+        # the code may reach 1.25 periods, plus one coarse step of rounding
+        longest = 1.25 / target + p["dtc_code0_delay"] + 3 * p["dtc_lsb"] + p["dtc_coarse_step"]
+        check("code_range", lambda: result["max_code"] >= 1 and delay(p, result["max_code"]) <= longest,
               f"largest code {result.get('max_code')}")
     if kind == "integer":
         check("code_zero", lambda: result["max_code"] == 0 and result["settled"] == 0,

@@ -1,7 +1,3 @@
-"""Writes tests/cases/logic_plant_CORNER.json, the plants that the logic bench closes its loops around.
-
-Run from the project root: .venv/bin/python -m tests.logic.make_plants
-"""
 import json
 import math
 from pathlib import Path
@@ -80,6 +76,7 @@ def plant(corner):
 
 
 def main():
+    """Writes tests/cases/logic_plant_CORNER.json (run as python -m tests.logic.make_plants)."""
     from dataclasses import asdict
 
     for corner in ("tt", "ss", "ff"):
