@@ -67,17 +67,18 @@ def test_not_a_raw_file_fails(tmp_path):
 
 
 CHAIN = """
+.param sigvt=0
 Vdd vdd 0 {{vdd}}
 Vsource source 0 pulse(0 {{vdd}} 30p 20p 20p 1.8n 4n)
 Rsource source a {{1k*rscale}}
-Np1 b a vdd vdd pmos_lvt l=20n nfin=2
-Nn1 b a 0 0 nmos_lvt l=20n nfin=2
-Np2 c b vdd vdd pmos_lvt l=20n nfin=4
-Nn2 c b 0 0 nmos_lvt l=20n nfin=4
-Np3 d c vdd vdd pmos_lvt l=20n nfin=16
-Nn3 d c 0 0 nmos_lvt l=20n nfin=16
-Np4 e d vdd vdd pmos_lvt l=20n nfin=4
-Nn4 e d 0 0 nmos_lvt l=20n nfin=4
+Np1 b a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={{sigvt*agauss(0,1,1)}}
+Nn1 b a 0 0 nmos_lvt l=20n nfin=2 delvtrand={{sigvt*agauss(0,1,1)}}
+Np2 c b vdd vdd pmos_lvt l=20n nfin=4 delvtrand={{sigvt*agauss(0,1,1)}}
+Nn2 c b 0 0 nmos_lvt l=20n nfin=4 delvtrand={{sigvt*agauss(0,1,1)}}
+Np3 d c vdd vdd pmos_lvt l=20n nfin=16 delvtrand={{sigvt*agauss(0,1,1)}}
+Nn3 d c 0 0 nmos_lvt l=20n nfin=16 delvtrand={{sigvt*agauss(0,1,1)}}
+Np4 e d vdd vdd pmos_lvt l=20n nfin=4 delvtrand={{sigvt*agauss(0,1,1)}}
+Nn4 e d 0 0 nmos_lvt l=20n nfin=4 delvtrand={{sigvt*agauss(0,1,1)}}
 Ca a 0 {{cwire}}
 Cb b 0 {{cwire}}
 Cc c 0 {{cwire}}
