@@ -75,7 +75,7 @@ def output_deviation(p, errors, settle=SETTLE_CYCLES):
     feedback edge, from the event-driven loop after settle cycles."""
     loop = EventLoop(p, p.pump_offset)
     deviation = np.empty(errors.size)
-    for k, extra in enumerate(errors):
+    for k, extra in enumerate(errors.tolist()):
         deviation[k] = loop.compare(k * p.period, extra) - extra
     return deviation[settle:]
 

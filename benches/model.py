@@ -1,0 +1,366 @@
+import importlib
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from benches import blocks, dtc, measure, spice, vco
+from benches.spice import SimulationError
+from model import loop, spurs
+from model.parameters import LoopParameters
+from model.plant import BANDS, PlantParameters
+
+REFERENCE_HZ = 250e6
+CHANNELS = (6.4, 8.0, 9.6)
+JITTER_CHANNEL = 9.6
+# cold starts as (ratio, measured channel whose band and pump currents it takes)
+LOCK_CHANNELS = ((6.4, 6.4), (8.0, 8.0), (8.0 + 2**-16, 8.0), (9.6, 9.6))
+OFFSET_SEEDS = (1, 2, 3)
+LOCK_SEED = 1
+WINDOW_PS = 50
+# channels n + F / 65536: near 9 from both sides, 9.1 and the jitter channel 9.6
+SPUR_CHANNELS = ((9, 1), (9, 1023), (9, 6554), (9, 39322), (8, 64513), (8, 65535))
+JITTER_SPUR_CHANNEL = (9, 39322)
+INL_TAPS = (4, 8, 12)
+FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+JITTER_NOTE = (
+    "jitter_ps is an estimate from .noise and ISF sensitivities with BSIM-CMG default noise"
+    " parameters, at 2.4 GHz on channel 9.6, integrated 10 kHz to 100 MHz"
+)
+
+
+class MissingPart(Exception):
+    pass
+
+
+def part(module, name):
+    """A function that another bench provides, or MissingPart naming it."""
+    try:
+        found = getattr(importlib.import_module(module), name, None)
+    except ModuleNotFoundError as error:
+        if error.name != module:
+            raise
+        found = None
+    if found is None:
+        raise MissingPart(f"{module}.{name} is not built")
+    return found
+
+
+def filter_deck(frequencies):
+    lines = ["Vsupply VDD 0 {vdd}", "Vprobe vctrl 0 dc {vdd/2} ac 1", "Xfilter vctrl VDD 0 loop_filter", ".control"]
+    for index, frequency in enumerate(frequencies):
+        lines += [
+            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+            "let admittance = -i(vprobe)",
+            "let real_part = real(admittance)",
+            "let imaginary_part = imag(admittance)",
+            f"echo admittance_real_{index} = $&real_part",
+            f"echo admittance_imag_{index} = $&imaginary_part",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def filter_admittance(corner, frequencies=FILTER_FREQUENCIES):
+    names = [f"admittance_{part}_{i}" for i in range(len(frequencies)) for part in ("real", "imag")]
+    values = spice.simulate(corner, "model_filter", filter_deck(frequencies), measures=names)
+    return np.array([values[f"admittance_real_{i}"] + 1j * values[f"admittance_imag_{i}"] for i in range(len(frequencies))])
+
+
+def filter_model(r, c1, c2, frequencies):
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+
+def fit_filter(frequencies, admittance):
+    """R, C1 and C2 of C2 beside R in series with C1, from the admittance at vctrl."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != admittance.shape or frequencies.size < 3:
+        raise measure.MeasurementError("need equal lists of three or more frequencies and admittances")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
+        raise measure.MeasurementError("an admittance is not finite")
+    omega = 2 * np.pi * frequencies
+    low, high = np.argmin(frequencies), np.argmax(frequencies)
+    total = admittance[low].imag / omega[low]
+    c2 = admittance[high].imag / omega[high]
+    r = 1 / admittance[high].real if admittance[high].real > 0 else -1.0
+    if not (total > c2 > 0 and r > 0):
+        raise measure.MeasurementError("the admittance is not that of C2 beside R in series with C1")
+    start = np.log([r, total - c2, c2])
+
+    def residuals(logs):
+        error = (filter_model(*np.exp(logs), frequencies) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residuals, start, xtol=1e-14, ftol=1e-14)
+    if np.max(np.abs(residuals(fit.x))) > 1e-3:
+        raise measure.MeasurementError("the admittance does not fit C2 beside R in series with C1")
+    return tuple(float(x) for x in np.exp(fit.x))
+
+
+class MidWindow:
+    """Each band's I frequency at mid-window, simulated once in a run however many channels
+    ask for it."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.vmid = corner.vdd / 2
+        self.seen = {}
+
+    def __call__(self, band):
+        if band not in self.seen:
+            self.seen[band] = vco.frequency(self.corner, band, self.vmid)[0] / 2
+        return self.seen[band]
+
+
+def choose_band(mid_window, target_hz):
+    """The band that blocks.choose_band finds: of the two bands whose mid-window frequencies
+    bracket the target, the nearer. An interpolation search in period needs fewer
+    simulations than the binary search and ends on the same bracket."""
+    fast, slow = 0, BANDS - 1
+    if mid_window(fast) <= target_hz:
+        return fast
+    if mid_window(slow) > target_hz:
+        return min((slow - 1, slow), key=lambda b: abs(mid_window(b) - target_hz))
+    while slow - fast > 1:
+        share = (1 / target_hz - 1 / mid_window(fast)) / (1 / mid_window(slow) - 1 / mid_window(fast))
+        band = min(max(round(fast + share * (slow - fast)), fast + 1), slow - 1)
+        if mid_window(band) > target_hz:
+            fast = band
+        else:
+            slow = band
+    return min((fast, slow), key=lambda b: abs(mid_window(b) - target_hz))
+
+
+def operating_table(corner, mid_window, band):
+    """Three-point tuning table of a band across the control window, reusing its mid point."""
+    low, high = blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN
+    ends = spice.run_many([(vco.frequency, (corner, band, v)) for v in (low, high)])
+    return [(low, ends[0][0] / 2), (mid_window.vmid, mid_window(band)), (high, ends[1][0] / 2)]
+
+
+def mid_gain(table):
+    """k_f at mid-window from the central difference of a three-point table."""
+    (v_low, f_low), (_, f_mid), (v_high, f_high) = table
+    return (f_high - f_low) / (v_high - v_low) / f_mid
+
+
+def channel(corner, mid_window, ratio):
+    target = ratio * REFERENCE_HZ
+    band = choose_band(mid_window, target)
+    table = operating_table(corner, mid_window, band)
+    vctrl, k_f = blocks.operating_point_from(table, target)
+    currents = spice.run_many([(blocks.pump_current, (corner, code, vctrl)) for code in blocks.ICP_CODES])
+    code, icp = blocks.nearest_code(currents, blocks.icp_target(corner, k_f))
+    return {
+        "ratio": ratio, "band": band, "table": table, "vctrl": vctrl, "k_f": k_f,
+        "icp_code": code, "icp": icp, "currents": currents,
+    }
+
+
+def loop_parameters(ratio_channel, filter_values, dtc_values, mmd_delay, pump_offset=0.0):
+    r, c1, c2 = filter_values
+    lsb, coarse, code0 = dtc_values
+    return LoopParameters(
+        f_ref=REFERENCE_HZ, ratio=ratio_channel["ratio"], k_f=ratio_channel["k_f"], icp=ratio_channel["icp"],
+        r=r, c1=c1, c2=c2, pump_offset=pump_offset, dtc_lsb=lsb, dtc_coarse_step=coarse,
+        mmd_delay=mmd_delay, dtc_code0_delay=code0, vctrl=ratio_channel["vctrl"],
+    )
+
+
+def bias_taps(corner):
+    """The bias block's force taps (V), loaded as in the loop."""
+    body = "\n".join([
+        "Vsupply VDD 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Xbias en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD 0 bias",
+        "Nibp ibp_cp ibp_cp 0 0 nmos_lvt l=40n nfin=4",
+        "Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4",
+        "Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4",
+        "Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4",
+        ".control",
+        "op",
+        "echo tap_low = $&v(vlo)",
+        "echo tap_mid = $&v(vmid)",
+        "echo tap_high = $&v(vhi)",
+        ".endc",
+    ])
+    values = spice.simulate(corner, "model_taps", body, measures=["tap_low", "tap_mid", "tap_high"])
+    return values["tap_low"], values["tap_mid"], values["tap_high"]
+
+
+def band_frequencies(mid_window, taps_mid, k_f):
+    """I frequency of all bands at the mid tap. Bands the search never simulated are
+    interpolated in period between the simulated ones."""
+    known = sorted(mid_window.seen)
+    periods = np.interp(np.arange(BANDS), known, [1 / mid_window.seen[b] for b in known])
+    return [float(f * (1 + k_f * (taps_mid - mid_window.vmid))) for f in 1 / periods]
+
+
+def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values, mmd_delay, pump_offset, taps):
+    r, c1, c2 = filter_values
+    lsb, coarse, code0 = dtc_values
+    k_f = mid_gain(lock_channel["table"])
+    return PlantParameters(
+        f_ref=REFERENCE_HZ, vdd=corner.vdd, v_low=taps[0], v_mid=taps[1], v_high=taps[2],
+        band_frequency=band_frequencies(mid_window, taps[1], k_f), band_k_f=[k_f] * BANDS,
+        icp=lock_channel["currents"], r=r, c1=c1, c2=c2,
+        dtc_lsb=lsb, dtc_coarse_step=coarse, dtc_code0_delay=code0,
+        dtc_last_delay=code0 + (blocks.dtc.COARSE_TAPS - 1) * coarse,
+        mmd_delay=mmd_delay, pump_offset=pump_offset, window=WINDOW_PS * 1e-12,
+    )
+
+
+def coarse_inl(corner, dtc_values, taps=INL_TAPS):
+    """INL of each code (s) from the coarse taps: the measured delay of each tap in taps
+    against the line through tap 0 and the last tap, interpolated between the taps."""
+    _, coarse, _ = dtc_values
+    codes = [tap << dtc.FINE_BITS for tap in taps]
+    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code))) for code in codes]))
+    delays = [results[code]["delay"] for code in codes]
+    return inl_from_taps(taps, delays, dtc_values)
+
+
+def inl_from_taps(taps, delays, dtc_values):
+    _, coarse, code0 = dtc_values
+    last = dtc.COARSE_TAPS - 1
+    if len(taps) != len(delays) or not all(np.isfinite(d) and d > 0 for d in delays):
+        raise measure.MeasurementError(f"tap delays {delays} are not positive")
+    known = [0, *taps, last]
+    errors = [0.0, *[d - (code0 + tap * coarse) for tap, d in zip(taps, delays)], 0.0]
+    tap_inl = np.interp(np.arange(dtc.COARSE_TAPS), known, errors)
+    return np.repeat(tap_inl, 1 << dtc.FINE_BITS)
+
+
+def tag(ratio):
+    return f"{ratio:.1f}".replace(".", "p")
+
+
+def missing(rows, figure, error):
+    rows.note(f"{figure} not printed: {error}")
+    print(f"model bench: {figure} not printed: {error}", file=sys.stderr)
+
+
+class Rows(list):
+    """Printed rows in order. A row's name repeats once for each channel, since every
+    printed value is judged."""
+
+    def items(self):
+        return iter(self)
+
+    def add(self, name, value):
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is not finite")
+        self.append((name, float(value)))
+
+    def note(self, text):
+        print(f"# {text}")
+
+    def show(self):
+        for name, value in self:
+            print(f"{name} = {value:.6g}")
+
+
+def figures(corner):
+    rows = Rows()
+    try:
+        measure_rows(corner, rows)
+    except measure.MeasurementError as error:
+        rows.show()
+        raise SimulationError(f"{error}; the rows above were measured before it") from error
+    except SimulationError:
+        rows.show()
+        raise
+    return rows
+
+
+def measure_rows(corner, rows):
+    filter_values = fit_filter(FILTER_FREQUENCIES, filter_admittance(corner))
+    dtc_values = blocks.dtc_steps(corner)
+    mid_window = MidWindow(corner)
+    channels = {ratio: channel(corner, mid_window, ratio) for ratio in CHANNELS}
+    mmd_delay = blocks.mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
+
+    rows.note("model figures from block simulations at this corner; filter R, C1, C2 from an AC run of"
+              " loop_filter; mmd delay measured at 2.4 GHz and used for every channel")
+    for ratio, found in channels.items():
+        p = loop_parameters(found, filter_values, dtc_values, mmd_delay)
+        rows.note(f"channel {ratio}: band {found['band']}, vctrl {found['vctrl']:.4f} V,"
+                  f" k_f {found['k_f']:.4f} per V, I_cp code {found['icp_code']} at {found['icp'] * 1e6:.2f} uA")
+        rows.add("crossover_mhz", loop.crossover_hz(p) / 1e6)
+        rows.add("bandwidth_mhz", loop.closed_loop_bandwidth_hz(p) / 1e6)
+        rows.add("phase_margin_deg", loop.phase_margin_deg(p))
+        rows.add(f"kf_per_v_{tag(ratio)}", found["k_f"])
+        rows.add(f"icp_ua_{tag(ratio)}", found["icp"] * 1e6)
+        rows.add(f"icp_code_{tag(ratio)}", found["icp_code"])
+        rows.add(f"band_{tag(ratio)}", found["band"])
+    r, c1, c2 = filter_values
+    rows.add("filter_r_kohm", r / 1e3)
+    rows.add("filter_c1_pf", c1 * 1e12)
+    rows.add("filter_c2_pf", c2 * 1e12)
+    rows.add("dtc_lsb_ps", dtc_values[0] * 1e12)
+    rows.add("dtc_coarse_step_ps", dtc_values[1] * 1e12)
+    rows.add("mmd_delay_ps", mmd_delay * 1e12)
+
+    offsets = None
+    try:
+        offsets = np.asarray(part("benches.pump", "static_offsets")(corner, OFFSET_SEEDS), dtype=float)
+        if offsets.size != len(OFFSET_SEEDS) or not np.all(np.isfinite(offsets)):
+            raise SimulationError(f"static offsets {offsets} over seeds {OFFSET_SEEDS}")
+        rows.add("pump_offset_min_ps", offsets.min() * 1e12)
+        rows.add("pump_offset_max_ps", offsets.max() * 1e12)
+    except MissingPart as error:
+        missing(rows, "lock_time_us", error)
+
+    jitter_channel = channels[JITTER_CHANNEL]
+    inl = coarse_inl(corner, dtc_values)
+    spur_loop = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay).with_changes(dtc_inl=inl)
+    found = {pair: spurs.channel_spurs(spur_loop, *pair) for pair in SPUR_CHANNELS}
+    rows.note("spur_dbc is the worst fractional spur of the event-driven model on channels N + F / 65536 for (N, F) in"
+              f" {', '.join(str(pair) for pair in SPUR_CHANNELS)}, with channel 9.6's loop, the DTC's measured steps and"
+              f" coarse-tap INL (taps 0, {', '.join(str(t) for t in INL_TAPS)} and 15 simulated, fine INL not"
+              " simulated), and the DTC gain one fine step off its converged value")
+    level, offset, _ = spurs.worst_of(found.values())
+    rows.add("spur_dbc", level)
+    rows.add("spur_offset_mhz", offset / 1e6)
+    rows.add("dtc_inl_max_ps", np.max(np.abs(inl)) * 1e12)
+    residue_jitter = found[JITTER_SPUR_CHANNEL][2]
+
+    if offsets is not None:
+        try:
+            cold_start = part("benches.logic", "cold_start")
+            taps = bias_taps(corner)
+            worst_offset = float(offsets[np.argmax(np.abs(offsets))])
+            for ratio, measured in LOCK_CHANNELS:
+                plant = plant_parameters(
+                    corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
+                )
+                result = cold_start(plant, ratio, LOCK_SEED, folder=corner.folder)
+                rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
+                          f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
+                          " bands not simulated are interpolated in period, every band takes the chosen band's k_f,"
+                          " the early flop's own offset is taken as zero and the DTC's last output as its last coarse tap")
+                if result["cal_fail"] or result["lock_time_us"] is None:
+                    missing(rows, "lock_time_us", f"no lock on channel {ratio} (cal_fail {result['cal_fail']})")
+                    continue
+                rows.add("lock_time_us", result["lock_time_us"])
+        except MissingPart as error:
+            missing(rows, "lock_time_us", error)
+
+    try:
+        sources = part("benches.noise", "sources")(
+            corner, jitter_channel["band"], jitter_channel["vctrl"], jitter_channel["icp_code"]
+        )
+        jitter_by_source = part("model.noise", "jitter_by_source")
+        p = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay)
+        jitter = jitter_by_source(p, sources)
+        jitter["dtc_residue"] = residue_jitter
+        rows.note(JITTER_NOTE + "; the DTC residue after LMS is the deterministic part from the spur model")
+        for name, value in jitter.items():
+            if name != "total":
+                rows.add(f"jitter_{name}_ps", value * 1e12)
+        random_part = jitter["total"]
+        rows.add("jitter_ps", np.sqrt(random_part**2 + residue_jitter**2) * 1e12)
+    except MissingPart as error:
+        missing(rows, "jitter_ps", error)

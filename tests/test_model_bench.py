@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from benches import blocks, measure
+from benches import model as bench
+from benches.spice import Corner
+
+FREQUENCIES = bench.FILTER_FREQUENCIES
+
+
+def corner(vdd=0.7):
+    return Corner("tt", "tt", vdd, 25, 1.0, 1.0, 1.5e-16, None, None, None)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(4e3, 90e-12, 4.5e-12), (4.8e3, 108e-12, 5.4e-12), (4e3, 90e-12, 45e-12)])
+def test_fit_filter_recovers_known_passives(r, c1, c2):
+    admittance = bench.filter_model(r, c1, c2, FREQUENCIES)
+    fitted = bench.fit_filter(FREQUENCIES, admittance)
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-6)
+
+
+def test_fit_filter_keeps_c1_and_c2_apart():
+    small = bench.fit_filter(FREQUENCIES, bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES))
+    swapped = bench.fit_filter(FREQUENCIES, bench.filter_model(4e3, 4.5e-12, 90e-12, FREQUENCIES))
+    assert small[2] == pytest.approx(4.5e-12, rel=1e-6)
+    assert swapped[2] == pytest.approx(90e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "admittance",
+    [
+        np.full(len(FREQUENCIES), np.nan + 0j),
+        np.ones(len(FREQUENCIES)) * (1e-3 + 0j),
+        -bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES),
+        bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES)[:2],
+    ],
+)
+def test_fit_filter_refuses_a_garbled_admittance(admittance):
+    with pytest.raises(measure.MeasurementError):
+        bench.fit_filter(FREQUENCIES[: len(admittance)] if len(admittance) < 3 else FREQUENCIES, admittance)
+
+
+def fake_table(curved=False):
+    if curved:
+        return {b: 3.3e9 / (1 + 0.03 * b + 0.002 * b**2) for b in range(32)}
+    return {b: 2.6e9 - 0.05e9 * b for b in range(32)}
+
+
+@pytest.mark.parametrize("curved", [False, True])
+@pytest.mark.parametrize("target", [0.9e9, 1.2e9, 1.6e9, 2.0e9, 2.33e9, 2.36e9, 2.38e9, 2.40e9, 2.6e9, 3.5e9])
+def test_band_search_agrees_with_the_blocks_search(monkeypatch, target, curved):
+    table = fake_table(curved)
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
+    monkeypatch.setattr(bench.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
+    assert bench.choose_band(bench.MidWindow(corner()), target) == blocks.choose_band(corner(), target)
+
+
+@pytest.mark.parametrize(
+    "table, expected, most",
+    [
+        (fake_table(), [20, 12, 4], 15),
+        ({b: 3.3e9 / (1 + 0.035 * b) for b in range(32)}, [30, 19, 11], 9),
+    ],
+)
+def test_band_search_simulates_each_band_once_for_all_channels(monkeypatch, table, expected, most):
+    calls = []
+
+    def fake(c, band, v):
+        calls.append(band)
+        return 2 * table[band], 0.0
+
+    monkeypatch.setattr(bench.vco, "frequency", fake)
+    mid_window = bench.MidWindow(corner())
+    bands = [bench.choose_band(mid_window, target) for target in (1.6e9, 2.0e9, 2.4e9)]
+    assert bands == expected
+    assert len(calls) == len(set(calls))
+    assert len(calls) <= most
+
+
+def test_mid_gain_from_a_known_line():
+    table = [(0.2, 2.0e9 * (1 - 0.4 * 0.15)), (0.35, 2.0e9), (0.5, 2.0e9 * (1 + 0.4 * 0.15))]
+    assert bench.mid_gain(table) == pytest.approx(0.4)
+    vctrl, k_f = blocks.operating_point_from(table, 2.06e9)
+    assert vctrl == pytest.approx(0.425)
+    assert k_f == pytest.approx(0.4 * 2.0e9 / 2.06e9, rel=1e-6)
+
+
+def test_band_frequencies_interpolate_in_period(monkeypatch):
+    periods = {b: 1 / (2.6e9) * (1 + 0.02 * b) for b in range(32)}
+    monkeypatch.setattr(bench.vco, "frequency", lambda c, band, v: (2 / periods[band], 0.0))
+    mid_window = bench.MidWindow(corner())
+    bench.choose_band(mid_window, 2.0e9)
+    frequencies = bench.band_frequencies(mid_window, 0.35, 0.4)
+    assert 0 in mid_window.seen and 31 in mid_window.seen and len(mid_window.seen) < 6
+    assert frequencies == pytest.approx([1 / periods[b] for b in range(32)], rel=1e-9)
+    shifted = bench.band_frequencies(mid_window, 0.36, 0.4)
+    assert shifted[7] == pytest.approx(frequencies[7] * 1.004, rel=1e-9)
+
+
+def test_rows_print_a_name_once_for_each_channel(capsys):
+    rows = bench.Rows()
+    rows.add("bandwidth_mhz", 2.4)
+    rows.add("bandwidth_mhz", 2.5)
+    assert list(rows.items()) == [("bandwidth_mhz", 2.4), ("bandwidth_mhz", 2.5)]
+    with pytest.raises(bench.SimulationError):
+        rows.add("phase_margin_deg", float("nan"))
+
+
+def test_a_missing_part_is_named():
+    with pytest.raises(bench.MissingPart, match="benches.nosuchbench.sources"):
+        bench.part("benches.nosuchbench", "sources")
+    with pytest.raises(bench.MissingPart, match="model.loop.nosuchfunction"):
+        bench.part("model.loop", "nosuchfunction")
+    assert bench.part("model.loop", "crossover_hz") is not None
+
+
+def test_coarse_inl_from_tap_delays():
+    dtc_values = (1.8e-12, 40e-12, 150e-12)
+    delays = [150e-12 + 4 * 40e-12 + 1e-12, 150e-12 + 8 * 40e-12 - 0.5e-12, 150e-12 + 12 * 40e-12]
+    inl = bench.inl_from_taps((4, 8, 12), delays, dtc_values)
+    assert inl.size == 1024
+    assert inl[4 << 6] == pytest.approx(1e-12)
+    assert inl[(4 << 6) | 63] == pytest.approx(1e-12)
+    assert inl[6 << 6] == pytest.approx(0.25e-12)
+    assert inl[8 << 6] == pytest.approx(-0.5e-12)
+    assert inl[0] == 0 and inl[15 << 6] == 0
+
+
+def test_coarse_inl_refuses_a_missing_delay():
+    with pytest.raises(measure.MeasurementError):
+        bench.inl_from_taps((4, 8, 12), [1e-10, float("nan"), 3e-10], (1.8e-12, 40e-12, 150e-12))
+    with pytest.raises(measure.MeasurementError):
+        bench.inl_from_taps((4, 8, 12), [1e-10, 2e-10], (1.8e-12, 40e-12, 150e-12))
