@@ -45,6 +45,8 @@ module dtc_lms (
     logic        direction_known;
     logic [3:0]  reversals;
 
+    logic [15:0] reciprocals [64];
+    logic [33:0] scaled_weight;
     logic [17:0] per_coarse;
     logic        coarse_learns;
     logic        coarse_up;
@@ -73,7 +75,13 @@ module dtc_lms (
     // error leaks into the sawtooth's correlation. Each coarse step also moves the gain by
     // g / C, which keeps the delay's slope, and so the loop's error, where they were.
     assign coarse_learns = shift + 4'd2 <= coarse_shift;
-    assign per_coarse = weight / {12'd0, coarse_step < COARSE_LOW ? COARSE_LOW : coarse_step};
+    // g / C through a table of 2^16 / C, since a divider would not fit one cycle
+    for (genvar c = 0; c < 64; c++) begin : reciprocal
+        assign reciprocals[c] = 16'(65536 / (c < 8 ? 8 : c));
+    end
+
+    assign scaled_weight = weight * reciprocals[coarse_step];
+    assign per_coarse = scaled_weight[33:16];
     assign coarse_down = coarse_learns && $signed(coarse_sum) >= $signed(decisive) && coarse_step > COARSE_LOW;
     assign coarse_up = coarse_learns && $signed(coarse_sum) <= -$signed(decisive) && coarse_step < COARSE_HIGH;
 
