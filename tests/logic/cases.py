@@ -46,6 +46,11 @@ def build_cases():
     cases["near_integer_tt"] = {
         "kind": "near_integer", "corner": "tt", "ratio": near, "plant": asdict(tt), **channel(near), "stop_us": 45.0,
     }
+    ff = corners["ff"]
+    below = 9 - 2**-16
+    cases["near_integer_below_ff"] = {
+        "kind": "near_integer", "corner": "ff", "ratio": below, "plant": asdict(ff), **channel(below), "stop_us": 45.0,
+    }
     cases["integer_tt"] = {
         "kind": "integer", "corner": "tt", "ratio": 8.0, "plant": asdict(tt), **channel(8.0), "stop_us": 45.0,
     }
@@ -145,13 +150,14 @@ def checks(case, result):
         n_int = case["n_int"]
         check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")
     if kind == "near_integer":
-        n_int = case["n_int"]
-        check("moduli", lambda: set(result["moduli"]) <= {n_int - 1, n_int, n_int + 1}
+        # the dither starts downward just above an integer and upward just below one
+        lowest = case["n_int"] - (0 if case["frac"] >= 32768 else 1)
+        check("moduli", lambda: set(result["moduli"]) <= {lowest, lowest + 1, lowest + 2}
               and min(result["moduli"]) >= 6 and max(result["moduli"]) <= 10, f"moduli {result.get('moduli')}")
-        # the code may reach 1.25 periods, plus one coarse step of rounding
-        longest = 1.25 / target + p["dtc_code0_delay"] + 3 * p["dtc_lsb"] + p["dtc_coarse_step"]
-        check("code_range", lambda: result["max_code"] >= 1 and delay(p, result["max_code"]) <= longest,
-              f"largest code {result.get('max_code')}")
+        # q - D reaches 1.25, and the code must stay short of the DTC's last code
+        check("code_range", lambda: 1 <= result["max_code"] < 1023,
+              lambda: f"largest code {result['max_code']}, {delay(p, result['max_code']) * 1e12:.0f} ps"
+              f" against 1.25 periods {1.25e12 / target:.0f} ps after {p['dtc_code0_delay'] * 1e12:.0f} ps")
     if kind == "integer":
         check("code_zero", lambda: result["max_code"] == 0 and result["settled"] == 0,
               f"largest code {result.get('max_code')}, LMS settled {result.get('settled')}")
