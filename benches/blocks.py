@@ -11,6 +11,7 @@ FILTER_R = 4e3
 BAND_BITS = 5
 WINDOW_MARGIN = 0.2
 TABLE_POINTS = 5
+LOCAL_SPAN = 5e-3
 ICP_CODES = range(8)
 MMD_MODULUS = 9
 DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
@@ -64,8 +65,25 @@ def operating_point_from(table, target_hz):
     return vctrl, float(np.polyval(np.polyder(curve), vctrl) / target_hz)
 
 
+def local_points(corner, band, vctrl, span=LOCAL_SPAN):
+    """I-clock frequency span either side of vctrl, as (vctrl, f_I) pairs."""
+    controls = [vctrl - span, vctrl + span]
+    results = spice.run_many([(vco.frequency, (corner, band, v)) for v in controls])
+    return [(float(v), float(r[0]) / 2) for v, r in zip(controls, results)]
+
+
+def refined_table(table, local, vctrl, span=LOCAL_SPAN):
+    """The tuning table with two close points about vctrl in place of any point within two spans
+    of it, so that the slope at vctrl comes from the close pair."""
+    kept = [(v, f) for v, f in table if abs(v - vctrl) > 2 * span]
+    return sorted(kept + list(local))
+
+
 def operating_point(corner, band, target_hz):
-    return operating_point_from(tuning_table(corner, band), target_hz)
+    """vctrl for target_hz on the band and k_f there, from the tuning table refined about vctrl."""
+    table = tuning_table(corner, band)
+    vctrl, _ = operating_point_from(table, target_hz)
+    return operating_point_from(refined_table(table, local_points(corner, band, vctrl), vctrl), target_hz)
 
 
 def dtc_steps(corner):

@@ -1,31 +1,43 @@
-import math
+import re
 import subprocess
+import sys
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
 
-from benches import cosim, dtc, measure, mmd_check, spice, vco
+from benches import blocks, cosim, measure, mmd_check, spice
 from benches.behavioural import oscillator
 from benches.spice import SimulationError
 
 REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
 RATIO = 9.6
 N_INT = 9
 FRAC = round(0.6 * 65536)
-CROSSOVER_HZ = 1.7e6
-FILTER_R = 4e3
 FILTER_C1 = 90e-12
 FILTER_C2 = 4.5e-12
-ICP_UNIT = 16e-6
-ICP_STEP = 1.155
-SETTLING_START_PS = 120.0
-SETTLING_CYCLES = 36
+STEP_PS = 70.0
+SETTLING_CYCLES = 50
 LOCKED_OFFSET_PS = 40.0
 LOCKED_CYCLES = 10
+JUMP_CYCLE = 5
+CORRECTION_TOLERANCE = 0.25
+DRIFT_LIMIT_PS = 0.5
+# the loaded oscillator's period settles to 0.01 ps within 4 ns of start
+DRIFT_FROM = 4e-9
+# the locked run's first comparison meets the third feedback edge, so that its drift is read
+# over 14 or more I periods; the settling run's behavioural oscillator needs no such wait
+FIRST_FEEDBACK = 2
+HELD_STOP = {1: 6.5e-9, 2: 10.5e-9}
+MODULUS_SETUP = 200e-12
+REFERENCE_EDGE = 25e-12
 BAND_BITS = 5
 # largest time steps tried in turn; ASAP7 decks can stall on a longer step
 STEPS = (3e-12, 2e-12, 1e-12)
+# ngspice's own tolerances, stated so that no start-up setting tightens them: the loop decks' edges
+# hold to a fraction of a picosecond at a 3 ps largest step, and a 1e-16 C chgtol with trtol=1
+# gave steps under 1 ps all through the transistor loop, at three times the CPU
+OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
 CODE_BITS = [f"c{bit}" for bit in range(9, -1, -1)]
 MODULUS_BITS = ["m3", "m2", "m1", "m0"]
 
@@ -47,15 +59,19 @@ Cw mid VSS {cwire}
 @dataclass
 class Preset:
     band: int
-    vctrl: float
     table: list
+    vctrl: float
     k_f: float
     icp_code: int
     icp: float
+    icp_target: float
+    pump_offset: float
+    lsb: float
+    coarse: float
+    code0_delay: float
+    mmd_delay: float
     gain: int
     coarse_step: int
-    lsb_ps: float
-    mmd_delay_ps: float
 
 
 def band_lines(band):
@@ -68,86 +84,53 @@ def icp_lines(code):
     return "".join(f"Vicp{bit} icp{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(3))
 
 
-def choose_band(corner, target_hz):
-    """Binary search at mid-window as the band search does, then the nearer neighbour."""
-    vmid = corner.vdd / 2
-    low, high = 0, 2**BAND_BITS - 1
-    seen = {}
-
-    def f_i(band):
-        if band not in seen:
-            seen[band] = vco.frequency(corner, band, vmid)[0] / 2
-        return seen[band]
-
-    while low < high:
-        middle = (low + high) // 2
-        if f_i(middle) > target_hz:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [b for b in (low - 1, low) if 0 <= b < 2**BAND_BITS]
-    return min(candidates, key=lambda b: abs(f_i(b) - target_hz))
-
-
-def dtc_scale(corner):
-    """Fine step and coarse step of the DTC at this corner, from four static codes."""
-    codes = [0, 63, 15 * 64]
-    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code))) for code in codes]))
-    delay = {code: results[code]["delay"] * 1e12 for code in codes}
-    lsb = (delay[63] - delay[0]) / 63
-    coarse = (delay[15 * 64] - delay[0]) / 15
-    if not (lsb > 0 and coarse > 0):
-        raise SimulationError(f"dtc delays do not rise with the code: {delay}")
-    return lsb, coarse
-
-
 def presets(corner):
-    f_target = RATIO * REFERENCE_HZ
-    band = choose_band(corner, f_target)
-    controls = np.linspace(0.2, corner.vdd - 0.2, 5)
-    results = spice.run_many([(vco.frequency, (corner, band, float(v))) for v in controls])
-    table = [(float(v), r[0] / 2) for v, r in zip(controls, results)]
-    freqs = np.array([f for _, f in table])
-    if not (freqs[0] <= f_target <= freqs[-1]):
-        raise SimulationError(
-            f"band {band} spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {f_target / 1e9} GHz"
-        )
-    vctrl = float(np.interp(f_target, freqs, controls))
-    slope = np.gradient(freqs, controls)
-    k_f = float(np.interp(vctrl, controls, slope) / f_target)
-    icp_target = 2 * math.pi * CROSSOVER_HZ / (FILTER_R * corner.rscale * k_f * REFERENCE_HZ)
-    icp_code = int(min(7, max(0, round(math.log(icp_target / ICP_UNIT) / math.log(ICP_STEP)))))
-    icp = ICP_UNIT * ICP_STEP**icp_code
-    lsb_ps, coarse_ps = dtc_scale(corner)
-    gain = int(round(1e12 / f_target / lsb_ps))
-    coarse_step = int(round(coarse_ps / lsb_ps))
+    """Band, control voltage, I_cp trim, DTC gain and MMD delay for channel 9.6, each measured at the corner."""
+    target = RATIO * REFERENCE_HZ
+    band = blocks.choose_band(corner, target)
+    coarse_table = blocks.tuning_table(corner, band)
+    coarse_vctrl, _ = blocks.operating_point_from(coarse_table, target)
+    local = blocks.local_points(corner, band, coarse_vctrl)
+    table = blocks.refined_table(coarse_table, local, coarse_vctrl)
+    vctrl, k_f = blocks.operating_point_from(table, target)
+    icp_code, icp = blocks.choose_icp_code(corner, k_f, vctrl)
+    lsb, coarse, code0 = blocks.dtc_steps(corner)
+    mmd_delay, offset = spice.run_many([
+        (blocks.mmd_delay, (corner, target)),
+        (blocks.pump_offset, (corner, icp_code, vctrl)),
+    ])
+    gain = int(round(1 / target / lsb))
+    coarse_step = int(round(coarse / lsb))
     if not (0 < gain <= 1023 and 0 < coarse_step <= 63):
         raise SimulationError(f"dtc gain {gain} or coarse step {coarse_step} out of the logic's range")
-    mmd_delay_ps = mmd_delay(corner, f_target)
-    return Preset(band, vctrl, table, k_f, icp_code, icp, gain, coarse_step, lsb_ps, mmd_delay_ps)
-
-
-def mmd_delay(corner, frequency):
-    """Clock-to-div delay of the transistor MMD at this corner, for its behavioural twin."""
-    period = 1 / frequency
-    stop = mmd_check.RESET_RELEASE + (2 * N_INT + 2) * period
-    time, clock, _, div, _ = mmd_check.simulate(corner, "mmd_delay", frequency, [N_INT], [], stop)
-    level = corner.vdd / 2
-    rises = measure.edges(time, div, level)
-    rises = rises[rises > mmd_check.RESET_RELEASE]
-    cycles = mmd_check.div_cycles(
-        measure.edges(time, clock, level), rises, measure.edges(time, div, level, rising=False)
+    return Preset(
+        band, table, vctrl, k_f, icp_code, icp, blocks.icp_target(corner, k_f), offset,
+        lsb, coarse, code0, mmd_delay, gain, coarse_step,
     )
-    if not cycles or any(c["clocks"] != N_INT for c in cycles):
-        raise SimulationError(f"mmd at modulus {N_INT} gave {[c['clocks'] for c in cycles]} clocks")
-    return float(np.median([c["delay"] for c in cycles]) * 1e12)
 
 
-def common_lines(corner, preset, reference_first, pfd_release, vctrl, integ):
-    period = 1 / REFERENCE_HZ
+def reference_edges(first, count, jump=0.0, jump_cycle=None):
+    """Rising edge times of the reference source; from jump_cycle on, every edge is jump later."""
+    edges = first + PERIOD * np.arange(count)
+    if jump_cycle is not None:
+        edges[jump_cycle:] += jump
+    return edges
+
+
+def reference_source(edges, vdd):
+    """PWL of the reference source, 25 ps edges and half a period high from each rise."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        high = t + REFERENCE_EDGE
+        low = t + PERIOD / 2
+        points += [(t, 0.0), (high, vdd), (low, vdd), (low + REFERENCE_EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def common_lines(corner, preset, edges, pfd_release, vctrl):
     return f"""
 Vsupply VDD 0 {{vdd}}
-Vref ref_source 0 pulse(0 {{vdd}} {reference_first:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})
+Vref ref_source 0 {reference_source(edges, corner.vdd)}
 * 50 ohm source into the pad, squared by two inverters
 Rref ref_source ref_pad {{50*rscale}}
 Cref_pad ref_pad 0 {{20f*cscale}}
@@ -170,8 +153,24 @@ Clast last 0 {{cwire}}
 Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4
 Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4
 Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
-.ic v(vctrl)={vctrl:.6f} v(xfilter.integ)={integ:.6f}
-.options method=trap klu
+* the filter at rest, so its integrating node sits at vctrl
+.ic v(vctrl)={vctrl:.6f} v(xfilter.integ)={vctrl:.6f}
+.options {OPTIONS}
+"""
+
+
+def analysis_lines(stop, step, vectors):
+    """Transient and the written vectors. A run stopped early by autostop leaves ngspice spinning
+    beside the co-simulated logic, so every run goes to its stop time."""
+    saved = " ".join(vectors)
+    return f""".save {saved}
+.tran 1p {stop:.6e} 0 {step:.3g}
+.control
+run
+rusage time
+set filetype=ascii
+write wave.raw {saved}
+.endc
 """
 
 
@@ -180,14 +179,19 @@ def buffered_outputs(nets, suffix="_logic"):
     return "".join(f"Xbuffer_{net} {net}{suffix} {net} VDD 0 loop_buffer\n" for net in nets)
 
 
-def settling_deck(corner, preset, folder, reference_first, pfd_release, stop, vctrl=None, integ=None, step=STEPS[0]):
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "@c.xfilter.c1[i]", "@c.xfilter.c2[i]"]
+LOCKED_VECTORS = (
+    ["v(ref)", "v(fb)", "v(i)", "v(div)", "v(vctrl)", "@c.xfilter.c1[i]", "@c.xfilter.c2[i]", "i(vsupply)"]
+    + [f"v({bit})" for bit in MODULUS_BITS]
+)
+
+
+def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=STEPS[0]):
     image = compile_settle_logic(folder, preset)
-    vctrl = preset.vctrl if vctrl is None else vctrl
-    integ = preset.vctrl if integ is None else integ
     phase_lines = oscillator.oscillator_lines(preset.table, vctrl="vctrl", clock="iclk")
     digital = " ".join(n + "_digital" for n in ["div"] + CODE_BITS)
     analog = " ".join(n + "_logic" for n in ["div"] + CODE_BITS)
-    return DRIVERS + common_lines(corner, preset, reference_first, pfd_release, vctrl, integ) + phase_lines + f"""
+    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl) + phase_lines + f"""
 .model settle_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 .model settle_output dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=15p t_fall=15p
 .model settle_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=20p irreversible=1
@@ -196,14 +200,7 @@ asettle [iclk last_digital rst_n_digital] [{digital}] settle_cosim
 asettle_output [{digital}] [{analog}] settle_output
 {buffered_outputs(['div'] + CODE_BITS)}
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
-.save v(ref) v(fb) v(vctrl) @c.xfilter.c1[i] @c.xfilter.c2[i]
-.tran 1p {stop:.6e} 0 {step:.3g}
-.control
-run
-set filetype=ascii
-write settle.raw v(ref) v(fb) v(vctrl) @c.xfilter.c1[i] @c.xfilter.c2[i]
-.endc
-"""
+""" + analysis_lines(stop, step, SETTLE_VECTORS)
 
 
 def compile_settle_logic(folder, preset):
@@ -216,7 +213,7 @@ def compile_settle_logic(folder, preset):
         f"-Psettle_logic.coarse_step={preset.coarse_step}",
         f"-Psettle_logic.n_int={N_INT}",
         f"-Psettle_logic.frac={FRAC}",
-        f"-Psettle_logic.delay_ps={preset.mmd_delay_ps:.3f}",
+        f"-Psettle_logic.delay_ps={preset.mmd_delay * 1e12:.3f}",
         str(root / "benches/behavioural/settle_logic.sv"),
         str(root / "benches/loop_logic.sv"),
         str(root / "benches/behavioural/mmd.v"),
@@ -229,9 +226,7 @@ def compile_settle_logic(folder, preset):
     return image
 
 
-def transistor_deck(corner, preset, folder, reference_first, pfd_release, stop, vctrl=None, integ=None, step=STEPS[0]):
-    vctrl = preset.vctrl if vctrl is None else vctrl
-    integ = preset.vctrl if integ is None else integ
+def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=STEPS[0]):
     logic = cosim.logic_lines(
         folder, N_INT, FRAC, preset.gain, preset.coarse_step,
         clk="last", rst_n="rst_n",
@@ -244,7 +239,7 @@ def transistor_deck(corner, preset, folder, reference_first, pfd_release, stop, 
     # three inverters invert, so the buffer of ib drives the PHY's I
     outputs = {"i": "phy_ib", "ib": "phy_i", "q": "phy_qb", "qb": "phy_q"}
     loads += "".join(f"Xbuffer_{p} {p} {o} VDD 0 buffer\nCphy_{p} {o} 0 {{50f*cscale}}\n" for p, o in outputs.items())
-    return DRIVERS + common_lines(corner, preset, reference_first, pfd_release, vctrl, integ) + band_lines(preset.band) + logic + f"""
+    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl) + band_lines(preset.band) + logic + f"""
 {buffered_outputs(MODULUS_BITS + CODE_BITS)}
 Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 vco
 Xdiv2 ck ckb rst_n i q ib qb VDD 0 div2
@@ -252,14 +247,7 @@ Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
 {loads}
 .ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
-.save v(ref) v(fb) v(i) v(vctrl) @c.xfilter.c1[i] @c.xfilter.c2[i] i(vsupply)
-.tran 1p {stop:.6e} 0 {step:.3g}
-.control
-run
-set filetype=ascii
-write loop.raw v(ref) v(fb) v(i) v(vctrl) @c.xfilter.c1[i] @c.xfilter.c2[i] i(vsupply)
-.endc
-"""
+""" + analysis_lines(stop, step, LOCKED_VECTORS)
 
 
 def vector(raw, name):
@@ -270,147 +258,212 @@ def vector(raw, name):
     raise SimulationError(f"{name} is not in the raw file")
 
 
-def edges_of(raw, name, vdd):
-    return measure.edges(raw["time"], vector(raw, name), vdd / 2, rising=True)
+def edges_of(raw, name, vdd, rising=True):
+    return measure.edges(raw["time"], vector(raw, name), vdd / 2, rising=rising)
 
 
-def simulate_raw(corner, name, make_body, raw_name, steps=STEPS):
-    """Run a deck, retrying with a shorter largest step when ngspice gives up on a time step."""
+def analysis_seconds(log):
+    """ngspice's own analysis time from a run log."""
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not match:
+        raise SimulationError("the log gives no analysis time")
+    return float(match.group(1))
+
+
+def simulate_raw(corner, name, make_body, steps=None):
+    """Run a deck, retrying with a shorter largest step when ngspice gives up on a time step.
+
+    Returns the waves and the analysis seconds of every attempt."""
+    steps = steps or STEPS
+    seconds = 0.0
     for step in steps:
         try:
             spice.simulate(corner, name, make_body(step), timeout=3600)
+            seconds += analysis_seconds((corner.folder / name / "run.log").read_text())
             break
         except SimulationError as error:
+            log = corner.folder / name / "run.log"
+            if log.exists():
+                found = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
+                seconds += float(found.group(1)) if found else 0.0
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
-    path = corner.folder / name / raw_name
+            print(f"# {name}: time step stalled at a {step * 1e12:.0f} ps largest step, retried shorter", file=sys.stderr)
+    path = corner.folder / name / "wave.raw"
     if not path.exists():
-        raise SimulationError(f"{name}: {raw_name} was not written")
+        raise SimulationError(f"{name}: wave.raw was not written")
     raw = spice.read_raw(path)
     keep = np.concatenate(([True], np.diff(raw["time"]) > 0))
-    return {key: value[keep] for key, value in raw.items()}
+    return {key: value[keep] for key, value in raw.items()}, seconds
 
 
-def loop_matrix(k_f, icp, corner):
-    """State matrix of the linear loop: feedback lag (s), vctrl and the integrating node (V)."""
-    r = FILTER_R * corner.rscale
-    c1 = FILTER_C1 * corner.cscale
-    c2 = FILTER_C2 * corner.cscale
-    period = 1 / REFERENCE_HZ
-    return np.array(
-        [
-            [0.0, -k_f, 0.0],
-            [icp / (c2 * period), -1 / (r * c2), 1 / (r * c2)],
-            [0.0, 1 / (r * c1), -1 / (r * c1)],
-        ]
-    )
-
-
-def fast_start(lag, k_f, icp, corner):
-    """Offsets of vctrl and the integrating node that leave only the loop's fastest mode in a start
-    with the given feedback lag, so a phase error settles in tens of nanoseconds instead of the
-    microsecond that a bare phase step takes through the filter's zero."""
-    values, vectors = np.linalg.eig(loop_matrix(k_f, icp, corner))
-    inverse = np.linalg.inv(vectors)
-    slow = np.argsort(np.abs(values.real))[:2]
-    matrix = inverse[np.ix_(slow, [1, 2])]
-    target = -inverse[slow, 0] * lag
-    vctrl_offset, integ_offset = np.linalg.solve(matrix, target).real
-    return float(vctrl_offset), float(integ_offset)
-
-
-def first_feedback(corner, preset, deck, name, raw_name, stop, skip, vctrl=None, integ=None):
-    """Feedback edges of a run with the phase detector held in reset, and the delay from the
-    reference source to the phase detector's ref pin."""
+def held_run(corner, preset, deck, name, vctrl, first_feedback):
+    """A run with the phase detector held in reset: the feedback edge that the first comparison
+    will meet, the delay from the reference source to the phase detector's ref pin, and the drift
+    of feedback against the reference before that edge."""
     folder = corner.folder / name
-    source_first = 1e-9
-    raw = simulate_raw(
-        corner, name,
-        lambda step: deck(corner, preset, folder, source_first, stop + 1e-9, stop, vctrl=vctrl, integ=integ, step=step),
-        raw_name,
+    first = 1e-9
+    edges = reference_edges(first, 3)
+    stop = HELD_STOP[first_feedback]
+    raw, seconds = simulate_raw(
+        corner, name, lambda step: deck(corner, preset, folder, edges, stop + 1e-9, stop, vctrl, step=step),
     )
     fb = edges_of(raw, "v(fb)", corner.vdd)
     ref = edges_of(raw, "v(ref)", corner.vdd)
-    if fb.size < skip + 1 or ref.size < 1:
-        raise SimulationError(f"{name}: {fb.size} feedback and {ref.size} reference edges in {stop * 1e9:.0f} ns")
-    return fb[skip:], ref[0] - source_first
-
-
-def free_filter(offsets, duration, corner):
-    """Filter voltages that, left alone with the pump off for duration, reach offsets."""
-    r = FILTER_R * corner.rscale
-    c1 = FILTER_C1 * corner.cscale
-    c2 = FILTER_C2 * corner.cscale
-    matrix = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
-    return expm(-matrix * duration) @ np.asarray(offsets, dtype=float)
+    if fb.size <= first_feedback or ref.size < 1:
+        raise SimulationError(f"{name}: {fb.size} feedback and {ref.size} reference edges in {stop * 1e9:.1f} ns")
+    feedback = fb[first_feedback]
+    result = {"feedback": feedback, "reference_delay": ref[0] - first, "seconds": seconds}
+    if "v(i)" in raw:
+        clock = edges_of(raw, "v(i)", corner.vdd)
+        result["drift"] = measure.drift_per_cycle(clock, DRIFT_FROM, feedback, RATIO, PERIOD)
+    return result
 
 
 def settling_run(corner, preset):
-    period = 1 / REFERENCE_HZ
-    lag = SETTLING_START_PS * 1e-12
-    stop = 14e-9
-    nominal, _ = first_feedback(corner, preset, settling_deck, "settle_nominal", "settle.raw", stop, 1)
-    wanted = fast_start(lag, preset.k_f, preset.icp, corner)
-    vctrl_offset, integ_offset = free_filter(wanted, nominal[0], corner)
-    vctrl, integ = preset.vctrl + vctrl_offset, preset.vctrl + integ_offset
-    fb, ref_delay = first_feedback(
-        corner, preset, settling_deck, "settle_start", "settle.raw", stop, 1, vctrl=vctrl, integ=integ
-    )
-    reference_first = fb[0] - lag - ref_delay
-    stop = reference_first + SETTLING_CYCLES * period + 0.6e-9
+    """A plain phase step: the filter at its locked state, only the reference moved by STEP_PS."""
+    held = held_run(corner, preset, settling_deck, "settle_held", preset.vctrl, 1)
+    step = STEP_PS * 1e-12
+    first = held["feedback"] - preset.pump_offset - step - held["reference_delay"]
+    edges = reference_edges(first, SETTLING_CYCLES + 1)
+    stop = edges[-1] + 0.3 * PERIOD
     folder = corner.folder / "settle"
-    raw = simulate_raw(
+    raw, seconds = simulate_raw(
         corner, "settle",
-        lambda step: settling_deck(
-            corner, preset, folder, reference_first, reference_first - 1e-9, stop, vctrl=vctrl, integ=integ, step=step,
-        ),
-        "settle.raw",
+        lambda s: settling_deck(corner, preset, folder, edges, first - 1e-9, stop, preset.vctrl, step=s),
     )
     ref = edges_of(raw, "v(ref)", corner.vdd)
-    ref = ref[ref >= reference_first]
+    ref = ref[ref >= first][:SETTLING_CYCLES]
+    if ref.size < SETTLING_CYCLES:
+        raise SimulationError(f"settle: {ref.size} reference edges, {SETTLING_CYCLES} expected")
     errors = measure.phase_errors(ref, edges_of(raw, "v(fb)", corner.vdd))
-    if errors.size < SETTLING_CYCLES:
-        raise SimulationError(f"settle: {errors.size} reference edges, {SETTLING_CYCLES} expected")
-    return {
+    result = {
         "start_error_ps": abs(errors[0]) * 1e12,
         "phase_error_ps": measure.worst(errors[-10:]) * 1e12,
+        "step_ps": (errors[0] - preset.pump_offset) * 1e12,
         "errors_ps": errors * 1e12,
         "reference": ref,
         "time": raw["time"],
         "vctrl": vector(raw, "v(vctrl)"),
-        "start_offsets_mv": (vctrl_offset * 1e3, integ_offset * 1e3),
+        "cpu_s": held["seconds"] + seconds,
     }
+    predicted = model_step(corner, preset, errors[0], errors.size)
+    if predicted is not None:
+        result["model_errors_ps"] = np.asarray(predicted) * 1e12
+        result["step_error_pct"] = measure.step_error_pct(errors, predicted, errors[0] - preset.pump_offset)
+    return result
+
+
+def loop_parameters(corner, preset):
+    from model.parameters import LoopParameters
+
+    return LoopParameters(
+        f_ref=REFERENCE_HZ,
+        ratio=RATIO,
+        k_f=preset.k_f,
+        icp=preset.icp,
+        r=blocks.FILTER_R * corner.rscale,
+        c1=FILTER_C1 * corner.cscale,
+        c2=FILTER_C2 * corner.cscale,
+        pump_offset=preset.pump_offset,
+        dtc_lsb=preset.lsb,
+        dtc_coarse_step=preset.coarse,
+        mmd_delay=preset.mmd_delay,
+        dtc_code0_delay=preset.code0_delay,
+        vctrl=preset.vctrl,
+    )
+
+
+def model_step(corner, preset, lag, cycles):
+    """The model's error at each reference edge from the same start, or None when model/ is absent."""
+    try:
+        from model import loop as model_loop
+    except ImportError as error:
+        print(f"# step_error_pct not printed: the model does not import ({error})", file=sys.stderr)
+        return None
+    errors = np.asarray(model_loop.step_response(loop_parameters(corner, preset), lag, cycles), dtype=float)
+    if errors.shape != (cycles,):
+        raise SimulationError(f"the model gave {errors.shape} errors for {cycles} cycles")
+    return errors
+
+
+def locked_start(corner, preset):
+    """Control voltage at which the transistor loop runs at the channel's frequency, and where its
+    feedback edge will fall.
+
+    A held run at the tuning table's vctrl gives the drift of the loaded oscillator, and a Newton
+    step on the local k_f removes it. The step moves every I edge after the oscillator starts at
+    time zero in proportion to its time, so the feedback edge moves by the same share."""
+    held = held_run(corner, preset, transistor_deck, "locked_held", preset.vctrl, FIRST_FEEDBACK)
+    share = held["drift"] / PERIOD
+    vctrl = preset.vctrl + share / preset.k_f
+    feedback = held["feedback"] * (1 - share)
+    return vctrl, feedback, held["reference_delay"], held["drift"], held["seconds"]
 
 
 def locked_run(corner, preset):
-    period = 1 / REFERENCE_HZ
-    fb, ref_delay = first_feedback(corner, preset, transistor_deck, "locked_start", "loop.raw", 13e-9, 1)
-    reference_first = fb[0] - LOCKED_OFFSET_PS * 1e-12 - ref_delay
-    stop = reference_first + LOCKED_CYCLES * period + 0.4e-9
+    vctrl, feedback, reference_delay, held_drift, held_seconds = locked_start(corner, preset)
+    lag = LOCKED_OFFSET_PS * 1e-12
+    first = feedback - lag - reference_delay
+    jump = 2 * lag
+    edges = reference_edges(first, LOCKED_CYCLES + 1, jump, JUMP_CYCLE)
+    stop = edges[-1] + 0.4e-9
     folder = corner.folder / "locked"
-    raw = simulate_raw(
+    raw, seconds = simulate_raw(
         corner, "locked",
-        lambda step: transistor_deck(corner, preset, folder, reference_first, reference_first - 1e-9, stop, step=step),
-        "loop.raw",
+        lambda step: transistor_deck(corner, preset, folder, edges, first - 1e-9, stop, vctrl, step=step),
     )
-    ref = edges_of(raw, "v(ref)", corner.vdd)
-    ref = ref[ref >= reference_first][: LOCKED_CYCLES + 1]
+    result = locked_figures(raw, corner.vdd, preset, first)
+    result.update(vctrl=vctrl, held_drift_ps=held_drift * 1e12, cpu_s=held_seconds + seconds)
+    return result
+
+
+def locked_figures(raw, vdd, preset, first):
+    """Count, divider, correction, drift and power figures of the locked run's waves."""
+    ref = edges_of(raw, "v(ref)", vdd)
+    ref = ref[ref >= first][: LOCKED_CYCLES + 1]
     if ref.size < LOCKED_CYCLES + 1:
         raise SimulationError(f"locked: {ref.size} reference edges, {LOCKED_CYCLES + 1} expected")
-    clock = edges_of(raw, "v(i)", corner.vdd)
-    count = measure.count_error(clock, ref, RATIO, LOCKED_CYCLES)
-    start, end = ref[0] - 0.2e-9, ref[-1] - 0.2e-9
+    fb = edges_of(raw, "v(fb)", vdd)
+    errors = measure.phase_errors(ref, fb)
+    matched = ref + errors
+    clock = edges_of(raw, "v(i)", vdd)
+    drift = measure.drift_per_cycle(clock, DRIFT_FROM, matched[0], RATIO, PERIOD)
+
+    # divider periods that launched the feedback edges of the ten cycles
+    div_rises = edges_of(raw, "v(div)", vdd)
+    div_rises = div_rises[div_rises > clock[0]]
+    div_falls = edges_of(raw, "v(div)", vdd, rising=False)
+    div_falls = div_falls[div_falls > div_rises[0]]
+    launching = np.array([np.nonzero(div_rises < t)[0][-1] for t in matched])
+    cycles = mmd_check.div_cycles(clock, div_rises, div_falls)
+    periods = launching[:-1]
+    if np.any(np.diff(launching) != 1) or periods[-1] >= len(cycles):
+        raise measure.MeasurementError("the feedback edges do not follow consecutive divider periods")
+    bits = [vector(raw, f"v({b})") for b in MODULUS_BITS]
+    moduli = measure.words(raw["time"], bits, div_rises[periods] - MODULUS_SETUP, vdd)
+    clocks = [cycles[j]["clocks"] for j in periods]
+    count = measure.count_against_moduli(clock, matched[0], matched[-1], moduli)
+
     current = vector(raw, "@c.xfilter.c1[i]") + vector(raw, "@c.xfilter.c2[i]")
-    charge = measure.pump_charge(raw["time"], current, start, end)
-    nominal = preset.icp * LOCKED_OFFSET_PS * 1e-12 * LOCKED_CYCLES
-    sign = measure.correction_sign(charge, LOCKED_OFFSET_PS, 0.1 * nominal)
-    power = -measure.average_power(raw["time"], vector(raw, "i(vsupply)"), corner.vdd, ref[0], ref[-1])
-    errors = measure.phase_errors(ref, edges_of(raw, "v(fb)", corner.vdd))
+    bounds = [ref[0] - 0.2e-9, ref[JUMP_CYCLE] - 0.2e-9, ref[LOCKED_CYCLES] - 0.2e-9]
+    charges = [measure.pump_charge(raw["time"], current, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    windows = [(charges[0], errors[:JUMP_CYCLE]), (charges[1], errors[JUMP_CYCLE:LOCKED_CYCLES])]
+    sign = measure.two_sided_correction(windows, preset.icp, preset.pump_offset, CORRECTION_TOLERANCE)
+    if abs(drift) >= DRIFT_LIMIT_PS * 1e-12:
+        print(f"# locked run did not start in lock: drift {drift * 1e12:.3f} ps a cycle", file=sys.stderr)
+        sign = min(sign, 0)
+    expected = [preset.icp * float(np.sum(e - preset.pump_offset)) for _, e in windows]
+    power = -measure.average_power(raw["time"], vector(raw, "i(vsupply)"), vdd, ref[0], ref[-1])
     return {
         "count_error": abs(count),
+        "divider_miscounts": measure.divider_miscounts(clocks, moduli),
         "correction_sign": sign,
         "power_mw": power * 1e3,
-        "charge_fc": charge * 1e15,
+        "drift_ps": drift * 1e12,
+        "moduli_sum": int(np.sum(moduli)),
+        "charges_fc": [q * 1e15 for q in charges],
+        "expected_fc": [q * 1e15 for q in expected],
         "errors_ps": errors * 1e12,
     }
 
@@ -419,21 +472,45 @@ def figures(corner):
     preset = presets(corner)
     settle, locked = spice.run_many([(settling_run, (corner, preset)), (locked_run, (corner, preset))])
     print("# settling run, behavioural oscillator and dividers, PFD CP filter DTC on transistors,"
-          " logic in d_cosim: start_error_ps phase_error_ps")
+          " logic in d_cosim, a plain reference step from the locked filter: start_error_ps phase_error_ps;"
+          " step_error_pct against the model from the same start")
     print("# locked run, every analog block on transistors, logic in d_cosim, ten reference cycles"
-          " from lock: count_error correction_sign power_mw")
-    return {
+          " from lock with a reference jump after five: count_error divider_miscounts correction_sign"
+          " power_mw")
+    out = {
         "start_error_ps": settle["start_error_ps"],
         "phase_error_ps": settle["phase_error_ps"],
+    }
+    if "step_error_pct" in settle:
+        out["step_error_pct"] = settle["step_error_pct"]
+    out.update({
         "count_error": locked["count_error"],
+        "divider_miscounts": locked["divider_miscounts"],
         "correction_sign": locked["correction_sign"],
         "power_mw": locked["power_mw"],
+        "locked_drift_ps": locked["drift_ps"],
+        "locked_held_drift_ps": locked["held_drift_ps"],
+        "locked_vctrl_v": locked["vctrl"],
+        "locked_moduli_sum": locked["moduli_sum"],
+        "locked_lag_charge_fc": locked["charges_fc"][0],
+        "locked_lag_expected_fc": locked["expected_fc"][0],
+        "locked_lead_charge_fc": locked["charges_fc"][1],
+        "locked_lead_expected_fc": locked["expected_fc"][1],
+        "locked_start_lag_ps": locked["errors_ps"][0],
+        "locked_jump_lead_ps": locked["errors_ps"][JUMP_CYCLE],
+        "settle_step_ps": settle["step_ps"],
         "preset_band": preset.band,
         "preset_vctrl_v": preset.vctrl,
         "preset_kf_per_v": preset.k_f,
         "preset_icp_code": preset.icp_code,
+        "preset_icp_ua": preset.icp * 1e6,
+        "preset_icp_target_ua": preset.icp_target * 1e6,
+        "preset_pump_offset_ps": preset.pump_offset * 1e12,
         "preset_dtc_gain_lsb": preset.gain,
         "preset_coarse_step_lsb": preset.coarse_step,
-        "locked_charge_fc": locked["charge_fc"],
-        "locked_start_lag_ps": locked["errors_ps"][0],
-    }
+        "preset_dtc_lsb_ps": preset.lsb * 1e12,
+        "preset_mmd_delay_ps": preset.mmd_delay * 1e12,
+        "settle_analysis_s": settle["cpu_s"],
+        "locked_analysis_s": locked["cpu_s"],
+    })
+    return out

@@ -116,28 +116,109 @@ def last_errors(reference_edges, feedback_edges, cycles=10):
     return errors[-cycles:]
 
 
-def count_error(clock_edges, reference_edges, ratio, cycles=10):
-    """Clock edges over the last cycles reference periods, less cycles times the ratio."""
-    ref = np.asarray(reference_edges, dtype=float)
-    if ref.size < cycles + 1:
-        raise MeasurementError(f"fewer than {cycles + 1} reference edges")
-    counted = count_between(clock_edges, ref[-cycles - 1], ref[-1])
-    return counted - cycles * ratio
-
-
 def pump_charge(time, current, start, stop):
     """Charge delivered into the filter between start and stop, from the filter's capacitor currents."""
     return integral(time, current, start, stop)
 
 
-def correction_sign(charge, offset, resolution):
-    """1 when the charge moves the control voltage so as to cancel a feedback lag of offset, -1 when it
-    adds to it, 0 when it is below resolution. A positive offset means feedback lags the reference, which
-    needs a higher frequency, so positive charge into the filter."""
-    if resolution <= 0 or offset == 0:
-        raise MeasurementError("resolution must be positive and offset not zero")
-    if not (np.isfinite(charge) and np.isfinite(offset)):
-        raise MeasurementError("charge or offset is not finite")
-    if abs(charge) < resolution:
-        return 0
-    return 1 if np.sign(charge) == np.sign(offset) else -1
+def drift_per_cycle(clock_edges, start, stop, ratio, reference_period):
+    """How far the feedback edge moves against the reference each reference cycle (s), from the
+    mean clock period over [start, stop]; positive when the clock is slow, so feedback falls behind."""
+    e = np.asarray(clock_edges, dtype=float)
+    if not (ratio > 0 and reference_period > 0) or stop <= start:
+        raise MeasurementError("ratio and reference period must be positive and stop after start")
+    if not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise MeasurementError("clock edges must be finite and rising in time")
+    inside = e[(e >= start) & (e <= stop)]
+    if inside.size < 6:
+        raise MeasurementError(f"{inside.size} clock edges between {start:.4g} and {stop:.4g} s, six or more needed")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(ratio * period - reference_period)
+
+
+def logic_levels(time, waves, times, vdd):
+    """Each wave's logic value at each time, as rows of 0 and 1; a level between 30% and 70% of VDD fails."""
+    rows = []
+    for wave in waves:
+        t, w = _checked(time, wave)
+        at = np.asarray(times, dtype=float)
+        if at.size == 0 or np.any(at < t[0]) or np.any(at > t[-1]):
+            raise MeasurementError("sample time outside the waveform")
+        values = np.interp(at, t, w)
+        if np.any((values > 0.3 * vdd) & (values < 0.7 * vdd)):
+            raise MeasurementError("logic level undecided")
+        rows.append((values >= 0.5 * vdd).astype(int))
+    return np.array(rows)
+
+
+def words(time, bits, times, vdd):
+    """Unsigned value of a bus (most significant bit first) at each time."""
+    if len(bits) == 0:
+        raise MeasurementError("no bits")
+    levels = logic_levels(time, bits, times, vdd)
+    weights = 2 ** np.arange(len(bits) - 1, -1, -1)
+    return (weights[:, None] * levels).sum(axis=0)
+
+
+def count_against_moduli(clock_edges, first_feedback, last_feedback, moduli):
+    """Clock rising edges in [first_feedback, last_feedback) less the sum of the moduli sent for
+    the divider periods between them."""
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.size == 0 or not np.all(np.isfinite(moduli)) or np.any(moduli <= 0):
+        raise MeasurementError("moduli must be positive numbers")
+    return count_between(clock_edges, first_feedback, last_feedback) - int(moduli.sum())
+
+
+def divider_miscounts(clocks, moduli):
+    """Divider periods whose clock count differs from the modulus sent for them."""
+    clocks = np.asarray(clocks)
+    moduli = np.asarray(moduli)
+    if clocks.size == 0 or clocks.shape != moduli.shape:
+        raise MeasurementError(f"{clocks.size} divider periods for {moduli.size} moduli")
+    return int(np.count_nonzero(clocks != moduli))
+
+
+def correction(charge, errors, current, offset, tolerance):
+    """Judge one window's pump charge against the phase errors of its comparisons.
+
+    The expected charge is current x sum(error - offset): positive errors (feedback late) need
+    positive charge into the filter. 1 when the charge has the expected sign and lies within
+    tolerance (a fraction) of the expected value, -1 when its sign is opposite, 0 otherwise."""
+    errors = np.asarray(errors, dtype=float)
+    values = [charge, current, offset, tolerance]
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or not all(np.isfinite(v) for v in values):
+        raise MeasurementError("charge, errors, current, offset and tolerance must be finite")
+    if current <= 0 or not 0 < tolerance < 1:
+        raise MeasurementError("current must be positive and tolerance between 0 and 1")
+    expected = current * float(np.sum(errors - offset))
+    if expected == 0:
+        raise MeasurementError("the window's errors ask for no charge")
+    if np.sign(charge) == -np.sign(expected):
+        return -1
+    return 1 if abs(charge - expected) <= tolerance * abs(expected) else 0
+
+
+def two_sided_correction(windows, current, offset, tolerance):
+    """1 only when the windows hold both a lag and a lead and the charge corrects each;
+    -1 when any window's charge has the wrong sign, else 0. windows: (charge, errors) pairs."""
+    if len(windows) < 2:
+        raise MeasurementError("two or more windows needed")
+    judged = []
+    sides = set()
+    for charge, errors in windows:
+        judged.append(correction(charge, errors, current, offset, tolerance))
+        sides.add(int(np.sign(np.sum(np.asarray(errors, dtype=float) - offset))))
+    if -1 in judged:
+        return -1
+    return 1 if all(j == 1 for j in judged) and sides == {-1, 1} else 0
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference of two error trajectories, cycle by cycle, as a percentage of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or measured.shape != predicted.shape:
+        raise MeasurementError(f"trajectories of {measured.size} and {predicted.size} cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted)) and np.isfinite(step)) or step == 0:
+        raise MeasurementError("trajectories and step must be finite and the step not zero")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))

@@ -14,39 +14,33 @@ def plot_lock(result, path, corner_name="tt"):
     reference = np.asarray(result["reference"]) * 1e9
     errors = np.asarray(result["errors_ps"])
     count = min(reference.size, errors.size)
-    top.plot(reference[:count], errors[:count], ".-", color="tab:blue", markersize=3)
     top.axhspan(-20, 20, color="0.9")
+    top.plot(reference[:count], errors[:count], "o", color="tab:blue", markersize=2.5, label="transistor PFD, CP, DTC")
+    if "model_errors_ps" in result:
+        model = np.asarray(result["model_errors_ps"])
+        top.plot(reference[: model.size], model, "-", color="black", linewidth=0.9, label="model, same start")
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.4)
-    bottom.plot(np.asarray(result["time"]) * 1e9, np.asarray(result["vctrl"]) * 1e3, color="tab:red", linewidth=0.8)
+    top.legend(fontsize=7, loc="upper right")
+    bottom.plot(np.asarray(result["time"]) * 1e9, np.asarray(result["vctrl"]) * 1e3, color="tab:red", linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.4)
-    top.set_title(f"settling run at 9.6, {corner_name}: PFD, CP, filter, DTC on transistors", fontsize=8)
+    title = f"settling run at 9.6, {corner_name}: {loop.STEP_PS:.0f} ps reference step from the locked filter"
+    if "step_error_pct" in result:
+        title += f", model within {result['step_error_pct']:.1f}% of the step"
+    top.set_title(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def from_raw(path, vdd=0.7):
-    """The settling run's errors and vctrl, read back from its raw file."""
-    raw = spice.read_raw(path)
-    keep = np.concatenate(([True], np.diff(raw["time"]) > 0))
-    raw = {key: value[keep] for key, value in raw.items()}
-    reference = loop.edges_of(raw, "v(ref)", vdd)
-    errors = loop.measure.phase_errors(reference, loop.edges_of(raw, "v(fb)", vdd))
-    return {"reference": reference, "errors_ps": errors * 1e12, "time": raw["time"], "vctrl": raw["v(vctrl)"]}
-
-
 def main(argv):
-    """Plot the lock transient at tt: from a fresh settling run, or from a settling run's raw file."""
+    """Plot the lock transient from a fresh settling run at one corner (tt unless named)."""
+    name = argv[0] if argv else "tt"
     target = spice.ROOT / "doc" / "lock_transient.png"
-    if argv:
-        result = from_raw(argv[0])
-    else:
-        corner = spice.local_corner("tt", folder=spice.ROOT / "build" / "plots" / "tt")
-        result = loop.settling_run(corner, loop.presets(corner))
-    plot_lock(result, target)
+    corner = spice.local_corner(name, folder=spice.ROOT / "build" / "plots" / name)
+    plot_lock(loop.settling_run(corner, loop.presets(corner)), target, name)
     return 0
 
 

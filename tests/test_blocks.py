@@ -51,6 +51,31 @@ def test_operating_point_slope_is_local():
     assert k_f == pytest.approx((1.6e9 - 4.0e9 * (vctrl - 0.35)) / f(0.345), rel=1e-6)
 
 
+def test_refined_table_takes_the_slope_from_the_close_pair(monkeypatch):
+    def f(v):
+        return 2.4e9 + 1.6e9 * (v - 0.35) - 2.0e9 * (v - 0.35) ** 2
+
+    coarse = [(v, f(v)) for v in (0.2, 0.275, 0.35, 0.425, 0.5)]
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * f(v), 1e-3))
+    local = blocks.local_points(corner(), 4, 0.352)
+    assert [v for v, _ in local] == pytest.approx([0.347, 0.357])
+    table = blocks.refined_table(coarse, local, 0.352)
+    assert [v for v, _ in table] == pytest.approx([0.2, 0.275, 0.347, 0.357, 0.425, 0.5])
+    vctrl, k_f = blocks.operating_point_from(table, f(0.352))
+    assert vctrl == pytest.approx(0.352, abs=1e-4)
+    assert k_f == pytest.approx((1.6e9 - 4.0e9 * 0.002) / f(0.352), rel=2e-3)
+
+
+def test_operating_point_refines_about_vctrl(monkeypatch):
+    def f(v):
+        return 2.4e9 + 1.6e9 * (v - 0.35) - 2.0e9 * (v - 0.35) ** 2
+
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * f(v), 1e-3))
+    vctrl, k_f = blocks.operating_point(corner(), 4, f(0.38))
+    assert vctrl == pytest.approx(0.38, abs=2e-4)
+    assert k_f == pytest.approx((1.6e9 - 4.0e9 * 0.03) / f(0.38), rel=3e-3)
+
+
 def test_operating_point_outside_the_band_fails():
     table = [(0.2, 2.0e9), (0.35, 2.2e9), (0.5, 2.3e9)]
     with pytest.raises(SimulationError):
