@@ -67,7 +67,6 @@ module pll_logic (
     logic        trim_last;
     logic [9:0]  gain;
     logic [5:0]  coarse_step;
-    logic        carry;
     logic        regressor;
     logic        sawtooth;
     logic        fine_gear;
@@ -137,7 +136,7 @@ module pll_logic (
 
     frac_accum accumulator (
         .clk(last), .rst_n(accumulate_rst_n), .n_int(n_int), .frac(frac), .gain(gain),
-        .coarse_step(coarse_step), .modulus(modulus), .code(code), .carry(carry),
+        .coarse_step(coarse_step), .modulus(modulus), .code(code), .carry(),
         .regressor(regressor), .sawtooth(sawtooth)
     );
 

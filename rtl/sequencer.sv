@@ -70,7 +70,6 @@ module sequencer (
     logic [2:0]  bit_index;
     logic [4:0]  prefix;
     logic [4:0]  trial;
-    logic        trial_kept;
     logic [11:0] trial_count;
     logic [4:0]  candidate [2];
     logic        second;
@@ -120,7 +119,6 @@ module sequencer (
             bit_index    <= 3'd4;
             prefix       <= 5'd0;
             trial        <= 5'd0;
-            trial_kept   <= 1'b0;
             trial_count  <= 12'd0;
             candidate[0] <= 5'd0;
             candidate[1] <= 5'd0;
@@ -189,7 +187,6 @@ module sequencer (
                             counting    <= 1'b1;
                         end else if (counting && count_done) begin
                             counting    <= 1'b0;
-                            trial_kept  <= faster;
                             trial_count <= count;
                             timer       <= FORCE_SETTLE;
                             if (bit_index == 3'd0) begin
