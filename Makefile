@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/daedal_quad.toml
 
-.PHONY: setup test signoff sim plots full-loop clean
+.PHONY: setup test signoff sim plots full-loop logic plants clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +28,12 @@ plots: $(PY)
 
 full-loop: $(PY)
 	$(PY) -m benches.full_loop
+
+logic: $(PY)
+	DAEDAL_RUN_DIR=build/logic $(PY) -m benches logic
+
+plants: $(PY)
+	$(PY) -m tests.logic.make_plants
 
 clean:
 	rm -rf build sim_build
