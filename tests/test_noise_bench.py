@@ -1,0 +1,224 @@
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import noise, spice
+from benches.measure import MeasurementError
+
+PERIOD = 208e-12
+
+
+def kicked_edges(kicks, steps, count=120, first=1e-9):
+    """Edges of a clean oscillator whose phase steps at each kick."""
+    edges = first + PERIOD * np.arange(count)
+    for (_, time), step in zip(kicks, steps):
+        edges[edges > time + 0.3 * PERIOD] += step
+    return edges
+
+
+def test_kick_steps_read_known_steps_of_both_signs():
+    kicks = [("p1", 3e-9 + 0.37 * PERIOD), ("top", 4.5e-9 + 0.81 * PERIOD), ("n1", 6e-9 + 0.05 * PERIOD)]
+    steps = [0.1e-12, -0.05e-12, 0.02e-12]
+    reference = kicked_edges(kicks, [0, 0, 0])
+    # a slow drift common to both runs must cancel
+    drift = 1e-3 * (reference - reference[0]) ** 2 / 1e-9
+    reference, shifts = noise.edge_shifts(kicked_edges(kicks, steps) + drift, reference + drift)
+    assert noise.kick_steps(reference, shifts, kicks, 8e-9) == pytest.approx(steps, abs=1e-19)
+    swapped = noise.edge_shifts(kicked_edges(kicks, [-s for s in steps]), kicked_edges(kicks, [0, 0, 0]))
+    assert noise.kick_steps(*swapped, kicks, 8e-9) == pytest.approx([-s for s in steps], abs=1e-19)
+
+
+def test_kick_steps_fail_on_unpaired_edges_or_close_kicks():
+    kicks = [("p1", 3e-9)]
+    edges = kicked_edges(kicks, [0.0])
+    with pytest.raises(MeasurementError):
+        noise.edge_shifts(np.delete(edges, 30), edges)
+    reference, shifts = noise.edge_shifts(edges, edges)
+    with pytest.raises(MeasurementError):
+        noise.kick_steps(reference, shifts, [("p1", 3e-9), ("n1", 3e-9 + 0.8 * PERIOD)], 5e-9)
+
+
+def test_drift_rate_of_a_held_current():
+    reference = 1e-9 + PERIOD * np.arange(60)
+    rate = -2e-3
+    shifts = np.where(reference > 4e-9, rate * (reference - 4e-9), 0.0)
+    assert noise.drift_rate(reference, shifts, 4e-9, 9e-9) == pytest.approx(rate, rel=1e-9)
+    assert noise.drift_rate(reference, -shifts, 4e-9, 9e-9) == pytest.approx(-rate, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        noise.drift_rate(reference, shifts, 4e-9, 4.4e-9)
+
+
+def test_fine_edges_of_a_sine():
+    time = np.arange(0, 1e-9, 3e-12)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
+    cycles = np.arange(0, 6)
+    rising = (cycles - 0.3 / (2 * np.pi)) / 4.8e9
+    falling = (cycles + 0.5 - 0.3 / (2 * np.pi)) / 4.8e9
+    for expected, direction in ((rising, True), (falling, False)):
+        expected = expected[(expected > 2 * 3e-12) & (expected < time[-1] - 2 * 3e-12)]
+        found = noise.fine_edges(time, wave, 0.35, rising=direction)
+        assert found == pytest.approx(expected, abs=2e-17)
+
+
+def test_kick_phases_after_the_last_reference_edge():
+    reference = 1e-9 + PERIOD * np.arange(10)
+    phases = noise.kick_phases(reference, [("p1", 1e-9 + 3.25 * PERIOD), ("n1", 1e-9 + 5.9 * PERIOD)], PERIOD)
+    assert phases == pytest.approx([0.25, 0.9])
+    with pytest.raises(MeasurementError):
+        noise.kick_phases(reference, [("p1", 0.5e-9)], PERIOD)
+
+
+def test_fourier_fit_recovers_a_known_sensitivity():
+    rng = np.random.default_rng(3)
+    phases = rng.uniform(0, 1, 24)
+    truth = 0.2 + np.cos(2 * np.pi * phases) - 0.3 * np.sin(6 * np.pi * phases)
+    coefficients = noise.fourier_fit(phases, truth)
+    assert coefficients[0] == pytest.approx(0.2, abs=1e-9)
+    grid = np.linspace(0, 1, 50)
+    expected = 0.2 + np.cos(2 * np.pi * grid) - 0.3 * np.sin(6 * np.pi * grid)
+    assert noise.fourier_value(coefficients, grid) == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        noise.fourier_fit(phases[:5], truth[:5])
+
+
+def test_split_noise_of_a_known_spectrum():
+    white, flicker = 2e-24, 3e-19
+    low = white + flicker / noise.NOISE_LOW_HZ
+    high = white + flicker / noise.NOISE_HIGH_HZ
+    assert noise.split_noise(low, high) == pytest.approx((white, flicker), rel=1e-9)
+    assert noise.split_noise(high, high) == pytest.approx((high, 0.0))
+    with pytest.raises(MeasurementError):
+        noise.split_noise(float("nan"), high)
+    with pytest.raises(MeasurementError):
+        noise.split_noise(-1.0, high)
+
+
+def ramp(time, start, stop, vdd, rising):
+    level = np.clip((time - start) / (stop - start), 0, 1)
+    return vdd * (level if rising else 1 - level)
+
+
+def test_edge_path_follows_crossings_in_order():
+    vdd = 0.7
+    time = np.linspace(0, 100e-12, 1001)
+    waves = {"a": ramp(time, 10e-12, 30e-12, vdd, True), "b": ramp(time, 25e-12, 45e-12, vdd, False)}
+    rows = noise.edge_path(time, waves, ["a", "b"], vdd, 0.0)
+    assert [r["rising"] for r in rows] == [True, False]
+    assert rows[0]["time"] == pytest.approx(20e-12, abs=1e-15)
+    assert rows[1]["time"] == pytest.approx(35e-12, abs=1e-15)
+    assert rows[0]["window"] == pytest.approx(8e-12, abs=1e-15)
+    assert rows[0]["slope"] == pytest.approx(vdd / 20e-12, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        noise.edge_path(time, waves, ["b", "a"], vdd, 0.0)
+
+
+def edge_values(white, flicker, currents, conductance):
+    values = {}
+    for k, current in enumerate(currents):
+        values[f"edge_{k}_low"] = white + flicker / noise.NOISE_LOW_HZ
+        values[f"edge_{k}_high"] = white + flicker / noise.NOISE_HIGH_HZ
+        values[f"edge_{k}_current"] = current
+        values[f"edge_{k}_conductance"] = conductance
+    return values
+
+
+def test_edge_jitter_of_nets_driven_by_current_sources():
+    rows = [{"net": "a", "window": 10e-12, "slope": 2e10}, {"net": "b", "window": 20e-12, "slope": 4e10}]
+    white, flicker, capacitance = 4e-23, 1e-17, 2e-15
+    charging = [capacitance * 2e10, capacitance * 4e10]
+    # the sign of a held net's current follows the edge's direction and must not matter
+    jitter, slow = noise.edge_jitter(rows, edge_values(white, flicker, [charging[0], -charging[1]], 0.0))
+    assert jitter == pytest.approx(math.sqrt(white / 2 * (10e-12 / charging[0] ** 2 + 20e-12 / charging[1] ** 2)), rel=1e-6)
+    assert slow == pytest.approx(flicker * ((10e-12 / charging[0]) ** 2 + (20e-12 / charging[1]) ** 2), rel=1e-6)
+
+
+def test_edge_jitter_of_a_resistor_fed_net_is_kt_over_c():
+    capacitance, conductance, slope = 25e-15, 1 / 50, 3e10
+    kt = noise.BOLTZMANN * 300
+    rows = [{"net": "pad", "window": 10e-12, "slope": slope}]
+    jitter, _ = noise.edge_jitter(rows, edge_values(4 * kt * conductance, 0.0, [capacitance * slope], conductance))
+    assert jitter == pytest.approx(math.sqrt(kt / capacitance) / slope, rel=1e-6)
+
+
+def test_edge_jitter_fails_on_a_net_without_driving_current():
+    rows = [{"net": "a", "window": 10e-12, "slope": 2e10}]
+    with pytest.raises(MeasurementError):
+        noise.edge_jitter(rows, edge_values(1e-23, 0.0, [0.0], 0.0))
+    with pytest.raises(KeyError):
+        noise.edge_jitter(rows, {})
+
+
+def test_probe_brings_out_nets_and_keeps_chosen_devices():
+    netlist = """.subckt cell a y VDD VSS sigvt=0
+* a label
+Nheader_one top a VDD VDD pmos_lvt l=40n nfin=4
+Nstage y a top VSS nmos_lvt l=20n nfin=2
+Cw top VSS {cwire}
+.ends cell
+"""
+    text = noise.probe(netlist, "cell", ["top"])
+    assert text.splitlines()[0] == ".subckt cell_probe a y VDD VSS top sigvt=0"
+    assert text.rstrip().endswith(".ends cell_probe")
+    kept = noise.probe(netlist, "cell", ["top"], rename="cell_supply", keep=lambda line: line.startswith("Nheader"))
+    assert "Nheader_one" in kept and "Nstage" not in kept and "Cw top" not in kept
+    with pytest.raises(spice.SimulationError):
+        noise.probe(netlist, "other", ["top"])
+
+
+def test_kick_schedule_is_fixed_and_spread_over_the_cycle():
+    first = noise.kick_schedule(PERIOD)
+    assert first == noise.kick_schedule(PERIOD)
+    assert len(first) == sum(noise.KICK_SITES.values())
+    times = np.array([t for _, t in first])
+    assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) * PERIOD)
+    phases = ((times - noise.WARM_UP) / PERIOD) % 1
+    chosen = np.sort(phases[[s == "p1" for s, _ in first]])
+    assert np.all(np.diff(np.floor(chosen * noise.KICK_SITES["p1"])) == 1)
+
+
+def test_sources_reject_a_negative_or_missing_density():
+    fields = dict(
+        corner="tt", temperature_k=300.0, vco_white=1e-9, vco_flicker=0.0, pump_white=0.0, pump_flicker=0.0,
+        reference_jitter=0.0, reference_flicker=0.0, dtc_jitter=0.0, dtc_flicker=0.0,
+    )
+    noise.NoiseSources(**fields)
+    with pytest.raises(ValueError):
+        noise.NoiseSources(**dict(fields, pump_white=-1e-24))
+    with pytest.raises(TypeError):
+        noise.NoiseSources(**{k: v for k, v in fields.items() if k != "dtc_jitter"})
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_noise_lines_read_a_resistor_and_a_capacitor(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    deck = (
+        "Vhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nRnoisy held 0 1k\nCload held 0 1p\n"
+        ".control\n" + noise.noise_lines("sense", "Vhold", "resistor", 0) + ".endc\n"
+    )
+    values = noise.simulate_values(corner, "resistor", deck, noise.noise_measures(["resistor"]))
+    kt4 = 4 * noise.BOLTZMANN * (corner.temp + 273.15)
+    assert values["resistor_high"] == pytest.approx(kt4 / 1e3, rel=0.01)
+    assert values["resistor_low"] == pytest.approx(kt4 / 1e3, rel=0.01)
+    assert values["resistor_capacitance"] == pytest.approx(1e-12, rel=0.01)
+    assert values["resistor_conductance"] == pytest.approx(1e-3, rel=0.01)
+    assert abs(values["resistor_current"]) == pytest.approx(0.3e-3, rel=0.01)
+
+
+def test_probes_of_the_project_circuits():
+    vco = (spice.ROOT / "circuits" / "vco.sp").read_text()
+    ring = noise.probe(vco, "vco", noise.RING_NODES + noise.RAILS)
+    assert ring.splitlines()[0].split()[-11:] == noise.RING_NODES + noise.RAILS + ["sigvt=0"]
+    assert ring.count("Xstage_") == 6 and ring.count("Xcross_") == 2
+    supply = noise.probe(vco, "vco", noise.RAILS, rename="vco_supply",
+                         keep=lambda line: line.startswith(("Nreplica_", "Nheader_", "Nfooter_")))
+    devices = [line.split()[0] for line in supply.splitlines() if line.startswith("N")]
+    assert sorted(devices) == sorted([
+        "Nreplica_load", "Nreplica_switch", "Nreplica_control", "Nreplica_off",
+        "Nheader_fixed", "Nfooter_fixed", "Nheader_control", "Nfooter_control", "Nfooter_switch",
+    ])
+    dtc = noise.dtc_probe((spice.ROOT / "circuits" / "dtc.sp").read_text())
+    assert len(re.findall(r"^Xstage\d+ .* stage\d+ dtc_stage_probe", dtc, re.M)) == 15
+    assert "Xtrue6 p6 s6" in dtc
