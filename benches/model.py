@@ -336,6 +336,7 @@ def measure_rows(corner, rows):
                 plant = plant_parameters(
                     corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
                 )
+                plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
                 result = cold_start(plant, ratio, LOCK_SEED, folder=corner.folder)
                 rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
                           f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
