@@ -1,3 +1,5 @@
+import re
+import sys
 from collections import OrderedDict
 
 import numpy as np
@@ -23,6 +25,15 @@ FINE_CODES = list(range(1, FINE_TOP + 1))
 # DTC's nets are held at their rest state (.ic) while it is found. The flip-flops
 # still need gmin stepping, so the plain Newton attempt is skipped (noopiter).
 OPTIONS = ".options method=trap abstol=1e-10 noopiter"
+
+# A deck given every other node's rest voltage as a .nodeset finds its operating
+# point in a few Newton steps, where gmin stepping took 2 to 3 s a deck. Its step
+# is capped at 3 ps under ngspice's own truncation-error tolerances, and autostop
+# ends it once its edges are measured. A delay moves by under 0.05 ps against a
+# run at 1 ps.
+FAST_STEP = "3p"
+FAST_OPTIONS = ".options method=trap abstol=1e-10 trtol=7 chgtol=1e-14"
+SOURCE_NODES = {"vdd", "vdtc", "vss", "source"} | {f"c{k}" for k in range(10)}
 
 
 def code_bits(code):
@@ -105,6 +116,50 @@ def rest_state(code, vdd, name="xdtc"):
     return state
 
 
+def node_voltages(log):
+    """Node voltages from an ngspice 'print all' listing, without device-internal nodes or branch currents."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", line.strip().lower())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not any(name.startswith("xdtc.") for name in values):
+        raise measure.MeasurementError("no DTC nodes in the listing")
+    return values
+
+
+def rest_listing(corner):
+    """Every node's voltage with the DTC at rest at code 0, from one operating point."""
+    lines = common_lines(0, corner.vdd)
+    lines += [f"Vc{k} c{k} 0 0" for k in range(10)]
+    lines += [OPTIONS, ".control", "op", "print all", "quit", ".endc"]
+    spice.simulate(corner, "dtc_rest", "\n".join(lines))
+    return node_voltages((corner.folder / "dtc_rest" / "run.log").read_text())
+
+
+def nodeset_lines(rest, held):
+    """A .nodeset for each listed node that no source drives and no .ic holds."""
+    skip = SOURCE_NODES | {node.lower() for node in held}
+    return [
+        f".nodeset v({node})={value:.6g}"
+        for node, value in sorted(rest.items())
+        if node not in skip and not node.startswith("register")
+    ]
+
+
+def held_nodes(code, vdd):
+    state = rest_state(code, vdd)
+    state.update({"in": 0.0, "div": vdd, "out": 0.0, "last": 0.0})
+    return state
+
+
+def analysis_lines(stop, rest, code, autostop=False):
+    if rest is None:
+        return [OPTIONS, f".tran {STEP} {stop:.4g} 0 {STEP}"]
+    options = FAST_OPTIONS + (" autostop" if autostop else "")
+    return nodeset_lines(rest, held_nodes(code, 0.0)) + [options, f".tran {FAST_STEP} {stop:.4g} 0 {FAST_STEP}"]
+
+
 def common_lines(code, vdd):
     """Divider output stage, DTC, phase detector load and rest state."""
     pins = " ".join(f"c{k}" for k in range(10))
@@ -123,28 +178,25 @@ def common_lines(code, vdd):
     ]
     lines += [f"Cwire{net} {net} VSS {{cwire}}" for net in ("div", "in", "out", "last", "q0", "q1")]
     lines += [f"Cwirec{k} c{k} VSS {{cwire}}" for k in range(10)]
-    state = rest_state(code, vdd)
-    state.update({"in": 0.0, "div": vdd, "out": 0.0, "last": 0.0})
-    lines += [f".ic v({node})={value:.4g}" for node, value in sorted(state.items())]
+    lines += [f".ic v({node})={value:.4g}" for node, value in sorted(held_nodes(code, vdd).items())]
     return lines
 
 
-def static_deck(code, stop, vdd, power=False):
+def static_deck(code, stop, vdd, power=False, rest=None, last=False):
     lines = common_lines(code, vdd)
     lines += [f"Vc{k} c{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(code_bits(code))]
+    lines += analysis_lines(stop, rest, code, autostop=True)
     lines += [
-        OPTIONS,
-        f".tran {STEP} {stop:.4g} 0 {STEP}",
         f".meas tran delay trig v(in) val={{vdd/2}} rise=1 targ v(out) val={{vdd/2}} rise=1 td={SETTLE}",
         ".meas tran input when v(in)={vdd/2} rise=1",
     ]
     measures = ["delay", "input"]
+    if power or last:
+        lines.append(f".meas tran last trig v(in) val={{vdd/2}} rise=1 targ v(last) val={{vdd/2}} rise=1 td={SETTLE}")
+        measures.append("last")
     if power:
-        lines += [
-            f".meas tran last trig v(in) val={{vdd/2}} rise=1 targ v(last) val={{vdd/2}} rise=1 td={SETTLE}",
-            f".meas tran current avg i(vdtc) from={START} to={START + PERIOD}",
-        ]
-        measures += ["last", "current"]
+        lines.append(f".meas tran current avg i(vdtc) from={START} to={START + PERIOD}")
+        measures.append("current")
     return "\n".join(lines), measures
 
 
@@ -153,14 +205,17 @@ def static_stop(code):
     return START + 0.45e-9 + (code >> FINE_BITS) * 0.1e-9 + (code & FINE_TOP) * 3.5e-12
 
 
-def run_static(corner, code, stop, power=False):
-    body, measures = static_deck(code, stop, corner.vdd, power)
+def run_static(corner, code, stop, power=False, rest=None, last=False):
+    """Delay of one static code; rest, a listing from rest_listing, gives the fast deck."""
+    body, measures = static_deck(code, stop, corner.vdd, power, rest, last)
     return code, spice.simulate(corner, f"code{code}", body, measures)
 
 
-def characterise(corner):
+def characterise(corner, rest=None):
+    """Every coarse tap and every fine code, for the linearity sweep outside CI."""
     # three short runs bound the others, so that each run stops soon after its edge
-    first = dict(spice.run_many([(run_static, (corner, code, static_stop(code))) for code in (0, FINE_TOP, COARSE_CODES[-1])]))
+    first_codes = (0, FINE_TOP, COARSE_CODES[-1])
+    first = dict(spice.run_many([(run_static, (corner, code, static_stop(code), False, rest)) for code in first_codes]))
     edge = first[0]["input"] + first[0]["delay"]
     tap = (first[COARSE_CODES[-1]]["delay"] - first[0]["delay"]) / (COARSE_TAPS - 1)
     step = (first[FINE_TOP]["delay"] - first[0]["delay"]) / FINE_TOP
@@ -168,8 +223,8 @@ def characterise(corner):
     def stop(code):
         return edge + 1.1 * (tap * (code >> FINE_BITS) + step * (code & FINE_TOP)) + 30e-12
 
-    jobs = [(run_static, (corner, FULL_CODE, START + PERIOD + 0.1e-9, True))]
-    jobs += [(run_static, (corner, code, stop(code))) for code in COARSE_CODES + FINE_CODES if code not in first]
+    jobs = [(run_static, (corner, FULL_CODE, START + PERIOD + 0.1e-9, True, rest))]
+    jobs += [(run_static, (corner, code, stop(code), False, rest)) for code in COARSE_CODES + FINE_CODES if code not in first]
     results = {**first, **dict(spice.run_many(jobs))}
 
     delays = {code: results[code]["delay"] * 1e12 for code in sorted(results)}
@@ -189,7 +244,62 @@ def characterise(corner):
     return table
 
 
-def hazard_deck(code_from, code_to, change, stop, vdd, name):
+def scale(corner, rest):
+    """Range, fine step and coarse step from the codes 0, 63 and 1023, and the delay to last.
+
+    The coarse step is taken between 63 and 1023, both with every fine load on,
+    which spans the same fifteen taps as 0 to 960."""
+    codes = (0, FINE_TOP, FULL_CODE)
+    jobs = [(run_static, (corner, code, static_stop(code), False, rest, code == FULL_CODE)) for code in codes]
+    results = dict(spice.run_many(jobs))
+    delays = {code: results[code]["delay"] * 1e12 for code in codes}
+    table = OrderedDict()
+    table["delays_ps"] = delays
+    table["input_s"] = results[0]["input"]
+    table["last_ps"] = results[FULL_CODE]["last"] * 1e12
+    table["lsb_ps"] = mean_step([delays[0], delays[FINE_TOP]]) / FINE_TOP
+    table["coarse_step_ps"] = mean_step([delays[FINE_TOP], delays[FULL_CODE]]) / (COARSE_TAPS - 1)
+    table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
+    table["range_ps"] = delays[FULL_CODE] - delays[0]
+    return table
+
+
+def estimated_delay(table, code):
+    """Delay of a code (s) from the code-0 delay and the mean steps."""
+    tap, fine = code >> FINE_BITS, code & FINE_TOP
+    return (table["delays_ps"][0] + tap * table["coarse_step_ps"] + fine * table["lsb_ps"]) * 1e-12
+
+
+def stray_edges(input_rises, input_falls, output_rises, output_falls):
+    """Output edges beyond one rise for each input pulse.
+
+    A pulse owns the output edges from its input rise to the next input rise. An
+    extra output rise counts, and so does an output fall before the input has
+    fallen, so that a glitch counts once and an output that drops and stays low
+    counts too. An input pulse with no output rise is an error, not a count."""
+    rises = np.sort(np.asarray(input_rises, dtype=float))
+    falls = np.sort(np.asarray(input_falls, dtype=float))
+    out_rises = np.asarray(output_rises, dtype=float)
+    out_falls = np.asarray(output_falls, dtype=float)
+    if rises.size == 0:
+        raise measure.MeasurementError("no input edge")
+    for edges in (rises, falls, out_rises, out_falls):
+        if not np.all(np.isfinite(edges)):
+            raise measure.MeasurementError("an edge time is not finite")
+    bounds = np.append(rises, np.inf)
+    total = 0
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        owned = out_rises[(out_rises >= start) & (out_rises < stop)]
+        if owned.size == 0:
+            raise measure.MeasurementError(f"no output edge after the input edge at {start:.4g} s")
+        later = falls[(falls > start) & (falls < stop)]
+        fall = later[0] if later.size else stop
+        dropped = np.count_nonzero((out_falls > owned[0]) & (out_falls < fall))
+        total += max(owned.size - 1, int(dropped))
+    return total
+
+
+def hazard_deck(code_from, code_to, change, stop, vdd, name, rest=None):
     lines = common_lines(code_from, vdd)
     for k, (old, new) in enumerate(zip(code_bits(code_from), code_bits(code_to))):
         if old == new:
@@ -203,20 +313,21 @@ def hazard_deck(code_from, code_to, change, stop, vdd, name):
             f"Cwireregister{k} register{k} VSS {{cwire}}",
         ]
     watch = max(k for k in range(10) if (code_from ^ code_to) >> k & 1)
+    lines += analysis_lines(stop, rest, code_from)
     lines += [
-        OPTIONS,
-        f".tran {STEP} {stop:.4g} 0 {STEP}",
         ".control",
         "set filetype=ascii",
         "run",
         f"write {name}.raw v(in) v(out) v(last) v(c{watch})",
+        # quit ends the batch run here; without it ngspice runs the analysis a second time
+        "quit",
         ".endc",
     ]
     return "\n".join(lines), f"v(c{watch})"
 
 
-def run_hazard(corner, name, code_from, code_to, change, stop):
-    body, pin = hazard_deck(code_from, code_to, change, stop, corner.vdd, name)
+def run_hazard(corner, name, code_from, code_to, change, stop, rest=None):
+    body, pin = hazard_deck(code_from, code_to, change, stop, corner.vdd, name, rest)
     spice.simulate(corner, name, body)
     wave = spice.read_raw(corner.folder / name / f"{name}.raw")
     keep = wave["time"] >= SETTLE
@@ -236,40 +347,48 @@ def run_hazard(corner, name, code_from, code_to, change, stop):
     }
 
 
-def hazard(corner, table):
+def hazard(corner, table, rest=None):
     """Code changes from q = 0.2 to q = 0.8 of a 417 ps gain in the first input pulse.
 
     The plan's timing changes the code 100 ps after out rises, the fixed timing
-    100 ps after last rises. Returns the extra out edges of each."""
+    100 ps after last rises. Returns the extra out edges of each. Each run ends
+    once a glitch from its change would have shown: the plan's run after the
+    edge has reached the late code's tap, the fixed run after the input falls."""
     early = delay_code(0.2 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
     late = delay_code(0.8 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
     if early == late:
         raise measure.MeasurementError("q = 0.2 and q = 0.8 map onto one code")
     t_in = table["input_s"]
-    if early in table["delays_ps"]:
-        early_delay = table["delays_ps"][early] * 1e-12
-    else:
-        early_delay = run_static(corner, early, static_stop(early))[1]["delay"]
-    changes = {"plan": t_in + early_delay + 100e-12, "fixed": t_in + table["last_ps"] * 1e-12 + 100e-12}
-    stop = START + HIGH + EDGE + (table["delays_ps"][FULL_CODE] + 100) * 1e-12
-    jobs = [(run_hazard, (corner, f"hazard_{case}", early, late, change, stop)) for case, change in changes.items()]
-    found = dict(zip(changes, spice.run_many(jobs)))
+    shortest = table["delays_ps"][0] * 1e-12
+    plan_change = t_in + estimated_delay(table, early) + 100e-12
+    fixed_change = t_in + table["last_ps"] * 1e-12 + 100e-12
+    cases = {
+        "plan": (plan_change, t_in + estimated_delay(table, late) + 2 * shortest),
+        "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + HIGH + 100e-12)),
+    }
+    jobs = [
+        (run_hazard, (corner, f"hazard_{case}", early, late, change, stop, rest))
+        for case, (change, stop) in cases.items()
+    ]
+    found = dict(zip(cases, spice.run_many(jobs)))
 
     result = {"early_code": early, "late_code": late}
     for case, edges in found.items():
         if edges["code"].size != 1:
             raise measure.MeasurementError(f"{case}: the code pin did not switch exactly once")
-        if edges["in_fall"].size == 0 or edges["out_fall"].size < edges["in_fall"].size:
-            raise measure.MeasurementError(f"{case}: a falling input edge did not reach out")
+        if edges["in_rise"].size != 1 or edges["out_rise"].size == 0:
+            raise measure.MeasurementError(f"{case}: no output edge for the input edge")
         change = edges["code"][0]
-        last = edges["last_rise"][0]
-        fall = edges["in_fall"][0]
         if case == "plan" and abs(change - edges["out_rise"][0] - 100e-12) > 30e-12:
             raise measure.MeasurementError("plan case: the code did not change 100 ps after out rose")
-        if case == "fixed" and not last + 50e-12 <= change <= fall - 100e-12:
-            raise measure.MeasurementError("fixed case: the code did not change inside its window")
-        result[case] = extra_edges(edges["in_rise"], edges["out_rise"])
-        result[f"{case}_window_ps"] = (fall - 100e-12 - last - 50e-12) * 1e12
+        if case == "fixed":
+            if edges["in_fall"].size == 0 or edges["last_rise"].size == 0:
+                raise measure.MeasurementError("fixed case: the run ended before last rose or the input fell")
+            last, fall = edges["last_rise"][0], edges["in_fall"][0]
+            if not last + 50e-12 <= change <= fall - 100e-12:
+                raise measure.MeasurementError("fixed case: the code did not change inside its window")
+            result["fixed_window_ps"] = (fall - 100e-12 - last - 50e-12) * 1e12
+        result[case] = stray_edges(edges["in_rise"], edges["in_fall"], edges["out_rise"], edges["out_fall"])
     return result
 
 
@@ -279,14 +398,42 @@ def summary(table, found):
     figures["lsb_ps"] = table["lsb_ps"]
     figures["coarse_step_ps"] = table["coarse_step_ps"]
     figures["coarse_step_lsb"] = table["coarse_step_lsb"]
-    figures["inl_ps"] = max(table["coarse_inl_ps"], table["fine_inl_ps"])
     figures["extra_edges"] = found["fixed"]
     figures["extra_edges_plan_timing"] = found["plan"]
     figures["code_window_ps"] = found["fixed_window_ps"]
+    figures["last_ps"] = table["last_ps"]
+    return figures
+
+
+def linearity_summary(table):
+    figures = OrderedDict()
+    figures["range_ps"] = table["range_ps"]
+    figures["lsb_ps"] = table["lsb_ps"]
+    figures["coarse_step_ps"] = table["coarse_step_ps"]
+    figures["coarse_inl_ps"] = table["coarse_inl_ps"]
+    figures["fine_inl_ps"] = table["fine_inl_ps"]
+    figures["inl_ps"] = max(table["coarse_inl_ps"], table["fine_inl_ps"])
     figures["power_uw"] = table["power_uw"]
     return figures
 
 
 def figures(corner):
-    table = characterise(corner)
-    return summary(table, hazard(corner, table))
+    rest = rest_listing(corner)
+    table = scale(corner, rest)
+    return summary(table, hazard(corner, table, rest))
+
+
+def main():
+    corner = spice.corner()
+    try:
+        figures = linearity_summary(characterise(corner, rest_listing(corner)))
+    except spice.SimulationError as exc:
+        print(f"simulation failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -87,7 +87,7 @@ def test_delay_code_maps_coarse_and_fine():
         dtc.delay_code(85e-12, 0.0, 40.0)
 
 
-def table(coarse_inl, fine_inl):
+def table(coarse_inl=0.3, fine_inl=0.2):
     return {
         "range_ps": 800.0,
         "lsb_ps": 1.0,
@@ -96,33 +96,133 @@ def table(coarse_inl, fine_inl):
         "coarse_inl_ps": coarse_inl,
         "fine_inl_ps": fine_inl,
         "power_uw": 50.0,
+        "last_ps": 900.0,
     }
 
 
 FOUND = {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0}
 
 
-@pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
-def test_summary_takes_the_larger_inl(coarse, fine):
-    figures = dtc.summary(table(coarse, fine), FOUND)
-    assert figures["inl_ps"] == 0.7
-    assert list(figures)[:7] == [
+def test_summary_names_and_order():
+    figures = dtc.summary(table(), FOUND)
+    assert list(figures) == [
         "range_ps",
         "lsb_ps",
         "coarse_step_ps",
         "coarse_step_lsb",
-        "inl_ps",
         "extra_edges",
         "extra_edges_plan_timing",
+        "code_window_ps",
+        "last_ps",
     ]
     assert figures["extra_edges"] == 0 and figures["extra_edges_plan_timing"] == 1
+    assert figures["code_window_ps"] == 300.0
+
+
+@pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
+def test_linearity_summary_takes_the_larger_inl(coarse, fine):
+    figures = dtc.linearity_summary(table(coarse, fine))
+    assert figures["inl_ps"] == 0.7
+    assert figures["coarse_inl_ps"] == coarse and figures["fine_inl_ps"] == fine
 
 
 def test_summary_fails_on_a_missing_value():
-    broken = table(0.1, 0.2)
+    broken = table()
     del broken["range_ps"]
     with pytest.raises(KeyError):
         dtc.summary(broken, FOUND)
+    with pytest.raises(KeyError):
+        dtc.summary(table(), {"fixed": 0, "plan": 1})
+
+
+def test_stray_edges_known_answers():
+    # one input pulse from 1 to 3 ns, the output rising at 1.3 ns
+    assert dtc.stray_edges([1e-9], [3e-9], [1.3e-9], [3.3e-9]) == 0
+    # a glitch: out drops at 1.5 ns and rises again at 1.6 ns
+    assert dtc.stray_edges([1e-9], [3e-9], [1.3e-9, 1.6e-9], [1.5e-9, 3.3e-9]) == 1
+    # out drops at 1.5 ns and stays low until the input falls
+    assert dtc.stray_edges([1e-9], [3e-9], [1.3e-9], [1.5e-9]) == 1
+    # two glitches
+    assert dtc.stray_edges([1e-9], [3e-9], [1.3e-9, 1.6e-9, 1.9e-9], [1.5e-9, 1.8e-9, 3.3e-9]) == 2
+
+
+def test_stray_edges_per_pulse_and_without_an_input_fall():
+    inputs, falls = [1e-9, 5e-9], [3e-9, 7e-9]
+    assert dtc.stray_edges(inputs, falls, [1.3e-9, 5.3e-9], [3.3e-9, 7.3e-9]) == 0
+    assert dtc.stray_edges(inputs, falls, [1.3e-9, 5.3e-9, 5.6e-9], [3.3e-9, 5.5e-9, 7.3e-9]) == 1
+    assert dtc.stray_edges(inputs[::-1], falls[::-1], [1.3e-9, 5.3e-9, 5.6e-9], [3.3e-9, 5.5e-9, 7.3e-9]) == 1
+    # a run that ends before the input falls counts every output fall after the first rise
+    assert dtc.stray_edges([1e-9], [], [1.3e-9, 1.6e-9], [1.5e-9]) == 1
+    # an output fall after the input fell is the pulse's own
+    assert dtc.stray_edges([1e-9], [3e-9], [1.3e-9], [3.2e-9]) == 0
+
+
+def test_stray_edges_fails_on_missing_or_garbled_edges():
+    with pytest.raises(MeasurementError):
+        dtc.stray_edges([], [3e-9], [1.3e-9], [])
+    with pytest.raises(MeasurementError):
+        dtc.stray_edges([1e-9, 5e-9], [3e-9], [1.3e-9], [])
+    with pytest.raises(MeasurementError):
+        dtc.stray_edges([1e-9], [3e-9], [np.nan], [])
+    with pytest.raises(MeasurementError):
+        dtc.stray_edges([1e-9], [np.inf], [1.3e-9], [])
+
+
+def test_estimated_delay_known_answer():
+    scale = {"delays_ps": {0: 180.0}, "coarse_step_ps": 60.0, "lsb_ps": 2.0}
+    assert dtc.estimated_delay(scale, (3 << 6) | 5) == pytest.approx((180.0 + 180.0 + 10.0) * 1e-12)
+    assert dtc.estimated_delay(scale, 0) == pytest.approx(180e-12)
+
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+c0 = 0.0000000000e+00
+div = 7.0000000000e-01
+n.xflop0.nm1#di = 1.0e-03
+vdd = 7.0000000000e-01
+vdd#branch = -1.2e-06
+xdtc.t0 = 7.0000000000e-01
+xdtc.xstage1.s = 0.0000000000e+00
+xflop0.n_4_1 = 6.9000000000e-01
+Total iterations = 626
+"""
+
+
+def test_node_voltages_reads_a_listing():
+    values = dtc.node_voltages(LISTING)
+    assert values == {
+        "c0": 0.0,
+        "div": 0.7,
+        "vdd": 0.7,
+        "xdtc.t0": 0.7,
+        "xdtc.xstage1.s": 0.0,
+        "xflop0.n_4_1": 0.69,
+    }
+
+
+@pytest.mark.parametrize("text", ["", "div = 0.7\nvdd = 0.7\n", "xdtc.t0 = high\n"])
+def test_node_voltages_garbled_listing_raises(text):
+    with pytest.raises(MeasurementError):
+        dtc.node_voltages(text)
+
+
+def test_nodeset_lines_leave_out_sources_and_held_nodes():
+    rest = dtc.node_voltages(LISTING)
+    rest["register3"] = 0.7
+    lines = dtc.nodeset_lines(rest, dtc.held_nodes(0, 0.7))
+    assert lines == [".nodeset v(xflop0.n_4_1)=0.69"]
+
+
+def test_fast_static_deck_starts_from_the_listing():
+    rest = dtc.node_voltages(LISTING)
+    text, measures = dtc.static_deck(1023, 1.5e-9, 0.7, rest=rest, last=True)
+    assert ".nodeset v(xflop0.n_4_1)=0.69" in text
+    assert "noopiter" not in text and "autostop" in text
+    assert ".tran 3p 1.5e-09 0 3p" in text
+    assert measures == ["delay", "input", "last"]
+    text, measures = dtc.static_deck(1023, 1.5e-9, 0.7)
+    assert "nodeset" not in text and "noopiter" in text
+    assert ".tran 1p 1.5e-09 0 1p" in text
+    assert measures == ["delay", "input"]
 
 
 def test_rest_state_follows_the_code():

@@ -119,3 +119,202 @@ def test_deck_sets_band_bits_msb_last():
     assert "Vband4 band4 0 0.7" in text
     with pytest.raises(ValueError):
         vco.deck(Corner, 32, 0.35)
+
+
+def falling_square(frequency, stop, step=0.5e-12, vdd=0.7):
+    """A square wave that is at its falling crossing at time zero."""
+    time = np.arange(0.0, stop, step)
+    return time, np.where((time * frequency) % 1.0 < 0.5, 0.0, vdd)
+
+
+def test_gray_order_visits_every_band_one_bit_at_a_time():
+    order = vco.gray_order()
+    assert sorted(order) == list(range(vco.BANDS))
+    assert order[0] == 0
+    for a, b in zip(order[:-1], order[1:]):
+        assert bin(a ^ b).count("1") == 1
+
+
+def test_division_error_known_answers():
+    time, ck = square(4e9, stop=4e-9)
+    _, divided = square(2e9, stop=4e-9)
+    _, undivided = square(4e9, stop=4e-9)
+    _, by_three = square(4e9 / 3, stop=4e-9)
+    start, stop = 0.1e-9, 3.1e-9
+    assert vco.division_error(time, ck, divided, 0.7, start, stop) == 0
+    # twelve ck periods: I at the ck rate gives 12 - 24, I at a third of it 12 - 8
+    assert vco.division_error(time, ck, undivided, 0.7, start, stop) == 12
+    assert vco.division_error(time, ck, by_three, 0.7, start, stop) == 4
+
+
+def test_division_error_counts_a_stuck_output():
+    time, ck = square(4e9, stop=4e-9)
+    assert vco.division_error(time, ck, np.zeros_like(time), 0.7, 0.1e-9, 3.1e-9) == 12
+    assert vco.division_error(time, ck, np.full_like(time, 0.7), 0.7, 0.1e-9, 3.1e-9) == 12
+
+
+def test_division_error_garbled_input_raises():
+    time, ck = square(4e9, stop=4e-9)
+    _, divided = square(2e9, stop=4e-9)
+    with pytest.raises(MeasurementError):
+        vco.division_error(time, ck, divided[:-3], 0.7, 0.1e-9, 3.1e-9)
+    with pytest.raises(MeasurementError):
+        vco.division_error(time, ck, np.where(time > 1e-9, np.nan, divided), 0.7, 0.1e-9, 3.1e-9)
+    with pytest.raises(MeasurementError):
+        vco.division_error(time, ck, divided, 0.7, 3.1e-9, 0.1e-9)
+    with pytest.raises(MeasurementError):
+        vco.division_error(time, ck, divided, 0.7, 0.1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        vco.division_error(time, np.zeros_like(time), divided, 0.7, 0.1e-9, 3.1e-9)
+
+
+def test_worst_division_in_either_order():
+    assert vco.worst_division([0, 2, 1]) == 2
+    assert vco.worst_division([1, 2, 0][::-1]) == 2
+    assert vco.worst_division([0, 0]) == 0
+    for bad in ([], [0, -1], [0, 1.5]):
+        with pytest.raises(MeasurementError):
+            vco.worst_division(bad)
+
+
+def test_measured_span_known_answer():
+    time, ck = falling_square(4e9, stop=1.6e-9)
+    # falls through 0.35 V every 250 ps; the run counts three after 60 ps ending at 750 ps
+    first, last, frequency = vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 0.75e-9, 1)
+    assert first == pytest.approx(0.25e-9, abs=1e-12)
+    assert last == pytest.approx(0.75e-9, abs=1e-12)
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    time, ck = falling_square(2e9, stop=3.1e-9)
+    _, _, frequency = vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 1.5e-9, 1)
+    assert frequency == pytest.approx(2e9, rel=1e-3)
+
+
+def test_measured_span_keeps_an_even_number_of_periods():
+    time, ck = falling_square(4e9, stop=3.1e-9)
+    # twelve falls: after two periods ten remain; after three, nine, so one more goes
+    first, last, frequency = vco.measured_span(time, ck, 0.7, "fall", 12, 0.0, 3.0e-9, 2)
+    assert first == pytest.approx(0.5e-9, abs=1e-12)
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    first, _, _ = vco.measured_span(time, ck, 0.7, "fall", 12, 0.0, 3.0e-9, 3)
+    assert first == pytest.approx(1.0e-9, abs=1e-12)
+
+
+def test_measured_span_reads_the_direction_asked():
+    time, ck = falling_square(4e9, stop=1.6e-9)
+    # rises at 125, 375 and 625 ps
+    first, last, frequency = vco.measured_span(time, ck, 0.7, "rise", 3, 60e-12, 0.625e-9, 1)
+    assert first == pytest.approx(0.125e-9, abs=1e-12) and last == pytest.approx(0.625e-9, abs=1e-12)
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, ck, 0.7, "rise", 3, 60e-12, 0.75e-9, 1)
+    assert vco.opposite("rise") == "fall" and vco.opposite("fall") == "rise"
+
+
+def test_measured_span_fails_on_a_miscount():
+    time, ck = falling_square(4e9, stop=1.6e-9)
+    # the run claims three falls ending at 750 ps, but a fall at 0 s would be a fourth
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, ck, 0.7, "fall", 4, 60e-12, 0.75e-9, 1)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 0.70e-9, 1)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, np.zeros_like(time), 0.7, "fall", 3, 60e-12, 0.75e-9, 1)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time[:-2], ck, 0.7, "fall", 3, 60e-12, 0.75e-9, 1)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 0.75e-9, 2)
+    with pytest.raises(MeasurementError):
+        vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 0.75e-9, 0)
+
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+band0 = 7.0000000000e-01
+ck = 3.0343802677e-04
+en = 7.0000000000e-01
+i = 2.4922602723e-02
+n.xdivider.nnrst#di = 1.8367200018e-13
+vctrl = 3.5000000000e-01
+vdd = 7.0000000000e-01
+vvco#branch = -9.4541600000e-03
+xdivider.m = 6.9000000000e-01
+xvco.bandb0 = 6.3064300000e-07
+xvco.p0 = 0.0000000000e+00
+xvco.xbank_p0.plate0 = 2.4355400000e-09
+"""
+
+
+def test_state_nodes_keeps_only_free_nodes():
+    assert vco.state_nodes(LISTING) == ["ck", "i", "xdivider.m", "xvco.p0", "xvco.xbank_p0.plate0"]
+
+
+@pytest.mark.parametrize("text", ["", "ck = 1.0\n", "Total iterations = 626\nxvco.p0 = abc\n"])
+def test_state_nodes_garbled_listing_raises(text):
+    with pytest.raises(MeasurementError):
+        vco.state_nodes(text)
+
+
+def state_of_node(prefix="xvco.xbank_p0"):
+    state = {"xvco.p0": 0.3, "ck": 0.28}
+    state.update({f"{prefix}.plate{b}": 0.7 + 0.01 * b for b in range(5)})
+    return state
+
+
+def test_carry_state_drops_a_plate_that_turns_on():
+    start = vco.carry_state(state_of_node(), 0b00000, 0b00100)
+    assert "xvco.xbank_p0.plate2" not in start
+    assert start["xvco.xbank_p0.plate1"] == pytest.approx(0.71)
+    assert start["xvco.p0"] == 0.3 and start["ck"] == 0.28
+
+
+def test_carry_state_borrows_a_plate_still_off_for_one_turning_off():
+    state = state_of_node()
+    state["xvco.xbank_p0.plate2"] = 0.0
+    start = vco.carry_state(state, 0b00110, 0b00010)
+    # bit 2 turns off and takes bit 0's plate, the lowest bit still off
+    assert start["xvco.xbank_p0.plate2"] == pytest.approx(0.70)
+    start = vco.carry_state(state, 0b11110, 0b11010)
+    assert start["xvco.xbank_p0.plate2"] == pytest.approx(0.70)
+
+
+def test_carry_state_leaves_a_plate_alone_when_no_other_is_off():
+    start = vco.carry_state(state_of_node(), 0b11111, 0b11110)
+    assert "xvco.xbank_p0.plate0" not in start
+
+
+def test_carry_state_needs_one_changed_bit():
+    for band_from, band_to in ((3, 3), (0, 3), (1, 2)):
+        with pytest.raises(ValueError):
+            vco.carry_state(state_of_node(), band_from, band_to)
+
+
+class Corner:
+    vdd = 0.7
+
+
+def test_chain_deck_starts_from_the_state_and_skips_its_first_crossing():
+    text = vco.chain_deck(Corner, 3, 0.35, ["ck", "xvco.p0"], {"ck": 0.35, "xvco.p0": 0.1}, 200e-12, "", "rise", 3)
+    assert ".ic v(ck)=3.500000e-01" in text
+    assert ".ic v(xvco.p0)=1.000000e-01" in text
+    assert "v(xvco.n0)" not in text
+    assert ".meas tran finished when v(ck)=0.35 rise=3 td=5e-11" in text
+    assert ".meas tran state1 find v(xvco.p0) when v(ck)=0.35 rise=3 td=5e-11" in text
+    assert "quit" in text
+
+
+def test_chain_deck_kicks_a_first_run():
+    text = vco.chain_deck(Corner, 0, 0.35, ["ck"], None, 200e-12, "", "fall", 16)
+    assert ".ic v(xvco.p0)=0 v(xvco.n0)=0.7" in text
+    assert "fall=16 td=0" in text
+
+
+def test_loop_loads_match_the_loop_deck():
+    text = vco.loop_loads(Corner)
+    assert "Xmmd i m0 m1 m2 m3 mmd_rst_n div vdd 0 mmd" in text
+    for phase in ("q", "ib", "qb"):
+        assert f"Xdummy_{phase} {phase} vdd 0 clock_dummy" in text
+    for phase in ("i", "q", "ib", "qb"):
+        assert f"Xstub_{phase} {phase} vdd 0 monitor_stub" in text
+    assert "Xbuffer_i i phy_ib vdd 0 buffer" in text
+    assert text.count("{50f*cscale}") == 4
+    # modulus 8
+    assert "Vmodulus3 m3 0 0.7" in text and "Vmodulus0 m0 0 0.0" in text
