@@ -1,3 +1,6 @@
+import dataclasses
+import math
+import re
 import sys
 
 import numpy as np
@@ -5,10 +8,24 @@ import numpy as np
 from benches import measure, spice
 
 CODES = range(8)
+# trim design: I_cp = ICP_UNIT x ICP_STEP^code at 0.7 V and rscale 1 (20 uA x 36 / 55 at code 0)
+ICP_UNIT = 13.1e-6
+ICP_STEP = 1.155
+# code 3.5 gives the 1.7 MHz crossover at this k_f (per V), from the pump measured at tt
+TRIM_CENTRE_KF = 0.487
+TRIM_CENTRE_CODE = 3.5
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 SWEEP_PS = [-30, -20, -10, -5, 0, 5, 10, 20, 30]
 FLAG_PS = [20, -20, 40, -40, 60, -60, 100, -100]
+RESET_RELEASE = 0.3e-9
+SHORT_FIRST = 0.4e-9
+SHORT_PERIOD = 0.5e-9
+SHORT_WINDOW = 0.35e-9
+SHORT_STEP = 3.7e-12
+OFFSET_ERRORS_PS = [-30, 30]
+MISMATCH_SIGMA = 10e-3
+SEEDS = range(1, 9)
 
 DRIVER = """
 .subckt pump_driver a y VDD VSS
@@ -30,7 +47,16 @@ def nominal_current(corner, code):
     """Design value of I_cp at a corner: 16 uA x 1.155^code, scaled by VDD/0.7 over rscale."""
     if code not in CODES:
         raise ValueError(f"trim code {code} outside 0 to 7")
-    return 16e-6 * 1.155**code * (corner.vdd / 0.7) / corner.rscale
+    return ICP_UNIT * ICP_STEP**code * (corner.vdd / 0.7) / corner.rscale
+
+
+def trim_code(k_f):
+    """I_cp trim code for a fractional VCO gain k_f (per V): I_cp R is fixed by design, so the
+    code follows k_f alone, one code for each factor of ICP_STEP."""
+    if not (np.isfinite(k_f) and k_f > 0):
+        raise measure.MeasurementError(f"k_f {k_f} is not positive")
+    code = math.floor(TRIM_CENTRE_CODE + math.log(TRIM_CENTRE_KF / k_f) / math.log(ICP_STEP) + 0.5)
+    return min(max(code, CODES[0]), CODES[-1])
 
 
 def code_bits(code):
@@ -56,6 +82,8 @@ def code_currents(corner, code, values, name):
         body.append(f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias")
         body.append(f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
         body.append(f"Vsense{side} hold vctrl{side} 0")
+    # plain Newton fails at ss and 0 C, so the operating point starts with gmin stepping
+    body.append(".options noopiter")
     body.append(".control")
     for index, v in enumerate(values):
         body.append(f"alter Vhold dc={v:.6g}")
@@ -70,6 +98,24 @@ def code_currents(corner, code, values, name):
     up = np.array([-result[f"current_up_{i}"] for i in range(len(values))])
     dn = np.array([result[f"current_dn_{i}"] for i in range(len(values))])
     return {"vctrl": np.array(values), "up": up, "dn": dn}
+
+
+def measured_current(corner, code, vctrl, name="measured_current"):
+    """I_cp (A) at one trim code with vctrl held: the mean of the up and dn currents."""
+    row = cp_currents(corner, code=code, vctrl_values=(vctrl,), name=name)[code]
+    return mean_current(row["up"][0], row["dn"][0])
+
+
+def trim_currents(corner, vctrl, name="trim_currents"):
+    """I_cp (A) of every trim code with vctrl held, one DC deck a code, lowest code first."""
+    table = cp_currents(corner, vctrl_values=(vctrl,), name=name)
+    return [mean_current(table[k]["up"][0], table[k]["dn"][0]) for k in CODES]
+
+
+def mean_current(up, dn):
+    if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
+        raise measure.MeasurementError(f"pump currents up {up} and dn {dn} are not both positive")
+    return float(up + dn) / 2
 
 
 def current_errors(corner, table):
@@ -177,44 +223,50 @@ def pfd_check(corner, code=3, vctrl=None, name="pfd_check", group=3):
     return pfd_figures(corner, np.asarray(errors), merged, power, code)
 
 
+def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.7e-12, width=PERIOD / 2, sigvt=0.0, probes=()):
+    """Drivers, PFD, bias and pump on a held vctrl, with each rising edge of ref and fb given."""
+    mismatch = f" sigvt={sigvt:.6g}" if sigvt else ""
+    saved = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(in_window)", "i(Vhold)", "i(Vdd_pfd)", "i(Vdd_cp)", "i(Vdd_bias)", *probes]
+    return DRIVER + "\n".join([
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        "Vdd_pfd VDD_PFD 0 {vdd}",
+        "Vdd_cp VDD_CP 0 {vdd}",
+        "Vdd_bias VDD_BIAS 0 {vdd}",
+        f"Vref ref_source 0 PWL({pulse_train(ref_edges, corner.vdd, width)})",
+        f"Vfb fb_source 0 PWL({pulse_train(fb_edge_times, corner.vdd, width)})",
+        f"Vrst rst_source 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
+        "Xref_driver ref_source ref VDD VSS pump_driver",
+        "Xfb_driver fb_source fb VDD VSS pump_driver",
+        "Xrst_driver rst_source rst_n VDD VSS pump_driver",
+        f"Xpfd ref fb rst_n up dn early in_window VDD_PFD VSS pfd{mismatch}",
+        "Xearly_load early VDD VSS pump_load",
+        "Xwindow_load in_window VDD VSS pump_load",
+        f"Xbias VDD_BIAS ibp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD_BIAS VSS bias{mismatch}",
+        "Vsink ibn_vco 0 {vdd/2}",
+        "Vsink2 ibn_dtc 0 {vdd/2}",
+        "Vsink3 ibn_smp 0 {vdd/2}",
+        f"Xcp up dn {' '.join(code_bits(code))} ibp vctrl VSS VSS vmid vlo vhi VDD_CP VSS cp{mismatch}",
+        "Rhold vctrl held 50",
+        "Cfilter vctrl 0 50f",
+        f"Vhold held 0 {vhold:.6g}",
+        ".options method=trap noopiter",
+        f".tran 1p {stop:.6e} 0 {step:.4g}",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        "write wave.raw " + " ".join(saved),
+        ".endc",
+    ])
+
+
 def comparison_run(corner, chunk, code, vhold, name):
     errors = [0] + list(chunk)
     ref_edges, fb_edge_times = fb_edges(errors)
     # an odd stop time and maximum step keep ngspice from landing a step a few zeptoseconds
     # short of a source breakpoint or of the stop time, where it aborts on a too-small step
     stop = ref_edges[-1] + PERIOD + 13.7e-12
-    body = DRIVER + "\n".join([
-        "Vdd VDD 0 {vdd}",
-        "Vss VSS 0 0",
-        "Vdd_pfd VDD_PFD 0 {vdd}",
-        "Vdd_cp VDD_CP 0 {vdd}",
-        "Vdd_bias VDD_BIAS 0 {vdd}",
-        f"Vref ref_source 0 PWL({pulse_train(ref_edges, corner.vdd)})",
-        f"Vfb fb_source 0 PWL({pulse_train(fb_edge_times, corner.vdd)})",
-        "Vrst rst_source 0 PWL(0 0 0.3n 0 0.32n {vdd})",
-        "Xref_driver ref_source ref VDD VSS pump_driver",
-        "Xfb_driver fb_source fb VDD VSS pump_driver",
-        "Xrst_driver rst_source rst_n VDD VSS pump_driver",
-        "Xpfd ref fb rst_n up dn early in_window VDD_PFD VSS pfd",
-        "Xearly_load early VDD VSS pump_load",
-        "Xwindow_load in_window VDD VSS pump_load",
-        "Xbias VDD_BIAS ibp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD_BIAS VSS bias",
-        "Vsink ibn_vco 0 {vdd/2}",
-        "Vsink2 ibn_dtc 0 {vdd/2}",
-        "Vsink3 ibn_smp 0 {vdd/2}",
-        f"Xcp up dn {' '.join(code_bits(code))} ibp vctrl VSS VSS vmid vlo vhi VDD_CP VSS cp",
-        "Rhold vctrl held 50",
-        "Cfilter vctrl 0 50f",
-        f"Vhold held 0 {vhold:.6g}",
-        ".options method=trap",
-        f".tran 1p {stop:.6e} 0 3.7p",
-        ".control",
-        "run",
-        "set filetype=ascii",
-        "write wave.raw v(ref) v(fb) v(up) v(dn) v(early) v(in_window) i(Vhold) i(Vdd_pfd) i(Vdd_cp) i(Vdd_bias)",
-        ".endc",
-    ])
-    spice.simulate(corner, name, body)
+    spice.simulate(corner, name, comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop))
     wave = spice.read_raw(corner.folder / name / "wave.raw")
     t = wave["time"]
     half = corner.vdd / 2
@@ -233,6 +285,76 @@ def comparison_run(corner, chunk, code, vhold, name):
             for block in ("pfd", "cp", "bias")
         },
     }
+
+
+def short_run(corner, errors_ps, name, code=3, vhold=None, sigvt=0.0, probes=()):
+    """Comparisons SHORT_PERIOD apart from a reset release, with the net charge of each.
+
+    The pump's charge has settled within 250 ps of a comparison at every corner, so a short
+    period and window serve the reset pulse and the static offset."""
+    vhold = corner.vdd / 2 if vhold is None else vhold
+    ref_edges = SHORT_FIRST + SHORT_PERIOD * np.arange(len(errors_ps))
+    fb_edge_times = ref_edges + np.asarray(errors_ps, dtype=float) * 1e-12
+    stop = ref_edges[-1] + SHORT_WINDOW + 13.7e-12
+    body = comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, SHORT_STEP, SHORT_PERIOD / 2, sigvt, probes)
+    spice.simulate(corner, name, body)
+    wave = spice.read_raw(corner.folder / name / "wave.raw")
+    t = wave["time"]
+    half = corner.vdd / 2
+    for net in ("v(ref)", "v(fb)"):
+        if measure.edges(t, wave[net], half).size != len(errors_ps):
+            raise measure.MeasurementError(f"{name}: {net} edges missing")
+    return {
+        "charge": net_charges(t, wave["i(vhold)"], ref_edges, SHORT_PERIOD / 4, SHORT_WINDOW),
+        "width": overlap_widths(t, wave["v(up)"], wave["v(dn)"], half, ref_edges, 300e-12),
+        "wave": wave,
+    }
+
+
+def reset_pulse(corner, name="reset_pulse"):
+    """Overlap of up and dn (s) at zero phase error: kit flip-flops, the pump's inputs as load."""
+    return float(short_run(corner, [0], name)["width"][0])
+
+
+def seeded(corner, seed, name):
+    """The corner with its own header whose .option seed line gives this seed."""
+    if not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed {seed} is not a positive integer")
+    text = corner.header.read_text()
+    lines = [line for line in text.splitlines() if not re.match(r"^\.option\s+seed\s*=", line.strip(), re.I)]
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines + [f".option seed={seed}"]) + "\n")
+    return dataclasses.replace(corner, header=header, seed=seed)
+
+
+def zero_charge_error(errors, charges):
+    """Error (s) at which the straight line through (error, charge) crosses zero charge."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.shape != charges.shape or not np.all(np.isfinite(charges)) or np.ptp(errors) == 0:
+        raise measure.MeasurementError("need equal finite lists of two or more distinct errors and charges")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise measure.MeasurementError("net charge does not rise with the feedback lag")
+    return float(-intercept / slope)
+
+
+def static_offset(corner, seed, code=3, vctrl=None, sigvt=MISMATCH_SIGMA):
+    """Locked static offset (s, positive when feedback lags) of PFD, bias and pump with threshold
+    mismatch from one seed: the phase error at which the net charge of a comparison is zero."""
+    name = f"static_offset_{seed}"
+    run = short_run(seeded(corner, seed, name), OFFSET_ERRORS_PS, name, code, vctrl, sigvt)
+    return zero_charge_error(np.array(OFFSET_ERRORS_PS) * 1e-12, run["charge"])
+
+
+def static_offsets(corner, seeds, code=3, vctrl=None):
+    """static_offset for each seed, in the order given."""
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("no seeds")
+    return spice.run_many([(static_offset, (corner, seed, code, vctrl)) for seed in seeds])
 
 
 def pfd_figures(corner, errors, merged, power, code):
@@ -257,9 +379,27 @@ def pfd_figures(corner, errors, merged, power, code):
     }
 
 
+def offset_spread(offsets):
+    """Lowest, highest and standard deviation of a set of static offsets."""
+    values = np.asarray(offsets, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("need two or more finite offsets")
+    return float(values.min()), float(values.max()), float(values.std(ddof=1))
+
+
+def mismatch_report(corner, seeds):
+    offsets = static_offsets(corner, seeds)
+    low, high, sigma = offset_spread(offsets)
+    cells = " ".join(f"{seed}:{o * 1e12:+.2f}" for seed, o in zip(seeds, offsets))
+    return [
+        f"static offset ps by seed (sigvt {MISMATCH_SIGMA * 1e3:.0f} mV) {cells}",
+        f"static offset spread {low * 1e12:+.2f} to {high * 1e12:+.2f} ps, sigma {sigma * 1e12:.2f} ps",
+    ]
+
+
 def report(name):
     corner = spice.local_corner(name, folder=spice.ROOT / "build" / "pump" / name)
-    lines = [f"corner {name}"]
+    lines = [f"corner {name}", f"reset pulse at zero error {reset_pulse(corner) * 1e12:.1f} ps"]
     table = cp_currents(corner)
     for k, row in table.items():
         nominal = nominal_current(corner, k)
@@ -275,6 +415,7 @@ def report(name):
     lines.append("early " + " ".join(f"{e:+d}:{f}" for e, f in zip(check["flag_errors_ps"], check["early"])))
     lines.append("in_window " + " ".join(f"{e:+d}:{f}" for e, f in zip(check["flag_errors_ps"], check["in_window"])))
     lines.append("power uW " + " ".join(f"{b} {p * 1e6:.1f}" for b, p in check["power"].items()))
+    lines += mismatch_report(corner, SEEDS)
     return "\n".join(lines)
 
 

@@ -1,6 +1,6 @@
 .subckt cp up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi VDD VSS sigvt=0
 * ibp takes 20 uA at tt (vmid over 17.5 kohm) sourced by the bias block
-* I_cp is 16 uA x 1.155^code, and the loop presets code 4 (28.5 uA), the nearest to 27 uA
+* I_cp is 13.1 uA x 1.155^code, centred on k_f of 0.49 per V at code 3.5
 
 * mode decode
 Xf0 force0 force0_n VDD VSS cp_inverter sigvt={sigvt}
@@ -21,9 +21,9 @@ Xtie_hi vctrl vhi hi hi_n VDD VSS cp_switch sigvt={sigvt}
 * steering drive
 Xup_n up enable up_n VDD VSS cp_nand sigvt={sigvt}
 Xup_on up_n up_gate VDD VSS cp_pass sigvt={sigvt}
-Xup_off up_n up_spill VDD VSS cp_inverter sigvt={sigvt}
+Xup_off up_n up_spill VDD VSS cp_steer_inverter sigvt={sigvt}
 Xdn_n dn enable dn_n VDD VSS cp_nand sigvt={sigvt}
-Xdn_on dn_n dn_gate VDD VSS cp_inverter sigvt={sigvt}
+Xdn_on dn_n dn_gate VDD VSS cp_steer_inverter sigvt={sigvt}
 Xdn_off dn_n dn_spill VDD VSS cp_pass sigvt={sigvt}
 
 * trim decode, segment j on while the code is below j
@@ -61,11 +61,11 @@ NPcascode cascode_gate gp_bias VDD VDD pmos_lvt l=40n nfin=4 delvtrand={sigvt*ag
 NNcascode cascode_gate cascode_gate VSS VSS nmos_lvt l=80n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 
 * pump
-* 44 fins: 16 to 44 uA in weak inversion, 0.2 V headroom
-NNsource y ibp VSS VSS nmos_lvt l=40n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
-NNcascode_out z cascode_gate y VSS nmos_lvt l=20n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
-NPsource p gp VDD VDD pmos_lvt l=40n nfin=44 delvtrand={sigvt*agauss(0,1,1)}
-* 8 fins: under 20 mV drop at 44 uA
+* 36 fins: 13 to 36 uA in weak inversion, 0.2 V headroom
+NNsource y ibp VSS VSS nmos_lvt l=40n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
+NNcascode_out z cascode_gate y VSS nmos_lvt l=20n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
+NPsource p gp VDD VDD pmos_lvt l=40n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
+* 8 fins: under 20 mV drop at 36 uA
 NNdn z dn_gate vctrl VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 NNdn_spill z dn_spill dummy VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 NPup p up_gate vctrl VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
@@ -73,11 +73,11 @@ NPup_spill p up_spill dummy VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,
 
 * replica at quarter size sets the up sources equal to the down sources
 * quarter of the pump devices
-NPreplica p_replica gp VDD VDD pmos_lvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+NPreplica p_replica gp VDD VDD pmos_lvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
 NPreplica_switch p_replica VSS replica VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 NNreplica_switch z_replica VDD replica VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-NNreplica_cascode z_replica cascode_gate y_replica VSS nmos_lvt l=20n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
-NNreplica y_replica ibp VSS VSS nmos_lvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica_cascode z_replica cascode_gate y_replica VSS nmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica y_replica ibp VSS VSS nmos_lvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
 Xmatch replica vctrl gp ibp gp_bias VDD VSS cp_amplifier pair=2 tail=4 sigvt={sigvt}
 Cmatch gp VDD {2p*cscale}
 
@@ -164,10 +164,18 @@ NP a on_n b VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_switch
 
 .subckt cp_pass a y VDD VSS sigvt=0
-* 2 fins: always-on gate, matches an inverter delay
-NN a VDD y VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-NP a VSS y VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* A main switch and its spill twin must cross together. With a faster pass gate the up side
+* broke before it made at turn-off and the dn side at turn-on, which gave -0.05 fC a cycle.
+* 1 fin: always-on gate, within 1 ps of the 3-fin steering inverter
+NN a VDD y VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NP a VSS y VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_pass
+
+.subckt cp_steer_inverter a y VDD VSS sigvt=0
+* 3 fins: drives an 8-fin switch as fast as the pass gate drives its twin
+NP y a VDD VDD pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+.ends cp_steer_inverter
 
 .subckt cp_inverter a y VDD VSS sigvt=0
 * 2 fins: drives the 8-fin switches

@@ -7,13 +7,11 @@ Xdn_gate dn_n reset dn VDD VSS pfd_nor sigvt={sigvt}
 
 * reset path
 Xboth up_n dn_n both VDD VSS pfd_nor sigvt={sigvt}
-Xdelay both both_late_n bias_n VDD VSS pfd_starved_stage sigvt={sigvt}
-Xreset both_late_n rst_n reset VDD VSS pfd_nand sigvt={sigvt}
+Xdelay both both_late_n VDD VSS pfd_varactor_stage sigvt={sigvt}
+Xreset both_late_n rst_n reset VDD VSS pfd_reset_nand sigvt={sigvt}
 Xreset_driver reset reset_n VDD VSS pfd_inverter_x2 sigvt={sigvt}
 
-* starving bias at 0.3 VDD
-* Gate delay grows from ff to ss but a near-threshold stage speeds up when hot,
-* so the reset delay is split between the two to hold 40 to 60 ps at every corner.
+* window starving bias at 0.3 VDD
 Rbias_top VDD bias_n {140k*rscale}
 Rbias_bottom bias_n VSS {60k*rscale}
 Cbias bias_n VSS {50f*cscale}
@@ -88,6 +86,25 @@ NNA y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 NNB y b VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Cw mid VSS {cwire}
 .ends pfd_nor
+
+.subckt pfd_varactor_stage a y VDD VSS sigvt=0
+* The pmos varactor holds charge only below VDD - |Vtp|, so at a slow corner less of
+* it lies above the reset gate's trip point, which narrows the corner spread of the stage.
+* 1 fin: drives the varactor
+NP y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NN y a VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 13 fins at 210 nm: centres the pulse between ff and ss, 40.5 and 59.6 ps
+NC VDD y VDD VDD pmos_lvt l=210n nfin=13 delvtrand={sigvt*agauss(0,1,1)}
+.ends pfd_varactor_stage
+
+.subckt pfd_reset_nand a b y VDD VSS sigvt=0
+* 3 fins: drives the reset inverter, both output gates and the window flop clock
+NPA y a VDD VDD pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+NPB y b VDD VDD pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+NNA y a mid VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+NNB mid b VSS VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Cw mid VSS {cwire}
+.ends pfd_reset_nand
 
 .subckt pfd_starved_stage a y bias_n VDD VSS sigvt=0
 * 15 fins near threshold: 22 ps fall into one gate

@@ -17,9 +17,9 @@ def pulse(time, start, stop, vdd=0.7, slope=10e-12):
 
 
 def test_nominal_current_follows_trim_and_scaling():
-    assert pump.nominal_current(corner(), 0) == pytest.approx(16e-6)
-    assert pump.nominal_current(corner(), 7) == pytest.approx(43.87e-6, rel=1e-3)
-    assert pump.nominal_current(corner(0.665, 1.2), 0) == pytest.approx(16e-6 * 0.95 / 1.2)
+    assert pump.nominal_current(corner(), 0) == pytest.approx(13.1e-6)
+    assert pump.nominal_current(corner(), 7) == pytest.approx(35.92e-6, rel=1e-3)
+    assert pump.nominal_current(corner(0.665, 1.2), 0) == pytest.approx(13.1e-6 * 0.95 / 1.2)
     with pytest.raises(ValueError):
         pump.nominal_current(corner(), 8)
 
@@ -102,3 +102,107 @@ def test_fb_edges_sign():
     ref, fb = pump.fb_edges([0, 20, -20])
     assert np.allclose(fb - ref, [0, 20e-12, -20e-12])
     assert np.allclose(np.diff(ref), pump.PERIOD)
+
+
+def fake_table(up, dn):
+    def cp_currents(c, code=None, vctrl_values=(0.2,), name="cp_currents"):
+        codes = list(pump.CODES) if code is None else [code]
+        return {k: {"vctrl": np.array(vctrl_values), "up": np.array([up(k)]), "dn": np.array([dn(k)])} for k in codes}
+    return cp_currents
+
+
+def test_measured_current_is_the_mean_of_up_and_dn(monkeypatch):
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: 22e-6, lambda k: 20e-6))
+    assert pump.measured_current(corner(), 3, 0.35) == pytest.approx(21e-6)
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: 20e-6, lambda k: 22e-6))
+    assert pump.measured_current(corner(), 3, 0.35) == pytest.approx(21e-6)
+
+
+def test_trim_currents_in_code_order(monkeypatch):
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: 10e-6 * 1.155**k, lambda k: 12e-6 * 1.155**k))
+    currents = pump.trim_currents(corner(), 0.35)
+    assert len(currents) == 8
+    assert currents[0] == pytest.approx(11e-6)
+    assert currents[7] == pytest.approx(11e-6 * 1.155**7)
+
+
+def test_a_dead_or_reversed_pump_side_fails(monkeypatch):
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: 20e-6, lambda k: 0.0))
+    with pytest.raises(MeasurementError):
+        pump.measured_current(corner(), 3, 0.35)
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: -20e-6, lambda k: 20e-6))
+    with pytest.raises(MeasurementError):
+        pump.trim_currents(corner(), 0.35)
+    monkeypatch.setattr(pump, "cp_currents", fake_table(lambda k: float("nan"), lambda k: 20e-6))
+    with pytest.raises(MeasurementError):
+        pump.measured_current(corner(), 3, 0.35)
+
+
+def test_trim_code_follows_k_f():
+    assert pump.trim_code(pump.TRIM_CENTRE_KF) == 4
+    assert pump.trim_code(pump.TRIM_CENTRE_KF * 1.155**1.5) == 2
+    assert pump.trim_code(pump.TRIM_CENTRE_KF / 1.155**1.5) == 5
+    assert pump.trim_code(pump.TRIM_CENTRE_KF * 2) == 0
+    assert pump.trim_code(pump.TRIM_CENTRE_KF / 2) == 7
+    with pytest.raises(MeasurementError):
+        pump.trim_code(0.0)
+    with pytest.raises(MeasurementError):
+        pump.trim_code(float("nan"))
+
+
+def test_trim_code_sets_the_design_crossover():
+    # I_cp R k_f f_ref / 2 pi at 1.7 MHz from the trim's own current at the chosen code
+    for k_f in (0.40, 0.48, 0.56, 0.64):
+        code = pump.trim_code(k_f)
+        crossover = pump.nominal_current(corner(), code) * 4e3 * k_f * 250e6 / (2 * np.pi)
+        assert crossover == pytest.approx(1.7e6, rel=0.08)
+
+
+def test_zero_charge_error_known_answers():
+    errors = np.array([-30e-12, 30e-12])
+    charges = 20e-6 * (errors - 6e-12)
+    assert pump.zero_charge_error(errors, charges) == pytest.approx(6e-12)
+    assert pump.zero_charge_error(errors[::-1], charges[::-1]) == pytest.approx(6e-12)
+    assert pump.zero_charge_error(errors, 20e-6 * (errors + 12e-12)) == pytest.approx(-12e-12)
+
+
+def test_zero_charge_error_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_error([1e-11], [1e-16])
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_error([-3e-11, 3e-11], [1e-16, float("nan")])
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_error([-3e-11, 3e-11], [1e-16, -1e-16])
+
+
+def test_seeded_header_holds_one_seed_line(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n")
+    c = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, header, None, tmp_path)
+    seeded = pump.seeded(c, 7, "seed_7")
+    text = seeded.header.read_text()
+    assert text.count(".option seed=") == 1 and ".option seed=7" in text and ".temp 25" in text
+    assert seeded.seed == 7 and header.read_text().count(".option seed=1") == 1
+    with pytest.raises(ValueError):
+        pump.seeded(c, 0, "seed_0")
+
+
+def test_static_offsets_keep_the_seed_order(monkeypatch):
+    monkeypatch.setattr(pump, "static_offset", lambda c, seed, code, vctrl: seed * 1e-12)
+    assert pump.static_offsets(corner(), [3, 1, 2]) == pytest.approx([3e-12, 1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        pump.static_offsets(corner(), [])
+
+
+def test_offset_spread_known_answer_in_either_order():
+    low, high, sigma = pump.offset_spread([-4e-12, 2e-12, 8e-12])
+    assert (low, high) == (pytest.approx(-4e-12), pytest.approx(8e-12))
+    assert sigma == pytest.approx(6e-12)
+    assert pump.offset_spread([8e-12, 2e-12, -4e-12]) == pytest.approx((low, high, sigma))
+
+
+def test_offset_spread_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        pump.offset_spread([1e-12])
+    with pytest.raises(MeasurementError):
+        pump.offset_spread([1e-12, float("inf")])
