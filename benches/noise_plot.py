@@ -1,0 +1,74 @@
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from benches import blocks, model, noise, spice
+from model import noise as noise_model
+
+LABELS = {
+    "vco": "ring oscillator",
+    "charge_pump": "charge pump",
+    "filter_resistor": "filter resistor",
+    "reference": "reference path",
+    "dtc": "DTC, slowest code",
+    "total": "total",
+}
+
+
+def loop_and_sources(corner):
+    """The loop on channel 9.6 and its noise sources, all simulated at this corner as the
+    model bench does it."""
+    filter_values = model.fit_filter(model.FILTER_FREQUENCIES, model.filter_admittance(corner))
+    dtc_values = blocks.dtc_steps(corner)
+    found = model.channel(corner, model.MidWindow(corner), model.JITTER_CHANNEL)
+    mmd_delay = blocks.mmd_delay(corner, model.JITTER_CHANNEL * model.REFERENCE_HZ)
+    p = model.loop_parameters(found, filter_values, dtc_values, mmd_delay)
+    return p, noise.sources(corner, found["band"], found["vctrl"], found["icp_code"]), found
+
+
+def plot(p, sources, path, corner_name):
+    frequency = np.geomspace(1e4, 1e8, 400)
+    levels = noise_model.phase_noise_dbc(p, sources, frequency)
+    jitter = noise_model.jitter_by_source(p, sources)
+    figure, axes = plt.subplots(figsize=(5.6, 3.8))
+    for name, level in levels.items():
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        axes.semilogx(frequency, level, label=f"{LABELS[name]}, {jitter[name] * 1e12:.2f} ps", **style)
+    axes.set_xlabel("offset from 2.4 GHz (Hz)")
+    axes.set_ylabel("phase noise at I (dBc/Hz)")
+    top = np.ceil(max(np.max(level) for level in levels.values()) / 10) * 10
+    axes.set_ylim(top - 90, top)
+    axes.grid(alpha=0.4, which="both")
+    axes.legend(fontsize=7, loc="lower left", title="rms jitter, 10 kHz to 100 MHz", title_fontsize=7)
+    axes.set_title(
+        f"channel 9.6 at {corner_name}: estimate from .noise and ISF sensitivities,\n"
+        "BSIM-CMG default noise parameters (the model cards carry none), schematic",
+        fontsize=7,
+    )
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return jitter
+
+
+def main(argv):
+    """Draw doc/phase_noise.png from fresh simulations at one corner (tt unless named)."""
+    name = argv[0] if argv else "tt"
+    folder = os.environ.get("DAEDAL_RUN_DIR") or spice.ROOT / "build" / "noise_plot" / name
+    corner = spice.local_corner(name, folder=folder)
+    p, sources, found = loop_and_sources(corner)
+    print(f"# channel 9.6 at {name}: band {found['band']}, vctrl {found['vctrl']:.4f} V, k_f {found['k_f']:.4f} per V,"
+          f" I_cp code {found['icp_code']} at {found['icp'] * 1e6:.2f} uA")
+    jitter = plot(p, sources, spice.ROOT / "doc" / "phase_noise.png", name)
+    for source, value in jitter.items():
+        print(f"jitter_{source}_ps = {value * 1e12:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
