@@ -329,8 +329,11 @@ def chain(corner, vctrl, nodes):
 
 
 def loaded_point(corner, vctrl, start):
-    """Band 0, the fastest, with the loop deck's loads on the divider, from the light chain's
-    state at band 0. The loads settle over the first LOADED_SETTLE crossings."""
+    """Band 0 at the top of the window with the loop deck's loads on the divider, from the light
+    chain's state there. The loads hang behind the divider's output inverters and move the ring
+    by no more than the sweep's own spread, so the sweep runs light; the divider has least time
+    at the highest ck, so it is shown dividing with its real loads there. The loads settle over
+    the first LOADED_SETTLE crossings."""
     nodes = list_nodes(corner, "vco_nodes_loaded", loop_loads(corner))
     name = f"vco_loaded_{round(vctrl * 1000):04d}mv_band00"
     return chain_point(corner, name, 0, vctrl, nodes, start, 1 / start["frequency"], loop_loads(corner), LOADED_CYCLES, LOADED_SETTLE)
