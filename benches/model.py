@@ -207,7 +207,7 @@ def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values
         band_frequency=band_frequencies(mid_window, taps[1], k_f), band_k_f=[k_f] * BANDS,
         icp=lock_channel["currents"], r=r, c1=c1, c2=c2,
         dtc_lsb=lsb, dtc_coarse_step=coarse, dtc_code0_delay=code0,
-        dtc_last_delay=code0 + (blocks.dtc.COARSE_TAPS - 1) * coarse,
+        dtc_last_delay=code0 + (dtc.COARSE_TAPS - 1) * coarse,
         mmd_delay=mmd_delay, pump_offset=pump_offset, window=WINDOW_PS * 1e-12,
     )
 
