@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/daedal_quad.toml
 
-.PHONY: setup test signoff sim plots full-loop logic plants clean
+.PHONY: setup test signoff sim plots full-loop logic plants dtc-linearity clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -34,6 +34,9 @@ logic: $(PY)
 
 plants: $(PY)
 	$(PY) -m tests.logic.make_plants
+
+dtc-linearity: $(PY)
+	DAEDAL_CORNER=$(or $(CORNER),tt) $(PY) -m benches.dtc
 
 clean:
 	rm -rf build sim_build
