@@ -22,7 +22,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Range against overlap at ss.** With ideal fixed load capacitors the spread from ss to ff was about 2.8 times, and the step from band 0 to band 1 at ss left only 23 to 27% overlap. The fixed load is now a MOS load, which does not move with cscale, so the fast end does not slow with cscale at ss.
 
-**Aborted oscillator runs.** Runs stopped with "timestep too small" at steps above about 5 ps whenever the divide-by-2 loaded the VCO. The VCO bench caps the step at 3 ps, which is why its sweep takes 6 to 10 minutes a corner.
+**Aborted oscillator runs.** Runs stopped with "timestep too small" at steps above about 5 ps whenever the divide-by-2 loaded the VCO. The cause is the charge tolerance described under "Time step stalls on ASAP7 decks". A ring never rests, so the tighter tolerance only shortens its steps (0.8 ps, 527 s for the sweep at tt), and the VCO decks keep ngspice's own tolerances under a 3 ps cap. That reads frequencies about 0.07% below a 1 ps run, the same basis as the first cut.
+
+**VCO sweep cost.** Sixty-four runs, each kicked from rest and run for 14 periods at a 3 ps step, took 28 to 44 process-minutes a corner. Each band now starts from the state that the previous band in Gray order ended in, so only one bank bit changes a run, a plate that turns off takes the voltage of a plate still off on the same node, and each run measures two periods. The sweep costs 2.3 to 3.1 CPU-minutes a corner.
+
+**Kicked ring still relaxing.** After four settling periods the ring was still 0.09% fast at ss on band 0. The kicked run at each end of the window now only gives the first state, and band 0 is measured from it like any other band.
+
+**Half a period after a band change.** At ss the first fall of ck came 1.4 ps early after a band change, while the rises were on time. Chained runs measure from their first crossing of ck onward.
+
+**Every deck ran twice.** In batch mode ngspice runs a deck's own analysis again after its control block ends when the deck also holds a .meas line, so the VCO decks were simulated twice. Their control blocks now end with quit.
 
 ## PFD, charge pump and bias
 
@@ -42,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Weak dummy follower.** The unity-gain follower could not hold the dummy with 16-fin tails. The tails went to 48 fins.
 
-**Aborted pump benches.** A 57 ns pump deck stopped with "timestep too small" at a source edge with both trap and Gear integration. The pump benches run four-cycle decks with a 3.7 ps largest step.
+**Aborted pump benches.** A 57 ns pump deck stopped with "timestep too small" at a source edge with both trap and Gear integration. The cause is the charge tolerance described under "Time step stalls on ASAP7 decks". The pump benches run four-cycle decks.
 
 **Sixteen pumps in one DC deck.** The operating point stalled in gmin stepping, so each trim code has its own deck.
 
@@ -78,11 +86,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Wrong-state wave at start.** Starting from zero node voltages (uic) sent a wrong-state wave down the chain and left the fine node settling, giving 6 ps delay errors. The DTC bench holds the DTC's nets at their rest state with .ic, and the operating point then converges with the flip-flop loads.
 
+**DTC bench cost.** Eighty static codes, each found by gmin stepping for 2 to 3 s, took 21 to 25 process-minutes a corner. One operating point at rest now lists every node, and each later deck starts from that list as .nodeset and converges in five Newton steps. CI measures codes 0, 63 and 1023 and the two hazard runs, and the 80-code sweep for INL and power is a make target (dtc-linearity).
+
 **Singular matrix from tied MOS capacitors.** MOS capacitors with all terminals tied gave singular-matrix warnings, so dummy inverters serve as loads.
 
 ## Loop deck
 
-**Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). The loop decks run with a 3 ps largest step and fall back to 2 ps and then 1 ps when ngspice gives up.
+**Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). ngspice's default charge tolerance (chgtol, 1e-14 C) is 100 to 1000 times the charge on an ASAP7 node, so the truncation error never limited the step. The step grew to the deck's largest, a step across an edge failed Newton, and the retries failed at every shorter step down to 1e-23 s. The start-up file now sets chgtol=1e-16 and trtol=1, which keeps the error check active on femtofarad nodes. A kit inverter chain then runs at a 50 ps largest step within 0.005 ps of its 1 ps answer, and the DTC deck at 10 ps within 0.06 ps. A pytest case keeps a deck with the old defaults stalling, so that the cause stays on record.
+
+**Settling deck steps near 2.5 ps.** With long steps allowed, the settling deck still stepped at about 2.5 ps for three quarters of its points. No parasitic oscillation causes it. Each div edge, rising and falling, runs the DTC's fifteen-stage coarse chain to its last tap, which keeps one stage switching for about 0.9 ns at tt, twice a reference cycle. The pump, bias and filter nodes move by under 31 mV in between, where the step reaches 20 ps. In a deck with XSPICE devices ngspice also resets trtol to 1 unless xtrtol is set, so a deck's own trtol has no effect there.
 
 **A bare phase step settles too slowly for CI.** From a 120 ps phase step alone, the linear loop leaves the phase error above 10 ps for about 600 ns, through its two slow modes near the filter's zero, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step. The settling run now also presets vctrl and the filter's integrating node so that the start has no component in the two slow modes, which leaves the fast mode (about 7 MHz) to settle the error in tens of nanoseconds.
 
@@ -95,3 +107,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **No retry after a stalled step.** The bench script read ngspice's non-zero exit code before the log, so a "timestep too small" abort was reported as a bare exit code and the shorter-step retry never ran. The log is now read first, so the abort is named and retried.
 
 **Logic image not found in a folder with capitals.** In a clone whose path held capital letters the d_cosim tests read every logic output as 0. ngspice lowers the case of the netlist, so the absolute path of the Icarus image no longer named the file, and ngspice only warned. The decks now name the image relative to their run folder, and the bench script fails on "Unable to open input file" and on a co-simulator with mismatched port counts.
+
+## Logic
+
+**Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
+
+**New accumulator inputs floated in its own test.** Inputs with default values on frac_accum stayed floating when it was the test's top level, and a tri0 input aborts yosys-slang. The dither is enabled from the fraction itself, and only outputs were added.
+
+**LMS of gain and coarse step wandered.** Per-cycle sign-sign updates of both coefficients moved to the fine gear at g = 380 against 494 (ff, 7.3), leaving 11 ps rms, and the coarse step chased g up to 61. Updates are now summed over 32-cycle blocks with the step halved at each reversal from 8 codes to 1/16, the coarse step learns only after two halvings, and each coarse-step change moves g by g/C from a table of reciprocals.
+
+**No information from the dither just below an integer.** At 9 - 2^-16 a first dither of -1/4 never wraps, so q - D stayed near 1 and the gain walked from 336 to 617 with codes near 1009. Below an integer the dither now starts upward and the code adds a quarter period. The regressor is sign(q - D - 1/2) in every case.
+
+**k_f reads 5% low at 0.665 V.** The ladder taps are VDD/14 apart, which the logic takes as 100 mV. That is a third of a trim step (code 5 at ss). It is not mended.
+
+**LMS time-out before the code-limit rule.** With the reset values, 5000 cycles is shorter than the walk to a code limit plus 4096 informative cycles, so a railing gain ends as cause 4 rather than cause 3. The logic bench's code-limit case writes a longer time-out.
+
+**Acquisition judged by frequency only.** With a dead pump on a channel near a band centre, the div count passes and the failure shows as no lock. The no-acquisition case therefore uses a channel midway between two bands.
