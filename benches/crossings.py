@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -123,8 +124,9 @@ def main(argv):
         print(f"no crossing check for {', '.join(unknown)}", file=sys.stderr)
         return 2
     failed = False
+    runs = os.environ.get("DAEDAL_RUN_DIR")
     for name in CROSSINGS:
-        c = corner(name)
+        c = corner(name, folder=Path(runs) / name if runs else None)
         for block in blocks:
             try:
                 figures = BLOCKS[block](c)

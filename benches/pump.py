@@ -26,6 +26,8 @@ SHORT_STEP = 3.7e-12
 OFFSET_ERRORS_PS = [-30, 30]
 MISMATCH_SIGMA = 10e-3
 SEEDS = range(1, 9)
+# plain Newton fails at ss and 0 C, and so does gmin stepping at the default iteration limit
+OPERATING_POINT = "noopiter itl1=500"
 
 DRIVER = """
 .subckt pump_driver a y VDD VSS
@@ -82,8 +84,7 @@ def code_currents(corner, code, values, name):
         body.append(f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias")
         body.append(f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
         body.append(f"Vsense{side} hold vctrl{side} 0")
-    # plain Newton fails at ss and 0 C, so the operating point starts with gmin stepping
-    body.append(".options noopiter")
+    body.append(f".options {OPERATING_POINT}")
     body.append(".control")
     for index, v in enumerate(values):
         body.append(f"alter Vhold dc={v:.6g}")
@@ -250,7 +251,7 @@ def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.
         "Rhold vctrl held 50",
         "Cfilter vctrl 0 50f",
         f"Vhold held 0 {vhold:.6g}",
-        ".options method=trap noopiter",
+        f".options method=trap {OPERATING_POINT}",
         f".tran 1p {stop:.6e} 0 {step:.4g}",
         ".control",
         "run",
