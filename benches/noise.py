@@ -7,7 +7,6 @@ import numpy as np
 from benches import dtc, loop, measure, pump, spice
 from benches.spice import SimulationError
 
-BOLTZMANN = 1.380649e-23
 REFERENCE_HZ = 250e6
 TARGET_HZ = 2.4e9
 BAND_BITS = 5

@@ -7,6 +7,7 @@ import pytest
 
 from benches import noise, spice
 from benches.measure import MeasurementError
+from model.noise import BOLTZMANN
 
 PERIOD = 208e-12
 
@@ -137,7 +138,7 @@ def test_edge_jitter_of_nets_driven_by_current_sources():
 
 def test_edge_jitter_of_a_resistor_fed_net_is_kt_over_c():
     capacitance, conductance, slope = 25e-15, 1 / 50, 3e10
-    kt = noise.BOLTZMANN * 300
+    kt = BOLTZMANN * 300
     rows = [{"net": "pad", "window": 10e-12, "slope": slope}]
     jitter, _ = noise.edge_jitter(rows, edge_values(4 * kt * conductance, 0.0, [capacitance * slope], conductance))
     assert jitter == pytest.approx(math.sqrt(kt / capacitance) / slope, rel=1e-6)
@@ -199,7 +200,7 @@ def test_noise_lines_read_a_resistor_and_a_capacitor(tmp_path):
         ".control\n" + noise.noise_lines("sense", "Vhold", "resistor", 0) + ".endc\n"
     )
     values = noise.simulate_values(corner, "resistor", deck, noise.noise_measures(["resistor"]))
-    kt4 = 4 * noise.BOLTZMANN * (corner.temp + 273.15)
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
     assert values["resistor_high"] == pytest.approx(kt4 / 1e3, rel=0.01)
     assert values["resistor_low"] == pytest.approx(kt4 / 1e3, rel=0.01)
     assert values["resistor_capacitance"] == pytest.approx(1e-12, rel=0.01)
@@ -222,3 +223,11 @@ def test_probes_of_the_project_circuits():
     dtc = noise.dtc_probe((spice.ROOT / "circuits" / "dtc.sp").read_text())
     assert len(re.findall(r"^Xstage\d+ .* stage\d+ dtc_stage_probe", dtc, re.M)) == 15
     assert "Xtrue6 p6 s6" in dtc
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_deck_that_writes_no_values_fails(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    deck = "Vhold held 0 0.3\nRload held 0 1k\n.control\nop\n.endc\n"
+    with pytest.raises(spice.SimulationError):
+        noise.simulate_values(corner, "silent", deck, noise.noise_measures(["resistor"]))
