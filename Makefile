@@ -25,6 +25,7 @@ sim: $(PY)
 plots: $(PY)
 	$(PY) -m benches.vco_plot
 	$(PY) -m benches.plots
+	$(PY) -m benches.noise_plot
 
 full-loop: $(PY)
 	$(PY) -m benches.full_loop
