@@ -25,7 +25,6 @@ class LoopParameters:
     dtc_code0_delay: float = 0.0
     vctrl: float | None = None
     dtc_inl: np.ndarray | None = field(default=None, repr=False)
-    gain_error: float = 0.0
 
     def __post_init__(self):
         positive = ["f_ref", "ratio", "k_f", "icp", "r", "c1", "c2"]
@@ -33,7 +32,7 @@ class LoopParameters:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive and finite, not {value}")
-        for name in ["pump_offset", "dtc_lsb", "dtc_coarse_step", "mmd_delay", "pfd_reset", "dtc_code0_delay", "gain_error"]:
+        for name in ["pump_offset", "dtc_lsb", "dtc_coarse_step", "mmd_delay", "pfd_reset", "dtc_code0_delay"]:
             if not np.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} must be finite")
 
