@@ -162,10 +162,10 @@ def choose_icp_code(corner, k_f, vctrl):
 
 def pump_offset(corner, code, vctrl):
     """Locked static offset of the PFD and pump (s, positive when feedback lags): the phase error at
-    which the net charge of a comparison is zero, from comparisons 10 ps either side of zero."""
-    errors_ps = [-10, 10]
+    which the net charge of a comparison is zero, from the pump bench's short comparisons."""
+    errors_ps = pump.OFFSET_ERRORS_PS
     name = f"pump_offset_{code}_{round(vctrl * 1e4):04d}"
-    run = pump.comparison_run(corner, errors_ps, code, vctrl, name)
+    run = pump.short_run(corner, errors_ps, name, code, vctrl)
     return zero_charge_error(np.array(errors_ps) * 1e-12, run["charge"])
 
 

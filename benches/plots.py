@@ -26,9 +26,9 @@ def plot_lock(result, path, corner_name="tt"):
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.4)
-    title = f"settling run at 9.6, {corner_name}: {loop.STEP_PS:.0f} ps reference step from the locked filter"
+    title = f"settling run at 9.6, {corner_name}, {loop.STEP_PS:.0f} ps reference step"
     if "step_error_pct" in result:
-        title += f", model within {result['step_error_pct']:.1f}% of the step"
+        title += f", model within {result['step_error_pct']:.1f}% of it"
     top.set_title(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
