@@ -4,6 +4,7 @@ module dtc_lms (
     input  logic        load,
     input  logic        train,
     input  logic        trim,
+    input  logic        fine_start,
     input  logic        early,
     input  logic        regressor,
     input  logic        sawtooth,
@@ -57,8 +58,18 @@ module dtc_lms (
     logic [5:0]  trim_timer;
     logic [6:0]  trim_sum;
 
+    logic        fresh;
+    logic [5:0]  coarse_value;
+    logic [4:0]  trim_value;
+
+    // Until its first clock after reset the block shows its presets, so that the accumulator's
+    // first update on a preset start already uses them.
+    assign coarse_step = fresh ? coarse_preset : coarse_value;
+    assign early_trim = fresh ? trim_preset : trim_value;
+
     // rounded to whole codes for the accumulator
-    assign gain = weight[17:8] == 10'h3ff ? 10'h3ff : weight[17:8] + {9'd0, weight[7]};
+    assign gain = fresh ? gain_preset
+                : weight[17:8] == 10'h3ff ? 10'h3ff : weight[17:8] + {9'd0, weight[7]};
 
     assign limited = weight <= GAIN_LOW || weight >= GAIN_HIGH
                   || coarse_step <= COARSE_LOW || coarse_step >= COARSE_HIGH;
@@ -71,10 +82,11 @@ module dtc_lms (
     assign lower = !gain_sum[15];
     assign decisive = 16'd1 << (block_log2 - 4'd2);
 
-    // The coarse step learns only once the gain is within a few steps, because a large gain
-    // error leaks into the sawtooth's correlation. Each coarse step also moves the gain by
-    // g / C, which keeps the delay's slope, and so the loop's error, where they were.
-    assign coarse_learns = shift + 4'd2 <= coarse_shift;
+    // The coarse step learns only after two reversals of the gain, because a large gain error
+    // or the loop's own settling leaks into the sawtooth's correlation. Each coarse step also
+    // moves the gain by g / C, which keeps the delay's slope, and so the loop's error, where
+    // they were.
+    assign coarse_learns = fine_start ? reversals >= 4'd2 : shift + 4'd2 <= coarse_shift;
     // g / C through a table of 2^16 / C, since a divider would not fit one cycle
     for (genvar c = 0; c < 64; c++) begin : reciprocal
         assign reciprocals[c] = 16'(65536 / (c < 8 ? 8 : c));
@@ -102,9 +114,10 @@ module dtc_lms (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            fresh           <= 1'b1;
             weight          <= 18'd0;
-            coarse_step     <= 6'd0;
-            early_trim      <= 5'd0;
+            coarse_value    <= 6'd0;
+            trim_value      <= 5'd0;
             shift           <= 4'd0;
             fine_gear       <= 1'b0;
             settled         <= 1'b0;
@@ -120,16 +133,18 @@ module dtc_lms (
             trim_timer      <= 6'd0;
             trim_sum        <= 7'd0;
         end else begin
+            fresh          <= 1'b0;
             last_regressor <= regressor;
 
-            if (load) begin
-                weight      <= {gain_preset, 8'd0};
-                coarse_step <= coarse_preset;
-                early_trim  <= trim_preset;
+            if (load || fresh) begin
+                weight       <= {gain_preset, 8'd0};
+                coarse_value <= coarse_preset;
+                trim_value   <= trim_preset;
             end
 
+            // presets that come from an earlier calibration need no coarse gear
             if (!train) begin
-                shift           <= coarse_shift;
+                shift           <= fine_start ? fine_shift : coarse_shift;
                 fine_gear       <= 1'b0;
                 settled         <= 1'b0;
                 at_limit        <= 1'b0;
@@ -155,9 +170,9 @@ module dtc_lms (
                         weight <= moved[17:0];
 
                     if (coarse_down)
-                        coarse_step <= coarse_step - 6'd1;
+                        coarse_value <= coarse_value - 6'd1;
                     else if (coarse_up)
-                        coarse_step <= coarse_step + 6'd1;
+                        coarse_value <= coarse_value + 6'd1;
 
                     if (gain_sum != 16'd0) begin
                         direction       <= lower;
@@ -198,10 +213,10 @@ module dtc_lms (
                 trim_timer <= trim_timer + 6'd1;
                 if (trim_timer == 6'd63) begin
                     trim_sum <= 7'd0;
-                    if ($signed(trim_sum) >= 7'sd8 && early_trim != 5'd31)
-                        early_trim <= early_trim + 5'd1;
-                    else if ($signed(trim_sum) <= -7'sd8 && early_trim != 5'd0)
-                        early_trim <= early_trim - 5'd1;
+                    if ($signed(trim_sum) >= 7'sd8 && trim_value != 5'd31)
+                        trim_value <= trim_value + 5'd1;
+                    else if ($signed(trim_sum) <= -7'sd8 && trim_value != 5'd0)
+                        trim_value <= trim_value - 5'd1;
                 end else begin
                     trim_sum <= early ? trim_sum + 7'd1 : trim_sum - 7'd1;
                 end

@@ -21,11 +21,13 @@ module pll_logic (
 );
 
     logic        run;
+    logic        hold;
     logic [3:0]  n_int;
     logic [15:0] frac;
     logic [9:0]  gain_preset;
     logic [5:0]  coarse_preset;
     logic [2:0]  icp_preset;
+    logic [4:0]  band_preset;
     logic [4:0]  trim_preset;
     logic [2:0]  icp_c0;
     logic [15:0] icp_k0;
@@ -57,11 +59,13 @@ module pll_logic (
     logic        train;
     logic        trim;
     logic        detect;
+    logic        preset_start;
     logic        lost;
     logic        window_ref;
 
     logic        last_rst_n;
     logic        accumulate_rst_n;
+    logic        accumulate_last_n;
     logic        load_last;
     logic        train_last;
     logic        trim_last;
@@ -85,8 +89,9 @@ module pll_logic (
 
     regs registers (
         .clk(ref_clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-        .run(run), .n_int(n_int), .frac(frac), .gain_preset(gain_preset),
-        .coarse_preset(coarse_preset), .icp_preset(icp_preset), .trim_preset(trim_preset),
+        .run(run), .hold(hold), .n_int(n_int), .frac(frac), .gain_preset(gain_preset),
+        .coarse_preset(coarse_preset), .icp_preset(icp_preset), .band_preset(band_preset),
+        .trim_preset(trim_preset),
         .icp_c0(icp_c0), .icp_k0(icp_k0), .half_window(half_window), .bias_time(bias_time),
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
         .coarse_shift(coarse_shift), .fine_shift(fine_shift), .settle_reversals(settle_reversals),
@@ -98,8 +103,9 @@ module pll_logic (
     );
 
     sequencer control (
-        .clk(ref_clk), .rst_n(rst_n), .run(run), .n_int(n_int), .frac(frac),
-        .icp_preset(icp_preset), .half_window(half_window), .bias_time(bias_time),
+        .clk(ref_clk), .rst_n(rst_n), .run(run), .hold(hold), .n_int(n_int), .frac(frac),
+        .icp_preset(icp_preset), .band_preset(band_preset), .half_window(half_window),
+        .bias_time(bias_time),
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
         .settle_time(settle_time), .count_start(count_start), .long_count(long_count),
         .count_busy(count_busy), .count_done(count_done), .count(count),
@@ -107,6 +113,7 @@ module pll_logic (
         .lms_settled(settled_ref), .lms_limit(at_limit_ref), .locked(lock), .lost(lost),
         .state(state), .bias_en(bias_en), .band(band), .force_mode(force_mode), .icp_code(icp),
         .accumulate(accumulate), .load(load), .train(train), .trim(trim), .detect(detect),
+        .preset_start(preset_start),
         .cal_fail(cal_fail), .cause(cause), .low_count(low_count), .high_count(high_count)
     );
 
@@ -129,7 +136,12 @@ module pll_logic (
 
     // the fractional path runs on the DTC's last output
     synchroniser last_reset (.clk(last), .rst_n(rst_n), .d(1'b1), .q(last_rst_n));
-    synchroniser accumulate_reset (.clk(last), .rst_n(rst_n & accumulate), .d(1'b1), .q(accumulate_rst_n));
+    synchroniser accumulate_reset (.clk(last), .rst_n(rst_n & accumulate), .d(1'b1), .q(accumulate_last_n));
+
+    // A preset start raises accumulate on the edge that enables the oscillator, before last can
+    // toggle, so the accumulator leaves reset at once and runs from the first last edge.
+    assign accumulate_rst_n = preset_start ? rst_n & accumulate : accumulate_last_n;
+
     synchroniser load_sync (.clk(last), .rst_n(last_rst_n), .d(load), .q(load_last));
     synchroniser train_sync (.clk(last), .rst_n(last_rst_n), .d(train), .q(train_last));
     synchroniser trim_sync (.clk(last), .rst_n(last_rst_n), .d(trim), .q(trim_last));
@@ -142,6 +154,7 @@ module pll_logic (
 
     dtc_lms calibration (
         .clk(last), .rst_n(last_rst_n), .load(load_last), .train(train_last), .trim(trim_last),
+        .fine_start(preset_start),
         .early(early), .regressor(regressor), .sawtooth(sawtooth), .gain_preset(gain_preset),
         .coarse_preset(coarse_preset), .trim_preset(trim_preset), .coarse_shift(coarse_shift),
         .fine_shift(fine_shift), .settle_reversals(settle_reversals), .block_log2(block_log2),

@@ -7,11 +7,13 @@ module regs (
     output logic [15:0] rdata,
 
     output logic        run,
+    output logic        hold,
     output logic [3:0]  n_int,
     output logic [15:0] frac,
     output logic [9:0]  gain_preset,
     output logic [5:0]  coarse_preset,
     output logic [2:0]  icp_preset,
+    output logic [4:0]  band_preset,
     output logic [4:0]  trim_preset,
     output logic [2:0]  icp_c0,
     output logic [15:0] icp_k0,
@@ -44,11 +46,13 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run              <= 1'b0;
+            hold             <= 1'b0;
             n_int            <= 4'd8;
             frac             <= 16'd0;
             gain_preset      <= 10'd336;
             coarse_preset    <= 6'd33;
             icp_preset       <= 3'd4;
+            band_preset      <= 5'd16;
             trim_preset      <= 5'd16;
             icp_c0           <= 3'd4;
             icp_k0           <= 16'd2458;
@@ -64,7 +68,7 @@ module regs (
             settle_time      <= 16'd256;
         end else if (we) begin
             case (addr)
-                5'd0:  run <= wdata[0];
+                5'd0:  {hold, run} <= wdata[1:0];
                 5'd1:  n_int <= wdata[3:0];
                 5'd2:  frac <= wdata;
                 5'd3:  gain_preset <= wdata[9:0];
@@ -81,6 +85,7 @@ module regs (
                 5'd14: {fine_shift, coarse_shift} <= wdata[7:0];
                 5'd15: {block_log2, settle_reversals} <= wdata[7:0];
                 5'd16: settle_time <= wdata;
+                5'd17: band_preset <= wdata[4:0];
                 default: ;
             endcase
         end
@@ -88,7 +93,7 @@ module regs (
 
     always_comb begin
         case (addr)
-            5'd0:  rdata = {15'd0, run};
+            5'd0:  rdata = {14'd0, hold, run};
             5'd1:  rdata = {12'd0, n_int};
             5'd2:  rdata = frac;
             5'd3:  rdata = {6'd0, gain_preset};
@@ -105,6 +110,7 @@ module regs (
             5'd14: rdata = {8'd0, fine_shift, coarse_shift};
             5'd15: rdata = {8'd0, block_log2, settle_reversals};
             5'd16: rdata = settle_time;
+            5'd17: rdata = {11'd0, band_preset};
             5'd24: rdata = {5'd0, settled, fine_gear, cause, cal_fail, lock, state};
             5'd25: rdata = {5'd0, icp_code, 3'd0, band};
             5'd26: rdata = {6'd0, gain};

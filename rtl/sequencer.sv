@@ -2,9 +2,11 @@ module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
+    input  logic        hold,
     input  logic [3:0]  n_int,
     input  logic [15:0] frac,
     input  logic [2:0]  icp_preset,
+    input  logic [4:0]  band_preset,
     input  logic [7:0]  half_window,
     input  logic [15:0] bias_time,
     input  logic [15:0] acquire_time,
@@ -37,6 +39,7 @@ module sequencer (
     output logic        train,
     output logic        trim,
     output logic        detect,
+    output logic        preset_start,
     output logic        cal_fail,
     output logic [2:0]  cause,
     output logic [11:0] low_count,
@@ -134,6 +137,7 @@ module sequencer (
             train        <= 1'b0;
             trim         <= 1'b0;
             detect       <= 1'b0;
+            preset_start <= 1'b0;
             cal_fail     <= 1'b0;
             cause        <= 3'd0;
             low_count    <= 12'd0;
@@ -161,12 +165,33 @@ module sequencer (
                 cause      <= 3'd0;
                 counting   <= 1'b0;
                 icp_code   <= icp_preset;
+                preset_start <= 1'b0;
             end else begin
                 case (state)
                     IDLE: begin
-                        state   <= BIAS;
                         bias_en <= 1'b1;
-                        timer   <= bias_time;
+                        if (!hold) begin
+                            state <= BIAS;
+                            timer <= bias_time;
+                        end else begin
+                            // preset start: the loop closes on the preset band and pump code
+                            preset_start <= 1'b1;
+                            load         <= 1'b0;
+                            band         <= band_preset;
+                            icp_code     <= icp_preset;
+                            force_mode   <= 2'd0;
+                            accumulate   <= 1'b1;
+                            trim         <= 1'b1;
+                            if (integer_channel) begin
+                                detect <= 1'b1;
+                                timer  <= lock_time;
+                                state  <= DETECT;
+                            end else begin
+                                train <= 1'b1;
+                                timer <= lms_time;
+                                state <= TRAIN;
+                            end
+                        end
                     end
 
                     BIAS: if (timer == 16'd0) begin
@@ -357,8 +382,12 @@ module sequencer (
                         end
                     end
 
-                    // loss of lock restarts from band search with the learned gain kept
-                    LOCKED: if (lost) begin
+                    // Loss of lock restarts from band search with the learned gain kept. A preset
+                    // start keeps its band and accumulator and only waits for lock again.
+                    LOCKED: if (lost && preset_start) begin
+                        timer <= lock_time;
+                        state <= DETECT;
+                    end else if (lost) begin
                         accumulate <= 1'b0;
                         train      <= 1'b0;
                         trim       <= 1'b0;

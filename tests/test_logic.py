@@ -91,7 +91,7 @@ def every_case():
 
 def test_case_list(every_case):
     kinds = {case["kind"] for case in every_case.values()}
-    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end", "fail"} <= kinds
+    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end", "fail", "preset", "preset_relock"} <= kinds
     assert sum(case["kind"] == "cold" for case in every_case.values()) == 9
     assert sorted(case["cause"] for case in every_case.values() if case["kind"] == "fail") == [2, 3, 4, 5]
     assert every_case["near_integer_tt"]["frac"] == 1
@@ -132,6 +132,72 @@ def test_garbled_result_fails_its_checks(every_case):
     outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
     assert outcome["lms_settled"] is False
     assert outcome["residual"] is False
+
+
+def good_preset_result(case):
+    presets = case["presets"]
+    wanted = cases.accumulator_sequence(case["n_int"], case["frac"], presets["gain_preset"], presets["coarse_preset"], 30)
+    ideal = cases.ideal_gain(case["plant"], case["ratio"])
+    return {
+        "lock_time_us": 11.0, "cal_fail": 0, "cause": 0, "settled": 1, "rms_error_ps": 1.0, "mean_error_ps": 0.5,
+        "start_outputs": [[presets["band_preset"], presets["icp_preset"], 0]] * 5, "start_outputs_held": True,
+        "start_states": [8, 9, 10], "updates": [list(u) for u in wanted],
+        "gain": round(ideal), "coarse_step": presets["coarse_preset"], "moduli": [case["n_int"], case["n_int"] + 1],
+    }
+
+
+def test_accumulator_sequence_against_the_table():
+    from tests.test_frac_accum import CASES, read_case
+
+    settings, rows = read_case(CASES / "frac_accum_9p6.txt")
+    wanted = [(row["modulus"], row["code"]) for row in rows[:8]]
+    assert cases.accumulator_sequence(settings["n_int"], settings["frac"], 417, 40, 8) == wanted
+
+
+def test_period_codes_known_answers():
+    p = {"dtc_coarse_step": 66e-12, "dtc_lsb": 2e-12}
+    assert cases.period_codes(p, 230, 33) == pytest.approx(230)
+    assert cases.period_codes(p, 340, 44) == pytest.approx(255)
+
+
+def test_checks_pass_a_good_preset_start(every_case):
+    case = every_case["preset_tt_9.6"]
+    outcome = cases.checks(case, good_preset_result(case))
+    assert outcome and all(passed for _, passed, _ in outcome), outcome
+
+
+@pytest.mark.parametrize(
+    "change, failing",
+    [
+        (lambda r: {"start_outputs": [[16, r["start_outputs"][0][1], 2]] + r["start_outputs"]}, "preset_outputs"),
+        (lambda r: {"start_outputs_held": False}, "preset_outputs"),
+        (lambda r: {"start_states": [2, 3, 4, 5, 6, 7, 8, 9, 10]}, "preset_states"),
+        (lambda r: {"start_states": [8, 15]}, "preset_states"),
+        (lambda r: {"updates": [[9, 0]] + r["updates"]}, "accumulator"),
+        (lambda r: {"updates": r["updates"][1:]}, "accumulator"),
+        (lambda r: {"updates": r["updates"][:10]}, "accumulator"),
+        (lambda r: {"gain": None}, "lms_moves_gain"),
+        (lambda r: {"settled": 0}, "lms_settled"),
+        (lambda r: {"lock_time_us": None}, "locked"),
+    ],
+)
+def test_checks_catch_a_bad_preset_start(every_case, change, failing):
+    case = every_case["preset_tt_9.6"]
+    result = good_preset_result(case)
+    result.update(change(result))
+    outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+    assert outcome[failing] is False, outcome
+
+
+def test_lms_must_move_the_gain_toward_one_period(every_case):
+    case = every_case["preset_tt_9.6"]
+    presets = case["presets"]
+    ideal = cases.ideal_gain(case["plant"], case["ratio"])
+    # the preset spans about 225 fine steps of the 230 in a period, so 238 overshoots further
+    for gain, moved in ((presets["gain_preset"], False), (round(ideal), True), (round(ideal) + 8, False)):
+        result = {**good_preset_result(case), "gain": gain}
+        outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+        assert outcome["lms_moves_gain"] is moved, (gain, ideal)
 
 
 def test_no_band_case_wants_cal_fail(every_case):

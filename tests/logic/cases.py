@@ -10,6 +10,12 @@ TRIM_TOLERANCE = 3
 NO_BAND_LIMIT_US = 15.0
 RELOCK_LIMIT_US = 40.0
 LOSS_DELAY_US = 1.0
+# control register: run, and hold presets for a preset start
+PRESET_CONTROL = 3
+# sequencer states a preset start may visit: TRAIN, DETECT, LOCKED
+PRESET_STATES = {8, 9, 10}
+PRESET_GAIN_OFFSET = -4
+ACCUMULATOR_EDGES = 24
 
 
 class CaseError(ValueError):
@@ -28,6 +34,52 @@ def midway_ratio(parameters):
         if 6.4 * parameters.f_ref <= middle <= 9.6 * parameters.f_ref:
             return middle / parameters.f_ref, band
     raise CaseError("no two band centres straddle a channel")
+
+
+def preset_case(corner, parameters, ratio):
+    """A preset start on the band, pump code, DTC steps and early trim that the plant needs,
+    with the gain a few codes short so that LMS has to move it."""
+    target = ratio * parameters.f_ref
+    bands = plants.covering_bands(parameters, target)
+    band = min(bands, key=lambda b: abs(plants.vctrl_for(parameters, b, target) - parameters.v_mid))
+    span = (parameters.v_high - parameters.v_low) / 0.1
+    presets = {
+        "band_preset": band,
+        "icp_preset": plants.icp_code(parameters.band_k_f[band] * span),
+        "gain_preset": round(ideal_gain(asdict(parameters), ratio)) + PRESET_GAIN_OFFSET,
+        "coarse_preset": round(parameters.dtc_coarse_step / parameters.dtc_lsb),
+        "trim_preset": round(expected_trim(asdict(parameters))),
+    }
+    return {
+        "kind": "preset", "corner": corner, "ratio": ratio, "plant": asdict(parameters), **channel(ratio),
+        "presets": presets, "writes": [[name, value] for name, value in presets.items()],
+        "control": PRESET_CONTROL, "stop_us": 45.0,
+    }
+
+
+def ideal_gain(p, ratio):
+    """DTC codes in one I period."""
+    return 1 / (ratio * p["f_ref"]) / p["dtc_lsb"]
+
+
+def period_codes(p, gain, coarse_step):
+    """The plant's delay for q = 1 in fine steps. A coarse step C in the logic against the DTC's
+    own scales the delay's slope by its own C over C."""
+    return gain * p["dtc_coarse_step"] / p["dtc_lsb"] / coarse_step
+
+
+def accumulator_sequence(n_int, frac, gain, coarse_step, count):
+    """(modulus, code) after each of the first count clocks from reset, away from an integer."""
+    residue = 0
+    out = []
+    for _ in range(count):
+        delay = (residue * gain + 32768) >> 16
+        coarse = min(delay // coarse_step, 15)
+        fine = min(delay - coarse * coarse_step, 63)
+        total = residue + frac
+        out.append((n_int + (total >> 16), 64 * coarse + fine))
+        residue = total & 0xFFFF
+    return out
 
 
 def build_cases():
@@ -92,6 +144,12 @@ def build_cases():
         **channel(7.3), "stop_us": 45.0,
     }
 
+    cases["preset_tt_9.6"] = preset_case("tt", tt, 9.6)
+    cases["preset_relock_tt"] = {
+        **preset_case("tt", tt, 7.3), "kind": "preset_relock", "phase_jump_ps": 1500.0, "phase_jump_after_us": 1.0,
+        "locks": 2, "stop_us": 100.0,
+    }
+
     trim_end = replace(tt, early_offset=tt.pump_offset - 30 * tt.early_trim_step)
     cases["early_trim_end_tt"] = {
         "kind": "early_end", "corner": "tt", "ratio": 7.3, "plant": asdict(trim_end), **channel(7.3),
@@ -128,7 +186,7 @@ def checks(case, result):
         return result["lock_time_us"] is not None and result["cal_fail"] == 0
 
     kind = case["kind"]
-    if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock"):
+    if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock", "preset", "preset_relock"):
         check("locked", locked_once,
               f"lock at {result.get('lock_time_us')} us, cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
         check("lock_time", lambda: result["lock_time_us"] <= LOCK_LIMIT_US,
@@ -142,11 +200,11 @@ def checks(case, result):
               f"code {result.get('icp_code')}, relation gives {wanted}")
         check("early_trim", lambda: abs(result["early_trim"] - expected_trim(p)) <= TRIM_TOLERANCE,
               lambda: f"trim {result['early_trim']}, offset needs {expected_trim(p):.1f}")
-    if kind in ("cold", "near_integer", "midway", "early_end", "relock"):
+    if kind in ("cold", "near_integer", "midway", "early_end", "relock", "preset", "preset_relock"):
         check("lms_settled", lambda: result["settled"] == 1, f"settled {result.get('settled')}")
         check("residual", lambda: residual_ps(result) <= RESIDUAL_LIMIT_PS,
               lambda: f"{residual_ps(result):.2f} ps rms about the mean, limit {RESIDUAL_LIMIT_PS}")
-    if kind in ("cold", "midway", "early_end", "relock"):
+    if kind in ("cold", "midway", "early_end", "relock", "preset", "preset_relock"):
         n_int = case["n_int"]
         check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")
     if kind == "near_integer":
@@ -174,13 +232,34 @@ def checks(case, result):
         check("never_locked", lambda: result["lock_time_us"] is None, f"lock at {result.get('lock_time_us')}")
         check("fail_time", lambda: case["fail_after_us"] <= result["fail_time_us"] <= LOCK_LIMIT_US,
               f"cal_fail at {result.get('fail_time_us')} us, not before {case['fail_after_us']}")
-    if kind == "relock":
+    if kind in ("relock", "preset_relock"):
         check("loss", lambda: len(result["loss_times_us"]) >= 1
               and 0 <= result["loss_times_us"][0] - result["jump_us"] <= LOSS_DELAY_US,
               f"jump at {result.get('jump_us')} us, losses {result.get('loss_times_us')}")
         check("relock", lambda: len(result["lock_times_us"]) >= 2
               and result["lock_times_us"][1] - result["loss_times_us"][0] <= RELOCK_LIMIT_US,
               f"locks {result.get('lock_times_us')}")
+    if kind in ("preset", "preset_relock"):
+        presets = case["presets"]
+        wanted = [presets["band_preset"], presets["icp_preset"], 0]
+        check("preset_outputs", lambda: list(result["start_outputs"][0]) == wanted and result["start_outputs_held"] is True,
+              lambda: f"band, icp, force {result['start_outputs'][0]} from the first edge, held"
+              f" {result['start_outputs_held']}, presets {wanted}")
+        check("preset_states", lambda: set(result["start_states"]) <= PRESET_STATES,
+              f"states {result.get('start_states')}, wanted within {sorted(PRESET_STATES)}")
+        expected = accumulator_sequence(case["n_int"], case["frac"], presets["gain_preset"],
+                                        presets["coarse_preset"], ACCUMULATOR_EDGES)
+        check("accumulator", lambda: [tuple(u) for u in result["updates"][:ACCUMULATOR_EDGES]] == expected,
+              lambda: f"first updates {[tuple(u) for u in result['updates'][:6]]}, wanted {expected[:6]}")
+    if kind == "preset":
+        presets = case["presets"]
+        ideal = ideal_gain(p, case["ratio"])
+        start = period_codes(p, presets["gain_preset"], presets["coarse_preset"])
+        check("lms_moves_gain",
+              lambda: abs(period_codes(p, result["gain"], result["coarse_step"]) - ideal) <= abs(start - ideal) - 2,
+              lambda: f"gain {result['gain']} at coarse step {result['coarse_step']} spans"
+              f" {period_codes(p, result['gain'], result['coarse_step']):.1f} fine steps, from {start:.1f},"
+              f" one period is {ideal:.1f}")
     if kind == "early_end":
         check("trim_end", lambda: result["early_trim"] >= 28, f"trim {result.get('early_trim')}")
     return out

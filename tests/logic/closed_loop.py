@@ -13,7 +13,7 @@ REGISTERS = {
     "run": 0, "channel": 1, "fraction": 2, "gain_preset": 3, "coarse_preset": 4,
     "icp_preset": 5, "trim_preset": 6, "icp_c0": 7, "icp_k0": 8, "half_window": 9,
     "bias_time": 10, "acquire_time": 11, "lms_time": 12, "lock_time": 13, "lms_rates": 14,
-    "lms_gear": 15, "settle_time": 16, "status": 24, "band_status": 25, "gain_status": 26,
+    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "status": 24, "band_status": 25, "gain_status": 26,
     "coarse_status": 27, "low_count": 28, "high_count": 29,
 }
 
@@ -42,7 +42,7 @@ class ClosedLoop:
     feedback edges, and a tri-state phase detector that pairs the first waiting reference
     edge with the first waiting feedback edge."""
 
-    def __init__(self, dut, parameters, n_int, frac, seed, writes=()):
+    def __init__(self, dut, parameters, n_int, frac, seed, writes=(), control=1):
         self.dut = dut
         self.p = parameters
         self.plant = Plant(parameters)
@@ -50,7 +50,7 @@ class ClosedLoop:
         self.frac = frac
         self.period = 1 / parameters.f_ref
         self.ref_phase = random.Random(seed).uniform(0.2, 0.8) * self.period
-        self.writes = [("channel", n_int), ("fraction", frac), *writes, ("run", 1)]
+        self.writes = [("channel", n_int), ("fraction", frac), *writes, ("run", control)]
         self.heap = []
         self.order = 0
         self.now_ps = 0
@@ -69,6 +69,10 @@ class ClosedLoop:
         self.release = None
         self.fail_time = None
         self.hooks = []
+        self.started = False
+        self.start_outputs = []
+        self.start_states = set()
+        self.updates = []
 
     def push(self, time, kind, data=None):
         heapq.heappush(self.heap, (time, self.order, kind, data))
@@ -149,6 +153,13 @@ class ClosedLoop:
     def on_ref_fall(self, time, data):
         dut = self.dut
         dut.ref_clk.value = 0
+        state = read(dut.control.state, "state")
+        self.started = self.started or state != 0
+        if self.started:
+            self.start_states.add(state)
+            self.start_outputs.append(
+                (read(dut.band, "band"), read(dut.icp, "icp"), read(dut.force_mode, "force_mode"))
+            )
         if self.ref_index == RESET_CYCLES:
             dut.rst_n.value = 1
             self.release = time
@@ -179,11 +190,16 @@ class ClosedLoop:
         self.dut.div.value = 0
 
     def on_last(self, time, data):
+        # a pulse that starts while the last one is still high is no edge
+        edge = not read(self.dut.last, "last")
+        updating = edge and bool(read(self.dut.accumulate_rst_n, "accumulate_rst_n"))
         self.dut.last.value = 1
-        self.push(time + LAST_WIDTH, "last_fall")
+        self.push(time + LAST_WIDTH, "last_fall", updating)
 
-    def on_last_fall(self, time, data):
+    def on_last_fall(self, time, updating):
         self.dut.last.value = 0
+        if updating and len(self.updates) < 64:
+            self.updates.append((read(self.dut.modulus, "modulus"), read(self.dut.code, "code")))
 
     def on_fb(self, time, data):
         if self.ref_waiting is not None:
@@ -235,6 +251,10 @@ class ClosedLoop:
             "states": [(round((t - release) * 1e6, 3), *rest) for t, *rest in self.states],
             "end_us": (self.now_ps * 1e-12 - release) * 1e6,
             "fail_time_us": (self.fail_time - release) * 1e6 if self.fail_time is not None else None,
+            "start_states": sorted(self.start_states),
+            "start_outputs": self.start_outputs[:64],
+            "start_outputs_held": all(values == self.start_outputs[0] for values in self.start_outputs),
+            "updates": self.updates,
         }
 
 
@@ -255,7 +275,9 @@ def phase_jump(at_lock_us, jump):
 async def closed_loop(dut):
     case = json.loads(Path(os.environ["LOGIC_CASE"]).read_text())
     parameters = PlantParameters(**case["plant"])
-    loop = ClosedLoop(dut, parameters, case["n_int"], case["frac"], case.get("seed", 1), case.get("writes", []))
+    loop = ClosedLoop(
+        dut, parameters, case["n_int"], case["frac"], case.get("seed", 1), case.get("writes", []), case.get("control", 1),
+    )
     if case.get("phase_jump_ps"):
         loop.hooks.append(phase_jump(case["phase_jump_after_us"], case["phase_jump_ps"] * 1e-12))
 
