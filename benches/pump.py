@@ -8,11 +8,11 @@ import numpy as np
 from benches import measure, spice
 
 CODES = range(8)
-# trim design: I_cp = ICP_UNIT x ICP_STEP^code at 0.7 V and rscale 1 (20 uA x 36 / 55 at code 0)
-ICP_UNIT = 13.1e-6
+# trim design: I_cp = ICP_UNIT x ICP_STEP^code at 0.7 V and rscale 1 (20 uA x 24 / 55 at code 0)
+ICP_UNIT = 8.73e-6
 ICP_STEP = 1.155
 # code 3.5 gives the 1.7 MHz crossover at this k_f (per V), from the pump measured at tt
-TRIM_CENTRE_KF = 0.487
+TRIM_CENTRE_KF = 0.730
 TRIM_CENTRE_CODE = 3.5
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9

@@ -1,6 +1,6 @@
 .subckt cp up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi VDD VSS sigvt=0
 * ibp takes 20 uA at tt (vmid over 17.5 kohm) sourced by the bias block
-* I_cp is 13.1 uA x 1.155^code, centred on k_f of 0.49 per V at code 3.5
+* I_cp is 8.73 uA x 1.155^code, centred on k_f of 0.73 per V at code 3.5
 
 * mode decode
 Xf0 force0 force0_n VDD VSS cp_inverter sigvt={sigvt}
@@ -61,11 +61,11 @@ NPcascode cascode_gate gp_bias VDD VDD pmos_lvt l=40n nfin=4 delvtrand={sigvt*ag
 NNcascode cascode_gate cascode_gate VSS VSS nmos_lvt l=80n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 
 * pump
-* 36 fins: 13 to 36 uA in weak inversion, 0.2 V headroom
-NNsource y ibp VSS VSS nmos_lvt l=40n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
-NNcascode_out z cascode_gate y VSS nmos_lvt l=20n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
-NPsource p gp VDD VDD pmos_lvt l=40n nfin=36 delvtrand={sigvt*agauss(0,1,1)}
-* 8 fins: under 20 mV drop at 36 uA
+* 24 fins: 8.7 to 24 uA in weak inversion, 0.2 V headroom
+NNsource y ibp VSS VSS nmos_lvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+NNcascode_out z cascode_gate y VSS nmos_lvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+NPsource p gp VDD VDD pmos_lvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+* 8 fins: under 20 mV drop at 24 uA
 NNdn z dn_gate vctrl VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 NNdn_spill z dn_spill dummy VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 NPup p up_gate vctrl VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
@@ -73,11 +73,11 @@ NPup_spill p up_spill dummy VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,
 
 * replica at quarter size sets the up sources equal to the down sources
 * quarter of the pump devices
-NPreplica p_replica gp VDD VDD pmos_lvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+NPreplica p_replica gp VDD VDD pmos_lvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
 NPreplica_switch p_replica VSS replica VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 NNreplica_switch z_replica VDD replica VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-NNreplica_cascode z_replica cascode_gate y_replica VSS nmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-NNreplica y_replica ibp VSS VSS nmos_lvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica_cascode z_replica cascode_gate y_replica VSS nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+NNreplica y_replica ibp VSS VSS nmos_lvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
 Xmatch replica vctrl gp ibp gp_bias VDD VSS cp_amplifier pair=2 tail=4 sigvt={sigvt}
 Cmatch gp VDD {2p*cscale}
 

@@ -17,9 +17,9 @@ def pulse(time, start, stop, vdd=0.7, slope=10e-12):
 
 
 def test_nominal_current_follows_trim_and_scaling():
-    assert pump.nominal_current(corner(), 0) == pytest.approx(13.1e-6)
-    assert pump.nominal_current(corner(), 7) == pytest.approx(35.92e-6, rel=1e-3)
-    assert pump.nominal_current(corner(0.665, 1.2), 0) == pytest.approx(13.1e-6 * 0.95 / 1.2)
+    assert pump.nominal_current(corner(), 0) == pytest.approx(8.73e-6)
+    assert pump.nominal_current(corner(), 7) == pytest.approx(23.94e-6, rel=1e-3)
+    assert pump.nominal_current(corner(0.665, 1.2), 0) == pytest.approx(8.73e-6 * 0.95 / 1.2)
     with pytest.raises(ValueError):
         pump.nominal_current(corner(), 8)
 
@@ -152,7 +152,7 @@ def test_trim_code_follows_k_f():
 
 def test_trim_code_sets_the_design_crossover():
     # I_cp R k_f f_ref / 2 pi at 1.7 MHz from the trim's own current at the chosen code
-    for k_f in (0.40, 0.48, 0.56, 0.64):
+    for k_f in (0.6, 0.7, 0.8, 0.9):
         code = pump.trim_code(k_f)
         crossover = pump.nominal_current(corner(), code) * 4e3 * k_f * 250e6 / (2 * np.pi)
         assert crossover == pytest.approx(1.7e6, rel=0.08)
