@@ -26,7 +26,7 @@ DRIFT_LIMIT_PS = 0.5
 # the loaded oscillator's period settles to 0.01 ps within 4 ns of start
 DRIFT_FROM = 4e-9
 # the locked run's first comparison meets the third feedback edge, so that its drift is read
-# over 14 or more I periods; the settling run's behavioural oscillator needs no such wait
+# over ten or more I periods; the settling run's behavioural oscillator needs no such wait
 FIRST_FEEDBACK = 2
 HELD_STOP = {1: 6.5e-9, 2: 10.5e-9}
 MODULUS_SETUP = 200e-12
