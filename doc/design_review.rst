@@ -21,22 +21,24 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - serious
      - Crossover 1.7 MHz with I_cp 27 uA (trim 16 to 45 uA), R 4 kOhm, C1 90 pF, C2 4.5 pF.
        The loop filter block has exactly these values.
-     - Not yet. The model bench rows bandwidth and phase_margin are pending until the model is
-       built.
+     - Yes. The model bench prints bandwidth_mhz and phase_margin_deg on 6.4, 8.0 and 9.6 at
+       every corner, from the loop filter's AC run, the measured k_f and the measured I_cp.
    * - R2
      - Band search clocked by ref cannot count div edges near 250 MHz, so it walks to band 0.
      - serious
      - Counter clocked by div, gated by a window synchronised from ref, read after a
        synchronised done.
-     - Not yet. The band search logic is not built; its logic bench case is pending.
+     - Yes in RTL. band_search counts div in its own domain; the logic bench's cold starts on
+       6.4, 7.3 and 9.6 at each corner's plant find the band. The flow's crossing report is not
+       built.
    * - R3
      - A five-step binary search keeps one side of the target, and at ss the kept band can need
        vctrl below the pump's compliance.
      - serious
      - Count the other neighbour too and keep the nearer band, then try the other neighbour
        before raising cal_fail.
-     - Not yet. Band search is not built. The loop bench picks the preset band the same way
-       (nearest band at mid-window) from its own oscillator runs.
+     - Yes in RTL. The logic bench's case midway between bands 0 and 1 at ss keeps a band that
+       covers the channel. The model's lock_time is pending (see C3).
    * - R4
      - The DTC code ran one cycle ahead of the carry it cancels, and the modulus changed
        partway through a running MMD cycle.
@@ -45,14 +47,16 @@ found three more cases (S1 to S3), which are entered here in the project's own w
        registers its modulus on its own output.
      - Yes. The frac_accum cocotb test checks carries, moduli, residues and codes on 6.4, 7.3
        and 9.6 against hand-computed sequences, and the loop bench's phase_error_ps at 9.6 runs
-       the logic in the loop. LMS convergence cases are pending with the logic bench.
+       the logic in the loop. The logic bench's cold starts on 6.4, 7.3 and 9.6 converge LMS
+       at every corner's plant.
    * - R5
      - On a fraction within 2^-16 of an integer q stays below 1/2 for 131 us, so LMS rails on
        the early flop's offset.
      - serious
      - Zero-mean +-1/2 dither while LMS trains near an integer; the code-limit failure counts
        only cycles where the regressor toggled.
-     - Not yet. LMS is not built; the logic bench case at 8 + 2^-16 is pending.
+     - Yes in RTL, with the dither changed by A2. The logic bench's cases at 8 + 2^-16 (tt) and
+       9 - 2^-16 (ff) lock with LMS converged.
    * - R6
      - Duty-based offset capture cannot see path skew between the two monitor flops.
      - serious
@@ -76,8 +80,8 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - A realistic ring at 3 mW gives about 5.2 ps, over the 5 ps jitter limit.
      - moderate
      - VCO budget raised to 10 mW with large-area starving devices; loop budget 15 mW of 32.
-     - Partly. loop_power is measured on transistors at typical; the jitter row is pending
-       until the model is built.
+     - Yes. loop_power is measured on transistors at typical, and the model bench prints
+       jitter_ps with the jitter by source, an estimate from .noise and ISF sensitivities.
    * - R10
      - The full transistor closed loop takes 70 to 180 minutes a corner.
      - moderate
@@ -104,8 +108,9 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - serious
      - A trimmable delay ahead of the early flop, set until early averages zero before and
        during LMS, and the measured flop and pump offsets in the model's LMS.
-     - Not yet. LMS is not built; the rule stands in the logic's description and the case is
-       pending.
+     - Partly. The logic trims the early flop before and during LMS, and the logic bench's
+       case with an offset at the end of the trim range locks. The PFD has no trimmable delay
+       ahead of its early flop yet, and the pump's mismatch offset (C3) exceeds the trim.
    * - S3
      - The overlap of I and QB ends at QB falling, so a duty error on QB reads as I/Q skew that
        offset capture cannot remove.
@@ -115,3 +120,137 @@ found three more cases (S1 to S3), which are entered here in the project's own w
        phases.
      - Not yet. The monitor is not built; the rule stands in its description and the case is
        pending.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read by two more reviewers, one on the circuits and one on the
+benches and figures, and the plan for the parts still to build by a third. The column "Covered"
+says what covers each finding in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered
+   * - C1
+     - The divider bench drives ck and ckb from ideal complementary pulses, so the VCO's own
+       output path never reaches the I/Q figure.
+     - serious
+     - Drive the divider bench from the transistor VCO's output path, with mismatch on its
+       buffers.
+     - Not yet. The divider bench is built with the monitor front end; rows iq_spacing and duty
+       are pending.
+   * - C2
+     - The loop bench chose the pump code from the design current divided by rscale again, so
+       the crossover was 1.35 MHz at ss and 2.3 MHz at ff.
+     - serious
+     - Every bench and the model use the pump's current measured at the corner, and the code
+       follows k_f alone.
+     - Yes. blocks.choose_icp_code picks the code from all eight measured currents; the loop
+       and model benches print the code and current they used.
+   * - C3
+     - The PFD's reset pulse was 126 ps at ss and 0 C, and the pump's mismatch moves the
+       locked offset by tens of ps between seeds.
+     - serious
+     - A reset delay from a pmos-loaded stage, 40.6 to 59.7 ps at every corner and crossing. The
+       pump runs with fixed seeds and the model takes the worst offset.
+     - Partly. The reset pulse is checked by pump.reset_pulse at the corners and crossings
+       (make crossings). The seeded offset reaches -48 to +58 ps over 8 seeds, so the model's
+       cold starts fail and lock_time stays pending.
+   * - C4
+     - The top of band 0 is 5.29 GHz at ss against 4.8 GHz needed, 10% margin before wire
+       loads grow.
+     - serious
+     - Keep the range with wire loads doubled at every corner, as project rows.
+     - Not yet. The wire study comes with the divider bench.
+   * - C5
+     - The monitor stub loads only switched-off mux legs, while the selected phase also drives
+       its comparator.
+     - moderate
+     - Each phase drives the monitor through its own always-on tap inverter.
+     - Not yet. The monitor front end is not built.
+   * - C6
+     - The loop bench chose pump code 0, the bottom of the trim, at tt and ss.
+     - serious
+     - The trim is re-centred on the measured k_f of 0.73 per V: 8.73 uA x 1.155^code.
+     - Yes. The pump's trim_code gives codes 3 to 5 at the corners and crossings, each with two
+       codes to spare either side, and the loop and model benches print the code they chose.
+   * - V1
+     - The settling run preset the filter so that only the fast mode was excited, and stopped
+       at 144 ns.
+     - serious
+     - A plain 70 ps reference step from the locked filter for 50 cycles, compared with the
+       model's step response from the same state.
+     - Yes. The loop bench prints step_error_pct (row model_agreement) beside the lock rows.
+   * - V2
+     - Same cause as C2 in the loop bench's start and printed crossover.
+     - serious
+     - As C2.
+     - As C2.
+   * - V3
+     - count_error counted I edges between reference edges, which a miscounting divider leaves
+       unchanged.
+     - serious
+     - Count I edges between the feedback edges of the ten cycles less the moduli sent, and
+       check each divider period.
+     - Yes. Rows lock_count and divider_count (a project row).
+   * - V4
+     - correction_sign was shown for a lag only.
+     - serious
+     - A reference jump turns a 40 ps lag into a 40 ps lead in the same run, and each window's
+       charge must be within 25% of I_cp times the error sum.
+     - Yes. Row lock_correction.
+   * - V5
+     - The VCO bench read ck/2 with 1 fF loads, so the divide-by-2 was never shown at 7.4 GHz.
+     - moderate
+     - One run a corner at the fastest point carries the loop's loads, and every run checks
+       that I makes half the ck cycles.
+     - Yes. Project row vco_division.
+   * - V6
+     - The locked run drifted 4.6 ps a cycle at ss.
+     - serious
+     - vctrl is set from a run of the transistor deck with the phase detector held in reset,
+       by a Newton step on the local k_f.
+     - Yes. The loop bench prints the drift and forces correction_sign below 1 above 0.5 ps a
+       cycle.
+   * - A1
+     - A lock time-out counted from closing meets lock detect that starts after LMS, so every
+       fractional channel ends in cal_fail.
+     - serious
+     - Each time-out is counted from the step it guards.
+     - Yes in RTL. The logic bench has one case for each cal_fail cause and cold starts that
+       lock on 6.4, 7.3 and 9.6.
+   * - A2
+     - The near-integer dither was never cancelled, so LMS trained the gain toward zero.
+     - serious
+     - Code and regressor from q - D, with a dither of +-1/4.
+     - Yes in RTL. Logic bench cases at 8 + 2^-16 and 9 - 2^-16, and a known-answer check of
+       the dither.
+   * - A3
+     - A band within 3% of the channel rejected channels midway between bands at ss.
+     - serious
+     - Test coverage of the channel from the counts at mid and mid +- 50 mV.
+     - Yes in RTL. Logic bench case midway between bands 0 and 1 at ss.
+   * - A4
+     - With the DTC step 1.1 to 3.1 ps over corners, one preset of g is up to 67% off and plain
+       LMS takes about 56 us.
+     - serious
+     - Gear-shifted sign-sign LMS over 32-cycle blocks, the step halved at each reversal.
+     - Partly. The logic bench's cold starts from one preset lock in 14 to 25 us at every
+       corner's plant. The model's lock_time is pending (see C3).
+   * - A5
+     - CI's CPU time would not fit a 2-core machine in 120 minutes.
+     - serious
+     - Budget each run in core-minutes and make benches cheaper.
+     - Partly. The vco and dtc benches fit their budgets, but the loop bench takes about 68
+       core-minutes a corner and the whole signoff run is over 180. .ci/run prints the CPU time.
+   * - A6
+     - The monitor's counting spread is under-budgeted with K = 4.
+     - moderate
+     - K = 6 sets.
+     - Not yet. The monitor controller and model are not built.
