@@ -141,7 +141,7 @@ def bit_sources(applied, changes, stop):
     return "\n".join(lines)
 
 
-def deck(frequency, applied, changes, stop, step):
+def deck(frequency, applied, changes, stop, step, release=RESET_RELEASE):
     period = 1 / frequency
     return f"""
 Vbench VDD 0 pwl(0 0 200p {{vdd}})
@@ -152,7 +152,7 @@ Xdrive2 clock_mid clk VDD 0 mmd_inverter pfins=4 nfins=3
 Xcopy1 clock_source copy_mid VDD 0 mmd_inverter pfins=2 nfins=2
 Xcopy2 copy_mid clk_copy VDD 0 mmd_inverter pfins=4 nfins=3
 Xdummy clk_copy VDD 0 clock_dummy
-Vreset reset_source 0 pwl(0 {{vdd}} {RESET_RELEASE:.6e} {{vdd}} {RESET_RELEASE + EDGE:.6e} 0)
+Vreset reset_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)
 Xreset reset_source rst_n VDD 0 mmd_inverter
 {bit_sources(applied, changes, stop)}
 Xmmd clk m0 m1 m2 m3 rst_n div mmd_supply 0 mmd
@@ -168,11 +168,11 @@ wrdata waves.txt v(clk) v(clk_copy) v(div) i(Vmmd)
 """
 
 
-def simulate(corner, name, frequency, applied, changes, stop):
+def simulate(corner, name, frequency, applied, changes, stop, release=RESET_RELEASE, step=None):
     # the kit's models can stall the step near a fast edge, so fall back to 1 ps
-    for step in (min(3e-12, 1 / frequency / 140), 1e-12):
+    for step in (step or min(3e-12, 1 / frequency / 140), 1e-12):
         try:
-            spice.simulate(corner, name, deck(frequency, applied, changes, stop, step))
+            spice.simulate(corner, name, deck(frequency, applied, changes, stop, step, release))
             break
         except spice.SimulationError:
             log = (corner.folder / name / "run.log").read_text().lower()

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import blocks, dtc, measure, spice, vco
+from benches import blocks, dtc, measure, mmd_check, spice, vco
 from benches.spice import SimulationError
 from model import loop, spurs
 from model.parameters import LoopParameters
@@ -22,6 +22,10 @@ WINDOW_PS = 50
 SPUR_CHANNELS = ((9, 1), (9, 1023), (9, 6554), (9, 39322), (8, 64513), (8, 65535))
 JITTER_SPUR_CHANNEL = (9, 39322)
 INL_TAPS = (4, 8, 12)
+# the supplies are up by 0.2 ns and the clock runs from 0.3 ns
+MMD_RELEASE = 0.8e-9
+# the delay moves by under 0.0001 ps against a run at 3 ps
+MMD_STEP = 6e-12
 FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 JITTER_NOTE = (
     "jitter_ps is an estimate from .noise and ISF sensitivities with BSIM-CMG default noise"
@@ -159,6 +163,25 @@ def channel(corner, mid_window, ratio):
     }
 
 
+def measure_mmd_delay(corner, f_i_hz):
+    """Clock-to-div delay of the transistor MMD at this corner (s) over the first whole div
+    period at blocks.MMD_MODULUS after a reset released at 0.8 ns."""
+    period = 1 / f_i_hz
+    stop = MMD_RELEASE + (blocks.MMD_MODULUS + 2) * period
+    name = f"mmd_delay_{round(f_i_hz / 1e6)}mhz"
+    time, clock, _, div, _ = mmd_check.simulate(
+        corner, name, f_i_hz, [blocks.MMD_MODULUS], [], stop, release=MMD_RELEASE, step=MMD_STEP
+    )
+    level = corner.vdd / 2
+    rises = measure.edges(time, div, level)
+    cycles = mmd_check.div_cycles(
+        measure.edges(time, clock, level), rises[rises > MMD_RELEASE], measure.edges(time, div, level, rising=False)
+    )
+    if not cycles or any(c["clocks"] != blocks.MMD_MODULUS for c in cycles):
+        raise SimulationError(f"mmd at modulus {blocks.MMD_MODULUS} gave {[c['clocks'] for c in cycles]} clocks")
+    return float(np.median([c["delay"] for c in cycles]))
+
+
 def loop_parameters(ratio_channel, filter_values, dtc_values, mmd_delay, pump_offset=0.0):
     r, c1, c2 = filter_values
     lsb, coarse, code0 = dtc_values
@@ -212,14 +235,19 @@ def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values
     )
 
 
-def coarse_inl(corner, dtc_values, taps=INL_TAPS):
+def dtc_delays(corner, taps=INL_TAPS):
+    """Delay of the DTC's step codes and coarse-tap codes (s), each from a deck that starts
+    from the DTC's rest listing and steps at 3 ps, within 0.05 ps of a run at 1 ps."""
+    rest = dtc.rest_listing(corner)
+    codes = [*blocks.DTC_CODES, *(tap << dtc.FINE_BITS for tap in taps)]
+    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in codes]))
+    return {code: results[code]["delay"] for code in codes}
+
+
+def coarse_inl(delays, dtc_values, taps=INL_TAPS):
     """INL of each code (s) from the coarse taps: the measured delay of each tap in taps
     against the line through tap 0 and the last tap, interpolated between the taps."""
-    _, coarse, _ = dtc_values
-    codes = [tap << dtc.FINE_BITS for tap in taps]
-    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code))) for code in codes]))
-    delays = [results[code]["delay"] for code in codes]
-    return inl_from_taps(taps, delays, dtc_values)
+    return inl_from_taps(taps, [delays.get(tap << dtc.FINE_BITS, np.nan) for tap in taps], dtc_values)
 
 
 def inl_from_taps(taps, delays, dtc_values):
@@ -262,6 +290,24 @@ class Rows(list):
             print(f"{name} = {value:.6g}")
 
 
+def lock_time(rows, ratio, result):
+    """A cold start's lock time (us), or None with a note naming the channel that failed."""
+    if result["cal_fail"] or result["lock_time_us"] is None:
+        missing(rows, "lock_time_us", f"no lock on channel {ratio} (cal_fail {result['cal_fail']})")
+        return None
+    return result["lock_time_us"]
+
+
+def add_lock_times(rows, lock_times):
+    """Every channel's lock time, or none of them when any cold start failed, so that a
+    corner never passes on part of its channels."""
+    if not lock_times or any(t is None for t in lock_times):
+        rows.note("no lock_time_us printed at this corner, since a cold start did not lock")
+        return
+    for value in lock_times:
+        rows.add("lock_time_us", value)
+
+
 def figures(corner):
     rows = Rows()
     try:
@@ -277,13 +323,14 @@ def figures(corner):
 
 def measure_rows(corner, rows):
     filter_values = fit_filter(FILTER_FREQUENCIES, filter_admittance(corner))
-    dtc_values = blocks.dtc_steps(corner)
+    delays = dtc_delays(corner)
+    dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
     mid_window = MidWindow(corner)
     channels = {ratio: channel(corner, mid_window, ratio) for ratio in CHANNELS}
-    mmd_delay = blocks.mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
+    mmd_delay = measure_mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
 
     rows.note("model figures from block simulations at this corner; filter R, C1, C2 from an AC run of"
-              " loop_filter; mmd delay measured at 2.4 GHz and used for every channel")
+              " loop_filter; mmd delay measured at 2.4 GHz over the first div period after reset and used for every channel")
     for ratio, found in channels.items():
         p = loop_parameters(found, filter_values, dtc_values, mmd_delay)
         rows.note(f"channel {ratio}: band {found['band']}, vctrl {found['vctrl']:.4f} V,"
@@ -314,7 +361,7 @@ def measure_rows(corner, rows):
         missing(rows, "lock_time_us", error)
 
     jitter_channel = channels[JITTER_CHANNEL]
-    inl = coarse_inl(corner, dtc_values)
+    inl = coarse_inl(delays, dtc_values)
     spur_loop = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay).with_changes(dtc_inl=inl)
     found = {pair: spurs.channel_spurs(spur_loop, *pair) for pair in SPUR_CHANNELS}
     rows.note("spur_dbc is the worst fractional spur of the event-driven model on channels N + F / 65536 for (N, F) in"
@@ -332,6 +379,7 @@ def measure_rows(corner, rows):
             cold_start = part("benches.logic", "cold_start")
             taps = bias_taps(corner)
             worst_offset = float(offsets[np.argmax(np.abs(offsets))])
+            lock_times = []
             for ratio, measured in LOCK_CHANNELS:
                 plant = plant_parameters(
                     corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
@@ -342,10 +390,8 @@ def measure_rows(corner, rows):
                           f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
                           " bands not simulated are interpolated in period, every band takes the chosen band's k_f,"
                           " the early flop's own offset is taken as zero and the DTC's last output as its last coarse tap")
-                if result["cal_fail"] or result["lock_time_us"] is None:
-                    missing(rows, "lock_time_us", f"no lock on channel {ratio} (cal_fail {result['cal_fail']})")
-                    continue
-                rows.add("lock_time_us", result["lock_time_us"])
+                lock_times.append(lock_time(rows, ratio, result))
+            add_lock_times(rows, lock_times)
         except MissingPart as error:
             missing(rows, "lock_time_us", error)
 

@@ -656,6 +656,8 @@ def dtc_transient_deck(corner):
         "run",
         "set filetype=ascii",
         f"write dtc.raw {saved}",
+        # without quit, ngspice in batch mode runs a deck with .meas lines a second time
+        "quit",
         ".endc",
     ]
     return "\n".join(lines)

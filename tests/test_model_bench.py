@@ -131,3 +131,84 @@ def test_coarse_inl_refuses_a_missing_delay():
         bench.inl_from_taps((4, 8, 12), [1e-10, float("nan"), 3e-10], (1.8e-12, 40e-12, 150e-12))
     with pytest.raises(measure.MeasurementError):
         bench.inl_from_taps((4, 8, 12), [1e-10, 2e-10], (1.8e-12, 40e-12, 150e-12))
+
+
+def test_coarse_inl_refuses_a_tap_not_simulated():
+    delays = {4 << 6: 3.1e-10, 12 << 6: 6.3e-10}
+    with pytest.raises(measure.MeasurementError):
+        bench.coarse_inl(delays, (1.8e-12, 40e-12, 150e-12))
+
+
+def cold_starts(*outcomes):
+    return [{"cal_fail": 0 if t is not None else 1, "lock_time_us": t} for t in outcomes]
+
+
+def test_lock_times_print_every_channel_when_all_lock(capsys):
+    rows = bench.Rows()
+    times = [bench.lock_time(rows, r, s) for r, s in zip((6.4, 8.0), cold_starts(11.6, 9.2))]
+    bench.add_lock_times(rows, times)
+    assert list(rows.items()) == [("lock_time_us", 11.6), ("lock_time_us", 9.2)]
+    assert "not printed" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("outcomes, failed", [((11.6, None, 9.2), 8.0), ((None, 11.6, 9.2), 6.4), ((11.6, 9.2, None), 9.6)])
+def test_one_failed_cold_start_prints_no_lock_time(capsys, outcomes, failed):
+    rows = bench.Rows()
+    times = [bench.lock_time(rows, r, s) for r, s in zip((6.4, 8.0, 9.6), cold_starts(*outcomes))]
+    bench.add_lock_times(rows, times)
+    assert list(rows.items()) == []
+    out = capsys.readouterr().out
+    assert f"# lock_time_us not printed: no lock on channel {failed} (cal_fail 1)" in out
+    assert out.count("not printed: no lock") == 1
+
+
+def test_a_lock_with_no_time_counts_as_a_failure(capsys):
+    rows = bench.Rows()
+    times = [bench.lock_time(rows, 8.0, {"cal_fail": 0, "lock_time_us": None}), 9.0]
+    bench.add_lock_times(rows, times)
+    assert list(rows.items()) == []
+    assert "no lock on channel 8.0 (cal_fail 0)" in capsys.readouterr().out
+
+
+def test_no_cold_starts_print_no_lock_time():
+    rows = bench.Rows()
+    bench.add_lock_times(rows, [])
+    assert list(rows.items()) == []
+
+
+def mmd_waves(clocks_per_period, delay=36e-12, frequency=2.4e9, vdd=0.7):
+    period = 1 / frequency
+    time = np.arange(0, bench.MMD_RELEASE + (blocks.MMD_MODULUS + 2) * period, 0.1e-12)
+    clock_rises = 0.3e-9 + period * np.arange(40)
+    clock = np.where(((time - 0.3e-9) % period < period / 2) & (time >= 0.3e-9), vdd, 0.0)
+    launches = clock_rises[clock_rises > bench.MMD_RELEASE][[1, 1 + clocks_per_period]]
+    div = np.zeros_like(time)
+    for launch in launches:
+        div[(time >= launch + delay) & (time < launch + delay + 4 * period)] = vdd
+    return time, clock, clock, div, np.zeros_like(time)
+
+
+def test_mmd_delay_from_the_first_div_period(monkeypatch):
+    asked = {}
+
+    def simulate(corner, name, frequency, applied, changes, stop, release, step):
+        asked.update(applied=applied, release=release, stop=stop)
+        return mmd_waves(blocks.MMD_MODULUS)
+
+    monkeypatch.setattr(bench.mmd_check, "simulate", simulate)
+    assert bench.measure_mmd_delay(corner(), 2.4e9) == pytest.approx(36e-12, abs=0.2e-12)
+    assert asked["applied"] == [blocks.MMD_MODULUS] and asked["release"] == bench.MMD_RELEASE
+
+
+def test_mmd_delay_refuses_a_wrong_count(monkeypatch):
+    monkeypatch.setattr(bench.mmd_check, "simulate", lambda *a, **k: mmd_waves(blocks.MMD_MODULUS - 1))
+    with pytest.raises(bench.SimulationError):
+        bench.measure_mmd_delay(corner(), 2.4e9)
+
+
+def test_mmd_delay_refuses_a_single_div_edge(monkeypatch):
+    time, clock, copy, div, current = mmd_waves(blocks.MMD_MODULUS)
+    div[time > 2.5e-9] = 0.0
+    monkeypatch.setattr(bench.mmd_check, "simulate", lambda *a, **k: (time, clock, copy, div, current))
+    with pytest.raises(measure.MeasurementError):
+        bench.measure_mmd_delay(corner(), 2.4e9)

@@ -231,3 +231,22 @@ def test_a_deck_that_writes_no_values_fails(tmp_path):
     deck = "Vhold held 0 0.3\nRload held 0 1k\n.control\nop\n.endc\n"
     with pytest.raises(spice.SimulationError):
         noise.simulate_values(corner, "silent", deck, noise.noise_measures(["resistor"]))
+
+
+def test_the_dtc_transient_runs_once(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    deck = noise.dtc_transient_deck(corner)
+    control = deck[deck.index(".control"):deck.index(".endc")].split("\n")
+    assert ".meas tran output_edge" in deck
+    assert control[-2:] == ["quit", ""] or control[-1] == "quit"
+
+
+def test_a_measured_deck_that_quits_runs_once(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    body = "Vin in 0 pulse(0 1 10p 10p 10p 1n 2n)\nRin in out 1k\nCout out 0 10f\n"
+    body += ".meas tran crossing when v(out)=0.5 rise=1\n.tran 1p 200p\n.control\nrun\n{}.endc\n"
+    twice = spice.simulate(corner, "twice", body.format(""), ["crossing"])
+    once = spice.simulate(corner, "once", body.format("quit\n"), ["crossing"])
+    assert once["crossing"] == pytest.approx(twice["crossing"])
+    assert (tmp_path / "twice" / "run.log").read_text().count("crossing") == 2
+    assert (tmp_path / "once" / "run.log").read_text().count("crossing") == 1
