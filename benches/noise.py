@@ -14,7 +14,9 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 RAILS = ["top", "bottom"]
 SEED = 20261220
 WARM_UP = 1.5e-9
-KICK_SITES = {"p1": 12, "n1": 4, "top": 2, "bottom": 2}
+# eight kicks on p1 and four on n1 give twelve phases for three harmonics; against twelve
+# kicks on p1, eight moved the ring's white noise by 1% and its flicker by 2% at tt
+KICK_SITES = {"p1": 8, "n1": 4, "top": 2, "bottom": 2}
 KICK_SPACING = 3
 KICK_CHARGE = {"p1": 8e-15, "n1": 8e-15, "top": 16e-15, "bottom": 16e-15}
 KICK_WIDTH = 3e-12
