@@ -54,8 +54,8 @@ module regs (
             icp_preset       <= 3'd4;
             band_preset      <= 5'd16;
             trim_preset      <= 5'd16;
-            icp_c0           <= 3'd4;
-            icp_k0           <= 16'd2458;
+            icp_c0           <= 3'd3;
+            icp_k0           <= 16'd3213;
             half_window      <= 8'd130;
             bias_time        <= 16'd125;
             acquire_time     <= 16'd2000;

@@ -21,13 +21,21 @@ def test_split_ratio_known_answers():
 
 def test_icp_relation_known_answers():
     k0, step = plants.ICP_K0, plants.ICP_STEP
-    assert plants.icp_code(k0) == 4
-    assert plants.icp_code(k0 / step) == 5
-    assert plants.icp_code(k0 * step) == 3
-    assert plants.icp_code(k0 / step**0.49) == 4
-    assert plants.icp_code(k0 / step**0.51) == 5
+    assert plants.icp_code(k0) == 3
+    assert plants.icp_code(k0 / step) == 4
+    assert plants.icp_code(k0 * step) == 2
+    assert plants.icp_code(k0 / step**0.49) == 3
+    assert plants.icp_code(k0 / step**0.51) == 4
     assert plants.icp_code(k0 * 100) == 0
     assert plants.icp_code(k0 / 100) == 7
+
+
+def test_icp_relation_follows_the_pump_trim():
+    from benches import pump
+
+    for code in range(8):
+        k_f = plants.ICP_K0 / plants.ICP_STEP ** (code - plants.ICP_C0)
+        assert plants.icp_code(k_f) == pump.trim_code(k_f) == code
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

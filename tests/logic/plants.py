@@ -7,9 +7,10 @@ from model.plant import PlantParameters
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
-# reset values of the registers that the reference answers below depend on
-ICP_C0 = 4
-ICP_K0 = 2458 / 4096
+# reset values of the registers that the reference answers below depend on, pump.trim_code's
+# relation with an integer c0: k0 = 0.730 x 1.155^0.5 per V in 12 fractional bits
+ICP_C0 = 3
+ICP_K0 = 3213 / 4096
 ICP_STEP = 1.155
 HALF_WINDOW_V = 0.130
 
