@@ -87,8 +87,10 @@ def operating_point(corner, band, target_hz):
 
 
 def dtc_steps(corner):
-    """Fine step, coarse step and code-0 delay of the DTC at this corner (s), from three static codes."""
-    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code))) for code in DTC_CODES]))
+    """Fine step, coarse step and code-0 delay of the DTC at this corner (s), from three static
+    codes, each from a deck that starts from the DTC's rest listing."""
+    rest = dtc.rest_listing(corner)
+    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in DTC_CODES]))
     delay = [results[code]["delay"] for code in DTC_CODES]
     return steps_from(delay)
 
@@ -105,12 +107,14 @@ def steps_from(delay):
 def mmd_delay(corner, f_i_hz):
     """Clock-to-div delay of the transistor MMD at this corner (s), for its behavioural twin."""
     period = 1 / f_i_hz
-    stop = mmd_check.RESET_RELEASE + (2 * MMD_MODULUS + 2) * period
+    # one whole div period after a reset released at 0.8 ns, at a 6 ps step
+    release = 0.8e-9
+    stop = release + (MMD_MODULUS + 2) * period
     name = f"mmd_delay_{round(f_i_hz / 1e6)}mhz"
-    time, clock, _, div, _ = mmd_check.simulate(corner, name, f_i_hz, [MMD_MODULUS], [], stop)
+    time, clock, _, div, _ = mmd_check.simulate(corner, name, f_i_hz, [MMD_MODULUS], [], stop, release=release, step=6e-12)
     level = corner.vdd / 2
     rises = measure.edges(time, div, level)
-    rises = rises[rises > mmd_check.RESET_RELEASE]
+    rises = rises[rises > release]
     cycles = mmd_check.div_cycles(
         measure.edges(time, clock, level), rises, measure.edges(time, div, level, rising=False)
     )
