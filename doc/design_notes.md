@@ -54,7 +54,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Sixteen pumps in one DC deck.** The operating point stalled in gmin stepping, so each trim code has its own deck.
 
-**Static offset, not yet mended.** At zero phase error the pump delivers about -0.155 fC a cycle, so the loop locks with fb about 6 ps late. The likely cause is the different turn-on paths of the up and dn switches (a pass gate against an inverter), or unequal charge injection. It is not yet confirmed.
+**Static offset at zero phase error.** At zero phase error the pump delivered about -0.155 fC a cycle, so the loop locked with fb about 6 ps late. A transient that probed the switch gates found the 2-fin pass gate about 3.5 ps ahead of the steering inverter, so up broke before it made at turn-off and dn at turn-on, and both pushed charge the same way. A 1-fin pass gate and a 3-fin steering inverter align them within 1 ps. With the re-centred 24-fin pump the charge at zero error is -0.024 fC (about +1.8 ps). The rest is switch charge at turn-on and turn-off, and the DC up and dn currents match within 0.05%.
+
+**Reset pulse over the crossings.** The near-threshold starved stage gave 126 ps at ss and 0 C and 31.9 ps at ff, 105 C and 0.665 V, because its current falls steeply when cold. Plain long-length gates gave 43.6 to 74.4 ps, since kit gate delay moves about 1.7 times from ss hot at low supply to ff cold at high supply, and mixes of starved and plain stages could not fit 40 to 60 ps either. A pmos load capacitor on the delay node holds less charge above the reset gate's trip point at a slow corner, which brings the spread to 1.48. With a 3-fin reset NAND the pulse is 40.6 to 59.7 ps at every corner and crossing, with under 0.5 ps to spare at ss and ff.
+
+**Pump trim at the bottom of its range.** The first cut's trim (16 to 45 uA) was centred on the plan's k_f of 0.4 per V, but the measured k_f at 2.4 GHz is 0.57 to 0.76 per V over the corners and crossings, so the code sat at 0. The output sources went from 44 to 24 fins, which gives 8.73 uA x 1.155^code, centred on 0.73 per V. Codes 3 to 5 now cover every corner and crossing with two codes to spare either side.
+
+**Pump operating point at ss and 0 C.** The DC and transient pump decks found no operating point there (NaN, then "timestep too small"). They skip the plain Newton attempt and allow 500 gmin-stepping iterations (noopiter itl1=500).
+
+**Mismatch offset, not yet mended.** With 10 mV sigma on every device the locked static offset is -48 to +58 ps over 8 seeds at each corner (sigma about 33 ps). On the worst seed the pump gives 54 of 56 ps: its four mirror devices sit in weak inversion, about 30% current for 10 mV each, times the 46 ps overlap. Several seeds exceed the 50 ps in_window flag, so lock detect never asserts on them and the model's cold starts raise cal_fail.
 
 ## Logic in the loop deck
 
@@ -106,6 +114,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **No retry after a stalled step.** The bench script read ngspice's non-zero exit code before the log, so a "timestep too small" abort was reported as a bare exit code and the shorter-step retry never ran. The log is now read first, so the abort is named and retried.
 
+**Locked run out of lock at the start.** vctrl came from the oscillator bench's table with 1 fF loads, so the loaded ring ran fast or slow (4.6 ps a cycle at ss, -1.57 ps at tt). A run of the transistor deck itself with the phase detector held in reset now measures the drift, and a Newton step on the local k_f cuts it to 0.06 ps a cycle at tt and 0.04 ps at ss. The loaded ring's period still moves by 0.1 ps at 2 ns, so the drift is read from 4 ns on.
+
+**Settling run showed only the fast mode.** The preset integrating node hid the loop's slow modes. The run is now a plain 70 ps reference step from the locked filter for 50 cycles, compared cycle by cycle with the model's step response from the same state.
+
+**k_f bent by a kink in the tuning curve.** Band 4 at tt has a slope of 0.59 GHz/V below 0.275 V and 1.65 GHz/V above, so a slope taken across the five-point table gave 0.643 per V. Two oscillator runs 5 mV either side of vctrl give the local 0.763 per V.
+
+**Held run never ended.** With autostop, ngspice wrote its waves and then kept running beside the d_cosim Icarus image. Held runs go to a fixed stop time.
+
+**Start-up tolerances slowed the loop decks threefold.** With chgtol=1e-16 and trtol=1 the all-transistor deck took steps under 1 ps (83 CPU-s for each simulated ns) and the settling deck gained nothing. The loop decks state ngspice's own tolerances under a 3 ps cap, which a deck's .options line overrides.
+
 **Logic image not found in a folder with capitals.** In a clone whose path held capital letters the d_cosim tests read every logic output as 0. ngspice lowers the case of the netlist, so the absolute path of the Icarus image no longer named the file, and ngspice only warned. The decks now name the image relative to their run folder, and the bench script fails on "Unable to open input file" and on a co-simulator with mismatched port counts.
 
 ## Logic
@@ -123,3 +141,33 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **LMS time-out before the code-limit rule.** With the reset values, 5000 cycles is shorter than the walk to a code limit plus 4096 informative cycles, so a railing gain ends as cause 4 rather than cause 3. The logic bench's code-limit case writes a longer time-out.
 
 **Acquisition judged by frequency only.** With a dead pump on a channel near a band centre, the div count passes and the failure shows as no lock. The no-acquisition case therefore uses a channel midway between two bands.
+
+**Coarse step walked off in a preset start.** In the first fine-gear preset start the coarse step learned while the loop was still acquiring and went from 33 to 36 against the DTC's 32.8. It now learns only after two gain reversals.
+
+**Accumulator late in a preset start.** The accumulator's reset synchroniser would have released it only on the second last edge, and LMS would have shown a gain of 0 until its presets came through two more synchronisers, so a deck's first feedback edges would have been wrong. A preset start releases the accumulator at once, which is safe because the same edge enables the oscillator, and LMS gives its presets until its first clock.
+
+## Model
+
+**Loop gain with a sampling delay.** A half-period delay factor on the averaged loop gain lowered the phase margin by 1.2 degrees more than the sampled loop shows. The pump's charge lands at the reference edge, which cancels the average half-period delay of sampling. The model uses the exact z-domain gain of the sampled loop.
+
+**Plant and event loop apart by 0.18 ps.** The plant counts the oscillator's phase at the divider's input, while the first event loop read it at the feedback edge. The event loop now takes the divider and DTC path delay, and the two agree within 1e-19 s.
+
+**Zero crossing of the step response.** A 120 ps step at the plan's values crosses zero at 172 ns with a 16.7% undershoot. The 110 ns in the plan fits the 2.5 MHz crossover that review R1 replaced.
+
+**Model bench over its CPU budget.** Three binary band searches and five-point tables came to about 33 oscillator runs a corner. A search in period that shares mid-window points, and a three-point table that reuses the mid point, bring it to about 14. DTC codes now start from the rest listing, the MMD delay comes from one div period at a 6 ps step, and the ISF takes eight kicks on p1 instead of twelve (within 1% of the ring's white noise and 2% of its flicker at tt). The bench takes 9 to 13 core-minutes a corner, over the plan's 6.
+
+**Cold starts fail on the pump's mismatch offset.** With the worst seed's offset the locked error lies outside the 50 ps lock window, lock detect never counts 256 cycles and cal_fail is raised. The same plant with a 3.5, 20 or 35 ps offset locks in 16.5 to 20.5 us. The bench prints no lock time at a corner where any cold start fails.
+
+## Noise
+
+**Kicked ring drifted against its own period.** Fitting each stretch between kicks with one period left 78 fs residuals against kick responses of 100 to 400 fs, because the band plates settle through their bias resistors over about 1 ns. Each step is now read against an identical run without kicks.
+
+**trtol of 7 scattered the phase steps.** The kicked and unkicked runs took different step sequences, which scattered the steps by about 100 fs. The ISF decks keep the start-up file's trtol=1.
+
+**Top-level source on an inner node.** A source on x1.y made a new node and read zero current. Probe copies of the subcircuits bring the inner nets out as ports.
+
+**Reference pad overestimated.** The 50 Ohm pad forgets its noise within RC, far shorter than its edge, so the first estimate was 100 fs. The net's conductance from the AC run now limits the memory, giving kT/C.
+
+**Singular matrices at the DTC's pass gates.** Holding nets on both sides of an off pass gate made the matrix singular, so the mux nets stay free and their noise is left out.
+
+**DTC noise transient ran twice.** ngspice in batch mode reruns a deck that has .meas lines and a .control block that runs it. The control block now ends with quit.
