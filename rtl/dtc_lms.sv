@@ -40,7 +40,29 @@ module dtc_lms (
     logic [15:0] block_last;
     logic [15:0] gain_sum;
     logic [15:0] coarse_sum;
-    logic [15:0] decisive;
+    logic [15:0] early_sum;
+    logic [15:0] regressor_sum;
+    logic [15:0] sawtooth_sum;
+    logic [15:0] cross_sum;
+    logic [3:0]  scale;
+    logic signed [7:0]  count;
+    logic signed [7:0]  early_scaled;
+    logic signed [7:0]  regressor_scaled;
+    logic signed [7:0]  sawtooth_scaled;
+    logic signed [7:0]  gain_scaled;
+    logic signed [7:0]  coarse_scaled;
+    logic signed [7:0]  cross_scaled;
+    logic signed [11:0] gain_covariance;
+    logic signed [11:0] coarse_covariance;
+    logic signed [11:0] cross_covariance;
+    logic signed [11:0] regressor_variance;
+    logic signed [11:0] sawtooth_variance;
+    logic signed [27:0] determinant;
+    logic signed [27:0] gain_partial;
+    logic signed [27:0] coarse_partial;
+    logic signed [27:0] count_fourth;
+    logic        separable;
+    logic        step_zero;
     logic        lower;
     logic        direction;
     logic        direction_known;
@@ -79,8 +101,34 @@ module dtc_lms (
     // the step halves at each reversal from the coarse gear down to the fine one.
     assign rate = 18'd1 << shift;
     assign block_last = (16'd1 << block_log2) - 16'd1;
-    assign lower = !gain_sum[15];
-    assign decisive = 16'd1 << (block_log2 - 4'd2);
+
+    // Each sum is taken about its block mean, so a constant error, which the early trim
+    // removes, moves neither coefficient. Sums of long blocks are scaled to 31 cycles.
+    assign scale = block_log2 > 4'd5 ? block_log2 - 4'd5 : 4'd0;
+    assign count = 8'(block_last >> scale);
+    assign early_scaled = 8'($signed(early_sum) >>> scale);
+    assign regressor_scaled = 8'($signed(regressor_sum) >>> scale);
+    assign sawtooth_scaled = 8'($signed(sawtooth_sum) >>> scale);
+    assign gain_scaled = 8'($signed(gain_sum) >>> scale);
+    assign coarse_scaled = 8'($signed(coarse_sum) >>> scale);
+    assign cross_scaled = 8'($signed(cross_sum) >>> scale);
+    assign gain_covariance = 12'(count * gain_scaled) - 12'(early_scaled * regressor_scaled);
+    assign coarse_covariance = 12'(count * coarse_scaled) - 12'(early_scaled * sawtooth_scaled);
+    assign cross_covariance = 12'(count * cross_scaled) - 12'(regressor_scaled * sawtooth_scaled);
+    assign regressor_variance = 12'(count * count) - 12'(regressor_scaled * regressor_scaled);
+    assign sawtooth_variance = 12'(count * count) - 12'(sawtooth_scaled * sawtooth_scaled);
+
+    // The sawtooth follows q over few taps, so each coefficient moves on its partial
+    // correlation with the other regressor held, and the coarse step only where the two
+    // regressors are far enough apart to tell a gain error from a coarse step error.
+    assign determinant = 28'(regressor_variance * sawtooth_variance) - 28'(cross_covariance * cross_covariance);
+    assign gain_partial = 28'(gain_covariance * sawtooth_variance) - 28'(coarse_covariance * cross_covariance);
+    assign coarse_partial = 28'(coarse_covariance * regressor_variance) - 28'(gain_covariance * cross_covariance);
+    assign count_fourth = 28'(count * count) * 28'(count * count);
+    assign separable = coarse_learns && determinant <<< 2 >= count_fourth;
+
+    assign lower = separable ? gain_partial > 0 : gain_covariance > 0;
+    assign step_zero = separable ? gain_partial == 0 : gain_covariance == 0;
 
     // The coarse step learns only after two reversals of the gain, because a large gain error
     // or the loop's own settling leaks into the sawtooth's correlation. Each coarse step also
@@ -94,11 +142,11 @@ module dtc_lms (
 
     assign scaled_weight = weight * reciprocals[coarse_step];
     assign per_coarse = scaled_weight[33:16];
-    assign coarse_down = coarse_learns && $signed(coarse_sum) >= $signed(decisive) && coarse_step > COARSE_LOW;
-    assign coarse_up = coarse_learns && $signed(coarse_sum) <= -$signed(decisive) && coarse_step < COARSE_HIGH;
+    assign coarse_down = separable && coarse_partial <<< 2 >= determinant && coarse_step > COARSE_LOW;
+    assign coarse_up = separable && -(coarse_partial <<< 2) >= determinant && coarse_step < COARSE_HIGH;
 
     always_comb begin
-        if (gain_sum == 16'd0)
+        if (step_zero)
             stepped = {2'b00, weight};
         else if (lower)
             stepped = {2'b00, weight} - {2'b00, rate};
@@ -127,6 +175,10 @@ module dtc_lms (
             block_timer     <= 16'd0;
             gain_sum        <= 16'd0;
             coarse_sum      <= 16'd0;
+            early_sum       <= 16'd0;
+            regressor_sum   <= 16'd0;
+            sawtooth_sum    <= 16'd0;
+            cross_sum       <= 16'd0;
             direction       <= 1'b0;
             direction_known <= 1'b0;
             reversals       <= 4'd0;
@@ -152,15 +204,23 @@ module dtc_lms (
                 block_timer     <= 16'd0;
                 gain_sum        <= 16'd0;
                 coarse_sum      <= 16'd0;
+                early_sum       <= 16'd0;
+                regressor_sum   <= 16'd0;
+                sawtooth_sum    <= 16'd0;
+                cross_sum       <= 16'd0;
                 direction_known <= 1'b0;
                 reversals       <= 4'd0;
             end else begin
                 // a late feedback edge on a large q means too much gain, and on a large
                 // fine code too large a coarse step
                 if (block_timer == block_last) begin
-                    block_timer <= 16'd0;
-                    gain_sum    <= 16'd0;
-                    coarse_sum  <= 16'd0;
+                    block_timer   <= 16'd0;
+                    gain_sum      <= 16'd0;
+                    coarse_sum    <= 16'd0;
+                    early_sum     <= 16'd0;
+                    regressor_sum <= 16'd0;
+                    sawtooth_sum  <= 16'd0;
+                    cross_sum     <= 16'd0;
 
                     if (moved[19] || moved[18:0] <= {1'b0, GAIN_LOW})
                         weight <= GAIN_LOW;
@@ -174,7 +234,7 @@ module dtc_lms (
                     else if (coarse_up)
                         coarse_value <= coarse_value + 6'd1;
 
-                    if (gain_sum != 16'd0) begin
+                    if (!step_zero) begin
                         direction       <= lower;
                         direction_known <= 1'b1;
                         if (direction_known && direction != lower) begin
@@ -188,9 +248,13 @@ module dtc_lms (
                         end
                     end
                 end else begin
-                    block_timer <= block_timer + 16'd1;
-                    gain_sum    <= early == regressor ? gain_sum + 16'd1 : gain_sum - 16'd1;
-                    coarse_sum  <= early == sawtooth ? coarse_sum + 16'd1 : coarse_sum - 16'd1;
+                    block_timer   <= block_timer + 16'd1;
+                    gain_sum      <= early == regressor ? gain_sum + 16'd1 : gain_sum - 16'd1;
+                    coarse_sum    <= early == sawtooth ? coarse_sum + 16'd1 : coarse_sum - 16'd1;
+                    early_sum     <= early ? early_sum + 16'd1 : early_sum - 16'd1;
+                    regressor_sum <= regressor ? regressor_sum + 16'd1 : regressor_sum - 16'd1;
+                    sawtooth_sum  <= sawtooth ? sawtooth_sum + 16'd1 : sawtooth_sum - 16'd1;
+                    cross_sum     <= regressor == sawtooth ? cross_sum + 16'd1 : cross_sum - 16'd1;
                 end
 
                 if (fine_gear && reversals >= settle_reversals)
