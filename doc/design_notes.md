@@ -136,6 +136,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **No information from the dither just below an integer.** At 9 - 2^-16 a first dither of -1/4 never wraps, so q - D stayed near 1 and the gain walked from 336 to 617 with codes near 1009. Below an integer the dither now starts upward and the code adds a quarter period. The regressor is sign(q - D - 1/2) in every case.
 
+**LMS settled on a wrong split of gain and coarse step.** With plants that carry the measured local k_f, the cold start at ss on 6.4 ended at g 248 and C 30 against about 201 and 25, with the early trim at 11 against 6 and 7.55 ps rms, and 9 - 2^-16 at ff ended at 253 and 27 against about 454 and 49 with 9.71 ps. A channel that visits only a few residues leaves sign(q - 1/2) and the sawtooth unbalanced and nearly functions of each other, so the raw block sums carried the constant error, which is the trim's to remove, into both coefficients and could not tell a gain error from a coarse-step error. Each block now takes every correlation about its block mean, g and C step on their partial correlations, and C learns only where the two regressors' determinant is at least a quarter of the ideal. Every logic case passes at seeds 1 and 2, with the slowest lock at 23.2 us. The six multipliers of the block update raise yosys's synthesis time from 17 s to about 6 minutes.
+
 **k_f reads 5% low at 0.665 V.** The ladder taps are VDD/14 apart, which the logic takes as 100 mV. That is a third of a trim step (code 5 at ss). It is not mended.
 
 **LMS time-out before the code-limit rule.** With the reset values, 5000 cycles is shorter than the walk to a code limit plus 4096 informative cycles, so a railing gain ends as cause 4 rather than cause 3. The logic bench's code-limit case writes a longer time-out.
