@@ -38,6 +38,10 @@ STEPS = (3e-12, 2e-12, 1e-12)
 # hold to a fraction of a picosecond at a 3 ps largest step, and a 1e-16 C chgtol with trtol=1
 # gave steps under 1 ps all through the transistor loop, at three times the CPU
 OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
+# The settling deck keeps the start-up file's chgtol=1e-16 and trtol=1. With ngspice's own chgtol
+# its 3 ps run stalled at 57 ns at ff, and its step is held near 2.5 ps by the DTC's chain anyway.
+SETTLE_OPTIONS = "method=trap klu"
+SETTLE_STEPS = (20e-12, 3e-12, 1e-12)
 CODE_BITS = [f"c{bit}" for bit in range(9, -1, -1)]
 MODULUS_BITS = ["m3", "m2", "m1", "m0"]
 
@@ -127,7 +131,7 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
-def common_lines(corner, preset, edges, pfd_release, vctrl):
+def common_lines(corner, preset, edges, pfd_release, vctrl, options=OPTIONS):
     return f"""
 Vsupply VDD 0 {{vdd}}
 Vref ref_source 0 {reference_source(edges, corner.vdd)}
@@ -155,7 +159,7 @@ Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4
 Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
 * the filter at rest, so its integrating node sits at vctrl
 .ic v(vctrl)={vctrl:.6f} v(xfilter.integ)={vctrl:.6f}
-.options {OPTIONS}
+.options {options}
 """
 
 
@@ -186,12 +190,12 @@ LOCKED_VECTORS = (
 )
 
 
-def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=STEPS[0]):
+def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=SETTLE_STEPS[0]):
     image = compile_settle_logic(folder, preset)
     phase_lines = oscillator.oscillator_lines(preset.table, vctrl="vctrl", clock="iclk")
     digital = " ".join(n + "_digital" for n in ["div"] + CODE_BITS)
     analog = " ".join(n + "_logic" for n in ["div"] + CODE_BITS)
-    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl) + phase_lines + f"""
+    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl, SETTLE_OPTIONS) + phase_lines + f"""
 .model settle_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 .model settle_output dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=15p t_fall=15p
 .model settle_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=20p irreversible=1
@@ -307,6 +311,7 @@ def held_run(corner, preset, deck, name, vctrl, first_feedback):
     stop = HELD_STOP[first_feedback]
     raw, seconds = simulate_raw(
         corner, name, lambda step: deck(corner, preset, folder, edges, stop + 1e-9, stop, vctrl, step=step),
+        SETTLE_STEPS if deck is settling_deck else STEPS,
     )
     fb = edges_of(raw, "v(fb)", corner.vdd)
     ref = edges_of(raw, "v(ref)", corner.vdd)
@@ -331,6 +336,7 @@ def settling_run(corner, preset):
     raw, seconds = simulate_raw(
         corner, "settle",
         lambda s: settling_deck(corner, preset, folder, edges, first - 1e-9, stop, preset.vctrl, step=s),
+        SETTLE_STEPS,
     )
     ref = edges_of(raw, "v(ref)", corner.vdd)
     ref = ref[ref >= first][:SETTLING_CYCLES]
