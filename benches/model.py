@@ -154,7 +154,11 @@ def channel(corner, mid_window, ratio):
     target = ratio * REFERENCE_HZ
     band = choose_band(mid_window, target)
     table = operating_table(corner, mid_window, band)
-    vctrl, k_f = blocks.operating_point_from(table, target)
+    # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
+    # band's curve bends a slope taken across the window
+    vctrl, _ = blocks.operating_point_from(table, target)
+    local = blocks.refined_table(table, blocks.local_points(corner, band, vctrl), vctrl)
+    vctrl, k_f = blocks.operating_point_from(local, target)
     currents = spice.run_many([(blocks.pump_current, (corner, code, vctrl)) for code in blocks.ICP_CODES])
     code, icp = blocks.nearest_code(currents, blocks.icp_target(corner, k_f))
     return {
