@@ -102,6 +102,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). ngspice's default charge tolerance (chgtol, 1e-14 C) is 100 to 1000 times the charge on an ASAP7 node, so the truncation error never limited the step. The step grew to the deck's largest, a step across an edge failed Newton, and the retries failed at every shorter step down to 1e-23 s. The start-up file now sets chgtol=1e-16 and trtol=1, which keeps the error check active on femtofarad nodes. A kit inverter chain then runs at a 50 ps largest step within 0.005 ps of its 1 ps answer, and the DTC deck at 10 ps within 0.06 ps. A pytest case keeps a deck with the old defaults stalling, so that the cause stays on record.
 
+**Settling run stalled at ff.** With ngspice's own tolerances, which the loop decks had restored for speed, the settling run's 3 ps attempt stopped with "timestep too small" at 57 ns at ff and was retried at 2 ps. The settling deck now keeps the start-up file's chgtol=1e-16 under a 20 ps largest step, which costs about the same, since its step is held near 2.5 ps by the DTC's chain. The all-transistor deck keeps ngspice's own tolerances under a 3 ps step, because the tighter tolerance costs it three times the CPU.
+
 **Settling deck steps near 2.5 ps.** With long steps allowed, the settling deck still stepped at about 2.5 ps for three quarters of its points. No parasitic oscillation causes it. Each div edge, rising and falling, runs the DTC's fifteen-stage coarse chain to its last tap, which keeps one stage switching for about 0.9 ns at tt, twice a reference cycle. The pump, bias and filter nodes move by under 31 mV in between, where the step reaches 20 ps. In a deck with XSPICE devices ngspice also resets trtol to 1 unless xtrtol is set, so a deck's own trtol has no effect there.
 
 **A bare phase step settles too slowly for CI.** From a 120 ps phase step alone, the linear loop leaves the phase error above 10 ps for about 600 ns, through its two slow modes near the filter's zero, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step. The settling run now also presets vctrl and the filter's integrating node so that the start has no component in the two slow modes, which leaves the fast mode (about 7 MHz) to settle the error in tens of nanoseconds.
@@ -157,6 +159,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Zero crossing of the step response.** A 120 ps step at the plan's values crosses zero at 172 ns with a 16.7% undershoot. The 110 ns in the plan fits the 2.5 MHz crossover that review R1 replaced.
 
 **Model bench over its CPU budget.** Three binary band searches and five-point tables came to about 33 oscillator runs a corner. A search in period that shares mid-window points, and a three-point table that reuses the mid point, bring it to about 14. DTC codes now start from the rest listing, the MMD delay comes from one div period at a 6 ps step, and the ISF takes eight kicks on p1 instead of twelve (within 1% of the ring's white noise and 2% of its flicker at tt). The bench takes 9 to 13 core-minutes a corner, over the plan's 6.
+
+**Model and loop bench apart on k_f.** The model bench took k_f from a three-point table across the window, which read 0.47 per V at tt on band 4 where the loop bench's two runs 5 mV either side of vctrl read 0.76, so the model chose pump code 6 or 7 where the loop chose 3. The model bench now refines its table about vctrl the same way, and picks codes 3 to 6 over the corners and channels.
 
 **Cold starts fail on the pump's mismatch offset.** With the worst seed's offset the locked error lies outside the 50 ps lock window, lock detect never counts 256 cycles and cal_fail is raised. The same plant with a 3.5, 20 or 35 ps offset locks in 16.5 to 20.5 us. The bench prints no lock time at a corner where any cold start fails.
 
