@@ -124,7 +124,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Held run never ended.** With autostop, ngspice wrote its waves and then kept running beside the d_cosim Icarus image. Held runs go to a fixed stop time.
 
-**Start-up tolerances slowed the loop decks threefold.** With chgtol=1e-16 and trtol=1 the all-transistor deck took steps under 1 ps (83 CPU-s for each simulated ns) and the settling deck gained nothing. The loop decks state ngspice's own tolerances under a 3 ps cap, which a deck's .options line overrides.
+**Start-up tolerances slowed the loop decks threefold.** With chgtol=1e-16 and trtol=1 the all-transistor deck took steps under 1 ps (83 CPU-s for each simulated ns) and the settling deck gained nothing. The all-transistor deck states ngspice's own tolerances under a 3 ps cap, which a deck's .options line overrides.
 
 **Logic image not found in a folder with capitals.** In a clone whose path held capital letters the d_cosim tests read every logic output as 0. ngspice lowers the case of the netlist, so the absolute path of the Icarus image no longer named the file, and ngspice only warned. The decks now name the image relative to their run folder, and the bench script fails on "Unable to open input file" and on a co-simulator with mismatched port counts.
 
