@@ -247,8 +247,9 @@ says what covers each finding in CI today.
      - CI's CPU time would not fit a 2-core machine in 120 minutes.
      - serious
      - Budget each run in core-minutes and make benches cheaper.
-     - Partly. The vco and dtc benches fit their budgets, but the loop bench takes about 68
-       core-minutes a corner and the whole signoff run is over 180. .ci/run prints the CPU time.
+     - Partly. The vco and dtc benches fit their budgets, but the loop bench takes 75 to 90
+       core-minutes a corner, and the whole signoff run took 305 core-minutes in the clean-clone
+       run of commit 0b4c03f. .ci/run prints the CPU time.
    * - A6
      - The monitor's counting spread is under-budgeted with K = 4.
      - moderate

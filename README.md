@@ -4,9 +4,12 @@ daedal-quad is a fractional-N ring PLL on ASAP7 low-threshold FinFETs at 0.7 V. 
 250 MHz reference to quadrature clocks I, Q, IB and QB at 1.6 to 2.4 GHz for the PHY of a wide
 stacked-memory interface. A first-order accumulator dithers a multi-modulus divider between two
 moduli, and a digital-to-time converter (DTC) on the feedback edge cancels the resulting phase
-ramp, so the phase detector sees a clean edge at every fractional ratio from 6.4 to 9.6. The DTC's
-gain is held in a register that an LMS loop will learn; in this release it is preset from the
-DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not yet built.
+ramp, so the phase detector sees a clean edge at every fractional ratio from 6.4 to 9.6. The
+logic calibrates the loop from reset: it searches the oscillator band, measures the oscillator's
+gain and trims the pump current to it, closes the loop, learns the DTC's gain and coarse step by
+LMS and detects lock. A phase-domain model, fed by block simulations at each corner, predicts
+bandwidth, phase margin, jitter, spurs and lock time. A stochastic monitor of duty and I/Q skew is
+planned and not yet built.
 
 ```
  ref 250 MHz ──► PFD ──up/dn──► CP ──► loop filter ──vctrl──► VCO 3.2-4.8 GHz ─ck/ckb─► DIV2 ──► I Q IB QB ──► BUF ──► PHY (4 x 50 fF)
@@ -14,42 +17,86 @@ DTC's own bench. A stochastic monitor of duty and I/Q skew is planned and not ye
                   │                                                                   ▼
                   └──── fb ◄── DTC ◄── div ◄── MMD (2/3 x 3, moduli 6-10) ◄── I
                           │     ▲ code[9:0]      ▲ modulus[3:0], registered on div
-                          └─last┴──── frac_accum (clocked by last) ──┘
+                          └─last┴──── pll_logic: accumulator and LMS on last; sequencer, band search, trim, lock detect, registers on ref
 ```
 
 ## Results
 
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
-layout extracted). Each was printed by the bench named in the last column in the `signoff run`
-that `.ci/run` made on clean clones of commits e6db944 and 098c1d4 with an empty HOME. Both ended
-SIGNOFF OPEN with identical figures. The loop bench names its two runs, described under "Closed-loop runs". The loop power row
-is judged at tt only, so signoff records no ss or ff value for it.
+layout extracted) or from the model fed by schematic block runs at the same corner, as the table
+says. The vco, dtc, loop and logic figures were printed by the `signoff run` that `.ci/run` made
+on a clean clone of commit 0b4c03f with an empty HOME (run A below). The model bench's figures
+come from `python -m benches model` at each corner on commit 80c4364 (run B), which changed only
+how the model bench takes k_f; run A's model figures, taken with the older k_f, are in the
+datasheet. The loop power row is judged at tt only.
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | vco bench, all 32 bands at both window ends |
-| Highest I/Q output in the window (GHz) | 3.310 | 2.644 | 3.714 | at least 2.4 | output_high | met | vco bench |
-| Smallest adjacent band overlap (%) | 53.9 | 32.0 | 71.6 | at least 25 | band_overlap | met | vco bench |
-| DTC range, code 0 to 1023 (ps) | 1005 | 1377 | 796 | at least 700 | dtc_range | met | dtc bench |
-| DTC range, wire loads doubled (ps) | 1087 | 1494 | 855 | at least 700 | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | dtc bench, hazard transient |
-| Starting phase error (ps) | 120.0 | 119.8 | 119.4 | at least 50 | lock_start | met | loop bench, settling run |
-| Phase error, last ten reference cycles (ps) | 2.49 | 6.04 | 4.90 | at most 20 | lock_typical, lock_corners | met | loop bench, settling run |
-| I cycles over ten reference cycles less 96 | 0 | 0 | 0 | at most 0 | lock_count | met | loop bench, locked run |
-| Sign of the net pump charge against a 40 ps lag | 1 | 1 | 1 | at least 1 | lock_correction | met | loop bench, locked run |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.23 |  |  | at most 32 (tt) | loop_power | met | loop bench, locked run |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | A, vco bench, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | A, vco bench, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | A, vco bench, schematic |
+| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | A, vco bench, schematic |
+| DTC range, code 0 to 1023 (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | dtc_range | met | A, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | dtc_range_wire2x | met | A, dtc bench at cwire 0.3 fF, schematic |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | A, dtc bench, schematic |
+| Starting phase error (ps) | 71.8 | 72.6 | 71.1 | at least 50 | lock_start | met | A, loop bench, settling run, schematic |
+| Phase error, last ten of 50 reference cycles (ps) | 5.09 | 7.24 | 8.67 | at most 20 | lock_typical, lock_corners | met | A, loop bench, settling run, schematic |
+| Model against transistors over the step (% of the step) | 2.99 | 4.63 | 4.26 | at most 20 | model_agreement | met | A, loop bench, settling run against the model from the same start |
+| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | A, loop bench, locked run, schematic |
+| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | A, loop bench, locked run, schematic |
+| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | A, loop bench, locked run, schematic |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.24 | | | at most 32 (tt) | loop_power | met | A, loop bench, locked run, schematic |
+| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.35, 2.44, 2.38 | 2.56, 2.45, 2.49 | 2.55, 2.60, 2.45 | 1.625 to 3.375 | bandwidth | met | B, model bench, model |
+| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.8, 64.9, 64.8 | 65.0, 65.1, 65.1 | 61.6, 61.8, 61.0 | at least 50 | phase_margin | met | B, model bench, model |
+| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.19 | 1.40 | 1.01 | at most 5, stretch 4 | jitter, jitter_stretch | met | B, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
+| Worst fractional spur after LMS (dBc) | -46.5 | -41.8 | -49.9 | stretch, at most -35 | spur_stretch | met | B, model bench, model |
+| Reset to lock with LMS converged (us) | not printed | not printed | not printed | at most 40 | lock_time | pending | A and B, model bench: cold starts raised cal_fail at every corner |
+| Logic bench failures, cases | 0, 22 | | | 0, at least 6 | logic_bench, logic_cases | met | A, logic bench, RTL in Icarus around the model's plant |
+| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | A, Icarus reset test |
 
-The I/Q spacing, duty, bandwidth, phase margin, lock time, jitter, monitor skew, model agreement,
-logic and flow rows are not built yet and stand in signoff/pending with their reasons, as do the
-monitor front end and the four planned faults. CI prints that list. The loop power is the supply
-of every analog block of the loop at 2.4 GHz, including the four buffers into 50 fF. The logic
-runs in d_cosim and draws no power in the deck, so its 0.4 mW budget is not included.
+The divider, wire-study and monitor rows, the lock time and the logic's flow rows stand in
+signoff/pending with their reasons, as do the monitor front end, the planted circuit and layout
+faults, and two review cases; CI prints that list. The logic bench and its reset test are RTL runs,
+which no corner bears on. The loop power is the supply of every analog block of the loop at 2.4
+GHz, including the four buffers into 50 fF. The logic runs in d_cosim and draws no power in the
+deck, so its 0.4 mW budget is not included.
+
+Two faults are planted by patches in tests/faults/, and run A caught both: the LMS's update sign
+reversed (the logic bench counted 73 failed checks) and the loop filter's C2 written as 45 pF (the
+model bench's phase margin fell to 27.3 to 30.0 degrees at every corner and channel).
+
+## Closed-loop runs
+
+The loop bench (`python -m benches loop`) works at channel 9.6 (2.4 GHz) from presets that it
+measures itself at the corner (benches/blocks.py): it searches the band at mid-window on the
+transistor VCO, measures the local k_f from two oscillator runs 5 mV either side of the operating
+point, measures all eight pump currents there and picks the code whose crossover is nearest 1.7
+MHz, reads the DTC's fine and coarse steps from three static codes and the MMD's clock-to-div
+delay, and takes the pump's static offset from two short comparisons. It then makes two runs side
+by side, each of which names the figures it gives.
+
+| Run | What is on transistors | Start | Figures |
+|---|---|---|---|
+| settling | PFD, CP, bias, filter, DTC and every logic buffer; the accumulator and a behavioural MMD in one Icarus image through d_cosim; a behavioural oscillator (XSPICE d_osc) with the band's tuning table | the filter at its locked state and only the reference moved by 70 ps, 50 reference cycles | start_error_ps, phase_error_ps (last ten cycles), step_error_pct against the model's step response from the same state with the same corner's measured parameters |
+| locked | every analog block of the loop, the four buffers into 50 fF, the MMD's clock dummies and the monitor stubs; the accumulator through d_cosim | in lock with feedback 40 ps behind the reference at the PFD pins, vctrl set from a run of the same deck with the phase detector held in reset; the reference jumps after five cycles so that the lag becomes a 40 ps lead | count_error and divider_miscounts against the moduli sent, correction_sign (lag and lead each within 25% of I_cp times the error sum), power_mw, the drift before the first comparison |
+
+Both runs are preceded by a run with the phase detector held in reset, which gives the feedback
+edge and the reference path's delay, so the reference is placed against the PFD's own pins. The
+settling deck keeps the start-up file's charge tolerance under a 20 ps largest step, and the
+all-transistor deck ngspice's own tolerances under a 3 ps step, which it needs for speed. Both
+decks retry a stalled step shorter.
+
+The full transistor loop (`make full-loop`, benches/full_loop.py) was timed once at tt in an
+earlier release: 148.5 ns of simulated time took 48 minutes of wall time. That is over the 30
+minutes that CI allows a corner, so CI uses the two runs above, as the specification allows. The
+settling and locked decks still run the accumulator alone through d_cosim, not the product's top
+pll_logic, whose bench wrappers are built but not yet wired in.
 
 ## Getting started
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog, make and Python 3.11 with venv. The ASAP7 kit is read from
-`$PDK_ROOT/asap7`. Two commands do everything on a fresh machine:
+XSPICE and d_cosim, Icarus Verilog, yosys, make and Python 3.11 with venv. The ASAP7 kit is read
+from `$PDK_ROOT/asap7`. Two commands do everything on a fresh machine:
 
 ```
 make signoff    # creates the Python environment, then runs signoff run signoff/daedal_quad.toml
@@ -58,53 +105,37 @@ make test       # creates the Python environment, then runs the pytest suite
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every
 failing item is on the pending list, which is the state of this release. `make sim BENCH=loop
-CORNER=tt` runs one bench at one corner while designing.
+CORNER=tt` runs one bench at one corner while designing. Outside CI, `make crossings` runs the
+pump, oscillator and DTC checks at the crossings of the specification's ranges, `make
+dtc-linearity` the DTC's 80-code sweep, `make logic` the logic bench, and `make plots` redraws the
+plots.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
-| rtl/ | synthesisable SystemVerilog |
-| benches/ | the bench script (`python -m benches vco\|dtc\|loop`), measurements, d_cosim glue, quick design checks |
+| rtl/ | synthesisable SystemVerilog, one module a file, under pll_logic |
+| model/ | the phase-domain model: linear loop, event-driven loop and plant, spurs, noise |
+| benches/ | the bench script (`python -m benches vco\|dtc\|loop\|model\|logic`), shared block runs (blocks.py), measurements, d_cosim glue, crossings, plots |
 | benches/behavioural/ | behavioural oscillator and MMD, used only by the loop's settling run |
-| tests/ | pytest and cocotb tests; tests/cases/ holds inputs written by the project |
+| tests/ | pytest and cocotb tests; tests/logic/ holds the logic bench, tests/cases/ inputs written by the project, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-
-## Closed-loop runs
-
-The loop bench (`python -m benches loop`) works at channel 9.6 (2.4 GHz) from presets that it
-measures itself at the corner: it searches the band at mid-window on the transistor VCO, takes a
-five-point tuning table of that band, sets vctrl for 2.4 GHz and the I_cp trim for a 1.7 MHz
-crossover from the measured k_f, reads the DTC's fine and coarse steps from three static codes
-for the accumulator's gain and coarse step, and measures the MMD's clock-to-div delay. It then
-makes two runs side by side, each of which names the figures it gives.
-
-| Run | What is on transistors | Start | Figures |
-|---|---|---|---|
-| settling | PFD, CP, bias, filter, DTC and every logic buffer; the accumulator and a behavioural MMD in one Icarus image through d_cosim; a behavioural oscillator (XSPICE d_osc) with the band's tuning table | feedback 120 ps behind the reference, vctrl and the filter's integrating node preset so that only the loop's fast mode is excited | start_error_ps, phase_error_ps |
-| locked | every analog block of the loop, the four buffers into 50 fF, the MMD's clock dummies and the monitor stubs; the accumulator through d_cosim | in lock, feedback 40 ps behind the reference at the PFD pins | count_error, correction_sign, power_mw |
-
-A bare 120 ps phase step takes about 600 ns to settle below 10 ps through the filter's two slow
-modes, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step at the 3 ps largest step
-that ASAP7 decks need, so the settling run starts with the slow modes cancelled. The state is
-found from the linear loop at the corner's measured k_f and I_cp, evolved back over the time
-the phase detector is held in reset. Both runs are first made once with the phase detector held
-in reset, which gives the feedback edge times and the reference path's delay, so the reference
-can be placed against them. The phase detector compares at its own ref and fb pins.
-
-The full transistor loop (`make full-loop`, benches/full_loop.py) was timed once at tt: the
-locked run's deck with the settling run's start and 36 reference cycles. An earlier version of
-its start calculation did not yet allow for the phase drift before the first comparison, so it
-started at 71 ps instead of 120 ps. Its 148.5 ns of simulated time took 48 minutes of wall time,
-52 minutes with its reset pre-run, on the 8-core machine shared with other runs, and its last ten
-reference cycles showed at most 9.7 ps. That is over the 30 minutes that CI allows a corner, so
-CI uses the two runs above.
 
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending. On this 8-core machine the whole of it took 2486 s on a
-clean clone of commit e6db944 and 2259 s (38 minutes) on one of commit 098c1d4. The loop bench at
-three corners side by side is the longest part. CI's limit is two hours.
+signoff/, prints the signoff run's CPU time and wall time, and prints signoff/pending. On this
+8-core machine the clean-clone run of commit 0b4c03f (run A) took 3668 s of wall time in all. Its
+signoff run took 3584 s of wall time and 305.3 core-minutes of CPU, ended SIGNOFF OPEN with every
+failing item on the pending list, and caught both planted faults.
+
+The plan's CI budget is 180 core-minutes, so that a 2-core machine finishes within CI's two
+hours, and this release misses it. The vco bench takes 2.3 to 3.1 and the dtc bench 1.1 to 2
+core-minutes a corner, the model bench 11 to 15, and the loop bench 75 to 90. The settling run
+takes 39 to 45 of those, because the DTC's coarse chain switches for about 0.9 ns twice a
+reference cycle and holds ngspice's step near 2.5 ps. The all-transistor locked run costs about
+80 ms a time step. The planted loop filter fault reruns the model bench at every corner. A clean clone under
+`taskset -c 0,1` was not run, since the signoff run alone would take about two and a half hours
+on two cores.

@@ -2,40 +2,107 @@
 
 daedal-quad is a fractional-N charge-pump PLL with a ring oscillator on ASAP7 low-threshold
 devices at 0.7 V. From a 250 MHz reference it makes quadrature clocks I, Q, IB and QB at 1.6 to
-2.4 GHz (ratios 6.4 to 9.6) for a memory PHY. The divider's modulus is dithered by a first-order
-accumulator, and a DTC on the feedback edge delays each edge by the accumulator's residue times
-one I period, so the phase detector sees no fractional ramp. This release is a first cut: every
-analog block of the loop is on transistors and the loop locks at typical with the accumulator
-running, while the calibration logic, the monitor and the phase-domain model are still to come.
+2.4 GHz (ratios 6.4 to 9.6) for a memory PHY. A first-order accumulator dithers the divider's
+modulus, and a DTC on the feedback edge delays each edge by the accumulator's residue times one I
+period, so the phase detector sees no fractional ramp. The logic calibrates the loop from reset
+and learns the DTC's gain by LMS. Every analog block is on transistors, and a phase-domain model
+fed by block simulations at each corner gives the loop's bandwidth, margin, jitter, spurs and
+lock time. The stochastic monitor of duty and I/Q skew is not yet built.
 
 ## Operation
 
 The reference enters through a 50 Ohm source into two inverters and clocks a tri-state PFD built
-from two kit flip-flops with a delayed NAND reset. The PFD drives a current-steering charge pump
-whose dummy branch is held at vctrl by a unity-gain amplifier, and the pump feeds a second-order
-passive filter. The VCO is a four-stage pseudo-differential ring with five bits of switched
-capacitor bands on all eight ring nodes and light current starving from vctrl. A master-slave
-divide-by-2 gives the four phases, each of which drives a three-stage buffer into the PHY's 50 fF.
-I also clocks the MMD, an extended-range chain of three 2/3 cells whose modulus is registered on
-its own output. The MMD's output div passes through the DTC to become fb.
+from two kit flip-flops whose reset passes through a pmos-loaded delay stage (40 to 60 ps at every
+corner and crossing). The PFD drives a current-steering charge pump whose dummy branch is held at
+vctrl by a unity-gain amplifier, and the pump feeds a second-order passive filter. The VCO is a
+four-stage pseudo-differential ring with five bits of switched-capacitor bands on all eight ring
+nodes and light current starving from vctrl. A master-slave divide-by-2 gives the four phases,
+each of which drives a three-stage buffer into the PHY's 50 fF. I also clocks the MMD, an
+extended-range chain of three 2/3 cells whose modulus is registered on its own output, and Q, IB
+and QB each drive a copy of its clock input. The MMD's output div passes through the DTC to become
+fb.
 
-The accumulator (frac_accum) is clocked by the DTC's last output, the feedback edge taken after
-the final tap of the DTC's coarse chain. On each edge it loads the DTC code for the residue it
-holds, then adds the fraction, and its carry sets the next modulus. The MMD registers that modulus
-at its next output edge, so the DTC code at every feedback edge comes from the same update whose
-carry set the modulus of the cycle that edge ends. Because the code only changes after the edge
-has reached the last tap and while div is still high, every tap holds the same level when the
-mux changes, and the DTC cannot put out a second edge.
+The accumulator and the LMS are clocked by the DTC's last output, the feedback edge taken after
+the final tap of the DTC's coarse chain. On each edge the accumulator loads the DTC code for the
+residue it holds, then adds the fraction, and its carry sets the next modulus. The MMD registers
+that modulus at its next output edge, so the code at every feedback edge comes from the same update
+whose carry set the modulus of the cycle that edge ends. The code only changes while every tap
+holds one level, so the DTC cannot put out a second edge.
 
 | Loop parameter | Value |
 |---|---|
 | Reference | 250 MHz |
 | Ratio | 6.4 to 9.6 (moduli 6 to 10, 16-bit fraction) |
-| I_cp | 16 uA x 1.155^code, code 0 to 7 |
+| I_cp | 8.73 uA x 1.155^code at 0.7 V and nominal R, code 0 to 7, scaled by VDD/0.7 over the resistor spread |
 | R, C1, C2 | 4 kOhm, 90 pF, 4.5 pF |
 | Control window | 0.2 V to VDD - 0.2 V |
 | Crossover, set by the I_cp trim from the measured k_f | 1.7 MHz |
 | PFD reset pulse | 40 to 60 ps |
+| Lock window (in_window) | about 50 ps |
+
+## Start-up sequence
+
+After reset the logic idles until the run bit is written. A cold start then steps through the
+states below, each guarded by its own time-out, and raises cal_fail with a cause code when one
+expires. Loss of lock (4 misses in 16 cycles) restarts from the band search. The times are those of
+the logic bench's cold starts around the plant at each corner (model).
+
+| Step | What the logic does | Time |
+|---|---|---|
+| bias settle | bias_en high, 125 reference cycles | 0.5 us |
+| band search | vctrl forced to mid-window, five binary steps of 128-cycle div counts, then the other neighbour; a band is kept only if the vctrl that reaches the channel lies in the window | about 4 us |
+| pump trim | two 512-cycle counts at mid -50 mV and +50 mV give k_f, and the code follows clamp(round(c0 + log_1.155(k0 / k_f))) | about 4.5 us |
+| acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.5 us |
+| LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim | 2.6 to 10.8 us |
+| lock detect | 256 consecutive cycles in the window | 1 us |
+| total | from the run bit to lock | 14 to 25 us against 40 us |
+
+A preset start (control bit 1 with run) skips the bias settle, band search and trim, drives the
+band and pump code from their preset registers, and closes the loop at once with the accumulator
+running and LMS training from its presets. It serves bring-up and the closed-loop benches.
+
+| cal_fail cause | Meaning |
+|---|---|
+| 1 | no band reaches the channel |
+| 2 | no acquisition within the acquire time-out on either neighbour band |
+| 3 | LMS at a code limit for 4096 informative cycles |
+| 4 | LMS not settled within its time-out |
+| 5 | no lock within the lock time-out after LMS settled |
+
+## Register map
+
+The register port (addr[4:0], wdata[15:0], we, rdata[15:0]) is clocked by ref. Timers count
+reference cycles. Write the channel while run is 0.
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | control | [0] run, [1] hold presets | 0 | run starts a cold start, or a preset start with hold; 0 returns to idle and clears cal_fail |
+| 1 | channel | [3:0] | 8 | integer part of the ratio |
+| 2 | fraction | [15:0] | 0 | fraction in 2^-16 |
+| 3 | gain preset | [9:0] | 336 | DTC gain in fine codes a period |
+| 4 | coarse-step preset | [5:0] | 33 | coarse step in fine codes |
+| 5 | pump preset | [2:0] | 4 | pump code until the trim |
+| 6 | early-trim preset | [4:0] | 16 | early-flop trim at start |
+| 7 | icp_c0 | [2:0] | 3 | c0 of the pump trim relation |
+| 8 | icp_k0 | [15:0] | 3213 | k0 of the relation in 1/V with 12 fractional bits (0.7845) |
+| 9 | half window | [7:0] | 130 | allowed vctrl offset from mid-window, in mV |
+| 10 | bias time | [15:0] | 125 | bias settle |
+| 11 | acquire time | [15:0] | 2000 | acquisition time-out for each band |
+| 12 | LMS time | [15:0] | 5000 | LMS time-out |
+| 13 | lock time | [15:0] | 1000 | lock time-out after LMS settles |
+| 14 | LMS rates | [3:0] coarse shift, [7:4] fine shift | 11, 4 | gain step a block is 2^shift/256 codes |
+| 15 | LMS gear | [3:0] settle reversals, [7:4] block log2 | 4, 5 | reversals at the fine step before settled, 32-cycle blocks |
+| 16 | settle time | [15:0] | 256 | wait after acquisition before LMS |
+| 17 | band preset | [4:0] | 16 | band for a preset start |
+| 24 | status (read) | [3:0] state, [4] lock, [5] cal_fail, [8:6] cause, [9] fine gear, [10] LMS settled | | |
+| 25 | band status (read) | [4:0] band, [10:8] pump code | | |
+| 26 | gain status (read) | [9:0] gain | | passes two flops from the last domain and can be torn while LMS moves it |
+| 27 | coarse status (read) | [5:0] coarse step, [12:8] early trim | | |
+| 28, 29 | k_f counts (read) | [11:0] | | counts over 512 cycles at mid -50 mV and +50 mV |
+
+The pump trim relation's reset values match the pump's design relation
+code = round(3.5 + log_1.155(0.730 / k_f)). The logic reads k_f over taps that are VDD/14 apart
+and takes them as 100 mV, so at 0.665 V it reads k_f 5% low, a third of a trim step.
 
 ## Blocks and ports
 
@@ -44,87 +111,153 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 
 | Block | Ports besides VDD VSS | Notes |
 |---|---|---|
-| bias | en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi | constant-gm core; ibp_cp sources vmid / (17.5 kOhm x rscale), 20 uA at tt; vmid = VDD/2, vlo and vhi about 48 mV either side |
-| pfd | ref fb rst_n up dn early in_window | two DFFASRHQNx1 with a delayed NAND reset; early samples ref at fb; in_window is 1 after a comparison under about 50 ps |
+| bias | en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi | constant-gm core; ibp_cp sources vmid / (17.5 kOhm x rscale), 20 uA at tt; vmid = VDD/2, vlo and vhi about VDD/14 either side |
+| pfd | ref fb rst_n up dn early in_window | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref at fb; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi | force 01, 10, 11 tie vctrl to vlo, vmid, vhi with the pump off |
 | loop_filter | vctrl | C2 on vctrl, R to the internal node integ, C1 on integ |
 | vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
-| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising; div high for N - 2 - m0 clocks |
+| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
 | dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; last is the edge after the final coarse tap |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
 | monitor_stub | in | two off monitor mux legs on each phase, standing in for the monitor front end |
 
-| Logic | Clock | Function |
+The logic is one top, pll_logic, in rtl/.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference after the pad |
+| div | in | 1 | MMD output, clocks the band counter |
+| last | in | 1 | DTC last output, clocks the accumulator and LMS |
+| rst_n | in | 1 | asynchronous reset |
+| early, in_window | in | 1, 1 | from the PFD; early is read at last, in_window is synchronised to ref |
+| addr, wdata, we, rdata | in, in, in, out | 5, 16, 1, 16 | register port |
+| bias_en | out | 1 | bias enable |
+| band | out | 5 | VCO band |
+| icp | out | 3 | pump trim code |
+| force_mode | out | 2 | 0 off, 1 lo, 2 mid, 3 hi |
+| modulus | out | 4 | MMD modulus, from the accumulator on last |
+| code | out | 10 | DTC code, from the accumulator on last |
+| early_trim | out | 5 | early-flop delay trim; the PFD has no trim input yet |
+| lock, cal_fail | out | 1, 1 | lock flag and calibration failure |
+
+| Module | Clock | Function |
 |---|---|---|
-| frac_accum | dtc last | 16-bit first-order accumulator, modulus, and DTC code from a preset gain and coarse step |
+| regs | ref | register port and status |
+| sequencer | ref | the start-up steps, time-outs and cal_fail causes |
+| band_search | div, ref | counter clocked by div in a window synchronised from ref, read after a synchronised done |
+| icp_trim | ref | pump code from the two k_f counts |
+| frac_accum | last | 16-bit accumulator, modulus, code from q - D with the near-integer dither of +-1/4 |
+| dtc_lms | last | gain, coarse step and early trim on block covariances, gear-shifted |
+| lock_detect | ref | lock after 256 in-window cycles, loss after 4 misses in 16 |
+| synchroniser | any | two-flop synchroniser |
 
-## Parts not yet built
-
-The sequencer, band search, LMS, lock detection, register block and monitor are not built. Two
-rules from the second review of the plan bind them.
-
-The early flop that LMS reads has its own threshold, which can sit about 15 ps from the phase
-that the pump locks to. Sign-sign LMS would then settle at a gain about 9% off on 9.6. The early
-flop gets a trimmable delay ahead of it, set until early averages zero before and during LMS, and
-the model's LMS carries the measured flop and pump offsets.
-
-The monitor's overlap count of I and QB ends at QB falling, so a duty error on QB reads as I/Q
-skew that offset capture cannot remove. The I-to-Q delay is computed as count(I, VDD) minus
-count(I, Q), averaged over the two flop assignments, which measures I rising to Q rising. The
-model gives each of the four phases its own edge errors.
+The closed-loop decks still run the accumulator alone through d_cosim (benches/loop_logic.sv).
+Bench wrappers that run pll_logic in a preset start (benches/loop_top.sv and
+benches/behavioural/settle_top.sv) are built and checked in Icarus, but the decks do not use them
+yet.
 
 ## Results
 
-The sign-off rows, from the `signoff run` that `.ci/run` made on clean clones of commits e6db944
-and 098c1d4 (identical figures), at each corner on the schematic (no layout is drawn):
+Run A is the `signoff run` that `.ci/run` made on a clean clone of commit 0b4c03f with an empty
+HOME. Run B is `python -m benches model` at each corner on commit 80c4364, which changed only how
+the model bench takes k_f (two runs 5 mV either side of the operating point, as the loop bench
+does, in place of a slope across the window). Schematic figures come from ngspice on the
+hand-written netlists; model figures come from the phase-domain model fed by schematic block runs
+at the same corner. No layout is drawn.
 
-| Figure | tt | ss | ff | Limit | Row | Status | Run |
-|---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | vco bench, all 32 bands at both window ends |
-| Highest I/Q output in the window (GHz) | 3.310 | 2.644 | 3.714 | at least 2.4 | output_high | met | vco bench |
-| Smallest adjacent band overlap (%) | 53.9 | 32.0 | 71.6 | at least 25 | band_overlap | met | vco bench |
-| DTC range, code 0 to 1023 (ps) | 1005 | 1377 | 796 | at least 700 | dtc_range | met | dtc bench |
-| DTC range, wire loads doubled (ps) | 1087 | 1494 | 855 | at least 700 | dtc_range_wire2x | met | dtc bench at cwire 0.3 fF |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | dtc bench, hazard transient |
-| Starting phase error (ps) | 120.0 | 119.8 | 119.4 | at least 50 | lock_start | met | loop bench, settling run |
-| Phase error, last ten reference cycles (ps) | 2.49 | 6.04 | 4.90 | at most 20 | lock_typical, lock_corners | met | loop bench, settling run |
-| I cycles over ten reference cycles less 96 | 0 | 0 | 0 | at most 0 | lock_count | met | loop bench, locked run |
-| Sign of the net pump charge against a 40 ps lag | 1 | 1 | 1 | at least 1 | lock_correction | met | loop bench, locked run |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.23 |  |  | at most 32 (tt) | loop_power | met | loop bench, locked run |
+| Figure | tt | ss | ff | Limit | Smallest margin | Run |
+|---|---|---|---|---|---|---|
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | A, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | A, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | A, schematic |
+| DTC range (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | 96 (ff) | A, schematic |
+| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | 155 (ff) | A, schematic |
+| Starting phase error (ps) | 71.8 | 72.6 | 71.1 | at least 50 | 21.1 (ff) | A, settling run, schematic |
+| Phase error, last ten of 50 cycles (ps) | 5.09 | 7.24 | 8.67 | at most 20 | 11.3 (ff) | A, settling run, schematic |
+| Model against transistors (% of the step) | 2.99 | 4.63 | 4.26 | at most 20 | 15.4 (ss) | A, settling run against the model |
+| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | A, locked run, schematic |
+| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | A, locked run, schematic |
+| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | A, locked run, schematic |
+| Lag charge, measured and expected (fC) | 2.62, 2.58 | 2.38, 2.26 | 3.68, 3.47 | within 25% | 18.9 points (ff) | A, locked run, schematic |
+| Lead charge, measured and expected (fC) | -2.89, -2.95 | -2.76, -2.82 | -3.88, -3.84 | within 25% | 22.6 points (ss) | A, locked run, schematic |
+| Drift before the first comparison (ps a cycle) | 0.052 | 0.041 | 0.017 | under 0.5 | 0.45 (tt) | A, locked run, schematic |
+| Loop power at 2.4 GHz (mW) | 8.24 | 5.14 | 12.43 | at most 32 at tt | 23.8 (tt) | A, locked run, schematic |
+| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.35, 2.44, 2.38 | 2.56, 2.45, 2.49 | 2.55, 2.60, 2.45 | 1.625 to 3.375 | 0.73 (tt, 6.4) | B, model |
+| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.8, 64.9, 64.8 | 65.0, 65.1, 65.1 | 61.6, 61.8, 61.0 | at least 50 | 11.0 (ff, 9.6) | B, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.19 | 1.40 | 1.01 | at most 5 | 3.6 (ss) | B, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.5 | -41.8 | -49.9 | stretch, at most -35 | 6.8 (ss) | B, model |
+| Lock time (us) | none | none | none | at most 40 | unmet | A and B, model |
 
-Block figures from the design checks, nominal (no mismatch), on the schematic. These runs are
-not part of CI and gate nothing. Each names its script.
+Run A's model bench, with k_f from a slope across the window (0.47, 0.52 and 0.42 to 0.44 per V
+at tt, ss and ff on 9.6 against 0.78, 0.65 and 0.72 locally), chose pump codes 6 and 7 and gave
+bandwidths of 2.26 to 2.62 MHz, phase margins of 61.4 to 65.3 degrees and jitter of 0.93, 1.31
+and 0.77 ps.
 
-| Figure | tt | ss | ff | Run |
+The lock time is unmet. In the model bench's cold starts the pump's static offset is that of the
+worst of three mismatch seeds (54, 58 and 51 ps at tt, ss and ff), beyond the 50 ps lock window,
+so lock detect never counts its 256 cycles and the logic raises cal_fail. The logic bench, whose
+plants carry a 2 ps offset, locks every cold start in 14 to 23 us.
+
+| Jitter by source at 2.4 GHz, 10 kHz to 100 MHz (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| VCO | 0.62 | 0.90 | 0.48 |
+| charge pump | 0.23 | 0.26 | 0.22 |
+| filter resistor | 0.97 | 0.97 | 0.78 |
+| reference path | 0.007 | 0.009 | 0.006 |
+| DTC noise | 0.15 | 0.22 | 0.11 |
+| DTC residue after LMS (deterministic, from the spur model) | 0.12 | 0.27 | 0.36 |
+| total | 1.19 | 1.40 | 1.01 |
+
+The jitter figures are estimates from .noise at the ring's bias points and the impulse
+sensitivity from eight charge kicks on one ring node in one transient, with BSIM-CMG default noise
+parameters, since the kit's model cards carry none (run B). The divide-by-2, MMD and output
+buffers are not in the estimate, and the DTC's mux pass gates are left out.
+
+| Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| VCO power at 4.8 GHz (mW) | 7.7 | | | benches/vco.py frequency, band 4, vctrl 0.35 V |
-| k_f over the 32 bands (1/V) | 0.469 to 0.475 | 0.500 to 0.510 | 0.430 to 0.434 | vco bench, band ends |
-| DTC fine step (ps) | 1.81 | 3.11 | 1.11 | dtc bench |
-| DTC coarse step (ps) | 59.4 | 78.8 | 48.4 | dtc bench |
-| DTC INL, coarse and fine (ps) | 0.34, 0.18 | 0.43, 0.25 | 0.29, 0.14 | dtc bench |
-| DTC power at 250 MHz, code 1023 (uW) | 72.5 | 76.1 | 76.8 | dtc bench |
-| I/Q spacing error at 2.4 GHz, nominal (ps) | 0.0006 | 0.002 | 0.0008 | benches/div2_check.py |
-| Buffered duty at 2.4 GHz, nominal (%) | 49.99 | 49.49 | 50.15 | benches/div2_check.py |
-| Power of div2 and of the four buffers (mW) | 0.014, 0.27 | 0.012, 0.29 | 0.017, 0.26 | benches/div2_check.py |
-| MMD clock to div rise (ps) | 36.6 | 48.4 | 29.4 | benches/mmd_check.py |
-| MMD power at 2.4 GHz (uW) | 11.4 | 10.0 | 13.8 | benches/mmd_check.py |
-| PFD reset pulse (ps) | 52.8 to 56.5 | 48.5 to 51.8 | 41.2 to 44.7 | benches/pump.py pfd_check |
-| I_cp at code 0, 3, 7 and vctrl 0.35 V (uA) | 16.4, 24.9, 44.6 | 13.0, 19.8, 35.2 | 21.6, 32.9, 58.8 | benches/pump.py cp_currents |
-| Worst up/dn mismatch over the window (%) | 0.42 | 1.51 | 0.40 | benches/pump.py cp_currents |
-| Static PFD and CP offset at zero error (ps) | -6.2 | -7.9 | -5.6 | benches/pump.py pfd_check |
-| PFD, CP and bias power (uW) | 7, 64, 91 | 6, 48, 66 | 9, 91, 133 | benches/pump.py |
+| Pump current over codes 0 to 7 at mid-window (uA) | 8.93 to 24.32 | | | pump.trim_currents on commit b9f0e45, schematic |
+| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | B, schematic |
+| Local k_f at 2.4 GHz (1/V) | 0.778 | 0.646 | 0.722 | B, schematic |
+| Pump static offset, no mismatch (ps) | 1.86 | | | A, loop bench presets, schematic |
+| Pump static offset over seeds 1 to 8 (ps) | -46.2 to 54.1 | -48.3 to 58.3 | -44.5 to 50.6 | pump.static_offsets on commit b9f0e45, schematic |
+| PFD reset pulse (ps) | 46.0 | 59.7 | 40.6 | pump.reset_pulse on commit b9f0e45, schematic |
+| DTC fine and coarse step (ps) | 1.81, 59.4 | 3.11, 78.8 | 1.11, 48.4 | A, schematic |
+| MMD clock to div rise (ps) | 36.0 | 47.7 | 29.2 | A, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | A, schematic |
 
-The PFD and CP lock with fb about 6 ps late; the cause is not yet known. in_window switches
-between 40 and 60 ps at tt, between 60 and 100 ps at ss and near 40 ps at ff. At ss the top of
-band 0 is 5.29 GHz and the smallest overlap 32%, short of the design aims of 5.3 GHz and 35%
-but inside the specification's limits. These gate no row yet.
+## Crossings
+
+Each block's shortest check was run once outside CI at the crossings of the specification's
+ranges (`make crossings`), on the circuits of commit a9d0024 for the oscillator and DTC and of
+commit b9f0e45 for the pump.
+
+| Figure | ss, 0 C | ff, 105 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
+|---|---|---|---|---|---|
+| Lowest I/Q output (GHz) | 0.609 | 1.111 | 0.773 | 1.028 | at most 1.6 |
+| Highest I/Q output (GHz) | 2.964 | 3.039 | 2.652 | 3.701 | at least 2.4 |
+| DTC range (ps) | 1241 | 960 | 1319 | 823 | at least 700 |
+| PFD reset pulse (ps) | 50.2 | 51.0 | 59.7 | 40.6 | 40 to 60 |
+| Local k_f at 2.4 GHz (1/V), pump code | 0.649, 4 | 0.687, 4 | 0.583, 5 | 0.570, 5 | a code to spare either side |
+
+Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at ss and at ff.
+
+## Parts not yet built
+
+The divider bench, the wire study, the stochastic monitor (front end, controller and model) and
+the logic's OpenROAD flow are not built, and their rows stand in signoff/pending. The PFD has no
+trimmable delay ahead of its early flop yet, so the logic's early trim has no circuit to drive.
+The closed-loop decks run the accumulator alone through d_cosim. A pump with 240 nm sources split
+into 1-fin instances holds the static offset to -2.6 to +9.2 ps over the eight seeds at tt, ss and
+ff, but its code 7 operating point does not converge at ss and 0 C, so it is not in this release.
 
 ## Plots
 
-Both plots are generated and committed with their generators (`make plots` remakes them), from
-schematic simulations at tt. doc/vco_tuning.png holds the tuning curves of all 32 bands, from
-`benches.vco_plot`. doc/lock_transient.png holds the phase error at the PFD pins and vctrl in the
-loop bench's settling run at 9.6, from `benches.plots`; the committed copy was drawn from the raw
-file of `signoff sim signoff/daedal_quad.toml loop --corner tt`.
+The plots are generated and committed with their generators (`make plots` remakes them).
+doc/vco_tuning.png holds the tuning curves of all 32 bands at tt, from `benches.vco_plot`.
+doc/lock_transient.png holds the phase error of a settling run at ss with the model's trajectory
+from the same start over it, from `benches.plots` (schematic and model); it was drawn for commit
+199c1a3 from a settling run at ss made while the loop bench was reworked, not from run A. doc/phase_noise.png holds
+the phase noise by source at tt on 9.6, from `benches.noise_plot`, an estimate from .noise and ISF
+sensitivities with BSIM-CMG default noise parameters (model).
