@@ -190,7 +190,7 @@ at the same corner. No layout is drawn.
 | Worst fractional spur (dBc) | -46.5 | -41.8 | -49.9 | stretch, at most -35 | 6.8 (ss) | B, model |
 | Lock time (us) | none | none | none | at most 40 | unmet | A and B, model |
 
-Run A's model bench, with k_f from a slope across the window (0.47, 0.52 and 0.42 to 0.44 per V
+Run A's model bench, with k_f from a slope across the window (0.48, 0.52 and 0.44 per V
 at tt, ss and ff on 9.6 against 0.78, 0.65 and 0.72 locally), chose pump codes 6 and 7 and gave
 bandwidths of 2.26 to 2.62 MHz, phase margins of 61.4 to 65.3 degrees and jitter of 0.93, 1.31
 and 0.77 ps.
