@@ -6,8 +6,8 @@ devices at 0.7 V. From a 250 MHz reference it makes quadrature clocks I, Q, IB a
 modulus, and a DTC on the feedback edge delays each edge by the accumulator's residue times one I
 period, so the phase detector sees no fractional ramp. The logic calibrates the loop from reset
 and learns the DTC's gain by LMS. Every analog block is on transistors, and a phase-domain model
-fed by block simulations at each corner gives the loop's bandwidth, margin, jitter, spurs and
-lock time. The stochastic monitor of duty and I/Q skew is not yet built.
+fed by block simulations at each corner gives the loop's bandwidth, margin, jitter and spurs,
+and runs the logic's cold start. The stochastic monitor of duty and I/Q skew is not yet built.
 
 ## Operation
 
