@@ -354,9 +354,8 @@ def settling_run(corner, preset):
         "cpu_s": held["seconds"] + seconds,
     }
     predicted = model_step(corner, preset, errors[0], errors.size)
-    if predicted is not None:
-        result["model_errors_ps"] = np.asarray(predicted) * 1e12
-        result["step_error_pct"] = measure.step_error_pct(errors, predicted, errors[0] - preset.pump_offset)
+    result["model_errors_ps"] = predicted * 1e12
+    result["step_error_pct"] = measure.step_error_pct(errors, predicted, errors[0] - preset.pump_offset)
     return result
 
 
@@ -381,12 +380,9 @@ def loop_parameters(corner, preset):
 
 
 def model_step(corner, preset, lag, cycles):
-    """The model's error at each reference edge from the same start, or None when model/ is absent."""
-    try:
-        from model import loop as model_loop
-    except ImportError as error:
-        print(f"# step_error_pct not printed: the model does not import ({error})", file=sys.stderr)
-        return None
+    """The model's error at each reference edge from the same start."""
+    from model import loop as model_loop
+
     errors = np.asarray(model_loop.step_response(loop_parameters(corner, preset), lag, cycles), dtype=float)
     if errors.shape != (cycles,):
         raise SimulationError(f"the model gave {errors.shape} errors for {cycles} cycles")
@@ -487,8 +483,7 @@ def figures(corner):
         "start_error_ps": settle["start_error_ps"],
         "phase_error_ps": settle["phase_error_ps"],
     }
-    if "step_error_pct" in settle:
-        out["step_error_pct"] = settle["step_error_pct"]
+    out["step_error_pct"] = settle["step_error_pct"]
     out.update({
         "count_error": locked["count_error"],
         "divider_miscounts": locked["divider_miscounts"],

@@ -7,6 +7,7 @@ import pytest
 
 from benches import loop
 from benches.spice import Corner, SimulationError
+from model import parameters
 
 
 def corner(rscale=1.0, cscale=1.0, vdd=0.7, folder=None):
@@ -73,27 +74,10 @@ def test_locked_start_newton_step(monkeypatch, drift):
     assert held_drift == drift and delay == 30e-12
 
 
-@dataclass
-class StandInParameters:
-    f_ref: float
-    ratio: float
-    k_f: float
-    icp: float
-    r: float
-    c1: float
-    c2: float
-    pump_offset: float
-    dtc_lsb: float
-    dtc_coarse_step: float
-    mmd_delay: float
-    pfd_reset: float = 0.0
-    dtc_code0_delay: float = 0.0
-    vctrl: float | None = None
-
-
 @pytest.fixture
 def stand_in_model(monkeypatch):
-    """A stand-in for model.loop: a lag that halves every cycle towards the static offset."""
+    """A stand-in for model.loop: a lag that halves every cycle towards the static offset. The
+    parameters are the model's own."""
     seen = {}
 
     def step_response(p, lag_s, cycles):
@@ -103,13 +87,10 @@ def stand_in_model(monkeypatch):
     package = types.ModuleType("model")
     model_loop = types.ModuleType("model.loop")
     model_loop.step_response = step_response
-    parameters = types.ModuleType("model.parameters")
-    parameters.LoopParameters = StandInParameters
     package.loop = model_loop
     package.parameters = parameters
     monkeypatch.setitem(sys.modules, "model", package)
     monkeypatch.setitem(sys.modules, "model.loop", model_loop)
-    monkeypatch.setitem(sys.modules, "model.parameters", parameters)
     return seen
 
 
