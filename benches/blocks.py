@@ -14,6 +14,14 @@ TABLE_POINTS = 5
 LOCAL_SPAN = 5e-3
 ICP_CODES = range(8)
 MMD_MODULUS = 9
+# the supplies are up by 0.2 ns and the clock runs from 0.3 ns
+MMD_RELEASE = 0.8e-9
+MMD_STEP = 6e-12
+# ngspice's own reltol of 1e-3 reads the delay within 0.2 ps of reltol=1e-4 at half the CPU
+MMD_OPTIONS = "method=trap"
+PUMP_SWEEP = "currents.txt"
+# linear between points 2.5 mV apart, the pump's current is within 1e-6 of its own value
+PUMP_SWEEP_STEP = 2.5e-3
 DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
 
 
@@ -104,17 +112,70 @@ def steps_from(delay):
     return lsb, coarse, zero
 
 
-def mmd_delay(corner, f_i_hz):
-    """Clock-to-div delay of the transistor MMD at this corner (s), for its behavioural twin."""
+def mmd_delay_deck(f_i_hz, stop, step):
+    """The MMD at MMD_MODULUS from a reset released at MMD_RELEASE, driven and loaded as in
+    its own bench, with the clock path's copy into a clock dummy."""
     period = 1 / f_i_hz
-    # one whole div period after a reset released at 0.8 ns, at a 6 ps step
-    release = 0.8e-9
-    stop = release + (MMD_MODULUS + 2) * period
+    edge = mmd_check.EDGE
+    nets = ["clock_mid", "clk", "copy_mid", "clk_copy", "rst_n", "div", *[f"m{bit}" for bit in range(4)]]
+    return "\n".join([
+        "Vbench VDD 0 pwl(0 0 200p {vdd})",
+        "Vmmd mmd_supply 0 pwl(0 0 200p {vdd})",
+        f"Vclock clock_source 0 pulse(0 {{vdd}} 300p {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
+        "Xdrive1 clock_source clock_mid VDD 0 mmd_inverter pfins=2 nfins=2",
+        "Xdrive2 clock_mid clk VDD 0 mmd_inverter pfins=4 nfins=3",
+        "Xcopy1 clock_source copy_mid VDD 0 mmd_inverter pfins=2 nfins=2",
+        "Xcopy2 copy_mid clk_copy VDD 0 mmd_inverter pfins=4 nfins=3",
+        "Xdummy clk_copy VDD 0 clock_dummy",
+        f"Vreset reset_source 0 pwl(0 {{vdd}} {MMD_RELEASE:.6e} {{vdd}} {MMD_RELEASE + edge:.6e} 0)",
+        "Xreset reset_source rst_n VDD 0 mmd_inverter",
+        mmd_check.bit_sources([MMD_MODULUS], [], stop),
+        "Xmmd clk m0 m1 m2 m3 rst_n div mmd_supply 0 mmd",
+        "Xload div div_load VDD 0 mmd_inverter pfins=4 nfins=4",
+        "Cload div_load 0 {cwire}",
+        *[f"Cwire_{net} {net} 0 {{cwire}}" for net in nets],
+        f".options {MMD_OPTIONS}",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        "wrdata waves.txt v(clk) v(div)",
+        "quit",
+        ".endc",
+    ])
+
+
+def mmd_waves(corner, name, f_i_hz, stop):
+    """Time, clock and div of the MMD delay deck. A step that stalls at the kit's fast edges is
+    retried at 1 ps."""
+    for step in (MMD_STEP, 1e-12):
+        try:
+            spice.simulate(corner, name, mmd_delay_deck(f_i_hz, stop, step))
+            break
+        except SimulationError:
+            log = (corner.folder / name / "run.log").read_text().lower()
+            if step == 1e-12 or "timestep too small" not in log:
+                raise
+    path = corner.folder / name / "waves.txt"
+    if not path.exists():
+        raise SimulationError(f"{name}: no waveform file")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise SimulationError(f"{name}: waveform file has the wrong shape")
+    time, clock, div = data[:, 0], data[:, 1], data[:, 3]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], clock[keep], div[keep]
+
+
+def mmd_delay(corner, f_i_hz):
+    """Clock-to-div delay of the transistor MMD at this corner (s), over the first whole div
+    period at MMD_MODULUS after reset."""
+    stop = MMD_RELEASE + (MMD_MODULUS + 2) / f_i_hz
     name = f"mmd_delay_{round(f_i_hz / 1e6)}mhz"
-    time, clock, _, div, _ = mmd_check.simulate(corner, name, f_i_hz, [MMD_MODULUS], [], stop, release=release, step=6e-12)
+    time, clock, div = mmd_waves(corner, name, f_i_hz, stop)
     level = corner.vdd / 2
     rises = measure.edges(time, div, level)
-    rises = rises[rises > release]
+    rises = rises[rises > MMD_RELEASE]
     cycles = mmd_check.div_cycles(
         measure.edges(time, clock, level), rises, measure.edges(time, div, level, rising=False)
     )
@@ -128,6 +189,66 @@ def pump_current(corner, code, vctrl):
     name = f"pump_current_{round(vctrl * 1e4):04d}"
     row = pump.cp_currents(corner, code=code, vctrl_values=(vctrl,), name=name)[code]
     return mean_current(row["up"][0], row["dn"][0])
+
+
+def pump_sweep_deck(code, start, stop, step):
+    """The pump bench's current deck at one trim code, with vctrl swept by a DC source."""
+    bits = " ".join(pump.code_bits(code))
+    body = ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vhold hold 0 {start:.6g}"]
+    for side, levels in (("up", "VDD VSS"), ("dn", "VSS VDD")):
+        body += [
+            f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias",
+            f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp",
+            f"Vsense{side} hold vctrl{side} 0",
+        ]
+    body += [
+        f".options {pump.OPERATING_POINT}",
+        ".control",
+        f"dc Vhold {start:.6g} {stop:.6g} {step:.6g}",
+        "let up = -i(Vsenseup)",
+        "let dn = i(Vsensedn)",
+        f"wrdata {PUMP_SWEEP} up dn",
+        "quit",
+        ".endc",
+    ]
+    return "\n".join(body)
+
+
+def pump_sweep(corner, code, values):
+    """Up and dn currents of one trim code at each vctrl (A), read off a DC sweep that spans
+    them, since each point of a sweep starts from the one before and costs a twentieth of an
+    operating point from rest."""
+    values = np.asarray(values, dtype=float)
+    start = np.floor((values.min() - PUMP_SWEEP_STEP) / PUMP_SWEEP_STEP) * PUMP_SWEEP_STEP
+    stop = np.ceil((values.max() + PUMP_SWEEP_STEP) / PUMP_SWEEP_STEP) * PUMP_SWEEP_STEP
+    name = f"pump_currents_{code}"
+    spice.simulate(corner, name, pump_sweep_deck(code, start, stop, PUMP_SWEEP_STEP))
+    path = corner.folder / name / PUMP_SWEEP
+    if not path.exists():
+        raise SimulationError(f"{name}: {PUMP_SWEEP} was not written")
+    return sweep_currents(np.loadtxt(path, ndmin=2), values, name)
+
+
+def sweep_currents(data, values, name="pump sweep"):
+    """Up and dn currents at values from wrdata columns (vctrl, up, vctrl, dn)."""
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 2:
+        raise SimulationError(f"{name}: the sweep has the wrong shape")
+    controls = data[:, 0]
+    if not (np.all(np.isfinite(data)) and np.all(np.diff(controls) > 0) and np.array_equal(controls, data[:, 2])):
+        raise SimulationError(f"{name}: the sweep's vctrl column is garbled")
+    if values.min() < controls[0] or values.max() > controls[-1]:
+        raise SimulationError(f"{name}: the sweep misses vctrl {values}")
+    return np.interp(values, controls, data[:, 1]), np.interp(values, controls, data[:, 3])
+
+
+def pump_currents(corner, vctrl_values):
+    """Measured I_cp (A) of every trim code at each vctrl, as one list of codes a vctrl, from
+    one swept deck a code."""
+    values = np.array([float(v) for v in vctrl_values])
+    if values.size == 0:
+        raise ValueError("no vctrl values")
+    sides = spice.run_many([(pump_sweep, (corner, code, values)) for code in ICP_CODES])
+    return [[mean_current(up[k], dn[k]) for up, dn in sides] for k in range(values.size)]
 
 
 def mean_current(up, dn):

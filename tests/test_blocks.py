@@ -189,3 +189,65 @@ def test_pump_offset_from_short_comparisons(monkeypatch):
     assert blocks.pump_offset(corner(), 3, 0.3452) == pytest.approx(5e-12)
     assert seen["code"] == 3 and seen["vhold"] == 0.3452
     assert "3" in seen["name"] and "3452" in seen["name"]
+
+
+def fake_sweep(asked):
+    def pump_sweep(c, code, values):
+        asked.append((code, tuple(values)))
+        up = np.array([16e-6 * 1.155**code * (1 + v) for v in values])
+        return up, up * 0.98
+    return pump_sweep
+
+
+def test_pump_currents_one_deck_a_code_for_every_vctrl(monkeypatch):
+    asked = []
+    monkeypatch.setattr(blocks, "pump_sweep", fake_sweep(asked))
+    currents = blocks.pump_currents(corner(), [0.36, 0.31])
+    assert sorted(code for code, _ in asked) == list(range(8))
+    assert all(values == (0.36, 0.31) for _, values in asked)
+    for index, v in enumerate((0.36, 0.31)):
+        assert currents[index] == pytest.approx([16e-6 * 1.155**k * (1 + v) * 0.99 for k in range(8)])
+
+
+def test_pump_currents_refuse_a_dead_side(monkeypatch):
+    monkeypatch.setattr(blocks, "pump_sweep", lambda c, code, values: (np.full(len(values), 16e-6), np.zeros(len(values))))
+    with pytest.raises(MeasurementError):
+        blocks.pump_currents(corner(), [0.33])
+    with pytest.raises(ValueError):
+        blocks.pump_currents(corner(), [])
+
+
+def sweep_table(start=0.30, stop=0.40, step=2.5e-3):
+    controls = np.arange(start, stop + step / 2, step)
+    return np.column_stack([controls, 13e-6 + 2e-8 * controls, controls, 12e-6 + 4e-8 * controls])
+
+
+def test_sweep_currents_read_each_side_at_its_vctrl():
+    up, dn = blocks.sweep_currents(sweep_table(), np.array([0.3456, 0.3011]))
+    assert up == pytest.approx(13e-6 + 2e-8 * np.array([0.3456, 0.3011]), rel=1e-12)
+    assert dn == pytest.approx(12e-6 + 4e-8 * np.array([0.3456, 0.3011]), rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "columns", "nan", "order", "outside"])
+def test_sweep_currents_refuse_a_garbled_sweep(garble):
+    data = sweep_table()
+    values = np.array([0.35])
+    if garble == "short":
+        data = data[:1]
+    elif garble == "columns":
+        data = data[:, :3]
+    elif garble == "nan":
+        data[5, 1] = np.nan
+    elif garble == "order":
+        data = data[::-1]
+    else:
+        values = np.array([0.35, 0.41])
+    with pytest.raises(SimulationError):
+        blocks.sweep_currents(data, values)
+
+
+def test_pump_sweep_deck_spans_and_quits():
+    deck = blocks.pump_sweep_deck(5, 0.3375, 0.3725, blocks.PUMP_SWEEP_STEP)
+    assert "dc Vhold 0.3375 0.3725 0.0025" in deck
+    assert "Xcpup VDD VSS VDD VSS VDD ibpup" in deck and "Xcpdn VSS VDD VDD VSS VDD ibpdn" in deck
+    assert deck.rstrip().endswith("quit\n.endc")
