@@ -4,7 +4,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import blocks, dtc, measure, mmd_check, spice, vco
+from benches import blocks, dtc, measure, spice, vco
 from benches.spice import SimulationError
 from model import loop, spurs
 from model.parameters import LoopParameters
@@ -22,10 +22,6 @@ WINDOW_PS = 50
 SPUR_CHANNELS = ((9, 1), (9, 1023), (9, 6554), (9, 39322), (8, 64513), (8, 65535))
 JITTER_SPUR_CHANNEL = (9, 39322)
 INL_TAPS = (4, 8, 12)
-# the supplies are up by 0.2 ns and the clock runs from 0.3 ns
-MMD_RELEASE = 0.8e-9
-# the delay moves by under 0.0001 ps against a run at 3 ps
-MMD_STEP = 6e-12
 FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 JITTER_NOTE = (
     "jitter_ps is an estimate from .noise and ISF sensitivities with BSIM-CMG default noise"
@@ -137,53 +133,52 @@ def choose_band(mid_window, target_hz):
     return min((fast, slow), key=lambda b: abs(mid_window(b) - target_hz))
 
 
-def operating_table(corner, mid_window, band):
-    """Three-point tuning table of a band across the control window, reusing its mid point."""
-    low, high = blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN
-    ends = spice.run_many([(vco.frequency, (corner, band, v)) for v in (low, high)])
-    return [(low, ends[0][0] / 2), (mid_window.vmid, mid_window(band)), (high, ends[1][0] / 2)]
+def operating_table(corner, mid_window, band, target_hz):
+    """Tuning table of a band from mid-window to the end of the window on the target's side,
+    which holds the segment that places vctrl and the point nearest it beyond the close pair."""
+    end = corner.vdd - blocks.WINDOW_MARGIN if target_hz > mid_window(band) else blocks.WINDOW_MARGIN
+    return sorted([(mid_window.vmid, mid_window(band)), (end, vco.frequency(corner, band, end)[0] / 2)])
 
 
-def mid_gain(table):
-    """k_f at mid-window from the central difference of a three-point table."""
-    (v_low, f_low), (_, f_mid), (v_high, f_high) = table
-    return (f_high - f_low) / (v_high - v_low) / f_mid
+def table_vctrl(table, target_hz):
+    """vctrl that gives target_hz, interpolated on a tuning table of two or more points."""
+    controls = np.array([v for v, _ in table], dtype=float)
+    freqs = np.array([f for _, f in table], dtype=float)
+    if controls.size < 2 or not (np.all(np.isfinite(controls)) and np.all(np.isfinite(freqs))):
+        raise measure.MeasurementError("a tuning table needs two or more finite points")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasurementError("the tuning table does not rise with vctrl")
+    if not freqs[0] <= target_hz <= freqs[-1]:
+        raise SimulationError(
+            f"the band spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9} GHz"
+        )
+    return float(np.interp(target_hz, freqs, controls))
 
 
 def channel(corner, mid_window, ratio):
+    return with_currents(corner, [tuning_point(corner, mid_window, ratio)])[0]
+
+
+def tuning_point(corner, mid_window, ratio):
     target = ratio * REFERENCE_HZ
     band = choose_band(mid_window, target)
-    table = operating_table(corner, mid_window, band)
+    table = operating_table(corner, mid_window, band, target)
     # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
     # band's curve bends a slope taken across the window
-    vctrl, _ = blocks.operating_point_from(table, target)
+    vctrl = table_vctrl(table, target)
     local = blocks.refined_table(table, blocks.local_points(corner, band, vctrl), vctrl)
     vctrl, k_f = blocks.operating_point_from(local, target)
-    currents = spice.run_many([(blocks.pump_current, (corner, code, vctrl)) for code in blocks.ICP_CODES])
-    code, icp = blocks.nearest_code(currents, blocks.icp_target(corner, k_f))
-    return {
-        "ratio": ratio, "band": band, "table": table, "vctrl": vctrl, "k_f": k_f,
-        "icp_code": code, "icp": icp, "currents": currents,
-    }
+    return {"ratio": ratio, "band": band, "table": table, "vctrl": vctrl, "k_f": k_f}
 
 
-def measure_mmd_delay(corner, f_i_hz):
-    """Clock-to-div delay of the transistor MMD at this corner (s) over the first whole div
-    period at blocks.MMD_MODULUS after a reset released at 0.8 ns."""
-    period = 1 / f_i_hz
-    stop = MMD_RELEASE + (blocks.MMD_MODULUS + 2) * period
-    name = f"mmd_delay_{round(f_i_hz / 1e6)}mhz"
-    time, clock, _, div, _ = mmd_check.simulate(
-        corner, name, f_i_hz, [blocks.MMD_MODULUS], [], stop, release=MMD_RELEASE, step=MMD_STEP
-    )
-    level = corner.vdd / 2
-    rises = measure.edges(time, div, level)
-    cycles = mmd_check.div_cycles(
-        measure.edges(time, clock, level), rises[rises > MMD_RELEASE], measure.edges(time, div, level, rising=False)
-    )
-    if not cycles or any(c["clocks"] != blocks.MMD_MODULUS for c in cycles):
-        raise SimulationError(f"mmd at modulus {blocks.MMD_MODULUS} gave {[c['clocks'] for c in cycles]} clocks")
-    return float(np.median([c["delay"] for c in cycles]))
+def with_currents(corner, found):
+    """Each channel with the trim code nearest its design crossover, from every code's current
+    measured at every channel's vctrl."""
+    currents = blocks.pump_currents(corner, [point["vctrl"] for point in found])
+    for point, row in zip(found, currents):
+        code, icp = blocks.nearest_code(row, blocks.icp_target(corner, point["k_f"]))
+        point.update(icp_code=code, icp=icp, currents=row)
+    return found
 
 
 def loop_parameters(ratio_channel, filter_values, dtc_values, mmd_delay, pump_offset=0.0):
@@ -228,7 +223,7 @@ def band_frequencies(mid_window, taps_mid, k_f):
 def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values, mmd_delay, pump_offset, taps):
     r, c1, c2 = filter_values
     lsb, coarse, code0 = dtc_values
-    k_f = mid_gain(lock_channel["table"])
+    k_f = lock_channel["k_f"]
     return PlantParameters(
         f_ref=REFERENCE_HZ, vdd=corner.vdd, v_low=taps[0], v_mid=taps[1], v_high=taps[2],
         band_frequency=band_frequencies(mid_window, taps[1], k_f), band_k_f=[k_f] * BANDS,
@@ -330,8 +325,9 @@ def measure_rows(corner, rows):
     delays = dtc_delays(corner)
     dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
     mid_window = MidWindow(corner)
-    channels = {ratio: channel(corner, mid_window, ratio) for ratio in CHANNELS}
-    mmd_delay = measure_mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
+    points = with_currents(corner, [tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+    channels = dict(zip(CHANNELS, points))
+    mmd_delay = blocks.mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
 
     rows.note("model figures from block simulations at this corner; filter R, C1, C2 from an AC run of"
               " loop_filter; mmd delay measured at 2.4 GHz over the first div period after reset and used for every channel")
@@ -392,7 +388,7 @@ def measure_rows(corner, rows):
                 result = cold_start(plant, ratio, LOCK_SEED, folder=corner.folder)
                 rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
                           f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
-                          " bands not simulated are interpolated in period, every band takes the chosen band's k_f,"
+                          " bands not simulated are interpolated in period, every band takes the channel's k_f at its vctrl,"
                           " the early flop's own offset is taken as zero and the DTC's last output as its last coarse tap")
                 lock_times.append(lock_time(rows, ratio, result))
             add_lock_times(rows, lock_times)

@@ -77,12 +77,50 @@ def test_band_search_simulates_each_band_once_for_all_channels(monkeypatch, tabl
     assert len(calls) <= most
 
 
-def test_mid_gain_from_a_known_line():
-    table = [(0.2, 2.0e9 * (1 - 0.4 * 0.15)), (0.35, 2.0e9), (0.5, 2.0e9 * (1 + 0.4 * 0.15))]
-    assert bench.mid_gain(table) == pytest.approx(0.4)
-    vctrl, k_f = blocks.operating_point_from(table, 2.06e9)
-    assert vctrl == pytest.approx(0.425)
-    assert k_f == pytest.approx(0.4 * 2.0e9 / 2.06e9, rel=1e-6)
+def test_table_vctrl_from_a_known_line():
+    table = [(0.35, 2.0e9), (0.5, 2.0e9 * (1 + 0.4 * 0.15))]
+    assert bench.table_vctrl(table, 2.06e9) == pytest.approx(0.425)
+    assert bench.table_vctrl([(0.2, 1.9e9), (0.35, 2.0e9)], 1.95e9) == pytest.approx(0.275)
+
+
+@pytest.mark.parametrize(
+    "table", [[(0.35, 2.0e9)], [(0.35, 2.0e9), (0.5, float("nan"))], [(0.35, 2.1e9), (0.5, 2.0e9)], [(0.5, 2.0e9), (0.35, 1.9e9)]]
+)
+def test_table_vctrl_refuses_a_garbled_table(table):
+    with pytest.raises(measure.MeasurementError):
+        bench.table_vctrl(table, 2.0e9)
+
+
+def test_table_vctrl_refuses_a_target_off_the_table():
+    with pytest.raises(bench.SimulationError):
+        bench.table_vctrl([(0.35, 2.0e9), (0.5, 2.1e9)], 1.99e9)
+
+
+def curve(c, band, v):
+    # curved, with a kink at 0.36 V
+    shape = 1 + 0.5 * (v - 0.35) + 2.0 * (v - 0.35) ** 2 + 9.0 * max(v - 0.36, 0) ** 2
+    return 2 * 2.6e9 * (1 - 0.05 * band) * shape, 0.0
+
+
+@pytest.mark.parametrize("target", [2.27e9, 2.38e9, 2.40e9, 2.45e9, 2.52e9])
+def test_tuning_point_matches_the_three_point_table(monkeypatch, target):
+    calls = []
+
+    def fake(c, band, v):
+        calls.append((band, round(v, 6)))
+        return curve(c, band, v)
+
+    monkeypatch.setattr(bench.vco, "frequency", fake)
+    monkeypatch.setattr(blocks.vco, "frequency", fake)
+    monkeypatch.setattr(blocks.spice, "run_many", lambda jobs, workers=None: [f(*a) for f, a in jobs])
+    point = bench.tuning_point(corner(), bench.MidWindow(corner()), target / 250e6)
+
+    band = point["band"]
+    full = [(v, curve(None, band, v)[0] / 2) for v in (0.2, 0.35, 0.5)]
+    vctrl, _ = blocks.operating_point_from(full, target)
+    local = blocks.refined_table(full, [(v, curve(None, band, v)[0] / 2) for v in (vctrl - 5e-3, vctrl + 5e-3)], vctrl)
+    assert (point["vctrl"], point["k_f"]) == pytest.approx(blocks.operating_point_from(local, target), rel=1e-12)
+    assert len([c for c in calls if c[0] == band and c[1] in (0.2, 0.5)]) == 1
 
 
 def test_band_frequencies_interpolate_in_period(monkeypatch):
@@ -178,37 +216,72 @@ def test_no_cold_starts_print_no_lock_time():
 
 def mmd_waves(clocks_per_period, delay=36e-12, frequency=2.4e9, vdd=0.7):
     period = 1 / frequency
-    time = np.arange(0, bench.MMD_RELEASE + (blocks.MMD_MODULUS + 2) * period, 0.1e-12)
+    time = np.arange(0, blocks.MMD_RELEASE + (blocks.MMD_MODULUS + 2) * period, 0.1e-12)
     clock_rises = 0.3e-9 + period * np.arange(40)
     clock = np.where(((time - 0.3e-9) % period < period / 2) & (time >= 0.3e-9), vdd, 0.0)
-    launches = clock_rises[clock_rises > bench.MMD_RELEASE][[1, 1 + clocks_per_period]]
+    launches = clock_rises[clock_rises > blocks.MMD_RELEASE][[1, 1 + clocks_per_period]]
     div = np.zeros_like(time)
     for launch in launches:
         div[(time >= launch + delay) & (time < launch + delay + 4 * period)] = vdd
-    return time, clock, clock, div, np.zeros_like(time)
+    return time, clock, div
 
 
-def test_mmd_delay_from_the_first_div_period(monkeypatch):
+@pytest.mark.parametrize("delay", [36e-12, 18e-12])
+def test_mmd_delay_from_the_first_div_period(monkeypatch, delay):
     asked = {}
 
-    def simulate(corner, name, frequency, applied, changes, stop, release, step):
-        asked.update(applied=applied, release=release, stop=stop)
-        return mmd_waves(blocks.MMD_MODULUS)
+    def simulate(corner, name, frequency, stop):
+        asked.update(frequency=frequency, stop=stop)
+        return mmd_waves(blocks.MMD_MODULUS, delay)
 
-    monkeypatch.setattr(bench.mmd_check, "simulate", simulate)
-    assert bench.measure_mmd_delay(corner(), 2.4e9) == pytest.approx(36e-12, abs=0.2e-12)
-    assert asked["applied"] == [blocks.MMD_MODULUS] and asked["release"] == bench.MMD_RELEASE
+    monkeypatch.setattr(blocks, "mmd_waves", simulate)
+    assert blocks.mmd_delay(corner(), 2.4e9) == pytest.approx(delay, abs=0.2e-12)
+    assert asked["stop"] == pytest.approx(blocks.MMD_RELEASE + (blocks.MMD_MODULUS + 2) / 2.4e9)
 
 
 def test_mmd_delay_refuses_a_wrong_count(monkeypatch):
-    monkeypatch.setattr(bench.mmd_check, "simulate", lambda *a, **k: mmd_waves(blocks.MMD_MODULUS - 1))
+    monkeypatch.setattr(blocks, "mmd_waves", lambda *a: mmd_waves(blocks.MMD_MODULUS - 1))
     with pytest.raises(bench.SimulationError):
-        bench.measure_mmd_delay(corner(), 2.4e9)
+        blocks.mmd_delay(corner(), 2.4e9)
 
 
 def test_mmd_delay_refuses_a_single_div_edge(monkeypatch):
-    time, clock, copy, div, current = mmd_waves(blocks.MMD_MODULUS)
+    time, clock, div = mmd_waves(blocks.MMD_MODULUS)
     div[time > 2.5e-9] = 0.0
-    monkeypatch.setattr(bench.mmd_check, "simulate", lambda *a, **k: (time, clock, copy, div, current))
+    monkeypatch.setattr(blocks, "mmd_waves", lambda *a: (time, clock, div))
     with pytest.raises(measure.MeasurementError):
-        bench.measure_mmd_delay(corner(), 2.4e9)
+        blocks.mmd_delay(corner(), 2.4e9)
+
+
+def test_mmd_delay_deck_holds_the_modulus_and_quits():
+    deck = blocks.mmd_delay_deck(2.4e9, 5e-9, blocks.MMD_STEP)
+    assert "Xmmd clk m0 m1 m2 m3 rst_n div mmd_supply 0 mmd" in deck
+    assert blocks.MMD_OPTIONS in deck and deck.rstrip().endswith("quit\n.endc")
+    levels = {line.split()[0]: line for line in deck.splitlines() if line.startswith("Vm")}
+    for bit in range(4):
+        complement = 1 - (blocks.MMD_MODULUS >> bit & 1)
+        assert f"{{{complement}*vdd}}" in levels[f"Vm{bit}"]
+    assert all(f"Cwire_{net} {net} 0 {{cwire}}" in deck for net in ("clk", "div", "rst_n"))
+
+
+def test_mmd_waves_fail_without_a_waveform(monkeypatch, tmp_path):
+    folder = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, None, None, tmp_path)
+    monkeypatch.setattr(blocks.spice, "simulate", lambda *a, **k: {})
+    with pytest.raises(bench.SimulationError):
+        blocks.mmd_waves(folder, "mmd_delay", 2.4e9, 5e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_channel_takes_its_own_currents_and_code(monkeypatch, order):
+    def pump_currents(c, values):
+        return [[8e-6 * 1.155**k * (1 + 0.1 * (v - 0.3)) for k in range(8)] for v in values]
+
+    monkeypatch.setattr(blocks, "pump_currents", pump_currents)
+    points = [{"vctrl": 0.30, "k_f": 0.9}, {"vctrl": 0.40, "k_f": 0.45}][::order]
+    found = bench.with_currents(corner(), [dict(p) for p in points])
+    for point in found:
+        row = pump_currents(None, [point["vctrl"]])[0]
+        assert point["currents"] == pytest.approx(row)
+        assert (point["icp_code"], point["icp"]) == blocks.nearest_code(row, blocks.icp_target(corner(), point["k_f"]))
+    codes = {p["k_f"]: p["icp_code"] for p in found}
+    assert codes[0.45] > codes[0.9]
