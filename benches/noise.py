@@ -14,21 +14,30 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 RAILS = ["top", "bottom"]
 SEED = 20261220
 WARM_UP = 1.5e-9
-# eight kicks on p1 and four on n1 give twelve phases for three harmonics; against twelve
-# kicks on p1, eight moved the ring's white noise by 1% and its flicker by 2% at tt
-KICK_SITES = {"p1": 8, "n1": 4, "top": 2, "bottom": 2}
-KICK_SPACING = 3
+# eight kicks on each ring site give sixteen phases for three harmonics, and four on each rail
+KICK_SITES = {"p1": 8, "n1": 8, "top": 4, "bottom": 4}
+# an edge settles to the kick's whole step within one period, so the next kick waits for two
+KICK_GAP = 2
 KICK_CHARGE = {"p1": 8e-15, "n1": 8e-15, "top": 16e-15, "bottom": 16e-15}
 KICK_WIDTH = 3e-12
 RAIL_CURRENT = 100e-6
-RAIL_WINDOW = 1.1e-9
+RAIL_WINDOW = 0.9e-9
 RAIL_SETTLE = 0.25e-9
 HARMONICS = 3
 PHASE_POINTS = 12
 STEP = 3e-12
+# The kicked and free copies share one deck and so every time step. A charge tolerance of
+# 1e-15 C with trtol=7 reads the ring's jitter within 2.5% of the start-up file's at tt and
+# ff, at under half the CPU. ngspice's own 1e-14 C bent the sensitivity at some phases.
+ISF_OPTIONS = "method=trap trtol=7 chgtol=1e-15"
 NOISE_LOW_HZ = 1e3
 NOISE_HIGH_HZ = 1e9
 VALUES = "values.txt"
+ISF_COPIES = ("kicked", "free")
+# Steps are read where p0 crosses its mid-swing, since its slow edge interpolates closely
+# between the deck's longer steps. Read on ck's sharp edge, the ring's jitter came out 9%
+# high at ff.
+EDGE_NODE = "p0"
 
 
 @dataclass
@@ -98,20 +107,19 @@ def band_lines(band):
 
 
 def kick_schedule(period, seed=SEED):
-    """Sites and centre times of the kicks, each at a stratified random phase of its own
-    site's sequence, one kick every KICK_SPACING cycles after the warm-up."""
+    """Sites and centre times of the kicks. Each site's kicks sit at stratified random phases
+    of the cycle. The kicks run in order of phase, each KICK_GAP cycles and the phase step
+    after the one before, so that a kick lands only after the last one's step has settled."""
     rng = np.random.default_rng(seed)
-    sites = [site for site, count in KICK_SITES.items() for _ in range(count)]
-    order = rng.permutation(len(sites))
-    sites = [sites[i] for i in order]
-    phases = {}
-    for site, count in KICK_SITES.items():
-        phases[site] = list((rng.permutation(count) + rng.uniform(0, 1, count)) / count)
     kicks = []
-    for index, site in enumerate(sites):
-        start = WARM_UP + index * KICK_SPACING * period
-        kicks.append((site, start + phases[site].pop() * period))
-    return kicks
+    for site, count in KICK_SITES.items():
+        phases = (rng.permutation(count) + rng.uniform(0, 1, count)) / count
+        kicks += [(float(phase), site) for phase in phases]
+    kicks.sort()
+    times = []
+    for index, (phase, _) in enumerate(kicks):
+        times.append(WARM_UP + (index * KICK_GAP + phase) * period)
+    return [(site, time) for (_, site), time in zip(kicks, times)]
 
 
 def kick_source(site, kicks):
@@ -132,38 +140,48 @@ def rail_source(start, stop, ramp=20e-12):
     )
 
 
-def isf_deck(corner, band, vctrl, kicks, rail_windows, stop, kicked=True):
-    """The VCO with the divide-by-2 on ck and ckb, and the MMD's clock input stage (its clock
-    dummy) on each phase. The ring reaches the divider only through the ck and ckb buffers,
-    so the PHY buffers and monitor taps beyond the divider are left out. The run without
-    kicks has the same deck with no kick sources."""
+def isf_deck(corner, band, vctrl, kicks, rail_windows, stop):
+    """Two copies of the VCO, each with the divide-by-2 on ck and ckb and the MMD's clock
+    input stage (its clock dummy) on each phase, one kicked and one free. The ring reaches
+    the divider only through the ck and ckb buffers, so the PHY buffers and monitor taps
+    beyond the divider are left out."""
     netlist = corner.netlist.read_text()
     probe_vco = probe(netlist, "vco", RING_NODES + RAILS)
     nets = " ".join(RING_NODES + RAILS)
-    loads = "".join(f"Xdummy_{p} {p} VDD 0 clock_dummy\n" for p in ["i", "q", "ib", "qb"])
-    if kicked:
-        sources = "".join(f"Ikick_{site} 0 {site} pwl({kick_source(site, kicks)})\n" for site in KICK_SITES)
-        sources += "".join(f"Irail_{rail} 0 {rail} pwl({rail_source(*rail_windows[rail])})\n" for rail in RAILS)
-    else:
-        sources = ""
-    saved = " ".join(f"v({n})" for n in ["ck"] + RING_NODES + RAILS)
-    return probe_vco + f"""
+    phases = ["i", "q", "ib", "qb"]
+    copy = [
+        f".subckt isf_copy vctrl band0 band1 band2 band3 band4 en rst_n ck {nets} VDD",
+        f"Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 {nets} vco_probe",
+        "Xdiv2 ck ckb rst_n i q ib qb VDD 0 div2",
+        *[f"Xdummy_{p} {p} VDD 0 clock_dummy" for p in phases],
+        *[f"Cwire_{n} {n} 0 {{cwire}}" for n in ["ck", "ckb", *phases]],
+        ".ends isf_copy",
+    ]
+    copies = "".join(
+        f"X{label} vctrl band0 band1 band2 band3 band4 en rst_n {label}_ck "
+        + " ".join(f"{label}_{n}" for n in RING_NODES + RAILS) + " VDD isf_copy\n"
+        for label in ISF_COPIES
+    )
+    sources = "".join(f"Ikick_{site} 0 kicked_{site} pwl({kick_source(site, kicks)})\n" for site in KICK_SITES)
+    sources += "".join(f"Irail_{rail} 0 kicked_{rail} pwl({rail_source(*rail_windows[rail])})\n" for rail in RAILS)
+    start = " ".join(f"v({label}_p0)=0 v({label}_n0)={{vdd}}" for label in ISF_COPIES)
+    saved = " ".join([f"v(kicked_{EDGE_NODE})"] + [f"v(free_{n})" for n in RING_NODES + RAILS])
+    return probe_vco + "\n".join(copy) + f"""
 Vsupply VDD 0 {{vdd}}
 Vcontrol vctrl 0 {vctrl:.6f}
 Ven en 0 {{vdd}}
 Vreset rst_n 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
 {band_lines(band)}
-Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 {nets} vco_probe
-Xdiv2 ck ckb rst_n i q ib qb VDD 0 div2
-{loads}
+{copies}
 {sources}
-.ic v(p0)=0 v(n0)={{vdd}}
-.options method=trap
+.ic {start}
+.options {ISF_OPTIONS}
 .tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}
 .control
 run
 set filetype=ascii
 write isf.raw {saved}
+quit
 .endc
 """
 
@@ -266,39 +284,37 @@ def fourier_value(coefficients, phases):
 
 
 def isf(corner, band, vctrl, name="noise_isf"):
-    """Impulse sensitivities of the ring from a kicked transient and the same run without kicks.
+    """Impulse sensitivities of the ring from one transient of a kicked and a free copy.
 
-    Returns the period, each site's kick phases (0 to 1 after a rising ck edge) and timing
+    Returns the period, each site's kick phases (0 to 1 after p0 rises) and timing
     sensitivities h (s/C, positive when charge into the node advances the edges), the DC
     sensitivities of the two rails from a held current, and one cycle of the ring's node
     voltages before the first kick for the noise bias points."""
     guess = 1 / (2 * TARGET_HZ)
     kicks = kick_schedule(guess)
-    kicks_end = kicks[-1][1] + KICK_SPACING * guess
+    kicks_end = kicks[-1][1] + KICK_GAP * guess
     windows = {}
     start = kicks_end
     for rail in RAILS:
         windows[rail] = (start, start + RAIL_WINDOW)
         start += RAIL_WINDOW + 0.1e-9
     stop = start
-    jobs = [
-        (spice.simulate, (corner, f"{name}_{label}", isf_deck(corner, band, vctrl, kicks, windows, stop, kicked)))
-        for label, kicked in (("kicked", True), ("free", False))
-    ]
-    spice.run_many(jobs)
+    spice.simulate(corner, name, isf_deck(corner, band, vctrl, kicks, windows, stop))
+    raw = raw_waves(corner, name, "isf.raw")
+    free = raw[f"v(free_{EDGE_NODE})"]
+    level = (np.max(free) + np.min(free)) / 2
     runs = {}
-    for label in ("kicked", "free"):
-        raw = raw_waves(corner, f"{name}_{label}", "isf.raw")
-        edges = fine_edges(raw["time"], raw["v(ck)"], corner.vdd / 2)
-        runs[label] = (raw, edges[edges > WARM_UP / 2])
-    raw, free_edges = runs["free"]
-    reference, shifts = edge_shifts(runs["kicked"][1], free_edges)
+    for label in ISF_COPIES:
+        edges = fine_edges(raw["time"], raw[f"v({label}_{EDGE_NODE})"], level)
+        runs[label] = edges[edges > WARM_UP / 2]
+    free_edges = runs["free"]
+    reference, shifts = edge_shifts(runs["kicked"], free_edges)
     before = reference[reference < kicks[0][1]]
     if before.size < 4:
-        raise measure.MeasurementError("too few ck edges before the first kick")
+        raise measure.MeasurementError(f"too few {EDGE_NODE} edges before the first kick")
     period = float(np.mean(np.diff(reference)))
     if abs(period / guess - 1) > 0.1:
-        raise SimulationError(f"{name}: ck period {period * 1e12:.1f} ps, {guess * 1e12:.1f} ps expected")
+        raise SimulationError(f"{name}: ring period {period * 1e12:.1f} ps, {guess * 1e12:.1f} ps expected")
     steps = kick_steps(reference, shifts, kicks, kicks_end)
     phases = kick_phases(reference, kicks, period)
     sites = {}
@@ -309,7 +325,7 @@ def isf(corner, band, vctrl, name="noise_isf"):
     time = raw["time"]
     cycle = {"phase": np.linspace(0, 1, PHASE_POINTS, endpoint=False)}
     for net in RING_NODES + RAILS:
-        cycle[net] = np.interp(before[-2] + cycle["phase"] * period, time, raw[f"v({net})"])
+        cycle[net] = np.interp(before[-2] + cycle["phase"] * period, time, raw[f"v(free_{net})"])
     return {"period": period, "sites": sites, "rails_dc": rails, "cycle": cycle, "kicks": kicks,
             "shifts": (reference, shifts)}
 

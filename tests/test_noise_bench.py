@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -173,11 +172,25 @@ def test_kick_schedule_is_fixed_and_spread_over_the_cycle():
     first = noise.kick_schedule(PERIOD)
     assert first == noise.kick_schedule(PERIOD)
     assert len(first) == sum(noise.KICK_SITES.values())
+    assert 20 <= len(first) <= 50
     times = np.array([t for _, t in first])
-    assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) * PERIOD)
+    assert np.all(np.diff(times) >= noise.KICK_GAP * PERIOD)
+    assert np.all(np.diff(times) < (noise.KICK_GAP + 1) * PERIOD)
     phases = ((times - noise.WARM_UP) / PERIOD) % 1
-    chosen = np.sort(phases[[s == "p1" for s, _ in first]])
-    assert np.all(np.diff(np.floor(chosen * noise.KICK_SITES["p1"])) == 1)
+    for site, count in noise.KICK_SITES.items():
+        chosen = np.sort(phases[[s == site for s, _ in first]])
+        assert np.all(np.diff(np.floor(chosen * count)) == 1)
+
+
+def test_every_kick_step_is_read_a_period_after_its_kick():
+    kicks = noise.kick_schedule(PERIOD)
+    reference = noise.WARM_UP - 3 * PERIOD + PERIOD * np.arange(200)
+    times = [t for _, t in kicks] + [kicks[-1][1] + noise.KICK_GAP * PERIOD]
+    for kick, following in zip(times[:-1], times[1:]):
+        read = reference[reference < following][-1]
+        assert read - kick >= PERIOD * (1 - 1e-9)
+    steps = noise.kick_steps(reference, np.zeros_like(reference), kicks, times[-1])
+    assert steps.size == len(kicks)
 
 
 def test_sources_reject_a_negative_or_missing_density():
@@ -192,7 +205,6 @@ def test_sources_reject_a_negative_or_missing_density():
         noise.NoiseSources(**{k: v for k, v in fields.items() if k != "dtc_jitter"})
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_noise_lines_read_a_resistor_and_a_capacitor(tmp_path):
     corner = spice.local_corner("tt", folder=tmp_path)
     deck = (
@@ -225,7 +237,6 @@ def test_probes_of_the_project_circuits():
     assert "Xtrue6 p6 s6" in dtc
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_deck_that_writes_no_values_fails(tmp_path):
     corner = spice.local_corner("tt", folder=tmp_path)
     deck = "Vhold held 0 0.3\nRload held 0 1k\n.control\nop\n.endc\n"
@@ -250,3 +261,20 @@ def test_a_measured_deck_that_quits_runs_once(tmp_path):
     assert once["crossing"] == pytest.approx(twice["crossing"])
     assert (tmp_path / "twice" / "run.log").read_text().count("crossing") == 2
     assert (tmp_path / "once" / "run.log").read_text().count("crossing") == 1
+
+
+def test_isf_deck_kicks_one_of_two_copies(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((spice.ROOT / "circuits" / "vco.sp").read_text())
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, None, netlist, tmp_path)
+    kicks = noise.kick_schedule(PERIOD)
+    windows = {"top": (12e-9, 13e-9), "bottom": (13.1e-9, 14.1e-9)}
+    deck = noise.isf_deck(corner, 4, 0.35, kicks, windows, 14.2e-9)
+    copies = [line for line in deck.splitlines() if line.endswith(" isf_copy") and line.startswith("X")]
+    assert [line.split()[0] for line in copies] == ["Xkicked", "Xfree"]
+    sources = [line for line in deck.splitlines() if line.startswith("I")]
+    assert len(sources) == len(noise.KICK_SITES) + len(noise.RAILS)
+    assert all(line.split()[2].startswith("kicked_") for line in sources)
+    assert f".options {noise.ISF_OPTIONS}" in deck and deck.rstrip().endswith("quit\n.endc")
+    assert all(f"Cwire_{net} {net} 0 {{cwire}}" in deck for net in ("ck", "ckb", "i", "qb"))
+    assert f"v(kicked_{noise.EDGE_NODE})" in deck and f"v(free_{noise.EDGE_NODE})" in deck
