@@ -24,10 +24,12 @@ CORRECTION_TOLERANCE = 0.25
 DRIFT_LIMIT_PS = 0.5
 # the loaded oscillator's period settles to 0.01 ps within 4 ns of start
 DRIFT_FROM = 4e-9
-# the locked run's first comparison meets the third feedback edge, so that its drift is read
-# over ten or more I periods; the settling run's behavioural oscillator needs no such wait
+# The locked run's first comparison meets the third feedback edge, near 8.4 ns, so that its
+# drift is read over ten or more I periods after the ring has settled; the settling run's
+# behavioural oscillator needs no such wait. Each stop leaves room for the DTC's delay at the
+# slowest corner after the divider edge, which comes near 4 and 8 ns.
 FIRST_FEEDBACK = 2
-HELD_STOP = {1: 6.5e-9, 2: 10.5e-9}
+HELD_STOP = {1: 6.5e-9, 2: 9.5e-9}
 MODULUS_SETUP = 200e-12
 REFERENCE_EDGE = 25e-12
 # largest time steps tried in turn; ASAP7 decks can stall on a longer step
@@ -36,6 +38,10 @@ STEPS = (3e-12, 2e-12, 1e-12)
 # hold to a fraction of a picosecond at a 3 ps largest step, and a 1e-16 C chgtol with trtol=1
 # gave steps under 1 ps all through the transistor loop, at three times the CPU
 OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
+# ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set. At 2 the
+# all-transistor deck takes 16% fewer Newton iterations with no rejected steps, and its I edges
+# move by 1.4 ps over 15 ns, which the held run and the locked run share.
+TRANSISTOR_XTRTOL = 2
 # The settling deck keeps the start-up file's chgtol=1e-16 and trtol=1. With ngspice's own chgtol
 # its 3 ps run stalled at 57 ns at ff, and its step is held near 2.5 ps by the DTC's chain anyway.
 SETTLE_OPTIONS = "method=trap klu"
@@ -55,6 +61,14 @@ X1 a mid VDD VSS loop_driver
 X2 mid y VDD VSS loop_driver
 Cw mid VSS {cwire}
 .ends loop_buffer
+.subckt loop_band_driver a y VDD VSS
+X1 a mid VDD VSS loop_driver
+* 32 and 24 fins: a band bit drives bank switch gates of up to 3040 fins
+Np y mid VDD VDD pmos_lvt l=20n nfin=32
+Nn y mid VSS VSS nmos_lvt l=20n nfin=24
+Cw mid VSS {cwire}
+Cy y VSS {cwire}
+.ends loop_band_driver
 """
 
 
@@ -151,14 +165,14 @@ Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
 """
 
 
-def analysis_lines(stop, step, vectors):
+def analysis_lines(stop, step, vectors, settings=""):
     """Transient and the written vectors. A run stopped early by autostop leaves ngspice spinning
     beside the co-simulated logic, so every run goes to its stop time."""
     saved = " ".join(vectors)
     return f""".save {saved}
 .tran 1p {stop:.6e} 0 {step:.3g}
 .control
-run
+{settings}run
 rusage time
 set filetype=ascii
 write wave.raw {saved}
@@ -167,8 +181,12 @@ write wave.raw {saved}
 
 
 def buffered_outputs(nets, suffix="_logic"):
-    """Each logic output drives its pin through two transistor inverters."""
-    return "".join(f"Xbuffer_{net} {net}{suffix} {net} VDD 0 loop_buffer\n" for net in nets)
+    """Each logic output drives its pin through two transistor inverters, the band bits through
+    a wider second one."""
+    return "".join(
+        f"Xbuffer_{net} {net}{suffix} {net} VDD 0 {'loop_band_driver' if net.startswith('band') else 'loop_buffer'}\n"
+        for net in nets
+    )
 
 
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "@c.xfilter.c1[i]", "@c.xfilter.c2[i]"]
@@ -209,7 +227,7 @@ Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
 {loads}
 .ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
-""" + analysis_lines(stop, step, LOCKED_VECTORS)
+""" + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={TRANSISTOR_XTRTOL}\n")
 
 
 def vector(raw, name):

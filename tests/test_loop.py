@@ -88,7 +88,9 @@ def test_transistor_deck_runs_the_logic_top(compiled, tmp_path):
     assert 'sim_args=["loop_top.vvp"]' in text
 
     for net in LOOP_OUTPUTS:
-        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 loop_buffer" in text
+        driver = "loop_band_driver" if net.startswith("band") else "loop_buffer"
+        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 {driver}" in text
+    assert "set xtrtol=2\nrun" in text
     assert "Xref_load ref " in text and "Xdiv_load div " in text
     assert "Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd" in text
     assert "Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 vco" in text
@@ -112,7 +114,8 @@ def test_settling_deck_runs_the_logic_top_with_the_divider(compiled, tmp_path):
     assert outputs == [f"logic_{net}" for net in wanted]
     assert bridge(text, "logic_output")[1] == [f"{net}_logic" for net in wanted]
     for net in wanted:
-        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 loop_buffer" in text
+        driver = "loop_band_driver" if net.startswith("band") else "loop_buffer"
+        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 {driver}" in text
     assert "aoscillator vctrl iclk oscillator_model" in text
     assert "Xdiv_load" not in text
     assert text.count("d_cosim") == 1
