@@ -53,19 +53,25 @@ def tuning_table(corner, band):
     return [(float(v), float(r[0]) / 2) for v, r in zip(controls, results)]
 
 
-def operating_point_from(table, target_hz):
-    """vctrl that gives target_hz on a tuning table, and k_f = (df/dvctrl) / f there in 1/V."""
+def table_vctrl(table, target_hz, least=2):
+    """Controls and frequencies of a rising tuning table of at least least points, and the vctrl
+    that gives target_hz on it."""
     controls = np.array([v for v, _ in table], dtype=float)
     freqs = np.array([f for _, f in table], dtype=float)
-    if controls.size < 3 or not (np.all(np.isfinite(controls)) and np.all(np.isfinite(freqs))):
-        raise measure.MeasurementError("a tuning table needs three or more finite points")
+    if controls.size < least or not (np.all(np.isfinite(controls)) and np.all(np.isfinite(freqs))):
+        raise measure.MeasurementError(f"a tuning table needs {least} or more finite points")
     if np.any(np.diff(controls) <= 0) or np.any(np.diff(freqs) <= 0):
         raise measure.MeasurementError("the tuning table does not rise with vctrl")
     if not freqs[0] <= target_hz <= freqs[-1]:
         raise SimulationError(
             f"the band spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9} GHz"
         )
-    vctrl = float(np.interp(target_hz, freqs, controls))
+    return controls, freqs, float(np.interp(target_hz, freqs, controls))
+
+
+def operating_point_from(table, target_hz):
+    """vctrl that gives target_hz on a tuning table, and k_f = (df/dvctrl) / f there in 1/V."""
+    controls, freqs, vctrl = table_vctrl(table, target_hz, least=3)
     # slope of the parabola through the three points nearest vctrl, since a kink in the curve
     # further away would bend a slope taken across the whole table
     nearest = np.sort(np.argsort(np.abs(controls - vctrl))[:3])

@@ -142,17 +142,7 @@ def operating_table(corner, mid_window, band, target_hz):
 
 def table_vctrl(table, target_hz):
     """vctrl that gives target_hz, interpolated on a tuning table of two or more points."""
-    controls = np.array([v for v, _ in table], dtype=float)
-    freqs = np.array([f for _, f in table], dtype=float)
-    if controls.size < 2 or not (np.all(np.isfinite(controls)) and np.all(np.isfinite(freqs))):
-        raise measure.MeasurementError("a tuning table needs two or more finite points")
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(freqs) <= 0):
-        raise measure.MeasurementError("the tuning table does not rise with vctrl")
-    if not freqs[0] <= target_hz <= freqs[-1]:
-        raise SimulationError(
-            f"the band spans {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9} GHz"
-        )
-    return float(np.interp(target_hz, freqs, controls))
+    return blocks.table_vctrl(table, target_hz)[2]
 
 
 def channel(corner, mid_window, ratio):
