@@ -32,16 +32,15 @@ FIRST_FEEDBACK = 2
 HELD_STOP = {1: 6.5e-9, 2: 9.5e-9}
 MODULUS_SETUP = 200e-12
 REFERENCE_EDGE = 25e-12
-# largest time steps tried in turn; ASAP7 decks can stall on a longer step
-STEPS = (3e-12, 2e-12, 1e-12)
 # ngspice's own tolerances, stated so that no start-up setting tightens them: the loop decks' edges
 # hold to a fraction of a picosecond at a 3 ps largest step, and a 1e-16 C chgtol with trtol=1
 # gave steps under 1 ps all through the transistor loop, at three times the CPU
 OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
 # ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set. At 2 the
 # all-transistor deck takes 16% fewer Newton iterations with no rejected steps, and its I edges
-# move by 1.4 ps over 15 ns, which the held run and the locked run share.
-TRANSISTOR_XTRTOL = 2
+# move by 1.4 ps over 15 ns, which the held run and the locked run share. It stalled once at ff,
+# so the later attempts keep trtol at 1 as the first release did.
+TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
 # The settling deck keeps the start-up file's chgtol=1e-16 and trtol=1. With ngspice's own chgtol
 # its 3 ps run stalled at 57 ns at ff, and its step is held near 2.5 ps by the DTC's chain anyway.
 SETTLE_OPTIONS = "method=trap klu"
@@ -209,7 +208,8 @@ Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
 """ + analysis_lines(stop, step, SETTLE_VECTORS)
 
 
-def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=STEPS[0]):
+def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=TRANSISTOR_ATTEMPTS[0]):
+    step, xtrtol = step
     logic = cosim.logic_lines(folder, preset_words(preset))
     phases = ["i", "q", "ib", "qb"]
     loads = "".join(f"Xstub_{p} {p} VDD 0 monitor_stub\n" for p in phases)
@@ -227,7 +227,7 @@ Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
 {loads}
 .ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
-""" + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={TRANSISTOR_XTRTOL}\n")
+""" + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={xtrtol}\n")
 
 
 def vector(raw, name):
@@ -250,11 +250,19 @@ def analysis_seconds(log):
     return float(match.group(1))
 
 
+def attempt_text(step):
+    """A largest step, or a largest step with its xtrtol, as words."""
+    if isinstance(step, tuple):
+        return f"a {step[0] * 1e12:.0f} ps largest step with trtol {step[1]}"
+    return f"a {step * 1e12:.0f} ps largest step"
+
+
 def simulate_raw(corner, name, make_body, steps=None):
-    """Run a deck, retrying with a shorter largest step when ngspice gives up on a time step.
+    """Run a deck, retrying with the next attempt (a shorter largest step, or a tighter trtol)
+    when ngspice gives up on a time step.
 
     Returns the waves and the analysis seconds of every attempt."""
-    steps = steps or STEPS
+    steps = steps or TRANSISTOR_ATTEMPTS
     seconds = 0.0
     for step in steps:
         try:
@@ -268,7 +276,7 @@ def simulate_raw(corner, name, make_body, steps=None):
                 seconds += float(found.group(1)) if found else 0.0
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
-            print(f"# {name}: time step stalled at a {step * 1e12:.0f} ps largest step, retried shorter", file=sys.stderr)
+            print(f"# {name}: time step stalled at {attempt_text(step)}, retried", file=sys.stderr)
     path = corner.folder / name / "wave.raw"
     if not path.exists():
         raise SimulationError(f"{name}: wave.raw was not written")
@@ -287,7 +295,7 @@ def held_run(corner, preset, deck, name, vctrl, first_feedback):
     stop = HELD_STOP[first_feedback]
     raw, seconds = simulate_raw(
         corner, name, lambda step: deck(corner, preset, folder, edges, stop + 1e-9, stop, vctrl, step=step),
-        SETTLE_STEPS if deck is settling_deck else STEPS,
+        SETTLE_STEPS if deck is settling_deck else TRANSISTOR_ATTEMPTS,
     )
     fb = edges_of(raw, "v(fb)", corner.vdd)
     ref = edges_of(raw, "v(ref)", corner.vdd)

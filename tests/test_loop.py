@@ -361,3 +361,41 @@ def test_locked_figures_fail_on_an_undecided_modulus():
     waves["v(m2)"] = np.full(waves["time"].size, 0.35)
     with pytest.raises(Exception):
         loop.locked_figures(waves, 0.7, preset(offset=6e-12), first)
+
+
+def test_transistor_deck_writes_each_attempt(compiled, tmp_path):
+    edges = loop.reference_edges(1e-9, 3)
+    for step, xtrtol in loop.TRANSISTOR_ATTEMPTS:
+        text = loop.transistor_deck(corner(folder=tmp_path), preset(), tmp_path / "deck", edges, 7e-9, 6.5e-9, 0.35,
+                                    step=(step, xtrtol))
+        assert f".tran 1p 6.500000e-09 0 {step:.3g}\n" in text
+        assert f"set xtrtol={xtrtol}\nrun" in text
+
+
+def test_stalled_run_walks_the_attempts_in_order(monkeypatch, tmp_path):
+    tried = []
+
+    def stalls(corner, name, body, timeout=0):
+        tried.append(body)
+        raise SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+
+    monkeypatch.setattr(loop.spice, "simulate", stalls)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        loop.simulate_raw(corner(folder=tmp_path), "locked", lambda step: step)
+    assert tried == list(loop.TRANSISTOR_ATTEMPTS)
+    assert tried[0] == (3e-12, 2) and all(x == 1 for _, x in tried[1:])
+    assert loop.attempt_text((3e-12, 2)) == "a 3 ps largest step with trtol 2"
+    assert loop.attempt_text(20e-12) == "a 20 ps largest step"
+
+
+def test_other_errors_are_not_retried(monkeypatch, tmp_path):
+    tried = []
+
+    def fails(corner, name, body, timeout=0):
+        tried.append(body)
+        raise SimulationError(f"{name}: ngspice exit code 1")
+
+    monkeypatch.setattr(loop.spice, "simulate", fails)
+    with pytest.raises(SimulationError, match="exit code"):
+        loop.simulate_raw(corner(folder=tmp_path), "locked", lambda step: step)
+    assert len(tried) == 1

@@ -136,7 +136,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Pump forced to mid-window in reset.** The logic's force_mode resets to 2, so for about 0.1 ns after the operating point the pump ties vctrl to vmid, which moved vctrl by 0.2 mV at tt. The logic's own reset releases at 50 ps, ahead of the dividers' 0.3 ns, so that the presets are out before the divider's first period.
 
-**Loop bench over the CI budget.** The settling deck costs about 50 CPU-s a reference cycle at tt. Its points fall where the DTC's coarse chain and tap buffers switch, on both div edges, and where the PFD's flops clock, about 950 steps a cycle at 2 to 3 ps, with 4.7 Newton iterations an accepted step and 7.8 ms an iteration (79% of it in device evaluation). Three attempts were made on a 30 ns copy of the settling deck at tt, each against the same deck at today's setting. The first loosened the truncation check. With trtol 2 or 3 (through xtrtol) each step took 7 to 8 Newton iterations against 3.3, and the run stopped with "timestep too small" at 19.8 and 15.3 ns. chgtol of 4e-16 C or more stopped it at 0.7 to 0.9 ns, Gear integration took 35% more iterations, and abstol 1e-11 with vntol 1e-5 saved 4%. The second loosened reltol. At 3e-3 it took 36% fewer iterations and moved fb by 0.57 ps, but stopped at ff at 8.7 ns. At 2e-3 it took 24% fewer and moved fb by 0.36 ps at tt, passed at ff with 22% fewer, and stopped at ss at 1.0 ns. The third took the kit flop's schematic view from the kit's CDL in place of its extracted view, which took 3% more iterations and still stopped under xtrtol 3. Every stop came on a rising fb edge into the PFD's flops or in the first nanosecond, so the step is held by Newton's convergence on ASAP7 devices rather than by the truncation check. The settling deck keeps the start-up file's tolerances. The all-transistor deck now sets xtrtol=2, which took 16% fewer iterations with no rejected step at tt and ran through 15 ns at ss and ff, and its held run stops at 9.5 ns instead of 10.5. A 5 ps cap took 27% more iterations there. The matched pump adds 102 devices to both decks.
+**Loop bench over the CI budget.** The settling deck costs about 50 CPU-s a reference cycle at tt. Its points fall where the DTC's coarse chain and tap buffers switch, on both div edges, and where the PFD's flops clock, about 950 steps a cycle at 2 to 3 ps, with 4.7 Newton iterations an accepted step and 7.8 ms an iteration (79% of it in device evaluation). Three attempts were made on a 30 ns copy of the settling deck at tt, each against the same deck at today's setting. The first loosened the truncation check. With trtol 2 or 3 (through xtrtol) each step took 7 to 8 Newton iterations against 3.3, and the run stopped with "timestep too small" at 19.8 and 15.3 ns. chgtol of 4e-16 C or more stopped it at 0.7 to 0.9 ns, Gear integration took 35% more iterations, and abstol 1e-11 with vntol 1e-5 saved 4%. The second loosened reltol. At 3e-3 it took 36% fewer iterations and moved fb by 0.57 ps, but stopped at ff at 8.7 ns. At 2e-3 it took 24% fewer and moved fb by 0.36 ps at tt, passed at ff with 22% fewer, and stopped at ss at 1.0 ns. The third took the kit flop's schematic view from the kit's CDL in place of its extracted view, which took 3% more iterations and still stopped under xtrtol 3. Every stop came on a rising fb edge into the PFD's flops or in the first nanosecond, so the step is held by Newton's convergence on ASAP7 devices rather than by the truncation check. The settling deck keeps the start-up file's tolerances. The all-transistor deck now sets xtrtol=2, which took 16% fewer iterations with no rejected step at tt and ran through 15 ns at ss and ff, and its held run stops at 9.5 ns instead of 10.5.
+
+**Locked run stalled at ff with xtrtol=2.** In the clean-clone run of commit 7d0c6fd the ff locked run, with the logic top and the matched pump, stopped with "timestep too small" at 3, 2 and 1 ps largest steps (the last at 14.2 ns, on the VCO's enable node), while the same deck at 3 ps ran through its first 16 ns. A stalled attempt now falls back to trtol 1, as in the first release, at 3, 2 and then 1 ps. A 5 ps cap took 27% more iterations there. The matched pump adds 102 devices to both decks.
 
 ## Logic
 
