@@ -161,7 +161,9 @@ says what covers each finding in CI today.
        pump runs with fixed seeds and the model takes the worst offset.
      - Partly. The reset pulse is checked by pump.reset_pulse at the corners and crossings
        (make crossings). The seeded offset reaches -48 to +58 ps over 8 seeds, so the model's
-       cold starts fail and lock_time stays pending.
+       cold starts fail and lock_time stays pending. A pump with 240 nm sources in one-fin
+       instances held it to -2.6 to +9.2 ps and locked every cold start, but the locked run at ss
+       then failed the correction check, so it is not in.
    * - C4
      - The top of band 0 is 5.29 GHz at ss against 4.8 GHz needed, 10% margin before wire
        loads grow.
@@ -247,9 +249,11 @@ says what covers each finding in CI today.
      - CI's CPU time would not fit a 2-core machine in 120 minutes.
      - serious
      - Budget each run in core-minutes and make benches cheaper.
-     - Partly. The vco and dtc benches fit their budgets, but the loop bench takes 75 to 90
-       core-minutes a corner, and the whole signoff run took 305 core-minutes in the clean-clone
-       run of commit 0b4c03f. .ci/run prints the CPU time.
+     - Partly. The vco and dtc benches fit their budgets and the model bench takes 7.8 to 9.9
+       core-minutes a corner, but the loop bench takes 75 to 90, and the whole signoff run took
+       305 core-minutes in the clean-clone run of commit 0b4c03f and 321.9 in that of commit
+       03eb342. Three attempts on the settling deck's tolerances and the kit flop's view are in
+       doc/design_notes.md. .ci/run prints the CPU time, also when signoff fails.
    * - A6
      - The monitor's counting spread is under-budgeted with K = 4.
      - moderate

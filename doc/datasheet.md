@@ -154,26 +154,26 @@ The logic is one top, pll_logic, in rtl/.
 | synchroniser | any | two-flop synchroniser |
 
 The closed-loop decks still run the accumulator alone through d_cosim (benches/loop_logic.sv).
-Bench wrappers that run pll_logic in a preset start (benches/loop_top.sv and
-benches/behavioural/settle_top.sv) are built and checked in Icarus, but the decks do not use them
-yet.
+Decks that ran pll_logic in a preset start through benches/loop_top.sv and
+benches/behavioural/settle_top.sv met every loop row at tt, but their all-transistor run stalled
+at ff at every time step and tolerance tried, so they are not in this release.
 
 ## Results
 
 Run A is the `signoff run` that `.ci/run` made on a clean clone of commit 0b4c03f with an empty
-HOME. Run B is `python -m benches model` at each corner on commit 80c4364, which changed only how
-the model bench takes k_f (two runs 5 mV either side of the operating point, as the loop bench
-does, in place of a slope across the window). Schematic figures come from ngspice on the
-hand-written netlists; model figures come from the phase-domain model fed by schematic block runs
-at the same corner. No layout is drawn.
+HOME, whose loop decks this release runs again. Run C is the same on commit 03eb342, which gives
+this release's oscillator, DTC, model and logic figures; its loop decks ran the logic top, which
+this release does not keep. Schematic figures come from ngspice on the hand-written netlists;
+model figures come from the phase-domain model fed by schematic block runs at the same corner. No
+layout is drawn.
 
 | Figure | tt | ss | ff | Limit | Smallest margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | A, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | A, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | A, schematic |
-| DTC range (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | 96 (ff) | A, schematic |
-| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | 155 (ff) | A, schematic |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | C, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | C, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | C, schematic |
+| DTC range (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | 96 (ff) | C, schematic |
+| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | 155 (ff) | C, schematic |
 | Starting phase error (ps) | 71.8 | 72.6 | 71.1 | at least 50 | 21.1 (ff) | A, settling run, schematic |
 | Phase error, last ten of 50 cycles (ps) | 5.09 | 7.24 | 8.67 | at most 20 | 11.3 (ff) | A, settling run, schematic |
 | Model against transistors (% of the step) | 2.99 | 4.63 | 4.26 | at most 20 | 15.4 (ss) | A, settling run against the model |
@@ -184,48 +184,48 @@ at the same corner. No layout is drawn.
 | Lead charge, measured and expected (fC) | -2.89, -2.95 | -2.76, -2.82 | -3.88, -3.84 | within 25% | 22.6 points (ss) | A, locked run, schematic |
 | Drift before the first comparison (ps a cycle) | 0.052 | 0.041 | 0.017 | under 0.5 | 0.45 (tt) | A, locked run, schematic |
 | Loop power at 2.4 GHz (mW) | 8.24 | 5.14 | 12.43 | at most 32 at tt | 23.8 (tt) | A, locked run, schematic |
-| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.35, 2.44, 2.38 | 2.56, 2.45, 2.49 | 2.55, 2.60, 2.45 | 1.625 to 3.375 | 0.73 (tt, 6.4) | B, model |
-| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.8, 64.9, 64.8 | 65.0, 65.1, 65.1 | 61.6, 61.8, 61.0 | at least 50 | 11.0 (ff, 9.6) | B, model |
-| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.19 | 1.40 | 1.01 | at most 5 | 3.6 (ss) | B, model, an estimate from .noise and ISF sensitivities |
-| Worst fractional spur (dBc) | -46.5 | -41.8 | -49.9 | stretch, at most -35 | 6.8 (ss) | B, model |
-| Lock time (us) | none | none | none | at most 40 | unmet | A and B, model |
-
-Run A's model bench, with k_f from a slope across the window (0.48, 0.52 and 0.44 per V
-at tt, ss and ff on 9.6 against 0.78, 0.65 and 0.72 locally), chose pump codes 6 and 7 and gave
-bandwidths of 2.26 to 2.62 MHz, phase margins of 61.4 to 65.3 degrees and jitter of 0.93, 1.31
-and 0.77 ps.
+| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.35, 2.44, 2.38 | 2.56, 2.45, 2.49 | 2.55, 2.60, 2.45 | 1.625 to 3.375 | 0.72 (tt, 6.4) | C, model |
+| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.8, 64.9, 64.8 | 65.0, 65.1, 65.1 | 61.6, 61.8, 61.0 | at least 50 | 11.0 (ff, 9.6) | C, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.20 | 1.40 | 1.01 | at most 5 | 3.6 (ss) | C, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.5 | -41.8 | -49.9 | stretch, at most -35 | 6.8 (ss) | C, model |
+| Lock time (us) | none | none | none | at most 40 | unmet | C, model |
 
 The lock time is unmet. In the model bench's cold starts the pump's static offset is that of the
-worst of three mismatch seeds (54, 58 and 51 ps at tt, ss and ff), beyond the 50 ps lock window,
-so lock detect never counts its 256 cycles and the logic raises cal_fail. The logic bench, whose
-plants carry a 2 ps offset, locks every cold start in 14 to 23 us.
+worst of three mismatch seeds (54.1, 58.3 and 50.6 ps at tt, ss and ff in run C), beyond the 50 ps
+lock window, so lock detect never counts its 256 cycles and the logic raises cal_fail. The logic
+bench, whose plants carry a 2 ps offset, locks every cold start in 14 to 23 us. A pump with 240 nm
+sources in one-fin instances held the offset to -2.6 to +9.2 ps over eight seeds, and with it the
+model bench's cold starts locked in 11.6 to 19.1 us at every corner (clean-clone run of commit
+7d0c6fd), but the locked run at ss then failed the correction check, so it is not in this release.
 
 | Jitter by source at 2.4 GHz, 10 kHz to 100 MHz (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| VCO | 0.62 | 0.90 | 0.48 |
+| VCO | 0.64 | 0.91 | 0.48 |
 | charge pump | 0.23 | 0.26 | 0.22 |
 | filter resistor | 0.97 | 0.97 | 0.78 |
 | reference path | 0.007 | 0.009 | 0.006 |
 | DTC noise | 0.15 | 0.22 | 0.11 |
 | DTC residue after LMS (deterministic, from the spur model) | 0.12 | 0.27 | 0.36 |
-| total | 1.19 | 1.40 | 1.01 |
+| total | 1.20 | 1.40 | 1.01 |
 
 The jitter figures are estimates from .noise at the ring's bias points and the impulse
-sensitivity from eight charge kicks on one ring node in one transient, with BSIM-CMG default noise
-parameters, since the kit's model cards carry none (run B). The divide-by-2, MMD and output
+sensitivity from 24 charge kicks on four ring sites in one transient, with BSIM-CMG default noise
+parameters, since the kit's model cards carry none (run C). The divide-by-2, MMD and output
 buffers are not in the estimate, and the DTC's mux pass gates are left out.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Pump current over codes 0 to 7 at mid-window (uA) | 8.93 to 24.32 | | | pump.trim_currents on commit b9f0e45, schematic |
-| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | B, schematic |
-| Local k_f at 2.4 GHz (1/V) | 0.778 | 0.646 | 0.722 | B, schematic |
+| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | C, model bench, schematic |
+| Local k_f at 2.4 GHz (1/V) | 0.778 | 0.646 | 0.722 | C, model bench, schematic |
 | Pump static offset, no mismatch (ps) | 1.86 | | | A, loop bench presets, schematic |
 | Pump static offset over seeds 1 to 8 (ps) | -46.2 to 54.1 | -48.3 to 58.3 | -44.5 to 50.6 | pump.static_offsets on commit b9f0e45, schematic |
 | PFD reset pulse (ps) | 46.0 | 59.7 | 40.6 | pump.reset_pulse on commit b9f0e45, schematic |
-| DTC fine and coarse step (ps) | 1.81, 59.4 | 3.11, 78.8 | 1.11, 48.4 | A, schematic |
-| MMD clock to div rise (ps) | 36.0 | 47.7 | 29.2 | A, schematic |
-| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | A, schematic |
+| DTC fine and coarse step (ps) | 1.81, 59.4 | 3.11, 78.8 | 1.11, 48.4 | C, schematic |
+| DTC INL, coarse taps and fine codes (ps) | 0.34, 0.18 | 0.45, 0.24 | 0.31, 0.40 | make dtc-linearity, DTC of commit 69219b3, schematic |
+| DTC supply power over the 80-code sweep (uW) | 72.5 | 76.1 | 76.9 | make dtc-linearity, DTC of commit 69219b3, schematic |
+| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | C, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | C, schematic |
 
 ## Crossings
 
@@ -248,9 +248,8 @@ Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at s
 The divider bench, the wire study, the stochastic monitor (front end, controller and model) and
 the logic's OpenROAD flow are not built, and their rows stand in signoff/pending. The PFD has no
 trimmable delay ahead of its early flop yet, so the logic's early trim has no circuit to drive.
-The closed-loop decks run the accumulator alone through d_cosim. A pump with 240 nm sources split
-into 1-fin instances holds the static offset to -2.6 to +9.2 ps over the eight seeds at tt, ss and
-ff, but its code 7 operating point does not converge at ss and 0 C, so it is not in this release.
+The closed-loop decks run the accumulator alone through d_cosim, and the pump's mismatch offset
+keeps the model's cold starts from locking.
 
 ## Plots
 

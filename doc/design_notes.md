@@ -62,11 +62,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Pump operating point at ss and 0 C.** The DC and transient pump decks found no operating point there (NaN, then "timestep too small"). They skip the plain Newton attempt and allow 500 gmin-stepping iterations (noopiter itl1=500).
 
-**Mismatch offset.** Each device instance takes its own 10 mV offset whatever its size. The 40 nm sources ran in weak inversion at about 30% current for 10 mV, so the locked static offset reached -48 to +58 ps over 8 seeds, past the 50 ps in_window flag, and lock detect never asserted on several seeds. The sources, reference, bias mirror, segment mirrors and amplifier tails now run at 240 nm, about 15% for 10 mV, and each source, its cascode and the half-size replica are split into one-fin instances so that their offsets average. Over seeds 1 to 8 the offset is -2.1 to +7.8 ps at tt, -1.2 to +9.2 ps at ss and -2.6 to +6.3 ps at ff. The pump grew from 170 to 272 transistors. Its currents sit 1.7 to 2.5% below the first cut's at tt and up to 5.1% below at ss with passives low. Against the trim relation they lie within -2.5 to +2.3% at the corners and crossings, except -4.8% at code 7 at ss with passives low, a third of a trim step, so the relation's constants stay.
+**Mismatch offset, not yet mended.** With 10 mV sigma on every device the locked static offset is -48 to +58 ps over 8 seeds at each corner (sigma about 33 ps). On the worst seed the pump gives 54 of 56 ps: its four mirror devices sit in weak inversion, about 30% current for 10 mV each, times the 46 ps overlap. Several seeds exceed the 50 ps in_window flag, so lock detect never asserts on them and the model's cold starts raise cal_fail.
 
-**Code 7 operating point at ss and 0 C.** With the split pump, gmin stepping, source stepping and ngspice's transient operating point all ended in NaN in the two-pump trim deck, while each pump alone converged. At code 7 every trim segment is off and its drain sits on leakage alone. A 1 Tohm shunt on every node (rshunt=1e12, at most 0.7 pA) lets the pump's DC decks converge within 0.001% of a settled supply-ramp run, and moves the offset by 0.02 ps. A supply-ramp deck stalled at the bias enable node.
-
-**Static offset deck cost.** A seed's deck spent 983 of its 3267 Newton iterations in gmin stepping. Each seed now starts from the operating point without mismatch, found once a call, and solves on KLU, which halves the cost to 18 to 21 s a seed within 0.035 ps of the old deck. A 1e-15 C charge floor cut it to 10 to 12 s but moved one seed at ff by 0.87 ps.
+**Matched pump tried and taken out.** A pump whose sources, reference, bias mirror, segment mirrors and amplifier tails run at 240 nm (about 15% current for 10 mV), with each source, its cascode and a half-size replica split into one-fin instances so that their offsets average, held the offset to -2.1 to +7.8 ps at tt, -1.2 to +9.2 ps at ss and -2.6 to +6.3 ps at ff over seeds 1 to 8, and the model bench's cold starts locked in 11.6 to 19.1 us at every corner (clean-clone run of commit 7d0c6fd). Its code 7 trim deck at ss and 0 C converged only with a 1 Tohm shunt on every node. But in that run's locked loop at ss the up pulses, 97 ps against dn's 57 ps for a 40 ps lag, gave 0.43 fC over five cycles against 2.51 fC expected, while the lead window was within 13%, so correction_sign fell to 0 and the settled phase error rose from 7.2 to 9.7 ps. The pump's own short run at ss, with vctrl held at 0.289 V and code 5, gave 0.50 fC for a 40 ps lag against 0.55 fC expected (the first cut 0.53 against 0.57), so the pump alone delivers its charge, while in the loop deck the window around the same comparison gave -0.05 fC. The cause is not found yet. The deck with the logic top may share in it, since with the first pump it gave 1.85 fC against 2.29 fC at ss (clean-clone run of commit 03eb342), where the accumulator-only deck had given 2.38 against 2.26. The pump grew from 170 to 272 transistors. It is kept out of the tree until the loop deck's lag charge is understood, and the static offset deck that started each seed from the operating point without mismatch went out with it.
 
 ## Logic in the loop deck
 
@@ -132,13 +130,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Logic image not found in a folder with capitals.** In a clone whose path held capital letters the d_cosim tests read every logic output as 0. ngspice lowers the case of the netlist, so the absolute path of the Icarus image no longer named the file, and ngspice only warned. The decks now name the image relative to their run folder, and the bench script fails on "Unable to open input file" and on a co-simulator with mismatched port counts.
 
-**Band bits settled slowly from the logic.** With the logic top in the deck, the band bits drive the VCO's bank switch gates (up to 3040 fins) directly. Through a 4 and 3 fin buffer band2 reached 0.36 V at 1 ns and 0.69 V at 4 ns at tt, where the drift window opens. Each band bit now leaves the logic through a 32 and 24 fin second stage.
+**Band bits settled slowly from the logic.** With the logic top in the deck (commit 672fb86, since taken out), the band bits drive the VCO's bank switch gates (up to 3040 fins) directly. Through a 4 and 3 fin buffer band2 reached 0.36 V at 1 ns and 0.69 V at 4 ns at tt, where the drift window opens. A 32 and 24 fin second stage for each band bit was tried with it.
 
-**Pump forced to mid-window in reset.** The logic's force_mode resets to 2, so for about 0.1 ns after the operating point the pump ties vctrl to vmid, which moved vctrl by 0.2 mV at tt. The logic's own reset releases at 50 ps, ahead of the dividers' 0.3 ns, so that the presets are out before the divider's first period.
+**Pump forced to mid-window in reset.** In the same deck the logic's force_mode resets to 2, so for about 0.1 ns after the operating point the pump ties vctrl to vmid, which moved vctrl by 0.2 mV at tt. The logic's own reset releases at 50 ps, ahead of the dividers' 0.3 ns, so that the presets are out before the divider's first period.
 
-**Loop bench over the CI budget.** The settling deck costs about 50 CPU-s a reference cycle at tt. Its points fall where the DTC's coarse chain and tap buffers switch, on both div edges, and where the PFD's flops clock, about 950 steps a cycle at 2 to 3 ps, with 4.7 Newton iterations an accepted step and 7.8 ms an iteration (79% of it in device evaluation). Three attempts were made on a 30 ns copy of the settling deck at tt, each against the same deck at today's setting. The first loosened the truncation check. With trtol 2 or 3 (through xtrtol) each step took 7 to 8 Newton iterations against 3.3, and the run stopped with "timestep too small" at 19.8 and 15.3 ns. chgtol of 4e-16 C or more stopped it at 0.7 to 0.9 ns, Gear integration took 35% more iterations, and abstol 1e-11 with vntol 1e-5 saved 4%. The second loosened reltol. At 3e-3 it took 36% fewer iterations and moved fb by 0.57 ps, but stopped at ff at 8.7 ns. At 2e-3 it took 24% fewer and moved fb by 0.36 ps at tt, passed at ff with 22% fewer, and stopped at ss at 1.0 ns. The third took the kit flop's schematic view from the kit's CDL in place of its extracted view, which took 3% more iterations and still stopped under xtrtol 3. Every stop came on a rising fb edge into the PFD's flops or in the first nanosecond, so the step is held by Newton's convergence on ASAP7 devices rather than by the truncation check. The settling deck keeps the start-up file's tolerances. The all-transistor deck now sets xtrtol=2, which took 16% fewer iterations with no rejected step at tt and ran through 15 ns at ss and ff, and its held run stops at 9.5 ns instead of 10.5.
+**Loop bench over the CI budget.** The settling deck costs about 50 CPU-s a reference cycle at tt. Its points fall where the DTC's coarse chain and tap buffers switch, on both div edges, and where the PFD's flops clock, about 950 steps a cycle at 2 to 3 ps, with 4.7 Newton iterations an accepted step and 7.8 ms an iteration (79% of it in device evaluation). Three attempts were made on a 30 ns copy of the settling deck at tt, each against the same deck at today's setting. The first loosened the truncation check. With trtol 2 or 3 (through xtrtol) each step took 7 to 8 Newton iterations against 3.3, and the run stopped with "timestep too small" at 19.8 and 15.3 ns. chgtol of 4e-16 C or more stopped it at 0.7 to 0.9 ns, Gear integration took 35% more iterations, and abstol 1e-11 with vntol 1e-5 saved 4%. The second loosened reltol. At 3e-3 it took 36% fewer iterations and moved fb by 0.57 ps, but stopped at ff at 8.7 ns. At 2e-3 it took 24% fewer and moved fb by 0.36 ps at tt, passed at ff with 22% fewer, and stopped at ss at 1.0 ns. The third took the kit flop's schematic view from the kit's CDL in place of its extracted view, which took 3% more iterations and still stopped under xtrtol 3. Every stop came on a rising fb edge into the PFD's flops or in the first nanosecond, so the step is held by Newton's convergence on ASAP7 devices rather than by the truncation check. The settling deck keeps the start-up file's tolerances. On the all-transistor deck xtrtol=2 took 16% fewer iterations with no rejected step at tt and ran through 15 ns at ss and ff, and a 5 ps cap took 27% more iterations.
 
-**Locked run stalled at ff with xtrtol=2.** In the clean-clone run of commit 7d0c6fd the ff locked run, with the logic top and the matched pump, stopped with "timestep too small" at 3, 2 and 1 ps largest steps (the last at 14.2 ns, on the VCO's enable node), while the same deck at 3 ps ran through its first 16 ns. A stalled attempt now falls back to trtol 1, as in the first release, at 3, 2 and then 1 ps. A 5 ps cap took 27% more iterations there. The matched pump adds 102 devices to both decks.
+**Locked run stalled at ff with the logic top.** With pll_logic in the all-transistor deck, the ff locked run stopped with "timestep too small" at every attempt: 3, 2 and 1 ps with xtrtol=2 in the clean-clone run of commit 7d0c6fd (the last at 14.2 ns, on the VCO's enable node), and 3 ps with xtrtol=2, then 3 and 2 ps at trtol 1 in the run of commit 03eb342 (the 2 ps attempt at 11.2 ns). There the 1 ps attempt ran through, but its held run had gone through on the first attempt, so the ring ran 2.1 ps a cycle off the held run's and correction_sign was forced to 0. A held run and its locked run must share their time step and tolerances. The same deck with the accumulator alone ran through at 3 ps in the clean-clone run of commit 0b4c03f. The cause is not found, so the loop decks run the accumulator alone again, without xtrtol and with the held run to 10.5 ns, and the logic top's wiring waits in the history.
 
 ## Logic
 
@@ -180,7 +178,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Model and loop bench apart on k_f.** The model bench took k_f from a three-point table across the window, which read 0.47 per V at tt on band 4 where the loop bench's two runs 5 mV either side of vctrl read 0.76, so the model chose pump code 6 or 7 where the loop chose 3. The model bench now refines its table about vctrl the same way, and picks codes 3 to 6 over the corners and channels.
 
-**Cold starts failed on the pump's mismatch offset.** With the first pump's worst seed the locked error lay outside the 50 ps lock window, lock detect never counted 256 cycles and cal_fail was raised. The same plant with a 3.5, 20 or 35 ps offset locked in 16.5 to 20.5 us. The bench prints no lock time at a corner where any cold start fails. With the matched pump (see the pump's mismatch offset) every cold start locks.
+**Cold starts fail on the pump's mismatch offset.** With the worst seed's offset the locked error lies outside the 50 ps lock window, lock detect never counts 256 cycles and cal_fail is raised. The same plant with a 3.5, 20 or 35 ps offset locks in 16.5 to 20.5 us. The bench prints no lock time at a corner where any cold start fails. The matched pump (see the pump's notes) locked every cold start but was taken out.
 
 **Cold-start plant took the slope across the window.** It carried the secant k_f of the band's three-point table, which sent the logic's trim to code 7. It now takes the channel's k_f at its vctrl.
 
