@@ -190,13 +190,6 @@ def mmd_delay(corner, f_i_hz):
     return float(np.median([c["delay"] for c in cycles]))
 
 
-def pump_current(corner, code, vctrl):
-    """Measured I_cp (A) at one trim code with vctrl held: the mean of the up and dn currents."""
-    name = f"pump_current_{round(vctrl * 1e4):04d}"
-    row = pump.cp_currents(corner, code=code, vctrl_values=(vctrl,), name=name)[code]
-    return mean_current(row["up"][0], row["dn"][0])
-
-
 def pump_sweep_deck(code, start, stop, step):
     """The pump bench's current deck at one trim code, with vctrl swept by a DC source."""
     bits = " ".join(pump.code_bits(code))
@@ -286,9 +279,7 @@ def choose_icp_code(corner, k_f, vctrl):
 
     Every code is measured at the operating vctrl, so the choice follows the pump as built;
     I_cp R does not move with rscale, so the code follows k_f alone."""
-    target = icp_target(corner, k_f)
-    currents = spice.run_many([(pump_current, (corner, code, vctrl)) for code in ICP_CODES])
-    return nearest_code(currents, target)
+    return nearest_code(pump_currents(corner, [vctrl])[0], icp_target(corner, k_f))
 
 
 def pump_offset(corner, code, vctrl):

@@ -150,13 +150,16 @@ def test_choose_icp_code_uses_the_pump_at_the_corner(monkeypatch):
     seen = []
 
     def fake(c, code, vctrl):
-        seen.append((code, vctrl))
         return 16e-6 * 1.155**code * (c.vdd / 0.7) / c.rscale
 
-    monkeypatch.setattr(blocks, "pump_current", fake)
+    def sweep(c, values):
+        seen.append(list(values))
+        return [[fake(c, k, v) for k in range(8)] for v in values]
+
+    monkeypatch.setattr(blocks, "pump_currents", sweep)
     slow = corner(rscale=1.2, vdd=0.665)
     code, current = blocks.choose_icp_code(slow, 0.5, 0.31)
-    assert sorted(seen) == [(k, 0.31) for k in range(8)]
+    assert seen == [[0.31]]
     target = blocks.icp_target(slow, 0.5)
     assert current == pytest.approx(fake(slow, code, 0.31))
     others = [fake(slow, k, 0.31) for k in range(8)]
