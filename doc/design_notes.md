@@ -136,6 +136,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Loop bench over the CI budget.** The settling deck costs about 50 CPU-s a reference cycle at tt. Its points fall where the DTC's coarse chain and tap buffers switch, on both div edges, and where the PFD's flops clock, about 950 steps a cycle at 2 to 3 ps, with 4.7 Newton iterations an accepted step and 7.8 ms an iteration (79% of it in device evaluation). Three attempts were made on a 30 ns copy of the settling deck at tt, each against the same deck at today's setting. The first loosened the truncation check. With trtol 2 or 3 (through xtrtol) each step took 7 to 8 Newton iterations against 3.3, and the run stopped with "timestep too small" at 19.8 and 15.3 ns. chgtol of 4e-16 C or more stopped it at 0.7 to 0.9 ns, Gear integration took 35% more iterations, and abstol 1e-11 with vntol 1e-5 saved 4%. The second loosened reltol. At 3e-3 it took 36% fewer iterations and moved fb by 0.57 ps, but stopped at ff at 8.7 ns. At 2e-3 it took 24% fewer and moved fb by 0.36 ps at tt, passed at ff with 22% fewer, and stopped at ss at 1.0 ns. The third took the kit flop's schematic view from the kit's CDL in place of its extracted view, which took 3% more iterations and still stopped under xtrtol 3. Every stop came on a rising fb edge into the PFD's flops or in the first nanosecond, so the step is held by Newton's convergence on ASAP7 devices rather than by the truncation check. The settling deck keeps the start-up file's tolerances. On the all-transistor deck xtrtol=2 took 16% fewer iterations with no rejected step at tt and ran through 15 ns at ss and ff, and a 5 ps cap took 27% more iterations.
 
+**No CPU time from a failing CI run.** When signoff fails, time writes a status line before the CPU figures, so .ci/run read words where numbers were due and printed an empty CPU time. It now reads the file's last line, and the failing run of commit 03eb342 printed 321.9 core-minutes.
+
 **Locked run stalled at ff with the logic top.** With pll_logic in the all-transistor deck, the ff locked run stopped with "timestep too small" at every attempt: 3, 2 and 1 ps with xtrtol=2 in the clean-clone run of commit 7d0c6fd (the last at 14.2 ns, on the VCO's enable node), and 3 ps with xtrtol=2, then 3 and 2 ps at trtol 1 in the run of commit 03eb342 (the 2 ps attempt at 11.2 ns). There the 1 ps attempt ran through, but its held run had gone through on the first attempt, so the ring ran 2.1 ps a cycle off the held run's and correction_sign was forced to 0. A held run and its locked run must share their time step and tolerances. The same deck with the accumulator alone ran through at 3 ps in the clean-clone run of commit 0b4c03f. The cause is not found, so the loop decks run the accumulator alone again, without xtrtol and with the held run to 10.5 ns, and the logic top's wiring waits in the history.
 
 ## Logic
