@@ -1,10 +1,10 @@
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 from xml.etree import ElementTree
 
+from benches import cores
 from benches.spice import ROOT, SimulationError
 
 SOURCES = [
@@ -63,11 +63,6 @@ def run_test(build_dir, folder, module, environment):
             raise SimulationError(f"{folder.name}: {failed[0].get('message') or 'failed'}; see {folder / 'sim.log'}")
 
 
-def workers():
-    cores = len(os.sched_getaffinity(0))
-    return max(1, min(int(os.environ.get("DAEDAL_JOBS", "2")), cores))
-
-
 def run_case(build_dir, folder, case):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,7 +70,8 @@ def run_case(build_dir, folder, case):
     result_file = folder / "result.json"
     case_file.write_text(json.dumps(case, indent=1))
     result_file.unlink(missing_ok=True)
-    run_test(build_dir, folder, "tests.logic.closed_loop", {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file)})
+    with cores.core():
+        run_test(build_dir, folder, "tests.logic.closed_loop", {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file)})
     if not result_file.is_file():
         raise SimulationError(f"{folder.name}: the bench wrote no result")
     return json.loads(result_file.read_text())
@@ -86,7 +82,8 @@ def reset_unknowns(build_dir, folder):
     folder.mkdir(parents=True, exist_ok=True)
     result_file = folder / "result.json"
     result_file.unlink(missing_ok=True)
-    run_test(build_dir, folder, "tests.logic.reset_check", {"LOGIC_RESULT": str(result_file)})
+    with cores.core():
+        run_test(build_dir, folder, "tests.logic.reset_check", {"LOGIC_RESULT": str(result_file)})
     if not result_file.is_file():
         raise SimulationError("reset: the test wrote no result")
     result = json.loads(result_file.read_text())
@@ -127,7 +124,7 @@ def figures(corner):
         except SimulationError as exc:
             return name, exc
 
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
+    with ThreadPoolExecutor(max_workers=len(cores.given())) as pool:
         results = dict(pool.map(one, sorted(cases)))
     unknowns, where = reset_unknowns(build_dir, folder / "reset")
 

@@ -288,7 +288,7 @@ def simulate_raw(corner, name, make_body, steps=None):
     seconds = 0.0
     for step in steps:
         try:
-            spice.simulate(corner, name, make_body(step), timeout=3600)
+            spice.simulate(corner, name, make_body(step))
             seconds += analysis_seconds((corner.folder / name / "run.log").read_text())
             break
         except SimulationError as error:

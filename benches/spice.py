@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
@@ -157,7 +159,7 @@ def corner():
     return local_corner(os.environ.get("DAEDAL_CORNER", "tt"), folder=os.environ.get("DAEDAL_RUN_DIR"))
 
 
-def simulate(corner, name, body, measures=(), timeout=1800, extra_init=""):
+def simulate(corner, name, body, measures=(), extra_init=""):
     """Run one deck in its own folder and return its measured values.
 
     body holds the circuit and analysis lines; measures names every .meas or
@@ -171,19 +173,15 @@ def simulate(corner, name, body, measures=(), timeout=1800, extra_init=""):
         f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n"
     )
     log = folder / "run.log"
-    try:
+    with cores.core():
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"],
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
-            timeout=timeout,
             env={**os.environ, "HOME": str(folder)},
         )
-    except subprocess.TimeoutExpired as exc:
-        log.write_text(exc.stdout or "" if isinstance(exc.stdout, str) else "")
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     log.write_text(result.stdout)
     return parse_log(result.stdout, measures, name, result.returncode)
 
@@ -210,9 +208,9 @@ def parse_log(text, measures, name, returncode=0):
 
 
 def run_many(jobs, workers=None):
-    """Run (function, args) pairs side by side, one ngspice thread each."""
-    cores = len(os.sched_getaffinity(0))
-    workers = workers or min(int(os.environ.get("DAEDAL_JOBS", "2")), cores)
+    """Run (function, args) pairs side by side, one ngspice thread each. Each simulation waits
+    for a free core, so the workers may outnumber the cores."""
+    workers = workers or len(cores.given())
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(fn, *args) for fn, args in jobs]
         return [f.result() for f in futures]

@@ -399,7 +399,7 @@ def test_transistor_deck_writes_each_attempt(compiled, tmp_path):
 def test_stalled_run_walks_the_attempts_in_order(monkeypatch, tmp_path):
     tried = []
 
-    def stalls(corner, name, body, timeout=0):
+    def stalls(corner, name, body):
         tried.append(body)
         raise SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
 
@@ -415,7 +415,7 @@ def test_stalled_run_walks_the_attempts_in_order(monkeypatch, tmp_path):
 def test_other_errors_are_not_retried(monkeypatch, tmp_path):
     tried = []
 
-    def fails(corner, name, body, timeout=0):
+    def fails(corner, name, body):
         tried.append(body)
         raise SimulationError(f"{name}: ngspice exit code 1")
 
@@ -429,7 +429,7 @@ def stalling_simulator(stalls, tried):
     """spice.simulate standing in for ngspice: a deck stalls when its name and attempt are in
     stalls, and every run writes a log with 2 s of analysis time."""
 
-    def simulate(corner, name, body, timeout=0):
+    def simulate(corner, name, body):
         tried.append((name, body))
         folder = corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
