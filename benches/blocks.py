@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from benches import dtc, measure, mmd_check, pump, spice, vco
 from benches.spice import SimulationError
@@ -23,34 +24,7 @@ PUMP_SWEEP = "currents.txt"
 # linear between points 2.5 mV apart, the pump's current is within 1e-6 of its own value
 PUMP_SWEEP_STEP = 2.5e-3
 DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
-
-
-def choose_band(corner, target_hz):
-    """Binary search at mid-window as the band search does, then the nearer neighbour."""
-    vmid = corner.vdd / 2
-    low, high = 0, 2**BAND_BITS - 1
-    seen = {}
-
-    def f_i(band):
-        if band not in seen:
-            seen[band] = vco.frequency(corner, band, vmid)[0] / 2
-        return seen[band]
-
-    while low < high:
-        middle = (low + high) // 2
-        if f_i(middle) > target_hz:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [b for b in (low - 1, low) if 0 <= b < 2**BAND_BITS]
-    return min(candidates, key=lambda b: abs(f_i(b) - target_hz))
-
-
-def tuning_table(corner, band):
-    """I-clock frequency at evenly spaced control voltages across the window, as (vctrl, f_I) pairs."""
-    controls = np.linspace(WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, TABLE_POINTS)
-    results = spice.run_many([(vco.frequency, (corner, band, float(v))) for v in controls])
-    return [(float(v), float(r[0]) / 2) for v, r in zip(controls, results)]
+FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 
 
 def table_vctrl(table, target_hz, least=2):
@@ -93,11 +67,71 @@ def refined_table(table, local, vctrl, span=LOCAL_SPAN):
     return sorted(kept + list(local))
 
 
-def operating_point(corner, band, target_hz):
-    """vctrl for target_hz on the band and k_f there, from the tuning table refined about vctrl."""
-    table = tuning_table(corner, band)
-    vctrl, _ = operating_point_from(table, target_hz)
-    return operating_point_from(refined_table(table, local_points(corner, band, vctrl), vctrl), target_hz)
+class MidWindow:
+    """Each band's I frequency at mid-window, simulated once in a run however many channels
+    ask for it."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.vmid = corner.vdd / 2
+        self.seen = {}
+
+    def __call__(self, band):
+        if band not in self.seen:
+            self.seen[band] = vco.frequency(self.corner, band, self.vmid)[0] / 2
+        return self.seen[band]
+
+
+def choose_band(mid_window, target_hz):
+    """Of the two bands whose mid-window frequencies bracket the target, the nearer, as the
+    logic's binary search and its neighbour count find it. An interpolation search in period
+    needs fewer simulations and ends on the same bracket."""
+    fast, slow = 0, 2**BAND_BITS - 1
+    if mid_window(fast) <= target_hz:
+        return fast
+    if mid_window(slow) > target_hz:
+        return min((slow - 1, slow), key=lambda b: abs(mid_window(b) - target_hz))
+    while slow - fast > 1:
+        share = (1 / target_hz - 1 / mid_window(fast)) / (1 / mid_window(slow) - 1 / mid_window(fast))
+        band = min(max(round(fast + share * (slow - fast)), fast + 1), slow - 1)
+        if mid_window(band) > target_hz:
+            fast = band
+        else:
+            slow = band
+    return min((fast, slow), key=lambda b: abs(mid_window(b) - target_hz))
+
+
+def operating_table(corner, mid_window, band, target_hz):
+    """Tuning table of a band from mid-window to the end of the window on the target's side,
+    which holds the segment that places vctrl and the point nearest it beyond the close pair."""
+    end = corner.vdd - WINDOW_MARGIN if target_hz > mid_window(band) else WINDOW_MARGIN
+    return sorted([(mid_window.vmid, mid_window(band)), (end, vco.frequency(corner, band, end)[0] / 2)])
+
+
+def channel(corner, mid_window, ratio):
+    return with_currents(corner, [tuning_point(corner, mid_window, ratio)])[0]
+
+
+def tuning_point(corner, mid_window, ratio):
+    target = ratio * REFERENCE_HZ
+    band = choose_band(mid_window, target)
+    table = operating_table(corner, mid_window, band, target)
+    # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
+    # band's curve bends a slope taken across the window
+    vctrl = table_vctrl(table, target)[2]
+    local = refined_table(table, local_points(corner, band, vctrl), vctrl)
+    vctrl, k_f = operating_point_from(local, target)
+    return {"ratio": ratio, "band": band, "table": local, "vctrl": vctrl, "k_f": k_f}
+
+
+def with_currents(corner, found):
+    """Each channel with the trim code nearest its design crossover, from every code's current
+    measured at every channel's vctrl."""
+    currents = pump_currents(corner, [point["vctrl"] for point in found])
+    for point, row in zip(found, currents):
+        code, icp = nearest_code(row, icp_target(corner, point["k_f"]))
+        point.update(icp_code=code, icp=icp, currents=row)
+    return found
 
 
 def dtc_steps(corner):
@@ -274,14 +308,6 @@ def nearest_code(currents, target):
     return code, currents[code]
 
 
-def choose_icp_code(corner, k_f, vctrl):
-    """Trim code and its measured I_cp (A) for the design crossover at this k_f.
-
-    Every code is measured at the operating vctrl, so the choice follows the pump as built;
-    I_cp R does not move with rscale, so the code follows k_f alone."""
-    return nearest_code(pump_currents(corner, [vctrl])[0], icp_target(corner, k_f))
-
-
 def pump_offset(corner, code, vctrl):
     """Locked static offset of the PFD and pump (s, positive when feedback lags): the phase error at
     which the net charge of a comparison is zero, from the pump bench's short comparisons."""
@@ -301,3 +327,56 @@ def zero_charge_error(errors, charges):
     if not slope > 0:
         raise measure.MeasurementError("net charge does not rise with the feedback lag")
     return float(-intercept / slope)
+
+
+def filter_deck(frequencies):
+    lines = ["Vsupply VDD 0 {vdd}", "Vprobe vctrl 0 dc {vdd/2} ac 1", "Xfilter vctrl VDD 0 loop_filter", ".control"]
+    for index, frequency in enumerate(frequencies):
+        lines += [
+            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+            "let admittance = -i(vprobe)",
+            "let real_part = real(admittance)",
+            "let imaginary_part = imag(admittance)",
+            f"echo admittance_real_{index} = $&real_part",
+            f"echo admittance_imag_{index} = $&imaginary_part",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def filter_admittance(corner, frequencies=FILTER_FREQUENCIES):
+    names = [f"admittance_{part}_{i}" for i in range(len(frequencies)) for part in ("real", "imag")]
+    values = spice.simulate(corner, "model_filter", filter_deck(frequencies), measures=names)
+    return np.array([values[f"admittance_real_{i}"] + 1j * values[f"admittance_imag_{i}"] for i in range(len(frequencies))])
+
+
+def filter_model(r, c1, c2, frequencies):
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+
+def fit_filter(frequencies, admittance):
+    """R, C1 and C2 of C2 beside R in series with C1, from the admittance at vctrl."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != admittance.shape or frequencies.size < 3:
+        raise measure.MeasurementError("need equal lists of three or more frequencies and admittances")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
+        raise measure.MeasurementError("an admittance is not finite")
+    omega = 2 * np.pi * frequencies
+    low, high = np.argmin(frequencies), np.argmax(frequencies)
+    total = admittance[low].imag / omega[low]
+    c2 = admittance[high].imag / omega[high]
+    r = 1 / admittance[high].real if admittance[high].real > 0 else -1.0
+    if not (total > c2 > 0 and r > 0):
+        raise measure.MeasurementError("the admittance is not that of C2 beside R in series with C1")
+    start = np.log([r, total - c2, c2])
+
+    def residuals(logs):
+        error = (filter_model(*np.exp(logs), frequencies) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residuals, start, xtol=1e-14, ftol=1e-14)
+    if np.max(np.abs(residuals(fit.x))) > 1e-3:
+        raise measure.MeasurementError("the admittance does not fit C2 beside R in series with C1")
+    return tuple(float(x) for x in np.exp(fit.x))

@@ -15,8 +15,6 @@ PERIOD = 1 / REFERENCE_HZ
 RATIO = 9.6
 N_INT = 9
 FRAC = round(0.6 * 65536)
-FILTER_C1 = 90e-12
-FILTER_C2 = 4.5e-12
 STEP_PS = 70.0
 SETTLING_CYCLES = 50
 LOCKED_OFFSET_PS = 40.0
@@ -95,30 +93,28 @@ class Preset:
     mmd_delay: float
     gain: int
     coarse_step: int
+    filter_values: tuple
 
 
 def presets(corner):
-    """Band, control voltage, I_cp trim, DTC gain and MMD delay for channel 9.6, each measured at the corner."""
+    """Band, control voltage, I_cp trim, DTC gain, MMD delay and filter for channel 9.6, each
+    measured at the corner by the block measurements that the model bench takes too."""
     target = RATIO * REFERENCE_HZ
-    band = blocks.choose_band(corner, target)
-    coarse_table = blocks.tuning_table(corner, band)
-    coarse_vctrl, _ = blocks.operating_point_from(coarse_table, target)
-    local = blocks.local_points(corner, band, coarse_vctrl)
-    table = blocks.refined_table(coarse_table, local, coarse_vctrl)
-    vctrl, k_f = blocks.operating_point_from(table, target)
-    icp_code, icp = blocks.choose_icp_code(corner, k_f, vctrl)
-    lsb, coarse, code0 = blocks.dtc_steps(corner)
-    mmd_delay, offset = spice.run_many([
+    point = blocks.with_currents(corner, [blocks.tuning_point(corner, blocks.MidWindow(corner), RATIO)])[0]
+    (lsb, coarse, code0), mmd_delay, offset, admittance = spice.run_many([
+        (blocks.dtc_steps, (corner,)),
         (blocks.mmd_delay, (corner, target)),
-        (blocks.pump_offset, (corner, icp_code, vctrl)),
+        (blocks.pump_offset, (corner, point["icp_code"], point["vctrl"])),
+        (blocks.filter_admittance, (corner,)),
     ])
     gain = int(round(1 / target / lsb))
     coarse_step = int(round(coarse / lsb))
     if not (0 < gain <= 1023 and 0 < coarse_step <= 63):
         raise SimulationError(f"dtc gain {gain} or coarse step {coarse_step} out of the logic's range")
     return Preset(
-        band, table, vctrl, k_f, icp_code, icp, blocks.icp_target(corner, k_f), offset,
-        lsb, coarse, code0, mmd_delay, gain, coarse_step,
+        point["band"], point["table"], point["vctrl"], point["k_f"], point["icp_code"], point["icp"],
+        blocks.icp_target(corner, point["k_f"]), offset, lsb, coarse, code0, mmd_delay, gain, coarse_step,
+        blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance),
     )
 
 
@@ -406,9 +402,9 @@ def loop_parameters(corner, preset):
         ratio=RATIO,
         k_f=preset.k_f,
         icp=preset.icp,
-        r=blocks.FILTER_R * corner.rscale,
-        c1=FILTER_C1 * corner.cscale,
-        c2=FILTER_C2 * corner.cscale,
+        r=preset.filter_values[0],
+        c1=preset.filter_values[1],
+        c2=preset.filter_values[2],
         pump_offset=preset.pump_offset,
         dtc_lsb=preset.lsb,
         dtc_coarse_step=preset.coarse,
@@ -586,6 +582,9 @@ def figures(corner):
         "preset_coarse_step_lsb": preset.coarse_step,
         "preset_dtc_lsb_ps": preset.lsb * 1e12,
         "preset_mmd_delay_ps": preset.mmd_delay * 1e12,
+        "preset_filter_r_kohm": preset.filter_values[0] / 1e3,
+        "preset_filter_c1_pf": preset.filter_values[1] * 1e12,
+        "preset_filter_c2_pf": preset.filter_values[2] * 1e12,
         "settle_analysis_s": settle["cpu_s"],
         "locked_analysis_s": locked["cpu_s"],
     })

@@ -2,7 +2,6 @@ import importlib
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from benches import blocks, dtc, early_trim, measure, spice, vco
 from benches.spice import SimulationError
@@ -24,7 +23,6 @@ EARLY_TRIM_STEP = 1e-12
 SPUR_CHANNELS = ((9, 1), (9, 1023), (9, 6554), (9, 39322), (8, 64513), (8, 65535))
 JITTER_SPUR_CHANNEL = (9, 39322)
 INL_TAPS = (4, 8, 12)
-FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 JITTER_NOTE = (
     "jitter_ps is an estimate from .noise and ISF sensitivities with BSIM-CMG default noise"
     " parameters, at 2.4 GHz on channel 9.6, integrated 10 kHz to 100 MHz"
@@ -45,131 +43,6 @@ def part(module, name):
         found = None
     if found is None:
         raise MissingPart(f"{module}.{name} is not built")
-    return found
-
-
-def filter_deck(frequencies):
-    lines = ["Vsupply VDD 0 {vdd}", "Vprobe vctrl 0 dc {vdd/2} ac 1", "Xfilter vctrl VDD 0 loop_filter", ".control"]
-    for index, frequency in enumerate(frequencies):
-        lines += [
-            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-            "let admittance = -i(vprobe)",
-            "let real_part = real(admittance)",
-            "let imaginary_part = imag(admittance)",
-            f"echo admittance_real_{index} = $&real_part",
-            f"echo admittance_imag_{index} = $&imaginary_part",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def filter_admittance(corner, frequencies=FILTER_FREQUENCIES):
-    names = [f"admittance_{part}_{i}" for i in range(len(frequencies)) for part in ("real", "imag")]
-    values = spice.simulate(corner, "model_filter", filter_deck(frequencies), measures=names)
-    return np.array([values[f"admittance_real_{i}"] + 1j * values[f"admittance_imag_{i}"] for i in range(len(frequencies))])
-
-
-def filter_model(r, c1, c2, frequencies):
-    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
-    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
-
-
-def fit_filter(frequencies, admittance):
-    """R, C1 and C2 of C2 beside R in series with C1, from the admittance at vctrl."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if frequencies.ndim != 1 or frequencies.shape != admittance.shape or frequencies.size < 3:
-        raise measure.MeasurementError("need equal lists of three or more frequencies and admittances")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
-        raise measure.MeasurementError("an admittance is not finite")
-    omega = 2 * np.pi * frequencies
-    low, high = np.argmin(frequencies), np.argmax(frequencies)
-    total = admittance[low].imag / omega[low]
-    c2 = admittance[high].imag / omega[high]
-    r = 1 / admittance[high].real if admittance[high].real > 0 else -1.0
-    if not (total > c2 > 0 and r > 0):
-        raise measure.MeasurementError("the admittance is not that of C2 beside R in series with C1")
-    start = np.log([r, total - c2, c2])
-
-    def residuals(logs):
-        error = (filter_model(*np.exp(logs), frequencies) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
-
-    fit = least_squares(residuals, start, xtol=1e-14, ftol=1e-14)
-    if np.max(np.abs(residuals(fit.x))) > 1e-3:
-        raise measure.MeasurementError("the admittance does not fit C2 beside R in series with C1")
-    return tuple(float(x) for x in np.exp(fit.x))
-
-
-class MidWindow:
-    """Each band's I frequency at mid-window, simulated once in a run however many channels
-    ask for it."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.vmid = corner.vdd / 2
-        self.seen = {}
-
-    def __call__(self, band):
-        if band not in self.seen:
-            self.seen[band] = vco.frequency(self.corner, band, self.vmid)[0] / 2
-        return self.seen[band]
-
-
-def choose_band(mid_window, target_hz):
-    """The band that blocks.choose_band finds: of the two bands whose mid-window frequencies
-    bracket the target, the nearer. An interpolation search in period needs fewer
-    simulations than the binary search and ends on the same bracket."""
-    fast, slow = 0, BANDS - 1
-    if mid_window(fast) <= target_hz:
-        return fast
-    if mid_window(slow) > target_hz:
-        return min((slow - 1, slow), key=lambda b: abs(mid_window(b) - target_hz))
-    while slow - fast > 1:
-        share = (1 / target_hz - 1 / mid_window(fast)) / (1 / mid_window(slow) - 1 / mid_window(fast))
-        band = min(max(round(fast + share * (slow - fast)), fast + 1), slow - 1)
-        if mid_window(band) > target_hz:
-            fast = band
-        else:
-            slow = band
-    return min((fast, slow), key=lambda b: abs(mid_window(b) - target_hz))
-
-
-def operating_table(corner, mid_window, band, target_hz):
-    """Tuning table of a band from mid-window to the end of the window on the target's side,
-    which holds the segment that places vctrl and the point nearest it beyond the close pair."""
-    end = corner.vdd - blocks.WINDOW_MARGIN if target_hz > mid_window(band) else blocks.WINDOW_MARGIN
-    return sorted([(mid_window.vmid, mid_window(band)), (end, vco.frequency(corner, band, end)[0] / 2)])
-
-
-def table_vctrl(table, target_hz):
-    """vctrl that gives target_hz, interpolated on a tuning table of two or more points."""
-    return blocks.table_vctrl(table, target_hz)[2]
-
-
-def channel(corner, mid_window, ratio):
-    return with_currents(corner, [tuning_point(corner, mid_window, ratio)])[0]
-
-
-def tuning_point(corner, mid_window, ratio):
-    target = ratio * REFERENCE_HZ
-    band = choose_band(mid_window, target)
-    table = operating_table(corner, mid_window, band, target)
-    # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
-    # band's curve bends a slope taken across the window
-    vctrl = table_vctrl(table, target)
-    local = blocks.refined_table(table, blocks.local_points(corner, band, vctrl), vctrl)
-    vctrl, k_f = blocks.operating_point_from(local, target)
-    return {"ratio": ratio, "band": band, "table": table, "vctrl": vctrl, "k_f": k_f}
-
-
-def with_currents(corner, found):
-    """Each channel with the trim code nearest its design crossover, from every code's current
-    measured at every channel's vctrl."""
-    currents = blocks.pump_currents(corner, [point["vctrl"] for point in found])
-    for point, row in zip(found, currents):
-        code, icp = blocks.nearest_code(row, blocks.icp_target(corner, point["k_f"]))
-        point.update(icp_code=code, icp=icp, currents=row)
     return found
 
 
@@ -314,11 +187,11 @@ def figures(corner):
 
 
 def measure_rows(corner, rows):
-    filter_values = fit_filter(FILTER_FREQUENCIES, filter_admittance(corner))
+    filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, blocks.filter_admittance(corner))
     delays = dtc_delays(corner)
     dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
-    mid_window = MidWindow(corner)
-    points = with_currents(corner, [tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+    mid_window = blocks.MidWindow(corner)
+    points = blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
     channels = dict(zip(CHANNELS, points))
     mmd_delay = blocks.mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
 

@@ -23,9 +23,9 @@ LABELS = {
 def loop_and_sources(corner):
     """The loop on channel 9.6 and its noise sources, all simulated at this corner as the
     model bench does it."""
-    filter_values = model.fit_filter(model.FILTER_FREQUENCIES, model.filter_admittance(corner))
+    filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, blocks.filter_admittance(corner))
     dtc_values = blocks.dtc_steps(corner)
-    found = model.channel(corner, model.MidWindow(corner), model.JITTER_CHANNEL)
+    found = blocks.channel(corner, blocks.MidWindow(corner), model.JITTER_CHANNEL)
     mmd_delay = blocks.mmd_delay(corner, model.JITTER_CHANNEL * model.REFERENCE_HZ)
     p = model.loop_parameters(found, filter_values, dtc_values, mmd_delay)
     return p, noise.sources(corner, found["band"], found["vctrl"], found["icp_code"]), found

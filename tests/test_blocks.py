@@ -12,27 +12,6 @@ def corner(rscale=1.0, vdd=0.7):
     return Corner("tt", "tt", vdd, 25, rscale, 1.0, 1.5e-16, None, None, None)
 
 
-@pytest.mark.parametrize("target, expected", [(2.40e9, 4), (2.33e9, 5), (2.38e9, 4), (2.36e9, 5)])
-def test_choose_band_picks_the_nearer_band(monkeypatch, target, expected):
-    table = {b: 2 * (2.6e9 - 0.05e9 * b) for b in range(32)}
-    calls = []
-
-    def fake(c, band, vctrl):
-        calls.append(band)
-        return table[band], 0.0
-
-    monkeypatch.setattr(blocks.vco, "frequency", fake)
-    assert blocks.choose_band(corner(), target) == expected
-    assert len(set(calls)) <= 7
-
-
-def test_tuning_table_halves_the_vco_frequency(monkeypatch):
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (4e9 + 2e9 * v, 1e-3))
-    table = blocks.tuning_table(corner(), 3)
-    assert [v for v, _ in table] == pytest.approx([0.2, 0.275, 0.35, 0.425, 0.5])
-    assert table[2][1] == pytest.approx((4e9 + 0.7e9) / 2)
-
-
 def test_operating_point_known_answer():
     table = [(v, 2.0e9 * (1 + 0.5 * (v - 0.2))) for v in (0.2, 0.3, 0.4, 0.5)]
     vctrl, k_f = blocks.operating_point_from(table, 2.2e9)
@@ -64,16 +43,6 @@ def test_refined_table_takes_the_slope_from_the_close_pair(monkeypatch):
     vctrl, k_f = blocks.operating_point_from(table, f(0.352))
     assert vctrl == pytest.approx(0.352, abs=1e-4)
     assert k_f == pytest.approx((1.6e9 - 4.0e9 * 0.002) / f(0.352), rel=2e-3)
-
-
-def test_operating_point_refines_about_vctrl(monkeypatch):
-    def f(v):
-        return 2.4e9 + 1.6e9 * (v - 0.35) - 2.0e9 * (v - 0.35) ** 2
-
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * f(v), 1e-3))
-    vctrl, k_f = blocks.operating_point(corner(), 4, f(0.38))
-    assert vctrl == pytest.approx(0.38, abs=2e-4)
-    assert k_f == pytest.approx((1.6e9 - 4.0e9 * 0.03) / f(0.38), rel=3e-3)
 
 
 def test_operating_point_outside_the_band_fails():
@@ -146,7 +115,7 @@ def test_nearest_code_garbled_currents_fail(currents):
         blocks.nearest_code(currents, 27e-6)
 
 
-def test_choose_icp_code_uses_the_pump_at_the_corner(monkeypatch):
+def test_pump_code_uses_the_pump_at_the_corner(monkeypatch):
     seen = []
 
     def fake(c, code, vctrl):
@@ -158,7 +127,8 @@ def test_choose_icp_code_uses_the_pump_at_the_corner(monkeypatch):
 
     monkeypatch.setattr(blocks, "pump_currents", sweep)
     slow = corner(rscale=1.2, vdd=0.665)
-    code, current = blocks.choose_icp_code(slow, 0.5, 0.31)
+    point = blocks.with_currents(slow, [{"vctrl": 0.31, "k_f": 0.5}])[0]
+    code, current = point["icp_code"], point["icp"]
     assert seen == [[0.31]]
     target = blocks.icp_target(slow, 0.5)
     assert current == pytest.approx(fake(slow, code, 0.31))

@@ -20,7 +20,7 @@ def preset(vctrl=0.35, k_f=0.6, offset=6e-12):
     return loop.Preset(
         band=4, table=[(0.2, 2.2e9), (0.35, 2.4e9), (0.5, 2.6e9)], vctrl=vctrl, k_f=k_f, icp_code=2,
         icp=21e-6, icp_target=20e-6, pump_offset=offset, lsb=1.8e-12, coarse=70e-12, code0_delay=100e-12,
-        mmd_delay=40e-12, gain=231, coarse_step=39,
+        mmd_delay=40e-12, gain=231, coarse_step=39, filter_values=(4.1e3, 88e-12, 45e-12),
     )
 
 
@@ -248,14 +248,13 @@ def stand_in_model(monkeypatch):
     return seen
 
 
-def test_model_step_from_the_corner(stand_in_model):
+def test_model_step_takes_the_fitted_filter(stand_in_model):
+    # a C2 ten times its design value, as the circuit fault plants it, must reach the model
     slow = corner(rscale=1.2, cscale=1.2)
     errors = loop.model_step(slow, preset(), 76e-12, 50)
     p = stand_in_model["p"]
     assert stand_in_model["lag"] == 76e-12 and stand_in_model["cycles"] == 50
-    assert p.r == pytest.approx(4.8e3)
-    assert p.c1 == pytest.approx(108e-12)
-    assert p.c2 == pytest.approx(5.4e-12)
+    assert (p.r, p.c1, p.c2) == (4.1e3, 88e-12, 45e-12)
     assert p.icp == 21e-6 and p.k_f == 0.6 and p.pump_offset == 6e-12
     assert errors.shape == (50,)
     assert errors[0] == pytest.approx(76e-12)
@@ -508,3 +507,20 @@ def test_pair_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(SimulationError, match="exit code"):
         loop.shared_attempts("locked", loop.TRANSISTOR_ATTEMPTS, fails)
     assert calls == [loop.TRANSISTOR_ATTEMPTS[0]]
+
+
+def test_presets_take_the_filter_from_its_ac_fit(monkeypatch):
+    point = {"ratio": 9.6, "band": 4, "table": [(0.2, 2.2e9), (0.5, 2.6e9)], "vctrl": 0.35, "k_f": 0.7}
+    monkeypatch.setattr(loop.blocks, "tuning_point", lambda c, mid, ratio: dict(point))
+    monkeypatch.setattr(loop.blocks, "pump_currents", lambda c, values: [[8e-6 * 1.155**k for k in range(8)]])
+    monkeypatch.setattr(loop.blocks, "dtc_steps", lambda c: (1.8e-12, 60e-12, 100e-12))
+    monkeypatch.setattr(loop.blocks, "mmd_delay", lambda c, f: 37e-12)
+    monkeypatch.setattr(loop.blocks, "pump_offset", lambda c, code, v: 3e-12)
+    fitted = (4.1e3, 88e-12, 45e-12)
+    monkeypatch.setattr(
+        loop.blocks, "filter_admittance", lambda c: loop.blocks.filter_model(*fitted, loop.blocks.FILTER_FREQUENCIES)
+    )
+    found = loop.presets(corner())
+    assert found.filter_values == pytest.approx(fitted, rel=1e-6)
+    assert (found.band, found.vctrl, found.k_f, found.mmd_delay, found.pump_offset) == (4, 0.35, 0.7, 37e-12, 3e-12)
+    assert found.gain == round(1 / 2.4e9 / 1.8e-12)

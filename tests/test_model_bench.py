@@ -5,7 +5,7 @@ from benches import blocks, measure
 from benches import model as bench
 from benches.spice import Corner
 
-FREQUENCIES = bench.FILTER_FREQUENCIES
+FREQUENCIES = blocks.FILTER_FREQUENCIES
 
 
 def corner(vdd=0.7):
@@ -14,14 +14,14 @@ def corner(vdd=0.7):
 
 @pytest.mark.parametrize("r, c1, c2", [(4e3, 90e-12, 4.5e-12), (4.8e3, 108e-12, 5.4e-12), (4e3, 90e-12, 45e-12)])
 def test_fit_filter_recovers_known_passives(r, c1, c2):
-    admittance = bench.filter_model(r, c1, c2, FREQUENCIES)
-    fitted = bench.fit_filter(FREQUENCIES, admittance)
+    admittance = blocks.filter_model(r, c1, c2, FREQUENCIES)
+    fitted = blocks.fit_filter(FREQUENCIES, admittance)
     assert fitted == pytest.approx((r, c1, c2), rel=1e-6)
 
 
 def test_fit_filter_keeps_c1_and_c2_apart():
-    small = bench.fit_filter(FREQUENCIES, bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES))
-    swapped = bench.fit_filter(FREQUENCIES, bench.filter_model(4e3, 4.5e-12, 90e-12, FREQUENCIES))
+    small = blocks.fit_filter(FREQUENCIES, blocks.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES))
+    swapped = blocks.fit_filter(FREQUENCIES, blocks.filter_model(4e3, 4.5e-12, 90e-12, FREQUENCIES))
     assert small[2] == pytest.approx(4.5e-12, rel=1e-6)
     assert swapped[2] == pytest.approx(90e-12, rel=1e-6)
 
@@ -31,13 +31,13 @@ def test_fit_filter_keeps_c1_and_c2_apart():
     [
         np.full(len(FREQUENCIES), np.nan + 0j),
         np.ones(len(FREQUENCIES)) * (1e-3 + 0j),
-        -bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES),
-        bench.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES)[:2],
+        -blocks.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES),
+        blocks.filter_model(4e3, 90e-12, 4.5e-12, FREQUENCIES)[:2],
     ],
 )
 def test_fit_filter_refuses_a_garbled_admittance(admittance):
     with pytest.raises(measure.MeasurementError):
-        bench.fit_filter(FREQUENCIES[: len(admittance)] if len(admittance) < 3 else FREQUENCIES, admittance)
+        blocks.fit_filter(FREQUENCIES[: len(admittance)] if len(admittance) < 3 else FREQUENCIES, admittance)
 
 
 def fake_table(curved=False):
@@ -46,13 +46,30 @@ def fake_table(curved=False):
     return {b: 2.6e9 - 0.05e9 * b for b in range(32)}
 
 
+def nearer_of_the_bracket(table, target):
+    """The band the logic keeps, found by reading every band: of the two whose frequencies
+    bracket the target, the nearer, or an end band."""
+    if table[0] <= target:
+        return 0
+    if table[31] > target:
+        return min((30, 31), key=lambda b: abs(table[b] - target))
+    fast = max(b for b in range(32) if table[b] > target)
+    return min((fast, fast + 1), key=lambda b: abs(table[b] - target))
+
+
 @pytest.mark.parametrize("curved", [False, True])
 @pytest.mark.parametrize("target", [0.9e9, 1.2e9, 1.6e9, 2.0e9, 2.33e9, 2.36e9, 2.38e9, 2.40e9, 2.6e9, 3.5e9])
-def test_band_search_agrees_with_the_blocks_search(monkeypatch, target, curved):
+def test_band_search_finds_the_nearer_band_of_the_bracket(monkeypatch, target, curved):
     table = fake_table(curved)
     monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
-    monkeypatch.setattr(bench.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
-    assert bench.choose_band(bench.MidWindow(corner()), target) == blocks.choose_band(corner(), target)
+    assert blocks.choose_band(blocks.MidWindow(corner()), target) == nearer_of_the_bracket(table, target)
+
+
+@pytest.mark.parametrize("target, expected", [(2.40e9, 4), (2.33e9, 5), (2.38e9, 4), (2.36e9, 5)])
+def test_band_search_known_answers(monkeypatch, target, expected):
+    table = {b: 2.6e9 - 0.05e9 * b for b in range(32)}
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
+    assert blocks.choose_band(blocks.MidWindow(corner()), target) == expected
 
 
 @pytest.mark.parametrize(
@@ -69,9 +86,9 @@ def test_band_search_simulates_each_band_once_for_all_channels(monkeypatch, tabl
         calls.append(band)
         return 2 * table[band], 0.0
 
-    monkeypatch.setattr(bench.vco, "frequency", fake)
-    mid_window = bench.MidWindow(corner())
-    bands = [bench.choose_band(mid_window, target) for target in (1.6e9, 2.0e9, 2.4e9)]
+    monkeypatch.setattr(blocks.vco, "frequency", fake)
+    mid_window = blocks.MidWindow(corner())
+    bands = [blocks.choose_band(mid_window, target) for target in (1.6e9, 2.0e9, 2.4e9)]
     assert bands == expected
     assert len(calls) == len(set(calls))
     assert len(calls) <= most
@@ -79,8 +96,8 @@ def test_band_search_simulates_each_band_once_for_all_channels(monkeypatch, tabl
 
 def test_table_vctrl_from_a_known_line():
     table = [(0.35, 2.0e9), (0.5, 2.0e9 * (1 + 0.4 * 0.15))]
-    assert bench.table_vctrl(table, 2.06e9) == pytest.approx(0.425)
-    assert bench.table_vctrl([(0.2, 1.9e9), (0.35, 2.0e9)], 1.95e9) == pytest.approx(0.275)
+    assert blocks.table_vctrl(table, 2.06e9)[2] == pytest.approx(0.425)
+    assert blocks.table_vctrl([(0.2, 1.9e9), (0.35, 2.0e9)], 1.95e9)[2] == pytest.approx(0.275)
 
 
 @pytest.mark.parametrize(
@@ -88,12 +105,12 @@ def test_table_vctrl_from_a_known_line():
 )
 def test_table_vctrl_refuses_a_garbled_table(table):
     with pytest.raises(measure.MeasurementError):
-        bench.table_vctrl(table, 2.0e9)
+        blocks.table_vctrl(table, 2.0e9)
 
 
 def test_table_vctrl_refuses_a_target_off_the_table():
     with pytest.raises(bench.SimulationError):
-        bench.table_vctrl([(0.35, 2.0e9), (0.5, 2.1e9)], 1.99e9)
+        blocks.table_vctrl([(0.35, 2.0e9), (0.5, 2.1e9)], 1.99e9)
 
 
 def curve(c, band, v):
@@ -110,10 +127,10 @@ def test_tuning_point_matches_the_three_point_table(monkeypatch, target):
         calls.append((band, round(v, 6)))
         return curve(c, band, v)
 
-    monkeypatch.setattr(bench.vco, "frequency", fake)
+    monkeypatch.setattr(blocks.vco, "frequency", fake)
     monkeypatch.setattr(blocks.vco, "frequency", fake)
     monkeypatch.setattr(blocks.spice, "run_many", lambda jobs, workers=None: [f(*a) for f, a in jobs])
-    point = bench.tuning_point(corner(), bench.MidWindow(corner()), target / 250e6)
+    point = blocks.tuning_point(corner(), blocks.MidWindow(corner()), target / 250e6)
 
     band = point["band"]
     full = [(v, curve(None, band, v)[0] / 2) for v in (0.2, 0.35, 0.5)]
@@ -125,9 +142,9 @@ def test_tuning_point_matches_the_three_point_table(monkeypatch, target):
 
 def test_band_frequencies_interpolate_in_period(monkeypatch):
     periods = {b: 1 / (2.6e9) * (1 + 0.02 * b) for b in range(32)}
-    monkeypatch.setattr(bench.vco, "frequency", lambda c, band, v: (2 / periods[band], 0.0))
-    mid_window = bench.MidWindow(corner())
-    bench.choose_band(mid_window, 2.0e9)
+    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 / periods[band], 0.0))
+    mid_window = blocks.MidWindow(corner())
+    blocks.choose_band(mid_window, 2.0e9)
     frequencies = bench.band_frequencies(mid_window, 0.35, 0.4)
     assert 0 in mid_window.seen and 31 in mid_window.seen and len(mid_window.seen) < 6
     assert frequencies == pytest.approx([1 / periods[b] for b in range(32)], rel=1e-9)
@@ -278,7 +295,7 @@ def test_each_channel_takes_its_own_currents_and_code(monkeypatch, order):
 
     monkeypatch.setattr(blocks, "pump_currents", pump_currents)
     points = [{"vctrl": 0.30, "k_f": 0.9}, {"vctrl": 0.40, "k_f": 0.45}][::order]
-    found = bench.with_currents(corner(), [dict(p) for p in points])
+    found = blocks.with_currents(corner(), [dict(p) for p in points])
     for point in found:
         row = pump_currents(None, [point["vctrl"]])[0]
         assert point["currents"] == pytest.approx(row)
