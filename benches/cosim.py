@@ -31,6 +31,8 @@ SETTLE_CLOCK = "iclk"
 # nets that the logic drives, in the wrapper's port order, each bus from its top bit down
 LOOP_OUTPUTS = BAND_NETS + ICP_NETS + FORCE_NETS + MODULUS_NETS + CODE_NETS + TRIM_NETS + STATUS_NETS
 SETTLE_OUTPUTS = ["div"] + BAND_NETS + ICP_NETS + FORCE_NETS + CODE_NETS + TRIM_NETS + STATUS_NETS
+# the settling deck's oscillator is behavioural, so nothing there reads the band bits
+SETTLE_UNREAD = BAND_NETS + STATUS_NETS
 
 LIMITS = {
     "n_int": (6, 9),
@@ -80,10 +82,10 @@ def compile_image(folder, top, sources, parameters):
     return image
 
 
-def bridge_lines(name, image, inputs, outputs, digital=(), suffix="_logic", delay=20e-12, irreversible=1):
+def bridge_lines(name, image, inputs, outputs, digital=(), unread=(), suffix="_logic", delay=20e-12, irreversible=1):
     """SPICE lines that run an Icarus image in d_cosim, reading the nets in inputs (analog nets
     through a bridge, those in digital as they are) and driving a net named with suffix beside
-    each net in outputs.
+    each net in outputs but those in unread, which stay digital.
 
     The image is named relative to the deck's folder, because ngspice lowers the case of the
     netlist. Every d_cosim instance in a deck needs its own irreversible number, and only one
@@ -91,6 +93,7 @@ def bridge_lines(name, image, inputs, outputs, digital=(), suffix="_logic", dela
     analog = [net for net in inputs if net not in digital]
     digital_in = [net if net in digital else f"{net}_digital" for net in inputs]
     digital_out = [f"{name}_{net}" for net in outputs]
+    bridged = [net for net in outputs if net not in unread]
     return "\n".join(
         [
             f".model {name}_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12",
@@ -98,7 +101,7 @@ def bridge_lines(name, image, inputs, outputs, digital=(), suffix="_logic", dela
             f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{Path(image).name}"] delay={delay:.6g} irreversible={irreversible}',
             f"a{name}_input [{' '.join(analog)}] [{' '.join(f'{net}_digital' for net in analog)}] {name}_input",
             f"a{name} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}_cosim",
-            f"a{name}_output [{' '.join(digital_out)}] [{' '.join(net + suffix for net in outputs)}] {name}_output",
+            f"a{name}_output [{' '.join(f'{name}_{net}' for net in bridged)}] [{' '.join(net + suffix for net in bridged)}] {name}_output",
         ]
     ) + "\n"
 
@@ -116,4 +119,4 @@ def settle_lines(folder, words, mmd_delay, name="logic"):
     deck, since ngspice runs one Icarus design a process."""
     parameters = {**words, "delay_ps": f"{mmd_delay * 1e12:.3f}"}
     image = compile_image(folder, "settle_top", [SETTLE_TOP] + RTL + [MMD], parameters)
-    return bridge_lines(name, image, SETTLE_INPUTS, SETTLE_OUTPUTS, digital=[SETTLE_CLOCK])
+    return bridge_lines(name, image, SETTLE_INPUTS, SETTLE_OUTPUTS, digital=[SETTLE_CLOCK], unread=SETTLE_UNREAD)

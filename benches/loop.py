@@ -41,10 +41,11 @@ OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
 # move by 1.4 ps over 15 ns, which the held run and the locked run share. It stalled once at ff,
 # so the later attempts keep trtol at 1 as the first release did.
 TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
-# The settling deck keeps the start-up file's chgtol=1e-16 and trtol=1. With ngspice's own chgtol
-# its 3 ps run stalled at 57 ns at ff, and its step is held near 2.5 ps by the DTC's chain anyway.
+# The settling deck keeps the start-up file's chgtol=1e-16. With ngspice's own chgtol its 3 ps run
+# stalled at 57 ns at ff. Its first attempt takes trtol 2 (through xtrtol), which needed 21% fewer
+# Newton iterations than trtol 1 and moved fb by 0.33 ps at most at tt, ss and ff.
 SETTLE_OPTIONS = "method=trap klu"
-SETTLE_STEPS = (20e-12, 3e-12, 1e-12)
+SETTLE_STEPS = ((20e-12, 2), (20e-12, 1), (3e-12, 1), (1e-12, 1))
 LOGIC_RELEASE = 50e-12
 MODULUS_BITS = cosim.MODULUS_NETS
 
@@ -213,12 +214,13 @@ def preset_words(preset):
 
 
 def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=SETTLE_STEPS[0]):
+    step, xtrtol = step
     logic = cosim.settle_lines(folder, preset_words(preset), preset.mmd_delay)
     phase_lines = oscillator.oscillator_lines(preset.table, vctrl="vctrl", clock="iclk")
     return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl, SETTLE_OPTIONS) + phase_lines + logic + f"""
-{buffered_outputs(cosim.SETTLE_OUTPUTS)}{pin_loads(UNREAD_OUTPUTS)}
+{buffered_outputs([net for net in cosim.SETTLE_OUTPUTS if net not in cosim.SETTLE_UNREAD])}
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
-""" + analysis_lines(stop, step, SETTLE_VECTORS)
+""" + analysis_lines(stop, step, SETTLE_VECTORS, f"set xtrtol={xtrtol}\n")
 
 
 def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=TRANSISTOR_ATTEMPTS[0]):

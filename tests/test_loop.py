@@ -110,12 +110,15 @@ def test_settling_deck_runs_the_logic_top_with_the_divider(compiled, tmp_path):
     inputs, outputs = bridge(text, "logic_cosim")
     # the behavioural oscillator's clock is digital already
     assert inputs == ["iclk"] + digital
-    wanted = ["div"] + [net for net in LOOP_OUTPUTS if not net.startswith("m")]
-    assert outputs == [f"logic_{net}" for net in wanted]
+    every = ["div"] + [net for net in LOOP_OUTPUTS if not net.startswith("m")]
+    assert outputs == [f"logic_{net}" for net in every]
+    # the band bits and status pins stay digital, since no block of this deck reads them
+    wanted = [net for net in every if not net.startswith("band") and net not in ("lock", "cal_fail")]
+    assert bridge(text, "logic_output")[0] == [f"logic_{net}" for net in wanted]
     assert bridge(text, "logic_output")[1] == [f"{net}_logic" for net in wanted]
     for net in wanted:
-        driver = "loop_band_driver" if net.startswith("band") else "loop_buffer"
-        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 {driver}" in text
+        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 loop_buffer" in text
+    assert "loop_band_driver VDD" not in text and "Xbuffer_band" not in text and "Xbuffer_lock" not in text
     assert "aoscillator vctrl iclk oscillator_model" in text
     assert "Xdiv_load" not in text
     assert text.count("d_cosim") == 1
@@ -137,8 +140,9 @@ def test_every_logic_pin_stand_in_drives_a_fan_out(compiled, tmp_path, deck):
     for net, out in pins.items():
         assert re.search(rf"^X\w+_load {net} {out} VDD 0 loop_pin$", text, re.M), net
     assert not re.search(r"^X\w+_load .* loop_(driver|buffer)$", text, re.M)
-    for net in ["lock", "cal_fail"]:
-        assert f"Cpin_{net} {net} 0 {{1f*cscale}}" in text, net
+    if deck is loop.transistor_deck:
+        for net in ["lock", "cal_fail"]:
+            assert f"Cpin_{net} {net} 0 {{1f*cscale}}" in text, net
     assert re.search(r"^Xpfd ref fb pfd_rst_n up dn early in_window trim4 trim3 trim2 trim1 trim0 VDD 0 pfd$", text, re.M)
     assert "Cpin_trim" not in text
     body = subcircuit(text, "loop_pin")
@@ -478,7 +482,8 @@ def test_settling_pair_shares_each_step(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.measure, "drift_per_cycle", lambda *a: 0.0)
     c = corner(folder=tmp_path)
     _, seconds = loop.shared_attempts("settle", loop.SETTLE_STEPS, lambda step: loop.settling_waves(c, preset(), step))
-    assert tried == [("settle_held", 20e-12), ("settle", 20e-12), ("settle_held", 3e-12), ("settle", 3e-12)]
+    first, second = loop.SETTLE_STEPS[:2]
+    assert tried == [("settle_held", first), ("settle", first), ("settle_held", second), ("settle", second)]
     assert seconds == 8.0
 
 
