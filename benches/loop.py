@@ -42,10 +42,13 @@ OPTIONS = "method=trap klu trtol=7 chgtol=1e-14"
 # so the later attempts keep trtol at 1 as the first release did.
 TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
 # The settling deck keeps the start-up file's chgtol=1e-16. With ngspice's own chgtol its 3 ps run
-# stalled at 57 ns at ff. Its first attempt takes trtol 2 (through xtrtol), which needed 21% fewer
-# Newton iterations than trtol 1 and moved fb by 0.33 ps at most at tt, ss and ff.
-SETTLE_OPTIONS = "method=trap klu"
-SETTLE_STEPS = ((20e-12, 2), (20e-12, 1), (3e-12, 1), (1e-12, 1))
+# stalled at 57 ns at ff, and at 2e-16 C a 30 ns copy stalled at 8.3 ns at tt. xtrtol sets the
+# truncation tolerance of a deck with XSPICE devices only where the deck's own trtol is above 1, so
+# the deck states ngspice's own trtol and the attempts set xtrtol. At 3 a 30 ns copy took 31 to 33%
+# fewer Newton iterations than at 1 at tt, ss and ff and moved fb by 0.83 ps at most; at 4 fb moved
+# by up to 2.1 ps at ss, and at 6 the copy stalled at 6.5 ns at tt.
+SETTLE_OPTIONS = "method=trap klu trtol=7"
+SETTLE_STEPS = ((20e-12, 3), (20e-12, 1), (3e-12, 1), (1e-12, 1))
 LOGIC_RELEASE = 50e-12
 MODULUS_BITS = cosim.MODULUS_NETS
 

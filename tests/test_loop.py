@@ -399,6 +399,18 @@ def test_transistor_deck_writes_each_attempt(compiled, tmp_path):
         assert f"set xtrtol={xtrtol}\nrun" in text
 
 
+@pytest.mark.parametrize("deck, attempts", [(loop.transistor_deck, loop.TRANSISTOR_ATTEMPTS), (loop.settling_deck, loop.SETTLE_STEPS)])
+def test_xtrtol_acts_over_a_loose_trtol(compiled, tmp_path, deck, attempts):
+    # ngspice applies xtrtol only where the deck's trtol is above 1, and the start-up file sets 1
+    edges = loop.reference_edges(1e-9, 3)
+    for step, xtrtol in attempts:
+        text = deck(corner(folder=tmp_path), preset(), tmp_path / "deck", edges, 7e-9, 6.5e-9, 0.35, step=(step, xtrtol))
+        options = re.search(r"^\.options (.*)$", text, re.M).group(1)
+        assert int(re.search(r"\btrtol=(\d+)", options).group(1)) > 1
+        assert f"set xtrtol={xtrtol}\nrun" in text
+    assert attempts[0][1] > 1 and all(x == 1 for _, x in attempts[1:])
+
+
 def test_stalled_run_walks_the_attempts_in_order(monkeypatch, tmp_path):
     tried = []
 
