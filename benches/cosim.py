@@ -82,10 +82,12 @@ def compile_image(folder, top, sources, parameters):
     return image
 
 
-def bridge_lines(name, image, inputs, outputs, digital=(), unread=(), suffix="_logic", delay=20e-12, irreversible=1):
+def bridge_lines(name, image, inputs, outputs, digital=(), unread=(), inverted=False, suffix="_logic", delay=20e-12,
+                 irreversible=1):
     """SPICE lines that run an Icarus image in d_cosim, reading the nets in inputs (analog nets
     through a bridge, those in digital as they are) and driving a net named with suffix beside
-    each net in outputs but those in unread, which stay digital.
+    each net in outputs but those in unread, which stay digital. An inverted bridge drives the
+    complement, for an output cell's inverter to restore.
 
     The image is named relative to the deck's folder, because ngspice lowers the case of the
     netlist. Every d_cosim instance in a deck needs its own irreversible number, and only one
@@ -94,10 +96,11 @@ def bridge_lines(name, image, inputs, outputs, digital=(), unread=(), suffix="_l
     digital_in = [net if net in digital else f"{net}_digital" for net in inputs]
     digital_out = [f"{name}_{net}" for net in outputs]
     bridged = [net for net in outputs if net not in unread]
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
     return "\n".join(
         [
             f".model {name}_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12",
-            f".model {name}_output dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15p t_fall=15p",
+            f".model {name}_output dac_bridge out_low={low} out_high={high} out_undef={{vdd/2}} t_rise=15p t_fall=15p",
             f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{Path(image).name}"] delay={delay:.6g} irreversible={irreversible}',
             f"a{name}_input [{' '.join(analog)}] [{' '.join(f'{net}_digital' for net in analog)}] {name}_input",
             f"a{name} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}_cosim",
@@ -106,12 +109,12 @@ def bridge_lines(name, image, inputs, outputs, digital=(), unread=(), suffix="_l
     ) + "\n"
 
 
-def logic_lines(folder, words, name="logic"):
+def logic_lines(folder, words, name="logic", inverted=True):
     """The product's logic top in its preset start, between the transistor loop's nets.
 
     folder must be the deck's own run folder."""
     image = compile_image(folder, "loop_top", [LOOP_TOP] + RTL, words)
-    return bridge_lines(name, image, LOOP_INPUTS, LOOP_OUTPUTS)
+    return bridge_lines(name, image, LOOP_INPUTS, LOOP_OUTPUTS, inverted=inverted)
 
 
 def settle_lines(folder, words, mmd_delay, name="logic"):
@@ -119,4 +122,6 @@ def settle_lines(folder, words, mmd_delay, name="logic"):
     deck, since ngspice runs one Icarus design a process."""
     parameters = {**words, "delay_ps": f"{mmd_delay * 1e12:.3f}"}
     image = compile_image(folder, "settle_top", [SETTLE_TOP] + RTL + [MMD], parameters)
-    return bridge_lines(name, image, SETTLE_INPUTS, SETTLE_OUTPUTS, digital=[SETTLE_CLOCK], unread=SETTLE_UNREAD)
+    return bridge_lines(
+        name, image, SETTLE_INPUTS, SETTLE_OUTPUTS, digital=[SETTLE_CLOCK], unread=SETTLE_UNREAD, inverted=True
+    )

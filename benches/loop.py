@@ -71,11 +71,9 @@ X2 mid y VDD VSS loop_driver
 Cw mid VSS {cwire}
 .ends loop_buffer
 .subckt loop_band_driver a y VDD VSS
-X1 a mid VDD VSS loop_driver
 * 32 and 24 fins: a band bit drives bank switch gates of up to 3040 fins
-Np y mid VDD VDD pmos_lvt l=20n nfin=32
-Nn y mid VSS VSS nmos_lvt l=20n nfin=24
-Cw mid VSS {cwire}
+Np y a VDD VDD pmos_lvt l=20n nfin=32
+Nn y a VSS VSS nmos_lvt l=20n nfin=24
 Cy y VSS {cwire}
 .ends loop_band_driver
 """
@@ -188,10 +186,10 @@ write wave.raw {saved}
 
 
 def buffered_outputs(nets, suffix="_logic"):
-    """Each logic output drives its pin through two transistor inverters, the band bits through
-    a wider second one."""
+    """Each logic output drives its pin through the transistor inverter of its output cell, the
+    band bits through a wider one. The bridges invert, so each pin carries the logic's level."""
     return "".join(
-        f"Xbuffer_{net} {net}{suffix} {net} VDD 0 {'loop_band_driver' if net.startswith('band') else 'loop_buffer'}\n"
+        f"Xbuffer_{net} {net}{suffix} {net} VDD 0 {'loop_band_driver' if net.startswith('band') else 'loop_driver'}\n"
         for net in nets
     )
 

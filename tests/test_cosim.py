@@ -47,7 +47,7 @@ Cy y VSS {cwire}
 .ends pair
 """
 
-# one minimum inverter on each logic output
+# one minimum inverter on each logic output, which restores the inverted bridge's level
 LOAD = """Nload_n_{net} load_{net} {net} VSS VSS nmos_lvt l=20n nfin=1
 Nload_p_{net} load_{net} {net} VDD VDD pmos_lvt l=20n nfin=1
 Cload_{net} load_{net} VSS {{cwire}}
@@ -70,11 +70,12 @@ def run_deck(name, words):
         + ".options method=trap klu\n"
         + ".control\nset filetype=ascii\n"
         + f"tran 2p {2e-9 + (CYCLES - 0.5) * PERIOD:.4g} 0 5p\n"
-        + "write logic.raw v(last) " + " ".join(f"v({net}_logic)" for net in nets) + "\n"
+        + "write logic.raw v(last) " + " ".join(f"v(load_{net}_logic)" for net in nets) + "\n"
         + ".endc\n"
     )
     spice.simulate(corner, name, body)
-    return spice.read_raw(folder / "logic.raw")
+    data = spice.read_raw(folder / "logic.raw")
+    return {**data, **{f"v({net}_logic)": data[f"v(load_{net}_logic)"] for net in nets}}
 
 
 def bus_value(data, nets, time, vdd, suffix="_logic"):

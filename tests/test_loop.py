@@ -86,9 +86,11 @@ def test_transistor_deck_runs_the_logic_top(compiled, tmp_path):
     assert driven == outputs
     assert analog == [f"{net}_logic" for net in LOOP_OUTPUTS]
     assert 'sim_args=["loop_top.vvp"]' in text
+    # the bridge inverts and each output cell's inverter restores the level
+    assert re.search(r"^\.model logic_output dac_bridge out_low=\{vdd\} out_high=0 ", text, re.M)
 
     for net in LOOP_OUTPUTS:
-        driver = "loop_band_driver" if net.startswith("band") else "loop_buffer"
+        driver = "loop_band_driver" if net.startswith("band") else "loop_driver"
         assert f"Xbuffer_{net} {net}_logic {net} VDD 0 {driver}" in text
     assert "set xtrtol=2\nrun" in text
     assert "Xref_load ref " in text and "Xdiv_load div " in text
@@ -117,9 +119,10 @@ def test_settling_deck_runs_the_logic_top_with_the_divider(compiled, tmp_path):
     assert bridge(text, "logic_output")[0] == [f"logic_{net}" for net in wanted]
     assert bridge(text, "logic_output")[1] == [f"{net}_logic" for net in wanted]
     for net in wanted:
-        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 loop_buffer" in text
+        assert f"Xbuffer_{net} {net}_logic {net} VDD 0 loop_driver" in text
     assert "loop_band_driver VDD" not in text and "Xbuffer_band" not in text and "Xbuffer_lock" not in text
     assert "aoscillator vctrl iclk oscillator_model" in text
+    assert re.search(r"^\.model logic_output dac_bridge out_low=\{vdd\} out_high=0 ", text, re.M)
     assert "Xdiv_load" not in text
     assert text.count("d_cosim") == 1
     assert not re.search(r"^V(band|icp|force)", text, re.M)
