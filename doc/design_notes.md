@@ -158,6 +158,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **No CPU time from a failing CI run.** When signoff fails, time writes a status line before the CPU figures, so .ci/run read words where numbers were due and printed an empty CPU time. It now reads the file's last line, and the failing run of commit 03eb342 printed 321.9 core-minutes.
 
+**CI stopped on a two-core machine.** A clean clone of commit f1f57b6 under `taskset -c 0,1` ran for 180 minutes and ended SIGNOFF FAIL with no loop figure. The loop bench's own 3600 s time-out stopped the tt, ss and ff settling runs unfinished, and every other ngspice run carried an 1800 s one. signoff runs as many benches as there are cores, and each loop bench ran its settling and locked decks side by side, so up to four ngspice runs shared two cores and each cost about 1.5 times its CPU (308.7 core-minutes against 200.0 on eight cores). The time-outs are gone, so a run is bounded only by its stop time and steps. Every simulation and every cocotb run of the logic now holds one slot of a pool of lock files, one file for each core the process may run on (benches/cores.py), so the benches of one signoff run never run more simulations at once than there are cores, however many each starts. A bench still starts all its independent runs at once and the pool hands out the cores as they come free, so the last bench of a run uses both cores of a two-core machine.
+
+**xtrtol had no effect in the settling deck.** The first attempt at trtol 2 in the bench (commit b1c6750) gave the same 33475 Newton iterations and 10142 time points as trtol 1 on a 30 ns copy at tt. ngspice applies xtrtol only over a trtol above 1, and the start-up file sets trtol=1, so the deck ran at 1 throughout (the earlier 30 ns copies had stated trtol 7 in their options). The settling deck now states trtol=7 and its first attempt sets xtrtol. On 30 ns copies at 20 ps largest step (presets of commit 9909dbc, schematic) xtrtol 2, 3 and 4 took 26418, 22599 and 19922 Newton iterations against 33475 at tt and moved fb by 0.26, 0.58 and 0.85 ps at most. At 3, ss took 19523 against 28654 and ff 24764 against 36031, with fb within 0.83 and 0.31 ps. At 4, fb moved by up to 2.09 ps at ss. xtrtol 6 stalled at 6.5 ns, xtrtol 3 with chgtol 2e-16 at 8.3 ns, and xtrtol 4 with a 50 ps or xtrtol 3 with a 40 ps largest step at 26.2 and 6.8 ns, all at tt. The bench takes xtrtol 3 first and trtol 1 on its later attempts.
+
+**Settling deck's time points by source.** In the settling run at tt of commit f1f57b6 (2000 CPU-s, 49063 points) a reference cycle took about 953 points. About 550 fell in the 1.3 ns around the reference edge, where div's rising edge runs the DTC's chain and the PFD and pump switch, about 290 in the falling edge's run through the chain, 59 at the reference's falling edge and 55 at the 20 ps cap between events. The falling edge's run is the DTC's, and the DTC notes give its change.
+
+**All-transistor deck held by its step cap.** The locked deck takes every step at its 3 ps cap (5081 points over 15 ns at tt, 3.9 Newton iterations a point, 84% of the time in device evaluation for 1540 devices). On a 15 ns copy at tt a 4 ps cap took 19786 iterations against 19657, with 857 rejected steps, reltol 2e-3 took 19090 and vntol 1e-5 with abstol 1e-10 took 19326, while chgtol of 1e-15 or 3e-15 C under a 6 ps cap ran at under half the speed. The deck keeps its settings.
+
+**Logic outputs through two inverters.** Each logic output reached its pin through two inverters and a bare middle node, 116 devices of the settling deck's 921 and 128 of the all-transistor deck's 1540, so one seventh of every device evaluation went to stand-ins. The bridges now drive the complement into one inverter of the output cell, the band bits into their 32 and 24 fin stage directly, and the settling deck leaves the band bits and status pins digital, since its oscillator is behavioural and nothing there reads them. The settling deck lost 70 devices and the all-transistor deck 62, and a 30 ns copy of the settling deck took 22257, 19423 and 24265 Newton iterations at tt, ss and ff against 22599, 19523 and 24764 with the two inverters (xtrtol 3, schematic).
+
+**Loop bench's model off the netlist's filter.** The loop bench's model took R, C1 and C2 as design values scaled by rscale and cscale, while the model bench fitted them from an AC run of loop_filter, so under the planted C2 fault the transistors carried 45 pF and the loop bench's model 4.5 pF (review T4). The loop bench now takes them from the same AC fit, and its presets come from the block measurements the model bench uses: the interpolation search in period, a two-point table from mid-window to the window's end on the target's side, and the close pair 5 mV either side of vctrl. At tt that gave band 4, vctrl 0.34561 V and code 3 as before, and a local k_f of 0.7779 per V against 0.7632 from the five-point table, since the parabola now takes its third point at 0.2 V, across the band's kink at 0.275 V, where the five-point table took 0.275 V. The runs behind the presets took 118 s at tt against 171 s, summed over their folders.
+
+**The planted C2 fault ran the model bench at three corners.** A fault reruns its row's bench at every corner of the row, so the planted C2 fault cost the model bench three more times in every CI run, although it moves the phase margin at every corner (27.0 to 30.0 degrees in run E). Its row is now a project row, phase_margin_typical, that holds the model bench's phase margin at tt alone.
+
 **Locked run stalled at ff with the logic top.** With pll_logic in the all-transistor deck, the ff locked run stopped with "timestep too small" at every attempt: 3, 2 and 1 ps with xtrtol=2 in the clean-clone run of commit 7d0c6fd (the last at 14.2 ns, on the VCO's enable node), and 3 ps with xtrtol=2, then 3 and 2 ps at trtol 1 in the run of commit 03eb342 (the 2 ps attempt at 11.2 ns). There the 1 ps attempt ran through, but its held run had gone through on the first attempt, so the ring ran 2.1 ps a cycle off the held run's and correction_sign was forced to 0. On commit d277a0b at ff the held run alone ran through 16 ns at 3 ps with xtrtol=2, and the shortest deck that stalled was the locked run itself, at 8.365 ns, 150 ps after the first comparison, with "cause unrecorded". The 3 ps step from there crossed edges of ck and ckb, of the MMD's mod_in2 and of the stand-in for the logic's in_window pin, a bare 4 and 3 fin inverter whose output had fallen 0.40 V in the step before. Newton failed on that step and on every retry down to 3e-23 s, with 100 iterations allowed, with Sparse in place of KLU and with in_window's bridge removed. A breakpoint 0.63 or 1.23 ps after the same time point let the run go through, so the retries fail because they start from the failed solve, not because the point cannot be passed. With 1 fF on that stand-in's output alone the deck took the same time points to within 0.1 fs and the same 3 ps step converged. Each stand-in now carries the logic's fan-out (see the logic in the loop deck). The first release's deck had the same bare stand-ins on early, in_window and last, and its time points missed such a step, while the logic top's bridges add event times that move the points. The enable and band nodes were not the cause: en comes from a source in both decks, and near the stall the VCO's enb moved by 5 mV and the band bits by under 0.6 mV. Gear integration, trtol 1, a 2 ps cap, a 2 ps bridge delay and chgtol of 1e-15 or 1e-16 C each passed that point too, but only by moving the time points, the tolerances at 2.5 and 3.5 times the CPU. A held run and its locked run now share every attempt, so that a stall in either retries both. With the loads (commit bfe6659, schematic) the locked run went through on its first attempt, a 3 ps step with xtrtol=2, at ff, tt and ss, with count_error 0, divider_miscounts 0 and correction_sign 1 at each, a drift of 0.062, -0.065 and -0.044 ps a cycle, 12.44, 8.24 and 5.14 mW, and 1398, 1209 and 1183 CPU-s for the held and locked runs together. At ss the lag window's charge was 1.86 fC against 2.29 fC expected, inside the 25% tolerance, as in the logic top's run of commit 03eb342 (1.85 against 2.29) where the accumulator-only deck gave 2.38 against 2.26. The cause was the pump's replica amplifier, which took tens of nanoseconds to follow the trim code that the logic sets after the operating point (see the pump's notes). With the damped amplifier, the logic top and the early trim together (commit 8ecefea, ss, schematic) the lag window gave 2.56 fC against 2.48 fC and the lead window -3.15 against -3.18 fC, with count_error 0 and correction_sign 1. The 3 ps attempt at trtol 1, which had stalled at ff in the run of commit 03eb342, also ran through at ff with the loads, with count_error 0, correction_sign 1 and a drift of 0.093 ps a cycle after a held run that drifted -2.16 ps a cycle (1773 CPU-s).
 
 ## Logic
