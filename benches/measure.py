@@ -32,6 +32,27 @@ def edges(time, wave, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def fine_edges(time, wave, level, rising=True):
+    """Crossing times of level from a cubic through the four points around each crossing,
+    which is far closer than a straight line at a step of a few picoseconds."""
+    time, wave = _checked(time, wave)
+    coarse = edges(time, wave, level, rising=rising)
+    found = []
+    for guess in coarse:
+        index = int(np.searchsorted(time, guess))
+        if index < 2 or index + 2 > time.size:
+            continue
+        window = slice(index - 2, index + 2)
+        centre = time[index - 1]
+        scale = time[index] - time[index - 1]
+        x = (time[window] - centre) / scale
+        roots = np.roots(np.polyfit(x, wave[window] - level, 3))
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= -0.01) & (roots <= 1.01)]
+        found.append(centre + scale * roots[np.argmin(np.abs(roots - (guess - centre) / scale))] if roots.size else guess)
+    return np.array(found)
+
+
 def frequency(time, wave, level, cycles=None, start=0.0):
     """Mean frequency from rising edges after start, over the last cycles periods."""
     rise = edges(time, wave, level, rising=True)

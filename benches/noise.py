@@ -186,29 +186,6 @@ quit
 """
 
 
-def fine_edges(time, wave, level, rising=True):
-    """Crossing times of level from a cubic through the four points around each crossing,
-    which is far closer than a straight line at a step of a few picoseconds."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    coarse = measure.edges(time, wave, level, rising=rising)
-    found = []
-    for guess in coarse:
-        index = int(np.searchsorted(time, guess))
-        if index < 2 or index + 2 > time.size:
-            continue
-        window = slice(index - 2, index + 2)
-        centre = time[index - 1]
-        scale = time[index] - time[index - 1]
-        x = (time[window] - centre) / scale
-        coefficients = np.polyfit(x, wave[window] - level, 3)
-        roots = np.roots(coefficients)
-        roots = roots[np.isreal(roots)].real
-        roots = roots[(roots >= -0.01) & (roots <= 1.01)]
-        found.append(centre + scale * roots[np.argmin(np.abs(roots - (guess - centre) / scale))] if roots.size else guess)
-    return np.array(found)
-
-
 def edge_shifts(kicked, reference):
     """Delay of each edge of the kicked run against the same edge of the run without kicks."""
     kicked = np.asarray(kicked, dtype=float)
@@ -305,7 +282,7 @@ def isf(corner, band, vctrl, name="noise_isf"):
     level = (np.max(free) + np.min(free)) / 2
     runs = {}
     for label in ISF_COPIES:
-        edges = fine_edges(raw["time"], raw[f"v({label}_{EDGE_NODE})"], level)
+        edges = measure.fine_edges(raw["time"], raw[f"v({label}_{EDGE_NODE})"], level)
         runs[label] = edges[edges > WARM_UP / 2]
     free_edges = runs["free"]
     reference, shifts = edge_shifts(runs["kicked"], free_edges)

@@ -22,6 +22,27 @@ def test_frequency_catches_factor_of_two():
     assert measure.frequency(time, wave, 0.35) != pytest.approx(2.4e9, rel=0.1)
 
 
+def test_fine_edges_of_a_sine():
+    time = np.arange(0, 1e-9, 3e-12)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
+    cycles = np.arange(0, 6)
+    rising = (cycles - 0.3 / (2 * np.pi)) / 4.8e9
+    falling = (cycles + 0.5 - 0.3 / (2 * np.pi)) / 4.8e9
+    for expected, direction in ((rising, True), (falling, False)):
+        expected = expected[(expected > 2 * 3e-12) & (expected < time[-1] - 2 * 3e-12)]
+        found = measure.fine_edges(time, wave, 0.35, rising=direction)
+        assert found == pytest.approx(expected, abs=2e-17)
+
+
+def test_fine_edges_garbled_input_fails():
+    time = np.arange(0, 1e-9, 3e-12)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4.8e9 * time)
+    with pytest.raises(MeasurementError):
+        measure.fine_edges(time[::-1], wave, 0.35)
+    with pytest.raises(MeasurementError):
+        measure.fine_edges(time, np.where(time > 0.5e-9, np.nan, wave), 0.35)
+
+
 def test_duty_known_answer():
     time, wave = square(1e9, duty=0.25)
     assert measure.duty(time, wave, 0.35) == pytest.approx(0.25, abs=2e-3)

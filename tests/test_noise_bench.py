@@ -51,18 +51,6 @@ def test_drift_rate_of_a_held_current():
         noise.drift_rate(reference, shifts, 4e-9, 4.4e-9)
 
 
-def test_fine_edges_of_a_sine():
-    time = np.arange(0, 1e-9, 3e-12)
-    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
-    cycles = np.arange(0, 6)
-    rising = (cycles - 0.3 / (2 * np.pi)) / 4.8e9
-    falling = (cycles + 0.5 - 0.3 / (2 * np.pi)) / 4.8e9
-    for expected, direction in ((rising, True), (falling, False)):
-        expected = expected[(expected > 2 * 3e-12) & (expected < time[-1] - 2 * 3e-12)]
-        found = noise.fine_edges(time, wave, 0.35, rising=direction)
-        assert found == pytest.approx(expected, abs=2e-17)
-
-
 def test_kick_phases_after_the_last_reference_edge():
     reference = 1e-9 + PERIOD * np.arange(10)
     phases = noise.kick_phases(reference, [("p1", 1e-9 + 3.25 * PERIOD), ("n1", 1e-9 + 5.9 * PERIOD)], PERIOD)
