@@ -341,6 +341,29 @@ def simulate_values(corner, name, body, measures):
     return spice.parse_log(path.read_text(), measures, name)
 
 
+def free_nodes(text, circuit):
+    """Each node of an ngspice 'print all' listing that no source in circuit drives."""
+    driven = {line.split()[1].lower() for line in circuit.splitlines() if line[:1] in "VvEeHh" and len(line.split()) > 2}
+    nodes = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", line.strip().lower())
+        if match and match.group(1) not in driven:
+            nodes[match.group(1)] = float(match.group(2))
+    if not nodes:
+        raise SimulationError("the operating point lists no free node")
+    return nodes
+
+
+def rest_nodes(corner, name, circuit):
+    """The free nodes of circuit at its operating point, found once by gmin stepping."""
+    spice.simulate(corner, name, circuit + ".options method=trap\n.control\nop\nprint all\nquit\n.endc\n")
+    return free_nodes((corner.folder / name / "run.log").read_text(), circuit)
+
+
+def nodeset_lines(nodes):
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(nodes.items()))
+
+
 def noise_measures(labels):
     return [f"{label}_{value}" for label in labels for value in ("low", "high", "capacitance", "conductance", "current")]
 
@@ -358,6 +381,8 @@ def split_noise(low, high):
 
 
 def vco_noise_deck(corner, band, vctrl, cycle):
+    """The ring with every node held at each phase of its cycle in turn, as circuit and control
+    lines apart."""
     netlist = corner.netlist.read_text()
     ring = probe(netlist, "vco", RING_NODES + RAILS)
     supply = probe(netlist, "vco", RAILS, rename="vco_supply",
@@ -380,14 +405,15 @@ def vco_noise_deck(corner, band, vctrl, cycle):
         control.append(noise_lines(f"sense_{r}", f"Vhold_supply_{r}", r, number))
         number += 1
     control = "\n".join(control)
-    return ring + supply + f"""
+    circuit = ring + supply + f"""
 Vsupply VDD 0 {{vdd}}
 Vcontrol vctrl 0 {vctrl:.6f}
 Ven en 0 {{vdd}}
 {band_lines(band)}
 Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 {nets} vco_probe
 Xsupply vctrl band0 band1 band2 band3 band4 en 0 0 VDD 0 supply_top supply_bottom vco_supply
-{holds}{rails}{senses}
+{holds}{rails}{senses}"""
+    return circuit, f"""
 .options method=trap
 .control
 {control}
@@ -405,7 +431,11 @@ def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
     alike, so p1 stands for each of them, and its partner n1 checks the symmetry."""
     cycle = sensitivity["cycle"]
     labels = [f"p1_{j}" for j in range(len(cycle["phase"]))] + RAILS
-    values = simulate_values(corner, name, vco_noise_deck(corner, band, vctrl, cycle), noise_measures(labels))
+    circuit, control = vco_noise_deck(corner, band, vctrl, cycle)
+    # ac and noise each find their own operating point, so every label costs three; the first
+    # phase's listing lets most of them converge in a few Newton steps instead of gmin stepping
+    nodes = rest_nodes(corner, f"{name}_rest", circuit)
+    values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(labels))
     phases = cycle["phase"]
     count = len(phases)
     white = np.empty(count)
@@ -464,7 +494,8 @@ def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
 
 def pump_noise_deck(corner, code, vctrl):
     """The pump with both switches on, as in the reset overlap of a locked comparison, and
-    with both off, each from its own bias block, vctrl held at the locked voltage."""
+    with both off, each from its own bias block, vctrl held at the locked voltage. The circuit
+    and its control lines come apart, so that a listing of its operating point can go between."""
     bits = " ".join(pump.code_bits(code))
     lines = ["Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     for state, level in (("on", "VDD"), ("off", "VSS")):
@@ -479,18 +510,20 @@ def pump_noise_deck(corner, code, vctrl):
             f"Vhold_{state} vctrl_{state} 0 {vctrl:.6f} ac 1",
             f"Hsense_{state} sense_{state} 0 Vhold_{state} 1",
         ]
-    lines += [".options method=trap", ".control"]
-    lines += [noise_lines(f"sense_{state}", f"Vhold_{state}", f"pump_{state}", number)
-              for number, state in enumerate(("on", "off"))]
-    lines.append(".endc")
-    return "\n".join(lines)
+    control = [".options method=trap", ".control"]
+    control += [noise_lines(f"sense_{state}", f"Vhold_{state}", f"pump_{state}", number)
+                for number, state in enumerate(("on", "off"))]
+    control.append(".endc")
+    return "\n".join(lines) + "\n", "\n".join(control)
 
 
 def pump_noise(corner, code, vctrl, name="noise_pump"):
     """Output current noise of the pump averaged over the reference cycle (A^2/Hz), white and
     flicker, weighted by the share of the cycle in which both switches conduct. That share
     comes from the reset overlap of one locked comparison of the transistor PFD and pump."""
-    values = simulate_values(corner, name, pump_noise_deck(corner, code, vctrl), noise_measures(["pump_on", "pump_off"]))
+    circuit, control = pump_noise_deck(corner, code, vctrl)
+    nodes = rest_nodes(corner, f"{name}_rest", circuit)
+    values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(["pump_on", "pump_off"]))
     on = split_noise(values["pump_on_low"], values["pump_on_high"])
     off = split_noise(values["pump_off_low"], values["pump_off_high"])
     overlap = pump.short_run(corner, [0], f"{name}_overlap", code=code, vhold=vctrl)["width"]

@@ -266,3 +266,48 @@ def test_isf_deck_kicks_one_of_two_copies(tmp_path):
     assert f".options {noise.ISF_OPTIONS}" in deck and deck.rstrip().endswith("quit\n.endc")
     assert all(f"Cwire_{net} {net} 0 {{cwire}}" in deck for net in ("ck", "ckb", "i", "qb"))
     assert f"v(kicked_{noise.EDGE_NODE})" in deck and f"v(free_{noise.EDGE_NODE})" in deck
+
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+held = 3.0000000000e-01
+sense = 4.5000000000e-13
+vdd = 7.0000000000e-01
+x1.inner = 1.2345678900e-01
+free = 6.5000000000e-01
+vhold#branch = -3.0000000000e-04
+"""
+CIRCUIT = "Vsupply vdd 0 0.7\nVhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nR1 held free 1k\nX1 free held 0 cell\n"
+
+
+def test_free_nodes_leave_out_driven_nodes_and_branches():
+    nodes = noise.free_nodes(LISTING, CIRCUIT)
+    assert nodes == {"x1.inner": pytest.approx(0.123456789), "free": pytest.approx(0.65)}
+    lines = noise.nodeset_lines(nodes).splitlines()
+    assert lines == [".nodeset v(free)=0.65", ".nodeset v(x1.inner)=0.123456789"]
+
+
+@pytest.mark.parametrize("text", ["", "no listing here\n", "vdd = 7.0e-01\nheld = 3.0e-01\n", "free = oops\n"])
+def test_free_nodes_of_a_garbled_listing_fail(text):
+    with pytest.raises(spice.SimulationError):
+        noise.free_nodes(text, CIRCUIT)
+
+
+def test_a_nodeset_from_the_rest_listing_keeps_the_noise(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    circuit = (
+        "Vhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nRnoisy held mid 1k\nRdown mid 0 2k\nCload held 0 1p\n"
+    )
+    control = ".control\n" + noise.noise_lines("sense", "Vhold", "resistor", 0) + ".endc\n"
+    nodes = noise.rest_nodes(corner, "rest", circuit)
+    assert nodes == {"mid": pytest.approx(0.2)}
+    plain = noise.simulate_values(corner, "plain", circuit + control, noise.noise_measures(["resistor"]))
+    seeded = noise.simulate_values(corner, "seeded", circuit + noise.nodeset_lines(nodes) + control, noise.noise_measures(["resistor"]))
+    assert ".nodeset v(mid)=0.2" in (tmp_path / "seeded" / "deck.sp").read_text()
+    assert seeded["resistor_high"] == pytest.approx(plain["resistor_high"], rel=1e-9)
+    assert seeded["resistor_high"] == pytest.approx(4 * BOLTZMANN * (corner.temp + 273.15) / 3e3, rel=0.01)
+
+
+def test_pump_noise_deck_splits_circuit_and_control():
+    circuit, control = noise.pump_noise_deck(type("C", (), {"vdd": 0.7}), 3, 0.35)
+    assert ".control" not in circuit and control.lstrip().startswith(".options")
+    assert circuit.count("\nVhold_") == 2 and control.count("\nop\n") == 2
