@@ -23,6 +23,8 @@ MMD_OPTIONS = "method=trap"
 PUMP_SWEEP = "currents.txt"
 # linear between points 2.5 mV apart, the pump's current is within 1e-6 of its own value
 PUMP_SWEEP_STEP = 2.5e-3
+# KLU reads the offset within 0.001 ps of the default solver at about 0.65 of its CPU
+PUMP_OFFSET_OPTIONS = pump.OPERATING_POINT + " klu"
 DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
 FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 
@@ -313,7 +315,7 @@ def pump_offset(corner, code, vctrl):
     which the net charge of a comparison is zero, from the pump bench's short comparisons."""
     errors_ps = pump.OFFSET_ERRORS_PS
     name = f"pump_offset_{code}_{round(vctrl * 1e4):04d}"
-    run = pump.short_run(corner, errors_ps, name, code, vctrl)
+    run = pump.short_run(corner, errors_ps, name, code, vctrl, options=PUMP_OFFSET_OPTIONS)
     return zero_charge_error(np.array(errors_ps) * 1e-12, run["charge"])
 
 

@@ -30,6 +30,8 @@ STEP = 3e-12
 # 1e-15 C with trtol=7 reads the ring's jitter within 2.5% of the start-up file's at tt and
 # ff, at under half the CPU. ngspice's own 1e-14 C bent the sensitivity at some phases.
 ISF_OPTIONS = "method=trap trtol=7 chgtol=1e-15"
+# KLU reads the overlap within 0.001 ps of the default solver at 0.5 to 0.7 of its CPU
+OVERLAP_OPTIONS = pump.OPERATING_POINT + " klu"
 NOISE_LOW_HZ = 1e3
 NOISE_HIGH_HZ = 1e9
 VALUES = "values.txt"
@@ -526,7 +528,7 @@ def pump_noise(corner, code, vctrl, name="noise_pump"):
     values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(["pump_on", "pump_off"]))
     on = split_noise(values["pump_on_low"], values["pump_on_high"])
     off = split_noise(values["pump_off_low"], values["pump_off_high"])
-    overlap = pump.short_run(corner, [0], f"{name}_overlap", code=code, vhold=vctrl)["width"]
+    overlap = pump.short_run(corner, [0], f"{name}_overlap", code=code, vhold=vctrl, options=OVERLAP_OPTIONS)["width"]
     if overlap.size != 1 or not 0 < overlap[0] < 0.5 / REFERENCE_HZ:
         raise measure.MeasurementError(f"{name}: reset overlap {overlap} is not one pulse inside the cycle")
     share = float(overlap[0]) * REFERENCE_HZ

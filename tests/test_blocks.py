@@ -154,14 +154,15 @@ def test_zero_charge_error_garbled_fails(charges):
 def test_pump_offset_from_short_comparisons(monkeypatch):
     seen = {}
 
-    def short_run(c, errors_ps, name, code, vhold):
-        seen.update(code=code, vhold=vhold, name=name)
+    def short_run(c, errors_ps, name, code, vhold, options=None):
+        seen.update(code=code, vhold=vhold, name=name, options=options)
         return {"charge": 20e-6 * (np.array(errors_ps) * 1e-12 - 5e-12)}
 
     monkeypatch.setattr(blocks.pump, "short_run", short_run)
     assert blocks.pump_offset(corner(), 3, 0.3452) == pytest.approx(5e-12)
     assert seen["code"] == 3 and seen["vhold"] == 0.3452
     assert "3" in seen["name"] and "3452" in seen["name"]
+    assert seen["options"].split() == blocks.pump.OPERATING_POINT.split() + ["klu"]
 
 
 def fake_sweep(asked):
