@@ -176,7 +176,9 @@ def mmd_delay_deck(f_i_hz, stop, step):
         "Xload div div_load VDD 0 mmd_inverter pfins=4 nfins=4",
         "Cload div_load 0 {cwire}",
         *[f"Cwire_{net} {net} 0 {{cwire}}" for net in nets],
-        f".options {MMD_OPTIONS}",
+        f".options {MMD_OPTIONS} autostop",
+        # the run ends at the second div rise after release, which closes the measured period
+        f".meas tran second_rise when v(div)={{vdd/2}} rise=2 td={MMD_RELEASE:.4e}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control",
         "run",
