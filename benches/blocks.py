@@ -13,6 +13,16 @@ BAND_BITS = 5
 WINDOW_MARGIN = 0.2
 TABLE_POINTS = 5
 LOCAL_SPAN = 5e-3
+# oscillator runs, in ck crossings of one direction. A kicked ring relaxes over about 1 ns, so
+# it settles for 20 periods. A run from a neighbour's running state settles for two to five,
+# and measures over four periods, or eight for the close pair that gives k_f.
+KICK_SETTLE = 20
+BAND_SETTLE = 3
+FAR_SETTLE = 5
+NEAR_SETTLE = 2
+NEAR_SPAN = 25e-3
+TABLE_PERIODS = 4
+LOCAL_PERIODS = 8
 ICP_CODES = range(8)
 MMD_MODULUS = 9
 # the supplies are up by 0.2 ns and the clock runs from 0.3 ns
@@ -55,11 +65,10 @@ def operating_point_from(table, target_hz):
     return vctrl, float(np.polyval(np.polyder(curve), vctrl) / target_hz)
 
 
-def local_points(corner, band, vctrl, span=LOCAL_SPAN):
+def local_points(oscillator, band, vctrl, span=LOCAL_SPAN):
     """I-clock frequency span either side of vctrl, as (vctrl, f_I) pairs."""
     controls = [vctrl - span, vctrl + span]
-    results = spice.run_many([(vco.frequency, (corner, band, v)) for v in controls])
-    return [(float(v), float(r[0]) / 2) for v, r in zip(controls, results)]
+    return [(float(v), float(f)) for v, f in zip(controls, oscillator.frequencies(band, controls, LOCAL_PERIODS))]
 
 
 def refined_table(table, local, vctrl, span=LOCAL_SPAN):
@@ -67,6 +76,114 @@ def refined_table(table, local, vctrl, span=LOCAL_SPAN):
     of it, so that the slope at vctrl comes from the close pair."""
     kept = [(v, f) for v, f in table if abs(v - vctrl) > 2 * span]
     return sorted(kept + list(local))
+
+
+class Oscillator:
+    """The ring's runs at one corner. Each new point starts from the running state of the
+    nearest point run before it, so that only the first run is kicked from rest."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.nodes = None
+        self.runs = {}
+
+    def start(self, band, vctrl):
+        """The state of the run nearest to band and vctrl, carried to band, with its distance
+        in bank bits and volts, or None before the first run. Fewer changed bits count before
+        a nearer vctrl."""
+        if not self.runs:
+            return None
+        near_band, near_vctrl = min(self.runs, key=lambda key: (bin(key[0] ^ band).count("1"), abs(key[1] - vctrl)))
+        run = self.runs[(near_band, near_vctrl)]
+        state = carried_state(run["state"], near_band, band)
+        return {"state": state, "edge": run["edge"], "distance": (bin(near_band ^ band).count("1"), abs(near_vctrl - vctrl))}
+
+    def frequencies(self, band, controls, periods=TABLE_PERIODS):
+        """I frequency at each control voltage on one band, every run starting from the state
+        that was nearest before any of them ran."""
+        if self.nodes is None:
+            self.nodes = vco.list_nodes(self.corner, "vco_nodes", vco.light_loads())
+        starts = [self.start(band, v) for v in controls]
+        jobs = [(ring_run, (self.corner, band, v, self.nodes, start, periods)) for v, start in zip(controls, starts)]
+        results = spice.run_many(jobs)
+        for v, result in zip(controls, results):
+            self.runs[(band, float(v))] = result
+        return [result["frequency"] / 2 for result in results]
+
+
+def carried_state(state, band_from, band_to):
+    """A running state as the start of a run on another band. A plate whose bank turns on is
+    left to the operating point, which takes it to ground. One whose bank turns off takes the
+    voltage of a plate on the same node whose bank is off in both bands, as vco.carry_state
+    does for one bit, or is left to the operating point when there is none."""
+    changed = band_from ^ band_to
+    kept_off = [b for b in range(BAND_BITS) if not (band_from | band_to) >> b & 1]
+    start = {}
+    for node, value in state.items():
+        match = vco.PLATE.match(node)
+        if not match or not changed >> int(match.group(2)) & 1:
+            start[node] = value
+        elif not band_to >> int(match.group(2)) & 1 and kept_off:
+            start[node] = state[f"{match.group(1)}.plate{kept_off[0]}"]
+    return start
+
+
+def settle_crossings(start):
+    """ck crossings that a run lets pass before it measures, by how far its start lies."""
+    if start is None:
+        return KICK_SETTLE
+    bits, volts = start["distance"]
+    if bits:
+        return BAND_SETTLE
+    return NEAR_SETTLE if volts <= NEAR_SPAN else FAR_SETTLE
+
+
+def ring_run(corner, band, vctrl, nodes, start, periods):
+    """One oscillator run from start, or from a kick when start is None: the ck frequency over
+    periods after settle_crossings(start) crossings, and every node's voltage at its last
+    crossing, which is a fall after a kick and then alternates. The step is that of
+    vco.frequency, so that the integration reads the ring as before."""
+    guess = vco.period_guess(band)
+    state = None if start is None else start["state"]
+    edge = "fall" if start is None else vco.opposite(start["edge"])
+    settle = settle_crossings(start)
+    cycles = settle + periods + 1
+    name = f"vco_band{band:02d}_{round(vctrl * 1e5):05d}"
+    body = vco.chain_deck(corner, band, vctrl, nodes, state, guess, vco.light_loads(), edge, cycles)
+    values = spice.simulate(corner, name, body, ["finished"] + [f"state{k}" for k in range(len(nodes))])
+    raw = spice.read_raw(corner.folder / name / "vco.raw")
+    if "v(ck)" not in raw:
+        raise SimulationError(f"{name}: v(ck) missing from the raw file")
+    time, ck = raw["time"], raw["v(ck)"]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, ck = time[keep], ck[keep]
+    skip = 0.0 if state is None else guess / 4
+    crossings = measure.edges(time, ck, corner.vdd / 2, rising=edge == "rise")
+    crossings = crossings[crossings > skip]
+    if crossings.size != cycles or abs(crossings[-1] - values["finished"]) > 1e-12:
+        raise SimulationError(f"{name}: {crossings.size} ck crossings where the run counted {cycles}")
+    frequency = ring_frequency(time, ck, corner.vdd / 2, crossings[settle - 1] - guess / 4, periods)
+    return {
+        "frequency": frequency,
+        "state": {node: values[f"state{k}"] for k, node in enumerate(nodes)},
+        "edge": edge,
+    }
+
+
+def ring_frequency(time, wave, level, start, periods):
+    """Frequency from the first periods + 1 crossings of level in each direction after start,
+    each found on a cubic through the four points about it, as the mean of the two
+    least-squares slopes of crossing time against count."""
+    slopes = []
+    for rising in (True, False):
+        crossings = measure.fine_edges(time, wave, level, rising=rising)
+        crossings = crossings[crossings >= start][: periods + 1]
+        if crossings.size < periods + 1:
+            raise measure.MeasurementError(f"fewer than {periods + 1} crossings after {start:.4e} s")
+        slopes.append(np.polyfit(np.arange(crossings.size), crossings, 1)[0])
+    if not all(s > 0 for s in slopes):
+        raise measure.MeasurementError("crossings do not advance")
+    return 2 / sum(slopes)
 
 
 class MidWindow:
@@ -77,10 +194,11 @@ class MidWindow:
         self.corner = corner
         self.vmid = corner.vdd / 2
         self.seen = {}
+        self.oscillator = Oscillator(corner)
 
     def __call__(self, band):
         if band not in self.seen:
-            self.seen[band] = vco.frequency(self.corner, band, self.vmid)[0] / 2
+            self.seen[band] = self.oscillator.frequencies(band, [self.vmid])[0]
         return self.seen[band]
 
 
@@ -107,7 +225,7 @@ def operating_table(corner, mid_window, band, target_hz):
     """Tuning table of a band from mid-window to the end of the window on the target's side,
     which holds the segment that places vctrl and the point nearest it beyond the close pair."""
     end = corner.vdd - WINDOW_MARGIN if target_hz > mid_window(band) else WINDOW_MARGIN
-    return sorted([(mid_window.vmid, mid_window(band)), (end, vco.frequency(corner, band, end)[0] / 2)])
+    return sorted([(mid_window.vmid, mid_window(band)), (end, mid_window.oscillator.frequencies(band, [end])[0])])
 
 
 def channel(corner, mid_window, ratio):
@@ -121,7 +239,7 @@ def tuning_point(corner, mid_window, ratio):
     # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
     # band's curve bends a slope taken across the window
     vctrl = table_vctrl(table, target)[2]
-    local = refined_table(table, local_points(corner, band, vctrl), vctrl)
+    local = refined_table(table, local_points(mid_window.oscillator, band, vctrl), vctrl)
     vctrl, k_f = operating_point_from(local, target)
     return {"ratio": ratio, "band": band, "table": local, "vctrl": vctrl, "k_f": k_f}
 

@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import blocks
+from benches import blocks, measure
 from benches.measure import MeasurementError
 from benches.spice import Corner, SimulationError
+from tests.oscillator import fake_ring
 
 
 def corner(rscale=1.0, vdd=0.7):
@@ -35,8 +37,9 @@ def test_refined_table_takes_the_slope_from_the_close_pair(monkeypatch):
         return 2.4e9 + 1.6e9 * (v - 0.35) - 2.0e9 * (v - 0.35) ** 2
 
     coarse = [(v, f(v)) for v in (0.2, 0.275, 0.35, 0.425, 0.5)]
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * f(v), 1e-3))
-    local = blocks.local_points(corner(), 4, 0.352)
+    calls = fake_ring(monkeypatch, lambda band, v: 2 * f(v))
+    local = blocks.local_points(blocks.Oscillator(corner()), 4, 0.352)
+    assert [c["periods"] for c in calls] == [blocks.LOCAL_PERIODS] * 2
     assert [v for v, _ in local] == pytest.approx([0.347, 0.357])
     table = blocks.refined_table(coarse, local, 0.352)
     assert [v for v, _ in table] == pytest.approx([0.2, 0.275, 0.347, 0.357, 0.425, 0.5])
@@ -225,3 +228,148 @@ def test_pump_sweep_deck_spans_and_quits():
     assert "dc Vhold 0.3375 0.3725 0.0025" in deck
     assert "Xcpup VDD VSS VDD VSS VDD ibpup" in deck and "Xcpdn VSS VDD VDD VSS VDD ibpdn" in deck
     assert deck.rstrip().endswith("quit\n.endc")
+
+
+def state_of(bands, value=0.3):
+    """A running state with one plate a bank on each of two ring nodes, each plate at a value of its own."""
+    state = {"ck": 0.1, "xvco.p0": 0.2}
+    for node in ("p0", "n1"):
+        for bit in range(5):
+            state[f"xvco.xbank_{node}.plate{bit}"] = value + bit / 100 + (node == "n1") / 10
+    return state
+
+
+def test_carried_state_across_several_bits():
+    state = state_of(0)
+    # band 0 to band 5: banks 0 and 2 turn on, and the operating point grounds their plates
+    start = blocks.carried_state(state, 0, 5)
+    assert "xvco.xbank_p0.plate0" not in start and "xvco.xbank_n1.plate2" not in start
+    assert start["xvco.xbank_p0.plate1"] == state["xvco.xbank_p0.plate1"]
+    assert start["ck"] == 0.1 and start["xvco.p0"] == 0.2
+    # band 5 back to band 0: both turn off and borrow plate 1 of their own node, off in both bands
+    back = blocks.carried_state(state, 5, 0)
+    assert back["xvco.xbank_p0.plate0"] == back["xvco.xbank_p0.plate2"] == state["xvco.xbank_p0.plate1"]
+    assert back["xvco.xbank_n1.plate2"] == state["xvco.xbank_n1.plate1"]
+    assert blocks.carried_state(state, 5, 5) == state
+
+
+def test_carried_state_without_a_plate_left_off():
+    state = state_of(31)
+    start = blocks.carried_state(state, 31, 0)
+    assert not any("plate" in node for node in start)
+    assert start == {"ck": 0.1, "xvco.p0": 0.2}
+
+
+def test_oscillator_starts_from_the_nearest_run_in_either_order(monkeypatch):
+    calls = fake_ring(monkeypatch, lambda band, v: 4.8e9 * (1 - 0.05 * band) * (1 + 0.7 * (v - 0.35)))
+    ring = blocks.Oscillator(corner())
+    assert ring.frequencies(4, [0.35]) == [pytest.approx(2.4e9 * 0.8)]
+    assert calls[0]["start"] is None
+    for order in ([(5, 0.35), (4, 0.2)], [(4, 0.2), (5, 0.35)]):
+        ring.runs = {key: {"state": {"ck": key[1], "band": key[0]}, "edge": "rise"} for key in [(4, 0.35), *order]}
+        # one bit from band 4 and band 5 each; the nearer vctrl decides
+        assert ring.start(6, 0.34)["distance"] == (1, pytest.approx(0.01))
+        assert ring.start(6, 0.34)["state"]["ck"] == 0.35
+        assert ring.start(6, 0.21)["state"]["ck"] == 0.2
+        # band 5 is nearer in vctrl but a bank away, so band 4's run at 0.2 V starts band 4
+        assert ring.start(4, 0.34)["state"]["ck"] == 0.35
+        assert ring.start(4, 0.25)["state"]["ck"] == 0.2
+        assert ring.start(4, 0.25)["distance"] == (0, pytest.approx(0.05))
+        assert ring.start(4, 0.25)["edge"] == "rise"
+
+
+def test_oscillator_pair_starts_from_the_state_before_either_ran(monkeypatch):
+    calls = fake_ring(monkeypatch, lambda band, v: 4.8e9 * (1 + 0.7 * (v - 0.35)))
+    ring = blocks.Oscillator(corner())
+    ring.frequencies(4, [0.35])
+    ring.frequencies(4, [0.340, 0.350])
+    assert [c["start"]["state"]["ck"] for c in calls[1:]] == [0.35, 0.35]
+    ring.frequencies(4, [0.346])
+    assert calls[-1]["start"]["state"]["ck"] == pytest.approx(0.35)
+    assert sorted(ring.runs) == [(4, 0.34), (4, 0.346), (4, 0.35)]
+
+
+def test_settle_grows_with_the_distance_to_the_start():
+    assert blocks.settle_crossings(None) == blocks.KICK_SETTLE
+    assert blocks.settle_crossings({"distance": (1, 0.0)}) == blocks.BAND_SETTLE
+    assert blocks.settle_crossings({"distance": (0, 0.01)}) == blocks.NEAR_SETTLE
+    assert blocks.settle_crossings({"distance": (0, 0.15)}) == blocks.FAR_SETTLE
+    assert blocks.NEAR_SETTLE < blocks.FAR_SETTLE < blocks.KICK_SETTLE
+
+
+def square_wave(frequency, duty=0.5, stop=4e-9, step=2.9e-12, vdd=0.7, edge=15e-12):
+    """A clock with linear edges, starting low, and its time points."""
+    time = np.arange(0.0, stop, step)
+    phase = (time * frequency) % 1.0
+    rise = edge * frequency
+    high = np.clip(phase / rise, 0, 1) * (phase < duty) + np.clip((duty + rise - phase) / rise, 0, 1) * (phase >= duty)
+    return time, vdd * high
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.4])
+def test_ring_frequency_known_answer(duty):
+    time, ck = square_wave(4.81e9, duty)
+    assert blocks.ring_frequency(time, ck, 0.35, 0.3e-9, 8) == pytest.approx(4.81e9, rel=2e-5)
+    assert blocks.ring_frequency(time, ck, 0.35, 0.3e-9, 4) == pytest.approx(4.81e9, rel=2e-5)
+    time, ck = square_wave(2.405e9, duty)
+    assert blocks.ring_frequency(time, ck, 0.35, 0.3e-9, 4) == pytest.approx(2.405e9, rel=2e-5)
+
+
+def test_ring_frequency_needs_enough_crossings():
+    time, ck = square_wave(4.81e9, stop=1.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.ring_frequency(time, ck, 0.35, 0.3e-9, 8)
+    with pytest.raises(MeasurementError):
+        blocks.ring_frequency(time, np.full_like(time, 0.7), 0.35, 0.0, 2)
+    with pytest.raises(MeasurementError):
+        blocks.ring_frequency(time, np.where(time > 1e-9, np.nan, ck), 0.35, 0.0, 2)
+
+
+def fake_run(monkeypatch, frequency, falls, claimed=None):
+    """A deck that stops on the given count of ck falls, as autostop would, and claims the time
+    of the last one (or claimed) as its measured end."""
+    time, ck = square_wave(frequency, stop=(falls + 2) / frequency)
+    ends = measure.edges(time, ck, 0.35, rising=False)
+    keep = time <= ends[falls - 1] + 4e-12
+    seen = {}
+
+    def simulate(c, name, body, measures=()):
+        seen["body"] = body
+        return {"finished": ends[falls - 1] if claimed is None else claimed, "state0": 0.25}
+
+    monkeypatch.setattr(blocks.spice, "simulate", simulate)
+    monkeypatch.setattr(blocks.spice, "read_raw", lambda path: {"time": time[keep], "v(ck)": ck[keep]})
+    return seen
+
+
+class Folder:
+    vdd = 0.7
+    folder = Path("/nonexistent")
+
+
+def test_ring_run_from_a_kick(monkeypatch):
+    seen = fake_run(monkeypatch, 4.81e9, blocks.KICK_SETTLE + 4 + 1)
+    run = blocks.ring_run(Folder, 4, 0.35, ["ck"], None, 4)
+    assert run["frequency"] == pytest.approx(4.81e9, rel=2e-5)
+    assert run["edge"] == "fall" and run["state"] == {"ck": 0.25}
+    assert f"fall={blocks.KICK_SETTLE + 5} td=0" in seen["body"]
+    assert ".ic v(xvco.p0)=0" in seen["body"]
+
+
+def test_ring_run_from_a_state_alternates_the_edge(monkeypatch):
+    seen = fake_run(monkeypatch, 4.81e9, blocks.NEAR_SETTLE + 8 + 1)
+    start = {"state": {"ck": 0.3}, "edge": "rise", "distance": (0, 0.005)}
+    run = blocks.ring_run(Folder, 4, 0.345, ["ck"], start, 8)
+    assert run["frequency"] == pytest.approx(4.81e9, rel=2e-5)
+    assert run["edge"] == "fall"
+    assert ".ic v(ck)=3.000000e-01" in seen["body"]
+    assert f"fall={blocks.NEAR_SETTLE + 9}" in seen["body"]
+
+
+def test_ring_run_fails_on_a_miscount(monkeypatch):
+    fake_run(monkeypatch, 4.81e9, blocks.KICK_SETTLE + 4)
+    with pytest.raises(SimulationError):
+        blocks.ring_run(Folder, 4, 0.35, ["ck"], None, 4)
+    fake_run(monkeypatch, 4.81e9, blocks.KICK_SETTLE + 5, claimed=1e-9)
+    with pytest.raises(SimulationError):
+        blocks.ring_run(Folder, 4, 0.35, ["ck"], None, 4)

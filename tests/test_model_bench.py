@@ -4,6 +4,7 @@ import pytest
 from benches import blocks, measure
 from benches import model as bench
 from benches.spice import Corner
+from tests.oscillator import fake_ring
 
 FREQUENCIES = blocks.FILTER_FREQUENCIES
 
@@ -61,14 +62,14 @@ def nearer_of_the_bracket(table, target):
 @pytest.mark.parametrize("target", [0.9e9, 1.2e9, 1.6e9, 2.0e9, 2.33e9, 2.36e9, 2.38e9, 2.40e9, 2.6e9, 3.5e9])
 def test_band_search_finds_the_nearer_band_of_the_bracket(monkeypatch, target, curved):
     table = fake_table(curved)
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
+    fake_ring(monkeypatch, lambda band, v: 2 * table[band])
     assert blocks.choose_band(blocks.MidWindow(corner()), target) == nearer_of_the_bracket(table, target)
 
 
 @pytest.mark.parametrize("target, expected", [(2.40e9, 4), (2.33e9, 5), (2.38e9, 4), (2.36e9, 5)])
 def test_band_search_known_answers(monkeypatch, target, expected):
     table = {b: 2.6e9 - 0.05e9 * b for b in range(32)}
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 * table[band], 0.0))
+    fake_ring(monkeypatch, lambda band, v: 2 * table[band])
     assert blocks.choose_band(blocks.MidWindow(corner()), target) == expected
 
 
@@ -80,18 +81,16 @@ def test_band_search_known_answers(monkeypatch, target, expected):
     ],
 )
 def test_band_search_simulates_each_band_once_for_all_channels(monkeypatch, table, expected, most):
-    calls = []
-
-    def fake(c, band, v):
-        calls.append(band)
-        return 2 * table[band], 0.0
-
-    monkeypatch.setattr(blocks.vco, "frequency", fake)
+    runs = fake_ring(monkeypatch, lambda band, v: 2 * table[band])
     mid_window = blocks.MidWindow(corner())
     bands = [blocks.choose_band(mid_window, target) for target in (1.6e9, 2.0e9, 2.4e9)]
+    calls = [run["band"] for run in runs]
     assert bands == expected
     assert len(calls) == len(set(calls))
     assert len(calls) <= most
+    # only the first run is kicked, and every later one starts from a band run before it
+    assert runs[0]["start"] is None and all(run["start"] is not None for run in runs[1:])
+    assert all(run["periods"] == blocks.TABLE_PERIODS for run in runs)
 
 
 def test_table_vctrl_from_a_known_line():
@@ -113,36 +112,33 @@ def test_table_vctrl_refuses_a_target_off_the_table():
         blocks.table_vctrl([(0.35, 2.0e9), (0.5, 2.1e9)], 1.99e9)
 
 
-def curve(c, band, v):
+def curve(band, v):
     # curved, with a kink at 0.36 V
     shape = 1 + 0.5 * (v - 0.35) + 2.0 * (v - 0.35) ** 2 + 9.0 * max(v - 0.36, 0) ** 2
-    return 2 * 2.6e9 * (1 - 0.05 * band) * shape, 0.0
+    return 2 * 2.6e9 * (1 - 0.05 * band) * shape
 
 
 @pytest.mark.parametrize("target", [2.27e9, 2.38e9, 2.40e9, 2.45e9, 2.52e9])
 def test_tuning_point_matches_the_three_point_table(monkeypatch, target):
-    calls = []
-
-    def fake(c, band, v):
-        calls.append((band, round(v, 6)))
-        return curve(c, band, v)
-
-    monkeypatch.setattr(blocks.vco, "frequency", fake)
-    monkeypatch.setattr(blocks.vco, "frequency", fake)
-    monkeypatch.setattr(blocks.spice, "run_many", lambda jobs, workers=None: [f(*a) for f, a in jobs])
+    runs = fake_ring(monkeypatch, curve)
     point = blocks.tuning_point(corner(), blocks.MidWindow(corner()), target / 250e6)
+    calls = [(run["band"], round(run["vctrl"], 6)) for run in runs]
 
     band = point["band"]
-    full = [(v, curve(None, band, v)[0] / 2) for v in (0.2, 0.35, 0.5)]
+    full = [(v, curve(band, v) / 2) for v in (0.2, 0.35, 0.5)]
     vctrl, _ = blocks.operating_point_from(full, target)
-    local = blocks.refined_table(full, [(v, curve(None, band, v)[0] / 2) for v in (vctrl - 5e-3, vctrl + 5e-3)], vctrl)
+    local = blocks.refined_table(full, [(v, curve(band, v) / 2) for v in (vctrl - 5e-3, vctrl + 5e-3)], vctrl)
     assert (point["vctrl"], point["k_f"]) == pytest.approx(blocks.operating_point_from(local, target), rel=1e-12)
     assert len([c for c in calls if c[0] == band and c[1] in (0.2, 0.5)]) == 1
+    # the close pair measures longer and starts from the band's own runs
+    pair = runs[-2:]
+    assert [run["periods"] for run in pair] == [blocks.LOCAL_PERIODS] * 2
+    assert all(run["start"]["distance"][0] == 0 for run in pair)
 
 
 def test_band_frequencies_interpolate_in_period(monkeypatch):
     periods = {b: 1 / (2.6e9) * (1 + 0.02 * b) for b in range(32)}
-    monkeypatch.setattr(blocks.vco, "frequency", lambda c, band, v: (2 / periods[band], 0.0))
+    fake_ring(monkeypatch, lambda band, v: 2 / periods[band])
     mid_window = blocks.MidWindow(corner())
     blocks.choose_band(mid_window, 2.0e9)
     frequencies = bench.band_frequencies(mid_window, 0.35, 0.4)
