@@ -311,3 +311,23 @@ def test_pump_noise_deck_splits_circuit_and_control():
     circuit, control = noise.pump_noise_deck(type("C", (), {"vdd": 0.7}), 3, 0.35)
     assert ".control" not in circuit and control.lstrip().startswith(".options")
     assert circuit.count("\nVhold_") == 2 and control.count("\nop\n") == 2
+
+
+def test_pump_noise_weights_the_overlap_share(monkeypatch):
+    asked = {}
+    densities = {"pump_on_low": 4e-22, "pump_on_high": 2e-23, "pump_off_low": 2e-30, "pump_off_high": 3e-27}
+
+    def short_run(c, errors, name, code, vhold, options=None):
+        asked.update(errors=errors, code=code, vhold=vhold, options=options)
+        return {"width": np.array([50e-12])}
+
+    monkeypatch.setattr(noise, "rest_nodes", lambda c, name, circuit: {"ibp_on": 0.3})
+    monkeypatch.setattr(noise, "simulate_values", lambda c, name, body, measures: dict(densities))
+    monkeypatch.setattr(noise.pump, "short_run", short_run)
+    white, flicker, details = noise.pump_noise(type("C", (), {"vdd": 0.7})(), 3, 0.34)
+    assert asked == {"errors": [0], "code": 3, "vhold": 0.34, "options": noise.OVERLAP_OPTIONS}
+    assert noise.OVERLAP_OPTIONS.split()[-1] == "klu"
+    assert details["share"] == pytest.approx(50e-12 * 250e6)
+    on_white = noise.split_noise(4e-22, 2e-23)[0]
+    off_white = noise.split_noise(2e-30, 3e-27)[0]
+    assert white == pytest.approx(0.0125 * on_white + 0.9875 * off_white)

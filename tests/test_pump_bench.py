@@ -197,9 +197,11 @@ def test_static_offsets_keep_the_seed_order(monkeypatch):
 
 def test_rest_listing_keeps_node_voltages_only(monkeypatch, tmp_path):
     listing = {"vctrl": 0.35, "ibp": 0.37, "up": 0.0, "dn": 0.0, "xcp.gp": 0.26, "vdd#branch": -1e-5, "@n.xcp.nnsource1[id]": 1e-6}
-    monkeypatch.setattr(pump.spice, "simulate", lambda c, name, body: dict(listing))
+    bodies = []
+    monkeypatch.setattr(pump.spice, "simulate", lambda c, name, body: bodies.append(body) or dict(listing))
     nodes = pump.rest_listing(corner())
     assert nodes == {"vctrl": 0.35, "ibp": 0.37, "up": 0.0, "dn": 0.0, "xcp.gp": 0.26}
+    assert f".options method=trap {pump.OPERATING_POINT} klu" in bodies[0] and "print all" in bodies[0]
 
 
 def test_rest_listing_without_the_pump_fails(monkeypatch):
