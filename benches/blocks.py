@@ -14,8 +14,9 @@ WINDOW_MARGIN = 0.2
 TABLE_POINTS = 5
 LOCAL_SPAN = 5e-3
 # oscillator runs, in ck crossings of one direction. A kicked ring relaxes over about 1 ns, so
-# it settles for 20 periods. A run from a neighbour's running state settles for two to five,
-# and measures over four periods, or eight for the close pair that gives k_f.
+# it settles for 20 periods. A run from a neighbour's running state settles for two to five.
+# The 3 ps step leaves the ring's edges a wobble that reads up to about 100 ppm over four
+# periods and 40 ppm over eight, so the close pair that gives k_f measures eight.
 KICK_SETTLE = 20
 BAND_SETTLE = 3
 FAR_SETTLE = 5

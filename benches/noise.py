@@ -434,8 +434,9 @@ def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
     cycle = sensitivity["cycle"]
     labels = [f"p1_{j}" for j in range(len(cycle["phase"]))] + RAILS
     circuit, control = vco_noise_deck(corner, band, vctrl, cycle)
-    # ac and noise each find their own operating point, so every label costs three; the first
-    # phase's listing lets most of them converge in a few Newton steps instead of gmin stepping
+    # ac and noise each find their own operating point, so each label costs three. From a
+    # listing at the first phase, the phases where the ck buffer's latch sits as it does there
+    # converge in a few Newton steps, and the others still step gmin.
     nodes = rest_nodes(corner, f"{name}_rest", circuit)
     values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(labels))
     phases = cycle["phase"]
