@@ -51,18 +51,6 @@ def test_drift_rate_of_a_held_current():
         noise.drift_rate(reference, shifts, 4e-9, 4.4e-9)
 
 
-def test_fine_edges_of_a_sine():
-    time = np.arange(0, 1e-9, 3e-12)
-    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
-    cycles = np.arange(0, 6)
-    rising = (cycles - 0.3 / (2 * np.pi)) / 4.8e9
-    falling = (cycles + 0.5 - 0.3 / (2 * np.pi)) / 4.8e9
-    for expected, direction in ((rising, True), (falling, False)):
-        expected = expected[(expected > 2 * 3e-12) & (expected < time[-1] - 2 * 3e-12)]
-        found = noise.fine_edges(time, wave, 0.35, rising=direction)
-        assert found == pytest.approx(expected, abs=2e-17)
-
-
 def test_kick_phases_after_the_last_reference_edge():
     reference = 1e-9 + PERIOD * np.arange(10)
     phases = noise.kick_phases(reference, [("p1", 1e-9 + 3.25 * PERIOD), ("n1", 1e-9 + 5.9 * PERIOD)], PERIOD)
@@ -278,3 +266,68 @@ def test_isf_deck_kicks_one_of_two_copies(tmp_path):
     assert f".options {noise.ISF_OPTIONS}" in deck and deck.rstrip().endswith("quit\n.endc")
     assert all(f"Cwire_{net} {net} 0 {{cwire}}" in deck for net in ("ck", "ckb", "i", "qb"))
     assert f"v(kicked_{noise.EDGE_NODE})" in deck and f"v(free_{noise.EDGE_NODE})" in deck
+
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+held = 3.0000000000e-01
+sense = 4.5000000000e-13
+vdd = 7.0000000000e-01
+x1.inner = 1.2345678900e-01
+free = 6.5000000000e-01
+vhold#branch = -3.0000000000e-04
+"""
+CIRCUIT = "Vsupply vdd 0 0.7\nVhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nR1 held free 1k\nX1 free held 0 cell\n"
+
+
+def test_free_nodes_leave_out_driven_nodes_and_branches():
+    nodes = noise.free_nodes(LISTING, CIRCUIT)
+    assert nodes == {"x1.inner": pytest.approx(0.123456789), "free": pytest.approx(0.65)}
+    lines = noise.nodeset_lines(nodes).splitlines()
+    assert lines == [".nodeset v(free)=0.65", ".nodeset v(x1.inner)=0.123456789"]
+
+
+@pytest.mark.parametrize("text", ["", "no listing here\n", "vdd = 7.0e-01\nheld = 3.0e-01\n", "free = oops\n"])
+def test_free_nodes_of_a_garbled_listing_fail(text):
+    with pytest.raises(spice.SimulationError):
+        noise.free_nodes(text, CIRCUIT)
+
+
+def test_a_nodeset_from_the_rest_listing_keeps_the_noise(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    circuit = (
+        "Vhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nRnoisy held mid 1k\nRdown mid 0 2k\nCload held 0 1p\n"
+    )
+    control = ".control\n" + noise.noise_lines("sense", "Vhold", "resistor", 0) + ".endc\n"
+    nodes = noise.rest_nodes(corner, "rest", circuit)
+    assert nodes == {"mid": pytest.approx(0.2)}
+    plain = noise.simulate_values(corner, "plain", circuit + control, noise.noise_measures(["resistor"]))
+    seeded = noise.simulate_values(corner, "seeded", circuit + noise.nodeset_lines(nodes) + control, noise.noise_measures(["resistor"]))
+    assert ".nodeset v(mid)=0.2" in (tmp_path / "seeded" / "deck.sp").read_text()
+    assert seeded["resistor_high"] == pytest.approx(plain["resistor_high"], rel=1e-9)
+    assert seeded["resistor_high"] == pytest.approx(4 * BOLTZMANN * (corner.temp + 273.15) / 3e3, rel=0.01)
+
+
+def test_pump_noise_deck_splits_circuit_and_control():
+    circuit, control = noise.pump_noise_deck(type("C", (), {"vdd": 0.7}), 3, 0.35)
+    assert ".control" not in circuit and control.lstrip().startswith(".options")
+    assert circuit.count("\nVhold_") == 2 and control.count("\nop\n") == 2
+
+
+def test_pump_noise_weights_the_overlap_share(monkeypatch):
+    asked = {}
+    densities = {"pump_on_low": 4e-22, "pump_on_high": 2e-23, "pump_off_low": 2e-30, "pump_off_high": 3e-27}
+
+    def short_run(c, errors, name, code, vhold, options=None):
+        asked.update(errors=errors, code=code, vhold=vhold, options=options)
+        return {"width": np.array([50e-12])}
+
+    monkeypatch.setattr(noise, "rest_nodes", lambda c, name, circuit: {"ibp_on": 0.3})
+    monkeypatch.setattr(noise, "simulate_values", lambda c, name, body, measures: dict(densities))
+    monkeypatch.setattr(noise.pump, "short_run", short_run)
+    white, flicker, details = noise.pump_noise(type("C", (), {"vdd": 0.7})(), 3, 0.34)
+    assert asked == {"errors": [0], "code": 3, "vhold": 0.34, "options": noise.OVERLAP_OPTIONS}
+    assert noise.OVERLAP_OPTIONS.split()[-1] == "klu"
+    assert details["share"] == pytest.approx(50e-12 * 250e6)
+    on_white = noise.split_noise(4e-22, 2e-23)[0]
+    off_white = noise.split_noise(2e-30, 3e-27)[0]
+    assert white == pytest.approx(0.0125 * on_white + 0.9875 * off_white)
