@@ -13,6 +13,7 @@ BAND_BITS = 5
 WINDOW_MARGIN = 0.2
 TABLE_POINTS = 5
 LOCAL_SPAN = 5e-3
+PAIR_PLACEMENTS = 3
 # oscillator runs, in ck crossings of one direction. A kicked ring relaxes over about 1 ns, so
 # it settles for 20 periods. A run from a neighbour's running state settles for two to five.
 # The 3 ps step leaves the ring's edges a wobble that reads up to about 100 ppm over four
@@ -237,11 +238,19 @@ def tuning_point(corner, mid_window, ratio):
     target = ratio * REFERENCE_HZ
     band = choose_band(mid_window, target)
     table = operating_table(corner, mid_window, band, target)
-    # k_f from two runs 5 mV either side of vctrl, as the loop bench takes it, since a kink in a
-    # band's curve bends a slope taken across the window
-    vctrl = table_vctrl(table, target)[2]
-    local = refined_table(table, local_points(mid_window.oscillator, band, vctrl), vctrl)
-    vctrl, k_f = operating_point_from(local, target)
+    # k_f from two runs 5 mV either side of vctrl, since a kink in a band's curve bends a slope
+    # taken across the window. On a curved band the two-point table can place the pair more than
+    # its span away from the vctrl it then gives (10 mV at ss on 9.6), so the pair is measured
+    # again about that vctrl until it holds it, three times at most.
+    local = table
+    vctrl = None
+    centre = table_vctrl(table, target)[2]
+    for _ in range(PAIR_PLACEMENTS):
+        local = refined_table(local, local_points(mid_window.oscillator, band, centre), centre)
+        vctrl, k_f = operating_point_from(local, target)
+        if abs(vctrl - centre) <= LOCAL_SPAN / 2:
+            break
+        centre = vctrl
     return {"ratio": ratio, "band": band, "table": local, "vctrl": vctrl, "k_f": k_f}
 
 

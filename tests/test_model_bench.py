@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from benches import blocks, measure
 from benches import model as bench
@@ -119,21 +120,30 @@ def curve(band, v):
 
 
 @pytest.mark.parametrize("target", [2.27e9, 2.38e9, 2.40e9, 2.45e9, 2.52e9])
-def test_tuning_point_matches_the_three_point_table(monkeypatch, target):
+def test_tuning_point_finds_vctrl_and_slope_on_a_kinked_band(monkeypatch, target):
     runs = fake_ring(monkeypatch, curve)
     point = blocks.tuning_point(corner(), blocks.MidWindow(corner()), target / 250e6)
     calls = [(run["band"], round(run["vctrl"], 6)) for run in runs]
 
     band = point["band"]
-    full = [(v, curve(band, v) / 2) for v in (0.2, 0.35, 0.5)]
-    vctrl, _ = blocks.operating_point_from(full, target)
-    local = blocks.refined_table(full, [(v, curve(band, v) / 2) for v in (vctrl - 5e-3, vctrl + 5e-3)], vctrl)
-    assert (point["vctrl"], point["k_f"]) == pytest.approx(blocks.operating_point_from(local, target), rel=1e-12)
+    true_vctrl = brentq(lambda v: curve(band, v) / 2 - target, 0.2, 0.5)
+    slope = (curve(band, true_vctrl + 1e-7) - curve(band, true_vctrl - 1e-7)) / 2e-7 / 2
+    assert point["vctrl"] == pytest.approx(true_vctrl, abs=0.5e-3)
+    assert point["k_f"] == pytest.approx(slope / target, rel=0.01)
     assert len([c for c in calls if c[0] == band and c[1] in (0.2, 0.5)]) == 1
-    # the close pair measures longer and starts from the band's own runs
+    # the last close pair brackets vctrl, measures longer and starts from the band's own runs
     pair = runs[-2:]
+    assert pair[0]["vctrl"] <= point["vctrl"] <= pair[1]["vctrl"]
     assert [run["periods"] for run in pair] == [blocks.LOCAL_PERIODS] * 2
     assert all(run["start"]["distance"][0] == 0 for run in pair)
+
+
+def test_tuning_point_places_the_pair_once_on_a_straight_band(monkeypatch):
+    runs = fake_ring(monkeypatch, lambda band, v: 2 * 2.6e9 * (1 - 0.05 * band) * (1 + 0.5 * (v - 0.35)))
+    point = blocks.tuning_point(corner(), blocks.MidWindow(corner()), 2.4e9 / 250e6)
+    pairs = [run for run in runs if run["periods"] == blocks.LOCAL_PERIODS]
+    assert len(pairs) == 2
+    assert point["k_f"] == pytest.approx(2.6e9 * (1 - 0.05 * point["band"]) * 0.5 / 2.4e9, rel=1e-9)
 
 
 def test_band_frequencies_interpolate_in_period(monkeypatch):
