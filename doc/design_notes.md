@@ -210,6 +210,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Model bench still over its budget.** Each channel now simulates only the window end on the target's side of its band, which holds every point that places vctrl and k_f (equal to the three-point method within 1e-12 on a kinked curve). All eight pump codes come from one DC sweep a code across the operating points, the ISF's kicked and free copies share one deck, and the MMD delay comes from a deck of its own. The bench takes 7.8 to 9.9 core-minutes a corner against 13.1 to 15.0. Seventeen oscillator runs of 7 to 8 s hold most of the rest, since fewer averaging cycles moved k_f by up to 0.9% through the ring's settling, and each noise deck's operating point goes through gmin stepping.
 
+**Oscillator runs read low by their own settling.** Long kicked runs (84 periods, measured from the thirtieth) at every point the model bench simulates showed that its runs of a kick, 4 settling periods and 10 measured ones read the ring 1.1e-4 to 3.7e-4 low at tt, 3.3e-4 to 6.4e-4 at ss and up to 2.4e-4 at ff, since the ring relaxes over about 1 ns through the band plates' bias, and that the 3 ps step leaves a wobble on the edges of up to about 100 ppm over four periods and 40 ppm over eight. The first run of a corner is now kicked and settles 20 periods, and each later run starts from the stored state of the nearest run (fewest changed bank bits, then nearest vctrl) and settles two to five, measuring four periods, or eight for the close pair that gives k_f (commit ebe9da6, schematic). Against the long runs vctrl now lands within 0.2 mV where it was up to 0.85 mV off, and the worst k_f error falls from 0.70, 0.67 and 1.86% to 0.40, 0.25 and 0.91% at tt, ss and ff, with 25, 18 and 24% fewer oscillator time points. Bands and pump codes stay, bandwidth moves by up to 0.9%, phase margin by 0.12 degree and jitter by 0.006 ps. Lock times move by up to 3 us (ss on 6.4, 20.09 to 17.02 us), which the corrected band table alone reproduces in the old plant, so a cold start's lock time moves by microseconds for changes inside the old runs' own error.
+
+**Operating points through gmin stepping in the noise decks.** The pump's and the ring's noise decks stepped gmin at each of their operating points, six for the pump and 42 for the ring. Each now lists its circuit at rest once and starts every op, ac and noise analysis from that listing (commit 85ea1e5), which takes the ring's deck from about 16000 to 3700 Newton iterations at tt with every printed value unchanged, and the pump's listing, the reset overlap deck and the loop bench's pump offset run on KLU (commit 925c095), within 0.0004 ps. The MMD delay deck stops at the second div rise after release (commit 3a9e4d3), 8.6% fewer points with the same delay. The model bench took 11 to 18% less CPU at tt, ss and ff in runs made back to back with the old bench on a loaded machine.
+
+**Close pair off vctrl on a curved band.** The two-point table from mid-window to the window's end placed the close pair at 0.2727 V at ss on 9.6, where the target lies at 0.2881 V, so vctrl came from the pair's upper point and the window's end and k_f from a parabola through 0.2677, 0.2777 and 0.3325 V, 0.646 per V against 0.665 from a pair 5 mV either side of 0.2882 V (schematic, commit fa5a0d3's oscillator runs). The loop bench's settling run at ss then read 8.68% against its model, which had run 4.10% in run E, since the transistors settled faster than a model with k_f 3% low. The pair is now placed again about the vctrl it gives, up to three times, while that lies more than half the pair's span from its centre, and tuning_point at ss on 9.6 gives 0.2881 V and 0.667 per V (tt 0.3453 V and 0.763 per V).
+
 **Folding operating points with alter was slower.** Three operating points in one deck took 5.3 s against 1.05 s for one, because each op restarts with gmin stepping. A DC sweep takes about 0.05 s a point.
 
 **MMD delay without wire loads.** The delay deck came from the MMD bench, whose nets carry no {cwire}. With wire loads on every net the delay is 0.6 to 1.1 ps longer (36.8 ps at tt).
