@@ -214,7 +214,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Operating points through gmin stepping in the noise decks.** The pump's and the ring's noise decks stepped gmin at each of their operating points, six for the pump and 42 for the ring. Each now lists its circuit at rest once and starts every op, ac and noise analysis from that listing (commit 85ea1e5), which takes the ring's deck from about 16000 to 3700 Newton iterations at tt with every printed value unchanged, and the pump's listing, the reset overlap deck and the loop bench's pump offset run on KLU (commit 925c095), within 0.0004 ps. The MMD delay deck stops at the second div rise after release (commit 3a9e4d3), 8.6% fewer points with the same delay. The model bench took 11 to 18% less CPU at tt, ss and ff in runs made back to back with the old bench on a loaded machine.
 
-**Close pair off vctrl on a curved band.** The two-point table from mid-window to the window's end placed the close pair at 0.2727 V at ss on 9.6, where the target lies at 0.2881 V, so vctrl came from the pair's upper point and the window's end and k_f from a parabola through 0.2677, 0.2777 and 0.3325 V, 0.646 per V against 0.665 from a pair 5 mV either side of 0.2882 V (schematic, commit fa5a0d3's oscillator runs). The loop bench's settling run at ss then read 8.68% against its model, which had run 4.10% in run E, since the transistors settled faster than a model with k_f 3% low. The pair is now placed again about the vctrl it gives, up to three times, while that lies more than half the pair's span from its centre, and tuning_point at ss on 9.6 gives 0.2881 V and 0.667 per V (tt 0.3453 V and 0.763 per V).
+**Close pair off vctrl on a curved band.** The two-point table from mid-window to the window's end placed the close pair at 0.2727 V at ss on 9.6, where the target lies at 0.2881 V, so vctrl came from the pair's upper point and the window's end and k_f from a parabola through 0.2677, 0.2777 and 0.3325 V, 0.646 per V against 0.665 from two kicked oscillator runs 5 mV either side of 0.2882 V (schematic). The loop bench's settling run at ss then read 8.68% against its model, which had run 4.10% in run E, since the transistors settled faster than a model with k_f 3% low. The pair is now placed again about the vctrl it gives, up to three times, while that lies more than half the pair's span from its centre, and tuning_point at ss on 9.6 gives 0.2881 V and 0.667 per V (tt 0.3453 V and 0.763 per V, commit fa5a0d3, schematic).
 
 **Folding operating points with alter was slower.** Three operating points in one deck took 5.3 s against 1.05 s for one, because each op restarts with gmin stepping. A DC sweep takes about 0.05 s a point.
 
