@@ -161,13 +161,22 @@ Xlast_load last last_clock VDD 0 loop_pin
 Xearly_load early early_logic VDD 0 loop_pin
 Xwindow_load in_window window_logic VDD 0 loop_pin
 Clast last 0 {{cwire}}
-Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4
+{wire_loads(BETWEEN_BLOCKS)}Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4
 Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4
 Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
 * the filter at rest, so its integrating node sits at vctrl
 .ic v(vctrl)={vctrl:.6f} v(xfilter.integ)={vctrl:.6f}
 .options {options}
 """
+
+
+# nets between blocks that no block loads itself, as the block benches load them
+BETWEEN_BLOCKS = ["fb", "up", "dn", "early", "in_window", "ibp_cp", "ibn_vco", "ibn_dtc", "ibn_smp", "vmid", "vlo", "vhi"]
+BETWEEN_CLOCKS = ["ck", "ckb", "i", "q", "ib", "qb", "div"]
+
+
+def wire_loads(nets):
+    return "".join(f"Cwire_{net} {net} 0 {{cwire}}\n" for net in nets)
 
 
 def analysis_lines(stop, step, vectors, settings=""):
@@ -241,8 +250,7 @@ Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 vco
 Xdiv2 ck ckb rst_n i q ib qb VDD 0 div2
 Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
-{loads}
-.ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
+{loads}{wire_loads(BETWEEN_CLOCKS)}.ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
 """ + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={xtrtol}\n")
 
 

@@ -544,3 +544,13 @@ def test_presets_take_the_filter_from_its_ac_fit(monkeypatch):
     assert found.filter_values == pytest.approx(fitted, rel=1e-6)
     assert (found.band, found.vctrl, found.k_f, found.mmd_delay, found.pump_offset) == (4, 0.35, 0.7, 37e-12, 3e-12)
     assert found.gain == round(1 / 2.4e9 / 1.8e-12)
+
+
+@pytest.mark.parametrize("deck", [loop.transistor_deck, loop.settling_deck])
+def test_nets_between_blocks_carry_a_wire_load(compiled, tmp_path, deck):
+    text = deck_text(deck, tmp_path)
+    nets = ["fb", "up", "dn", "early", "in_window", "vmid", "vlo", "vhi", "ibp_cp"]
+    if deck is loop.transistor_deck:
+        nets += ["ck", "ckb", "i", "q", "ib", "qb", "div"]
+    for net in nets:
+        assert re.search(rf"^C\w* {net} 0 \{{cwire\}}$", text, re.M), net

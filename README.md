@@ -66,12 +66,14 @@ model bench's phase margin fell to 27.0 to 30.0 degrees at every corner and chan
 ## Closed-loop runs
 
 The loop bench (`python -m benches loop`) works at channel 9.6 (2.4 GHz) from presets that it
-measures itself at the corner (benches/blocks.py): it searches the band at mid-window on the
-transistor VCO, measures the local k_f from two oscillator runs 5 mV either side of the operating
-point, measures all eight pump currents there and picks the code whose crossover is nearest 1.7
-MHz, reads the DTC's fine and coarse steps from three static codes and the MMD's clock-to-div
-delay, and takes the pump's static offset from two short comparisons. It then makes two runs side
-by side, each of which names the figures it gives.
+measures itself at the corner with the same block measurements as the model bench
+(benches/blocks.py). It finds the band by an interpolation search at mid-window on the transistor
+VCO, reads vctrl and the local k_f from a close pair of oscillator runs 5 mV either side of the
+operating point, placed again about vctrl until it holds it, measures all eight pump currents
+there and picks the code whose crossover is nearest 1.7 MHz, reads the DTC's fine and coarse
+steps from three static codes and the MMD's clock-to-div delay, takes the pump's static offset
+from two short comparisons, and fits R, C1 and C2 from an AC run of the loop filter for its
+model. It then makes two runs side by side, each of which names the figures it gives.
 
 | Run | What is on transistors | Start | Figures |
 |---|---|---|---|
@@ -80,10 +82,11 @@ by side, each of which names the figures it gives.
 
 Both runs are preceded by a run with the phase detector held in reset, which gives the feedback
 edge and the reference path's delay, so the reference is placed against the PFD's own pins. The
-settling deck keeps the start-up file's charge tolerance under a 20 ps largest step, and the
-all-transistor deck ngspice's own tolerances under a 3 ps step with xtrtol=2, which it needs for
-speed. A held run and the run it places retry a stalled step together, so that both always share
-their settings. Each stand-in for a logic input pin drives the 1 fF of the logic's first cell.
+settling deck keeps the start-up file's charge tolerance under a 20 ps largest step with
+xtrtol=3 on its first attempt, and the all-transistor deck ngspice's own tolerances under a 3 ps
+step with xtrtol=2. A held run and the run it places retry a stalled step together, so that both
+always share their settings. Each stand-in for a logic input pin drives the 1 fF of the logic's
+first cell, and each logic output reaches its pin through one inverter of its output cell.
 
 The full transistor loop (`make full-loop`, benches/full_loop.py) was timed once at tt in an
 earlier release: 148.5 ns of simulated time took 48 minutes of wall time. That is over the 30
