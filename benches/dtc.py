@@ -98,8 +98,8 @@ def extra_edges(input_rises, output_rises):
 
 def rest_state(code, vdd, name="xdtc"):
     """Voltages of the DTC's nets with in low."""
-    high = {"r0", "o0", "l1"}
-    low = {"l0", "mx", "f"}
+    high = {"r0", "o0", "l1", "reset"}
+    low = {"l0", "mx", "f", "release"}
     high |= {f"t{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, COARSE_TAPS)}
     low |= {f"u{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, COARSE_TAPS)}
     low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}

@@ -617,7 +617,7 @@ def dtc_probe(netlist):
     stage = probe(netlist, "dtc_stage", ["s"])
     text = probe(netlist, "dtc", DTC_NETS + DTC_STAGES)
     text = re.sub(
-        r"^(Xstage(\d+) \S+ \S+ VDD VSS) dtc_stage\b",
+        r"^(Xstage(\d+) \S+ \S+ \S+ VDD VSS) dtc_stage\b",
         lambda m: f"{m.group(1)} stage{m.group(2)} dtc_stage_probe",
         text,
         flags=re.M,

@@ -5,21 +5,23 @@
 Xinput in t0 VDD VSS dtc_inverter sigvt={sigvt} fins=1
 
 * coarse chain
-Xstage1 t0 t1 VDD VSS dtc_stage sigvt={sigvt}
-Xstage2 t1 t2 VDD VSS dtc_stage sigvt={sigvt}
-Xstage3 t2 t3 VDD VSS dtc_stage sigvt={sigvt}
-Xstage4 t3 t4 VDD VSS dtc_stage sigvt={sigvt}
-Xstage5 t4 t5 VDD VSS dtc_stage sigvt={sigvt}
-Xstage6 t5 t6 VDD VSS dtc_stage sigvt={sigvt}
-Xstage7 t6 t7 VDD VSS dtc_stage sigvt={sigvt}
-Xstage8 t7 t8 VDD VSS dtc_stage sigvt={sigvt}
-Xstage9 t8 t9 VDD VSS dtc_stage sigvt={sigvt}
-Xstage10 t9 t10 VDD VSS dtc_stage sigvt={sigvt}
-Xstage11 t10 t11 VDD VSS dtc_stage sigvt={sigvt}
-Xstage12 t11 t12 VDD VSS dtc_stage sigvt={sigvt}
-Xstage13 t12 t13 VDD VSS dtc_stage sigvt={sigvt}
-Xstage14 t13 t14 VDD VSS dtc_stage sigvt={sigvt}
-Xstage15 t14 t15 VDD VSS dtc_stage sigvt={sigvt}
+* Stage 1 takes t0 on its pull-down, since t0 leads the reset line. The line would
+* still hold stage 1 down for about 20 to 40 ps after t0 has turned its pull-up on.
+Xstage1 t0 t1 t0 VDD VSS dtc_stage sigvt={sigvt}
+Xstage2 t1 t2 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage3 t2 t3 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage4 t3 t4 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage5 t4 t5 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage6 t5 t6 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage7 t6 t7 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage8 t7 t8 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage9 t8 t9 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage10 t9 t10 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage11 t10 t11 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage12 t11 t12 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage13 t12 t13 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage14 t13 t14 reset VDD VSS dtc_stage sigvt={sigvt}
+Xstage15 t14 t15 reset VDD VSS dtc_stage sigvt={sigvt}
 Ct0 t0 VSS {cwire}
 Ct1 t1 VSS {cwire}
 Ct2 t2 VSS {cwire}
@@ -37,9 +39,37 @@ Ct13 t13 VSS {cwire}
 Ct14 t14 VSS {cwire}
 Ct15 t15 VSS {cwire}
 
+* reset line
+* The falling input edge pulls stages 2 to 15 and l0 back at once through the reset line, so that
+* only the rising edge runs down the chain. The line must fall before tap 1 does, or
+* stage 2 would fight its own pull-up.
+* 1 fin: a light load on t0, which the 1-fin input stage drives
+Xrelease t0 release VDD VSS dtc_inverter sigvt={sigvt} fins=1
+* 4 fins: fifteen 2-fin gates, the line falling 25 to 45 ps ahead of tap 1 (ff to ss)
+Xreset release reset VDD VSS dtc_inverter sigvt={sigvt} fins=4
+Crelease release VSS {cwire}
+* the line runs the length of the chain, a wire load at each stage
+Creset2 reset VSS {cwire}
+Creset3 reset VSS {cwire}
+Creset4 reset VSS {cwire}
+Creset5 reset VSS {cwire}
+Creset6 reset VSS {cwire}
+Creset7 reset VSS {cwire}
+Creset8 reset VSS {cwire}
+Creset9 reset VSS {cwire}
+Creset10 reset VSS {cwire}
+Creset11 reset VSS {cwire}
+Creset12 reset VSS {cwire}
+Creset13 reset VSS {cwire}
+Creset14 reset VSS {cwire}
+Creset15 reset VSS {cwire}
+
 * last tap to the code logic
-* 1 fin: tap 15 sees the load of a stage input like the others
-Xlast0 t15 l0 VDD VSS dtc_inverter sigvt={sigvt} fins=1
+* Tap 15 drives a 1-fin pull-up alone, as every other tap drives the next stage's, and the
+* reset line returns l0 with the stages. A 1-fin inverter here made the last step 1.6 ps long.
+Nlast_rise l0 t15 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 2 fins: wins over the pull-up, which tap 15 holds on until it has returned
+Nlast_reset l0 reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Xlast1 l0 l1 VDD VSS dtc_inverter sigvt={sigvt} fins=2
 * 4 fins: the clock of the code register
 Xlast2 l1 last VDD VSS dtc_inverter sigvt={sigvt} fins=4
@@ -217,9 +247,14 @@ Xout1 o0 out VDD VSS dtc_inverter sigvt={sigvt} fins=4
 Co0 o0 VSS {cwire}
 .ends
 
-.subckt dtc_stage a y VDD VSS sigvt=0
+.subckt dtc_stage a y reset VDD VSS sigvt=0
+* The previous tap pulls s up on the rising input edge, and the reset line pulls it back on the
+* falling one. From the line's fall until the edge arrives, s keeps its low level on its own
+* charge, for at most the chain's delay.
 * 1 fin into 27 fins of dummy gate: about 48 ps a stage at ff, tracking the devices alone
-Xslow a s VDD VSS dtc_inverter sigvt={sigvt} fins=1
+Nrise s a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 2 fins: wins over the pull-up, which the previous tap holds on until that tap has returned
+Nreset s reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Xload s d VDD VSS dtc_inverter sigvt={sigvt} fins=27
 Xfast s y VDD VSS dtc_inverter sigvt={sigvt} fins=1
 Cs s VSS {cwire}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import dtc
+from benches import dtc, spice
 from benches.measure import MeasurementError
 
 
@@ -237,3 +237,36 @@ def test_rest_state_follows_the_code():
 def test_rest_state_rejects_a_code_out_of_range():
     with pytest.raises(ValueError):
         dtc.rest_state(1024, 0.7)
+
+
+def local_nets(text, name):
+    """Nets of a subcircuit that are not its ports, from its device and instance lines."""
+    lines = text[text.index(f".subckt {name} "):].split(".ends")[0].splitlines()
+    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
+    nets = set()
+    for line in lines[1:]:
+        words = [w for w in line.split() if "=" not in w]
+        if not words or words[0][0] in "*":
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            nets.update(words[1:-1])
+        elif kind in "NC":
+            nets.update(words[1:-1] if kind == "N" else words[1:3])
+    return {n.lower() for n in nets} - ports - {"0"}
+
+
+def test_rest_state_names_every_net_of_the_dtc():
+    text = (spice.ROOT / "circuits" / "dtc.sp").read_text()
+    stages = [line.split()[0].lower() for line in text.splitlines() if line.startswith("Xstage")]
+    expected = {f"xdtc.{n}" for n in local_nets(text, "dtc")}
+    expected |= {f"xdtc.{stage}.{n}" for stage in stages for n in local_nets(text, "dtc_stage")}
+    assert len(stages) == dtc.COARSE_TAPS - 1
+    assert {"xdtc.reset", "xdtc.release", "xdtc.xstage15.s"} <= expected
+    assert set(dtc.rest_state(0, 0.7)) == expected
+
+
+def test_rest_state_holds_the_chain_reset():
+    state = dtc.rest_state(0, 0.7)
+    assert state["xdtc.reset"] == 0.7 and state["xdtc.release"] == 0.0
+    assert all(state[f"xdtc.xstage{k}.s"] == 0.0 and state[f"xdtc.t{k}"] == 0.7 for k in range(1, 16))
