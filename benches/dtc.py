@@ -299,6 +299,22 @@ def stray_edges(input_rises, input_falls, output_rises, output_falls):
     return total
 
 
+# At ss with doubled wire loads the output falls about 0.4 ns after the input, once the reset
+# line has returned the chain, so the fixed run goes on this long after the input's fall.
+RETURN_WINDOW = 0.6e-9
+
+
+def return_delay(input_fall, output_falls):
+    """Delay from the input's fall to the output's next fall. No output fall after it is an error."""
+    falls = np.sort(np.asarray(output_falls, dtype=float))
+    if not (np.isfinite(input_fall) and np.all(np.isfinite(falls))):
+        raise measure.MeasurementError("an edge time is not finite")
+    later = falls[falls > input_fall]
+    if later.size == 0:
+        raise measure.MeasurementError(f"the output did not fall after the input fell at {input_fall:.4g} s")
+    return float(later[0] - input_fall)
+
+
 def hazard_deck(code_from, code_to, change, stop, vdd, name, rest=None):
     lines = common_lines(code_from, vdd)
     for k, (old, new) in enumerate(zip(code_bits(code_from), code_bits(code_to))):
@@ -353,7 +369,8 @@ def hazard(corner, table, rest=None):
     The plan's timing changes the code 100 ps after out rises, the fixed timing
     100 ps after last rises. Returns the extra out edges of each. Each run ends
     once a glitch from its change would have shown: the plan's run after the
-    edge has reached the late code's tap, the fixed run after the input falls."""
+    edge has reached the late code's tap, the fixed run once the output has
+    returned after the input's fall, so that a glitch on the return counts too."""
     early = delay_code(0.2 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
     late = delay_code(0.8 * GAIN, table["lsb_ps"] * 1e-12, table["coarse_step_lsb"])
     if early == late:
@@ -364,7 +381,7 @@ def hazard(corner, table, rest=None):
     fixed_change = t_in + table["last_ps"] * 1e-12 + 100e-12
     cases = {
         "plan": (plan_change, t_in + estimated_delay(table, late) + 2 * shortest),
-        "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + HIGH + 100e-12)),
+        "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + HIGH + RETURN_WINDOW)),
     }
     jobs = [
         (run_hazard, (corner, f"hazard_{case}", early, late, change, stop, rest))
@@ -388,6 +405,7 @@ def hazard(corner, table, rest=None):
             if not last + 50e-12 <= change <= fall - 100e-12:
                 raise measure.MeasurementError("fixed case: the code did not change inside its window")
             result["fixed_window_ps"] = (fall - 100e-12 - last - 50e-12) * 1e12
+            result["return_ps"] = return_delay(fall, edges["out_fall"]) * 1e12
         result[case] = stray_edges(edges["in_rise"], edges["in_fall"], edges["out_rise"], edges["out_fall"])
     return result
 
@@ -402,6 +420,7 @@ def summary(table, found):
     figures["extra_edges_plan_timing"] = found["plan"]
     figures["code_window_ps"] = found["fixed_window_ps"]
     figures["last_ps"] = table["last_ps"]
+    figures["return_ps"] = found["return_ps"]
     return figures
 
 

@@ -100,7 +100,7 @@ def table(coarse_inl=0.3, fine_inl=0.2):
     }
 
 
-FOUND = {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0}
+FOUND = {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0, "return_ps": 250.0}
 
 
 def test_summary_names_and_order():
@@ -114,9 +114,10 @@ def test_summary_names_and_order():
         "extra_edges_plan_timing",
         "code_window_ps",
         "last_ps",
+        "return_ps",
     ]
     assert figures["extra_edges"] == 0 and figures["extra_edges_plan_timing"] == 1
-    assert figures["code_window_ps"] == 300.0
+    assert figures["code_window_ps"] == 300.0 and figures["return_ps"] == 250.0
 
 
 @pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
@@ -133,6 +134,25 @@ def test_summary_fails_on_a_missing_value():
         dtc.summary(broken, FOUND)
     with pytest.raises(KeyError):
         dtc.summary(table(), {"fixed": 0, "plan": 1})
+    with pytest.raises(KeyError):
+        dtc.summary(table(), {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0})
+
+
+def test_return_delay_takes_the_first_fall_after_the_input():
+    assert dtc.return_delay(2e-9, [1.2e-9, 2.3e-9, 2.9e-9]) == pytest.approx(0.3e-9)
+    assert dtc.return_delay(2e-9, [2.9e-9, 1.2e-9, 2.3e-9]) == pytest.approx(0.3e-9)
+    assert dtc.return_delay(1e-9, [1.2e-9, 2.3e-9]) == pytest.approx(0.2e-9)
+
+
+def test_return_delay_fails_without_a_return():
+    with pytest.raises(MeasurementError):
+        dtc.return_delay(2e-9, [1.2e-9])
+    with pytest.raises(MeasurementError):
+        dtc.return_delay(2e-9, [])
+    with pytest.raises(MeasurementError):
+        dtc.return_delay(2e-9, [np.nan, 2.3e-9])
+    with pytest.raises(MeasurementError):
+        dtc.return_delay(np.inf, [2.3e-9])
 
 
 def test_stray_edges_known_answers():
