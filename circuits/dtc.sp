@@ -245,6 +245,9 @@ Cw5 w5 VSS {cwire}
 Xout0 f o0 VDD VSS dtc_inverter sigvt={sigvt} fins=2
 Xout1 o0 out VDD VSS dtc_inverter sigvt={sigvt} fins=4
 Co0 o0 VSS {cwire}
+* 1 fF: the route to the phase detector. The output falls long after the return has ended, so a
+* 20 ps step can take the flop's clock pin across, and with the net bare Newton failed on that step.
+Croute out VSS {1f*cscale}
 .ends
 
 .subckt dtc_stage a y reset VDD VSS sigvt=0

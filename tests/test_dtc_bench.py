@@ -290,3 +290,10 @@ def test_rest_state_holds_the_chain_reset():
     state = dtc.rest_state(0, 0.7)
     assert state["xdtc.reset"] == 0.7 and state["xdtc.release"] == 0.0
     assert all(state[f"xdtc.xstage{k}.s"] == 0.0 and state[f"xdtc.t{k}"] == 0.7 for k in range(1, 16))
+
+
+def test_output_carries_its_route_load():
+    text = (spice.ROOT / "circuits" / "dtc.sp").read_text()
+    lines = text[text.index(".subckt dtc "):].split(".ends")[0].splitlines()
+    loads = [line.split() for line in lines if line.startswith("C") and line.split()[1:3] == ["out", "VSS"]]
+    assert [words[3] for words in loads] == ["{1f*cscale}"]
