@@ -116,6 +116,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Singular matrix from tied MOS capacitors.** MOS capacitors with all terminals tied gave singular-matrix warnings, so dummy inverters serve as loads.
 
+**Bare output at the settling deck's xtrtol 3.** Since the reset line returns the chain at once, the fine node falls alone for 100 to 250 ps after the return and the step grows to the settling deck's 20 ps cap, so fb fell into the phase detector's flop clock pin within one such step. With only device terminals on the net, Newton failed on that step and on every shorter retry, and 30 ns copies of the settling deck at xtrtol 3 stopped at fb's third fall at tt and ss (11.31 and 11.40 ns, commit 34cc2b7, schematic). The DTC's output now carries 1 fF for its route to the phase detector. {cwire} alone still stopped at tt on the same step, and in a short deck of the phase detector and DTC a load on o0 or a slower output inverter left stalls at tt and ff. With the route load the 30 ns copies ran through at tt, ss and ff with 17783, 15782 and 19141 Newton iterations at a 20 ps largest step and 19501, 17204 and 20939 at 10 ps, against 22257, 19423 and 24265 for the chain that returned through every stage at 20 ps, and fb rose within 0.55 ps of the same deck at xtrtol 1 (commit b070e04, schematic). In the DTC bench the fine step grew by 0.3 to 0.5% and return_ps by 1.9 to 5.7 ps, and range, coarse step, code window and last moved by under 0.1%, with doubled wire loads too. In the short deck code 0 came 2 to 7 ps later from ff to ss.
+
 ## Loop deck
 
 **Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). ngspice's default charge tolerance (chgtol, 1e-14 C) is 100 to 1000 times the charge on an ASAP7 node, so the truncation error never limited the step. The step grew to the deck's largest, a step across an edge failed Newton, and the retries failed at every shorter step down to 1e-23 s. The start-up file now sets chgtol=1e-16 and trtol=1, which keeps the error check active on femtofarad nodes. A kit inverter chain then runs at a 50 ps largest step within 0.005 ps of its 1 ps answer, and the DTC deck at 10 ps within 0.06 ps. A pytest case keeps a deck with the old defaults stalling, so that the cause stays on record.
