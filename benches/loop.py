@@ -45,8 +45,9 @@ TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
 # stalled at 57 ns at ff, and at 2e-16 C a 30 ns copy stalled at 8.3 ns at tt. xtrtol sets the
 # truncation tolerance of a deck with XSPICE devices only where the deck's own trtol is above 1, so
 # the deck states ngspice's own trtol and the attempts set xtrtol. At 3 a 30 ns copy took 31 to 33%
-# fewer Newton iterations than at 1 at tt, ss and ff and moved fb by 0.83 ps at most; at 4 fb moved
-# by up to 2.1 ps at ss, and at 6 the copy stalled at 6.5 ns at tt.
+# fewer Newton iterations than at 1 at tt, ss and ff and moved fb by 0.83 ps at most, and 29 to 30%
+# fewer with the DTC's reset return; at 4 fb moved by up to 2.1 ps at ss, and at 6 the copy
+# stalled at 6.5 ns at tt.
 SETTLE_OPTIONS = "method=trap klu trtol=7"
 SETTLE_STEPS = ((20e-12, 3), (20e-12, 1), (3e-12, 1), (1e-12, 1))
 LOGIC_RELEASE = 50e-12

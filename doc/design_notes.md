@@ -116,6 +116,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Singular matrix from tied MOS capacitors.** MOS capacitors with all terminals tied gave singular-matrix warnings, so dummy inverters serve as loads.
 
+**Falling edge through the whole chain.** Each coarse stage's pull-down was gated by the previous tap, so the falling div edge ran through all sixteen taps like the rising one, and in the settling deck the two runs a reference cycle held 70% of the accepted time points (a 30 ns copy at tt, commit 8d93700, schematic). The pull-downs of stages 2 to 15 and of l0 now take a reset line from t0 through a 1 and a 4 fin inverter, and stage 1 takes t0 itself, so the falling edge returns the chain at once (within 72 to 138 ps from ff to ss with doubled wires). The line falls 25 to 45 ps ahead of tap 1, and a 2-fin reset device wins over the 1-fin pull-up that the previous tap holds on at reset. The same copy of the settling deck took 8691 time points against 10760 and 28560 Newton iterations against 35782, with the feedback edges within 2.6 ps at equal codes (commit 0ebded9, tt, schematic). The saving is a fifth, not the half that the falling runs' share suggested, since about 500 of their 2397 points moved to the 20 ps cap between events and to the reference's falling edge, and the returns keep about 97 points each.
+
+**Long last step with the reset line.** With the reset line, taps 1 to 14 drive only the next stage's pull-up, but tap 15 still drove a whole 1-fin inverter, and the last coarse step came out 1.6 ps long (coarse INL 1.36 ps at tt). l0 now has a 1-fin pull-up on tap 15 and a reset device on the line, and the coarse INL is 0.21 ps (commit 0ebded9, make dtc-linearity, tt, schematic).
+
+**An output cut by the return.** The return no longer trails the rising edge through the same taps, so an input that falls before a code's edge has left cuts that edge. div must stay high past the largest used code's output, which the rule that div stays high past last covers once last trails the largest code. The DTC bench prints return_ps, the input's fall to the output's, 261.4, 353.7 and 172.3 ps at tt, ss and ff (commit 0ebded9, schematic).
+
 **Bare output at the settling deck's xtrtol 3.** Since the reset line returns the chain at once, the fine node falls alone for 100 to 250 ps after the return and the step grows to the settling deck's 20 ps cap, so fb fell into the phase detector's flop clock pin within one such step. With only device terminals on the net, Newton failed on that step and on every shorter retry, and 30 ns copies of the settling deck at xtrtol 3 stopped at fb's third fall at tt and ss (11.31 and 11.40 ns, commit 34cc2b7, schematic). The DTC's output now carries 1 fF for its route to the phase detector. {cwire} alone still stopped at tt on the same step, and in a short deck of the phase detector and DTC a load on o0 or a slower output inverter left stalls at tt and ff. With the route load the 30 ns copies ran through at tt, ss and ff with 17783, 15782 and 19141 Newton iterations at a 20 ps largest step and 19501, 17204 and 20939 at 10 ps, against 22257, 19423 and 24265 for the chain that returned through every stage at 20 ps, and fb rose within 0.55 ps of the same deck at xtrtol 1 (commit b070e04, schematic). In the DTC bench the fine step grew by 0.3 to 0.5% and return_ps by 1.9 to 5.7 ps, and range, coarse step, code window and last moved by under 0.1%, with doubled wire loads too. In the short deck code 0 came 2 to 7 ps later from ff to ss.
 
 ## Loop deck
@@ -124,7 +130,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Settling run stalled at ff.** With ngspice's own tolerances, which the loop decks had restored for speed, the settling run's 3 ps attempt stopped with "timestep too small" at 57 ns at ff and was retried at 2 ps. The settling deck now keeps the start-up file's chgtol=1e-16 under a 20 ps largest step, which costs about the same, since its step is held near 2.5 ps by the DTC's chain. The all-transistor deck keeps ngspice's own tolerances under a 3 ps step, because the tighter tolerance costs it three times the CPU.
 
-**Settling deck steps near 2.5 ps.** With long steps allowed, the settling deck still stepped at about 2.5 ps for three quarters of its points. No parasitic oscillation causes it. Each div edge, rising and falling, runs the DTC's fifteen-stage coarse chain to its last tap, which keeps one stage switching for about 0.9 ns at tt, twice a reference cycle. The pump, bias and filter nodes move by under 31 mV in between, where the step reaches 20 ps. In a deck with XSPICE devices ngspice also resets trtol to 1 unless xtrtol is set, so a deck's own trtol has no effect there.
+**Settling deck steps near 2.5 ps.** With long steps allowed, the settling deck still stepped at about 2.5 ps for three quarters of its points. No parasitic oscillation causes it. Each div edge, rising and falling, ran the DTC's fifteen-stage coarse chain to its last tap, which kept one stage switching for about 0.9 ns at tt, twice a reference cycle. Since commit 0ebded9 only the rising edge runs the chain, and the falling edge returns it through the reset line. The pump, bias and filter nodes move by under 31 mV in between, where the step reaches 20 ps. In a deck with XSPICE devices ngspice also resets trtol to 1 unless xtrtol is set, so a deck's own trtol has no effect there.
 
 **A bare phase step settles too slowly for CI.** From a 120 ps phase step alone, the linear loop leaves the phase error above 10 ps for about 600 ns, through its two slow modes near the filter's zero, and the transistor PFD, CP and DTC cost 20 to 45 ms a time step. The settling run now also presets vctrl and the filter's integrating node so that the start has no component in the two slow modes, which leaves the fast mode (about 7 MHz) to settle the error in tens of nanoseconds.
 
