@@ -268,3 +268,64 @@ says what covers each finding in CI today.
      - moderate
      - K = 6 sets.
      - Not yet. The monitor controller and model are not built.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic, model and pump trim, every binding row met at tt, ss and ff but the
+divider, monitor and flow rows, was read as a design review of the model and its parameter
+sources, the noise estimate, the loop bench's figures, the circuits and the logic. The column
+"Covered" says what covers each finding in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered
+   * - T1
+     - The k_f counts start 128 ns after the force changes, while vctrl follows the force
+       through a 0.7 to 1.0 us time constant, so k_f reads 28% low at tt and 46% at ss and the
+       pump trim lands high.
+     - serious
+     - A low-impedance force path or a count that waits four time constants; the plant forces
+       vctrl through the measured source impedance, and bandwidth and phase margin are printed
+       for the code the logic's cold start chose.
+     - Not yet. No test or run covers it.
+   * - T2
+     - The DTC's last output leads the output of its largest codes and the early flag's
+       settling, so on a channel near an integer LMS reads the previous comparison's flag.
+     - serious
+     - Clock the code register from a copy that trails the largest code's output and the early
+       flag, keep div high past it, and give the plant the measured delays.
+     - Not yet. No test or run covers it.
+   * - T3
+     - The ring's flicker term sums the pull-up and pull-down devices in amplitude, so opposite
+       lobes cancel, and the pump's flicker is weighted by the duty where its square belongs.
+     - moderate
+     - Sum each device group's weighted flicker in power.
+     - Not yet. The model bench's jitter row still uses the summed term.
+   * - T4
+     - The loop bench's model took R, C1 and C2 as design values, so under the planted C2 fault
+       it compared the netlist against a constant.
+     - moderate
+     - The loop bench takes R, C1 and C2 from the same AC fit of loop_filter as the model bench.
+     - Yes. Row model_agreement, on the loop bench's filter fit, in runs F and G. A loop bench
+       test holds the model to the fitted values, with C2 at the fault's 45 pF.
+   * - T5
+     - The settling run ends at cycle 50, just past the first zero crossing, so the undershoot is
+       never compared.
+     - moderate
+     - A 120-cycle settling run at tt and ss as a make target.
+     - Not yet. No such target exists.
+   * - T6
+     - A clean clone under taskset -c 0,1 ran 180 minutes and failed, since the loop bench's own
+       time-outs stopped its settling runs while up to four ngspice runs shared two cores.
+     - serious
+     - Benches bound runs by count only, no bench runs more simulations than its cores allow, and
+       the decks are cheaper.
+     - Yes. Run F, a clean clone under taskset -c 0,1 with an empty HOME, and run G on eight
+       cores, recorded in the README.

@@ -124,7 +124,7 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
-| dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; last is the edge after the final coarse tap |
+| dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last is the edge after the final coarse tap; out carries 1 fF for its route to the PFD |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
 | monitor_stub | in | two off monitor mux legs on each phase, standing in for the monitor front end |
 
@@ -161,7 +161,7 @@ The logic is one top, pll_logic, in rtl/.
 Both closed-loop decks run pll_logic through d_cosim from its preset start with LMS acting. The
 bench wrappers (benches/loop_top.sv and benches/behavioural/settle_top.sv) hold only the reset
 glue and the preset register writes, and every logic output reaches the analog blocks through
-transistor buffers, the early trim included.
+one transistor inverter of its output cell, the early trim included.
 
 ## Results
 
