@@ -47,9 +47,11 @@ TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
 # the deck states ngspice's own trtol and the attempts set xtrtol. At 3 a 30 ns copy took 31 to 33%
 # fewer Newton iterations than at 1 at tt, ss and ff and moved fb by 0.83 ps at most, and 29 to 30%
 # fewer with the DTC's reset return; at 4 fb moved by up to 2.1 ps at ss, and at 6 the copy
-# stalled at 6.5 ns at tt.
+# stalled at 6.5 ns at tt. The whole run at 3 stalled at a kit flop's edge at tt and ff, where
+# Newton failed at every shorter step, and a stall costs the attempt and its held run. At 2 the
+# whole run went through at tt, ss and ff in 12 to 22% less CPU than at 1.
 SETTLE_OPTIONS = "method=trap klu trtol=7"
-SETTLE_STEPS = ((20e-12, 3), (20e-12, 1), (3e-12, 1), (1e-12, 1))
+SETTLE_STEPS = ((20e-12, 2), (20e-12, 1), (3e-12, 1), (1e-12, 1))
 LOGIC_RELEASE = 50e-12
 MODULUS_BITS = cosim.MODULUS_NETS
 

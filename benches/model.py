@@ -186,14 +186,37 @@ def figures(corner):
     return rows
 
 
+def either(function, *args):
+    """The function's result, or the MissingPart it raised, so that a part left out of a planted
+    copy reaches the rows in order from a worker thread."""
+    try:
+        return function(*args)
+    except MissingPart as error:
+        return error
+
+
+def channel_points(corner, mid_window):
+    return blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+
+
+def static_offsets(corner):
+    return part("benches.pump", "static_offsets")(corner, OFFSET_SEEDS)
+
+
 def measure_rows(corner, rows):
-    filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, blocks.filter_admittance(corner))
-    delays = dtc_delays(corner)
-    dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
+    # independent block runs side by side, each waiting for a core of its own
     mid_window = blocks.MidWindow(corner)
-    points = blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+    jobs = [
+        (blocks.filter_admittance, (corner,)),
+        (dtc_delays, (corner,)),
+        (channel_points, (corner, mid_window)),
+        (blocks.mmd_delay, (corner, JITTER_CHANNEL * REFERENCE_HZ)),
+        (either, (static_offsets, corner)),
+    ]
+    admittance, delays, points, mmd_delay, offsets = spice.run_many(jobs, workers=len(jobs))
+    filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance)
+    dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
     channels = dict(zip(CHANNELS, points))
-    mmd_delay = blocks.mmd_delay(corner, JITTER_CHANNEL * REFERENCE_HZ)
 
     rows.note("model figures from block simulations at this corner; filter R, C1, C2 from an AC run of"
               " loop_filter; mmd delay measured at 2.4 GHz over the first div period after reset and used for every channel")
@@ -216,15 +239,15 @@ def measure_rows(corner, rows):
     rows.add("dtc_coarse_step_ps", dtc_values[1] * 1e12)
     rows.add("mmd_delay_ps", mmd_delay * 1e12)
 
-    offsets = None
-    try:
-        offsets = np.asarray(part("benches.pump", "static_offsets")(corner, OFFSET_SEEDS), dtype=float)
+    if isinstance(offsets, MissingPart):
+        missing(rows, "lock_time_us", offsets)
+        offsets = None
+    else:
+        offsets = np.asarray(offsets, dtype=float)
         if offsets.size != len(OFFSET_SEEDS) or not np.all(np.isfinite(offsets)):
             raise SimulationError(f"static offsets {offsets} over seeds {OFFSET_SEEDS}")
         rows.add("pump_offset_min_ps", offsets.min() * 1e12)
         rows.add("pump_offset_max_ps", offsets.max() * 1e12)
-    except MissingPart as error:
-        missing(rows, "lock_time_us", error)
 
     jitter_channel = channels[JITTER_CHANNEL]
     inl = coarse_inl(delays, dtc_values)
@@ -240,35 +263,43 @@ def measure_rows(corner, rows):
     rows.add("dtc_inl_max_ps", np.max(np.abs(inl)) * 1e12)
     residue_jitter = found[JITTER_SPUR_CHANNEL][2]
 
-    if offsets is not None:
-        try:
-            cold_start = part("benches.logic", "cold_start")
-            taps = bias_taps(corner)
-            worst_offset = float(offsets[np.argmax(np.abs(offsets))])
-            lock_times = []
-            for ratio, measured in LOCK_CHANNELS:
-                plant = plant_parameters(
-                    corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
-                )
-                plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
-                result = cold_start(plant, ratio, LOCK_SEED, folder=corner.folder)
-                rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
-                          f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
-                          " bands not simulated are interpolated in period, every band takes the channel's k_f at its vctrl,"
-                          " the early flop's threshold is taken as zero at the trim's reset preset, with 1 ps a code,"
-                          " and the DTC's last output as its last coarse tap")
-                lock_times.append(lock_time(rows, ratio, result))
-            add_lock_times(rows, lock_times)
-        except MissingPart as error:
-            missing(rows, "lock_time_us", error)
+    # the cold starts and the noise runs side by side
+    cold_start = either(part, "benches.logic", "cold_start") if offsets is not None else None
+    sources = either(part, "benches.noise", "sources")
+    plants = []
+    if offsets is not None and not isinstance(cold_start, MissingPart):
+        taps = bias_taps(corner)
+        worst_offset = float(offsets[np.argmax(np.abs(offsets))])
+        for ratio, measured in LOCK_CHANNELS:
+            plant = plant_parameters(
+                corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
+            )
+            plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
+            plants.append((ratio, plant))
+    jobs = [(cold_start, (plant, ratio, LOCK_SEED, corner.folder)) for ratio, plant in plants]
+    if not isinstance(sources, MissingPart):
+        jobs.append((sources, (corner, jitter_channel["band"], jitter_channel["vctrl"], jitter_channel["icp_code"])))
+    results = spice.run_many(jobs, workers=max(len(jobs), 1))
 
-    try:
-        sources = part("benches.noise", "sources")(
-            corner, jitter_channel["band"], jitter_channel["vctrl"], jitter_channel["icp_code"]
-        )
-        jitter_by_source = part("model.noise", "jitter_by_source")
+    if isinstance(cold_start, MissingPart):
+        missing(rows, "lock_time_us", cold_start)
+    elif plants:
+        lock_times = []
+        for (ratio, _), result in zip(plants, results):
+            rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
+                      f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
+                      " bands not simulated are interpolated in period, every band takes the channel's k_f at its vctrl,"
+                      " the early flop's threshold is taken as zero at the trim's reset preset, with 1 ps a code,"
+                      " and the DTC's last output as its last coarse tap")
+            lock_times.append(lock_time(rows, ratio, result))
+        add_lock_times(rows, lock_times)
+
+    jitter_by_source = either(part, "model.noise", "jitter_by_source")
+    if isinstance(sources, MissingPart) or isinstance(jitter_by_source, MissingPart):
+        missing(rows, "jitter_ps", sources if isinstance(sources, MissingPart) else jitter_by_source)
+    else:
         p = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay)
-        jitter = jitter_by_source(p, sources)
+        jitter = jitter_by_source(p, results[-1])
         jitter["dtc_residue"] = residue_jitter
         rows.note(JITTER_NOTE + "; the DTC residue after LMS is the deterministic part from the spur model")
         for name, value in jitter.items():
@@ -276,5 +307,3 @@ def measure_rows(corner, rows):
                 rows.add(f"jitter_{name}_ps", value * 1e12)
         random_part = jitter["total"]
         rows.add("jitter_ps", np.sqrt(random_part**2 + residue_jitter**2) * 1e12)
-    except MissingPart as error:
-        missing(rows, "jitter_ps", error)
