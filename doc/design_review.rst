@@ -255,13 +255,11 @@ says what covers each finding in CI today.
      - CI's CPU time would not fit a 2-core machine in 120 minutes.
      - serious
      - Budget each run in core-minutes and make benches cheaper.
-     - Partly. The whole signoff run took 200.0 core-minutes in the clean-clone run of commit
-       c8bc11e (run E), against 321.9 in that of commit 03eb342. The loop bench's settling and
-       locked runs hold most of it. The attempts on the settling deck's tolerances are in the
-       design notes under the loop bench over the CI budget, and trtol 2 with the loaded pin
-       stand-ins, which ran a 30 ns copy at every corner with 21% fewer iterations, is not yet in
-       the bench. .ci/run prints the CPU time, also when signoff fails. No run under taskset -c 0,1
-       has been made.
+     - Yes for two cores. A clean clone of commit 8cc6e06 under taskset -c 0,1 with an empty HOME
+       (run G) passed in 5349 s with 171.6 core-minutes in its signoff run, within CI's 120
+       minutes and the 90 that leave room for the divider, monitor and flow, the latter by 51 s.
+       The signoff run on eight cores (run H) took 169.4 core-minutes against 140, and that budget
+       stands in signoff/pending. .ci/run prints the CPU time, also when signoff fails.
 
    * - A6
      - The monitor's counting spread is under-budgeted with K = 4.
@@ -313,7 +311,7 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
        it compared the netlist against a constant.
      - moderate
      - The loop bench takes R, C1 and C2 from the same AC fit of loop_filter as the model bench.
-     - Yes. Row model_agreement, on the loop bench's filter fit, in runs F and G. A loop bench
+     - Yes. Row model_agreement, on the loop bench's filter fit, in runs G and H. A loop bench
        test holds the model to the fitted values, with C2 at the fault's 45 pF.
    * - T5
      - The settling run ends at cycle 50, just past the first zero crossing, so the undershoot is
@@ -327,5 +325,6 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
      - serious
      - Benches bound runs by count only, no bench runs more simulations than its cores allow, and
        the decks are cheaper.
-     - Yes. Run F, a clean clone under taskset -c 0,1 with an empty HOME, and run G on eight
-       cores, recorded in the README.
+     - Yes. Run G, a clean clone of commit 8cc6e06 under taskset -c 0,1 with an empty HOME,
+       passed in 5349 s, and run H of the same commit on eight cores, both recorded in the README.
+       The earlier run F of commit 3007c8b passed in 6302 s, over the 90 minutes.

@@ -25,32 +25,32 @@ planned and not yet built.
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-c8bc11e with an empty HOME (run E below), which ended SIGNOFF OPEN. The loop power
-row is judged at tt only.
+8cc6e06 with an empty HOME under `taskset -c 0,1` (run G below), which ended SIGNOFF OPEN. The loop
+power row is judged at tt only.
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | E, vco bench, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | E, vco bench, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | E, vco bench, schematic |
-| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | E, vco bench, schematic |
-| DTC range, code 0 to 1023 (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | dtc_range | met | E, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | dtc_range_wire2x | met | E, dtc bench at cwire 0.3 fF, schematic |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | E, dtc bench, schematic |
-| Starting phase error (ps) | 71.8 | 73.6 | 71.1 | at least 50 | lock_start | met | E, loop bench, settling run, schematic |
-| Phase error, last ten of 50 reference cycles (ps) | 5.74 | 3.88 | 8.10 | at most 20 | lock_typical, lock_corners | met | E, loop bench, settling run, schematic |
-| Model against transistors over the step (% of the step) | 3.17 | 4.10 | 4.85 | at most 20 | model_agreement | met | E, loop bench, settling run against the model from the same start |
-| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | E, loop bench, locked run, schematic |
-| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | E, loop bench, locked run, schematic |
-| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | E, loop bench, locked run, schematic |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.25 | | | at most 32 (tt) | loop_power | met | E, loop bench, locked run, schematic |
-| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.30, 2.39, 2.34 | 2.48, 2.38, 2.41 | 2.51, 2.56, 2.41 | 1.625 to 3.375 | bandwidth | met | E, model bench, model |
-| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.8 | 65.1, 65.2, 65.2 | 61.4, 61.6, 60.8 | at least 50 | phase_margin | met | E, model bench, model |
-| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.21 | 1.41 | 1.02 | at most 5, stretch 4 | jitter, jitter_stretch | met | E, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
-| Worst fractional spur after LMS (dBc) | -46.5 | -41.8 | -49.8 | stretch, at most -35 | spur_stretch | met | E, model bench, model |
-| Reset to lock with LMS converged, slowest of four cold starts (us) | 19.8 | 20.1 | 21.7 | at most 40 | lock_time | met | E, model bench, the logic in Icarus around the model's plant |
-| Logic bench failures, cases | 0, 22 | | | 0, at least 6 | logic_bench, logic_cases | met | E, logic bench, RTL in Icarus around the model's plant |
-| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | E, Icarus reset test |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | G, vco bench, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | G, vco bench, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | G, vco bench, schematic |
+| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | G, vco bench, schematic |
+| DTC range, code 0 to 1023 (ps) | 991.1 | 1359.0 | 782.4 | at least 700 | dtc_range | met | G, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1073.7 | 1476.6 | 842.3 | at least 700 | dtc_range_wire2x | met | G, dtc bench at cwire 0.3 fF, schematic |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | G, dtc bench, schematic |
+| Starting phase error (ps) | 71.7 | 73.5 | 71.1 | at least 50 | lock_start | met | G, loop bench, settling run, schematic |
+| Phase error, last ten of 50 reference cycles (ps) | 3.00 | 5.80 | 8.75 | at most 20 | lock_typical, lock_corners | met | G, loop bench, settling run, schematic |
+| Model against transistors over the step (% of the step) | 3.49 | 9.97 | 4.45 | at most 20 | model_agreement | met | G, loop bench, settling run against the model from the same start |
+| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | G, loop bench, locked run, schematic |
+| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | G, loop bench, locked run, schematic |
+| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | G, loop bench, locked run, schematic |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.25 | | | at most 32 (tt) | loop_power | met | G, loop bench, locked run, schematic |
+| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | bandwidth | met | G, model bench, model |
+| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | G, model bench, model |
+| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.20 | 1.68 | 0.96 | at most 5, stretch 4 | jitter, jitter_stretch | met | G, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
+| Worst fractional spur after LMS (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | spur_stretch | met | G, model bench, model |
+| Reset to lock with LMS converged, slowest of four cold starts (us) | 18.3 | 19.6 | 23.5 | at most 40 | lock_time | met | G, model bench, the logic in Icarus around the model's plant |
+| Logic bench failures, cases | 0, 22 | | | 0, at least 6 | logic_bench, logic_cases | met | G, logic bench, RTL in Icarus around the model's plant |
+| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | G, Icarus reset test |
 
 The divider, wire-study and monitor rows and the logic's flow rows stand in signoff/pending with
 their reasons, as do the monitor front end, the planted circuit and layout faults, one review
@@ -59,9 +59,10 @@ which no corner bears on. The loop power is the supply of every analog block of 
 GHz, including the four buffers into 50 fF. The logic runs in d_cosim and draws no power in the
 deck, so its 0.4 mW budget is not included.
 
-Two faults are planted by patches in tests/faults/, and run E caught both: the LMS's update sign
+Two faults are planted by patches in tests/faults/, and run G caught both: the LMS's update sign
 reversed (the logic bench counted 73 failed checks) and the loop filter's C2 written as 45 pF (the
-model bench's phase margin fell to 27.0 to 30.0 degrees at every corner and channel).
+model bench's phase margin at tt fell to 29.2 to 29.4 degrees on the three channels, against the
+project row phase_margin_typical's 50).
 
 ## Closed-loop runs
 
@@ -83,7 +84,7 @@ model. It then makes two runs side by side, each of which names the figures it g
 Both runs are preceded by a run with the phase detector held in reset, which gives the feedback
 edge and the reference path's delay, so the reference is placed against the PFD's own pins. The
 settling deck keeps the start-up file's charge tolerance under a 20 ps largest step with
-xtrtol=3 on its first attempt, and the all-transistor deck ngspice's own tolerances under a 3 ps
+xtrtol=2 on its first attempt, and the all-transistor deck ngspice's own tolerances under a 3 ps
 step with xtrtol=2. A held run and the run it places retry a stalled step together, so that both
 always share their settings. Each stand-in for a logic input pin drives the 1 fF of the logic's
 first cell, and each logic output reaches its pin through one inverter of its output cell.
@@ -128,16 +129,27 @@ plots.
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
-signoff/, prints the signoff run's CPU time and wall time, and prints signoff/pending. On this
-8-core machine the clean-clone run of commit c8bc11e (run E) took 2684 s of wall time in all. Its
-signoff run took 2624 s of wall time and 200.0 core-minutes of CPU and ended SIGNOFF OPEN, with
-every failing item on the pending list and both planted faults caught.
+signoff/, prints the signoff run's CPU time and wall time, and prints signoff/pending. Every
+simulation and every cocotb run of the logic holds one core of a pool of lock files
+(benches/cores.py), so that signoff's jobs and the runs each bench starts never run more
+simulations at once than the cores the process is given, and no bench limits a run by seconds.
 
-The plan's CI budget is 180 core-minutes, so that a 2-core machine finishes within CI's two
-hours, and run E misses it by 20. The earlier clean-clone run of commit 03eb342 took 321.9. The
-loop bench holds most of it: each corner's settling run reported 1739 to 2157 s of analysis and
-its locked run 1101 to 1250 s, since each step at a DTC chain or PFD flop edge needs about five
-Newton iterations of 8 ms. With the stand-ins for the logic's pins loaded, a 30 ns copy of the
-settling deck at trtol 2 ran through at tt, ss and ff with 21% fewer iterations and feedback edges
-within 0.33 ps, where it had stalled before the loads (design notes, loop deck). It is not yet in
-the bench. A clean clone under `taskset -c 0,1` was not run in this release.
+| Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Verdict |
+|---|---|---|---|---|---|---|
+| G | 8cc6e06 | 2, under `taskset -c 0,1` | 5349 | 5251 | 171.6 | SIGNOFF OPEN |
+| H | 8cc6e06 | 8 | 1944 | 1854 | 169.4 | SIGNOFF OPEN |
+| F | 3007c8b | 2, under `taskset -c 0,1` | 6302 | 6192 | 181.4 | SIGNOFF OPEN |
+| E | c8bc11e | 8 | 2684 | 2624 | 200.0 | SIGNOFF OPEN |
+
+Each run was a clean clone with an empty HOME, and each caught both planted faults with every failing item on the pending list. A two-core run must end within 90
+minutes so that the divider's seeds, the monitor front end and the flow, about 40 core-minutes in
+the plan's budget, still fit in CI's 120. Run G ended within it by 51 s. Per point of the same
+deck, ngspice took about a fifth more CPU in run G than in run F (the tt locked run took 1100 s
+against 895 s for the same 16486 points), with no other simulation on the machine during run
+G, so the margin is smaller than that spread. Run F's settling runs stalled at xtrtol 3 at tt and ff
+and ran again at xtrtol 1, which the design notes record under the loop deck. The loop bench holds
+most of the CPU: at each corner its settling run with its held run took 1200 to 1465 s of analysis
+and its locked run with its held run 1242 to 1289 s in run G. The CI budget of 140 core-minutes for
+the signoff run on eight cores is not met, since run H took 169.4 against 200.0 in run E. It stands
+in signoff/pending as ci_cpu_budget, and the attempts are in the design notes under the loop deck.
+Runs G and H printed the same figures, to the last digit.

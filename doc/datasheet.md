@@ -165,65 +165,70 @@ one transistor inverter of its output cell, the early trim included.
 
 ## Results
 
-Run E is the `signoff run` that `.ci/run` made on a clean clone of commit c8bc11e with an empty
-HOME, which gives every figure below. Schematic figures come from ngspice on the hand-written netlists;
-model figures come from the phase-domain model fed by schematic block runs at the same corner. No
-layout is drawn.
+Run G is the `signoff run` that `.ci/run` made on a clean clone of commit 8cc6e06 with an empty
+HOME under `taskset -c 0,1`, which gives every figure below but those whose run column names
+another. Schematic figures come from ngspice on the hand-written netlists; model figures come from
+the phase-domain model fed by schematic block runs at the same corner. No layout is drawn.
 
 | Figure | tt | ss | ff | Limit | Smallest margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | E, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | E, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | E, schematic |
-| DTC range (ps) | 1005.5 | 1377.5 | 796.1 | at least 700 | 96 (ff) | E, schematic |
-| DTC range, wire loads doubled (ps) | 1087.2 | 1494.2 | 855.4 | at least 700 | 155 (ff) | E, schematic |
-| Starting phase error (ps) | 71.8 | 73.6 | 71.1 | at least 50 | 21.1 (ff) | E, settling run, schematic |
-| Phase error, last ten of 50 cycles (ps) | 5.74 | 3.88 | 8.10 | at most 20 | 11.9 (ff) | E, settling run, schematic |
-| Model against transistors (% of the step) | 3.17 | 4.10 | 4.85 | at most 20 | 15.2 (ff) | E, settling run against the model |
-| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | E, locked run, schematic |
-| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | E, locked run, schematic |
-| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | E, locked run, schematic |
-| Lag charge, measured and expected (fC) | 2.52, 2.52 | 2.56, 2.48 | 3.62, 3.39 | within 25% | 18.1 points (ff) | E, locked run, schematic |
-| Lead charge, measured and expected (fC) | -2.92, -2.95 | -3.15, -3.18 | -3.89, -3.87 | within 25% | 24.1 points (tt) | E, locked run, schematic |
-| Drift before the first comparison (ps a cycle) | -0.057 | -0.039 | 0.157 | under 0.5 | 0.34 (ff) | E, locked run, schematic |
-| Loop power at 2.4 GHz (mW) | 8.25 | 5.15 | 12.45 | at most 32 at tt | 23.8 (tt) | E, locked run, schematic |
-| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.30, 2.39, 2.34 | 2.48, 2.38, 2.41 | 2.51, 2.56, 2.41 | 1.625 to 3.375 | 0.68 (tt, 6.4) | E, model |
-| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.8 | 65.1, 65.2, 65.2 | 61.4, 61.6, 60.8 | at least 50 | 10.8 (ff, 9.6) | E, model |
-| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.21 | 1.41 | 1.02 | at most 5 | 3.6 (ss) | E, model, an estimate from .noise and ISF sensitivities |
-| Worst fractional spur (dBc) | -46.5 | -41.8 | -49.8 | stretch, at most -35 | 6.8 (ss) | E, model |
-| Lock time, slowest of four cold starts (us) | 19.8 | 20.1 | 21.7 | at most 40 | 18.3 (ff) | E, model |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | G, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | G, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | G, schematic |
+| DTC range (ps) | 991.1 | 1359.0 | 782.4 | at least 700 | 82.4 (ff) | G, schematic |
+| DTC range, wire loads doubled (ps) | 1073.7 | 1476.6 | 842.3 | at least 700 | 142.3 (ff) | G, schematic |
+| Starting phase error (ps) | 71.7 | 73.5 | 71.1 | at least 50 | 21.1 (ff) | G, settling run, schematic |
+| Phase error, last ten of 50 cycles (ps) | 3.00 | 5.80 | 8.75 | at most 20 | 11.3 (ff) | G, settling run, schematic |
+| Model against transistors (% of the step) | 3.49 | 9.97 | 4.45 | at most 20 | 10.0 (ss) | G, settling run against the model |
+| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | G, locked run, schematic |
+| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | G, locked run, schematic |
+| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | G, locked run, schematic |
+| Lag charge, measured and expected (fC) | 2.66, 2.52 | 2.76, 2.48 | 3.61, 3.42 | within 25% | 13.5 points (ss) | G, locked run, schematic |
+| Lead charge, measured and expected (fC) | -2.90, -2.95 | -3.08, -3.21 | -3.77, -3.87 | within 25% | 20.8 points (ss) | G, locked run, schematic |
+| Drift before the first comparison (ps a cycle) | 0.013 | -0.092 | 0.136 | under 0.5 | 0.36 (ff) | G, locked run, schematic |
+| Loop power at 2.4 GHz (mW) | 8.25 | 5.15 | 12.45 | at most 32 at tt | 23.8 (tt) | G, locked run, schematic |
+| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | 0.67 (tt, 9.6) | G, model |
+| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | 11.1 (ff, 9.6) | G, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.20 | 1.68 | 0.96 | at most 5 | 3.3 (ss) | G, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | 6.9 (ss) | G, model |
+| Lock time, slowest of four cold starts (us) | 18.3 | 19.6 | 23.5 | at most 40 | 16.5 (ff) | G, model |
 
 The lock time runs from reset to lock detect with LMS converged, through the logic's own
 sequence in Icarus around the model's plant, on 6.4, 8.0, 8 + 2^-16 and 9.6 from the one reset
 preset. The plant carries the worst of the pump's static offsets over three mismatch seeds (-5.7
-to +7.2 ps at tt, -5.2 to +8.3 ps at ss and -6.3 to +5.8 ps at ff in run E) and takes the early
+to +7.2 ps at tt, -5.2 to +8.3 ps at ss and -6.3 to +5.8 ps at ff in run G) and takes the early
 flop's threshold as zero at the trim's reset preset, where the PFD's copy delay places it. All
-twelve cold starts lock, in 11.6 to 19.8 us at tt, 12.3 to 20.1 us at ss and 11.6 to 21.7 us at ff.
+twelve cold starts lock, in 11.6 to 18.3 us at tt, 12.3 to 19.6 us at ss and 11.6 to 23.5 us at ff.
 The first-cut pump's offset of up to 58 ps had kept every cold start from locking in run C.
+
+At ss the settling run's error repeats a five-cycle pattern of up to 7 ps against the model, whose
+step response carries no fractional residue, and the DTC residue after LMS in the jitter table is
+0.95 ps there. Both rose with the DTC's reset return, whose coarse step at ss is 24.81 fine steps
+(design notes, loop deck).
 
 | Jitter by source at 2.4 GHz, 10 kHz to 100 MHz (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| VCO | 0.64 | 0.92 | 0.49 |
+| VCO | 0.65 | 0.91 | 0.48 |
 | charge pump | 0.22 | 0.23 | 0.19 |
-| filter resistor | 0.98 | 0.99 | 0.79 |
+| filter resistor | 0.97 | 1.00 | 0.80 |
 | reference path | 0.007 | 0.009 | 0.006 |
-| DTC noise | 0.15 | 0.22 | 0.11 |
-| DTC residue after LMS (deterministic, from the spur model) | 0.12 | 0.27 | 0.36 |
-| total | 1.21 | 1.41 | 1.02 |
+| DTC noise | 0.15 | 0.23 | 0.11 |
+| DTC residue after LMS (deterministic, from the spur model) | 0.11 | 0.95 | 0.06 |
+| total | 1.20 | 1.68 | 0.96 |
 
 The jitter figures are estimates from .noise at the ring's bias points and the impulse
 sensitivity from 24 charge kicks on four ring sites in one transient, with BSIM-CMG default noise
-parameters, since the kit's model cards carry none (run E). The divide-by-2, MMD and output
+parameters, since the kit's model cards carry none (run G). The divide-by-2, MMD and output
 buffers are not in the estimate, and the DTC's mux pass gates are left out.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Pump current over codes 0 to 7 at mid-window (uA) | 8.78 to 23.72 | | | pump.trim_currents on commit ac549e1, schematic |
-| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | E, model bench, schematic |
-| Local k_f at 2.4 GHz (1/V) | 0.778 | 0.646 | 0.722 | E, model bench, schematic |
+| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | G, model bench, schematic |
+| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | G, model bench, schematic |
 | Pump static offset, no mismatch (ps) | 1.90 | 3.62 | 1.10 | loop bench presets on commit 5c63239 (tt, ss) and b55547d (ff), schematic |
 | Pump static offset over seeds 1 to 8 (ps) | -2.19 to 7.68 | -1.31 to 9.15 | -2.63 to 6.28 | pump.static_offsets on commit ac549e1, before the PFD's early trim moved the seeded draws, schematic |
-| Pump static offset over the model bench's seeds 1 to 3 (ps) | -5.66 to 7.16 | -5.17 to 8.26 | -6.29 to 5.84 | E, model bench, schematic |
+| Pump static offset over the model bench's seeds 1 to 3 (ps) | -5.66 to 7.16 | -5.17 to 8.26 | -6.29 to 5.84 | G, model bench, schematic |
 | Up current within 1% of dn after a trim step 0 to 7, 7 to 0 (ns) | 2.3, 3.8 | 7.0, 7.2 | 1.0, 2.3 | pump.code_steps on commit ac549e1, schematic |
 | PFD reset pulse (ps) | 46.04 | 59.70 | 40.55 | pump.reset_pulse on commit eddb94b, schematic (46.08, 59.69, 40.58 on the PFD of commit 40f3f1b, without the trim) |
 | Early threshold at the reset preset, code 16 (ps) | +0.39 | +5.00 | -2.01 | early_trim on commit eddb94b, schematic |
@@ -231,11 +236,12 @@ buffers are not in the estimate, and the DTC's mux pass gates are left out.
 | Early trim step, mean, smallest and largest (ps) | 0.95, 0.62, 1.04 | 0.98, 0.83, 1.03 | 1.01, 0.78, 1.12 | early_trim on commit eddb94b, schematic |
 | Early threshold at code 16 over seeds 1 to 8, 10 mV sigma on the PFD's own devices (ps) | -1.30 to +4.14 | | | early_trim seeded search on commit eddb94b, schematic |
 | fb to early at code 16 and a 30 ps lag (ps) | 99.6 | 128.6 | 84.1 | one early_trim comparison deck on commit eddb94b, schematic |
-| DTC fine and coarse step (ps) | 1.81, 59.4 | 3.11, 78.8 | 1.11, 48.4 | E, schematic |
+| DTC fine and coarse step (ps) | 1.82, 58.4 | 3.12, 77.5 | 1.11, 47.5 | G, schematic |
+| DTC last after the input's rise at code 1023, and out's fall after the input's fall (ps) | 898.3, 264.8 | 1190.0, 359.3 | 729.8, 174.2 | G, dtc bench, schematic |
 | DTC INL, coarse taps and fine codes (ps) | 0.34, 0.18 | 0.45, 0.24 | 0.31, 0.40 | make dtc-linearity, DTC of commit 69219b3, schematic |
 | DTC supply power over the 80-code sweep (uW) | 72.5 | 76.1 | 76.9 | make dtc-linearity, DTC of commit 69219b3, schematic |
-| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | E, schematic |
-| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | E, schematic |
+| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | G, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | G, schematic |
 
 The early flag's threshold is the lag of fb behind ref, at the PFD's pins, beyond which early reads
 1. The early_trim bench (`python -m benches early_trim`) finds it for every code by bisection, ten
@@ -272,7 +278,7 @@ the logic's OpenROAD flow are not built, and their rows stand in signoff/pending
 
 The plots are generated and committed with their generators (`make plots` remakes them).
 doc/vco_tuning.png holds the tuning curves of all 32 bands at tt, from `benches.vco_plot`.
-doc/lock_transient.png holds the phase error of run E's settling run at tt with the model's
+doc/lock_transient.png holds the phase error of run G's settling run at tt with the model's
 trajectory from the same start over it (schematic and model). `python -m benches.plots` drew it
 from the settling record that the loop bench writes into its run folder. doc/phase_noise.png holds
 the phase noise by source at tt on 9.6, from `benches.noise_plot`, an estimate from .noise and ISF

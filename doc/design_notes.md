@@ -182,6 +182,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Locked run stalled at ff with the logic top.** With pll_logic in the all-transistor deck, the ff locked run stopped with "timestep too small" at every attempt: 3, 2 and 1 ps with xtrtol=2 in the clean-clone run of commit 7d0c6fd (the last at 14.2 ns, on the VCO's enable node), and 3 ps with xtrtol=2, then 3 and 2 ps at trtol 1 in the run of commit 03eb342 (the 2 ps attempt at 11.2 ns). There the 1 ps attempt ran through, but its held run had gone through on the first attempt, so the ring ran 2.1 ps a cycle off the held run's and correction_sign was forced to 0. On commit d277a0b at ff the held run alone ran through 16 ns at 3 ps with xtrtol=2, and the shortest deck that stalled was the locked run itself, at 8.365 ns, 150 ps after the first comparison, with "cause unrecorded". The 3 ps step from there crossed edges of ck and ckb, of the MMD's mod_in2 and of the stand-in for the logic's in_window pin, a bare 4 and 3 fin inverter whose output had fallen 0.40 V in the step before. Newton failed on that step and on every retry down to 3e-23 s, with 100 iterations allowed, with Sparse in place of KLU and with in_window's bridge removed. A breakpoint 0.63 or 1.23 ps after the same time point let the run go through, so the retries fail because they start from the failed solve, not because the point cannot be passed. With 1 fF on that stand-in's output alone the deck took the same time points to within 0.1 fs and the same 3 ps step converged. Each stand-in now carries the logic's fan-out (see the logic in the loop deck). The first release's deck had the same bare stand-ins on early, in_window and last, and its time points missed such a step, while the logic top's bridges add event times that move the points. The enable and band nodes were not the cause: en comes from a source in both decks, and near the stall the VCO's enb moved by 5 mV and the band bits by under 0.6 mV. Gear integration, trtol 1, a 2 ps cap, a 2 ps bridge delay and chgtol of 1e-15 or 1e-16 C each passed that point too, but only by moving the time points, the tolerances at 2.5 and 3.5 times the CPU. A held run and its locked run now share every attempt, so that a stall in either retries both. With the loads (commit bfe6659, schematic) the locked run went through on its first attempt, a 3 ps step with xtrtol=2, at ff, tt and ss, with count_error 0, divider_miscounts 0 and correction_sign 1 at each, a drift of 0.062, -0.065 and -0.044 ps a cycle, 12.44, 8.24 and 5.14 mW, and 1398, 1209 and 1183 CPU-s for the held and locked runs together. At ss the lag window's charge was 1.86 fC against 2.29 fC expected, inside the 25% tolerance, as in the logic top's run of commit 03eb342 (1.85 against 2.29) where the accumulator-only deck gave 2.38 against 2.26. The cause was the pump's replica amplifier, which took tens of nanoseconds to follow the trim code that the logic sets after the operating point (see the pump's notes). With the damped amplifier, the logic top and the early trim together (commit 8ecefea, ss, schematic) the lag window gave 2.56 fC against 2.48 fC and the lead window -3.15 against -3.18 fC, with count_error 0 and correction_sign 1. The 3 ps attempt at trtol 1, which had stalled at ff in the run of commit 03eb342, also ran through at ff with the loads, with count_error 0, correction_sign 1 and a drift of 0.093 ps a cycle after a held run that drifted -2.16 ps a cycle (1773 CPU-s).
 
+**Settling run stalled at xtrtol 3 over 50 cycles.** In the clean-clone run of commit 3007c8b under `taskset -c 0,1` (run F) the settling run's first attempt at xtrtol 3 stopped with "timestep too small" at 79.2 ns at tt after 507 CPU-s and at 32.3 ns at ff after 154 CPU-s, and each was run again with its held run at xtrtol 1 (1348 and 1591 CPU-s). ss ran through in 927 CPU-s. Copies of the retried decks at xtrtol 3 stalled at 12.32 ns at ff, on the in_window flop's internal clock net in 2 to 3 ps steps, and at 139.2 ns at tt, where fb fell from the DTC's fine stage within a 20 ps step. In both Newton failed at every shorter step down to 2.5e-23 s, and at ff the stall came at the same time with itl4 at 40 and 100. The 30 ns copies that had run through at xtrtol 3 were too short to meet it. Copies at xtrtol 2 ran all 50 cycles at tt, ss and ff in 1182, 1007 and 1291 CPU-s, against 1348, 1286 and 1591 at xtrtol 1 (schematic), so the first attempt now takes xtrtol 2.
+
+**Two-core run over its 90 minutes.** Run F passed, ending SIGNOFF OPEN with every failing item on the pending list and both planted faults caught, but took 6302 s of wall time, with 181.4 core-minutes in its 6192 s signoff run. The two stalled attempts and their held runs cost about 13 core-minutes, and their retries at xtrtol 1 about 8 more than copies at xtrtol 2 took. While ff's settling run ran again alone, for about 20 minutes, and while the planted model fault reran the model bench after the logic fault had ended, one of the two cores stood idle. Besides the settling run's xtrtol, the model bench now runs its block measurements side by side (see the model's notes).
+
+**Two-core run within 90 minutes.** With the settling run's first attempt at xtrtol 2 and the model bench's runs side by side, a clean clone of commit 8cc6e06 under `taskset -c 0,1` with an empty HOME (run G) passed in 5349 s, 51 s inside the 90 minutes, with 171.6 core-minutes in its 5251 s signoff run. Every settling run went through on its first attempt, in 30555, 27053 and 33527 points at tt, ss and ff (1414, 1145 and 1264 CPU-s). The same decks cost about a fifth more CPU a point than in run F and its copies (the tt locked run 1100 s against 895 s for the same 16486 points, and the tt settling run 1414 s against 1182 s for a copy of 30581 points), with nothing else running on the machine during run G. The margin is therefore smaller than the machine's own spread, and the divider, monitor and flow will need the loop bench cheaper still. On eight cores the same commit (run H) passed in 1944 s with 169.4 core-minutes in its 1854 s signoff run, and printed every figure as run G did.
+
+**Signoff run over 140 core-minutes on eight cores.** The budget for the signoff run on eight cores is 140 core-minutes. Run E (commit c8bc11e) took 200.0. The first attempt, before the two-core work, loosened the settling deck's tolerances on 30 ns copies (see the loop bench over the CI budget). The second removed the benches' time-outs, bounded the simultaneous simulations by the cores given, returned the DTC's chain through a reset line, cut each logic output's stand-in to one inverter and set the settling run's first attempt to xtrtol 3, and its two-core run F took 181.4 core-minutes, about 21 of them in stalled attempts and slower retries. The third set that attempt to xtrtol 2 and ran the model bench's runs side by side, and run H took 169.4 (run G 171.6 on two cores). The loop bench's four transient runs a corner hold about 130 of them: each corner's settling run with its held run took 1200 to 1465 CPU-s and its locked run with its held run 1242 to 1289 in run G. Its presets repeat the model bench's band search, pump currents and DTC codes at each corner. The model bench took 6.2 CPU-minutes at tt, and runs once more for the planted model fault.
+
+**Step error at ss twice that of run E.** In run F the settling run at ss read step_error_pct 9.99 against 4.10 in run E, with k_f at 0.6668 per V from the re-placed close pair. The transistor errors, read from the run's waveform, repeat a five-cycle pattern of up to 7 ps below the model, as channel 9.6's accumulator does, while the model's step response carries no fractional residue. At ss the DTC's fine step is 3.12 ps and its coarse step 24.81 fine steps, which the preset rounds to 25, so the residue before LMS converges is up to a few picoseconds. tt read 3.48 (run E 3.17). The row's limit is 20. The pattern's cause is read from the waveform only and was not simulated apart.
+
 ## Logic
 
 **Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
@@ -235,6 +245,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Cold-start plant took the slope across the window.** It carried the secant k_f of the band's three-point table, which sent the logic's trim to code 7. It now takes the channel's k_f at its vctrl.
 
 **Early flop's threshold taken at code 0.** The plant took the early flop's own offset as zero, so its trim could place the threshold only from 0 to +31 ps. With the PFD's trim delay in, the seeded draws moved and the worst pump offset at ff became -6.29 ps, below every threshold the plant's trim could reach, and every cold start at ff raised cal_fail (clean-clone run of commit 64e7d54, stopped before its end). The PFD's copy delay places the threshold near zero at the trim's reset preset (+0.39, +5.00 and -2.01 ps at tt, ss and ff on the early trim bench), so the plant now takes zero at the preset with 1 ps a code, and every cold start locks in 11.6 to 21.7 us at tt, ss and ff (model bench runs on commit 1de3f20 with this change). The measured threshold at the corner is not yet in the model bench.
+
+**Model bench run in series.** The planted C2 fault reruns the model bench at tt when the other signoff job has finished, and in run F it took 344 s of wall time, one core idle for most of it, since its filter, DTC, tuning, MMD and offset runs and its four cold starts ran one after another. Those that depend on no other now run side by side, as do the cold starts and the noise runs, each waiting for a core of the pool. On two otherwise idle cores the bench took 256 s of wall time and 6.2 CPU-minutes at tt (commit 8cc6e06, schematic), and printed every figure and note as run F did.
 
 ## Noise
 
