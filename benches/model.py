@@ -188,7 +188,7 @@ def figures(corner):
 
 def either(function, *args):
     """The function's result, or the MissingPart it raised, so that a part left out of a planted
-    copy reaches the rows in order from a worker thread."""
+    copy is written as missing in the rows' own order, also from a worker thread."""
     try:
         return function(*args)
     except MissingPart as error:
@@ -299,7 +299,7 @@ def measure_rows(corner, rows):
         missing(rows, "jitter_ps", sources if isinstance(sources, MissingPart) else jitter_by_source)
     else:
         p = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay)
-        jitter = jitter_by_source(p, results[-1])
+        jitter = jitter_by_source(p, results[len(plants)])
         jitter["dtc_residue"] = residue_jitter
         rows.note(JITTER_NOTE + "; the DTC residue after LMS is the deterministic part from the spur model")
         for name, value in jitter.items():
