@@ -48,10 +48,12 @@ class NoiseSources:
     impulse sensitivities from a kicked transient. Devices are silent in ngspice's transient,
     so every figure built from these is an estimate, with BSIM-CMG default noise parameters.
 
-    The oscillator's open-loop timing noise is vco_white / f^2 + vco_flicker / f^3 (s^2/Hz).
-    The pump's output current noise, averaged over the reference cycle, is pump_white +
-    pump_flicker / f (A^2/Hz). Reference and DTC edges carry white jitter per edge (s rms)
-    and a slow delay noise of flicker / f (s^2/Hz)."""
+    The oscillator's open-loop timing noise is vco_white / f^2 + vco_flicker / f^3 (s^2/Hz),
+    in which the flicker of each independent device is weighted by the impulse sensitivity
+    and summed in power. The pump's output current noise, averaged over the reference cycle,
+    is pump_white + pump_flicker / f (A^2/Hz), its flicker weighted by the square of the
+    share of the cycle in which it flows. Reference and DTC edges carry white jitter per edge
+    (s rms) and a slow delay noise of flicker / f (s^2/Hz)."""
 
     corner: str
     temperature_k: float
@@ -100,6 +102,29 @@ def probe(netlist, name, nets, rename=None, keep=None):
         body = [line for line in body if not line.strip() or line.lstrip()[0] in "*" or keep(line)]
     text = [" ".join([".subckt", new_name] + ports + list(nets) + params)] + body + [f".ends {new_name}"]
     return "\n".join(text) + "\n"
+
+
+def channel_devices(netlist, name, net, path=""):
+    """ngspice names and models of the devices whose drain or source is on net of subcircuit
+    name, through its instances. path is the instance path of name in the deck."""
+    lines = subckt_text(netlist, name)
+    found = []
+    for line in lines[1:-1]:
+        words = [w for w in line.split() if "=" not in w]
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].upper()
+        if kind == "N":
+            drain, _, source, _, model = words[1:6]
+            if net.lower() in (drain.lower(), source.lower()):
+                found.append((f"n.{path}{words[0]}".lower(), model.lower()))
+        elif kind == "X":
+            child = words[-1]
+            ports = [w for w in subckt_text(netlist, child)[0].split()[2:] if "=" not in w]
+            for port, node in zip(ports, words[1:-1]):
+                if node.lower() == net.lower():
+                    found += channel_devices(netlist, child, port, f"{path}{words[0]}.")
+    return found
 
 
 def band_lines(band):
@@ -309,12 +334,25 @@ def isf(corner, band, vctrl, name="noise_isf"):
             "shifts": (reference, shifts)}
 
 
-def noise_lines(output, source, label, number):
-    """Control lines for the white and flicker current noise into one held node, and its
-    capacitance there, printed as label_white, label_flicker and label_capacitance. number
-    counts the noise analyses before this one, since each leaves two plots."""
-    spectrum = f"noise{2 * number + 1}.onoise_spectrum"
+def noise_lines(output, source, label, number, devices=()):
+    """Control lines for the current noise density into one held node at the lowest and
+    highest analysis frequencies, its capacitance, conductance and current there, printed as
+    label_low, label_high, label_capacitance, label_conductance and label_current. Each of
+    devices (ngspice instance names) adds its own share of the density as label_device{k}_low
+    and label_device{k}_high. number counts the noise analyses before this one, since each
+    leaves two plots."""
+    plot = f"noise{2 * number + 1}"
+    spectrum = f"{plot}.onoise_spectrum"
     decades = round(math.log10(NOISE_HIGH_HZ / NOISE_LOW_HZ))
+    summary = " 1" if devices else ""
+    # Each device's value gets a vector of its own, so that a device missing from the plot
+    # leaves no value rather than the one before it.
+    shares = "".join(
+        f"let {label}_device{k}_{end} = {{{plot}.onoise_{device}}}[{index}] ^ 2\n"
+        f"echo {label}_device{k}_{end} = $&{label}_device{k}_{end} >> {VALUES}\n"
+        for k, device in enumerate(devices)
+        for end, index in (("low", 0), ("high", decades))
+    )
     return f"""op
 let current = {source}#branch
 echo {label}_current = $&current >> {VALUES}
@@ -323,12 +361,12 @@ let capacitance = abs(imag({source}#branch)) / (2 * pi * {NOISE_HIGH_HZ:g})
 echo {label}_capacitance = $&capacitance >> {VALUES}
 let conductance = abs(real({source}#branch))
 echo {label}_conductance = $&conductance >> {VALUES}
-noise v({output}) {source} dec 1 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}
+noise v({output}) {source} dec 1 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}{summary}
 let low = {spectrum}[0] ^ 2
 let high = {spectrum}[{decades}] ^ 2
 echo {label}_low = $&low >> {VALUES}
 echo {label}_high = $&high >> {VALUES}
-"""
+{shares}"""
 
 
 def simulate_values(corner, name, body, measures):
@@ -382,9 +420,9 @@ def split_noise(low, high):
     return white, flicker
 
 
-def vco_noise_deck(corner, band, vctrl, cycle):
+def vco_noise_deck(corner, band, vctrl, cycle, devices=()):
     """The ring with every node held at each phase of its cycle in turn, as circuit and control
-    lines apart."""
+    lines apart. devices names the instances whose own noise into p1 is read at each phase."""
     netlist = corner.netlist.read_text()
     ring = probe(netlist, "vco", RING_NODES + RAILS)
     supply = probe(netlist, "vco", RAILS, rename="vco_supply",
@@ -401,7 +439,7 @@ def vco_noise_deck(corner, band, vctrl, cycle):
     number = 0
     for j in range(len(cycle["phase"])):
         control += [f"alter Vhold_{n} dc={cycle[n][j]:.6f}" for n in RING_NODES + RAILS]
-        control.append(noise_lines("sense_p1", "Vhold_p1", f"p1_{j}", number))
+        control.append(noise_lines("sense_p1", "Vhold_p1", f"p1_{j}", number, [d for d, _ in devices]))
         number += 1
     for r in RAILS:
         control.append(noise_lines(f"sense_{r}", f"Vhold_supply_{r}", r, number))
@@ -423,31 +461,75 @@ Xsupply vctrl band0 band1 band2 band3 band4 en 0 0 VDD 0 supply_top supply_botto
 """
 
 
+def flicker_in_power(h, flickers):
+    """Flicker weight sum(mean(h sqrt(K))^2) of a node fed by independent sources, each with
+    its own flicker coefficient K over the cycle's phases, at the sensitivity h there."""
+    h = np.asarray(h, dtype=float)
+    if not flickers:
+        raise measure.MeasurementError("no flicker source to sum")
+    total = 0.0
+    for flicker in flickers:
+        flicker = np.asarray(flicker, dtype=float)
+        if flicker.shape != h.shape or not np.all(np.isfinite(flicker)) or np.any(flicker < 0):
+            raise measure.MeasurementError(f"flicker {flicker} does not match the sensitivity's {h.size} phases")
+        total += np.mean(h * np.sqrt(flicker)) ** 2
+    return float(total)
+
+
+def node_shares(values, label, count):
+    """Low and high densities of each listed device into one node, and of the rest of the
+    node's noise (gate currents of the next stages and loads, the band switches through their
+    capacitors) as one more source."""
+    shares = [(values[f"{label}_device{k}_low"], values[f"{label}_device{k}_high"]) for k in range(count)]
+    rest = []
+    for end, index in (("low", 0), ("high", 1)):
+        total = values[f"{label}_{end}"]
+        listed = sum(share[index] for share in shares)
+        # the densities are echoed to six digits, so a node that the listed devices fill
+        # leaves a rest of either sign within that rounding
+        if listed > total * (1 + 1e-4):
+            raise measure.MeasurementError(f"{label}: devices give {listed:.4g} of a {end} density of {total:.4g}")
+        rest.append(max(total - listed, 0.0))
+    return shares + [tuple(rest)]
+
+
 def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
     """Open-loop timing noise of the ring from its node noise and sensitivities.
 
     A node whose current noise has PSD S(phase) and whose timing sensitivity is h(phase)
-    gives S_x(f) = mean(h^2 S) / (2 pi f)^2 for white noise and
-    mean(h sqrt(K))^2 / f / (2 pi f)^2 for flicker noise K / f (Hajimiri and Lee, "A general
-    theory of phase noise in electrical oscillators", section IV). The eight ring nodes are
-    alike, so p1 stands for each of them, and its partner n1 checks the symmetry."""
+    gives S_x(f) = mean(h^2 S) / (2 pi f)^2 for white noise (Hajimiri and Lee, "A general
+    theory of phase noise in electrical oscillators", section IV). Flicker sources of
+    independent devices add in power, so each device whose drain or source is on the node
+    gives mean(h sqrt(K_d))^2 / f / (2 pi f)^2 for its own flicker K_d(phase) / f, and the rest
+    of the node's noise counts as one more source. The eight ring nodes are alike, so p1
+    stands for each of them, and its partner n1 checks the symmetry. The rails' noise acts
+    through their DC sensitivities, at which every rail device adds in power."""
     cycle = sensitivity["cycle"]
     labels = [f"p1_{j}" for j in range(len(cycle["phase"]))] + RAILS
-    circuit, control = vco_noise_deck(corner, band, vctrl, cycle)
+    devices = channel_devices(corner.netlist.read_text(), "vco", "p1", "xvco.")
+    if not devices:
+        raise SimulationError("no device drives p1 of the ring")
+    circuit, control = vco_noise_deck(corner, band, vctrl, cycle, devices)
     # ac and noise each find their own operating point, so each label costs three. From a
     # listing at the first phase, the phases where the ck buffer's latch sits as it does there
     # converge in a few Newton steps, and the others still step gmin.
     nodes = rest_nodes(corner, f"{name}_rest", circuit)
-    values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(labels))
+    measures = noise_measures(labels) + [
+        f"p1_{j}_device{k}_{end}" for j in range(len(cycle["phase"])) for k in range(len(devices)) for end in ("low", "high")
+    ]
+    values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, measures)
     phases = cycle["phase"]
     count = len(phases)
     white = np.empty(count)
     flicker = np.empty(count)
     capacitance = np.empty(count)
+    source_flicker = np.empty((len(devices) + 1, count))
     for j in range(count):
         label = f"p1_{j}"
         white[j], flicker[j] = split_noise(values[f"{label}_low"], values[f"{label}_high"])
         capacitance[j] = values[f"{label}_capacitance"]
+        for k, (low, high) in enumerate(node_shares(values, label, len(devices))):
+            source_flicker[k, j] = split_noise(low, high)[1]
     site = sensitivity["sites"]["p1"]
     partner = sensitivity["sites"]["n1"]
     both_phase = np.concatenate([site["phase"], (partner["phase"] + 0.5) % 1.0])
@@ -459,7 +541,9 @@ def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
     h_rms = np.sqrt(np.mean(h**2))
     nodes = len(RING_NODES)
     ring_white = nodes * np.mean(h**2 * white) / (2 * np.pi) ** 2
-    ring_flicker = nodes * np.mean(h * np.sqrt(flicker)) ** 2 / (2 * np.pi) ** 2
+    ring_flicker = nodes * flicker_in_power(h, list(source_flicker)) / (2 * np.pi) ** 2
+    pull_up = [k for k, (_, model) in enumerate(devices) if model.startswith("pmos")]
+    pull_down = [k for k, (_, model) in enumerate(devices) if model.startswith("nmos")]
     rails = {}
     for rail in RAILS:
         rail_white, rail_flicker = split_noise(values[f"{rail}_low"], values[f"{rail}_high"])
@@ -488,6 +572,16 @@ def vco_noise(corner, band, vctrl, sensitivity, name="noise_vco"):
         "gamma_dc": float(coefficients[0] * q_max * omega),
         "ring_white": float(ring_white),
         "ring_flicker": float(ring_flicker),
+        "devices": [d for d, _ in devices] + ["rest"],
+        "device_flicker": source_flicker,
+        "ring_flicker_by_source": {
+            source: float(nodes * flicker_in_power(h, [k]) / (2 * np.pi) ** 2)
+            for source, k in zip([d for d, _ in devices] + ["rest"], source_flicker)
+        },
+        "ring_flicker_in_amplitude": float(nodes * np.mean(h * np.sqrt(flicker)) ** 2 / (2 * np.pi) ** 2),
+        "ring_flicker_by_group": float(nodes * flicker_in_power(
+            h, [source_flicker[pull_up].sum(axis=0), source_flicker[pull_down].sum(axis=0), source_flicker[-1]]
+        ) / (2 * np.pi) ** 2),
         "rails": rails,
     }
     total_white = ring_white + sum(r["s_white"] for r in rails.values())
@@ -520,10 +614,25 @@ def pump_noise_deck(corner, code, vctrl):
     return "\n".join(lines) + "\n", "\n".join(control)
 
 
+def cycle_average(on, off, share):
+    """Pump output noise over the reference cycle from its densities with both switches on
+    (white, flicker) for share of the cycle and with both off for the rest. White noise
+    averages with the share. A slow current leaves its charge in each window, so the average
+    current is the share of it and its density takes the share squared. The off state's
+    leakage reaches vctrl through the off switches for the rest of each cycle and takes
+    (1 - share) squared alike."""
+    if not 0 < share < 1:
+        raise measure.MeasurementError(f"pump share {share} is not inside the cycle")
+    white = share * on[0] + (1 - share) * off[0]
+    flicker = share**2 * on[1] + (1 - share) ** 2 * off[1]
+    return white, flicker
+
+
 def pump_noise(corner, code, vctrl, name="noise_pump"):
     """Output current noise of the pump averaged over the reference cycle (A^2/Hz), white and
-    flicker, weighted by the share of the cycle in which both switches conduct. That share
-    comes from the reset overlap of one locked comparison of the transistor PFD and pump."""
+    flicker, from .noise with both switches on and with both off, weighted by the share of the
+    cycle in which both conduct as cycle_average says. That share comes from the reset overlap
+    of one locked comparison of the transistor PFD and pump."""
     circuit, control = pump_noise_deck(corner, code, vctrl)
     nodes = rest_nodes(corner, f"{name}_rest", circuit)
     values = simulate_values(corner, name, circuit + nodeset_lines(nodes) + control, noise_measures(["pump_on", "pump_off"]))
@@ -533,8 +642,7 @@ def pump_noise(corner, code, vctrl, name="noise_pump"):
     if overlap.size != 1 or not 0 < overlap[0] < 0.5 / REFERENCE_HZ:
         raise measure.MeasurementError(f"{name}: reset overlap {overlap} is not one pulse inside the cycle")
     share = float(overlap[0]) * REFERENCE_HZ
-    white = share * on[0] + (1 - share) * off[0]
-    flicker = share * on[1] + (1 - share) * off[1]
+    white, flicker = cycle_average(on, off, share)
     details = {"on": on, "off": off, "overlap_s": float(overlap[0]), "share": share}
     return white, flicker, details
 

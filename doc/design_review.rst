@@ -305,7 +305,9 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
        lobes cancel, and the pump's flicker is weighted by the duty where its square belongs.
      - moderate
      - Sum each device group's weighted flicker in power.
-     - Not yet. The model bench's jitter row still uses the summed term.
+     - In part. The noise bench sums each ring device's weighted flicker in power and weights
+       the pump's flicker by the share squared, held by its known-answer tests. The model
+       bench's jitter row takes it at the next signoff run, and no signoff run has yet.
    * - T4
      - The loop bench's model took R, C1 and C2 as design values, so under the planted C2 fault
        it compared the netlist against a constant.

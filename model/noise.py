@@ -24,7 +24,13 @@ def output_psd(p, sources, frequency):
 
     The loop gain G is the model's open_loop_gain, in time units, so an edge time at the
     phase detector reaches the output through G / (1 + G) and the oscillator's own timing
-    noise through 1 / (1 + G). A voltage v at vctrl moves the output edges by k_f v / s."""
+    noise through 1 / (1 + G). A voltage v at vctrl moves the output edges by k_f v / s.
+
+    The oscillator's timing noise is vco_white / f^2 + vco_flicker / f^3, where vco_flicker
+    already sums the flicker of each ring device, weighted by its impulse sensitivity, in
+    power. The pump's current noise is pump_white + pump_flicker / f averaged over the
+    reference cycle, with its flicker weighted by the square of the share of the cycle in
+    which it flows. The sources are independent and add in power."""
     frequency = np.asarray(frequency, dtype=float)
     gain = loop.open_loop_gain(p, frequency)
     s = 2j * np.pi * frequency

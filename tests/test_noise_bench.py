@@ -328,6 +328,152 @@ def test_pump_noise_weights_the_overlap_share(monkeypatch):
     assert asked == {"errors": [0], "code": 3, "vhold": 0.34, "options": noise.OVERLAP_OPTIONS}
     assert noise.OVERLAP_OPTIONS.split()[-1] == "klu"
     assert details["share"] == pytest.approx(50e-12 * 250e6)
-    on_white = noise.split_noise(4e-22, 2e-23)[0]
-    off_white = noise.split_noise(2e-30, 3e-27)[0]
-    assert white == pytest.approx(0.0125 * on_white + 0.9875 * off_white)
+    on = noise.split_noise(4e-22, 2e-23)
+    off = noise.split_noise(2e-30, 3e-27)
+    assert white == pytest.approx(0.0125 * on[0] + 0.9875 * off[0])
+    assert flicker == pytest.approx(0.0125**2 * on[1] + 0.9875**2 * off[1])
+
+
+def test_slow_pump_noise_takes_the_share_squared():
+    on, off = (2e-23, 3e-19), (5e-27, 7e-24)
+    assert noise.cycle_average(on, (0.0, 0.0), 0.1) == pytest.approx((0.1 * on[0], 0.01 * on[1]), rel=1e-12)
+    assert noise.cycle_average((0.0, 0.0), off, 0.1) == pytest.approx((0.9 * off[0], 0.81 * off[1]), rel=1e-12)
+    assert noise.cycle_average(on, off, 0.3)[1] == pytest.approx(0.09 * on[1] + 0.49 * off[1], rel=1e-12)
+    for share in (0.0, 1.0, -0.1, float("nan")):
+        with pytest.raises(MeasurementError):
+            noise.cycle_average(on, off, share)
+
+
+def lobes(points):
+    """A sensitivity with equal and opposite lobes, whose pull-up flicker lies under the
+    positive lobe and whose pull-down flicker lies under the negative one."""
+    phase = np.arange(points) / points
+    h = np.cos(2 * np.pi * phase)
+    return h, np.where(h > 1e-9, 1.0, 0.0), np.where(h < -1e-9, 1.0, 0.0)
+
+
+def test_opposite_lobes_of_independent_devices_add_in_power():
+    h, up, down = lobes(1200)
+    assert np.mean(h * np.sqrt(up + down)) ** 2 == pytest.approx(0.0, abs=1e-12)
+    assert noise.flicker_in_power(h, [up, down]) == pytest.approx(2 / np.pi**2, rel=1e-4)
+    assert noise.flicker_in_power(h, [down, up]) == pytest.approx(2 / np.pi**2, rel=1e-4)
+    assert noise.flicker_in_power(h, [up, 4 * down]) == pytest.approx(5 / np.pi**2, rel=1e-4)
+    assert noise.flicker_in_power(-h, [up]) == pytest.approx(1 / np.pi**2, rel=1e-4)
+
+
+@pytest.mark.parametrize("flickers", [[], [np.ones(11)], [np.full(12, -1.0)], [np.full(12, np.nan)]])
+def test_flicker_in_power_of_a_garbled_source_fails(flickers):
+    with pytest.raises(MeasurementError):
+        noise.flicker_in_power(np.ones(12), flickers)
+
+
+NESTED = """.subckt pair a b top bottom VDD VSS
+Nup b a top VDD pmos_lvt l=20n nfin=4
+Ndown bottom a b VSS nmos_lvt l=20n nfin=2
+.ends pair
+.subckt ring p q top bottom VDD VSS
+Nhold q p VDD VDD pmos_lvt l=20n nfin=2
+Xpair p q top bottom VDD VSS pair
+Xback q p top bottom VDD VSS pair
+Cwire q VSS {cwire}
+.ends ring
+"""
+
+
+def test_channel_devices_follow_the_net_through_instances():
+    found = noise.channel_devices(NESTED, "ring", "q", "xring.")
+    assert found == [("n.xring.nhold", "pmos_lvt"), ("n.xring.xpair.nup", "pmos_lvt"),
+                     ("n.xring.xpair.ndown", "nmos_lvt")]
+    assert noise.channel_devices(NESTED, "ring", "top", "") == [("n.xpair.nup", "pmos_lvt"), ("n.xback.nup", "pmos_lvt")]
+    vco = (spice.ROOT / "circuits" / "vco.sp").read_text()
+    ring = noise.channel_devices(vco, "vco", "p1", "xvco.")
+    assert sorted(model for _, model in ring) == ["nmos_lvt", "nmos_lvt", "pmos_lvt", "pmos_lvt"]
+    assert {"n.xvco.xstage_p0.npull_up", "n.xvco.xlatch1.ndown_b"} <= {name for name, _ in ring}
+    with pytest.raises(spice.SimulationError):
+        noise.channel_devices(NESTED.replace(".subckt pair", ".subckt other"), "ring", "q")
+
+
+def test_noise_lines_read_each_device_of_a_node(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    deck = (
+        ".subckt legs held\nRone held 0 1k\nRtwo held 0 3k\n.ends legs\n"
+        "Vhold held 0 0.3 ac 1\nHsense sense 0 Vhold 1\nXlegs held legs\nRthree held 0 6k\n"
+        ".control\n" + noise.noise_lines("sense", "Vhold", "node", 0, ["r.xlegs.rone", "r.xlegs.rtwo"]) + ".endc\n"
+    )
+    measures = noise.noise_measures(["node"]) + [f"node_device{k}_{end}" for k in range(2) for end in ("low", "high")]
+    values = noise.simulate_values(corner, "devices", deck, measures)
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+    assert values["node_device0_low"] == pytest.approx(kt4 / 1e3, rel=0.01)
+    assert values["node_device1_high"] == pytest.approx(kt4 / 3e3, rel=0.01)
+    assert values["node_high"] == pytest.approx(kt4 * (1 / 1e3 + 1 / 3e3 + 1 / 6e3), rel=0.01)
+    rest = noise.node_shares(values, "node", 2)[-1]
+    assert rest == pytest.approx((kt4 / 6e3, kt4 / 6e3), rel=0.01)
+    deck = deck.replace("r.xlegs.rtwo", "r.xlegs.rfour")
+    with pytest.raises(spice.SimulationError):
+        noise.simulate_values(corner, "missing", deck, measures)
+
+
+def test_node_shares_fail_on_devices_past_the_node_total():
+    values = {"n_low": 3.0, "n_high": 1.0, "n_device0_low": 2.0, "n_device0_high": 0.5}
+    assert noise.node_shares(values, "n", 1) == [(2.0, 0.5), (1.0, 0.5)]
+    with pytest.raises(MeasurementError):
+        noise.node_shares(dict(values, n_device0_low=3.1), "n", 1)
+    with pytest.raises(KeyError):
+        noise.node_shares({k: v for k, v in values.items() if k != "n_device0_high"}, "n", 1)
+
+
+def ring_sensitivity(phases):
+    """Sensitivities of a ring whose p1 and n1 sites read h = cos(2 pi phase) in s/C."""
+    site_phases = (np.arange(16) + 0.5) / 16
+    h = 1e-10 * np.cos(2 * np.pi * site_phases)
+    partner = 1e-10 * np.cos(2 * np.pi * ((site_phases + 0.5) % 1.0))
+    cycle = {"phase": phases, **{net: np.full(phases.size, 0.35) for net in noise.RING_NODES + noise.RAILS}}
+    cycle["p1"] = 0.35 + 0.3 * np.cos(2 * np.pi * phases)
+    return {
+        "period": PERIOD,
+        "cycle": cycle,
+        "sites": {"p1": {"phase": site_phases, "h": h}, "n1": {"phase": site_phases, "h": partner},
+                  "top": {"h": np.zeros(4)}, "bottom": {"h": np.zeros(4)}},
+        "rails_dc": {"top": 0.0, "bottom": 0.0},
+    }
+
+
+def test_ring_flicker_adds_the_pull_up_and_pull_down_devices_in_power(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((spice.ROOT / "circuits" / "vco.sp").read_text())
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, None, netlist, tmp_path)
+    devices = noise.channel_devices(netlist.read_text(), "vco", "p1", "xvco.")
+    phases = np.arange(noise.PHASE_POINTS) / noise.PHASE_POINTS
+    h, up, down = lobes(noise.PHASE_POINTS)
+    flicker = 1e-16
+    values = {f"{label}_{end}": 1e-24 for label in noise.RAILS + [f"p1_{j}" for j in range(phases.size)]
+              for end in ("low", "high", "capacitance", "conductance", "current")}
+    for j in range(phases.size):
+        for k, (_, model) in enumerate(devices):
+            # the pmos devices carry flicker under the positive lobe and the nmos devices under the other
+            lobe = (up if model.startswith("pmos") else down)[j] / 2
+            values[f"p1_{j}_device{k}_low"] = 1e-24 + lobe * flicker / noise.NOISE_LOW_HZ
+            values[f"p1_{j}_device{k}_high"] = 1e-24 + lobe * flicker / noise.NOISE_HIGH_HZ
+        values[f"p1_{j}_low"] = sum(values[f"p1_{j}_device{k}_low"] for k in range(len(devices)))
+        values[f"p1_{j}_high"] = sum(values[f"p1_{j}_device{k}_high"] for k in range(len(devices)))
+        values[f"p1_{j}_capacitance"] = 10e-15
+
+    def simulate_values(c, name, body, measures):
+        missing = [m for m in measures if m not in values]
+        if missing:
+            raise spice.SimulationError(f"{name}: no value for {', '.join(missing)}")
+        return dict(values)
+
+    monkeypatch.setattr(noise, "rest_nodes", lambda c, name, circuit: {"x": 0.3})
+    monkeypatch.setattr(noise, "simulate_values", simulate_values)
+    _, total, details = noise.vco_noise(corner, 4, 0.35, ring_sensitivity(phases))
+    scale = 1e-10**2 * flicker * len(noise.RING_NODES) / (2 * np.pi) ** 2
+    expected = scale * 2 * (2 * np.mean(h * np.sqrt(up / 2)) ** 2)
+    assert details["ring_flicker_in_amplitude"] == pytest.approx(0.0, abs=1e-6 * expected)
+    assert details["ring_flicker"] == pytest.approx(expected, rel=1e-3)
+    assert total == pytest.approx(expected, rel=1e-3)
+    assert details["ring_flicker_by_group"] == pytest.approx(expected, rel=1e-3)
+    assert details["ring_flicker_by_source"]["rest"] == pytest.approx(0.0, abs=1e-9 * expected)
+    del values["p1_5_device2_high"]
+    with pytest.raises(spice.SimulationError):
+        noise.vco_noise(corner, 4, 0.35, ring_sensitivity(phases))
