@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/daedal_quad.toml
 
-.PHONY: setup test signoff sim plots full-loop logic plants dtc-linearity early-trim crossings clean
+.PHONY: setup test signoff sim plots full-loop long-settle logic plants dtc-linearity early-trim crossings clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,9 @@ plots: $(PY)
 
 full-loop: $(PY)
 	$(PY) -m benches.full_loop
+
+long-settle: $(PY)
+	$(PY) -m benches.long_settle $(CORNERS)
 
 logic: $(PY)
 	DAEDAL_RUN_DIR=build/logic $(PY) -m benches logic

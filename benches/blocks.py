@@ -512,3 +512,130 @@ def fit_filter(frequencies, admittance):
     if np.max(np.abs(residuals(fit.x))) > 1e-3:
         raise measure.MeasurementError("the admittance does not fit C2 beside R in series with C1")
     return tuple(float(x) for x in np.exp(fit.x))
+
+
+# force path: mid until FORCE_LOW, then the low tap, then the high tap from FORCE_HIGH
+FORCE_LOW = 0.3e-6
+FORCE_HIGH = 3.3e-6
+FORCE_STOP = 6.3e-6
+FORCE_STEP = 5e-9
+FORCE_EDGE = 20e-12
+FORCE_SAMPLES = 600
+FORCE_NETS = ["force0_source", "force1_source", "force0", "force1", "ibp_cp", "vmid", "vlo", "vhi"]
+
+
+def level_source(name, levels, times, edge=FORCE_EDGE):
+    """A PWL source that starts at levels[0] and moves to levels[k] at times[k - 1]."""
+    points = [f"0 {levels[0]}"]
+    for before, after, time in zip(levels, levels[1:], times):
+        points += [f"{time:.6e} {before}", f"{time + edge:.6e} {after}"]
+    return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+
+def force_path_deck():
+    """Bias, pump and loop filter with the force stepped from mid to the low tap and then to the
+    high one, each force bit from an inverter as a logic output drives it; the pump's up and dn
+    held low. The filter starts at rest at VDD / 2, where the ladder puts the mid tap."""
+    low, high = "{vdd}", "0"
+    return "\n".join([
+        "Vsupply VDD 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Xbias en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD 0 bias",
+        "Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4",
+        "Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4",
+        "Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4",
+        # force bits, inverted at their sources: mid is 10, low 01 and high 11 as (force1, force0)
+        level_source("force0_source", [low, high, high], [FORCE_LOW, FORCE_HIGH]),
+        level_source("force1_source", [high, low, high], [FORCE_LOW, FORCE_HIGH]),
+        "Xforce0 force0_source force0 VDD 0 cp_inverter",
+        "Xforce1 force1_source force1 VDD 0 cp_inverter",
+        "Xcp 0 0 0 0 0 ibp_cp vctrl force0 force1 vmid vlo vhi VDD 0 cp",
+        "Xfilter vctrl VDD 0 loop_filter",
+        *[f"Cwire_{net} {net} 0 {{cwire}}" for net in FORCE_NETS],
+        ".ic v(vctrl)={vdd/2} v(xfilter.integ)={vdd/2}",
+        ".options method=trap",
+        f".tran {FORCE_STEP:.3e} {FORCE_STOP:.6e} 0 {FORCE_STEP:.3e}",
+        ".control",
+        "run",
+        "linearize v(vctrl) v(xfilter.integ)",
+        "set filetype=ascii",
+        "wrdata force.txt v(vctrl) v(xfilter.integ)",
+        "quit",
+        ".endc",
+    ])
+
+
+def forced_wave(filter_values, source, taps, start, time):
+    """vctrl of the filter driven from each tap in turn through source, from start = (vctrl,
+    integrating node) at time[0]; taps holds (tap, time from which it drives) pairs. Within a
+    tap's span the state is tap + V exp(lambda t) V^-1 (x0 - tap), with lambda and V the
+    eigenvalues and eigenvectors of the driven filter."""
+    time = np.asarray(time, dtype=float)
+    rates, vectors = np.linalg.eig(force_matrix(filter_values, source))
+    state = np.asarray(start, dtype=float)
+    wave = np.empty(time.size)
+    bounds = [begins for _, begins in taps[1:]] + [np.inf]
+    origin = time[0]
+    for (tap, _), end in zip(taps, bounds):
+        inside = (time >= origin) & (time < end) if np.isfinite(end) else time >= origin
+        weights = np.linalg.solve(vectors, state - tap)
+        elapsed = time[inside] - origin
+        wave[inside] = tap + (vectors[0] * weights) @ np.exp(np.outer(rates, elapsed))
+        if np.isfinite(end):
+            state = tap + vectors @ (weights * np.exp(rates * (end - origin)))
+            origin = end
+    return wave
+
+
+def force_matrix(filter_values, source):
+    r, c1, c2 = filter_values
+    return np.array([[-(1 / source + 1 / r) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+
+
+def fit_force_path(time, vctrl, vint, filter_values, switch_times=(FORCE_LOW, FORCE_HIGH)):
+    """Source resistance of the force path (ohm) and the two taps it drives toward (V), from
+    vctrl after the force moves to the low tap and then to the high one. The filter is the AC
+    fit's R, C1 and C2. Returns the resistance, the taps and the rms misfit (V)."""
+    time, vctrl, vint = (np.asarray(x, dtype=float) for x in (time, vctrl, vint))
+    if time.ndim != 1 or not (time.shape == vctrl.shape == vint.shape) or time.size < 50:
+        raise measure.MeasurementError("the force path's waves need equal lists of 50 or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl)) and np.all(np.isfinite(vint))):
+        raise measure.MeasurementError("a force path sample is not finite")
+    first, second = switch_times
+    if not time[0] < first < second < time[-1] or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("the force path's waves do not span both force changes")
+    grid = np.linspace(first, time[-1], FORCE_SAMPLES)
+    grid = np.union1d(grid, [second])
+    measured = np.interp(grid, time, vctrl)
+    start = (measured[0], float(np.interp(first, time, vint)))
+    low_guess = float(np.interp(second, time, vctrl))
+    high_guess = float(vctrl[-1])
+
+    def residuals(values):
+        source, low, high = np.exp(values[0]), values[1], values[2]
+        return forced_wave(filter_values, source, [(low, first), (high, second)], start, grid) - measured
+
+    fit = least_squares(residuals, [np.log(3e3), low_guess, high_guess], x_scale=[1.0, 0.01, 0.01])
+    source, low, high = float(np.exp(fit.x[0])), float(fit.x[1]), float(fit.x[2])
+    misfit = float(np.sqrt(np.mean(residuals(fit.x) ** 2)))
+    if not (fit.success and 10 < source < 1e6 and low < high):
+        raise measure.MeasurementError(f"the force path does not fit a tap behind a resistance ({source:.4g} ohm)")
+    return source, (low, high), misfit
+
+
+def force_path_waves(corner):
+    """Time, vctrl and the integrating node of the force path's transient at this corner."""
+    name = "force_path"
+    spice.simulate(corner, name, force_path_deck())
+    path = corner.folder / name / "force.txt"
+    if not path.exists():
+        raise SimulationError(f"{name}: no waveform file")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise SimulationError(f"{name}: waveform file has the wrong shape")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def settling_time_constant(filter_values, source):
+    """The slow time constant (s) of the filter driven through the force path's source."""
+    return float(-1 / np.max(np.linalg.eigvals(force_matrix(filter_values, source)).real))

@@ -94,8 +94,9 @@ def cold_start(plant_parameters, ratio, seed, folder=None):
     """Reset to lock of the RTL top around model.plant.Plant from one reset preset.
 
     plant_parameters is a model.plant.PlantParameters, and seed sets the reference's starting
-    phase against div. Returns lock_time_us (None when it never locked), band, icp_code, gain
-    and cal_fail."""
+    phase against div. Returns lock_time_us (None when it never locked), band, icp_code, gain,
+    cal_fail, the k_f counts low_count and high_count, and the force wait force_time in
+    reference cycles."""
     import tempfile
 
     from tests.logic.plants import split_ratio
@@ -105,7 +106,8 @@ def cold_start(plant_parameters, ratio, seed, folder=None):
         n_int, frac = split_ratio(ratio)
         case = {"plant": asdict(plant_parameters), "n_int": n_int, "frac": frac, "seed": seed, "stop_us": 45.0}
         result = run_case(build_dir, Path(scratch) / "run", case)
-    return {name: result[name] for name in ("lock_time_us", "band", "icp_code", "gain", "cal_fail")}
+    names = ("lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count", "force_time")
+    return {name: result[name] for name in names}
 
 
 def figures(corner):

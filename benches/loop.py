@@ -362,12 +362,12 @@ def held_run(corner, preset, deck, name, vctrl, first_feedback, steps=None):
     return result
 
 
-def settling_waves(corner, preset, attempt):
+def settling_waves(corner, preset, attempt, cycles=SETTLING_CYCLES):
     """The held run and the settling run, both at one attempt."""
     held = held_run(corner, preset, settling_deck, "settle_held", preset.vctrl, 1, (attempt,))
     step = STEP_PS * 1e-12
     first = held["feedback"] - preset.pump_offset - step - held["reference_delay"]
-    edges = reference_edges(first, SETTLING_CYCLES + 1)
+    edges = reference_edges(first, cycles + 1)
     stop = edges[-1] + 0.3 * PERIOD
     folder = corner.folder / "settle"
     try:
@@ -382,15 +382,15 @@ def settling_waves(corner, preset, attempt):
     return (raw, first), held["seconds"] + seconds
 
 
-def settling_run(corner, preset):
+def settling_run(corner, preset, cycles=SETTLING_CYCLES):
     """A plain phase step: the filter at its locked state, only the reference moved by STEP_PS."""
     (raw, first), seconds = shared_attempts(
-        "settle", SETTLE_STEPS, lambda attempt: settling_waves(corner, preset, attempt)
+        "settle", SETTLE_STEPS, lambda attempt: settling_waves(corner, preset, attempt, cycles)
     )
     ref = edges_of(raw, "v(ref)", corner.vdd)
-    ref = ref[ref >= first][:SETTLING_CYCLES]
-    if ref.size < SETTLING_CYCLES:
-        raise SimulationError(f"settle: {ref.size} reference edges, {SETTLING_CYCLES} expected")
+    ref = ref[ref >= first][:cycles]
+    if ref.size < cycles:
+        raise SimulationError(f"settle: {ref.size} reference edges, {cycles} expected")
     errors = measure.phase_errors(ref, edges_of(raw, "v(fb)", corner.vdd))
     result = {
         "start_error_ps": abs(errors[0]) * 1e12,

@@ -12,8 +12,12 @@ from model.plant import BANDS, PlantParameters
 REFERENCE_HZ = 250e6
 CHANNELS = (6.4, 8.0, 9.6)
 JITTER_CHANNEL = 9.6
-# cold starts as (ratio, measured channel whose band and pump currents it takes)
-LOCK_CHANNELS = ((6.4, 6.4), (8.0, 8.0), (8.0 + 2**-16, 8.0), (9.6, 9.6))
+# cold starts as (ratio, measured channel whose band and pump currents it takes); on
+# 6 + 65535/65536 every second dithered edge takes one of the DTC's largest codes
+LOCK_CHANNELS = ((6.4, 6.4), (6 + 65535 / 65536, 6.4), (8.0, 8.0), (8.0 + 2**-16, 8.0), (9.6, 9.6))
+# the k_f read's limit, a third of the pump trim's 1.155x step
+KF_READ_LIMIT_PCT = 5
+REFERENCE_CYCLE = 1 / 250e6
 OFFSET_SEEDS = (1, 2, 3)
 LOCK_SEED = 1
 WINDOW_PS = 50
@@ -85,7 +89,8 @@ def band_frequencies(mid_window, taps_mid, k_f):
     return [float(f * (1 + k_f * (taps_mid - mid_window.vmid))) for f in 1 / periods]
 
 
-def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values, mmd_delay, pump_offset, taps):
+def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values, mmd_delay, pump_offset, taps,
+                     force_resistance, edges):
     r, c1, c2 = filter_values
     lsb, coarse, code0 = dtc_values
     k_f = lock_channel["k_f"]
@@ -94,7 +99,8 @@ def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values
         band_frequency=band_frequencies(mid_window, taps[1], k_f), band_k_f=[k_f] * BANDS,
         icp=lock_channel["currents"], r=r, c1=c1, c2=c2,
         dtc_lsb=lsb, dtc_coarse_step=coarse, dtc_code0_delay=code0,
-        dtc_last_delay=code0 + (dtc.COARSE_TAPS - 1) * coarse,
+        dtc_last_delay=edges["last_code0"], dtc_output_to_last=edges["last_top"] - edges["output_top"],
+        early_delay=edges["fb_to_early"], force_resistance=force_resistance,
         mmd_delay=mmd_delay, pump_offset=pump_offset, window=WINDOW_PS * 1e-12,
         early_offset=-early_trim.PRESET * EARLY_TRIM_STEP, early_trim_step=EARLY_TRIM_STEP,
     )
@@ -163,6 +169,37 @@ def lock_time(rows, ratio, result):
     return result["lock_time_us"]
 
 
+def counted_k_f(plant, low_count, high_count):
+    """k_f (1/V) from the logic's two counts on the forced taps, over the plant's tap span."""
+    if not (0 < low_count < high_count):
+        raise measure.MeasurementError(f"k_f counts {low_count} and {high_count} do not rise from low to high")
+    return 2 * (high_count - low_count) / ((high_count + low_count) * (plant.v_high - plant.v_low))
+
+
+def kf_read(rows, plant, result):
+    """The k_f that the logic's own counts read, against the plant's local k_f at its band."""
+    local = plant.band_k_f[result["band"]]
+    counted = counted_k_f(plant, result["low_count"], result["high_count"])
+    rows.note(f"k_f read {counted:.4f} per V from counts {result['low_count']} and {result['high_count']},"
+              f" local {local:.4f} per V")
+    rows.add("kf_read_error_pct", abs(counted / local - 1) * 100)
+
+
+def add_loop_rows(rows, channels, started, filter_values, dtc_values, mmd_delay):
+    """Crossover, bandwidth and phase margin of each channel at the pump code that the logic's
+    own cold start chose."""
+    for ratio, found in channels.items():
+        code = started[ratio]["icp_code"]
+        chosen = {**found, "icp": found["currents"][code]}
+        p = loop_parameters(chosen, filter_values, dtc_values, mmd_delay)
+        rows.note(f"channel {ratio}: the cold start chose I_cp code {code} at {chosen['icp'] * 1e6:.2f} uA"
+                  f" (nearest code {found['icp_code']})")
+        rows.add(f"icp_code_chosen_{tag(ratio)}", code)
+        rows.add("crossover_mhz", loop.crossover_hz(p) / 1e6)
+        rows.add("bandwidth_mhz", loop.closed_loop_bandwidth_hz(p) / 1e6)
+        rows.add("phase_margin_deg", loop.phase_margin_deg(p))
+
+
 def add_lock_times(rows, lock_times):
     """Every channel's lock time, or none of them when any cold start failed, so that a
     corner never passes on part of its channels."""
@@ -212,9 +249,13 @@ def measure_rows(corner, rows):
         (channel_points, (corner, mid_window)),
         (blocks.mmd_delay, (corner, JITTER_CHANNEL * REFERENCE_HZ)),
         (either, (static_offsets, corner)),
+        (blocks.force_path_waves, (corner,)),
+        (blocks.dtc_edges, (corner,)),
     ]
-    admittance, delays, points, mmd_delay, offsets = spice.run_many(jobs, workers=len(jobs))
+    admittance, delays, points, mmd_delay, offsets, force_waves, edges = spice.run_many(jobs, workers=len(jobs))
     filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance)
+    force_resistance, force_taps, force_misfit = blocks.fit_force_path(*force_waves, filter_values)
+    force_constant = blocks.settling_time_constant(filter_values, force_resistance)
     dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])
     channels = dict(zip(CHANNELS, points))
 
@@ -223,10 +264,7 @@ def measure_rows(corner, rows):
     for ratio, found in channels.items():
         p = loop_parameters(found, filter_values, dtc_values, mmd_delay)
         rows.note(f"channel {ratio}: band {found['band']}, vctrl {found['vctrl']:.4f} V,"
-                  f" k_f {found['k_f']:.4f} per V, I_cp code {found['icp_code']} at {found['icp'] * 1e6:.2f} uA")
-        rows.add("crossover_mhz", loop.crossover_hz(p) / 1e6)
-        rows.add("bandwidth_mhz", loop.closed_loop_bandwidth_hz(p) / 1e6)
-        rows.add("phase_margin_deg", loop.phase_margin_deg(p))
+                  f" k_f {found['k_f']:.4f} per V, nearest I_cp code {found['icp_code']} at {found['icp'] * 1e6:.2f} uA")
         rows.add(f"kf_per_v_{tag(ratio)}", found["k_f"])
         rows.add(f"icp_ua_{tag(ratio)}", found["icp"] * 1e6)
         rows.add(f"icp_code_{tag(ratio)}", found["icp_code"])
@@ -238,6 +276,13 @@ def measure_rows(corner, rows):
     rows.add("dtc_lsb_ps", dtc_values[0] * 1e12)
     rows.add("dtc_coarse_step_ps", dtc_values[1] * 1e12)
     rows.add("mmd_delay_ps", mmd_delay * 1e12)
+    rows.note(f"force path: a tap behind {force_resistance / 1e3:.3f} kOhm into the fitted filter, taps"
+              f" {force_taps[0]:.4f} and {force_taps[1]:.4f} V while forced, {force_misfit * 1e3:.3f} mV rms misfit")
+    rows.add("force_resistance_kohm", force_resistance / 1e3)
+    rows.add("force_time_constant_us", force_constant * 1e6)
+    rows.add("dtc_last_code0_ps", edges["last_code0"] * 1e12)
+    rows.add("dtc_last_top_ps", edges["last_top"] * 1e12)
+    rows.add("fb_to_early_ps", edges["fb_to_early"] * 1e12)
 
     if isinstance(offsets, MissingPart):
         missing(rows, "lock_time_us", offsets)
@@ -272,7 +317,8 @@ def measure_rows(corner, rows):
         worst_offset = float(offsets[np.argmax(np.abs(offsets))])
         for ratio, measured in LOCK_CHANNELS:
             plant = plant_parameters(
-                corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps
+                corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps,
+                force_resistance, edges,
             )
             plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
             plants.append((ratio, plant))
@@ -283,16 +329,21 @@ def measure_rows(corner, rows):
 
     if isinstance(cold_start, MissingPart):
         missing(rows, "lock_time_us", cold_start)
+        missing(rows, "bandwidth_mhz", cold_start)
     elif plants:
         lock_times = []
-        for (ratio, _), result in zip(plants, results):
+        started = {}
+        for (ratio, plant), result in zip(plants, results):
             rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
                       f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
                       " bands not simulated are interpolated in period, every band takes the channel's k_f at its vctrl,"
-                      " the early flop's threshold is taken as zero at the trim's reset preset, with 1 ps a code,"
-                      " and the DTC's last output as its last coarse tap")
+                      " the early flop's threshold is taken as zero at the trim's reset preset, with 1 ps a code")
             lock_times.append(lock_time(rows, ratio, result))
+            started[ratio] = result
+            kf_read(rows, plant, result)
+            rows.add("force_wait_time_constants", result["force_time"] * REFERENCE_CYCLE / force_constant)
         add_lock_times(rows, lock_times)
+        add_loop_rows(rows, channels, started, filter_values, dtc_values, mmd_delay)
 
     jitter_by_source = either(part, "model.noise", "jitter_by_source")
     if isinstance(sources, MissingPart) or isinstance(jitter_by_source, MissingPart):

@@ -4,14 +4,16 @@
 NPen en_n en VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 NNen en_n en VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 
-* window ladder, 28 units of 400 ohm
-R1 ladder_head vhi {4.8k*rscale}
-R2 vhi vmid {800*rscale}
-R3 vmid vlo {800*rscale}
-R4 vlo ladder_foot {4.8k*rscale}
-* 32 fins: equal head and foot keep vmid at VDD/2
-NPhead ladder_head en_n VDD VDD pmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
-NNfoot ladder_foot en VSS VSS nmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+* window ladder, 28 units of 100 ohm
+* 0.69 kOhm at each tap, so that a forced vctrl settles on the tap within the sequencer's wait:
+* the 4x ladder took the force path's slow time constant at ss from 1.22 to 0.94 us
+R1 ladder_head vhi {1.2k*rscale}
+R2 vhi vmid {200*rscale}
+R3 vmid vlo {200*rscale}
+R4 vlo ladder_foot {1.2k*rscale}
+* 128 fins: equal head and foot keep vmid at VDD/2, and hold the taps' span at the 250 uA
+NPhead ladder_head en_n VDD VDD pmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
+NNfoot ladder_foot en VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
 
 * constant-gm core
 * 4 fins at 2x length: 5 uA mirror, kept above weak inversion edge

@@ -277,9 +277,10 @@ Cw3 drain VSS {cwire}
 .ends cp_segment
 
 .subckt cp_switch a b on on_n VDD VSS sigvt=0
-* 4 fins: 1 kohm beside the ladder's 2.8 kohm
-NN a on b VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-NP a on_n b VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+* 8 fins: about 1 kOhm at tt and 1.5 at ss near mid-rail, beside the ladder's 0.69 kOhm; the
+* force path's slow time constant at ss is 0.77 us with them, 0.94 with 4 fins
+NN a on b VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+NP a on_n b VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_switch
 
 .subckt cp_pass a y VDD VSS sigvt=0

@@ -24,7 +24,29 @@ def advance(r, c1, c2, v, vint, current, duration):
     return v_end, v_end - difference_end, integral
 
 
-def advance_forced(r, c1, tap, vint, duration):
-    """vctrl held at a tap: the integrating node relaxes toward it through R."""
-    vint_end = tap + (vint - tap) * math.exp(-duration / (r * c1))
-    return tap, vint_end, tap * duration
+def advance_forced(r, c1, c2, source, tap, v, vint, duration):
+    """Exact solution of the loop filter with vctrl driven from a tap through a source
+    resistance, the pump off.
+
+    With x = (vctrl, integrating node) - tap, x' = A x for A = [[a, b], [c, d]] with
+    a = -(1 / source + 1 / R) / C2, b = 1 / (R C2), c = d = 1 / (R C1) and -1 / (R C1). For
+    s = trace / 2 and q = sqrt(s^2 - det), exp(A t) = exp(s t) (cosh(q t) I + sinh(q t) / q
+    (A - s I)), and the integral of x is A^-1 (exp(A t) - I) x0. Returns vctrl and the
+    integrating node at the end, and the integral of vctrl over the interval."""
+    a = -(1 / source + 1 / r) / c2
+    b = 1 / (r * c2)
+    c = 1 / (r * c1)
+    d = -1 / (r * c1)
+    s = (a + d) / 2
+    determinant = a * d - b * c
+    q = math.sqrt(s * s - determinant)
+    x0, y0 = v - tap, vint - tap
+    # the two modes apart, since cosh(q t) alone overflows over a long span
+    slow = math.exp((s + q) * duration)
+    fast = math.exp((s - q) * duration)
+    cosh = (slow + fast) / 2
+    sinh = (slow - fast) / (2 * q)
+    x1 = cosh * x0 + sinh * ((a - s) * x0 + b * y0)
+    y1 = cosh * y0 + sinh * (c * x0 + (d - s) * y0)
+    integral = (d * (x1 - x0) - b * (y1 - y0)) / determinant
+    return tap + x1, tap + y1, tap * duration + integral

@@ -17,7 +17,10 @@ class PlantParameters:
 
     band_frequency and band_k_f give each band's I frequency at v_mid and its fractional gain,
     so f_I = band_frequency (1 + band_k_f (vctrl - v_mid)). early reads 1 when the feedback
-    edge lags the reference by more than early_offset plus the trim's delay."""
+    edge lags the reference by more than early_offset plus the trim's delay, and is ready
+    early_delay after the feedback edge. A forced tap drives vctrl through force_resistance.
+    The DTC's last output leaves dtc_last_delay after div, or dtc_output_to_last after its
+    own output where that is later."""
 
     f_ref: float = 250e6
     vdd: float
@@ -34,6 +37,9 @@ class PlantParameters:
     dtc_coarse_step: float
     dtc_code0_delay: float
     dtc_last_delay: float
+    dtc_output_to_last: float
+    early_delay: float
+    force_resistance: float
     mmd_delay: float
     pump_offset: float = 0.0
     early_offset: float = 0.0
@@ -52,9 +58,11 @@ class PlantParameters:
             raise ValueError(f"need {ICP_CODES} pump currents")
         if self.dtc_inl and len(self.dtc_inl) != 1 << (FINE_BITS + 4):
             raise ValueError("dtc_inl needs one value a code")
-        checked = self.band_frequency + self.icp + [self.f_ref, self.vdd, self.r, self.c1, self.c2]
+        checked = self.band_frequency + self.icp + [
+            self.f_ref, self.vdd, self.r, self.c1, self.c2, self.force_resistance, self.early_delay,
+        ]
         if not all(np.isfinite(x) and x > 0 for x in checked):
-            raise ValueError("frequencies, currents and passives must be positive and finite")
+            raise ValueError("frequencies, currents, passives and the early delay must be positive and finite")
         if not all(np.isfinite(k) and k > 0 for k in self.band_k_f):
             raise ValueError("every band's k_f must be positive")
         if not 0 < self.v_low < self.v_mid < self.v_high < self.vdd:
@@ -105,7 +113,7 @@ class Plant:
         """vctrl, the integrating node and the I phase after duration."""
         p = self.p
         if self.force:
-            v, vint, integral = advance_forced(p.r, p.c1, self.tap(), self.vint, duration)
+            v, vint, integral = advance_forced(p.r, p.c1, p.c2, p.force_resistance, self.tap(), self.v, self.vint, duration)
         else:
             v, vint, integral = advance(p.r, p.c1, p.c2, self.v, self.vint, current, duration)
         f_mid = p.band_frequency[self.band]
@@ -124,8 +132,7 @@ class Plant:
         if not 1 <= modulus <= 31:
             raise ValueError(f"modulus {modulus} out of range")
         self.target += modulus
-        v_now = self.tap() if self.force else self.v
-        duration = (self.target - self.phase) / self.frequency(v_now)
+        duration = (self.target - self.phase) / self.frequency(self.v)
         for _ in range(40):
             v, _, phase = self._evolve(0.0, duration)
             step = (self.target - phase) / self.frequency(v)
@@ -147,9 +154,14 @@ class Plant:
     def feedback_edge(self, t_div, code):
         return t_div + self.dtc_delay(code)
 
-    def last_edge(self, t_div):
-        """The DTC's last output, which clocks the logic that sets the next code."""
-        return t_div + self.p.dtc_last_delay
+    def last_edge(self, t_div, code):
+        """The DTC's last output, which clocks the logic that sets the next code: after the
+        final coarse tap, or after the output of a code that leaves later."""
+        p = self.p
+        return t_div + max(p.dtc_last_delay, self.dtc_delay(code) + p.dtc_output_to_last)
+
+    def early_ready(self, t_fb):
+        return t_fb + self.p.early_delay
 
     def compare(self, t_ref, t_fb):
         """One phase comparison: the flags, and the pump's net charge on the filter.

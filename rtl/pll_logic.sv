@@ -41,6 +41,7 @@ module pll_logic (
     logic [3:0]  settle_reversals;
     logic [3:0]  block_log2;
     logic [15:0] settle_time;
+    logic [15:0] force_time;
 
     logic [3:0]  state;
     logic [2:0]  cause;
@@ -95,7 +96,7 @@ module pll_logic (
         .icp_c0(icp_c0), .icp_k0(icp_k0), .half_window(half_window), .bias_time(bias_time),
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
         .coarse_shift(coarse_shift), .fine_shift(fine_shift), .settle_reversals(settle_reversals),
-        .block_log2(block_log2), .settle_time(settle_time),
+        .block_log2(block_log2), .settle_time(settle_time), .force_time(force_time),
         .state(state), .lock(lock), .cal_fail(cal_fail), .cause(cause), .fine_gear(fine_gear_ref),
         .settled(settled_ref), .band(band), .icp_code(icp), .gain(gain_seen),
         .coarse_step(coarse_seen), .early_trim(trim_seen), .low_count(low_count),
@@ -107,7 +108,7 @@ module pll_logic (
         .icp_preset(icp_preset), .band_preset(band_preset), .half_window(half_window),
         .bias_time(bias_time),
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
-        .settle_time(settle_time), .count_start(count_start), .long_count(long_count),
+        .settle_time(settle_time), .force_time(force_time), .count_start(count_start), .long_count(long_count),
         .count_busy(count_busy), .count_done(count_done), .count(count),
         .trim_start(trim_start), .trim_done(trim_done), .trim_code(trim_code),
         .lms_settled(settled_ref), .lms_limit(at_limit_ref), .locked(lock), .lost(lost),

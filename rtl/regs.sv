@@ -27,6 +27,7 @@ module regs (
     output logic [3:0]  settle_reversals,
     output logic [3:0]  block_log2,
     output logic [15:0] settle_time,
+    output logic [15:0] force_time,
 
     input  logic [3:0]  state,
     input  logic        lock,
@@ -66,6 +67,8 @@ module regs (
             settle_reversals <= 4'd4;
             block_log2       <= 4'd5;
             settle_time      <= 16'd256;
+            // four of the force path's time constants at ss, 0.77 us each
+            force_time       <= 16'd800;
         end else if (we) begin
             case (addr)
                 5'd0:  {hold, run} <= wdata[1:0];
@@ -86,6 +89,7 @@ module regs (
                 5'd15: {block_log2, settle_reversals} <= wdata[7:0];
                 5'd16: settle_time <= wdata;
                 5'd17: band_preset <= wdata[4:0];
+                5'd18: force_time <= wdata;
                 default: ;
             endcase
         end
@@ -111,6 +115,7 @@ module regs (
             5'd15: rdata = {8'd0, block_log2, settle_reversals};
             5'd16: rdata = settle_time;
             5'd17: rdata = {11'd0, band_preset};
+            5'd18: rdata = force_time;
             5'd24: rdata = {5'd0, settled, fine_gear, cause, cal_fail, lock, state};
             5'd25: rdata = {5'd0, icp_code, 3'd0, band};
             5'd26: rdata = {6'd0, gain};

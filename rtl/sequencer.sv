@@ -13,6 +13,7 @@ module sequencer (
     input  logic [15:0] lms_time,
     input  logic [15:0] lock_time,
     input  logic [15:0] settle_time,
+    input  logic [15:0] force_time,
 
     output logic        count_start,
     output logic        long_count,
@@ -65,7 +66,8 @@ module sequencer (
     localparam logic [2:0] LMS_TIMEOUT = 3'd4;
     localparam logic [2:0] NO_LOCK = 3'd5;
 
-    localparam logic [15:0] FORCE_SETTLE = 16'd32;
+    // a band change settles within 32 cycles, a forced vctrl within force_time
+    localparam logic [15:0] BAND_SETTLE = 16'd32;
 
     logic [15:0] timer;
     logic        counting;
@@ -201,7 +203,7 @@ module sequencer (
                         prefix <= 5'd0;
                         band <= 5'd16;
                         trial <= 5'd16;
-                        timer <= FORCE_SETTLE;
+                        timer <= force_time;
                     end
 
                     // binary search at mid-window, highest band code slowest
@@ -213,7 +215,7 @@ module sequencer (
                         end else if (counting && count_done) begin
                             counting    <= 1'b0;
                             trial_count <= count;
-                            timer       <= FORCE_SETTLE;
+                            timer       <= BAND_SETTLE;
                             if (bit_index == 3'd0) begin
                                 prefix <= faster ? trial : prefix;
                                 state  <= NEIGHBOUR;
@@ -224,7 +226,8 @@ module sequencer (
                                     second       <= 1'b0;
                                     reached      <= 1'b0;
                                     high_side    <= 1'b0;
-                                    force_mode        <= 2'd1;
+                                    force_mode   <= 2'd1;
+                                    timer        <= force_time;
                                 end else begin
                                     band <= faster ? trial + 5'd1 : trial - 5'd1;
                                 end
@@ -250,7 +253,7 @@ module sequencer (
                             reached    <= 1'b0;
                             high_side  <= 1'b0;
                             force_mode      <= 2'd1;
-                            timer      <= FORCE_SETTLE;
+                            timer      <= force_time;
                             state      <= COVER;
                             if (distance < trial_distance) begin
                                 candidate[0] <= band;
@@ -271,7 +274,7 @@ module sequencer (
                             counting    <= 1'b1;
                         end else if (counting && count_done) begin
                             counting <= 1'b0;
-                            timer    <= FORCE_SETTLE;
+                            timer    <= force_time;
                             if (!high_side) begin
                                 low_count <= count;
                                 high_side <= 1'b1;
@@ -291,7 +294,7 @@ module sequencer (
                                 second <= 1'b1;
                                 band   <= candidate[1];
                                 force_mode  <= 2'd1;
-                                timer  <= FORCE_SETTLE;
+                                timer  <= force_time;
                                 state  <= COVER;
                             end else begin
                                 state    <= FAIL;
@@ -326,7 +329,7 @@ module sequencer (
                                 second <= 1'b1;
                                 band   <= candidate[1];
                                 force_mode  <= 2'd1;
-                                timer  <= FORCE_SETTLE;
+                                timer  <= force_time;
                                 state  <= COVER;
                             end else begin
                                 force_mode    <= 2'd2;
@@ -398,7 +401,7 @@ module sequencer (
                         prefix     <= 5'd0;
                         band       <= 5'd16;
                         trial      <= 5'd16;
-                        timer      <= FORCE_SETTLE;
+                        timer      <= force_time;
                     end
 
                     FAIL: begin

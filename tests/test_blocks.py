@@ -373,3 +373,40 @@ def test_ring_run_fails_on_a_miscount(monkeypatch):
     fake_run(monkeypatch, 4.81e9, blocks.KICK_SETTLE + 5, claimed=1e-9)
     with pytest.raises(SimulationError):
         blocks.ring_run(Folder, 4, 0.35, ["ck"], None, 4)
+
+
+def synthetic_force_waves(source, taps=(0.30, 0.40), filter_values=(4e3, 90e-12, 4.5e-12)):
+    time = np.linspace(0.0, blocks.FORCE_STOP, 1261)
+    start = (0.35, 0.35)
+    vctrl = np.full(time.size, 0.35)
+    after = time >= blocks.FORCE_LOW
+    vctrl[after] = blocks.forced_wave(
+        filter_values, source, [(taps[0], blocks.FORCE_LOW), (taps[1], blocks.FORCE_HIGH)], start, time[after]
+    )
+    return time, vctrl, np.full(time.size, 0.35)
+
+
+@pytest.mark.parametrize("source", [1.7e3, 3.4e3])
+def test_force_path_fit_reads_the_source_resistance(source):
+    fitted, taps, misfit = blocks.fit_force_path(*synthetic_force_waves(source), (4e3, 90e-12, 4.5e-12))
+    assert fitted == pytest.approx(source, rel=0.01)
+    assert taps == pytest.approx((0.30, 0.40), abs=1e-4)
+    assert misfit < 1e-5
+
+
+def test_force_path_fit_refuses_garbled_waves():
+    time, vctrl, vint = synthetic_force_waves(2e3)
+    vctrl[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        blocks.fit_force_path(time, vctrl, vint, (4e3, 90e-12, 4.5e-12))
+    with pytest.raises(measure.MeasurementError):
+        blocks.fit_force_path(time[:40], vctrl[:40], vint[:40], (4e3, 90e-12, 4.5e-12))
+    short = time < blocks.FORCE_HIGH
+    with pytest.raises(measure.MeasurementError):
+        blocks.fit_force_path(time[short], vctrl[short], vint[short], (4e3, 90e-12, 4.5e-12))
+
+
+def test_settling_time_constant_is_the_slow_pole():
+    tau = blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 2e3)
+    assert tau == pytest.approx(6e3 * 94.5e-12, rel=0.06)
+    assert blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 4e3) > tau

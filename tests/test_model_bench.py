@@ -311,3 +311,16 @@ def test_each_channel_takes_its_own_currents_and_code(monkeypatch, order):
         assert (point["icp_code"], point["icp"]) == blocks.nearest_code(row, blocks.icp_target(corner(), point["k_f"]))
     codes = {p["k_f"]: p["icp_code"] for p in found}
     assert codes[0.45] > codes[0.9]
+
+
+def test_counted_k_f_reads_the_counts_over_the_tap_span():
+    from types import SimpleNamespace
+
+    plant = SimpleNamespace(v_low=0.30, v_high=0.40)
+    # counts 4% apart about their mean over 100 mV read 0.4 per V
+    assert bench.counted_k_f(plant, 490, 510) == pytest.approx(0.4)
+    assert bench.counted_k_f(SimpleNamespace(v_low=0.325, v_high=0.375), 490, 510) == pytest.approx(0.8)
+    with pytest.raises(measure.MeasurementError):
+        bench.counted_k_f(plant, 510, 490)
+    with pytest.raises(measure.MeasurementError):
+        bench.counted_k_f(plant, 0, 490)

@@ -26,6 +26,9 @@ def plant_values(**changes):
         dtc_coarse_step=115e-12,
         dtc_code0_delay=150e-12,
         dtc_last_delay=300e-12,
+        dtc_output_to_last=150e-12,
+        early_delay=100e-12,
+        force_resistance=1.0,
         mmd_delay=80e-12,
     )
     values.update(changes)
@@ -42,8 +45,8 @@ def test_forced_taps_set_the_div_period():
         plant.compare(first, first)
         second = plant.next_div_edge(9)
         plant.compare(second, second)
-        assert second - first == pytest.approx(9 / (f_mid * (1 + 0.4 * (v - 0.35))), rel=1e-9)
-        assert plant.vctrl == v
+        assert second - first == pytest.approx(9 / (f_mid * (1 + 0.4 * (v - 0.35))), rel=1e-6)
+        assert plant.vctrl == pytest.approx(v, abs=1e-4)
 
 
 def test_first_div_edge_counts_from_reset_and_adds_the_divider_delay():
@@ -57,7 +60,7 @@ def test_dtc_delay_splits_coarse_and_fine():
     assert plant.feedback_edge(1e-6, 0) == pytest.approx(1e-6 + 150e-12)
     assert plant.feedback_edge(0.0, 64) == pytest.approx(150e-12 + 115e-12)
     assert plant.feedback_edge(0.0, 3 * 64 + 5) == pytest.approx(150e-12 + 3 * 115e-12 + 5 * 1.8e-12)
-    assert plant.last_edge(1e-6) == pytest.approx(1e-6 + 300e-12)
+    assert plant.last_edge(1e-6, 0) == pytest.approx(1e-6 + 300e-12)
     with pytest.raises(ValueError):
         plant.feedback_edge(0.0, 1024)
 
@@ -171,3 +174,48 @@ def test_parameters_refuse_a_missing_field(tmp_path):
 def test_parameters_refuse_taps_out_of_order():
     with pytest.raises(ValueError):
         plant_values(v_low=0.4)
+
+
+def test_last_trails_a_late_code_and_early_follows_feedback():
+    plant = Plant(plant_values())
+    late = 15 * 64 + 63
+    assert plant.last_edge(0.0, late) == pytest.approx(150e-12 + 15 * 115e-12 + 63 * 1.8e-12 + 150e-12)
+    assert plant.last_edge(0.0, 0) == pytest.approx(300e-12)
+    assert Plant(plant_values(dtc_last_delay=350e-12)).last_edge(0.0, 0) == pytest.approx(350e-12)
+    assert plant.early_ready(2e-9) == pytest.approx(2.1e-9)
+
+
+def driven_filter(r, c1, c2, source, tap, v, vint, duration):
+    from scipy.integrate import solve_ivp
+
+    def slope(t, x):
+        return [((tap - x[0]) / source - (x[0] - x[1]) / r) / c2, (x[0] - x[1]) / r / c1, x[0]]
+
+    end = solve_ivp(slope, (0, duration), [v, vint, 0.0], method="Radau", rtol=1e-10, atol=1e-14).y[:, -1]
+    return end
+
+
+@pytest.mark.parametrize("source", [3.74e3, 1.0e3])
+def test_forced_tap_settles_through_the_source_resistance(source):
+    from model.filter import advance_forced
+
+    for duration in (50e-9, 700e-9, 3e-6):
+        v, vint, integral = advance_forced(4e3, 90e-12, 4.5e-12, source, 0.3, 0.35, 0.35, duration)
+        expected = driven_filter(4e3, 90e-12, 4.5e-12, source, 0.3, 0.35, 0.35, duration)
+        assert v == pytest.approx(expected[0], abs=1e-7)
+        assert vint == pytest.approx(expected[1], abs=1e-7)
+        assert integral == pytest.approx(expected[2], rel=1e-6)
+    # the slow pole is about 1 / ((source + R) C1)
+    _, vint, _ = advance_forced(4e3, 90e-12, 4.5e-12, source, 0.3, 0.35, 0.35, (source + 4e3) * 90e-12)
+    assert (vint - 0.3) / 0.05 == pytest.approx(np.exp(-1), abs=0.03)
+
+
+def test_forced_count_lags_the_tap_by_the_source_resistance():
+    fast = Plant(plant_values(force_resistance=1.0))
+    slow = Plant(plant_values(force_resistance=3.74e3))
+    for plant in (fast, slow):
+        plant.band = 3
+        plant.force = 1
+        plant.next_div_edge(9)
+    # the slow path holds vctrl above the low tap, so its ring runs faster
+    assert slow.next_div_edge(9) < fast.next_div_edge(9)

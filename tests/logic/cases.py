@@ -7,7 +7,10 @@ COLD_RATIOS = [6.4, 7.3, 9.6]
 LOCK_LIMIT_US = 40.0
 RESIDUAL_LIMIT_PS = 3.0
 TRIM_TOLERANCE = 3
-NO_BAND_LIMIT_US = 15.0
+# the sequence to its verdict: bias, a force wait and the band search, then for each of the
+# two bands a force wait and two 2 us counts, and for no acquisition the 8 us search on each
+NO_BAND_LIMIT_US = 30.0
+NO_ACQUISITION_LIMIT_US = 50.0
 RELOCK_LIMIT_US = 40.0
 LOSS_DELAY_US = 1.0
 # control register: run, and hold presets for a preset start
@@ -103,6 +106,12 @@ def build_cases():
     cases["near_integer_below_ff"] = {
         "kind": "near_integer", "corner": "ff", "ratio": below, "plant": asdict(ff), **channel(below), "stop_us": 45.0,
     }
+    # every second dithered edge takes a code near (14, 28), past the last coarse tap's own edge
+    largest = 6 + 65535 / 65536
+    cases["largest_code_ff"] = {
+        "kind": "near_integer", "corner": "ff", "ratio": largest, "plant": asdict(ff), **channel(largest),
+        "least_top_code": 14 << 6, "stop_us": 45.0,
+    }
     cases["integer_tt"] = {
         "kind": "integer", "corner": "tt", "ratio": 8.0, "plant": asdict(tt), **channel(8.0), "stop_us": 45.0,
     }
@@ -118,10 +127,13 @@ def build_cases():
         **channel(ratio), "stop_us": 45.0,
     }
 
+    # A dead pump leaves vctrl where the high tap's count left it, so the channel sits at a band's
+    # centre, 47.5 mV from that tap and 60 mV from it on either neighbour: no count comes within one.
     dead_pump = replace(ss, icp=[current * 1e-3 for current in ss.icp])
+    centre = round(ss.band_frequency[3] / ss.f_ref * 65536) / 65536
     cases["no_acquisition_ss"] = {
-        "kind": "fail", "cause": 2, "fail_after_us": 16.0, "corner": "ss", "ratio": ratio, "plant": asdict(dead_pump),
-        **channel(ratio), "stop_us": 45.0,
+        "kind": "fail", "cause": 2, "fail_after_us": 16.0, "fail_before_us": NO_ACQUISITION_LIMIT_US, "corner": "ss",
+        "ratio": centre, "plant": asdict(dead_pump), **channel(centre), "stop_us": 55.0,
     }
 
     cases["relock_tt"] = {
@@ -216,6 +228,9 @@ def checks(case, result):
         check("code_range", lambda: 1 <= result["max_code"] < 1023,
               lambda: f"largest code {result['max_code']}, {delay(p, result['max_code']) * 1e12:.0f} ps"
               f" against 1.25 periods {1.25e12 / target:.0f} ps after {p['dtc_code0_delay'] * 1e12:.0f} ps")
+    if "least_top_code" in case:
+        check("top_code", lambda: result["max_code"] >= case["least_top_code"],
+              lambda: f"largest code {result['max_code']}, wanted {case['least_top_code']} or more")
     if kind == "integer":
         check("code_zero", lambda: result["max_code"] == 0 and result["settled"] == 0,
               f"largest code {result.get('max_code')}, LMS settled {result.get('settled')}")
@@ -230,8 +245,9 @@ def checks(case, result):
         check("cal_fail", lambda: result["cal_fail"] == 1 and result["cause"] == case["cause"],
               f"cal_fail {result.get('cal_fail')} cause {result.get('cause')}, wanted cause {case['cause']}")
         check("never_locked", lambda: result["lock_time_us"] is None, f"lock at {result.get('lock_time_us')}")
-        check("fail_time", lambda: case["fail_after_us"] <= result["fail_time_us"] <= LOCK_LIMIT_US,
-              f"cal_fail at {result.get('fail_time_us')} us, not before {case['fail_after_us']}")
+        latest = case.get("fail_before_us", LOCK_LIMIT_US)
+        check("fail_time", lambda: case["fail_after_us"] <= result["fail_time_us"] <= latest,
+              f"cal_fail at {result.get('fail_time_us')} us, not before {case['fail_after_us']} nor after {latest}")
     if kind in ("relock", "preset_relock"):
         check("loss", lambda: len(result["loss_times_us"]) >= 1
               and 0 <= result["loss_times_us"][0] - result["jump_us"] <= LOSS_DELAY_US,

@@ -13,12 +13,11 @@ REGISTERS = {
     "run": 0, "channel": 1, "fraction": 2, "gain_preset": 3, "coarse_preset": 4,
     "icp_preset": 5, "trim_preset": 6, "icp_c0": 7, "icp_k0": 8, "half_window": 9,
     "bias_time": 10, "acquire_time": 11, "lms_time": 12, "lock_time": 13, "lms_rates": 14,
-    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "status": 24, "band_status": 25, "gain_status": 26,
+    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "force_time": 18, "status": 24, "band_status": 25, "gain_status": 26,
     "coarse_status": 27, "low_count": 28, "high_count": 29,
 }
 
 RESET_CYCLES = 8
-EARLY_DELAY = 20e-12
 WINDOW_DELAY = 60e-12
 DIV_WIDTH = 1e-9
 LAST_WIDTH = 0.5e-9
@@ -180,7 +179,7 @@ class ClosedLoop:
         self.codes.append(code)
         t_fb = self.plant.feedback_edge(time, code)
         self.push(t_fb, "fb")
-        self.push(self.plant.last_edge(time), "last")
+        self.push(self.plant.last_edge(time, code), "last")
         self.push(time + DIV_WIDTH, "div_fall")
         self.modulus = read(dut.modulus, "modulus")
         if self.plant.force == 0:
@@ -212,7 +211,7 @@ class ClosedLoop:
     def compare(self, t_ref, t_fb):
         early, in_window = self.plant.compare(t_ref, t_fb)
         self.errors.append((t_ref, t_fb - t_ref))
-        self.push(t_fb + EARLY_DELAY, "early", early)
+        self.push(self.plant.early_ready(t_fb), "early", early)
         self.push(max(t_ref, t_fb) + WINDOW_DELAY, "window", in_window)
 
     def on_early(self, time, value):
@@ -244,6 +243,7 @@ class ClosedLoop:
             "settled": read(self.dut.calibration.settled, "settled"),
             "low_count": self.status("low_count"),
             "high_count": self.status("high_count"),
+            "force_time": self.status("force_time"),
             "moduli": sorted(self.moduli),
             "max_code": max(self.codes) if self.codes else 0,
             "rms_error_ps": rms * 1e12 if rms is not None else None,
