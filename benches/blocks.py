@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import dtc, measure, mmd_check, pump, spice, vco
+from benches import dtc, early_trim, measure, mmd_check, pump, spice, vco
 from benches.spice import SimulationError
 
 REFERENCE_HZ = 250e6
@@ -32,6 +32,11 @@ MMD_RELEASE = 0.8e-9
 MMD_STEP = 6e-12
 # ngspice's own reltol of 1e-3 reads the delay within 0.2 ps of reltol=1e-4 at half the CPU
 MMD_OPTIONS = "method=trap"
+# the fastest clock, 4.8 GHz at the VCO
+MMD_HIGH_CLOCK = 2.4e9
+# div is high for four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10 (the MMD check
+# at tt, 2.4 GHz), so a short deck runs one period at 6 alone
+SHORTEST_HIGH_MODULI = (6,)
 PUMP_SWEEP = "currents.txt"
 # linear between points 2.5 mV apart, the pump's current is within 1e-6 of its own value
 PUMP_SWEEP_STEP = 2.5e-3
@@ -273,6 +278,16 @@ def dtc_steps(corner):
     return steps_from(delay)
 
 
+def dtc_edges(corner):
+    """Delays from the DTC's input rise to last at codes 0 and 1023 and to out at 1023, and from
+    fb to early at the phase detector (s), from the decks the DTC bench runs."""
+    rest = dtc.rest_listing(corner)
+    table, fb_to_early = spice.run_many(
+        [(dtc.scale, (corner, rest, "edges_")), (early_trim.fb_to_early, (corner,))], workers=2
+    )
+    return dtc.edge_delays(table, fb_to_early)
+
+
 def steps_from(delay):
     zero, fine_top, coarse_top = delay
     lsb = (fine_top - zero) / dtc.FINE_TOP
@@ -285,9 +300,16 @@ def steps_from(delay):
 def mmd_delay_deck(f_i_hz, stop, step):
     """The MMD at MMD_MODULUS from a reset released at MMD_RELEASE, driven and loaded as in
     its own bench, with the clock path's copy into a clock dummy."""
+    return mmd_sequence_deck(f_i_hz, [MMD_MODULUS], [], stop, step)
+
+
+def mmd_sequence_deck(f_i_hz, applied, changes, stop, step):
+    """The MMD delay deck with the moduli applied changed at the times given; it ends at the div
+    rise that closes the last period."""
     period = 1 / f_i_hz
     edge = mmd_check.EDGE
     nets = ["clock_mid", "clk", "copy_mid", "clk_copy", "rst_n", "div", *[f"m{bit}" for bit in range(4)]]
+    closing = len(applied) + 1
     return "\n".join([
         "Vbench VDD 0 pwl(0 0 200p {vdd})",
         "Vmmd mmd_supply 0 pwl(0 0 200p {vdd})",
@@ -299,14 +321,14 @@ def mmd_delay_deck(f_i_hz, stop, step):
         "Xdummy clk_copy VDD 0 clock_dummy",
         f"Vreset reset_source 0 pwl(0 {{vdd}} {MMD_RELEASE:.6e} {{vdd}} {MMD_RELEASE + edge:.6e} 0)",
         "Xreset reset_source rst_n VDD 0 mmd_inverter",
-        mmd_check.bit_sources([MMD_MODULUS], [], stop),
+        mmd_check.bit_sources(list(applied), list(changes), stop),
         "Xmmd clk m0 m1 m2 m3 rst_n div mmd_supply 0 mmd",
         "Xload div div_load VDD 0 mmd_inverter pfins=4 nfins=4",
         "Cload div_load 0 {cwire}",
         *[f"Cwire_{net} {net} 0 {{cwire}}" for net in nets],
         f".options {MMD_OPTIONS} autostop",
-        # the run ends at the second div rise after release, which closes the measured period
-        f".meas tran second_rise when v(div)={{vdd/2}} rise=2 td={MMD_RELEASE:.4e}",
+        # the run ends at the div rise that closes the last measured period
+        f".meas tran closing_rise when v(div)={{vdd/2}} rise={closing} td={MMD_RELEASE:.4e}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control",
         "run",
@@ -317,12 +339,12 @@ def mmd_delay_deck(f_i_hz, stop, step):
     ])
 
 
-def mmd_waves(corner, name, f_i_hz, stop):
+def mmd_waves(corner, name, f_i_hz, stop, applied=(MMD_MODULUS,), changes=()):
     """Time, clock and div of the MMD delay deck. A step that stalls at the kit's fast edges is
     retried at 1 ps."""
     for step in (MMD_STEP, 1e-12):
         try:
-            spice.simulate(corner, name, mmd_delay_deck(f_i_hz, stop, step))
+            spice.simulate(corner, name, mmd_sequence_deck(f_i_hz, applied, changes, stop, step))
             break
         except SimulationError:
             log = (corner.folder / name / "run.log").read_text().lower()
@@ -354,6 +376,46 @@ def mmd_delay(corner, f_i_hz):
     if not cycles or any(c["clocks"] != MMD_MODULUS for c in cycles):
         raise SimulationError(f"mmd at modulus {MMD_MODULUS} gave {[c['clocks'] for c in cycles]} clocks")
     return float(np.median([c["delay"] for c in cycles]))
+
+
+def high_times(div_rises, div_falls):
+    """div's high time in each whole period, from a rise to the one fall before the next rise (s)."""
+    rises = np.asarray(div_rises, dtype=float)
+    falls = np.asarray(div_falls, dtype=float)
+    if rises.size < 2:
+        raise measure.MeasurementError("fewer than two div rising edges")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))) or np.any(np.diff(rises) <= 0):
+        raise measure.MeasurementError("div edge times are garbled")
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise measure.MeasurementError("a div period without exactly one falling edge")
+        highs.append(inside[0] - start)
+    return np.array(highs)
+
+
+def mmd_high_time(corner, f_i_hz=MMD_HIGH_CLOCK, moduli=mmd_check.MODULI):
+    """Shortest div high time (s) over one period at each modulus, from a reset released at
+    MMD_RELEASE. Each change comes half a period after the rise that the clock count puts
+    there, and a period whose count differs from its modulus fails."""
+    moduli = list(moduli)
+    period = 1 / f_i_hz
+    edge = mmd_check.EDGE
+    first_clock = 300e-12 + edge / 2 + period * math.ceil((MMD_RELEASE + edge - 300e-12) / period)
+    rises = first_clock + period * np.concatenate(([0], np.cumsum(moduli)))
+    changes = [rises[j] + moduli[j] * period / 2 for j in range(len(moduli) - 1)]
+    name = f"mmd_high_{round(f_i_hz / 1e6)}mhz"
+    time, clock, div = mmd_waves(corner, name, f_i_hz, rises[-1] + 2 * period, moduli, changes)
+    level = corner.vdd / 2
+    div_rises = measure.edges(time, div, level)
+    div_rises = div_rises[div_rises > MMD_RELEASE][: len(moduli) + 1]
+    div_falls = measure.edges(time, div, level, rising=False)
+    cycles = mmd_check.div_cycles(measure.edges(time, clock, level), div_rises, div_falls)
+    wrong = mmd_check.sequence_errors(moduli, cycles)
+    if wrong:
+        raise SimulationError(f"mmd periods {wrong} of {moduli} miscounted")
+    return float(high_times(div_rises, div_falls).min())
 
 
 def pump_sweep_deck(code, start, stop, step):

@@ -4,10 +4,13 @@ from collections import OrderedDict
 
 import numpy as np
 
-from benches import measure, spice
+from benches import early_trim, measure, spice
 
 PERIOD = 4e-9
 HIGH = 1.8e-9
+# At ss with doubled wire loads last comes about 2 ns after the input at code 1023, so the decks
+# that measure last hold the input high longer than the hazard runs do.
+LAST_HIGH = 2.6e-9
 EDGE = 20e-12
 START = 30e-12
 SETTLE = 20e-12
@@ -98,8 +101,8 @@ def extra_edges(input_rises, output_rises):
 
 def rest_state(code, vdd, name="xdtc"):
     """Voltages of the DTC's nets with in low."""
-    high = {"r0", "o0", "l1", "reset"}
-    low = {"l0", "mx", "f", "release"}
+    high = {"r0", "o0", "reset", "both", "e2", "e4", "xlast_delay1.d", "xlast_delay3.d", "xlast_both.stack"}
+    low = {"l0", "mx", "f", "release", "e1", "e3", "xlast_delay2.d", "xlast_delay4.d"}
     high |= {f"t{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, COARSE_TAPS)}
     low |= {f"u{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, COARSE_TAPS)}
     low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}
@@ -160,14 +163,14 @@ def analysis_lines(stop, rest, code, autostop=False):
     return nodeset_lines(rest, held_nodes(code, 0.0)) + [options, f".tran {FAST_STEP} {stop:.4g} 0 {FAST_STEP}"]
 
 
-def common_lines(code, vdd):
+def common_lines(code, vdd, high=HIGH):
     """Divider output stage, DTC, phase detector load and rest state."""
     pins = " ".join(f"c{k}" for k in range(10))
     lines = [
         "Vdd VDD 0 {vdd}",
         "Vdtc vdtc 0 {vdd}",
         "Vss VSS 0 0",
-        f"Vsource source 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {HIGH} {PERIOD})",
+        f"Vsource source 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {high} {PERIOD})",
         "* divider output stage",
         "Xdriver0 source div VDD VSS dtc_inverter fins=2",
         "Xdriver1 div in VDD VSS dtc_inverter fins=4",
@@ -183,7 +186,7 @@ def common_lines(code, vdd):
 
 
 def static_deck(code, stop, vdd, power=False, rest=None, last=False):
-    lines = common_lines(code, vdd)
+    lines = common_lines(code, vdd, LAST_HIGH if last and not power else HIGH)
     lines += [f"Vc{k} c{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(code_bits(code))]
     lines += analysis_lines(stop, rest, code, autostop=True)
     lines += [
@@ -205,10 +208,15 @@ def static_stop(code):
     return START + 0.45e-9 + (code >> FINE_BITS) * 0.1e-9 + (code & FINE_TOP) * 3.5e-12
 
 
-def run_static(corner, code, stop, power=False, rest=None, last=False):
+def run_static(corner, code, stop, power=False, rest=None, last=False, prefix=""):
     """Delay of one static code; rest, a listing from rest_listing, gives the fast deck."""
     body, measures = static_deck(code, stop, corner.vdd, power, rest, last)
-    return code, spice.simulate(corner, f"code{code}", body, measures)
+    return code, spice.simulate(corner, f"{prefix}code{code}", body, measures)
+
+
+def last_stop():
+    # last trails the largest code's output by the phase detector's early flag, at most 0.4 ns
+    return static_stop(FULL_CODE) + 0.4e-9
 
 
 def characterise(corner, rest=None):
@@ -244,19 +252,25 @@ def characterise(corner, rest=None):
     return table
 
 
-def scale(corner, rest):
-    """Range, fine step and coarse step from the codes 0, 63 and 1023, and the delay to last.
+def scale(corner, rest, prefix=""):
+    """Range, fine step and coarse step from the codes 0, 63 and 1023, and the delay to last at
+    codes 0 and 1023.
 
     The coarse step is taken between 63 and 1023, both with every fine load on,
     which spans the same fifteen taps as 0 to 960."""
     codes = (0, FINE_TOP, FULL_CODE)
-    jobs = [(run_static, (corner, code, static_stop(code), False, rest, code == FULL_CODE)) for code in codes]
+    ends = (0, FULL_CODE)
+    jobs = [
+        (run_static, (corner, code, last_stop() if code in ends else static_stop(code), False, rest, code in ends, prefix))
+        for code in codes
+    ]
     results = dict(spice.run_many(jobs))
     delays = {code: results[code]["delay"] * 1e12 for code in codes}
     table = OrderedDict()
     table["delays_ps"] = delays
     table["input_s"] = results[0]["input"]
     table["last_ps"] = results[FULL_CODE]["last"] * 1e12
+    table["last_code0_ps"] = results[0]["last"] * 1e12
     table["lsb_ps"] = mean_step([delays[0], delays[FINE_TOP]]) / FINE_TOP
     table["coarse_step_ps"] = mean_step([delays[FINE_TOP], delays[FULL_CODE]]) / (COARSE_TAPS - 1)
     table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
@@ -268,6 +282,33 @@ def estimated_delay(table, code):
     """Delay of a code (s) from the code-0 delay and the mean steps."""
     tap, fine = code >> FINE_BITS, code & FINE_TOP
     return (table["delays_ps"][0] + tap * table["coarse_step_ps"] + fine * table["lsb_ps"]) * 1e-12
+
+
+def estimated_last(table, code):
+    """Delay of last at a code (s): tap 15's path or the code's output, whichever is later, as the
+    model's plant takes it."""
+    trail = table["last_ps"] - table["delays_ps"][FULL_CODE]
+    return max(table["last_code0_ps"] * 1e-12, estimated_delay(table, code) + trail * 1e-12)
+
+
+def last_margin(last_code0, out_code0, last_full, out_full, fb_to_early):
+    """Smallest lead of last over the output plus the early flag's delay at codes 0 and 1023, all in one unit."""
+    values = np.array([last_code0, out_code0, last_full, out_full, fb_to_early], dtype=float)
+    if values.size != 5 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("an edge time is missing or not finite")
+    if not (0 < out_code0 < out_full and fb_to_early > 0):
+        raise measure.MeasurementError("the outputs must rise with the code, after the input, and early after fb")
+    return float(min(last_code0 - out_code0, last_full - out_full) - fb_to_early)
+
+
+def edge_delays(table, fb_to_early):
+    """Last at codes 0 and 1023, out at 1023 and fb to early (s), for the model's plant."""
+    return (
+        table["last_code0_ps"] * 1e-12,
+        table["last_ps"] * 1e-12,
+        table["delays_ps"][FULL_CODE] * 1e-12,
+        fb_to_early,
+    )
 
 
 def stray_edges(input_rises, input_falls, output_rises, output_falls):
@@ -367,7 +408,7 @@ def hazard(corner, table, rest=None):
     """Code changes from q = 0.2 to q = 0.8 of a 417 ps gain in the first input pulse.
 
     The plan's timing changes the code 100 ps after out rises, the fixed timing
-    100 ps after last rises. Returns the extra out edges of each. Each run ends
+    100 ps after last rises at the early code, which trails tap 15 or that code's output. Returns the extra out edges of each. Each run ends
     once a glitch from its change would have shown: the plan's run after the
     edge has reached the late code's tap, the fixed run once the output has
     returned after the input's fall, so that a glitch on the return counts too."""
@@ -378,7 +419,7 @@ def hazard(corner, table, rest=None):
     t_in = table["input_s"]
     shortest = table["delays_ps"][0] * 1e-12
     plan_change = t_in + estimated_delay(table, early) + 100e-12
-    fixed_change = t_in + table["last_ps"] * 1e-12 + 100e-12
+    fixed_change = t_in + estimated_last(table, early) + 100e-12
     cases = {
         "plan": (plan_change, t_in + estimated_delay(table, late) + 2 * shortest),
         "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + HIGH + RETURN_WINDOW)),
@@ -410,7 +451,7 @@ def hazard(corner, table, rest=None):
     return result
 
 
-def summary(table, found):
+def summary(table, found, fb_to_early, div_high):
     figures = OrderedDict()
     figures["range_ps"] = table["range_ps"]
     figures["lsb_ps"] = table["lsb_ps"]
@@ -420,7 +461,15 @@ def summary(table, found):
     figures["extra_edges_plan_timing"] = found["plan"]
     figures["code_window_ps"] = found["fixed_window_ps"]
     figures["last_ps"] = table["last_ps"]
+    figures["last_code0_ps"] = table["last_code0_ps"]
     figures["return_ps"] = found["return_ps"]
+    figures["fb_to_early_ps"] = fb_to_early * 1e12
+    delays = table["delays_ps"]
+    figures["last_margin_ps"] = last_margin(
+        table["last_code0_ps"], delays[0], table["last_ps"], delays[FULL_CODE], fb_to_early * 1e12
+    )
+    figures["div_high_ps"] = div_high * 1e12
+    figures["div_high_margin_ps"] = div_high * 1e12 - table["last_ps"]
     return figures
 
 
@@ -436,10 +485,19 @@ def linearity_summary(table):
     return figures
 
 
-def figures(corner):
+def measured(corner):
     rest = rest_listing(corner)
     table = scale(corner, rest)
-    return summary(table, hazard(corner, table, rest))
+    return table, hazard(corner, table, rest)
+
+
+def figures(corner):
+    # blocks imports this module, so it is imported here
+    from benches import blocks
+
+    jobs = [(measured, (corner,)), (early_trim.fb_to_early, (corner,)), (blocks.mmd_high_time, (corner, blocks.MMD_HIGH_CLOCK, blocks.SHORTEST_HIGH_MODULI))]
+    (table, found), fb_to_early, div_high = spice.run_many(jobs, workers=len(jobs))
+    return summary(table, found, fb_to_early, div_high)
 
 
 def main():

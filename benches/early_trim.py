@@ -29,6 +29,8 @@ MEASURE_READ = SLOT
 STEP = 2e-12
 OPTIONS = f"klu method=trap trtol=7 chgtol=1e-14 {pump.OPERATING_POINT}"
 MISMATCH_SIGMA = 10e-3
+# fb to early is read at this lag and lead, as the datasheet gives it
+SETTLE_LAG = 30e-12
 SEEDS = range(1, 9)
 
 
@@ -55,14 +57,19 @@ def bit_source(levels, vdd):
     return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
 
 
-def comparison_deck(corner, codes, lags, sigvt=0.0):
-    """One slot a code: the trim bits, a lone fb pulse that clears early, and a comparison at the lag given."""
+def comparison_deck(corner, codes, lags, sigvt=0.0, clear=True):
+    """One slot a code: the trim bits, a lone fb pulse that clears early unless clear is off, and
+    a comparison at the lag given."""
     if len(codes) != len(lags) or not codes:
         raise ValueError("need one lag a code")
     starts = SLOT * np.arange(len(codes))
     ref = starts + MEASURE_REF
-    fb = np.stack([starts + CLEAR_FB, starts + MEASURE_REF + np.asarray(lags)], axis=1).ravel()
-    fb_widths = [CLEAR_HIGH, HIGH] * len(codes)
+    if clear:
+        fb = np.stack([starts + CLEAR_FB, starts + MEASURE_REF + np.asarray(lags)], axis=1).ravel()
+        fb_widths = [CLEAR_HIGH, HIGH] * len(codes)
+    else:
+        fb = starts + MEASURE_REF + np.asarray(lags)
+        fb_widths = [HIGH] * len(codes)
     levels = np.array([code_levels(c) for c in codes])
     mismatch = f" sigvt={sigvt:.6g}" if sigvt else ""
     trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
@@ -193,6 +200,34 @@ def seeded_thresholds(corner, seeds=SEEDS, code=PRESET):
     if not seeds:
         raise ValueError("no seeds")
     return spice.run_many([(seeded_threshold, (corner, seed, code)) for seed in seeds])
+
+
+def settle_delay(fb_rise, flag_edges, before=np.inf):
+    """Delay from an fb edge to the flag's first edge after it and before the next fb edge (s)."""
+    edges = np.asarray(flag_edges, dtype=float)
+    if not (np.isfinite(fb_rise) and np.all(np.isfinite(edges))):
+        raise measure.MeasurementError("an edge time is not finite")
+    after = edges[(edges > fb_rise) & (edges < before)]
+    if after.size == 0:
+        raise measure.MeasurementError(f"the flag did not switch after the fb edge at {fb_rise:.4g} s")
+    return float(after[0] - fb_rise)
+
+
+def fb_to_early(corner, code=PRESET, lag=SETTLE_LAG):
+    """Worst delay from fb to early at the PFD's ports (s), over a lag of fb, which raises early,
+    and a lead, which drops it. A first lead sets early low whatever the operating point left."""
+    name = "fb_to_early"
+    lags = [-lag, lag, -lag]
+    spice.simulate(corner, name, comparison_deck(corner, [code] * len(lags), lags, clear=False))
+    wave = spice.read_raw(corner.folder / name / "wave.raw")
+    t = wave["time"]
+    half = corner.vdd / 2
+    fb = measure.edges(t, wave["v(fb)"], half)
+    if fb.size != len(lags):
+        raise measure.MeasurementError(f"{fb.size} fb edges for {len(lags)} comparisons")
+    rises = measure.edges(t, wave["v(early)"], half)
+    falls = measure.edges(t, wave["v(early)"], half, rising=False)
+    return max(settle_delay(fb[1], rises, fb[2]), settle_delay(fb[2], falls))
 
 
 def trim_figures(values, preset=PRESET):

@@ -64,17 +64,28 @@ Creset13 reset VSS {cwire}
 Creset14 reset VSS {cwire}
 Creset15 reset VSS {cwire}
 
-* last tap to the code logic
+* last, the later of tap 15 and out, then the phase detector's early flag
+* A code register clocked by tap 15 alone would switch the fine loads under a large code's edge,
+* and before the early flag of that edge had settled.
 * Tap 15 drives a 1-fin pull-up alone, as every other tap drives the next stage's, and the
 * reset line returns l0 with the stages. A 1-fin inverter here made the last step 1.6 ps long.
 Nlast_rise l0 t15 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 2 fins: wins over the pull-up, which tap 15 holds on until it has returned
 Nlast_reset l0 reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Xlast1 l0 l1 VDD VSS dtc_inverter sigvt={sigvt} fins=2
+* 1 fin: out, the phase detector's fb net, sees one 1-fin gate pair, about a tenth of its load
+Xlast_both l0 out both VDD VSS dtc_nand sigvt={sigvt}
+Xlast_delay1 both e1 VDD VSS dtc_delay sigvt={sigvt}
+Xlast_delay2 e1 e2 VDD VSS dtc_delay sigvt={sigvt}
+Xlast_delay3 e2 e3 VDD VSS dtc_delay sigvt={sigvt}
+Xlast_delay4 e3 e4 VDD VSS dtc_delay sigvt={sigvt}
 * 4 fins: the clock of the code register
-Xlast2 l1 last VDD VSS dtc_inverter sigvt={sigvt} fins=4
+Xlast_driver e4 last VDD VSS dtc_inverter sigvt={sigvt} fins=4
 Cl0 l0 VSS {cwire}
-Cl1 l1 VSS {cwire}
+Cboth both VSS {cwire}
+Ce1 e1 VSS {cwire}
+Ce2 e2 VSS {cwire}
+Ce3 e3 VSS {cwire}
+Ce4 e4 VSS {cwire}
 
 * tap buffers
 * The mux hangs on buffers, not on the taps: a tap that drove the selected path
@@ -262,6 +273,22 @@ Xload s d VDD VSS dtc_inverter sigvt={sigvt} fins=27
 Xfast s y VDD VSS dtc_inverter sigvt={sigvt} fins=1
 Cs s VSS {cwire}
 Cd d VSS {cwire}
+.ends
+
+.subckt dtc_delay a y VDD VSS sigvt=0
+* 1 fin into 16 fins of dummy gate: four stages trail the phase detector's early flag by about
+* a fifth, and track its flops over corners
+Xdrive a y VDD VSS dtc_inverter sigvt={sigvt} fins=1
+Xload y d VDD VSS dtc_inverter sigvt={sigvt} fins=16
+Cd d VSS {cwire}
+.ends
+
+.subckt dtc_nand a b y VDD VSS sigvt=0
+Npa y a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Npb y b VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nna y b stack VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nnb stack a VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Cstack stack VSS {cwire}
 .ends
 
 .subckt dtc_switch a y on off VDD VSS sigvt=0

@@ -373,3 +373,70 @@ def test_ring_run_fails_on_a_miscount(monkeypatch):
     fake_run(monkeypatch, 4.81e9, blocks.KICK_SETTLE + 5, claimed=1e-9)
     with pytest.raises(SimulationError):
         blocks.ring_run(Folder, 4, 0.35, ["ck"], None, 4)
+
+
+def test_high_times_known_answer():
+    rises = [1e-9, 3.5e-9, 6.4e-9]
+    falls = [2.67e-9, 5.17e-9, 8.0e-9]
+    assert blocks.high_times(rises, falls) == pytest.approx([1.67e-9, 1.67e-9])
+    assert blocks.high_times(rises, [2.0e-9, 5.9e-9]) == pytest.approx([1.0e-9, 2.4e-9])
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([1e-9], [2e-9]),
+    ([1e-9, 3.5e-9], []),
+    ([1e-9, 3.5e-9], [2e-9, 3e-9]),
+    ([3.5e-9, 1e-9], [2e-9]),
+    ([1e-9, np.nan], [2e-9]),
+])
+def test_high_times_fail_on_garbled_edges(rises, falls):
+    with pytest.raises(MeasurementError):
+        blocks.high_times(rises, falls)
+
+
+def mmd_sequence_waves(moduli, high_clocks, frequency=2.4e9, delay=36e-12, fall_delay=42e-12, vdd=0.7):
+    period = 1 / frequency
+    time = np.arange(0, 30e-9, 0.2e-12)
+    clock_rises = 0.3e-9 + 10e-12 + period * np.arange(80)
+    clock = np.where(((time - 0.3e-9) % period < period / 2) & (time >= 0.3e-9), vdd, 0.0)
+    first = clock_rises[clock_rises > blocks.MMD_RELEASE + 20e-12][0]
+    launches = first + period * np.concatenate(([0], np.cumsum(moduli)))
+    div = np.zeros_like(time)
+    for launch, high in zip(launches, list(high_clocks) + [4]):
+        div[(time >= launch + delay) & (time < launch + high * period + fall_delay)] = vdd
+    return time, clock, div
+
+
+@pytest.mark.parametrize("moduli, high_clocks, shortest", [((6, 8), (4, 6), 4), ((8, 6), (6, 4), 4), ((6, 8), (5, 3), 3)])
+def test_mmd_high_time_takes_the_shortest_period(monkeypatch, moduli, high_clocks, shortest):
+    asked = {}
+
+    def waves(corner, name, f_i_hz, stop, applied, changes):
+        asked.update(applied=applied, changes=changes)
+        return mmd_sequence_waves(applied, high_clocks)
+
+    monkeypatch.setattr(blocks, "mmd_waves", waves)
+    found = blocks.mmd_high_time(corner(), 2.4e9, moduli)
+    assert found == pytest.approx(shortest / 2.4e9 + 6e-12, abs=0.5e-12)
+    assert asked["applied"] == list(moduli) and len(asked["changes"]) == 1
+
+
+def test_mmd_high_time_fails_on_a_miscount(monkeypatch):
+    monkeypatch.setattr(blocks, "mmd_waves", lambda *a: mmd_sequence_waves((6, 7), (4, 4)))
+    with pytest.raises(SimulationError):
+        blocks.mmd_high_time(corner(), 2.4e9, (6, 8))
+
+
+def test_mmd_sequence_deck_closes_after_the_last_period():
+    deck = blocks.mmd_sequence_deck(2.4e9, [6, 7], [4e-9], 10e-9, blocks.MMD_STEP)
+    assert f".meas tran closing_rise when v(div)={{vdd/2}} rise=3 td={blocks.MMD_RELEASE:.4e}" in deck
+    bit0 = next(line for line in deck.splitlines() if line.startswith("Vm0 "))
+    assert "4.000000e-09 {1*vdd}" in bit0 and "{0*vdd}" in bit0
+
+
+def test_dtc_edges_from_the_bench_decks(monkeypatch):
+    table = {"last_code0_ps": 930.0, "last_ps": 1120.0, "delays_ps": {0: 120.0, 1023: 1000.0}}
+    monkeypatch.setattr(blocks.dtc, "rest_listing", lambda corner: {})
+    monkeypatch.setattr(blocks.dtc, "scale", lambda corner, rest, prefix: table)
+    monkeypatch.setattr(blocks.early_trim, "fb_to_early", lambda corner: 95e-12)
+    assert blocks.dtc_edges(corner()) == pytest.approx((930e-12, 1120e-12, 1000e-12, 95e-12))

@@ -96,7 +96,9 @@ def table(coarse_inl=0.3, fine_inl=0.2):
         "coarse_inl_ps": coarse_inl,
         "fine_inl_ps": fine_inl,
         "power_uw": 50.0,
-        "last_ps": 900.0,
+        "last_ps": 1120.0,
+        "last_code0_ps": 930.0,
+        "delays_ps": {0: 120.0, 63: 183.0, 1023: 1000.0},
     }
 
 
@@ -104,7 +106,7 @@ FOUND = {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0, "return_ps": 250.0}
 
 
 def test_summary_names_and_order():
-    figures = dtc.summary(table(), FOUND)
+    figures = dtc.summary(table(), FOUND, 100e-12, 1.6e-9)
     assert list(figures) == [
         "range_ps",
         "lsb_ps",
@@ -114,10 +116,18 @@ def test_summary_names_and_order():
         "extra_edges_plan_timing",
         "code_window_ps",
         "last_ps",
+        "last_code0_ps",
         "return_ps",
+        "fb_to_early_ps",
+        "last_margin_ps",
+        "div_high_ps",
+        "div_high_margin_ps",
     ]
     assert figures["extra_edges"] == 0 and figures["extra_edges_plan_timing"] == 1
     assert figures["code_window_ps"] == 300.0 and figures["return_ps"] == 250.0
+    assert figures["fb_to_early_ps"] == pytest.approx(100.0)
+    assert figures["last_margin_ps"] == pytest.approx(20.0)
+    assert figures["div_high_margin_ps"] == pytest.approx(480.0)
 
 
 @pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
@@ -131,11 +141,52 @@ def test_summary_fails_on_a_missing_value():
     broken = table()
     del broken["range_ps"]
     with pytest.raises(KeyError):
-        dtc.summary(broken, FOUND)
+        dtc.summary(broken, FOUND, 100e-12, 1.6e-9)
     with pytest.raises(KeyError):
-        dtc.summary(table(), {"fixed": 0, "plan": 1})
+        dtc.summary(table(), {"fixed": 0, "plan": 1}, 100e-12, 1.6e-9)
     with pytest.raises(KeyError):
-        dtc.summary(table(), {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0})
+        dtc.summary(table(), {"fixed": 0, "plan": 1, "fixed_window_ps": 300.0}, 100e-12, 1.6e-9)
+    no_last = table()
+    del no_last["last_code0_ps"]
+    with pytest.raises(KeyError):
+        dtc.summary(no_last, FOUND, 100e-12, 1.6e-9)
+
+
+def test_last_margin_known_answer():
+    # code 0: last 930, out 120; code 1023: last 1120, out 1000; early 100 after fb
+    assert dtc.last_margin(930.0, 120.0, 1120.0, 1000.0, 100.0) == pytest.approx(20.0)
+    # an early flag twice as slow fails the margin
+    assert dtc.last_margin(930.0, 120.0, 1120.0, 1000.0, 200.0) == pytest.approx(-80.0)
+
+
+def test_last_margin_takes_the_worse_code_in_either_order():
+    assert dtc.last_margin(150.0, 120.0, 1120.0, 1000.0, 10.0) == pytest.approx(20.0)
+    assert dtc.last_margin(930.0, 120.0, 1030.0, 1000.0, 10.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("values", [
+    (930.0, 120.0, 1120.0, float("nan"), 100.0),
+    (930.0, 1000.0, 1120.0, 120.0, 100.0),
+    (930.0, 120.0, 1120.0, 1000.0, -100.0),
+    (930.0, 120.0, 1120.0, 1000.0, None),
+])
+def test_last_margin_fails_on_garbled_or_swapped_input(values):
+    with pytest.raises((MeasurementError, TypeError)):
+        dtc.last_margin(*values)
+
+
+def test_estimated_last_takes_the_later_path():
+    scale = table()
+    scale.update(coarse_step_ps=58.0, lsb_ps=2.0)
+    # code 0 and small codes: tap 15's path
+    assert dtc.estimated_last(scale, 0) == pytest.approx(930e-12)
+    assert dtc.estimated_last(scale, 5 << 6) == pytest.approx(930e-12)
+    # code 1023 trails out by 120 ps; code 15 << 6 by the same
+    assert dtc.estimated_last(scale, 15 << 6) == pytest.approx((120.0 + 870.0 + 120.0) * 1e-12)
+
+
+def test_edge_delays_for_the_plant():
+    assert dtc.edge_delays(table(), 90e-12) == pytest.approx((930e-12, 1120e-12, 1000e-12, 90e-12))
 
 
 def test_return_delay_takes_the_first_fall_after_the_input():
@@ -281,6 +332,10 @@ def test_rest_state_names_every_net_of_the_dtc():
     stages = [line.split()[0].lower() for line in text.splitlines() if line.startswith("Xstage")]
     expected = {f"xdtc.{n}" for n in local_nets(text, "dtc")}
     expected |= {f"xdtc.{stage}.{n}" for stage in stages for n in local_nets(text, "dtc_stage")}
+    for kind in ("dtc_delay", "dtc_nand"):
+        instances = [line.split()[0].lower() for line in text.splitlines() if line.startswith("X") and f" {kind} " in line]
+        assert instances
+        expected |= {f"xdtc.{name}.{n}" for name in instances for n in local_nets(text, kind)}
     assert len(stages) == dtc.COARSE_TAPS - 1
     assert {"xdtc.reset", "xdtc.release", "xdtc.xstage15.s"} <= expected
     assert set(dtc.rest_state(0, 0.7)) == expected

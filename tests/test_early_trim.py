@@ -207,3 +207,67 @@ def test_mismatch_figures_take_the_extremes_in_either_order():
         assert figures["preset_high_ps"] == pytest.approx(4.0)
     with pytest.raises(MeasurementError):
         early_trim.mismatch_figures([1e-12])
+
+
+def test_settle_delay_takes_the_first_flag_edge_after_fb():
+    assert early_trim.settle_delay(1.0e-9, [0.5e-9, 1.1e-9, 1.3e-9]) == pytest.approx(100e-12)
+    # an edge after the next fb edge belongs to the next comparison
+    with pytest.raises(MeasurementError):
+        early_trim.settle_delay(1.0e-9, [0.5e-9, 2.1e-9], before=2.0e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [0.9e-9], [np.nan, 1.1e-9]])
+def test_settle_delay_fails_without_a_clean_edge(edges):
+    with pytest.raises(MeasurementError):
+        early_trim.settle_delay(1.0e-9, edges)
+
+
+def settle_wave(rise_delay, fall_delay, lag=early_trim.SETTLE_LAG):
+    """ref, fb and early of the lead, lag, lead deck, early rising and falling the delays after fb."""
+    slots = 3
+    time = np.linspace(0, slots * early_trim.SLOT, slots * 4000 + 1)
+    ref = early_trim.SLOT * np.arange(slots) + early_trim.MEASURE_REF
+    fb = ref + np.array([-lag, lag, -lag])
+    return {
+        "time": time,
+        "v(ref)": step_wave(time, ref, ref + early_trim.HIGH),
+        "v(fb)": step_wave(time, fb, fb + early_trim.HIGH),
+        "v(early)": step_wave(time, [fb[1] + rise_delay], [fb[2] + fall_delay]),
+    }
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 80e-12), (80e-12, 100e-12)])
+def test_fb_to_early_takes_the_slower_flag_edge_in_either_order(monkeypatch, tmp_path, rise, fall):
+    decks = []
+    monkeypatch.setattr(early_trim.spice, "simulate", lambda corner, name, body: decks.append(body))
+    monkeypatch.setattr(early_trim.spice, "read_raw", lambda path: settle_wave(rise, fall))
+    assert early_trim.fb_to_early(corner(tmp_path)) == pytest.approx(100e-12, abs=0.1e-12)
+    # no clearing pulse: three fb pulses for three comparisons
+    assert decks[0].count("Vfb_source") == 1
+
+
+def test_fb_to_early_fails_when_early_does_not_return(monkeypatch, tmp_path):
+    wave = settle_wave(100e-12, 80e-12)
+    wave["v(early)"] = step_wave(wave["time"], [1.63e-9], [])
+    monkeypatch.setattr(early_trim.spice, "simulate", lambda *a: None)
+    monkeypatch.setattr(early_trim.spice, "read_raw", lambda path: wave)
+    with pytest.raises(MeasurementError):
+        early_trim.fb_to_early(corner(tmp_path))
+
+
+def test_fb_to_early_fails_on_a_missing_fb_edge(monkeypatch, tmp_path):
+    wave = settle_wave(100e-12, 80e-12)
+    wave["v(fb)"] = step_wave(wave["time"], [0.47e-9, 1.53e-9], [0.62e-9, 1.68e-9])
+    monkeypatch.setattr(early_trim.spice, "simulate", lambda *a: None)
+    monkeypatch.setattr(early_trim.spice, "read_raw", lambda path: wave)
+    with pytest.raises(MeasurementError):
+        early_trim.fb_to_early(corner(tmp_path))
+
+
+def test_deck_without_clearing_has_one_fb_pulse_a_slot():
+    deck = early_trim.comparison_deck(corner(), [16, 16], [-30e-12, 30e-12], clear=False)
+    fb = next(line for line in deck.splitlines() if line.startswith("Vfb_source"))
+    points = fb[fb.index("(") + 1:fb.rindex(")")].split()
+    # a start point and four points a pulse
+    assert len(points) == 2 * (1 + 4 * 2)
+    assert float(points[2]) == pytest.approx(early_trim.MEASURE_REF - 30e-12)

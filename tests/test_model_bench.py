@@ -286,7 +286,7 @@ def test_mmd_delay_deck_holds_the_modulus_and_quits():
         assert f"{{{complement}*vdd}}" in levels[f"Vm{bit}"]
     assert all(f"Cwire_{net} {net} 0 {{cwire}}" in deck for net in ("clk", "div", "rst_n"))
     # the run stops on the second div rise after release, which closes the measured period
-    assert f".meas tran second_rise when v(div)={{vdd/2}} rise=2 td={blocks.MMD_RELEASE:.4e}" in deck
+    assert f".meas tran closing_rise when v(div)={{vdd/2}} rise=2 td={blocks.MMD_RELEASE:.4e}" in deck
     assert "autostop" in deck.split(".options", 1)[1].splitlines()[0]
 
 
