@@ -33,10 +33,6 @@ MMD_STEP = 6e-12
 # ngspice's own reltol of 1e-3 reads the delay within 0.2 ps of reltol=1e-4 at half the CPU
 MMD_OPTIONS = "method=trap"
 # the fastest clock, 4.8 GHz at the VCO
-MMD_HIGH_CLOCK = 2.4e9
-# div is high for four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10 (the MMD check
-# at tt, 2.4 GHz), so a short deck runs one period at 6 alone
-SHORTEST_HIGH_MODULI = (6,)
 PUMP_SWEEP = "currents.txt"
 # linear between points 2.5 mV apart, the pump's current is within 1e-6 of its own value
 PUMP_SWEEP_STEP = 2.5e-3
@@ -279,8 +275,9 @@ def dtc_steps(corner):
 
 
 def dtc_edges(corner):
-    """Delays from the DTC's input rise to last at codes 0 and 1023 and to out at 1023, and from
-    fb to early at the phase detector (s), from the decks the DTC bench runs."""
+    """Delays from the DTC's input rise to last at codes 0 and 1023 and to out at codes 0, 63
+    and 1023, and from fb to early at the phase detector (s), from the decks the DTC bench runs,
+    as dtc.edge_delays gives them."""
     rest = dtc.rest_listing(corner)
     table, fb_to_early = spice.run_many(
         [(dtc.scale, (corner, rest, "edges_")), (early_trim.fb_to_early, (corner,))], workers=2
@@ -395,7 +392,7 @@ def high_times(div_rises, div_falls):
     return np.array(highs)
 
 
-def mmd_high_time(corner, f_i_hz=MMD_HIGH_CLOCK, moduli=mmd_check.MODULI):
+def mmd_high_time(corner, f_i_hz, moduli=mmd_check.MODULI):
     """Shortest div high time (s) over one period at each modulus, from a reset released at
     MMD_RELEASE. Each change comes half a period after the rise that the clock count puts
     there, and a period whose count differs from its modulus fails."""

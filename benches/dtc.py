@@ -11,6 +11,11 @@ HIGH = 1.8e-9
 # At ss with doubled wire loads last comes about 2 ns after the input at code 1023, so the decks
 # that measure last hold the input high longer than the hazard runs do.
 LAST_HIGH = 2.6e-9
+# div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10, and modulus 7 runs
+# at up to 2 GHz (channels below 8, and 8 + F dithered down), so it gives the plan's shortest
+# high time, 2 ns, against 2.29 ns at 6 and 2.5 ns at 8 to 10
+SHORTEST_HIGH_MODULUS = 7
+SHORTEST_HIGH_CLOCK = 2.0e9
 EDGE = 20e-12
 START = 30e-12
 SETTLE = 20e-12
@@ -302,13 +307,31 @@ def last_margin(last_code0, out_code0, last_full, out_full, fb_to_early):
 
 
 def edge_delays(table, fb_to_early):
-    """Last at codes 0 and 1023, out at 1023 and fb to early (s), for the model's plant."""
-    return (
-        table["last_code0_ps"] * 1e-12,
-        table["last_ps"] * 1e-12,
-        table["delays_ps"][FULL_CODE] * 1e-12,
-        fb_to_early,
-    )
+    """Last at codes 0 and 1023, out at 1023, fb to early, and the delays of codes 0, 63 and 1023
+    (s), for the model's plant."""
+    return {
+        "last_code0": table["last_code0_ps"] * 1e-12,
+        "last_top": table["last_ps"] * 1e-12,
+        "output_top": table["delays_ps"][FULL_CODE] * 1e-12,
+        "fb_to_early": fb_to_early,
+        "delays": {code: delay * 1e-12 for code, delay in table["delays_ps"].items()},
+    }
+
+
+def largest_code(table, period):
+    """The code whose delay over code 0 is nearest 1.25 I periods, the most that the logic sends
+    on a channel of that period."""
+    reach = 1.25 * period * 1e12
+    tap = min(int(reach // table["coarse_step_ps"]), COARSE_TAPS - 1)
+    fine = min(max(round((reach - tap * table["coarse_step_ps"]) / table["lsb_ps"]), 0), FINE_TOP)
+    return (tap << FINE_BITS) | fine
+
+
+def div_high_margin(table, div_high, period):
+    """div's high time less last at the largest code sent on a channel of that I period (s)."""
+    if not (np.isfinite(div_high) and div_high > 0 and period > 0):
+        raise measure.MeasurementError(f"div high time {div_high} at period {period} is not a positive time")
+    return div_high - estimated_last(table, largest_code(table, period))
 
 
 def stray_edges(input_rises, input_falls, output_rises, output_falls):
@@ -468,8 +491,9 @@ def summary(table, found, fb_to_early, div_high):
     figures["last_margin_ps"] = last_margin(
         table["last_code0_ps"], delays[0], table["last_ps"], delays[FULL_CODE], fb_to_early * 1e12
     )
-    figures["div_high_ps"] = div_high * 1e12
-    figures["div_high_margin_ps"] = div_high * 1e12 - table["last_ps"]
+    if div_high is not None:
+        figures["div_high_ps"] = div_high * 1e12
+        figures["div_high_margin_ps"] = div_high_margin(table, div_high, 1 / SHORTEST_HIGH_CLOCK) * 1e12
     return figures
 
 
@@ -495,9 +519,12 @@ def figures(corner):
     # blocks imports this module, so it is imported here
     from benches import blocks
 
-    jobs = [(measured, (corner,)), (early_trim.fb_to_early, (corner,)), (blocks.mmd_high_time, (corner, blocks.MMD_HIGH_CLOCK, blocks.SHORTEST_HIGH_MODULI))]
-    (table, found), fb_to_early, div_high = spice.run_many(jobs, workers=len(jobs))
-    return summary(table, found, fb_to_early, div_high)
+    jobs = [(measured, (corner,)), (early_trim.fb_to_early, (corner,))]
+    # div's high time is judged at the corner's own wire loads only, so the doubled-wire run skips it
+    if spice.nominal_wires(corner):
+        jobs.append((blocks.mmd_high_time, (corner, SHORTEST_HIGH_CLOCK, (SHORTEST_HIGH_MODULUS,))))
+    (table, found), fb_to_early, *div_high = spice.run_many(jobs, workers=len(jobs))
+    return summary(table, found, fb_to_early, div_high[0] if div_high else None)
 
 
 def main():

@@ -107,10 +107,11 @@ def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values
 
 
 def dtc_delays(corner, taps=INL_TAPS):
-    """Delay of the DTC's step codes and coarse-tap codes (s), each from a deck that starts
-    from the DTC's rest listing and steps at 3 ps, within 0.05 ps of a run at 1 ps."""
+    """Delay of the DTC's coarse-tap codes (s), each from a deck that starts from the DTC's rest
+    listing and steps at 3 ps, within 0.05 ps of a run at 1 ps. Codes 0, 63 and 1023 come from
+    the decks of blocks.dtc_edges."""
     rest = dtc.rest_listing(corner)
-    codes = [*blocks.DTC_CODES, *(tap << dtc.FINE_BITS for tap in taps)]
+    codes = [tap << dtc.FINE_BITS for tap in taps]
     results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in codes]))
     return {code: results[code]["delay"] for code in codes}
 
@@ -254,6 +255,7 @@ def measure_rows(corner, rows):
     ]
     admittance, delays, points, mmd_delay, offsets, force_waves, edges = spice.run_many(jobs, workers=len(jobs))
     filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance)
+    delays = {**delays, **edges["delays"]}
     force_resistance, force_taps, force_misfit = blocks.fit_force_path(*force_waves, filter_values)
     force_constant = blocks.settling_time_constant(filter_values, force_resistance)
     dtc_values = blocks.steps_from([delays[code] for code in blocks.DTC_CODES])

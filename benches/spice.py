@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -151,6 +152,15 @@ def local_corner(name="tt", folder=None, cwire=None):
         netlist=netlist,
         folder=folder,
     )
+
+
+def nominal_wires(corner):
+    """True when the corner carries the locked limits' own wire load."""
+    limits = tomllib.loads(LIMITS.read_text())
+    found = next((c for c in limits["corner"] if c["name"] == corner.name), None)
+    if found is None:
+        raise SimulationError(f"corner {corner.name} is not in the limits")
+    return math.isclose(corner.cwire, found["params"]["cwire"], rel_tol=1e-6)
 
 
 def corner():

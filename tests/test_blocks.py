@@ -476,4 +476,8 @@ def test_dtc_edges_from_the_bench_decks(monkeypatch):
     monkeypatch.setattr(blocks.dtc, "rest_listing", lambda corner: {})
     monkeypatch.setattr(blocks.dtc, "scale", lambda corner, rest, prefix: table)
     monkeypatch.setattr(blocks.early_trim, "fb_to_early", lambda corner: 95e-12)
-    assert blocks.dtc_edges(corner()) == pytest.approx((930e-12, 1120e-12, 1000e-12, 95e-12))
+    found = blocks.dtc_edges(corner())
+    assert (found["last_code0"], found["last_top"], found["output_top"], found["fb_to_early"]) == pytest.approx(
+        (930e-12, 1120e-12, 1000e-12, 95e-12)
+    )
+    assert found["delays"][0] == pytest.approx(120e-12)

@@ -127,7 +127,9 @@ def test_summary_names_and_order():
     assert figures["code_window_ps"] == 300.0 and figures["return_ps"] == 250.0
     assert figures["fb_to_early_ps"] == pytest.approx(100.0)
     assert figures["last_margin_ps"] == pytest.approx(20.0)
-    assert figures["div_high_margin_ps"] == pytest.approx(480.0)
+    # at 2 GHz the largest code sent leaves before tap 15's path, so last is at 930 ps
+    assert figures["div_high_margin_ps"] == pytest.approx(670.0)
+    assert "div_high_margin_ps" not in dtc.summary(table(), FOUND, 100e-12, None)
 
 
 @pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
@@ -186,7 +188,28 @@ def test_estimated_last_takes_the_later_path():
 
 
 def test_edge_delays_for_the_plant():
-    assert dtc.edge_delays(table(), 90e-12) == pytest.approx((930e-12, 1120e-12, 1000e-12, 90e-12))
+    found = dtc.edge_delays(table(), 90e-12)
+    assert (found["last_code0"], found["last_top"], found["output_top"], found["fb_to_early"]) == pytest.approx(
+        (930e-12, 1120e-12, 1000e-12, 90e-12)
+    )
+    assert found["delays"][63] == pytest.approx(183e-12)
+
+
+def test_largest_code_reaches_a_quarter_past_one_period():
+    scale = table()
+    # 1.25 x 500 ps = 625 ps over code 0: 13 coarse steps of 48 ps and 1 fine step
+    assert dtc.largest_code(scale, 500e-12) == (13 << 6) | 1
+    assert dtc.largest_code(scale, 1e-9) == 1023
+
+
+def test_div_high_margin_against_the_largest_code_sent():
+    scale = table()
+    # code (13, 1) leaves 120 + 625 ps after the input and last 120 ps later, after tap 15's 930
+    assert dtc.div_high_margin(scale, 2e-9, 500e-12) == pytest.approx(2e-9 - 930e-12)
+    late = {**scale, "last_code0_ps": 700.0}
+    assert dtc.div_high_margin(late, 2e-9, 500e-12) == pytest.approx(2e-9 - (120 + 625 + 120) * 1e-12)
+    with pytest.raises(MeasurementError):
+        dtc.div_high_margin(scale, float("nan"), 500e-12)
 
 
 def test_return_delay_takes_the_first_fall_after_the_input():

@@ -212,7 +212,7 @@ def test_no_band_case_wants_cal_fail(every_case):
     case = every_case["no_band_ss"]
     failed = {"lock_time_us": None, "cal_fail": 1, "cause": 1, "end_us": 9.0}
     assert all(passed for _, passed, _ in cases.checks(case, failed))
-    locked = {"lock_time_us": 20.0, "cal_fail": 0, "cause": 0, "end_us": 22.0}
+    locked = {"lock_time_us": 20.0, "cal_fail": 0, "cause": 0, "end_us": 32.0}
     assert not any(passed for _, passed, _ in cases.checks(case, locked))
 
 
@@ -288,7 +288,10 @@ def test_cold_start_at_typical(tmp_path):
     from benches import logic
 
     result = logic.cold_start(plants.load("tt"), 9.6, seed=3, folder=tmp_path)
-    assert set(result) == {"lock_time_us", "band", "icp_code", "gain", "cal_fail"}
+    assert set(result) == {
+        "lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count", "force_time",
+    }
+    assert 0 < result["low_count"] < result["high_count"] and result["force_time"] == 800
     assert result["cal_fail"] == 0
     assert 0 < result["lock_time_us"] <= 40
     assert result["gain"] == pytest.approx(1 / 2.4e9 / 1.81e-12, rel=0.1)
