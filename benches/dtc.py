@@ -11,11 +11,11 @@ HIGH = 1.8e-9
 # At ss with doubled wire loads last comes about 2 ns after the input at code 1023, so the decks
 # that measure last hold the input high longer than the hazard runs do.
 LAST_HIGH = 2.6e-9
-# div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10, and modulus 7 runs
-# at up to 2 GHz (channels below 8, and 8 + F dithered down), so it gives the plan's shortest
-# high time, 2 ns, against 2.29 ns at 6 and 2.5 ns at 8 to 10
+# div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10. Modulus 7 runs at
+# up to (8 + 1/64) x 250 MHz, on 8 + F dithered down, so it gives the plan's shortest high time,
+# 2.0 ns, against 2.28 ns at 6 and 2.5 ns or more at 8 to 10
 SHORTEST_HIGH_MODULUS = 7
-SHORTEST_HIGH_CLOCK = 2.0e9
+SHORTEST_HIGH_CLOCK = (8 + 1 / 64) * 250e6
 EDGE = 20e-12
 START = 30e-12
 SETTLE = 20e-12

@@ -108,10 +108,10 @@ def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values
 
 def dtc_delays(corner, taps=INL_TAPS):
     """Delay of the DTC's coarse-tap codes (s), each from a deck that starts from the DTC's rest
-    listing and steps at 3 ps, within 0.05 ps of a run at 1 ps. Codes 0, 63 and 1023 come from
-    the decks of blocks.dtc_edges."""
+    listing and steps at 3 ps, within 0.05 ps of a run at 1 ps. Codes 0 and 63 come from the
+    decks of blocks.dtc_edges."""
     rest = dtc.rest_listing(corner)
-    codes = [tap << dtc.FINE_BITS for tap in taps]
+    codes = [(dtc.COARSE_TAPS - 1) << dtc.FINE_BITS, *(tap << dtc.FINE_BITS for tap in taps)]
     results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in codes]))
     return {code: results[code]["delay"] for code in codes}
 
@@ -343,8 +343,11 @@ def measure_rows(corner, rows):
             lock_times.append(lock_time(rows, ratio, result))
             started[ratio] = result
             kf_read(rows, plant, result)
-            rows.add("force_wait_time_constants", result["force_time"] * REFERENCE_CYCLE / force_constant)
         add_lock_times(rows, lock_times)
+        waits = {result["force_time"] for result in started.values()}
+        if len(waits) != 1:
+            raise SimulationError(f"the cold starts waited {sorted(waits)} cycles after a force change")
+        rows.add("force_wait_time_constants", waits.pop() * REFERENCE_CYCLE / force_constant)
         add_loop_rows(rows, channels, started, filter_values, dtc_values, mmd_delay)
 
     jitter_by_source = either(part, "model.noise", "jitter_by_source")
