@@ -480,12 +480,14 @@ def summary(table, found, fb_to_early, div_high):
     figures["lsb_ps"] = table["lsb_ps"]
     figures["coarse_step_ps"] = table["coarse_step_ps"]
     figures["coarse_step_lsb"] = table["coarse_step_lsb"]
-    figures["extra_edges"] = found["fixed"]
-    figures["extra_edges_plan_timing"] = found["plan"]
-    figures["code_window_ps"] = found["fixed_window_ps"]
+    if found is not None:
+        figures["extra_edges"] = found["fixed"]
+        figures["extra_edges_plan_timing"] = found["plan"]
+        figures["code_window_ps"] = found["fixed_window_ps"]
     figures["last_ps"] = table["last_ps"]
     figures["last_code0_ps"] = table["last_code0_ps"]
-    figures["return_ps"] = found["return_ps"]
+    if found is not None:
+        figures["return_ps"] = found["return_ps"]
     figures["fb_to_early_ps"] = fb_to_early * 1e12
     delays = table["delays_ps"]
     figures["last_margin_ps"] = last_margin(
@@ -509,19 +511,21 @@ def linearity_summary(table):
     return figures
 
 
-def measured(corner):
+def measured(corner, hazards=True):
     rest = rest_listing(corner)
     table = scale(corner, rest)
-    return table, hazard(corner, table, rest)
+    return table, hazard(corner, table, rest) if hazards else None
 
 
 def figures(corner):
     # blocks imports this module, so it is imported here
     from benches import blocks
 
-    jobs = [(measured, (corner,)), (early_trim.fb_to_early, (corner,))]
-    # div's high time is judged at the corner's own wire loads only, so the doubled-wire run skips it
-    if spice.nominal_wires(corner):
+    # The single-edge and div high rows are judged at the corner's own wire loads only, so the
+    # doubled-wire run measures range, steps and last's margin without the hazard and MMD runs.
+    nominal = spice.nominal_wires(corner)
+    jobs = [(measured, (corner, nominal)), (early_trim.fb_to_early, (corner,))]
+    if nominal:
         jobs.append((blocks.mmd_high_time, (corner, SHORTEST_HIGH_CLOCK, (SHORTEST_HIGH_MODULUS,))))
     (table, found), fb_to_early, *div_high = spice.run_many(jobs, workers=len(jobs))
     return summary(table, found, fb_to_early, div_high[0] if div_high else None)

@@ -130,6 +130,8 @@ def test_summary_names_and_order():
     # at 2 GHz the largest code sent leaves before tap 15's path, so last is at 930 ps
     assert figures["div_high_margin_ps"] == pytest.approx(670.0)
     assert "div_high_margin_ps" not in dtc.summary(table(), FOUND, 100e-12, None)
+    doubled = dtc.summary(table(), None, 100e-12, None)
+    assert "extra_edges" not in doubled and doubled["last_margin_ps"] == pytest.approx(20.0)
 
 
 @pytest.mark.parametrize("coarse, fine", [(0.7, 0.3), (0.3, 0.7)])
