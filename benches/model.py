@@ -1,5 +1,7 @@
 import importlib
+import json
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -168,6 +170,25 @@ def lock_time(rows, ratio, result):
         missing(rows, "lock_time_us", f"no lock on channel {ratio} (cal_fail {result['cal_fail']})")
         return None
     return result["lock_time_us"]
+
+
+NOISE_RECORD = "noise_record.json"
+RECORD_FIELDS = ("f_ref", "ratio", "k_f", "icp", "r", "c1", "c2", "pump_offset", "dtc_lsb", "dtc_coarse_step",
+                 "mmd_delay", "dtc_code0_delay", "vctrl")
+SOURCE_FIELDS = ("temperature_k", "vco_white", "vco_flicker", "pump_white", "pump_flicker", "reference_jitter",
+                 "reference_flicker", "dtc_jitter", "dtc_flicker")
+
+
+def write_noise_record(folder, corner_name, p, sources):
+    """The jitter channel's loop and noise sources, for the phase noise plot."""
+    record = {
+        "corner": corner_name,
+        "loop": {name: float(getattr(p, name)) for name in RECORD_FIELDS},
+        "sources": {name: float(getattr(sources, name)) for name in SOURCE_FIELDS},
+    }
+    path = Path(folder) / NOISE_RECORD
+    path.write_text(json.dumps(record, indent=1))
+    return path
 
 
 def counted_k_f(plant, low_count, high_count):
@@ -356,6 +377,7 @@ def measure_rows(corner, rows):
     else:
         p = loop_parameters(jitter_channel, filter_values, dtc_values, mmd_delay)
         jitter = jitter_by_source(p, results[len(plants)])
+        write_noise_record(corner.folder, corner.name, p, results[len(plants)])
         jitter["dtc_residue"] = residue_jitter
         rows.note(JITTER_NOTE + "; the DTC residue after LMS is the deterministic part from the spur model")
         for name, value in jitter.items():

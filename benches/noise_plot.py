@@ -31,7 +31,22 @@ def loop_and_sources(corner):
     return p, noise.sources(corner, found["band"], found["vctrl"], found["icp_code"]), found
 
 
-def plot(p, sources, path, corner_name):
+def read_noise_record(path):
+    """The loop and noise sources that the model bench wrote for its jitter channel."""
+    import json
+
+    from model.parameters import LoopParameters
+
+    try:
+        record = json.loads(open(path).read())
+        p = LoopParameters(**record["loop"])
+        sources = noise.NoiseSources(corner=record["corner"], **record["sources"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: not a noise record ({error})")
+    return p, sources, record["corner"]
+
+
+def plot(p, sources, path, corner_name, run=None):
     frequency = np.geomspace(1e4, 1e8, 400)
     levels = noise_model.phase_noise_dbc(p, sources, frequency)
     jitter = noise_model.jitter_by_source(p, sources)
@@ -45,11 +60,11 @@ def plot(p, sources, path, corner_name):
     axes.set_ylim(top - 90, top)
     axes.grid(alpha=0.4, which="both")
     axes.legend(fontsize=7, loc="lower left", title="rms jitter, 10 kHz to 100 MHz", title_fontsize=7)
-    axes.set_title(
-        f"channel 9.6 at {corner_name}: estimate from .noise and ISF sensitivities,\n"
-        "BSIM-CMG default noise parameters (the model cards carry none), schematic",
-        fontsize=7,
-    )
+    title = (f"channel 9.6 at {corner_name}: estimate from .noise and ISF sensitivities,\n"
+             "BSIM-CMG default noise parameters (the model cards carry none), schematic")
+    if run:
+        title += f"\n{run}"
+    axes.set_title(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -57,14 +72,22 @@ def plot(p, sources, path, corner_name):
 
 
 def main(argv):
-    """Draw doc/phase_noise.png from fresh simulations at one corner (tt unless named)."""
+    """Draw doc/phase_noise.png from a model bench record (a run folder's noise_record.json and
+    the run's name), or from fresh simulations at one corner (tt unless named)."""
+    target = spice.ROOT / "doc" / "phase_noise.png"
+    if argv and argv[0].endswith(".json"):
+        p, sources, name = read_noise_record(argv[0])
+        jitter = plot(p, sources, target, name, " ".join(argv[1:]) or None)
+        for source, value in jitter.items():
+            print(f"jitter_{source}_ps = {value * 1e12:.4g}")
+        return 0
     name = argv[0] if argv else "tt"
     folder = os.environ.get("DAEDAL_RUN_DIR") or spice.ROOT / "build" / "noise_plot" / name
     corner = spice.local_corner(name, folder=folder)
     p, sources, found = loop_and_sources(corner)
     print(f"# channel 9.6 at {name}: band {found['band']}, vctrl {found['vctrl']:.4f} V, k_f {found['k_f']:.4f} per V,"
           f" I_cp code {found['icp_code']} at {found['icp'] * 1e6:.2f} uA")
-    jitter = plot(p, sources, spice.ROOT / "doc" / "phase_noise.png", name)
+    jitter = plot(p, sources, target, name)
     for source, value in jitter.items():
         print(f"jitter_{source}_ps = {value * 1e12:.4g}")
     return 0
