@@ -347,12 +347,7 @@ def mmd_waves(corner, name, f_i_hz, stop, applied=(MMD_MODULUS,), changes=()):
             log = (corner.folder / name / "run.log").read_text().lower()
             if step == 1e-12 or "timestep too small" not in log:
                 raise
-    path = corner.folder / name / "waves.txt"
-    if not path.exists():
-        raise SimulationError(f"{name}: no waveform file")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise SimulationError(f"{name}: waveform file has the wrong shape")
+    data = two_vectors(corner, name, "waves.txt")
     time, clock, div = data[:, 0], data[:, 1], data[:, 3]
     keep = np.concatenate(([True], np.diff(time) > 0))
     return time[keep], clock[keep], div[keep]
@@ -686,13 +681,19 @@ def force_path_waves(corner):
     """Time, vctrl and the integrating node of the force path's transient at this corner."""
     name = "force_path"
     spice.simulate(corner, name, force_path_deck())
-    path = corner.folder / name / "force.txt"
+    data = two_vectors(corner, name, "force.txt")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def two_vectors(corner, name, file_name):
+    """A run's wrdata file of two vectors, as columns of time and value twice."""
+    path = corner.folder / name / file_name
     if not path.exists():
         raise SimulationError(f"{name}: no waveform file")
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 4:
         raise SimulationError(f"{name}: waveform file has the wrong shape")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return data
 
 
 def settling_time_constant(filter_values, source):
