@@ -292,22 +292,36 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
      - A low-impedance force path or a count that waits four time constants; the plant forces
        vctrl through the measured source impedance, and bandwidth and phase margin are printed
        for the code the logic's cold start chose.
-     - Not yet. No test or run covers it.
+     - Yes. A window ladder of a quarter the resistance and 8-fin force switches bring the force
+       path's slow time constant to 0.52, 0.77 and 0.32 us at tt, ss and ff, and the sequencer
+       waits force_time, 800 cycles, after each force change. The model bench fits the force
+       path's resistance from a transient of bias, pump and filter at each corner, its plant
+       drives vctrl through it, and rows kf_read (at most 5%, met with 0.09 to 4.27%) and
+       force_wait (at least four time constants, 4.13 at ss) judge it in run J, with bandwidth
+       and phase margin at the pump code that each cold start chose. Known-answer tests hold
+       the force path's fit, the driven filter's solution and the counted k_f.
    * - T2
      - The DTC's last output leads the output of its largest codes and the early flag's
        settling, so on a channel near an integer LMS reads the previous comparison's flag.
      - serious
      - Clock the code register from a copy that trails the largest code's output and the early
        flag, keep div high past it, and give the plant the measured delays.
-     - Not yet. No test or run covers it.
+     - Yes. last is the later of tap 15's path and out, four loaded stages on. Rows
+       dtc_last_margin and dtc_last_margin_wire2x (last over the output plus fb to early at
+       codes 0 and 1023) and dtc_div_high_margin (div's shortest high time in the frequency
+       plan against last at the largest code sent there) are met at every corner in run J. The
+       plant takes the measured last and fb-to-early delays, the model bench's lock_time
+       includes a cold start on 6 + 65535/65536 at every corner, and the logic bench runs it
+       at ff (case largest_code_ff).
    * - T3
      - The ring's flicker term sums the pull-up and pull-down devices in amplitude, so opposite
        lobes cancel, and the pump's flicker is weighted by the duty where its square belongs.
      - moderate
      - Sum each device group's weighted flicker in power.
-     - In part. The noise bench sums each ring device's weighted flicker in power and weights
-       the pump's flicker by the share squared, held by its known-answer tests. The model
-       bench's jitter row takes it at the next signoff run, and no signoff run has yet.
+     - Yes. The noise bench sums each ring device's weighted flicker in power and weights the
+       pump's flicker by the share squared, held by known-answer tests, and row jitter takes it
+       in run J (1.24, 1.71 and 0.98 ps at tt, ss and ff). doc/phase_noise.png is drawn from
+       run J's noise record at tt.
    * - T4
      - The loop bench's model took R, C1 and C2 as design values, so under the planted C2 fault
        it compared the netlist against a constant.
@@ -320,7 +334,9 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
        never compared.
      - moderate
      - A 120-cycle settling run at tt and ss as a make target.
-     - Not yet. No such target exists.
+     - In part. make long-settle runs it at tt and ss (benches/long_settle.py), and the
+       datasheet records its step error over the whole run. CI does not run it, since the
+       two-core CI has no room for its CPU.
    * - T6
      - A clean clone under taskset -c 0,1 ran 180 minutes and failed, since the loop bench's own
        time-outs stopped its settling runs while up to four ngspice runs shared two cores.

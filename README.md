@@ -25,32 +25,37 @@ planned and not yet built.
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-8cc6e06 with an empty HOME under `taskset -c 0,1` (run G below), which ended SIGNOFF OPEN. The loop
-power row is judged at tt only.
+df74241 with an empty HOME on eight cores (run J below), which ended SIGNOFF OPEN. The loop power
+row is judged at tt only.
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | G, vco bench, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | G, vco bench, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | G, vco bench, schematic |
-| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | G, vco bench, schematic |
-| DTC range, code 0 to 1023 (ps) | 991.1 | 1359.0 | 782.4 | at least 700 | dtc_range | met | G, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1073.7 | 1476.6 | 842.3 | at least 700 | dtc_range_wire2x | met | G, dtc bench at cwire 0.3 fF, schematic |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | G, dtc bench, schematic |
-| Starting phase error (ps) | 71.7 | 73.5 | 71.1 | at least 50 | lock_start | met | G, loop bench, settling run, schematic |
-| Phase error, last ten of 50 reference cycles (ps) | 3.00 | 5.80 | 8.75 | at most 20 | lock_typical, lock_corners | met | G, loop bench, settling run, schematic |
-| Model against transistors over the step (% of the step) | 3.49 | 9.97 | 4.45 | at most 20 | model_agreement | met | G, loop bench, settling run against the model from the same start |
-| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | G, loop bench, locked run, schematic |
-| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | G, loop bench, locked run, schematic |
-| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | G, loop bench, locked run, schematic |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.25 | | | at most 32 (tt) | loop_power | met | G, loop bench, locked run, schematic |
-| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | bandwidth | met | G, model bench, model |
-| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | G, model bench, model |
-| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.20 | 1.68 | 0.96 | at most 5, stretch 4 | jitter, jitter_stretch | met | G, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
-| Worst fractional spur after LMS (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | spur_stretch | met | G, model bench, model |
-| Reset to lock with LMS converged, slowest of four cold starts (us) | 18.3 | 19.6 | 23.5 | at most 40 | lock_time | met | G, model bench, the logic in Icarus around the model's plant |
-| Logic bench failures, cases | 0, 22 | | | 0, at least 6 | logic_bench, logic_cases | met | G, logic bench, RTL in Icarus around the model's plant |
-| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | G, Icarus reset test |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | J, vco bench, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | J, vco bench, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | J, vco bench, schematic |
+| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | J, vco bench, schematic |
+| DTC range, code 0 to 1023 (ps) | 991.2 | 1359.2 | 782.5 | at least 700 | dtc_range | met | J, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1073.8 | 1476.7 | 842.4 | at least 700 | dtc_range_wire2x | met | J, dtc bench at cwire 0.3 fF, schematic |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | J, dtc bench, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 45.0 | 61.0 | 35.7 | at least 0 | dtc_last_margin (project row) | met | J, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 53.6 | 73.0 | 42.1 | at least 0 | dtc_last_margin_wire2x (project row) | met | J, dtc bench at cwire 0.3 fF, schematic |
+| div's shortest high time in the plan less last at the largest code sent there (ps) | 965.9 | 635.7 | 1134.2 | at least 0 | dtc_div_high_margin (project row) | met | J, dtc bench, schematic |
+| Starting phase error (ps) | 71.9 | 73.5 | 71.2 | at least 50 | lock_start | met | J, loop bench, settling run, schematic |
+| Phase error, last ten of 50 reference cycles (ps) | 2.76 | 6.47 | 9.09 | at most 20 | lock_typical, lock_corners | met | J, loop bench, settling run, schematic |
+| Model against transistors over the step (% of the step) | 3.76 | 12.70 | 5.15 | at most 20 | model_agreement | met | J, loop bench, settling run against the model from the same start |
+| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | J, loop bench, locked run, schematic |
+| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | J, loop bench, locked run, schematic |
+| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | J, loop bench, locked run, schematic |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.38 | | | at most 32 (tt) | loop_power | met | J, loop bench, locked run, schematic |
+| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 at the pump code each cold start chose (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | bandwidth | met | J, model bench, model |
+| Phase margin on 6.4, 8.0, 9.6 at the same codes (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | J, model bench, model |
+| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.24 | 1.71 | 0.98 | at most 5, stretch 4 | jitter, jitter_stretch | met | J, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
+| Worst fractional spur after LMS (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | spur_stretch | met | J, model bench, model |
+| Reset to lock with LMS converged, slowest of five cold starts (us) | 30.7 | 28.8 | 29.2 | at most 40 | lock_time | met | J, model bench, the logic in Icarus around the model's plant |
+| k_f read by the logic's counts against the local k_f, worst of five cold starts (%) | 1.59 | 4.27 | 0.97 | at most 5 | kf_read (project row) | met | J, model bench, the logic in Icarus around the model's plant |
+| The sequencer's wait after a force change over the force path's slow time constant | 6.17 | 4.13 | 9.89 | at least 4 | force_wait (project row) | met | J, model bench, schematic force path |
+| Logic bench failures, cases | 0, 23 | | | 0, at least 6 | logic_bench, logic_cases | met | J, logic bench, RTL in Icarus around the model's plant |
+| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | J, Icarus reset test |
 
 The divider, wire-study and monitor rows and the logic's flow rows stand in signoff/pending with
 their reasons, as do the monitor front end, the planted circuit and layout faults, one review
@@ -59,8 +64,8 @@ which no corner bears on. The loop power is the supply of every analog block of 
 GHz, including the four buffers into 50 fF. The logic runs in d_cosim and draws no power in the
 deck, so its 0.4 mW budget is not included.
 
-Two faults are planted by patches in tests/faults/, and run G caught both: the LMS's update sign
-reversed (the logic bench counted 73 failed checks) and the loop filter's C2 written as 45 pF (the
+Two faults are planted by patches in tests/faults/, and run J caught both: the LMS's update sign
+reversed (the logic bench counted 80 failed checks) and the loop filter's C2 written as 45 pF (the
 model bench's phase margin at tt fell to 29.2 to 29.4 degrees on the three channels, against the
 project row phase_margin_typical's 50).
 
@@ -110,7 +115,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 failing item is on the pending list, which is the state of this release. `make sim BENCH=loop
 CORNER=tt` runs one bench at one corner while designing. Outside CI, `make crossings` runs the
 pump, oscillator and DTC checks at the crossings of the specification's ranges, `make
-dtc-linearity` the DTC's 80-code sweep, `make early-trim` the early flop's threshold over its 32 trim codes, `make logic` the logic bench, and `make plots` redraws the
+dtc-linearity` the DTC's 80-code sweep, `make early-trim` the early flop's threshold over its 32 trim codes, `make long-settle` the settling run over 120 reference cycles at tt and ss, `make logic` the logic bench, and `make plots` redraws the
 plots.
 
 ## Layout of the tree

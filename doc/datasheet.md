@@ -50,17 +50,21 @@ holds one level, so the DTC cannot put out a second edge.
 After reset the logic idles until the run bit is written. A cold start then steps through the
 states below, each guarded by its own time-out, and raises cal_fail with a cause code when one
 expires. Loss of lock (4 misses in 16 cycles) restarts from the band search. The times are those of
-the logic bench's cold starts around the plant at each corner (model).
+the logic bench's cold starts around the plant at each corner (model). Before each count on a
+forced tap the sequencer waits force_time, since vctrl reaches the tap through the force path, the
+ladder's tap and switch into R and C1, with a slow time constant of 0.52, 0.77 and 0.32 us at tt,
+ss and ff (run J). A calibration that fails takes longer than one that locks: no band is found by
+about 29 us and no acquisition by about 45 us.
 
 | Step | What the logic does | Time |
 |---|---|---|
 | bias settle | bias_en high, 125 reference cycles | 0.5 us |
-| band search | vctrl forced to mid-window, five binary steps of 128-cycle div counts, then the other neighbour; a band is kept only if the vctrl that reaches the channel lies in the window | about 4 us |
-| pump trim | two 512-cycle counts at mid -50 mV and +50 mV give k_f, and the code follows clamp(round(c0 + log_1.155(k0 / k_f))) | about 4.5 us |
-| acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.5 us |
-| LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim | 2.6 to 10.8 us |
+| band search | vctrl forced to mid-window and left force_time (800 cycles, 3.2 us) to settle on it, then five binary steps of 128-cycle div counts and the other neighbour; a band is kept only if the vctrl that reaches the channel lies in the window | about 7 us |
+| pump trim | force_time on the tap at mid -50 mV, a 512-cycle count, force_time on mid +50 mV and a second count give k_f, and the code follows clamp(round(c0 + log_1.155(k0 / k_f))) | about 10.6 us |
+| acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.6 us |
+| LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim | 5.9 to 11.5 us |
 | lock detect | 256 consecutive cycles in the window | 1 us |
-| total | from the run bit to lock | 14 to 25 us against 40 us |
+| total | from the run bit to lock | 20.8 to 30.7 us against 40 us (run J, model) |
 
 A preset start (control bit 1 with run) skips the bias settle, band search and trim, drives the
 band and pump code from their preset registers, and closes the loop at once with the accumulator
@@ -99,6 +103,7 @@ reference cycles. Write the channel while run is 0.
 | 15 | LMS gear | [3:0] settle reversals, [7:4] block log2 | 4, 5 | reversals at the fine step before settled, 32-cycle blocks |
 | 16 | settle time | [15:0] | 256 | wait after acquisition before LMS |
 | 17 | band preset | [4:0] | 16 | band for a preset start |
+| 18 | force time | [15:0] | 800 | wait after each change of the forced tap, four of the force path's slow time constants at ss |
 | 24 | status (read) | [3:0] state, [4] lock, [5] cal_fail, [8:6] cause, [9] fine gear, [10] LMS settled | | |
 | 25 | band status (read) | [4:0] band, [10:8] pump code | | |
 | 26 | gain status (read) | [9:0] gain | | passes two flops from the last domain and can be torn while LMS moves it |
@@ -107,7 +112,8 @@ reference cycles. Write the channel while run is 0.
 
 The pump trim relation's reset values match the pump's design relation
 code = round(3.5 + log_1.155(0.730 / k_f)). The logic reads k_f over taps that are VDD/14 apart
-and takes them as 100 mV, so at 0.665 V it reads k_f 5% low, a third of a trim step.
+and takes them as 100 mV, so at 0.665 V it reads k_f 5% low, a third of a trim step, which the
+pump's current, a supply fraction over a resistor, cancels in the loop gain.
 
 ## Blocks and ports
 
@@ -116,15 +122,15 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 
 | Block | Ports besides VDD VSS | Notes |
 |---|---|---|
-| bias | en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi | constant-gm core; ibp_cp sources vmid / (17.5 kOhm x rscale), 20 uA at tt; vmid = VDD/2, vlo and vhi about VDD/14 either side |
+| bias | en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi | constant-gm core; ibp_cp sources vmid / (17.5 kOhm x rscale), 20 uA at tt; vmid = VDD/2, vlo and vhi about VDD/14 either side from a 2.8 kOhm ladder, 0.69 kOhm at each tap |
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
-| cp | up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi | force 01, 10, 11 tie vctrl to vlo, vmid, vhi with the pump off |
+| cp | up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi | force 01, 10, 11 tie vctrl to vlo, vmid, vhi through 8-fin switches with the pump off |
 | loop_filter | vctrl | C2 on vctrl, R to the internal node integ, C1 on integ |
 | vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
-| dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last is the edge after the final coarse tap; out carries 1 fF for its route to the PFD |
+| dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last rises after the later of the final coarse tap and out, four loaded stages on, so that it trails every code's output by more than the PFD's fb-to-early delay; out carries 1 fF for its route to the PFD and one 1-fin gate of last's NAND |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
 | monitor_stub | in | two off monitor mux legs on each phase, standing in for the monitor front end |
 
@@ -165,83 +171,117 @@ one transistor inverter of its output cell, the early trim included.
 
 ## Results
 
-Run G is the `signoff run` that `.ci/run` made on a clean clone of commit 8cc6e06 with an empty
-HOME under `taskset -c 0,1`, which gives every figure below but those whose run column names
-another. Schematic figures come from ngspice on the hand-written netlists; model figures come from
+Run J is the `signoff run` that `.ci/run` made on a clean clone of commit df74241 with an empty
+HOME on eight cores, which gives every figure below but those whose run column names another. Schematic figures come from ngspice on the hand-written netlists; model figures come from
 the phase-domain model fed by schematic block runs at the same corner. No layout is drawn.
 
 | Figure | tt | ss | ff | Limit | Smallest margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | G, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | G, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | G, schematic |
-| DTC range (ps) | 991.1 | 1359.0 | 782.4 | at least 700 | 82.4 (ff) | G, schematic |
-| DTC range, wire loads doubled (ps) | 1073.7 | 1476.6 | 842.3 | at least 700 | 142.3 (ff) | G, schematic |
-| Starting phase error (ps) | 71.7 | 73.5 | 71.1 | at least 50 | 21.1 (ff) | G, settling run, schematic |
-| Phase error, last ten of 50 cycles (ps) | 3.00 | 5.80 | 8.75 | at most 20 | 11.3 (ff) | G, settling run, schematic |
-| Model against transistors (% of the step) | 3.49 | 9.97 | 4.45 | at most 20 | 10.0 (ss) | G, settling run against the model |
-| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | G, locked run, schematic |
-| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | G, locked run, schematic |
-| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | G, locked run, schematic |
-| Lag charge, measured and expected (fC) | 2.66, 2.52 | 2.76, 2.48 | 3.61, 3.42 | within 25% | 13.5 points (ss) | G, locked run, schematic |
-| Lead charge, measured and expected (fC) | -2.90, -2.95 | -3.08, -3.21 | -3.77, -3.87 | within 25% | 20.8 points (ss) | G, locked run, schematic |
-| Drift before the first comparison (ps a cycle) | 0.013 | -0.092 | 0.136 | under 0.5 | 0.36 (ff) | G, locked run, schematic |
-| Loop power at 2.4 GHz (mW) | 8.25 | 5.15 | 12.45 | at most 32 at tt | 23.8 (tt) | G, locked run, schematic |
-| Bandwidth on 6.4, 8.0, 9.6 (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | 0.67 (tt, 9.6) | G, model |
-| Phase margin on 6.4, 8.0, 9.6 (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | 11.1 (ff, 9.6) | G, model |
-| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.20 | 1.68 | 0.96 | at most 5 | 3.3 (ss) | G, model, an estimate from .noise and ISF sensitivities |
-| Worst fractional spur (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | 6.9 (ss) | G, model |
-| Lock time, slowest of four cold starts (us) | 18.3 | 19.6 | 23.5 | at most 40 | 16.5 (ff) | G, model |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | J, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | J, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | J, schematic |
+| DTC range (ps) | 991.2 | 1359.2 | 782.5 | at least 700 | 82.5 (ff) | J, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 45.0 | 61.0 | 35.7 | at least 0 (project row) | 35.7 (ff) | J, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 53.6 | 73.0 | 42.1 | at least 0 (project row) | 42.1 (ff) | J, dtc bench, schematic |
+| div high at modulus 7 and 2.0 GHz, less last at the largest code sent there (ps) | 965.9 | 635.7 | 1134.2 | at least 0 (project row) | 635.7 (ss) | J, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1073.8 | 1476.7 | 842.4 | at least 700 | 142.4 (ff) | J, schematic |
+| Starting phase error (ps) | 71.9 | 73.5 | 71.2 | at least 50 | 21.2 (ff) | J, settling run, schematic |
+| Phase error, last ten of 50 cycles (ps) | 2.76 | 6.47 | 9.09 | at most 20 | 10.9 (ff) | J, settling run, schematic |
+| Model against transistors (% of the step) | 3.76 | 12.70 | 5.15 | at most 20 | 7.3 (ss) | J, settling run against the model |
+| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | J, locked run, schematic |
+| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | J, locked run, schematic |
+| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | J, locked run, schematic |
+| Lag charge, measured and expected (fC) | 2.67, 2.52 | 2.80, 2.51 | 3.62, 3.42 | within 25% | 13.6 points (ss) | J, locked run, schematic |
+| Lead charge, measured and expected (fC) | -2.88, -2.93 | -2.94, -3.06 | -3.68, -3.82 | within 25% | 21.1 points (ss, ff) | J, locked run, schematic |
+| Drift before the first comparison (ps a cycle) | 0.042 | 0.071 | 0.062 | under 0.5 | 0.43 (ss) | J, locked run, schematic |
+| Loop power at 2.4 GHz (mW) | 8.38 | 5.24 | 12.63 | at most 32 at tt | 23.6 (tt) | J, locked run, schematic |
+| Bandwidth on 6.4, 8.0, 9.6 at the pump code the cold start chose (MHz) | 2.31, 2.40, 2.29 | 2.50, 2.48, 2.49 | 2.52, 2.55, 2.45 | 1.625 to 3.375 | 0.67 (tt, 9.6) | J, model |
+| Phase margin on 6.4, 8.0, 9.6 at the same codes (degrees) | 64.7, 64.9, 64.7 | 65.1, 65.1, 65.1 | 61.4, 61.6, 61.1 | at least 50 | 11.1 (ff, 9.6) | J, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.24 | 1.71 | 0.98 | at most 5 | 3.29 (ss) | J, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | 6.9 (ss) | J, model |
+| Lock time, slowest of five cold starts (us) | 30.7 | 28.8 | 29.2 | at most 40 | 9.3 (tt) | J, model |
+| k_f read by the logic's counts against the local k_f, worst of five cold starts (%) | 1.59 | 4.27 | 0.97 | at most 5 (project row) | 0.73 (ss) | J, model |
+| Force wait over the force path's slow time constant | 6.17 | 4.13 | 9.89 | at least 4 (project row) | 0.13 (ss) | J, model bench, schematic force path |
 
 The lock time runs from reset to lock detect with LMS converged, through the logic's own
-sequence in Icarus around the model's plant, on 6.4, 8.0, 8 + 2^-16 and 9.6 from the one reset
-preset. The plant carries the worst of the pump's static offsets over three mismatch seeds (-5.7
-to +7.2 ps at tt, -5.2 to +8.3 ps at ss and -6.3 to +5.8 ps at ff in run G) and takes the early
-flop's threshold as zero at the trim's reset preset, where the PFD's copy delay places it. All
-twelve cold starts lock, in 11.6 to 18.3 us at tt, 12.3 to 19.6 us at ss and 11.6 to 23.5 us at ff.
-The first-cut pump's offset of up to 58 ps had kept every cold start from locking in run C.
+sequence in Icarus around the model's plant, on 6.4, 6 + 65535/65536, 8.0, 8 + 2^-16 and 9.6 from
+the one reset preset. On 6 + 65535/65536 every second dithered edge takes one of the DTC's largest
+codes. The plant carries the worst of the pump's static offsets over three mismatch seeds (-5.7 to
++7.2 ps at tt, -5.2 to +8.3 ps at ss and -6.3 to +5.8 ps at ff in run J), takes the early flop's
+threshold as zero at the trim's reset preset, drives a forced vctrl through the force path's
+fitted resistance, puts last at the later of the measured code-0 last and the code's output plus
+the measured trail, and readies early the measured fb-to-early delay after fb. All fifteen cold
+starts lock, in 20.8 to 30.7 us at tt, 21.5 to 28.8 us at ss and 20.8 to 29.2 us at ff. The three
+force waits of 3.2 us add about 9 us to every cold start against run G's 11.6 to 23.5 us. The k_f
+that the logic's two counts read over the plant's tap span is within 0.09 to 1.59% of the local
+k_f at tt, 0.66 to 4.27% at ss and 0.27 to 0.97% at ff. One div edge is 2.4 to 3.6% of the
+counts' difference of 28 to 41, which holds most of the ss figure. Every cold start chose the
+pump code nearest its design crossover.
 
 At ss the settling run's error repeats a five-cycle pattern of up to 7 ps against the model, whose
 step response carries no fractional residue, and the DTC residue after LMS in the jitter table is
-0.95 ps there. Both rose with the DTC's reset return, whose coarse step at ss is 24.81 fine steps
-(design notes, loop deck).
+0.95 ps there. Both rose with the DTC's reset return, whose coarse step at ss is 24.80 fine steps
+(design notes, loop deck). In run J the step error at ss is 12.70%, against 9.97% in run G.
+
+The settling run of CI ends at cycle 50, just past the first zero crossing. `make long-settle`
+(benches/long_settle.py) runs the same deck over 120 reference cycles at tt and ss, past the
+undershoot, and compares it with the model over the whole run. It ran once outside CI on commit
+aa23e25, whose circuits and loop bench are those of run J (schematic and model).
+
+| 120-cycle settling run | tt | ss |
+|---|---|---|
+| Model against transistors over the whole run (% of the step) | 3.86 | 12.70 |
+| Undershoot on transistors, and its cycle (ps) | -12.4, 85 | -12.1, 83 |
+| Undershoot of the model from the same start (ps) | -10.3 | -6.0 |
+| Phase error, last ten of 120 cycles (ps) | 11.2 | 10.3 |
+| Analysis time with the held run (s) | 3535 | 3296 |
+
+At ss the whole run's step error is that of its first 50 cycles, since the largest difference
+comes before cycle 50, but the transistors undershoot twice as far as the model. The five-cycle
+pattern of the ss settling run (above) rides on the undershoot as well; the cause of the deeper
+undershoot is not yet found.
 
 | Jitter by source at 2.4 GHz, 10 kHz to 100 MHz (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| VCO | 0.65 | 0.91 | 0.48 |
+| VCO | 0.71 | 0.96 | 0.53 |
 | charge pump | 0.22 | 0.23 | 0.19 |
 | filter resistor | 0.97 | 1.00 | 0.80 |
 | reference path | 0.007 | 0.009 | 0.006 |
-| DTC noise | 0.15 | 0.23 | 0.11 |
+| DTC noise | 0.14 | 0.23 | 0.11 |
 | DTC residue after LMS (deterministic, from the spur model) | 0.11 | 0.95 | 0.06 |
-| total | 1.20 | 1.68 | 0.96 |
+| total | 1.24 | 1.71 | 0.98 |
 
 The jitter figures are estimates from .noise at the ring's bias points and the impulse
 sensitivity from 24 charge kicks on four ring sites in one transient, with BSIM-CMG default noise
-parameters, since the kit's model cards carry none (run G). The divide-by-2, MMD and output
+parameters, since the kit's model cards carry none (run J). Each ring device's flicker is weighted
+by the impulse sensitivity and the devices are summed in power, and the pump's flicker takes the
+square of its share of the cycle (design notes, noise). The divide-by-2, MMD and output
 buffers are not in the estimate, and the DTC's mux pass gates are left out.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Pump current over codes 0 to 7 at mid-window (uA) | 8.78 to 23.72 | | | pump.trim_currents on commit ac549e1, schematic |
-| Pump code chosen on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | G, model bench, schematic |
-| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | G, model bench, schematic |
+| Pump code the cold start chose on 6.4, 8.0, 9.6 | 3, 4, 3 | 6, 5, 5 | 4, 4, 3 | J, model bench, the logic in Icarus around the plant |
+| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | J, model bench, schematic |
+| Force path, source resistance and slow time constant (kOhm, us) | 1.74, 0.52 | 2.33, 0.77 | 1.27, 0.32 | J, model bench, bias, pump and filter stepped from mid to each tap, schematic |
 | Pump static offset, no mismatch (ps) | 1.90 | 3.62 | 1.10 | loop bench presets on commit 5c63239 (tt, ss) and b55547d (ff), schematic |
 | Pump static offset over seeds 1 to 8 (ps) | -2.19 to 7.68 | -1.31 to 9.15 | -2.63 to 6.28 | pump.static_offsets on commit ac549e1, before the PFD's early trim moved the seeded draws, schematic |
-| Pump static offset over the model bench's seeds 1 to 3 (ps) | -5.66 to 7.16 | -5.17 to 8.26 | -6.29 to 5.84 | G, model bench, schematic |
+| Pump static offset over the model bench's seeds 1 to 3 (ps) | -5.66 to 7.16 | -5.17 to 8.26 | -6.29 to 5.84 | J, model bench, schematic |
 | Up current within 1% of dn after a trim step 0 to 7, 7 to 0 (ns) | 2.3, 3.8 | 7.0, 7.2 | 1.0, 2.3 | pump.code_steps on commit ac549e1, schematic |
 | PFD reset pulse (ps) | 46.04 | 59.70 | 40.55 | pump.reset_pulse on commit eddb94b, schematic (46.08, 59.69, 40.58 on the PFD of commit 40f3f1b, without the trim) |
 | Early threshold at the reset preset, code 16 (ps) | +0.39 | +5.00 | -2.01 | early_trim on commit eddb94b, schematic |
 | Early threshold at codes 0 and 31 (ps) | -14.68, +14.81 | -10.58, +19.68 | -18.22, +13.23 | early_trim on commit eddb94b, schematic |
 | Early trim step, mean, smallest and largest (ps) | 0.95, 0.62, 1.04 | 0.98, 0.83, 1.03 | 1.01, 0.78, 1.12 | early_trim on commit eddb94b, schematic |
 | Early threshold at code 16 over seeds 1 to 8, 10 mV sigma on the PFD's own devices (ps) | -1.30 to +4.14 | | | early_trim seeded search on commit eddb94b, schematic |
-| fb to early at code 16 and a 30 ps lag (ps) | 99.6 | 128.6 | 84.1 | one early_trim comparison deck on commit eddb94b, schematic |
-| DTC fine and coarse step (ps) | 1.82, 58.4 | 3.12, 77.5 | 1.11, 47.5 | G, schematic |
-| DTC last after the input's rise at code 1023, and out's fall after the input's fall (ps) | 898.3, 264.8 | 1190.0, 359.3 | 729.8, 174.2 | G, dtc bench, schematic |
+| fb to early at code 16, the slower of a 30 ps lag and lead (ps) | 100.6 | 128.7 | 85.2 | J, dtc bench, schematic |
+| DTC fine and coarse step (ps) | 1.82, 58.5 | 3.12, 77.5 | 1.11, 47.5 | J, schematic |
+| DTC last after the input's rise at codes 0 and 1023 (ps) | 1036.0, 1320.7 | 1367.9, 1845.2 | 844.7, 1025.1 | J, dtc bench, schematic |
+| DTC out's fall after the input's fall (ps) | 264.6 | 358.1 | 174.3 | J, dtc bench, schematic |
+| div high time at modulus 7 and (8 + 1/64) x 250 MHz (ps) | 2001.9 | 2003.6 | 2000.8 | J, dtc bench, schematic |
 | DTC INL, coarse taps and fine codes (ps) | 0.34, 0.18 | 0.45, 0.24 | 0.31, 0.40 | make dtc-linearity, DTC of commit 69219b3, schematic |
 | DTC supply power over the 80-code sweep (uW) | 72.5 | 76.1 | 76.9 | make dtc-linearity, DTC of commit 69219b3, schematic |
-| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | G, schematic |
-| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | G, schematic |
+| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | J, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | J, schematic |
 
 The early flag's threshold is the lag of fb behind ref, at the PFD's pins, beyond which early reads
 1. The early_trim bench (`python -m benches early_trim`) finds it for every code by bisection, ten
@@ -278,8 +318,10 @@ the logic's OpenROAD flow are not built, and their rows stand in signoff/pending
 
 The plots are generated and committed with their generators (`make plots` remakes them).
 doc/vco_tuning.png holds the tuning curves of all 32 bands at tt, from `benches.vco_plot`.
-doc/lock_transient.png holds the phase error of run G's settling run at tt with the model's
+doc/lock_transient.png holds the phase error of run J's settling run at tt with the model's
 trajectory from the same start over it (schematic and model). `python -m benches.plots` drew it
 from the settling record that the loop bench writes into its run folder. doc/phase_noise.png holds
-the phase noise by source at tt on 9.6, from `benches.noise_plot`, an estimate from .noise and ISF
-sensitivities with BSIM-CMG default noise parameters (model).
+the phase noise by source at tt on 9.6 in run J, which `python -m benches.noise_plot` drew from the
+noise record that the model bench writes into its run folder, an estimate from .noise and ISF
+sensitivities with BSIM-CMG default noise parameters (model). Its total, 1.23 ps, is the random
+part, to which the jitter row adds the DTC residue after LMS in power.

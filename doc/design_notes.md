@@ -60,6 +60,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Pump trim at the bottom of its range.** The first cut's trim (16 to 45 uA) was centred on the plan's k_f of 0.4 per V, but the measured k_f at 2.4 GHz is 0.57 to 0.76 per V over the corners and crossings, so the code sat at 0. The output sources went from 44 to 24 fins, which gives 8.73 uA x 1.155^code, centred on 0.73 per V. Codes 3 to 5 now cover every corner and crossing with two codes to spare either side.
 
+**Forced vctrl lagged its tap.** The sequencer started each k_f count 32 reference cycles after it moved the force, while vctrl follows the tap through the ladder's 2.74 kOhm, the 4-fin force switch and R into C1. A transient of bias, pump and filter with the force stepped from mid to the low tap and then to the high one, fitted by the plant's own equations of a tap behind a resistance (blocks.force_path_waves and fit_force_path), gave 4.83, 6.29 and 3.66 kOhm and a slow time constant of 0.81, 1.22 and 0.50 us at tt, ss and ff, within 0.08 to 0.11 mV rms (bias and pump of commit 1adacd2, schematic). A wait of four of them at ss, 1250 cycles after each force change, put the cold starts at tt on 6.4 and 9.6 at 32.9 and 30.7 us (model plant of the same runs, logic in Icarus). A ladder of a quarter the resistance, 250 uA and 0.13 mW more, gave 0.94 us at ss, with 8-fin force switches 0.77 us and with 16-fin ones 0.69 us, against a floor of R C1, 0.52 us, for any force into vctrl alone. The ladder and 8-fin switches went in, since each further halving of the switch doubles its off leakage onto vctrl. The force path is now 1.74, 2.33 and 1.27 kOhm with 0.52, 0.77 and 0.32 us at tt, ss and ff (commit 41a4e0d, schematic), the sequencer waits force_time, 800 cycles or 4.1 of the ss time constant, after every force change, and the tt cold starts lock in 20.8 to 30.7 us. A switch across R while forced would bring the wait under 2 us and was not built.
+
 **Pump operating point at ss and 0 C.** The DC and transient pump decks found no operating point there (NaN, then "timestep too small"). They skip the plain Newton attempt and allow 500 gmin-stepping iterations (noopiter itl1=500).
 
 **Mismatch offset of the first cut.** With 10 mV sigma on every device the first cut's locked static offset was -48 to +58 ps over 8 seeds at each corner (sigma about 33 ps). On the worst seed the pump gave 54 of 56 ps: its four mirror devices sat in weak inversion, about 30% current for 10 mV each, times the 46 ps overlap. Several seeds exceeded the 50 ps in_window flag, so lock detect never asserted on them and the model's cold starts raised cal_fail.
@@ -123,6 +125,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **An output cut by the return.** The return no longer trails the rising edge through the same taps, so an input that falls before a code's edge has left cuts that edge. div must stay high past the largest used code's output, which the rule that div stays high past last covers once last trails the largest code. The DTC bench prints return_ps, the input's fall to the output's, 261.4, 353.7 and 172.3 ps at tt, ss and ff (commit 0ebded9, schematic).
 
 **Bare output at the settling deck's xtrtol 3.** Since the reset line returns the chain at once, the fine node falls alone for 100 to 250 ps after the return and the step grows to the settling deck's 20 ps cap, so fb fell into the phase detector's flop clock pin within one such step. With only device terminals on the net, Newton failed on that step and on every shorter retry, and 30 ns copies of the settling deck at xtrtol 3 stopped at fb's third fall at tt and ss (11.31 and 11.40 ns, commit 34cc2b7, schematic). The DTC's output now carries 1 fF for its route to the phase detector. {cwire} alone still stopped at tt on the same step, and in a short deck of the phase detector and DTC a load on o0 or a slower output inverter left stalls at tt and ff. With the route load the 30 ns copies ran through at tt, ss and ff with 17783, 15782 and 19141 Newton iterations at a 20 ps largest step and 19501, 17204 and 20939 at 10 ps, against 22257, 19423 and 24265 for the chain that returned through every stage at 20 ps, and fb rose within 0.55 ps of the same deck at xtrtol 1 (commit b070e04, schematic). In the DTC bench the fine step grew by 0.3 to 0.5% and return_ps by 1.9 to 5.7 ps, and range, coarse step, code window and last moved by under 0.1%, with doubled wire loads too. In the short deck code 0 came 2 to 7 ps later from ff to ss.
+
+**last led the largest codes' output.** last was taken three inverters after tap 15, so a late code's edge left after it (code 1023 at ff near 914 ps against last at 730 ps) and the early flag settled 84 to 129 ps later still, which let the code register switch the fine loads under a live edge and LMS read the previous flag. last is now the later of tap 15's path and out, through a 1-fin NAND and four 1-fin inverters, each loaded by a 16-fin dummy gate, into the 4-fin driver. With 12-fin dummies out to last was 117.8 ps against fb to early of 100.6 ps at tt, and the ff margin was estimated near 11 ps, so the dummies went to 16 fins: the margin of last over the output plus fb to early at codes 0 and 1023 is then 45.0, 61.0 and 35.7 ps at tt, ss and ff and 53.7, 73.0 and 42.1 ps with doubled wire loads (dtc bench on commit 7af02fc, schematic). At ss with doubled wire loads the code-1023 deck first gave no last edge, since last came about 2.0 ns after the input, after the bench's 1.8 ns input pulse had fallen and the reset line had dropped l0. The decks that measure last hold the input high 2.6 ns.
+
+**div's high time against last at code 1023.** Taken at code 1023 and div's four-clock high time at 2.4 GHz (1674 ps), the margin was -171 ps at ss and -330 ps with doubled wire loads. Neither is a state of the loop. The logic sends at most 1.25 I periods over code 0, and div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10, so the shortest high time of the frequency plan is modulus 7 at (8 + 1/64) x 250 MHz, about 2.0 ns, where the largest code sent leaves before tap 15's path. The row takes that case, 640 ps at ss (commit aa23e25, schematic).
 
 ## Loop deck
 
@@ -192,6 +198,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Step error at ss twice that of run E.** In run F the settling run at ss read step_error_pct 9.99 against 4.10 in run E, with k_f at 0.6668 per V from the re-placed close pair. The transistor errors, read from the run's waveform, repeat a five-cycle pattern of up to 7 ps below the model, as channel 9.6's accumulator does, while the model's step response carries no fractional residue. At ss the DTC's fine step is 3.12 ps and its coarse step 24.81 fine steps, which the preset rounds to 25, so the residue before LMS converges is up to a few picoseconds. tt read 3.48 (run E 3.17). The row's limit is 20. The pattern's cause is read from the waveform only and was not simulated apart.
 
+**Undershoot deeper than the model's at ss.** The settling run of CI ends at cycle 50, just past the first zero crossing. Over 120 cycles (make long-settle on commit aa23e25, whose circuits and loop bench are those of commit df74241, schematic) the transistors undershoot to -12.4 ps at cycle 85 at tt against the model's -10.3 ps, and to -12.1 ps at cycle 83 at ss against -6.0 ps, while the step error over the whole run stays that of the first 50 cycles, 3.86% and 12.70%. The run took 3535 and 3296 s of analysis. The ss difference is not explained yet. The five-cycle pattern of the DTC residue at ss rides on it, and the model carries neither the pump's nonlinearity around the undershoot nor the DTC's code-dependent delay error.
+
+**CI's CPU after the force waits and the DTC's last.** Run J (commit df74241, eight cores, while two 120-cycle settling runs held two of the cores) took 191.3 core-minutes against run H's 169.4. The dtc bench grew from about 1 to 2 to 3 CPU-minutes a corner with its last decks, the fb-to-early deck (about 18 s each) and the MMD's high time, the logic bench from 1.8 to 2.4 minutes with the force waits in every case, and the model bench by about half a minute a corner. The loop bench's settling and locked runs took 8584 s of analysis against 7999 s in run G, 355 s of it in the ff settling run, which shared its cores with the 120-cycle runs, so how much of that the DTC's new last stages cost is not known.
+
 ## Logic
 
 **Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
@@ -204,13 +214,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **LMS settled on a wrong split of gain and coarse step.** With plants that carry the measured local k_f, the cold start at ss on 6.4 ended at g 248 and C 30 against about 201 and 25, with the early trim at 11 against 6 and 7.55 ps rms, and 9 - 2^-16 at ff ended at 253 and 27 against about 454 and 49 with 9.71 ps. A channel that visits only a few residues leaves sign(q - 1/2) and the sawtooth unbalanced and nearly functions of each other, so the raw block sums carried the constant error, which is the trim's to remove, into both coefficients and could not tell a gain error from a coarse-step error. Each block now takes every correlation about its block mean, g and C step on their partial correlations, and C learns only where the two regressors' determinant is at least a quarter of the ideal. Every logic case passes at seeds 1 and 2, with the slowest lock at 23.2 us. The six multipliers of the block update raise yosys's synthesis time from 17 s to about 6 minutes.
 
-**Early flag late at the top codes, not yet simulated.** LMS samples early on the DTC's last edge, while the early flag settles 84 to 129 ps after fb at ff and ss (early trim bench on commit eddb94b, schematic), against the 20 ps that the logic bench's plant assumes. fb comes before last by the chain's range less the code's delay. On 6.4 at ff the range is 796 ps, and the largest code, a quarter period above a full period near an integer, reaches about 781 ps, so by these block figures early would come about 50 ps after the last edge that reads it, and LMS would take the previous cycle's flag on those codes. This is an estimate from block figures; no deck has run it. Reading early one cycle late for every code, or taking last later, are the candidate mends.
+**Early flag late at the top codes.** LMS samples early on the DTC's last edge, while the early flag settles 84 to 129 ps after fb at ff and ss, against the 20 ps that the logic bench's plant assumed, and on 6 + 65535/65536 every second dithered edge takes a code near (14, 28), which left after last. last now trails the later of tap 15 and the output by more than fb to early (see the DTC's notes), and the plant takes last as the later of the measured code-0 last and the code's output plus the measured trail, and early as ready the measured fb-to-early delay after fb. The logic bench runs 6 + 65535/65536 at ff, and the model bench a cold start on it at every corner.
 
 **k_f reads 5% low at 0.665 V.** The ladder taps are VDD/14 apart, which the logic takes as 100 mV, so its k_f figure is 5% low at 0.665 V and its code a third of a step higher. The pump's current is a supply fraction over a resistor, so at 0.665 V every code gives 5% less current, and the product of the chosen current and the true k_f, which sets the loop gain, stays where it is at 0.7 V. The k_f counts in the status registers are in units of the ladder step and are read as such. No change was made.
 
 **LMS time-out before the code-limit rule.** With the reset values, 5000 cycles is shorter than the walk to a code limit plus 4096 informative cycles, so a railing gain ends as cause 4 rather than cause 3. The logic bench's code-limit case writes a longer time-out.
 
-**Acquisition judged by frequency only.** With a dead pump on a channel near a band centre, the div count passes and the failure shows as no lock. The no-acquisition case therefore uses a channel midway between two bands.
+**Acquisition judged by frequency only.** With a dead pump on a channel near a band centre, the div count passed and the failure showed as no lock, so the no-acquisition case took a channel midway between two bands. Once the plant drove vctrl through the force path, the midway channel acquired on its second band, since vctrl, left near the high tap by the last count, sat 15 mV from the channel there. The case now takes the centre of band 3 at ss, 47.5 mV from the high tap and 60 mV on either neighbour, and raises cause 2 at 44.9 us.
+
+**Calibration verdicts later.** The force waits move the no-band verdict to about 29 us and the no-acquisition verdict to about 45 us, past the 40 us lock limit, which bounds a cold start that locks. The logic bench's limits for them are 30 and 50 us.
 
 **Coarse step walked off in a preset start.** In the first fine-gear preset start the coarse step learned while the loop was still acquiring and went from 33 to 36 against the DTC's 32.8. It now learns only after two gain reversals.
 
@@ -248,6 +260,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Model bench run in series.** The planted C2 fault reruns the model bench at tt when the other signoff job has finished, and in run F it took 344 s of wall time, one core idle for most of it, since its filter, DTC, tuning, MMD and offset runs and its four cold starts ran one after another. Those that depend on no other now run side by side, as do the cold starts and the noise runs, each waiting for a core of the pool. On two otherwise idle cores the bench took 256 s of wall time and 6.2 CPU-minutes at tt (commit 8cc6e06, schematic), and printed every figure and note as run F did.
 
+**Forced taps tied to vctrl.** The plant held vctrl on the forced tap, so no cold start saw the force path's lag. It now drives vctrl from the tap through the force path's fitted resistance into the fitted filter, an exact two-pole solution, and the model bench prints the k_f that the logic's counts read over the tap span against the plant's local k_f (within 0.09 to 1.59% at tt, commit 812ed9b, model), and the loop rows at the pump code each cold start chose. The first solution used scipy's matrix exponential, whose threads took the logic bench from about 2 to 22 CPU-minutes on three cores. A closed form in plain floats takes 2.5 us a step.
+
 ## Noise
 
 **Kicked ring drifted against its own period.** Fitting each stretch between kicks with one period left 78 fs residuals against kick responses of 100 to 400 fs, because the band plates settle through their bias resistors over about 1 ns. Each step is now read against an identical run without kicks.
@@ -267,3 +281,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Singular matrices at the DTC's pass gates.** Holding nets on both sides of an off pass gate made the matrix singular, so the mux nets stay free and their noise is left out.
 
 **DTC noise transient ran twice.** ngspice in batch mode reruns a deck that has .meas lines and a .control block that runs it. The control block now ends with quit.
+
+**Ring flicker summed in amplitude.** The ring's flicker term was the node's whole flicker under one sensitivity, nodes x mean(h sqrt(K))^2, so the pull-down lobe of h cancelled the pull-up lobe although their devices' noise is independent. The ring noise deck now reads each device on p1 at every held phase (.noise with per-device output) and adds mean(h sqrt(K_d))^2 over the devices. At tt ring flicker went from 2.6e-14 to 1.16e-13, the 1/f^3 corner from 184 to 482 kHz and VCO jitter from 0.650 to 0.711 ps, and at ss from 0.905 to 0.959 ps (noise bench on commit 4574b03 with run G's loop, model). The stage pull-down gives 9.4e-14 of the 1.16e-13 at tt. Split in two groups instead of by device the term is 9.9e-14, since the stage and latch pull-ups act at different phases.
+
+**Pump flicker weighted by the duty.** A slow current noise leaves share x itself as charge each cycle, so its weight is share squared, 1.3e-4 at tt, where the duty itself had been used. The off state takes (1 - share)^2. Pump jitter moved from 0.221 to 0.219 ps at tt.
