@@ -343,6 +343,8 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
      - serious
      - Benches bound runs by count only, no bench runs more simulations than its cores allow, and
        the decks are cheaper.
-     - Yes. Run G, a clean clone of commit 8cc6e06 under taskset -c 0,1 with an empty HOME,
+     - In part. Run G, a clean clone of commit 8cc6e06 under taskset -c 0,1 with an empty HOME,
        passed in 5349 s, and run H of the same commit on eight cores, both recorded in the README.
-       The earlier run F of commit 3007c8b passed in 6302 s, over the 90 minutes.
+       The earlier run F of commit 3007c8b passed in 6302 s, over the 90 minutes. Run K of commit
+       df74241, with the fixes of T1 to T3, passed in 6230 s on two cores, within CI's 120
+       minutes but over the 90, and run J of the same commit on eight cores in 2352 s.

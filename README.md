@@ -141,6 +141,8 @@ simulations at once than the cores the process is given, and no bench limits a r
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Verdict |
 |---|---|---|---|---|---|---|
+| K | df74241 | 2, under `taskset -c 0,1` | 6230 | 6151 | 200.2 | SIGNOFF OPEN |
+| J | df74241 | 8 | 2352 | 2258 | 191.3 | SIGNOFF OPEN |
 | G | 8cc6e06 | 2, under `taskset -c 0,1` | 5349 | 5251 | 171.6 | SIGNOFF OPEN |
 | H | 8cc6e06 | 8 | 1944 | 1854 | 169.4 | SIGNOFF OPEN |
 | F | 3007c8b | 2, under `taskset -c 0,1` | 6302 | 6192 | 181.4 | SIGNOFF OPEN |
@@ -148,7 +150,15 @@ simulations at once than the cores the process is given, and no bench limits a r
 
 Each run was a clean clone with an empty HOME, and each caught both planted faults with every failing item on the pending list. A two-core run must end within 90
 minutes so that the divider's seeds, the monitor front end and the flow, about 40 core-minutes in
-the plan's budget, still fit in CI's 120. Run G ended within it by 51 s. Per point of the same
+the plan's budget, still fit in CI's 120. Run G ended within it by 51 s. Run K, of the release with
+the force waits, the DTC's new last output and the noise sums, took 6230 s, inside CI's 120 minutes
+but 830 s over the 90, with the same figures as run J to the last digit. Its signoff run took 200.2
+core-minutes against run G's 171.6: the loop bench's ff settling run grew by 30% with the DTC's last
+stages (a run with the old bias and pump took as long), the dtc bench by about 2 CPU-minutes a
+corner with its last decks, fb-to-early deck and MMD high-time run, and the logic bench and its
+planted fault by the force waits in every case. Run J shared two of its eight cores with the two
+120-cycle settling runs for most of its time. The divider, monitor and flow will not fit on two cores
+until the loop bench and the DTC's last path are cheaper. Per point of the same
 deck, ngspice took about a fifth more CPU in run G than in run F (the tt locked run took 1100 s
 against 895 s for the same 16486 points), with no other simulation on the machine during run
 G, so the margin is smaller than that spread. Run F's settling runs stalled at xtrtol 3 at tt and ff

@@ -200,7 +200,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Undershoot deeper than the model's at ss.** The settling run of CI ends at cycle 50, just past the first zero crossing. Over 120 cycles (make long-settle on commit aa23e25, whose circuits and loop bench are those of commit df74241, schematic) the transistors undershoot to -12.4 ps at cycle 85 at tt against the model's -10.3 ps, and to -12.1 ps at cycle 83 at ss against -6.0 ps, while the step error over the whole run stays that of the first 50 cycles, 3.86% and 12.70%. The run took 3535 and 3296 s of analysis. The ss difference is not explained yet. The five-cycle pattern of the DTC residue at ss rides on it, and the model carries neither the pump's nonlinearity around the undershoot nor the DTC's code-dependent delay error.
 
-**CI's CPU after the force waits and the DTC's last.** Run J (commit df74241, eight cores, while two 120-cycle settling runs held two of the cores) took 191.3 core-minutes against run H's 169.4. The dtc bench grew from about 1 to 2 to 3 CPU-minutes a corner with its last decks, the fb-to-early deck (about 18 s each) and the MMD's high time, the logic bench from 1.8 to 2.4 minutes with the force waits in every case, and the model bench by about half a minute a corner. The loop bench's settling and locked runs took 8584 s of analysis against 7999 s in run G, 355 s of it in the ff settling run, which shared its cores with the 120-cycle runs, so how much of that the DTC's new last stages cost is not known.
+**CI's CPU after the force waits and the DTC's last.** Run J (commit df74241, eight cores, while two 120-cycle settling runs held two of the cores) took 191.3 core-minutes against run H's 169.4. The dtc bench grew from about 1 to 2 to 3 CPU-minutes a corner with its last decks, the fb-to-early deck (about 18 s each) and the MMD's high time, the logic bench from 1.8 to 2.4 minutes with the force waits in every case, and the model bench by about half a minute a corner. The loop bench's settling and locked runs took 8584 s of analysis against 7999 s in run G, 355 s of it in the ff settling run. Run alone on one otherwise idle core, that run with its held run took 1712 s against run G's 1317 s, so the growth is the deck's own and not the shared cores. The same run with the bias and pump of commit 1adacd2 (the old ladder and force switches) took 1695 s, so the force path's change costs it almost nothing and the DTC's new last stages hold the 30%, which a cheaper last path would win back.
 
 ## Logic
 
