@@ -1,11 +1,6 @@
-import fcntl
 import os
-import tempfile
-import time
+import threading
 from contextlib import contextmanager
-from pathlib import Path
-
-POLL_SECONDS = 0.2
 
 
 def given():
@@ -13,40 +8,37 @@ def given():
     return sorted(os.sched_getaffinity(0))
 
 
-def pool_folder(cores=None):
-    """One lock file a core, shared by every bench process on the same cores.
+def share(count=None, under_signoff=None):
+    """Simulations this bench may run at once.
 
-    signoff runs as many benches as there are cores, and a bench may start several runs
-    of its own, so each simulation holds one of these locks while it runs."""
-    cores = given() if cores is None else cores
-    base = os.environ.get("DAEDAL_CORE_POOL") or Path(tempfile.gettempdir()) / f"daedal-quad-cores-{os.getuid()}"
-    return Path(base) / ("cpus-" + "-".join(str(c) for c in cores))
+    signoff runs max(2, cores) benches side by side, so under signoff a bench takes its part of
+    the cores from its start and never waits for a core that another bench holds. Run by hand, a
+    bench has every given core."""
+    count = len(given()) if count is None else count
+    under_signoff = bool(os.environ.get("SIGNOFF_DIR")) if under_signoff is None else under_signoff
+    if under_signoff:
+        return max(1, count // max(2, count))
+    return max(1, count)
 
 
-def try_take(folder, count):
-    """An open, locked slot file, or None when every slot is held."""
-    for slot in range(count):
-        handle = open(folder / f"slot{slot}", "a")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        return handle
-    return None
+_slots = None
+_slots_lock = threading.Lock()
+
+
+def slots():
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(share())
+        return _slots
 
 
 @contextmanager
 def core():
-    """Hold one of the given cores for a simulation. The lock goes with the process, so a
-    killed bench frees its core."""
-    cores = given()
-    folder = pool_folder(cores)
-    folder.mkdir(parents=True, exist_ok=True)
-    while (handle := try_take(folder, len(cores))) is None:
-        time.sleep(POLL_SECONDS)
+    """Hold one of this bench's own cores for a simulation. Only the bench's own runs wait here."""
+    held = slots()
+    held.acquire()
     try:
         yield
     finally:
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
+        held.release()

@@ -126,7 +126,7 @@ def figures(corner):
         except SimulationError as exc:
             return name, exc
 
-    with ThreadPoolExecutor(max_workers=len(cores.given())) as pool:
+    with ThreadPoolExecutor(max_workers=cores.share()) as pool:
         results = dict(pool.map(one, sorted(cases)))
     unknowns, where = reset_unknowns(build_dir, folder / "reset")
 

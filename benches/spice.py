@@ -219,8 +219,8 @@ def parse_log(text, measures, name, returncode=0):
 
 def run_many(jobs, workers=None):
     """Run (function, args) pairs side by side, one ngspice thread each. Each simulation waits
-    for a free core, so the workers may outnumber the cores."""
-    workers = workers or len(cores.given())
+    for one of the bench's own cores, so the workers may outnumber them."""
+    workers = workers or max(len(jobs), 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(fn, *args) for fn, args in jobs]
         return [f.result() for f in futures]

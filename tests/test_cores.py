@@ -4,27 +4,27 @@ import time
 from benches import cores
 
 
-def test_slots_run_out_and_come_back(tmp_path):
-    held = [cores.try_take(tmp_path, 2) for _ in range(2)]
-    assert all(held)
-    assert cores.try_take(tmp_path, 2) is None
-    held[0].close()
-    again = cores.try_take(tmp_path, 2)
-    assert again is not None
-    again.close()
-    held[1].close()
+def test_signoff_share_is_one_core_a_bench():
+    assert cores.share(2, under_signoff=True) == 1
+    assert cores.share(8, under_signoff=True) == 1
+    assert cores.share(1, under_signoff=True) == 1
 
 
-def test_pool_is_named_by_the_cores(monkeypatch, tmp_path):
-    monkeypatch.setenv("DAEDAL_CORE_POOL", str(tmp_path))
-    assert cores.pool_folder([0, 1]) == tmp_path / "cpus-0-1"
-    assert cores.pool_folder([2, 3]) != cores.pool_folder([0, 1])
+def test_by_hand_a_bench_has_every_core():
+    assert cores.share(2, under_signoff=False) == 2
+    assert cores.share(8, under_signoff=False) == 8
 
 
-def test_no_more_runs_than_cores(monkeypatch, tmp_path):
-    monkeypatch.setenv("DAEDAL_CORE_POOL", str(tmp_path))
-    monkeypatch.setattr(cores, "given", lambda: [0, 1])
-    monkeypatch.setattr(cores, "POLL_SECONDS", 0.01)
+def test_share_follows_the_environment(monkeypatch):
+    monkeypatch.setattr(cores, "given", lambda: [0, 1, 2, 3])
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/somewhere")
+    assert cores.share() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert cores.share() == 4
+
+
+def test_no_more_runs_than_the_share(monkeypatch):
+    monkeypatch.setattr(cores, "_slots", threading.BoundedSemaphore(2))
     running = []
     most = []
     lock = threading.Lock()
