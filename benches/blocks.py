@@ -642,13 +642,14 @@ def forced_wave(filter_values, source, taps, start, time):
 
 
 def force_matrix(filter_values, source):
+    """The filter with its integrating node driven through source, as (vctrl, integrating node)."""
     r, c1, c2 = filter_values
-    return np.array([[-(1 / source + 1 / r) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    return np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -(1 / source + 1 / r) / c1]])
 
 
 def fit_force_path(time, vctrl, vint, filter_values, switch_times=(FORCE_LOW, FORCE_HIGH)):
-    """Source resistance of the force path (ohm) and the two taps it drives toward (V), from
-    vctrl after the force moves to the low tap and then to the high one. The filter is the AC
+    """Source resistance of the force path into the integrating node (ohm) and the two taps it
+    drives toward (V), from vctrl after the force moves to the low tap and then to the high one. The filter is the AC
     fit's R, C1 and C2. Returns the resistance, the taps and the rms misfit (V)."""
     time, vctrl, vint = (np.asarray(x, dtype=float) for x in (time, vctrl, vint))
     if time.ndim != 1 or not (time.shape == vctrl.shape == vint.shape) or time.size < 50:
@@ -669,7 +670,7 @@ def fit_force_path(time, vctrl, vint, filter_values, switch_times=(FORCE_LOW, FO
         source, low, high = np.exp(values[0]), values[1], values[2]
         return forced_wave(filter_values, source, [(low, first), (high, second)], start, grid) - measured
 
-    fit = least_squares(residuals, [np.log(3e3), low_guess, high_guess], x_scale=[1.0, 0.01, 0.01])
+    fit = least_squares(residuals, [np.log(1e3), low_guess, high_guess], x_scale=[1.0, 0.01, 0.01])
     source, low, high = float(np.exp(fit.x[0])), float(fit.x[1]), float(fit.x[2])
     misfit = float(np.sqrt(np.mean(residuals(fit.x) ** 2)))
     if not (fit.success and 10 < source < 1e6 and low < high):

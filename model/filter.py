@@ -25,18 +25,18 @@ def advance(r, c1, c2, v, vint, current, duration):
 
 
 def advance_forced(r, c1, c2, source, tap, v, vint, duration):
-    """Exact solution of the loop filter with vctrl driven from a tap through a source
-    resistance, the pump off.
+    """Exact solution of the loop filter with the integrating node driven from a tap through a
+    source resistance, the pump off. vctrl follows through R.
 
     With x = (vctrl, integrating node) - tap, x' = A x for A = [[a, b], [c, d]] with
-    a = -(1 / source + 1 / R) / C2, b = 1 / (R C2), c = d = 1 / (R C1) and -1 / (R C1). For
+    a = -1 / (R C2), b = 1 / (R C2), c = 1 / (R C1) and d = -(1 / R + 1 / source) / C1. For
     s = trace / 2 and q = sqrt(s^2 - det), exp(A t) = exp(s t) (cosh(q t) I + sinh(q t) / q
     (A - s I)), and the integral of x is A^-1 (exp(A t) - I) x0. Returns vctrl and the
     integrating node at the end, and the integral of vctrl over the interval."""
-    a = -(1 / source + 1 / r) / c2
+    a = -1 / (r * c2)
     b = 1 / (r * c2)
     c = 1 / (r * c1)
-    d = -1 / (r * c1)
+    d = -(1 / r + 1 / source) / c1
     s = (a + d) / 2
     determinant = a * d - b * c
     q = math.sqrt(s * s - determinant)

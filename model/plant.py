@@ -18,7 +18,8 @@ class PlantParameters:
     band_frequency and band_k_f give each band's I frequency at v_mid and its fractional gain,
     so f_I = band_frequency (1 + band_k_f (vctrl - v_mid)). early reads 1 when the feedback
     edge lags the reference by more than early_offset plus the trim's delay, and is ready
-    early_delay after the feedback edge. A forced tap drives vctrl through force_resistance.
+    early_delay after the feedback edge. A forced tap drives the integrating node through
+    force_resistance, and vctrl follows through R.
     The DTC's last output leaves dtc_last_delay after div, or dtc_output_to_last after its
     own output where that is later."""
 

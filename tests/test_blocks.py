@@ -386,7 +386,7 @@ def synthetic_force_waves(source, taps=(0.30, 0.40), filter_values=(4e3, 90e-12,
     return time, vctrl, np.full(time.size, 0.35)
 
 
-@pytest.mark.parametrize("source", [1.7e3, 3.4e3])
+@pytest.mark.parametrize("source", [250.0, 1.7e3])
 def test_force_path_fit_reads_the_source_resistance(source):
     fitted, taps, misfit = blocks.fit_force_path(*synthetic_force_waves(source), (4e3, 90e-12, 4.5e-12))
     assert fitted == pytest.approx(source, rel=0.01)
@@ -407,9 +407,11 @@ def test_force_path_fit_refuses_garbled_waves():
 
 
 def test_settling_time_constant_is_the_slow_pole():
-    tau = blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 2e3)
-    assert tau == pytest.approx(6e3 * 94.5e-12, rel=0.06)
-    assert blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 4e3) > tau
+    # C2 negligible: the integrating node charges through the source alone
+    assert blocks.settling_time_constant((4e3, 90e-12, 1e-16), 300.0) == pytest.approx(300 * 90e-12, rel=0.01)
+    # a stiff source: vctrl relaxes through R into C2
+    assert blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 1e-3) == pytest.approx(4e3 * 4.5e-12, rel=0.01)
+    assert blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 600.0) > blocks.settling_time_constant((4e3, 90e-12, 4.5e-12), 300.0)
 
 
 def test_high_times_known_answer():

@@ -41,8 +41,10 @@ def test_forced_taps_set_the_div_period():
     f_mid = 2.6e9 * 0.97**3
     for force, v in [(1, 0.2), (2, 0.35), (3, 0.5)]:
         plant.force = force
-        first = plant.next_div_edge(9)
-        plant.compare(first, first)
+        # vctrl follows the integrating node through R C2, 18 ns
+        for _ in range(40):
+            first = plant.next_div_edge(9)
+            plant.compare(first, first)
         second = plant.next_div_edge(9)
         plant.compare(second, second)
         assert second - first == pytest.approx(9 / (f_mid * (1 + 0.4 * (v - 0.35))), rel=1e-6)
@@ -189,13 +191,13 @@ def driven_filter(r, c1, c2, source, tap, v, vint, duration):
     from scipy.integrate import solve_ivp
 
     def slope(t, x):
-        return [((tap - x[0]) / source - (x[0] - x[1]) / r) / c2, (x[0] - x[1]) / r / c1, x[0]]
+        return [(x[1] - x[0]) / r / c2, ((x[0] - x[1]) / r + (tap - x[1]) / source) / c1, x[0]]
 
     end = solve_ivp(slope, (0, duration), [v, vint, 0.0], method="Radau", rtol=1e-10, atol=1e-14).y[:, -1]
     return end
 
 
-@pytest.mark.parametrize("source", [3.74e3, 1.0e3])
+@pytest.mark.parametrize("source", [3.74e3, 300.0])
 def test_forced_tap_settles_through_the_source_resistance(source):
     from model.filter import advance_forced
 
@@ -205,9 +207,9 @@ def test_forced_tap_settles_through_the_source_resistance(source):
         assert v == pytest.approx(expected[0], abs=1e-7)
         assert vint == pytest.approx(expected[1], abs=1e-7)
         assert integral == pytest.approx(expected[2], rel=1e-6)
-    # the slow pole is about 1 / ((source + R) C1)
-    _, vint, _ = advance_forced(4e3, 90e-12, 4.5e-12, source, 0.3, 0.35, 0.35, (source + 4e3) * 90e-12)
-    assert (vint - 0.3) / 0.05 == pytest.approx(np.exp(-1), abs=0.03)
+    # with C2 far below C1 the integrating node relaxes as source C1
+    _, vint, _ = advance_forced(4e3, 90e-12, 1e-15, source, 0.3, 0.35, 0.35, source * 90e-12)
+    assert (vint - 0.3) / 0.05 == pytest.approx(np.exp(-1), abs=0.01)
 
 
 def test_forced_count_lags_the_tap_by_the_source_resistance():
