@@ -1,9 +1,11 @@
 import math
+import re
+from collections import OrderedDict
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import dtc, early_trim, measure, mmd_check, pump, spice, vco
+from benches import early_trim, measure, mmd_check, pump, spice, vco
 from benches.spice import SimulationError
 
 REFERENCE_HZ = 250e6
@@ -38,7 +40,6 @@ PUMP_SWEEP = "currents.txt"
 PUMP_SWEEP_STEP = 2.5e-3
 # KLU reads the offset within 0.001 ps of the default solver at about 0.65 of its CPU
 PUMP_OFFSET_OPTIONS = pump.OPERATING_POINT + " klu"
-DTC_CODES = (0, dtc.FINE_TOP, (dtc.COARSE_TAPS - 1) << dtc.FINE_BITS)
 FILTER_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 
 
@@ -265,11 +266,217 @@ def with_currents(corner, found):
     return found
 
 
+DTC_PERIOD = 4e-9
+DTC_HIGH = 1.8e-9
+# At ss with doubled wire loads last comes about 2 ns after the input at code 1023, so the decks
+# that measure last hold the input high longer than the hazard runs do.
+DTC_LAST_HIGH = 2.6e-9
+DTC_EDGE = 20e-12
+DTC_START = 30e-12
+DTC_SETTLE = 20e-12
+DTC_STEP = "1p"
+DTC_FINE_BITS = 6
+DTC_COARSE_TAPS = 16
+DTC_FULL_CODE = 1023
+DTC_FINE_TOP = (1 << DTC_FINE_BITS) - 1
+
+# The operating point does not converge with the flip-flop loads unless the
+# DTC's nets are held at their rest state (.ic) while it is found. The flip-flops
+# still need gmin stepping, so the plain Newton attempt is skipped (noopiter).
+DTC_OPTIONS = ".options method=trap abstol=1e-10 noopiter"
+
+# A deck given every other node's rest voltage as a .nodeset finds its operating
+# point in a few Newton steps, where gmin stepping took 2 to 3 s a deck. Its step
+# is capped at 3 ps under ngspice's own truncation-error tolerances, and autostop
+# ends it once its edges are measured. A delay moves by under 0.05 ps against a
+# run at 1 ps.
+DTC_FAST_STEP = "3p"
+DTC_FAST_OPTIONS = ".options method=trap abstol=1e-10 trtol=7 chgtol=1e-14"
+DTC_SOURCE_NODES = {"vdd", "vdtc", "vss", "source"} | {f"c{k}" for k in range(10)}
+
+DTC_CODES = (0, DTC_FINE_TOP, (DTC_COARSE_TAPS - 1) << DTC_FINE_BITS)
+
+
+def dtc_code_bits(code):
+    if not 0 <= code <= DTC_FULL_CODE or int(code) != code:
+        raise ValueError(f"code {code} is not an integer from 0 to {DTC_FULL_CODE}")
+    return [(int(code) >> k) & 1 for k in range(10)]
+
+
+def mean_step(values):
+    """Mean step of a sweep from its end points; the sweep must rise."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("need two or more finite values")
+    step = (values[-1] - values[0]) / (values.size - 1)
+    if step <= 0:
+        raise measure.MeasurementError("delay does not grow with code")
+    return float(step)
+
+
+def dtc_rest_state(code, vdd, name="xdtc"):
+    """Voltages of the DTC's nets with in low."""
+    high = {"r0", "o0", "reset", "both", "e2", "e4", "xlast_delay1.d", "xlast_delay3.d", "xlast_both.stack"}
+    low = {"l0", "mx", "f", "release", "e1", "e3", "xlast_delay2.d", "xlast_delay4.d"}
+    high |= {f"t{k}" for k in range(DTC_COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, DTC_COARSE_TAPS)}
+    low |= {f"u{k}" for k in range(DTC_COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, DTC_COARSE_TAPS)}
+    low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}
+    low |= {f"w{b}" for b in range(DTC_FINE_BITS)}
+    bits = dtc_code_bits(code)
+    for k in range(DTC_FINE_BITS, 10):
+        (high if bits[k] else low).add(f"s{k}")
+        (low if bits[k] else high).add(f"p{k}")
+    for k in range(DTC_FINE_BITS):
+        (high if bits[k] else low).add(f"g{k}")
+        (low if bits[k] else high).add(f"a{k}")
+    state = {f"{name}.{node}": vdd for node in high}
+    state.update({f"{name}.{node}": 0.0 for node in low})
+    return state
+
+
+def dtc_node_voltages(log):
+    """Node voltages from an ngspice 'print all' listing, without device-internal nodes or branch currents."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", line.strip().lower())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not any(name.startswith("xdtc.") for name in values):
+        raise measure.MeasurementError("no DTC nodes in the listing")
+    return values
+
+
+def dtc_rest_listing(corner):
+    """Every node's voltage with the DTC at rest at code 0, from one operating point."""
+    lines = dtc_common_lines(0, corner.vdd)
+    lines += [f"Vc{k} c{k} 0 0" for k in range(10)]
+    lines += [DTC_OPTIONS, ".control", "op", "print all", "quit", ".endc"]
+    spice.simulate(corner, "dtc_rest", "\n".join(lines))
+    return dtc_node_voltages((corner.folder / "dtc_rest" / "run.log").read_text())
+
+
+def dtc_nodeset_lines(rest, held):
+    """A .nodeset for each listed node that no source drives and no .ic holds."""
+    skip = DTC_SOURCE_NODES | {node.lower() for node in held}
+    return [
+        f".nodeset v({node})={value:.6g}"
+        for node, value in sorted(rest.items())
+        if node not in skip and not node.startswith("register")
+    ]
+
+
+def dtc_held_nodes(code, vdd):
+    state = dtc_rest_state(code, vdd)
+    state.update({"in": 0.0, "div": vdd, "out": 0.0, "last": 0.0})
+    return state
+
+
+def dtc_analysis_lines(stop, rest, code, autostop=False):
+    if rest is None:
+        return [DTC_OPTIONS, f".tran {DTC_STEP} {stop:.4g} 0 {DTC_STEP}"]
+    options = DTC_FAST_OPTIONS + (" autostop" if autostop else "")
+    return dtc_nodeset_lines(rest, dtc_held_nodes(code, 0.0)) + [options, f".tran {DTC_FAST_STEP} {stop:.4g} 0 {DTC_FAST_STEP}"]
+
+
+def dtc_common_lines(code, vdd, high=DTC_HIGH):
+    """Divider output stage, DTC, phase detector load and rest state."""
+    pins = " ".join(f"c{k}" for k in range(10))
+    lines = [
+        "Vdd VDD 0 {vdd}",
+        "Vdtc vdtc 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vsource source 0 pulse(0 {{vdd}} {DTC_START} {DTC_EDGE} {DTC_EDGE} {high} {DTC_PERIOD})",
+        "* divider output stage",
+        "Xdriver0 source div VDD VSS dtc_inverter fins=2",
+        "Xdriver1 div in VDD VSS dtc_inverter fins=4",
+        f"Xdtc in {pins} out last vdtc VSS dtc",
+        "* phase detector fb input",
+        "Xflop0 VSS VDD out VDD VDD VDD q0 DFFASRHQNx1_ASAP7_75t_L",
+        "Xflop1 VSS VDD out VDD VDD VDD q1 DFFASRHQNx1_ASAP7_75t_L",
+    ]
+    lines += [f"Cwire{net} {net} VSS {{cwire}}" for net in ("div", "in", "out", "last", "q0", "q1")]
+    lines += [f"Cwirec{k} c{k} VSS {{cwire}}" for k in range(10)]
+    lines += [f".ic v({node})={value:.4g}" for node, value in sorted(dtc_held_nodes(code, vdd).items())]
+    return lines
+
+
+def dtc_static_deck(code, stop, vdd, power=False, rest=None, last=False):
+    lines = dtc_common_lines(code, vdd, DTC_LAST_HIGH if last and not power else DTC_HIGH)
+    lines += [f"Vc{k} c{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(dtc_code_bits(code))]
+    lines += dtc_analysis_lines(stop, rest, code, autostop=True)
+    lines += [
+        f".meas tran delay trig v(in) val={{vdd/2}} rise=1 targ v(out) val={{vdd/2}} rise=1 td={DTC_SETTLE}",
+        ".meas tran input when v(in)={vdd/2} rise=1",
+    ]
+    measures = ["delay", "input"]
+    if power or last:
+        lines.append(f".meas tran last trig v(in) val={{vdd/2}} rise=1 targ v(last) val={{vdd/2}} rise=1 td={DTC_SETTLE}")
+        measures.append("last")
+    if power:
+        lines.append(f".meas tran current avg i(vdtc) from={DTC_START} to={DTC_START + DTC_PERIOD}")
+        measures.append("current")
+    return "\n".join(lines), measures
+
+
+def dtc_static_stop(code):
+    # a coarse tap costs at most 100 ps and a fine step 3.5 ps at the slow corner with doubled wire loads
+    return DTC_START + 0.45e-9 + (code >> DTC_FINE_BITS) * 0.1e-9 + (code & DTC_FINE_TOP) * 3.5e-12
+
+
+def dtc_run_static(corner, code, stop, power=False, rest=None, last=False, prefix=""):
+    """Delay of one static code; rest, a listing from dtc_rest_listing, gives the fast deck."""
+    body, measures = dtc_static_deck(code, stop, corner.vdd, power, rest, last)
+    return code, spice.simulate(corner, f"{prefix}code{code}", body, measures)
+
+
+def dtc_last_stop():
+    # last trails the largest code's output by the phase detector's early flag, at most 0.4 ns
+    return dtc_static_stop(DTC_FULL_CODE) + 0.4e-9
+
+
+def dtc_scale(corner, rest, prefix=""):
+    """Range, fine step and coarse step from the codes 0, 63 and 1023, and the delay to last at
+    codes 0 and 1023.
+
+    The coarse step is taken between 63 and 1023, both with every fine load on,
+    which spans the same fifteen taps as 0 to 960."""
+    codes = (0, DTC_FINE_TOP, DTC_FULL_CODE)
+    ends = (0, DTC_FULL_CODE)
+    jobs = [
+        (dtc_run_static, (corner, code, dtc_last_stop() if code in ends else dtc_static_stop(code), False, rest, code in ends, prefix))
+        for code in codes
+    ]
+    results = dict(spice.run_many(jobs))
+    delays = {code: results[code]["delay"] * 1e12 for code in codes}
+    table = OrderedDict()
+    table["delays_ps"] = delays
+    table["input_s"] = results[0]["input"]
+    table["last_ps"] = results[DTC_FULL_CODE]["last"] * 1e12
+    table["last_code0_ps"] = results[0]["last"] * 1e12
+    table["lsb_ps"] = mean_step([delays[0], delays[DTC_FINE_TOP]]) / DTC_FINE_TOP
+    table["coarse_step_ps"] = mean_step([delays[DTC_FINE_TOP], delays[DTC_FULL_CODE]]) / (DTC_COARSE_TAPS - 1)
+    table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
+    table["range_ps"] = delays[DTC_FULL_CODE] - delays[0]
+    return table
+
+
+def dtc_edge_delays(table, fb_to_early):
+    """Last at codes 0 and 1023, out at 1023, fb to early, and the delays of codes 0, 63 and 1023
+    (s), for the model's plant."""
+    return {
+        "last_code0": table["last_code0_ps"] * 1e-12,
+        "last_top": table["last_ps"] * 1e-12,
+        "output_top": table["delays_ps"][DTC_FULL_CODE] * 1e-12,
+        "fb_to_early": fb_to_early,
+        "delays": {code: delay * 1e-12 for code, delay in table["delays_ps"].items()},
+    }
+
+
 def dtc_steps(corner):
     """Fine step, coarse step and code-0 delay of the DTC at this corner (s), from three static
     codes, each from a deck that starts from the DTC's rest listing."""
-    rest = dtc.rest_listing(corner)
-    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in DTC_CODES]))
+    rest = dtc_rest_listing(corner)
+    results = dict(spice.run_many([(dtc_run_static, (corner, code, dtc_static_stop(code), False, rest)) for code in DTC_CODES]))
     delay = [results[code]["delay"] for code in DTC_CODES]
     return steps_from(delay)
 
@@ -277,18 +484,18 @@ def dtc_steps(corner):
 def dtc_edges(corner):
     """Delays from the DTC's input rise to last at codes 0 and 1023 and to out at codes 0, 63
     and 1023, and from fb to early at the phase detector (s), from the decks the DTC bench runs,
-    as dtc.edge_delays gives them."""
-    rest = dtc.rest_listing(corner)
+    as dtc_edge_delays gives them."""
+    rest = dtc_rest_listing(corner)
     table, fb_to_early = spice.run_many(
-        [(dtc.scale, (corner, rest, "edges_")), (early_trim.fb_to_early, (corner,))], workers=2
+        [(dtc_scale, (corner, rest, "edges_")), (early_trim.fb_to_early, (corner,))], workers=2
     )
-    return dtc.edge_delays(table, fb_to_early)
+    return dtc_edge_delays(table, fb_to_early)
 
 
 def steps_from(delay):
     zero, fine_top, coarse_top = delay
-    lsb = (fine_top - zero) / dtc.FINE_TOP
-    coarse = (coarse_top - zero) / (dtc.COARSE_TAPS - 1)
+    lsb = (fine_top - zero) / DTC_FINE_TOP
+    coarse = (coarse_top - zero) / (DTC_COARSE_TAPS - 1)
     if not (lsb > 0 and coarse > 0 and zero > 0):
         raise SimulationError(f"dtc delays do not rise with the code: {delay}")
     return lsb, coarse, zero

@@ -91,10 +91,10 @@ def vco_figures(c):
 
 
 def dtc_figures(c):
-    from benches import dtc
+    from benches import blocks
 
-    delay = {code: dtc.run_static(c, code, dtc.static_stop(code))[1]["delay"] for code in (0, dtc.FULL_CODE)}
-    return {"range_ps": (delay[dtc.FULL_CODE] - delay[0]) * 1e12}
+    delay = {code: blocks.dtc_run_static(c, code, blocks.dtc_static_stop(code))[1]["delay"] for code in (0, blocks.DTC_FULL_CODE)}
+    return {"range_ps": (delay[blocks.DTC_FULL_CODE] - delay[0]) * 1e12}
 
 
 BLOCKS = {"pump": pump_figures, "vco": vco_figures, "dtc": dtc_figures}

@@ -1,53 +1,19 @@
-import re
 import sys
 from collections import OrderedDict
 
 import numpy as np
 
-from benches import early_trim, measure, spice
+from benches import blocks, early_trim, measure, spice
 
-PERIOD = 4e-9
-HIGH = 1.8e-9
-# At ss with doubled wire loads last comes about 2 ns after the input at code 1023, so the decks
-# that measure last hold the input high longer than the hazard runs do.
-LAST_HIGH = 2.6e-9
 # div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10. Modulus 7 runs at
 # up to (8 + 1/64) x 250 MHz, on 8 + F dithered down, so it gives the plan's shortest high time,
 # 2.0 ns, against 2.28 ns at 6 and 2.5 ns or more at 8 to 10
 SHORTEST_HIGH_MODULUS = 7
 SHORTEST_HIGH_CLOCK = (8 + 1 / 64) * 250e6
-EDGE = 20e-12
-START = 30e-12
-SETTLE = 20e-12
-STEP = "1p"
 GAIN = 417e-12
-FINE_BITS = 6
-COARSE_TAPS = 16
-FULL_CODE = 1023
-FINE_TOP = (1 << FINE_BITS) - 1
 
-COARSE_CODES = [k << FINE_BITS for k in range(COARSE_TAPS)]
-FINE_CODES = list(range(1, FINE_TOP + 1))
-
-# The operating point does not converge with the flip-flop loads unless the
-# DTC's nets are held at their rest state (.ic) while it is found. The flip-flops
-# still need gmin stepping, so the plain Newton attempt is skipped (noopiter).
-OPTIONS = ".options method=trap abstol=1e-10 noopiter"
-
-# A deck given every other node's rest voltage as a .nodeset finds its operating
-# point in a few Newton steps, where gmin stepping took 2 to 3 s a deck. Its step
-# is capped at 3 ps under ngspice's own truncation-error tolerances, and autostop
-# ends it once its edges are measured. A delay moves by under 0.05 ps against a
-# run at 1 ps.
-FAST_STEP = "3p"
-FAST_OPTIONS = ".options method=trap abstol=1e-10 trtol=7 chgtol=1e-14"
-SOURCE_NODES = {"vdd", "vdtc", "vss", "source"} | {f"c{k}" for k in range(10)}
-
-
-def code_bits(code):
-    if not 0 <= code <= FULL_CODE or int(code) != code:
-        raise ValueError(f"code {code} is not an integer from 0 to {FULL_CODE}")
-    return [(int(code) >> k) & 1 for k in range(10)]
+COARSE_CODES = [k << blocks.DTC_FINE_BITS for k in range(blocks.DTC_COARSE_TAPS)]
+FINE_CODES = list(range(1, blocks.DTC_FINE_TOP + 1))
 
 
 def delay_code(delay, lsb, coarse_step_lsb):
@@ -55,9 +21,9 @@ def delay_code(delay, lsb, coarse_step_lsb):
     if not (lsb > 0 and coarse_step_lsb > 0 and delay >= 0):
         raise measure.MeasurementError("delay, step and coarse step must be positive")
     steps = delay / lsb
-    coarse = min(int(steps // coarse_step_lsb), COARSE_TAPS - 1)
+    coarse = min(int(steps // coarse_step_lsb), blocks.DTC_COARSE_TAPS - 1)
     fine = int(round(steps - coarse * coarse_step_lsb))
-    return (coarse << FINE_BITS) | min(max(fine, 0), FINE_TOP)
+    return (coarse << blocks.DTC_FINE_BITS) | min(max(fine, 0), blocks.DTC_FINE_TOP)
 
 
 def straight_line_deviation(values):
@@ -70,17 +36,6 @@ def straight_line_deviation(values):
     index = np.arange(values.size)
     slope, offset = np.polyfit(index, values, 1)
     return float(np.max(np.abs(values - (slope * index + offset))))
-
-
-def mean_step(values):
-    """Mean step of a sweep from its end points; the sweep must rise."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
-        raise measure.MeasurementError("need two or more finite values")
-    step = (values[-1] - values[0]) / (values.size - 1)
-    if step <= 0:
-        raise measure.MeasurementError("delay does not grow with code")
-    return float(step)
 
 
 def extra_edges(input_rises, output_rises):
@@ -104,140 +59,22 @@ def extra_edges(input_rises, output_rises):
     return extra
 
 
-def rest_state(code, vdd, name="xdtc"):
-    """Voltages of the DTC's nets with in low."""
-    high = {"r0", "o0", "reset", "both", "e2", "e4", "xlast_delay1.d", "xlast_delay3.d", "xlast_both.stack"}
-    low = {"l0", "mx", "f", "release", "e1", "e3", "xlast_delay2.d", "xlast_delay4.d"}
-    high |= {f"t{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, COARSE_TAPS)}
-    low |= {f"u{k}" for k in range(COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, COARSE_TAPS)}
-    low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}
-    low |= {f"w{b}" for b in range(FINE_BITS)}
-    bits = code_bits(code)
-    for k in range(FINE_BITS, 10):
-        (high if bits[k] else low).add(f"s{k}")
-        (low if bits[k] else high).add(f"p{k}")
-    for k in range(FINE_BITS):
-        (high if bits[k] else low).add(f"g{k}")
-        (low if bits[k] else high).add(f"a{k}")
-    state = {f"{name}.{node}": vdd for node in high}
-    state.update({f"{name}.{node}": 0.0 for node in low})
-    return state
-
-
-def node_voltages(log):
-    """Node voltages from an ngspice 'print all' listing, without device-internal nodes or branch currents."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", line.strip().lower())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    if not any(name.startswith("xdtc.") for name in values):
-        raise measure.MeasurementError("no DTC nodes in the listing")
-    return values
-
-
-def rest_listing(corner):
-    """Every node's voltage with the DTC at rest at code 0, from one operating point."""
-    lines = common_lines(0, corner.vdd)
-    lines += [f"Vc{k} c{k} 0 0" for k in range(10)]
-    lines += [OPTIONS, ".control", "op", "print all", "quit", ".endc"]
-    spice.simulate(corner, "dtc_rest", "\n".join(lines))
-    return node_voltages((corner.folder / "dtc_rest" / "run.log").read_text())
-
-
-def nodeset_lines(rest, held):
-    """A .nodeset for each listed node that no source drives and no .ic holds."""
-    skip = SOURCE_NODES | {node.lower() for node in held}
-    return [
-        f".nodeset v({node})={value:.6g}"
-        for node, value in sorted(rest.items())
-        if node not in skip and not node.startswith("register")
-    ]
-
-
-def held_nodes(code, vdd):
-    state = rest_state(code, vdd)
-    state.update({"in": 0.0, "div": vdd, "out": 0.0, "last": 0.0})
-    return state
-
-
-def analysis_lines(stop, rest, code, autostop=False):
-    if rest is None:
-        return [OPTIONS, f".tran {STEP} {stop:.4g} 0 {STEP}"]
-    options = FAST_OPTIONS + (" autostop" if autostop else "")
-    return nodeset_lines(rest, held_nodes(code, 0.0)) + [options, f".tran {FAST_STEP} {stop:.4g} 0 {FAST_STEP}"]
-
-
-def common_lines(code, vdd, high=HIGH):
-    """Divider output stage, DTC, phase detector load and rest state."""
-    pins = " ".join(f"c{k}" for k in range(10))
-    lines = [
-        "Vdd VDD 0 {vdd}",
-        "Vdtc vdtc 0 {vdd}",
-        "Vss VSS 0 0",
-        f"Vsource source 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {high} {PERIOD})",
-        "* divider output stage",
-        "Xdriver0 source div VDD VSS dtc_inverter fins=2",
-        "Xdriver1 div in VDD VSS dtc_inverter fins=4",
-        f"Xdtc in {pins} out last vdtc VSS dtc",
-        "* phase detector fb input",
-        "Xflop0 VSS VDD out VDD VDD VDD q0 DFFASRHQNx1_ASAP7_75t_L",
-        "Xflop1 VSS VDD out VDD VDD VDD q1 DFFASRHQNx1_ASAP7_75t_L",
-    ]
-    lines += [f"Cwire{net} {net} VSS {{cwire}}" for net in ("div", "in", "out", "last", "q0", "q1")]
-    lines += [f"Cwirec{k} c{k} VSS {{cwire}}" for k in range(10)]
-    lines += [f".ic v({node})={value:.4g}" for node, value in sorted(held_nodes(code, vdd).items())]
-    return lines
-
-
-def static_deck(code, stop, vdd, power=False, rest=None, last=False):
-    lines = common_lines(code, vdd, LAST_HIGH if last and not power else HIGH)
-    lines += [f"Vc{k} c{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(code_bits(code))]
-    lines += analysis_lines(stop, rest, code, autostop=True)
-    lines += [
-        f".meas tran delay trig v(in) val={{vdd/2}} rise=1 targ v(out) val={{vdd/2}} rise=1 td={SETTLE}",
-        ".meas tran input when v(in)={vdd/2} rise=1",
-    ]
-    measures = ["delay", "input"]
-    if power or last:
-        lines.append(f".meas tran last trig v(in) val={{vdd/2}} rise=1 targ v(last) val={{vdd/2}} rise=1 td={SETTLE}")
-        measures.append("last")
-    if power:
-        lines.append(f".meas tran current avg i(vdtc) from={START} to={START + PERIOD}")
-        measures.append("current")
-    return "\n".join(lines), measures
-
-
-def static_stop(code):
-    # a coarse tap costs at most 100 ps and a fine step 3.5 ps at the slow corner with doubled wire loads
-    return START + 0.45e-9 + (code >> FINE_BITS) * 0.1e-9 + (code & FINE_TOP) * 3.5e-12
-
-
-def run_static(corner, code, stop, power=False, rest=None, last=False, prefix=""):
-    """Delay of one static code; rest, a listing from rest_listing, gives the fast deck."""
-    body, measures = static_deck(code, stop, corner.vdd, power, rest, last)
-    return code, spice.simulate(corner, f"{prefix}code{code}", body, measures)
-
-
-def last_stop():
-    # last trails the largest code's output by the phase detector's early flag, at most 0.4 ns
-    return static_stop(FULL_CODE) + 0.4e-9
-
-
 def characterise(corner, rest=None):
     """Every coarse tap and every fine code, for the linearity sweep outside CI."""
     # three short runs bound the others, so that each run stops soon after its edge
-    first_codes = (0, FINE_TOP, COARSE_CODES[-1])
-    first = dict(spice.run_many([(run_static, (corner, code, static_stop(code), False, rest)) for code in first_codes]))
+    first_codes = (0, blocks.DTC_FINE_TOP, COARSE_CODES[-1])
+    jobs = [(blocks.dtc_run_static, (corner, code, blocks.dtc_static_stop(code), False, rest)) for code in first_codes]
+    first = dict(spice.run_many(jobs))
     edge = first[0]["input"] + first[0]["delay"]
-    tap = (first[COARSE_CODES[-1]]["delay"] - first[0]["delay"]) / (COARSE_TAPS - 1)
-    step = (first[FINE_TOP]["delay"] - first[0]["delay"]) / FINE_TOP
+    tap = (first[COARSE_CODES[-1]]["delay"] - first[0]["delay"]) / (blocks.DTC_COARSE_TAPS - 1)
+    step = (first[blocks.DTC_FINE_TOP]["delay"] - first[0]["delay"]) / blocks.DTC_FINE_TOP
 
     def stop(code):
-        return edge + 1.1 * (tap * (code >> FINE_BITS) + step * (code & FINE_TOP)) + 30e-12
+        return edge + 1.1 * (tap * (code >> blocks.DTC_FINE_BITS) + step * (code & blocks.DTC_FINE_TOP)) + 30e-12
 
-    jobs = [(run_static, (corner, FULL_CODE, START + PERIOD + 0.1e-9, True, rest))]
-    jobs += [(run_static, (corner, code, stop(code), False, rest)) for code in COARSE_CODES + FINE_CODES if code not in first]
+    power_stop = blocks.DTC_START + blocks.DTC_PERIOD + 0.1e-9
+    jobs = [(blocks.dtc_run_static, (corner, blocks.DTC_FULL_CODE, power_stop, True, rest))]
+    jobs += [(blocks.dtc_run_static, (corner, code, stop(code), False, rest)) for code in COARSE_CODES + FINE_CODES if code not in first]
     results = {**first, **dict(spice.run_many(jobs))}
 
     delays = {code: results[code]["delay"] * 1e12 for code in sorted(results)}
@@ -246,53 +83,27 @@ def characterise(corner, rest=None):
     table = OrderedDict()
     table["delays_ps"] = delays
     table["input_s"] = results[0]["input"]
-    table["last_ps"] = results[FULL_CODE]["last"] * 1e12
-    table["lsb_ps"] = mean_step(fine)
-    table["coarse_step_ps"] = mean_step(coarse)
+    table["last_ps"] = results[blocks.DTC_FULL_CODE]["last"] * 1e12
+    table["lsb_ps"] = blocks.mean_step(fine)
+    table["coarse_step_ps"] = blocks.mean_step(coarse)
     table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
-    table["range_ps"] = delays[FULL_CODE] - delays[0]
+    table["range_ps"] = delays[blocks.DTC_FULL_CODE] - delays[0]
     table["coarse_inl_ps"] = straight_line_deviation(coarse)
     table["fine_inl_ps"] = straight_line_deviation(fine)
-    table["power_uw"] = -results[FULL_CODE]["current"] * corner.vdd * 1e6
-    return table
-
-
-def scale(corner, rest, prefix=""):
-    """Range, fine step and coarse step from the codes 0, 63 and 1023, and the delay to last at
-    codes 0 and 1023.
-
-    The coarse step is taken between 63 and 1023, both with every fine load on,
-    which spans the same fifteen taps as 0 to 960."""
-    codes = (0, FINE_TOP, FULL_CODE)
-    ends = (0, FULL_CODE)
-    jobs = [
-        (run_static, (corner, code, last_stop() if code in ends else static_stop(code), False, rest, code in ends, prefix))
-        for code in codes
-    ]
-    results = dict(spice.run_many(jobs))
-    delays = {code: results[code]["delay"] * 1e12 for code in codes}
-    table = OrderedDict()
-    table["delays_ps"] = delays
-    table["input_s"] = results[0]["input"]
-    table["last_ps"] = results[FULL_CODE]["last"] * 1e12
-    table["last_code0_ps"] = results[0]["last"] * 1e12
-    table["lsb_ps"] = mean_step([delays[0], delays[FINE_TOP]]) / FINE_TOP
-    table["coarse_step_ps"] = mean_step([delays[FINE_TOP], delays[FULL_CODE]]) / (COARSE_TAPS - 1)
-    table["coarse_step_lsb"] = table["coarse_step_ps"] / table["lsb_ps"]
-    table["range_ps"] = delays[FULL_CODE] - delays[0]
+    table["power_uw"] = -results[blocks.DTC_FULL_CODE]["current"] * corner.vdd * 1e6
     return table
 
 
 def estimated_delay(table, code):
     """Delay of a code (s) from the code-0 delay and the mean steps."""
-    tap, fine = code >> FINE_BITS, code & FINE_TOP
+    tap, fine = code >> blocks.DTC_FINE_BITS, code & blocks.DTC_FINE_TOP
     return (table["delays_ps"][0] + tap * table["coarse_step_ps"] + fine * table["lsb_ps"]) * 1e-12
 
 
 def estimated_last(table, code):
     """Delay of last at a code (s): tap 15's path or the code's output, whichever is later, as the
     model's plant takes it."""
-    trail = table["last_ps"] - table["delays_ps"][FULL_CODE]
+    trail = table["last_ps"] - table["delays_ps"][blocks.DTC_FULL_CODE]
     return max(table["last_code0_ps"] * 1e-12, estimated_delay(table, code) + trail * 1e-12)
 
 
@@ -306,25 +117,13 @@ def last_margin(last_code0, out_code0, last_full, out_full, fb_to_early):
     return float(min(last_code0 - out_code0, last_full - out_full) - fb_to_early)
 
 
-def edge_delays(table, fb_to_early):
-    """Last at codes 0 and 1023, out at 1023, fb to early, and the delays of codes 0, 63 and 1023
-    (s), for the model's plant."""
-    return {
-        "last_code0": table["last_code0_ps"] * 1e-12,
-        "last_top": table["last_ps"] * 1e-12,
-        "output_top": table["delays_ps"][FULL_CODE] * 1e-12,
-        "fb_to_early": fb_to_early,
-        "delays": {code: delay * 1e-12 for code, delay in table["delays_ps"].items()},
-    }
-
-
 def largest_code(table, period):
     """The code whose delay over code 0 is nearest 1.25 I periods, the most that the logic sends
     on a channel of that period."""
     reach = 1.25 * period * 1e12
-    tap = min(int(reach // table["coarse_step_ps"]), COARSE_TAPS - 1)
-    fine = min(max(round((reach - tap * table["coarse_step_ps"]) / table["lsb_ps"]), 0), FINE_TOP)
-    return (tap << FINE_BITS) | fine
+    tap = min(int(reach // table["coarse_step_ps"]), blocks.DTC_COARSE_TAPS - 1)
+    fine = min(max(round((reach - tap * table["coarse_step_ps"]) / table["lsb_ps"]), 0), blocks.DTC_FINE_TOP)
+    return (tap << blocks.DTC_FINE_BITS) | fine
 
 
 def div_high_margin(table, div_high, period):
@@ -380,20 +179,20 @@ def return_delay(input_fall, output_falls):
 
 
 def hazard_deck(code_from, code_to, change, stop, vdd, name, rest=None):
-    lines = common_lines(code_from, vdd)
-    for k, (old, new) in enumerate(zip(code_bits(code_from), code_bits(code_to))):
+    lines = blocks.dtc_common_lines(code_from, vdd)
+    for k, (old, new) in enumerate(zip(blocks.dtc_code_bits(code_from), blocks.dtc_code_bits(code_to))):
         if old == new:
             lines.append(f"Vc{k} c{k} 0 {{{'vdd' if old else 0}}}")
             continue
         # code register output: an inverter fed with the opposite level
         before, after = ("0", "{vdd}") if old else ("{vdd}", "0")
         lines += [
-            f"Vc{k} register{k} 0 pwl(0 {before} {change - EDGE / 2:.6g} {before} {change + EDGE / 2:.6g} {after})",
+            f"Vc{k} register{k} 0 pwl(0 {before} {change - blocks.DTC_EDGE / 2:.6g} {before} {change + blocks.DTC_EDGE / 2:.6g} {after})",
             f"Xregister{k} register{k} c{k} VDD VSS dtc_inverter fins=2",
             f"Cwireregister{k} register{k} VSS {{cwire}}",
         ]
     watch = max(k for k in range(10) if (code_from ^ code_to) >> k & 1)
-    lines += analysis_lines(stop, rest, code_from)
+    lines += blocks.dtc_analysis_lines(stop, rest, code_from)
     lines += [
         ".control",
         "set filetype=ascii",
@@ -410,7 +209,7 @@ def run_hazard(corner, name, code_from, code_to, change, stop, rest=None):
     body, pin = hazard_deck(code_from, code_to, change, stop, corner.vdd, name, rest)
     spice.simulate(corner, name, body)
     wave = spice.read_raw(corner.folder / name / f"{name}.raw")
-    keep = wave["time"] >= SETTLE
+    keep = wave["time"] >= blocks.DTC_SETTLE
     time = wave["time"][keep]
     level = corner.vdd / 2
 
@@ -445,7 +244,7 @@ def hazard(corner, table, rest=None):
     fixed_change = t_in + estimated_last(table, early) + 100e-12
     cases = {
         "plan": (plan_change, t_in + estimated_delay(table, late) + 2 * shortest),
-        "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + HIGH + RETURN_WINDOW)),
+        "fixed": (fixed_change, max(fixed_change + 2 * shortest, t_in + blocks.DTC_HIGH + RETURN_WINDOW)),
     }
     jobs = [
         (run_hazard, (corner, f"hazard_{case}", early, late, change, stop, rest))
@@ -491,7 +290,7 @@ def summary(table, found, fb_to_early, div_high):
     figures["fb_to_early_ps"] = fb_to_early * 1e12
     delays = table["delays_ps"]
     figures["last_margin_ps"] = last_margin(
-        table["last_code0_ps"], delays[0], table["last_ps"], delays[FULL_CODE], fb_to_early * 1e12
+        table["last_code0_ps"], delays[0], table["last_ps"], delays[blocks.DTC_FULL_CODE], fb_to_early * 1e12
     )
     if div_high is not None:
         figures["div_high_ps"] = div_high * 1e12
@@ -512,15 +311,12 @@ def linearity_summary(table):
 
 
 def measured(corner, hazards=True):
-    rest = rest_listing(corner)
-    table = scale(corner, rest)
+    rest = blocks.dtc_rest_listing(corner)
+    table = blocks.dtc_scale(corner, rest)
     return table, hazard(corner, table, rest) if hazards else None
 
 
 def figures(corner):
-    # blocks imports this module, so it is imported here
-    from benches import blocks
-
     # The single-edge and div high rows are judged at the corner's own wire loads only, so the
     # doubled-wire run measures range, steps and last's margin without the hazard and MMD runs.
     nominal = spice.nominal_wires(corner)
@@ -534,7 +330,7 @@ def figures(corner):
 def main():
     corner = spice.corner()
     try:
-        figures = linearity_summary(characterise(corner, rest_listing(corner)))
+        figures = linearity_summary(characterise(corner, blocks.dtc_rest_listing(corner)))
     except spice.SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, dtc, early_trim, measure, spice, vco
+from benches import blocks, early_trim, measure, spice, vco
 from benches.spice import SimulationError
 from model import loop, spurs
 from model.parameters import LoopParameters
@@ -112,27 +112,27 @@ def dtc_delays(corner, taps=INL_TAPS):
     """Delay of the DTC's coarse-tap codes (s), each from a deck that starts from the DTC's rest
     listing and steps at 3 ps, within 0.05 ps of a run at 1 ps. Codes 0 and 63 come from the
     decks of blocks.dtc_edges."""
-    rest = dtc.rest_listing(corner)
-    codes = [(dtc.COARSE_TAPS - 1) << dtc.FINE_BITS, *(tap << dtc.FINE_BITS for tap in taps)]
-    results = dict(spice.run_many([(dtc.run_static, (corner, code, dtc.static_stop(code), False, rest)) for code in codes]))
+    rest = blocks.dtc_rest_listing(corner)
+    codes = [(blocks.DTC_COARSE_TAPS - 1) << blocks.DTC_FINE_BITS, *(tap << blocks.DTC_FINE_BITS for tap in taps)]
+    results = dict(spice.run_many([(blocks.dtc_run_static, (corner, code, blocks.dtc_static_stop(code), False, rest)) for code in codes]))
     return {code: results[code]["delay"] for code in codes}
 
 
 def coarse_inl(delays, dtc_values, taps=INL_TAPS):
     """INL of each code (s) from the coarse taps: the measured delay of each tap in taps
     against the line through tap 0 and the last tap, interpolated between the taps."""
-    return inl_from_taps(taps, [delays.get(tap << dtc.FINE_BITS, np.nan) for tap in taps], dtc_values)
+    return inl_from_taps(taps, [delays.get(tap << blocks.DTC_FINE_BITS, np.nan) for tap in taps], dtc_values)
 
 
 def inl_from_taps(taps, delays, dtc_values):
     _, coarse, code0 = dtc_values
-    last = dtc.COARSE_TAPS - 1
+    last = blocks.DTC_COARSE_TAPS - 1
     if len(taps) != len(delays) or not all(np.isfinite(d) and d > 0 for d in delays):
         raise measure.MeasurementError(f"tap delays {delays} are not positive")
     known = [0, *taps, last]
     errors = [0.0, *[d - (code0 + tap * coarse) for tap, d in zip(taps, delays)], 0.0]
-    tap_inl = np.interp(np.arange(dtc.COARSE_TAPS), known, errors)
-    return np.repeat(tap_inl, 1 << dtc.FINE_BITS)
+    tap_inl = np.interp(np.arange(blocks.DTC_COARSE_TAPS), known, errors)
+    return np.repeat(tap_inl, 1 << blocks.DTC_FINE_BITS)
 
 
 def tag(ratio):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benches import dtc, loop, measure, pump, spice
+from benches import blocks, loop, measure, pump, spice
 from benches.spice import SimulationError
 
 REFERENCE_HZ = 250e6
@@ -760,7 +760,7 @@ def dtc_names(net):
 
 def dtc_transient_deck(corner):
     """The DTC at its slowest code as its own bench drives and loads it, one rising edge."""
-    state = dtc.rest_state(DTC_CODE, corner.vdd)
+    state = blocks.dtc_rest_state(DTC_CODE, corner.vdd)
     renamed = {}
     for node, value in state.items():
         local = node.split(".", 1)[1]
@@ -777,7 +777,7 @@ def dtc_transient_deck(corner):
         dtc_probe(corner.netlist.read_text()),
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        f"Vsource source 0 pulse(0 {{vdd}} {dtc.START} {dtc.EDGE} {dtc.EDGE} {dtc.HIGH} {dtc.PERIOD})",
+        f"Vsource source 0 pulse(0 {{vdd}} {blocks.DTC_START} {blocks.DTC_EDGE} {blocks.DTC_EDGE} {blocks.DTC_HIGH} {blocks.DTC_PERIOD})",
         "Xdriver0 source div VDD VSS dtc_inverter fins=2",
         "Xdriver1 div in VDD VSS dtc_inverter fins=4",
         dtc_instance(),
@@ -788,9 +788,9 @@ def dtc_transient_deck(corner):
     lines += [f"Vc{k} c{k} 0 {{vdd}}" for k in range(10)]
     lines += [f".ic v({node})={value:.4g}" for node, value in sorted(renamed.items())]
     lines += [
-        dtc.OPTIONS + " autostop",
+        blocks.DTC_OPTIONS + " autostop",
         ".meas tran output_edge when v(out)={vdd/2} rise=1",
-        f".tran 2p {dtc.static_stop(DTC_CODE):.4g} 0 2p",
+        f".tran 2p {blocks.dtc_static_stop(DTC_CODE):.4g} 0 2p",
         ".control",
         "run",
         "set filetype=ascii",
@@ -840,7 +840,7 @@ def dtc_noise(corner, name="noise_dtc"):
     time = raw["time"]
     waves = {n: raw[f"v({dtc_names(n)})"] for n in ["in"] + DTC_PATH}
     start = measure.edges(time, waves["in"], corner.vdd / 2, rising=True)
-    start = start[start > dtc.SETTLE]
+    start = start[start > blocks.DTC_SETTLE]
     if start.size == 0:
         raise measure.MeasurementError(f"{name}: no rising input edge")
     rows = edge_path(time, waves, DTC_PATH, corner.vdd, start[0])

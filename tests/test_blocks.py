@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import blocks, measure
+from benches import blocks, measure, spice
 from benches.measure import MeasurementError
 from benches.spice import Corner, SimulationError
 from tests.oscillator import fake_ring
@@ -475,11 +475,141 @@ def test_mmd_sequence_deck_closes_after_the_last_period():
 
 def test_dtc_edges_from_the_bench_decks(monkeypatch):
     table = {"last_code0_ps": 930.0, "last_ps": 1120.0, "delays_ps": {0: 120.0, 1023: 1000.0}}
-    monkeypatch.setattr(blocks.dtc, "rest_listing", lambda corner: {})
-    monkeypatch.setattr(blocks.dtc, "scale", lambda corner, rest, prefix: table)
+    monkeypatch.setattr(blocks, "dtc_rest_listing", lambda corner: {})
+    monkeypatch.setattr(blocks, "dtc_scale", lambda corner, rest, prefix: table)
     monkeypatch.setattr(blocks.early_trim, "fb_to_early", lambda corner: 95e-12)
     found = blocks.dtc_edges(corner())
     assert (found["last_code0"], found["last_top"], found["output_top"], found["fb_to_early"]) == pytest.approx(
         (930e-12, 1120e-12, 1000e-12, 95e-12)
     )
     assert found["delays"][0] == pytest.approx(120e-12)
+
+
+def test_mean_step_uses_end_points():
+    values = [100.0, 101.0, 103.5, 104.0, 108.0]
+    assert blocks.mean_step(values) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [[5.0, 4.0, 3.0], [1.0], [1.0, np.inf]])
+def test_mean_step_rejects_falling_or_short_input(bad):
+    with pytest.raises(MeasurementError):
+        blocks.mean_step(bad)
+
+
+def test_code_bits_and_range():
+    assert blocks.dtc_code_bits(1023) == [1] * 10
+    assert blocks.dtc_code_bits(64 + 5) == [1, 0, 1, 0, 0, 0, 1, 0, 0, 0]
+    for bad in (-1, 1024, 2.5):
+        with pytest.raises(ValueError):
+            blocks.dtc_code_bits(bad)
+
+
+def test_edge_delays_for_the_plant():
+    table = {"last_code0_ps": 930.0, "last_ps": 1120.0, "delays_ps": {0: 120.0, 63: 183.0, 1023: 1000.0}}
+    found = blocks.dtc_edge_delays(table, 90e-12)
+    assert (found["last_code0"], found["last_top"], found["output_top"], found["fb_to_early"]) == pytest.approx(
+        (930e-12, 1120e-12, 1000e-12, 90e-12)
+    )
+    assert found["delays"][63] == pytest.approx(183e-12)
+
+
+LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+c0 = 0.0000000000e+00
+div = 7.0000000000e-01
+n.xflop0.nm1#di = 1.0e-03
+vdd = 7.0000000000e-01
+vdd#branch = -1.2e-06
+xdtc.t0 = 7.0000000000e-01
+xdtc.xstage1.s = 0.0000000000e+00
+xflop0.n_4_1 = 6.9000000000e-01
+Total iterations = 626
+"""
+
+
+def test_node_voltages_reads_a_listing():
+    values = blocks.dtc_node_voltages(LISTING)
+    assert values == {
+        "c0": 0.0,
+        "div": 0.7,
+        "vdd": 0.7,
+        "xdtc.t0": 0.7,
+        "xdtc.xstage1.s": 0.0,
+        "xflop0.n_4_1": 0.69,
+    }
+
+
+@pytest.mark.parametrize("text", ["", "div = 0.7\nvdd = 0.7\n", "xdtc.t0 = high\n"])
+def test_node_voltages_garbled_listing_raises(text):
+    with pytest.raises(MeasurementError):
+        blocks.dtc_node_voltages(text)
+
+
+def test_nodeset_lines_leave_out_sources_and_held_nodes():
+    rest = blocks.dtc_node_voltages(LISTING)
+    rest["register3"] = 0.7
+    lines = blocks.dtc_nodeset_lines(rest, blocks.dtc_held_nodes(0, 0.7))
+    assert lines == [".nodeset v(xflop0.n_4_1)=0.69"]
+
+
+def test_fast_static_deck_starts_from_the_listing():
+    rest = blocks.dtc_node_voltages(LISTING)
+    text, measures = blocks.dtc_static_deck(1023, 1.5e-9, 0.7, rest=rest, last=True)
+    assert ".nodeset v(xflop0.n_4_1)=0.69" in text
+    assert "noopiter" not in text and "autostop" in text
+    assert ".tran 3p 1.5e-09 0 3p" in text
+    assert measures == ["delay", "input", "last"]
+    text, measures = blocks.dtc_static_deck(1023, 1.5e-9, 0.7)
+    assert "nodeset" not in text and "noopiter" in text
+    assert ".tran 1p 1.5e-09 0 1p" in text
+    assert measures == ["delay", "input"]
+
+
+def test_rest_state_follows_the_code():
+    state = blocks.dtc_rest_state(64 + 1, 0.7)
+    assert state["xdtc.s6"] == 0.7 and state["xdtc.p6"] == 0.0
+    assert state["xdtc.s7"] == 0.0 and state["xdtc.p7"] == 0.7
+    assert state["xdtc.g0"] == 0.7 and state["xdtc.a0"] == 0.0
+    assert state["xdtc.g1"] == 0.0 and state["xdtc.a1"] == 0.7
+    assert state["xdtc.t0"] == 0.7 and state["xdtc.u0"] == 0.0 and state["xdtc.f"] == 0.0
+
+
+def test_rest_state_rejects_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        blocks.dtc_rest_state(1024, 0.7)
+
+
+def local_nets(text, name):
+    """Nets of a subcircuit that are not its ports, from its device and instance lines."""
+    lines = text[text.index(f".subckt {name} "):].split(".ends")[0].splitlines()
+    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
+    nets = set()
+    for line in lines[1:]:
+        words = [w for w in line.split() if "=" not in w]
+        if not words or words[0][0] in "*":
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            nets.update(words[1:-1])
+        elif kind in "NC":
+            nets.update(words[1:-1] if kind == "N" else words[1:3])
+    return {n.lower() for n in nets} - ports - {"0"}
+
+
+def test_rest_state_names_every_net_of_the_dtc():
+    text = (spice.ROOT / "circuits" / "dtc.sp").read_text()
+    stages = [line.split()[0].lower() for line in text.splitlines() if line.startswith("Xstage")]
+    expected = {f"xdtc.{n}" for n in local_nets(text, "dtc")}
+    expected |= {f"xdtc.{stage}.{n}" for stage in stages for n in local_nets(text, "dtc_stage")}
+    for kind in ("dtc_delay", "dtc_nand"):
+        instances = [line.split()[0].lower() for line in text.splitlines() if line.startswith("X") and f" {kind} " in line]
+        assert instances
+        expected |= {f"xdtc.{name}.{n}" for name in instances for n in local_nets(text, kind)}
+    assert len(stages) == blocks.DTC_COARSE_TAPS - 1
+    assert {"xdtc.reset", "xdtc.release", "xdtc.xstage15.s"} <= expected
+    assert set(blocks.dtc_rest_state(0, 0.7)) == expected
+
+
+def test_rest_state_holds_the_chain_reset():
+    state = blocks.dtc_rest_state(0, 0.7)
+    assert state["xdtc.reset"] == 0.7 and state["xdtc.release"] == 0.0
+    assert all(state[f"xdtc.xstage{k}.s"] == 0.0 and state[f"xdtc.t{k}"] == 0.7 for k in range(1, 16))
