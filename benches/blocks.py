@@ -701,25 +701,44 @@ def nearest_code(currents, target):
     return code, currents[code]
 
 
-def pump_offset(corner, code, vctrl):
-    """Locked static offset of the PFD and pump (s, positive when feedback lags): the phase error at
-    which the net charge of a comparison is zero, from the pump bench's short comparisons."""
-    errors_ps = pump.OFFSET_ERRORS_PS
+# The offset deck's feedback edge comes through the DTC at a fixed code, driven as the dtc bench
+# drives it and loaded as the loop loads fb, since the phase detector's offset moves with the edge
+# it is given. Fine code 16 is the middle of the fine codes that the logic sends, which stay below
+# one coarse step of 25 to 35 fine steps, and the fine load alone sets the output's edge.
+OFFSET_DTC_CODE = 16
+
+
+def dtc_feedback(vdd, code=OFFSET_DTC_CODE):
+    """Deck lines that take the offset deck's fb_source to the phase detector's fb pin through the
+    DTC at one code, with its nets held at rest while the operating point is found."""
+    pins = " ".join(f"code{k}" for k in range(10))
+    lines = [
+        "Xfeedback0 fb_source fb_mid VDD VSS dtc_inverter fins=2",
+        "Xfeedback1 fb_mid fb_in VDD VSS dtc_inverter fins=4",
+        f"Xdtc fb_in {pins} fb fb_last VDD VSS dtc",
+        *[f"Cwire_{net} {net} VSS {{cwire}}" for net in ("fb_mid", "fb_in", "fb", "fb_last")],
+        *[f"Vcode{k} code{k} 0 {{{'vdd' if bit else 0}}}" for k, bit in enumerate(dtc_code_bits(code))],
+    ]
+    held = {**dtc_rest_state(code, vdd), "fb_mid": vdd, "fb_in": 0.0, "fb": 0.0, "fb_last": 0.0}
+    return lines + [f".ic v({node})={value:.4g}" for node, value in sorted(held.items())]
+
+
+def feedback_lead(code0_delay, lsb, code=OFFSET_DTC_CODE):
+    """The DTC's delay at a fine code (s), by which the offset deck's feedback source leads fb."""
+    if not (0 <= code <= DTC_FINE_TOP and code0_delay > 0 and lsb > 0):
+        raise measure.MeasurementError(f"code {code}, code-0 delay {code0_delay} and step {lsb} do not place fb")
+    return code0_delay + code * lsb
+
+
+def pump_offset(corner, code, vctrl, lead):
+    """Locked static offset of the PFD and pump (s, positive when feedback lags) and the mean 20 to
+    80% rise of fb (s), with fb from the DTC, whose delay is lead: the phase error at the phase
+    detector's pins at which the net charge of a comparison is zero, from the pump bench's short
+    comparisons."""
     name = f"pump_offset_{code}_{round(vctrl * 1e4):04d}"
-    run = pump.short_run(corner, errors_ps, name, code, vctrl, options=PUMP_OFFSET_OPTIONS)
-    return zero_charge_error(np.array(errors_ps) * 1e-12, run["charge"])
-
-
-def zero_charge_error(errors, charges):
-    """Error at which a straight line through (error, charge) crosses zero charge."""
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.size < 2 or errors.shape != charges.shape or not np.all(np.isfinite(charges)):
-        raise measure.MeasurementError("need equal finite lists of two or more errors and charges")
-    slope, intercept = np.polyfit(errors, charges, 1)
-    if not slope > 0:
-        raise measure.MeasurementError("net charge does not rise with the feedback lag")
-    return float(-intercept / slope)
+    run = pump.short_run(corner, pump.OFFSET_ERRORS_PS, name, code, vctrl, options=PUMP_OFFSET_OPTIONS,
+                         feedback=dtc_feedback(corner.vdd), lead=lead)
+    return pump.zero_charge_error(run["errors"], run["charge"]), float(np.mean(run["fb_rise"]))
 
 
 def filter_deck(frequencies):

@@ -23,6 +23,9 @@ def long_run(name):
         "undershoot_ps": float(min(errors)),
         "undershoot_cycle": int(errors.argmin()),
         "model_undershoot_ps": float(min(settle["model_errors_ps"])),
+        "model_undershoot_cycle": int(settle["model_errors_ps"].argmin()),
+        "pump_offset_ps": preset.pump_offset * 1e12,
+        "fb_rise_ps": settle["fb_rise_ps"],
         "analysis_s": settle["cpu_s"],
     }
 

@@ -92,6 +92,7 @@ class Preset:
     icp: float
     icp_target: float
     pump_offset: float
+    fb_rise: float
     lsb: float
     coarse: float
     code0_delay: float
@@ -101,15 +102,22 @@ class Preset:
     filter_values: tuple
 
 
+def steps_and_offset(corner, code, vctrl):
+    """The DTC's steps, then the pump offset with fb through the DTC, whose delay places the
+    offset deck's feedback source."""
+    steps = blocks.dtc_steps(corner)
+    lsb, _, code0 = steps
+    return steps, blocks.pump_offset(corner, code, vctrl, blocks.feedback_lead(code0, lsb))
+
+
 def presets(corner):
     """Band, control voltage, I_cp trim, DTC gain, MMD delay and filter for channel 9.6, each
     measured at the corner by the block measurements that the model bench takes too."""
     target = RATIO * REFERENCE_HZ
     point = blocks.with_currents(corner, [blocks.tuning_point(corner, blocks.MidWindow(corner), RATIO)])[0]
-    (lsb, coarse, code0), mmd_delay, offset, admittance = spice.run_many([
-        (blocks.dtc_steps, (corner,)),
+    ((lsb, coarse, code0), (offset, fb_rise)), mmd_delay, admittance = spice.run_many([
+        (steps_and_offset, (corner, point["icp_code"], point["vctrl"])),
         (blocks.mmd_delay, (corner, target)),
-        (blocks.pump_offset, (corner, point["icp_code"], point["vctrl"])),
         (blocks.filter_admittance, (corner,)),
     ])
     gain = int(round(1 / target / lsb))
@@ -118,7 +126,7 @@ def presets(corner):
         raise SimulationError(f"dtc gain {gain} or coarse step {coarse_step} out of the logic's range")
     return Preset(
         point["band"], point["table"], point["vctrl"], point["k_f"], point["icp_code"], point["icp"],
-        blocks.icp_target(corner, point["k_f"]), offset, lsb, coarse, code0, mmd_delay, gain, coarse_step,
+        blocks.icp_target(corner, point["k_f"]), offset, fb_rise, lsb, coarse, code0, mmd_delay, gain, coarse_step,
         blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance),
     )
 
@@ -392,8 +400,12 @@ def settling_run(corner, preset, cycles=SETTLING_CYCLES):
     if ref.size < cycles:
         raise SimulationError(f"settle: {ref.size} reference edges, {cycles} expected")
     errors = measure.phase_errors(ref, edges_of(raw, "v(fb)", corner.vdd))
+    # fb's rise over the run
+    span = raw["time"] <= ref[-1] + PERIOD / 2
+    rises = measure.rise_times(raw["time"][span], vector(raw, "v(fb)")[span], corner.vdd, first - PERIOD / 2)
     result = {
         "start_error_ps": abs(errors[0]) * 1e12,
+        "fb_rise_ps": float(np.mean(rises)) * 1e12,
         "phase_error_ps": measure.worst(errors[-10:]) * 1e12,
         "step_ps": (errors[0] - preset.pump_offset) * 1e12,
         "errors_ps": errors * 1e12,
@@ -592,6 +604,8 @@ def figures(corner):
         "preset_icp_ua": preset.icp * 1e6,
         "preset_icp_target_ua": preset.icp_target * 1e6,
         "preset_pump_offset_ps": preset.pump_offset * 1e12,
+        "preset_fb_rise_ps": preset.fb_rise * 1e12,
+        "settle_fb_rise_ps": settle["fb_rise_ps"],
         "preset_dtc_gain_lsb": preset.gain,
         "preset_coarse_step_lsb": preset.coarse_step,
         "preset_dtc_lsb_ps": preset.lsb * 1e12,

@@ -53,6 +53,24 @@ def fine_edges(time, wave, level, rising=True):
     return np.array(found)
 
 
+def rise_times(time, wave, vdd, start=0.0):
+    """Time from 20% to 80% of vdd of each rising edge after start. An edge that falls back or
+    ends before it reaches 80% fails."""
+    low = edges(time, wave, 0.2 * vdd)
+    high = edges(time, wave, 0.8 * vdd)
+    low = low[low >= start]
+    if low.size == 0:
+        raise MeasurementError(f"no rising edge after {start:.4g} s")
+    bounds = np.append(low[1:], np.inf)
+    rises = []
+    for begin, end in zip(low, bounds):
+        reached = high[(high > begin) & (high < end)]
+        if reached.size == 0:
+            raise MeasurementError(f"the edge at {begin:.4g} s does not reach 80% of vdd")
+        rises.append(reached[0] - begin)
+    return np.array(rises)
+
+
 def frequency(time, wave, level, cycles=None, start=0.0):
     """Mean frequency from rising edges after start, over the last cycles periods."""
     rise = edges(time, wave, level, rising=True)

@@ -258,8 +258,18 @@ def channel_points(corner, mid_window):
     return blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
 
 
-def static_offsets(corner):
-    return part("benches.pump", "static_offsets")(corner, OFFSET_SEEDS)
+def static_offsets(corner, lead):
+    """The seeded pump offsets with fb through the DTC, whose delay is lead."""
+    found = part("benches.pump", "static_offsets")
+    return found(corner, OFFSET_SEEDS, feedback=blocks.dtc_feedback(corner.vdd), lead=lead)
+
+
+def edges_and_offsets(corner):
+    """The DTC's edges, then the seeded pump offsets, whose feedback source leads by the DTC's delay."""
+    edges = blocks.dtc_edges(corner)
+    delays = edges["delays"]
+    lsb = (delays[blocks.DTC_FINE_TOP] - delays[0]) / blocks.DTC_FINE_TOP
+    return edges, either(static_offsets, corner, blocks.feedback_lead(delays[0], lsb))
 
 
 def measure_rows(corner, rows):
@@ -270,11 +280,10 @@ def measure_rows(corner, rows):
         (dtc_delays, (corner,)),
         (channel_points, (corner, mid_window)),
         (blocks.mmd_delay, (corner, JITTER_CHANNEL * REFERENCE_HZ)),
-        (either, (static_offsets, corner)),
         (blocks.force_path_waves, (corner,)),
-        (blocks.dtc_edges, (corner,)),
+        (edges_and_offsets, (corner,)),
     ]
-    admittance, delays, points, mmd_delay, offsets, force_waves, edges = spice.run_many(jobs, workers=len(jobs))
+    admittance, delays, points, mmd_delay, force_waves, (edges, offsets) = spice.run_many(jobs, workers=len(jobs))
     filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance)
     delays = {**delays, **edges["delays"]}
     force_resistance, force_taps, force_misfit = blocks.fit_force_path(*force_waves, filter_values)
@@ -314,6 +323,9 @@ def measure_rows(corner, rows):
         offsets = np.asarray(offsets, dtype=float)
         if offsets.size != len(OFFSET_SEEDS) or not np.all(np.isfinite(offsets)):
             raise SimulationError(f"static offsets {offsets} over seeds {OFFSET_SEEDS}")
+        rows.note(f"pump offsets over seeds {', '.join(map(str, OFFSET_SEEDS))} with fb through the DTC at code"
+                  f" {blocks.OFFSET_DTC_CODE}, driven as the dtc bench drives it and loaded as in the loop, the DTC"
+                  " itself without mismatch")
         rows.add("pump_offset_min_ps", offsets.min() * 1e12)
         rows.add("pump_offset_max_ps", offsets.max() * 1e12)
 

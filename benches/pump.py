@@ -24,6 +24,8 @@ SHORT_PERIOD = 0.5e-9
 SHORT_WINDOW = 0.35e-9
 SHORT_STEP = 3.7e-12
 OFFSET_ERRORS_PS = [-30, 30]
+# fb from the 2-fin driver, a fast edge that characterises the phase detector and pump alone
+FEEDBACK_DRIVER = ("Xfb_driver fb_source fb VDD VSS pump_driver",)
 MISMATCH_SIGMA = 10e-3
 SEEDS = range(1, 9)
 # the early flop's trim at the logic's reset preset
@@ -296,8 +298,10 @@ def pfd_check(corner, code=3, vctrl=None, name="pfd_check", group=3):
     return pfd_figures(corner, np.asarray(errors), merged, power, code)
 
 
-def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.7e-12, width=PERIOD / 2, sigvt=0.0, probes=(), options=None, start=None, analysis=None):
-    """Drivers, PFD, bias and pump on a held vctrl, with each rising edge of ref and fb given."""
+def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.7e-12, width=PERIOD / 2, sigvt=0.0, probes=(), options=None, start=None, analysis=None, feedback=FEEDBACK_DRIVER):
+    """Drivers, PFD, bias and pump on a held vctrl, with each rising edge of ref and of the
+    feedback source given. feedback holds the lines that take fb_source to fb. They come last,
+    so that the seeded draws of the phase detector, bias and pump do not move with them."""
     mismatch = f" sigvt={sigvt:.6g}" if sigvt else ""
     saved = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(in_window)", "i(Vhold)", "i(Vdd_pfd)", "i(Vdd_cp)", "i(Vdd_bias)", *probes]
     return DRIVER + "\n".join([
@@ -310,7 +314,6 @@ def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.
         f"Vfb fb_source 0 PWL({pulse_train(fb_edge_times, corner.vdd, width)})",
         f"Vrst rst_source 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
         "Xref_driver ref_source ref VDD VSS pump_driver",
-        "Xfb_driver fb_source fb VDD VSS pump_driver",
         "Xrst_driver rst_source rst_n VDD VSS pump_driver",
         *[f"Vtrim{bit} trim{bit} 0 {{{'vdd' if EARLY_TRIM >> bit & 1 else 0}}}" for bit in range(5)],
         f"Xpfd ref fb rst_n up dn early in_window trim4 trim3 trim2 trim1 trim0 VDD_PFD VSS pfd{mismatch}",
@@ -324,6 +327,7 @@ def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.
         "Rhold vctrl held 50",
         "Cfilter vctrl 0 50f",
         f"Vhold held 0 {vhold:.6g}",
+        *feedback,
         f".options method=trap {options or OPERATING_POINT}",
         *(f".nodeset v({node})={value:.9g}" for node, value in (start or {}).items()),
         *(analysis or [
@@ -364,28 +368,61 @@ def comparison_run(corner, chunk, code, vhold, name):
     }
 
 
-def short_run(corner, errors_ps, name, code=3, vhold=None, sigvt=0.0, probes=(), options=None, start=None):
-    """Comparisons SHORT_PERIOD apart from a reset release, with the net charge of each.
+def short_timing(count, lead=0.0):
+    """Reference edges, the feedback source's high time and the period of the short run. Behind
+    a feedback path of delay lead the source is high and low lead longer each, so that fb stays
+    high as long after its edge as the driver's does, and the DTC's output, which falls some
+    time after its input, is low again before the next comparison."""
+    period = SHORT_PERIOD + 2 * lead
+    first = max(SHORT_FIRST, lead + 50e-12)
+    return first + period * np.arange(count), SHORT_PERIOD / 2 + lead, period
+
+
+def short_run(corner, errors_ps, name, code=3, vhold=None, sigvt=0.0, probes=(), options=None, start=None,
+              feedback=FEEDBACK_DRIVER, lead=0.0):
+    """Comparisons from a reset release, with the net charge of each and the phase error at the
+    phase detector's pins. The feedback source leads each edge by lead, the delay of its path
+    to fb.
 
     The pump's charge has settled within 250 ps of a comparison at every corner, so a short
     period and window serve the reset pulse and the static offset."""
     vhold = corner.vdd / 2 if vhold is None else vhold
-    ref_edges = SHORT_FIRST + SHORT_PERIOD * np.arange(len(errors_ps))
-    fb_edge_times = ref_edges + np.asarray(errors_ps, dtype=float) * 1e-12
+    ref_edges, width, period = short_timing(len(errors_ps), lead)
+    fb_edge_times = ref_edges + np.asarray(errors_ps, dtype=float) * 1e-12 - lead
     stop = ref_edges[-1] + SHORT_WINDOW + 13.7e-12
-    body = comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, SHORT_STEP, SHORT_PERIOD / 2, sigvt, probes, options, start)
+    body = comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, SHORT_STEP, width, sigvt, probes,
+                           options, start, feedback=feedback)
     spice.simulate(corner, name, body)
     wave = spice.read_raw(corner.folder / name / "wave.raw")
     t = wave["time"]
     half = corner.vdd / 2
+    rises = {}
     for net in ("v(ref)", "v(fb)"):
-        if measure.edges(t, wave[net], half).size != len(errors_ps):
+        rises[net] = measure.edges(t, wave[net], half)
+        if rises[net].size != len(errors_ps):
             raise measure.MeasurementError(f"{name}: {net} edges missing")
     return {
         "charge": net_charges(t, wave["i(vhold)"], ref_edges, SHORT_PERIOD / 4, SHORT_WINDOW),
         "width": overlap_widths(t, wave["v(up)"], wave["v(dn)"], half, ref_edges, 300e-12),
+        "errors": pin_errors(rises["v(ref)"], rises["v(fb)"], period / 2),
+        "fb_rise": measure.rise_times(t, wave["v(fb)"], corner.vdd),
         "wave": wave,
     }
+
+
+def pin_errors(reference, feedback, span):
+    """Each feedback edge less the reference edge of its comparison (s), positive when feedback
+    lags. The edges pair in order, and a pair further apart than span fails."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or reference.shape != feedback.shape:
+        raise measure.MeasurementError(f"{reference.size} reference and {feedback.size} feedback edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise measure.MeasurementError("an edge time is not finite")
+    errors = np.sort(feedback) - np.sort(reference)
+    if np.any(np.abs(errors) >= span):
+        raise measure.MeasurementError(f"a feedback edge lies {span * 1e12:.0f} ps or more from its reference edge")
+    return errors
 
 
 def reset_pulse(corner, name="reset_pulse"):
@@ -418,14 +455,15 @@ def zero_charge_error(errors, charges):
     return float(-intercept / slope)
 
 
-def rest_listing(corner, code=3, vctrl=None, name="static_offset_rest"):
+def rest_listing(corner, code=3, vctrl=None, name="static_offset_rest", feedback=FEEDBACK_DRIVER, lead=0.0):
     """Node voltages (V) of the offset deck's operating point without mismatch, by node name."""
     vhold = corner.vdd / 2 if vctrl is None else vctrl
-    ref_edges = SHORT_FIRST + SHORT_PERIOD * np.arange(len(OFFSET_ERRORS_PS))
-    fb_edge_times = ref_edges + np.array(OFFSET_ERRORS_PS) * 1e-12
+    ref_edges, width, _ = short_timing(len(OFFSET_ERRORS_PS), lead)
+    fb_edge_times = ref_edges + np.array(OFFSET_ERRORS_PS) * 1e-12 - lead
     # KLU takes the gmin-stepping path in 302 to 504 iterations at tt, ss and ff against 537 to 906
     options = OPERATING_POINT + " klu"
-    body = comparison_body(corner, ref_edges, fb_edge_times, code, vhold, 0, options=options, analysis=[".control", "op", "print all", ".endc"])
+    body = comparison_body(corner, ref_edges, fb_edge_times, code, vhold, 0, width=width, options=options,
+                           analysis=[".control", "op", "print all", ".endc"], feedback=feedback)
     listing = spice.simulate(corner, name, body)
     nodes = {node: value for node, value in listing.items() if re.fullmatch(r"[a-z_][\w.]*", node)}
     if not {"vctrl", "ibp", "up", "dn"} <= nodes.keys():
@@ -433,26 +471,29 @@ def rest_listing(corner, code=3, vctrl=None, name="static_offset_rest"):
     return nodes
 
 
-def static_offset(corner, seed, code=3, vctrl=None, sigvt=MISMATCH_SIGMA, start=None):
+def static_offset(corner, seed, code=3, vctrl=None, sigvt=MISMATCH_SIGMA, start=None, feedback=FEEDBACK_DRIVER, lead=0.0):
     """Locked static offset (s, positive when feedback lags) of PFD, bias and pump with threshold
-    mismatch from one seed: the phase error at which the net charge of a comparison is zero.
+    mismatch from one seed: the phase error at the phase detector's pins at which the net charge
+    of a comparison is zero. The feedback path carries no mismatch of its own.
 
     With start, the node voltages of rest_listing, the operating point begins from them by plain
     Newton, and the deck runs on KLU, at about half the cost."""
     name = f"static_offset_{seed}"
     options = None if start is None else "itl1=500 rshunt=1e12 klu"
-    run = short_run(seeded(corner, seed, name), OFFSET_ERRORS_PS, name, code, vctrl, sigvt, options=options, start=start)
-    return zero_charge_error(np.array(OFFSET_ERRORS_PS) * 1e-12, run["charge"])
+    run = short_run(seeded(corner, seed, name), OFFSET_ERRORS_PS, name, code, vctrl, sigvt, options=options, start=start,
+                    feedback=feedback, lead=lead)
+    return zero_charge_error(run["errors"], run["charge"])
 
 
-def static_offsets(corner, seeds, code=3, vctrl=None):
+def static_offsets(corner, seeds, code=3, vctrl=None, feedback=FEEDBACK_DRIVER, lead=0.0):
     """static_offset for each seed, in the order given, each starting from the deck's operating
     point without mismatch."""
     seeds = list(seeds)
     if not seeds:
         raise ValueError("no seeds")
-    start = rest_listing(corner, code, vctrl)
-    return spice.run_many([(static_offset, (corner, seed, code, vctrl, MISMATCH_SIGMA, start)) for seed in seeds])
+    start = rest_listing(corner, code, vctrl, feedback=feedback, lead=lead)
+    jobs = [(static_offset, (corner, seed, code, vctrl, MISMATCH_SIGMA, start, feedback, lead)) for seed in seeds]
+    return spice.run_many(jobs)
 
 
 def pfd_figures(corner, errors, merged, power, code):

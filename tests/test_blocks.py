@@ -140,32 +140,43 @@ def test_pump_code_uses_the_pump_at_the_corner(monkeypatch):
     assert np.isclose(current * 4e3 * 1.2, 16e-6 * 1.155**code * 0.95 * 4e3)
 
 
-def test_zero_charge_error_known_answer():
-    errors = np.array([-10e-12, 10e-12])
-    charges = 27e-6 * (errors - 6e-12)
-    assert blocks.zero_charge_error(errors, charges) == pytest.approx(6e-12)
-    assert blocks.zero_charge_error(errors[::-1], charges[::-1]) == pytest.approx(6e-12)
-    assert blocks.zero_charge_error(errors, 27e-6 * (errors + 4e-12)) == pytest.approx(-4e-12)
-
-
-@pytest.mark.parametrize("charges", [[1e-15, -1e-15], [1e-15, float("nan")], [1e-15]])
-def test_zero_charge_error_garbled_fails(charges):
-    with pytest.raises(MeasurementError):
-        blocks.zero_charge_error([-10e-12, 10e-12], charges)
-
-
-def test_pump_offset_from_short_comparisons(monkeypatch):
+def test_pump_offset_takes_the_errors_at_the_pins(monkeypatch):
     seen = {}
 
-    def short_run(c, errors_ps, name, code, vhold, options=None):
-        seen.update(code=code, vhold=vhold, name=name, options=options)
-        return {"charge": 20e-6 * (np.array(errors_ps) * 1e-12 - 5e-12)}
+    def short_run(c, errors_ps, name, code, vhold, options=None, feedback=None, lead=None):
+        seen.update(code=code, vhold=vhold, name=name, options=options, feedback=feedback, lead=lead)
+        # the pins see each comparison 7 ps later than the sources
+        errors = np.array(errors_ps) * 1e-12 + 7e-12
+        return {"errors": errors, "charge": 20e-6 * (errors - 5e-12), "fb_rise": np.array([10e-12, 11e-12])}
 
     monkeypatch.setattr(blocks.pump, "short_run", short_run)
-    assert blocks.pump_offset(corner(), 3, 0.3452) == pytest.approx(5e-12)
-    assert seen["code"] == 3 and seen["vhold"] == 0.3452
+    offset, rise = blocks.pump_offset(corner(), 3, 0.3452, 210e-12)
+    assert offset == pytest.approx(5e-12) and rise == pytest.approx(10.5e-12)
+    assert seen["code"] == 3 and seen["vhold"] == 0.3452 and seen["lead"] == 210e-12
     assert "3" in seen["name"] and "3452" in seen["name"]
     assert seen["options"].split() == blocks.pump.OPERATING_POINT.split() + ["klu"]
+    assert seen["feedback"] == blocks.dtc_feedback(0.7)
+
+
+def test_dtc_feedback_holds_the_dtc_at_its_code():
+    lines = blocks.dtc_feedback(0.7, 16)
+    dtc = [line for line in lines if line.startswith("Xdtc ")]
+    assert dtc == ["Xdtc fb_in " + " ".join(f"code{k}" for k in range(10)) + " fb fb_last VDD VSS dtc"]
+    sources = {line.split()[0]: line.split()[3] for line in lines if line.startswith("Vcode")}
+    assert sources["Vcode4"] == "{vdd}" and all(sources[f"Vcode{k}"] == "{0}" for k in range(10) if k != 4)
+    assert ".ic v(fb)=0" in lines and ".ic v(fb_in)=0" in lines
+    assert ".ic v(xdtc.g4)=0.7" in lines and ".ic v(xdtc.g3)=0" in lines
+    assert "Cwire_fb fb VSS {cwire}" in lines
+
+
+def test_feedback_lead_known_answer():
+    assert blocks.feedback_lead(180e-12, 2e-12) == pytest.approx(212e-12)
+    assert blocks.feedback_lead(180e-12, 2e-12, 0) == pytest.approx(180e-12)
+    for values in ((0.0, 2e-12), (180e-12, -2e-12), (180e-12, float("nan"))):
+        with pytest.raises(MeasurementError):
+            blocks.feedback_lead(*values)
+    with pytest.raises(MeasurementError):
+        blocks.feedback_lead(180e-12, 2e-12, 64)
 
 
 def fake_sweep(asked):

@@ -19,7 +19,7 @@ def corner(rscale=1.0, cscale=1.0, vdd=0.7, folder=None):
 def preset(vctrl=0.35, k_f=0.6, offset=6e-12):
     return loop.Preset(
         band=4, table=[(0.2, 2.2e9), (0.35, 2.4e9), (0.5, 2.6e9)], vctrl=vctrl, k_f=k_f, icp_code=2,
-        icp=21e-6, icp_target=20e-6, pump_offset=offset, lsb=1.8e-12, coarse=70e-12, code0_delay=100e-12,
+        icp=21e-6, icp_target=20e-6, pump_offset=offset, fb_rise=10e-12, lsb=1.8e-12, coarse=70e-12, code0_delay=100e-12,
         mmd_delay=40e-12, gain=231, coarse_step=39, filter_values=(4.1e3, 88e-12, 45e-12),
     )
 
@@ -278,7 +278,10 @@ def test_settling_run_compares_with_the_model(stand_in_model, monkeypatch, tmp_p
     measured = offset + 70e-12 * 0.5 ** np.arange(50)
     measured[3] += 7e-12
     reference = 10e-9 + 4e-9 * np.arange(51)
-    waves = {"time": np.array([0.0, 1.0]), "v(vctrl)": np.array([0.35, 0.35])}
+    time = np.arange(0.0, 215e-9, 0.5e-12)
+    # fb with 10 ps linear edges, 6 ps from 20 to 80%
+    fb = square(time, reference[:50] + measured, reference[:50] + measured + 1e-9)
+    waves = {"time": time, "v(vctrl)": np.full(time.size, 0.35), "v(fb)": fb}
 
     monkeypatch.setattr(loop, "held_run", lambda *a, **k: {"feedback": 9e-9, "reference_delay": 30e-12, "seconds": 1.0})
     monkeypatch.setattr(loop, "simulate_raw", lambda *a, **k: (waves, 2.0))
@@ -294,6 +297,7 @@ def test_settling_run_compares_with_the_model(stand_in_model, monkeypatch, tmp_p
     assert result["step_error_pct"] == pytest.approx(10.0)
     assert result["phase_error_ps"] == pytest.approx(6.0, abs=1e-3)
     assert result["cpu_s"] == 3.0
+    assert result["fb_rise_ps"] == pytest.approx(6.0, abs=0.05)
 
 
 STEP = 1e-12
@@ -535,7 +539,13 @@ def test_presets_take_the_filter_from_its_ac_fit(monkeypatch):
     monkeypatch.setattr(loop.blocks, "pump_currents", lambda c, values: [[8e-6 * 1.155**k for k in range(8)]])
     monkeypatch.setattr(loop.blocks, "dtc_steps", lambda c: (1.8e-12, 60e-12, 100e-12))
     monkeypatch.setattr(loop.blocks, "mmd_delay", lambda c, f: 37e-12)
-    monkeypatch.setattr(loop.blocks, "pump_offset", lambda c, code, v: 3e-12)
+    asked = {}
+
+    def pump_offset(c, code, vctrl, lead):
+        asked.update(code=code, vctrl=vctrl, lead=lead)
+        return 3e-12, 10e-12
+
+    monkeypatch.setattr(loop.blocks, "pump_offset", pump_offset)
     fitted = (4.1e3, 88e-12, 45e-12)
     monkeypatch.setattr(
         loop.blocks, "filter_admittance", lambda c: loop.blocks.filter_model(*fitted, loop.blocks.FILTER_FREQUENCIES)
@@ -543,6 +553,9 @@ def test_presets_take_the_filter_from_its_ac_fit(monkeypatch):
     found = loop.presets(corner())
     assert found.filter_values == pytest.approx(fitted, rel=1e-6)
     assert (found.band, found.vctrl, found.k_f, found.mmd_delay, found.pump_offset) == (4, 0.35, 0.7, 37e-12, 3e-12)
+    # the offset deck's feedback source leads by the DTC's delay at its fixed code
+    assert found.fb_rise == 10e-12 and asked["lead"] == pytest.approx(100e-12 + loop.blocks.OFFSET_DTC_CODE * 1.8e-12)
+    assert (asked["code"], asked["vctrl"]) == (found.icp_code, 0.35)
     assert found.gain == round(1 / 2.4e9 / 1.8e-12)
 
 

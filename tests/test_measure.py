@@ -103,6 +103,41 @@ def test_garbled_input_fails(time, wave):
         measure.edges(time, wave, 0.35)
 
 
+def ramps(rises, starts, vdd=0.7, step=0.1e-12):
+    """Linear edges from 0 to vdd of the given 0 to 100% times, each held high for 100 ps."""
+    time = np.arange(0.0, 1e-9, step)
+    wave = np.zeros_like(time)
+    for rise, start in zip(rises, starts):
+        up = np.clip((time - start) / rise, 0.0, 1.0)
+        down = np.clip((time - start - rise - 100e-12) / rise, 0.0, 1.0)
+        wave += vdd * (up - down)
+    return time, wave
+
+
+def test_rise_times_known_answer():
+    # 20 to 80% of a linear edge is 0.6 of its whole rise
+    time, wave = ramps([10e-12, 30e-12], [100e-12, 500e-12])
+    assert measure.rise_times(time, wave, 0.7) == pytest.approx([6e-12, 18e-12], abs=0.05e-12)
+    assert measure.rise_times(time, wave, 0.7, start=300e-12) == pytest.approx([18e-12], abs=0.05e-12)
+
+
+def test_rise_times_skip_falling_edges():
+    # high at rest, a 20 ps fall at 100 ps and a 10 ps rise at 220 ps
+    time = np.arange(0.0, 1e-9, 0.1e-12)
+    wave = 0.7 - 0.7 * np.clip((time - 100e-12) / 20e-12, 0, 1) + 0.7 * np.clip((time - 220e-12) / 10e-12, 0, 1)
+    assert measure.rise_times(time, wave, 0.7) == pytest.approx([6e-12], abs=0.05e-12)
+
+
+@pytest.mark.parametrize("start", [600e-12, 0.0])
+def test_rise_times_fail_without_a_whole_edge(start):
+    time, wave = ramps([10e-12], [100e-12])
+    if start == 0.0:
+        # a runt that turns back at 60% of vdd
+        wave = np.minimum(wave, 0.42)
+    with pytest.raises(MeasurementError):
+        measure.rise_times(time, wave, 0.7, start=start)
+
+
 def test_too_few_edges_fail():
     time, wave = square(1e8, stop=15e-9)
     with pytest.raises(MeasurementError):

@@ -324,3 +324,26 @@ def test_counted_k_f_reads_the_counts_over_the_tap_span():
         bench.counted_k_f(plant, 510, 490)
     with pytest.raises(measure.MeasurementError):
         bench.counted_k_f(plant, 0, 490)
+
+
+def test_offsets_follow_the_dtc_edges(monkeypatch):
+    delays = {0: 180e-12, 63: 306e-12, 1023: 1000e-12}
+    monkeypatch.setattr(bench.blocks, "dtc_edges", lambda c: {"delays": delays})
+    asked = {}
+
+    def static_offsets(c, seeds, feedback, lead):
+        asked.update(seeds=seeds, feedback=feedback, lead=lead)
+        return [1e-12, -2e-12, 3e-12]
+
+    monkeypatch.setattr(bench.importlib.import_module("benches.pump"), "static_offsets", static_offsets)
+    edges, offsets = bench.edges_and_offsets(corner())
+    assert edges == {"delays": delays} and offsets == [1e-12, -2e-12, 3e-12]
+    assert asked["seeds"] == bench.OFFSET_SEEDS and asked["feedback"] == blocks.dtc_feedback(0.7)
+    assert asked["lead"] == pytest.approx(180e-12 + blocks.OFFSET_DTC_CODE * 2e-12)
+
+
+def test_offsets_missing_from_a_copy_are_named(monkeypatch):
+    monkeypatch.setattr(bench.blocks, "dtc_edges", lambda c: {"delays": {0: 180e-12, 63: 306e-12}})
+    monkeypatch.delattr(bench.importlib.import_module("benches.pump"), "static_offsets")
+    _, offsets = bench.edges_and_offsets(corner())
+    assert isinstance(offsets, bench.MissingPart)

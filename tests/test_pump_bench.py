@@ -188,11 +188,93 @@ def test_seeded_header_holds_one_seed_line(tmp_path):
 
 
 def test_static_offsets_keep_the_seed_order(monkeypatch):
-    monkeypatch.setattr(pump, "rest_listing", lambda c, code, vctrl: {"vctrl": 0.35})
-    monkeypatch.setattr(pump, "static_offset", lambda c, seed, code, vctrl, sigvt, start: seed * 1e-12 if start == {"vctrl": 0.35} else float("nan"))
-    assert pump.static_offsets(corner(), [3, 1, 2]) == pytest.approx([3e-12, 1e-12, 2e-12])
+    listed = []
+
+    def rest_listing(c, code, vctrl, feedback, lead):
+        listed.append((feedback, lead))
+        return {"vctrl": 0.35}
+
+    def static_offset(c, seed, code, vctrl, sigvt, start, feedback, lead):
+        return seed * 1e-12 if (start, feedback, lead) == ({"vctrl": 0.35}, ("Xdtc",), 2e-10) else float("nan")
+
+    monkeypatch.setattr(pump, "rest_listing", rest_listing)
+    monkeypatch.setattr(pump, "static_offset", static_offset)
+    found = pump.static_offsets(corner(), [3, 1, 2], feedback=("Xdtc",), lead=2e-10)
+    assert found == pytest.approx([3e-12, 1e-12, 2e-12])
+    assert listed == [(("Xdtc",), 2e-10)]
     with pytest.raises(ValueError):
         pump.static_offsets(corner(), [])
+
+
+def test_pin_errors_pair_each_comparison():
+    reference = [0.4e-9, 0.9e-9]
+    assert pump.pin_errors(reference, [0.37e-9, 0.935e-9], 0.25e-9) == pytest.approx([-30e-12, 35e-12])
+    assert pump.pin_errors(reference[::-1], [0.935e-9, 0.37e-9], 0.25e-9) == pytest.approx([-30e-12, 35e-12])
+    # feedback that leads gives a negative error, a lag a positive one
+    assert pump.pin_errors([1e-9], [1.01e-9], 0.25e-9)[0] > 0 > pump.pin_errors([1e-9], [0.99e-9], 0.25e-9)[0]
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([0.4e-9, 0.9e-9], [0.37e-9]),
+    ([], []),
+    ([0.4e-9, 0.9e-9], [0.37e-9, float("nan")]),
+    ([0.4e-9, 0.9e-9], [0.37e-9, 1.2e-9]),
+])
+def test_pin_errors_fail_on_missing_or_stray_edges(reference, feedback):
+    with pytest.raises(MeasurementError):
+        pump.pin_errors(reference, feedback, 0.25e-9)
+
+
+def test_short_timing_without_a_lead_is_the_driver_run():
+    edges, width, period = pump.short_timing(2)
+    assert edges == pytest.approx([pump.SHORT_FIRST, pump.SHORT_FIRST + pump.SHORT_PERIOD])
+    assert (width, period) == (pytest.approx(pump.SHORT_PERIOD / 2), pytest.approx(pump.SHORT_PERIOD))
+    edges, width, period = pump.short_timing(2, 0.4e-9)
+    assert edges[0] == pytest.approx(0.45e-9) and period == pytest.approx(pump.SHORT_PERIOD + 0.8e-9)
+    assert width - 0.4e-9 == pytest.approx(pump.SHORT_PERIOD / 2)
+
+
+def short_waves(reference, pin_errors, offset, icp=20e-6, step=0.2e-12):
+    """Waves of a short run whose pump charge is icp (pin error - offset) at each comparison."""
+    time = np.arange(0.0, reference[-1] + 0.5e-9, step)
+    ref = sum(pulse(time, t, t + 0.2e-9) for t in reference)
+    fb = sum(pulse(time, t + e, t + e + 0.2e-9) for t, e in zip(reference, pin_errors))
+    current = np.zeros_like(time)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for t, e in zip(reference, pin_errors):
+        start = t + min(e, 0.0)
+        current += np.where((time >= start) & (time < start + abs(e - offset)), np.sign(e - offset) * icp, 0.0)
+        up += pulse(time, t, t + max(e, 0.0) + 40e-12)
+        dn += pulse(time, t + e, t + max(e, 0.0) + 40e-12)
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(up)": up, "v(dn)": dn, "i(vhold)": current}
+
+
+def test_short_run_reads_the_errors_at_the_pins(monkeypatch, tmp_path):
+    # a feedback path 4 ps slower than its lead: the pins see -26 and +34 ps where the sources say -30 and +30
+    lead = 0.2e-9
+    reference, _, _ = pump.short_timing(2, lead)
+    waves = short_waves(reference, [-26e-12, 34e-12], 2e-12)
+    bodies = []
+    monkeypatch.setattr(pump.spice, "simulate", lambda c, name, body: bodies.append(body))
+    monkeypatch.setattr(pump.spice, "read_raw", lambda path: waves)
+    c = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, None, None, tmp_path)
+    run = pump.short_run(c, [-30, 30], "short", feedback=("Xdtc fb_in fb",), lead=lead)
+    assert run["errors"] == pytest.approx([-26e-12, 34e-12], abs=0.05e-12)
+    assert pump.zero_charge_error(run["errors"], run["charge"]) == pytest.approx(2e-12, abs=0.2e-12)
+    assert run["fb_rise"] == pytest.approx([6e-12, 6e-12], abs=0.05e-12)
+    first_source = reference[0] - 30e-12 - lead
+    assert f"{first_source - 10e-12:.6e} 0" in bodies[0] and "Xdtc fb_in fb" in bodies[0]
+
+
+def test_feedback_lines_follow_the_seeded_blocks():
+    ref, fb = pump.fb_edges([-30, 30])
+    lines = pump.comparison_body(corner(), ref, fb, 3, 0.35, 9e-9, feedback=("Xdtc fb_in fb",)).splitlines()
+    names = [line.split()[0] for line in lines if line.startswith(("X", "V"))]
+    assert "Xfb_driver" not in names
+    assert names.index("Xdtc") > max(names.index(name) for name in ("Xpfd", "Xbias", "Xcp", "Vhold"))
+    plain = pump.comparison_body(corner(), ref, fb, 3, 0.35, 9e-9)
+    assert "Xfb_driver fb_source fb VDD VSS pump_driver" in plain
 
 
 def test_rest_listing_keeps_node_voltages_only(monkeypatch, tmp_path):
