@@ -703,8 +703,9 @@ def nearest_code(currents, target):
 
 # The offset deck's feedback edge comes through the DTC at a fixed code, driven as the dtc bench
 # drives it and loaded as the loop loads fb, since the phase detector's offset moves with the edge
-# it is given. Fine code 16 is the middle of the fine codes that the logic sends, which stay below
-# one coarse step of 25 to 35 fine steps, and the fine load alone sets the output's edge.
+# it is given. Fine code 16 lies mid-way in the fine codes that the logic sends over the channels,
+# which stay below one coarse step (25 fine steps at ss, 32 at tt), and the fine load alone sets
+# the output's edge.
 OFFSET_DTC_CODE = 16
 
 
