@@ -50,3 +50,28 @@ def advance_forced(r, c1, c2, source, tap, v, vint, duration):
     y1 = cosh * y0 + sinh * (c * x0 + (d - s) * y0)
     integral = (d * (x1 - x0) - b * (y1 - y0)) / determinant
     return tap + x1, tap + y1, tap * duration + integral
+
+
+def path(r, c1, c2, v, vint, current):
+    """vctrl over time under a constant pump current, as (level, slope, [(amplitude, rate)]) with
+    v(t) = level + slope t + sum(amplitude exp(rate t)), the same solution as advance."""
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    common = (c2 * v + c1 * vint) / total
+    settled = current * tau / c2
+    share = c1 / total
+    return common + share * settled, current / total, [(share * (v - vint - settled), -1 / tau)]
+
+
+def forced_path(r, c1, c2, source, tap, v, vint):
+    """vctrl over time with the integrating node driven from a tap through a source resistance,
+    in the form of path: the slow and fast modes of advance_forced about the tap."""
+    a = -1 / (r * c2)
+    b = 1 / (r * c2)
+    c = 1 / (r * c1)
+    d = -(1 / r + 1 / source) / c1
+    s = (a + d) / 2
+    q = math.sqrt(s * s - (a * d - b * c))
+    x0, y0 = v - tap, vint - tap
+    mixed = ((a - s) * x0 + b * y0) / q
+    return tap, 0.0, [((x0 + mixed) / 2, s + q), ((x0 - mixed) / 2, s - q)]

@@ -5,7 +5,7 @@ import pytest
 
 from model import loop
 from model.parameters import plan_values
-from model.plant import Plant, PlantParameters
+from model.plant import Plant, PlantParameters, TuningCurve
 
 F_REF = 250e6
 
@@ -17,7 +17,9 @@ def plant_values(**changes):
         v_mid=0.35,
         v_high=0.5,
         band_frequency=[2.6e9 * 0.97**band for band in range(32)],
-        band_k_f=[0.4] * 32,
+        band_shape=[[0.4]] * 32,
+        shape_low=0.2,
+        shape_high=0.5,
         icp=[16e-6 * 1.155**code for code in range(8)],
         r=4e3,
         c1=90e-12,
@@ -157,7 +159,7 @@ def test_parameters_refuse_a_short_band_table(tmp_path):
     path = tmp_path / "plant.json"
     plant_values().save(path)
     data = json.loads(path.read_text())
-    data["band_k_f"] = data["band_k_f"][:31]
+    data["band_shape"] = data["band_shape"][:31]
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         PlantParameters.load(path)
@@ -221,3 +223,75 @@ def test_forced_count_lags_the_tap_by_the_source_resistance():
         plant.next_div_edge(9)
     # the slow path holds vctrl above the low tap, so its ring runs faster
     assert slow.next_div_edge(9) < fast.next_div_edge(9)
+
+
+# the shape of the ring at tt over (vctrl - 0.35 V)^1 to ^6, from the logic bench's plant
+BENT = [0.7471, -0.816, -18.2534, 81.7551, 279.9238, -1966.7948]
+
+
+def test_tuning_curve_known_answers():
+    curve = TuningCurve(plant_values(band_shape=[[0.4, 1.0]] * 32), 1)
+    f_mid = 2.6e9 * 0.97
+    assert curve.frequency(0.45) == pytest.approx(f_mid * (1 + 0.04 + 0.01))
+    assert curve.k_f(0.45) == pytest.approx((0.4 + 2.0 * 0.1) / 1.05)
+    assert curve.vctrl(f_mid * 1.05) == pytest.approx(0.45, abs=1e-12)
+    assert curve.vctrl(f_mid * 9) is None
+    # beyond its span the band runs on as a line with its end slope
+    assert curve.frequency(0.6) == pytest.approx(f_mid * (1 + 0.06 + 0.0225) + f_mid * (0.4 + 0.3) * 0.1)
+    assert curve.frequency(0.1) == pytest.approx(f_mid * (1 - 0.06 + 0.0225) - f_mid * (0.4 - 0.3) * 0.1)
+
+
+def bent_reference(values, band, force, current, v, vint, duration):
+    from scipy.integrate import solve_ivp
+
+    curve = TuningCurve(values, band)
+    tap = {1: values.v_low, 2: values.v_mid, 3: values.v_high}.get(force)
+
+    def slope(t, x):
+        into = (tap - x[1]) / values.force_resistance if force else 0.0
+        return [(x[1] - x[0]) / values.r / values.c2 + (0.0 if force else current / values.c2),
+                ((x[0] - x[1]) / values.r + into) / values.c1, curve.frequency(x[0])]
+
+    return solve_ivp(slope, (0, duration), [v, vint, 0.0], method="DOP853", rtol=1e-13, atol=1e-16).y[:, -1]
+
+
+@pytest.mark.parametrize(
+    "force, current, v, vint, duration",
+    [(0, 0.0, 0.36, 0.34, 4e-9), (0, 30e-6, 0.36, 0.34, 3e-9), (0, -27e-6, 0.48, 0.45, 10e-9), (1, 0.0, 0.42, 0.38, 5e-9),
+     (3, 0.0, 0.25, 0.3, 300e-9)],
+)
+def test_bent_band_phase_follows_an_ode_solution(force, current, v, vint, duration):
+    values = plant_values(band_shape=[BENT] * 32, force_resistance=300.0)
+    plant = Plant(values)
+    plant.band = 3
+    plant.force = force
+    plant.v, plant.vint = v, vint
+    end_v, end_vint, phase = plant._evolve(current, duration)
+    expected = bent_reference(values, 3, force, current, v, vint, duration)
+    assert end_v == pytest.approx(expected[0], abs=1e-12)
+    assert phase == pytest.approx(expected[2], abs=5e-12)
+
+
+def test_bent_band_counts_at_a_forced_tap():
+    values = plant_values(band_shape=[BENT] * 32, force_resistance=300.0)
+    plant = Plant(values)
+    plant.band = 5
+    plant.force = 3
+    for _ in range(400):
+        edge = plant.next_div_edge(8)
+        plant.compare(edge, edge)
+    first = plant.next_div_edge(8)
+    plant.compare(first, first)
+    second = plant.next_div_edge(8)
+    assert second - first == pytest.approx(8 / TuningCurve(values, 5).frequency(0.5), rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [{"band_shape": [[-0.4]] * 32}, {"band_shape": [[0.4, -4.0]] * 32}, {"band_shape": [[]] * 32},
+     {"band_shape": [[0.4] * 9] * 32}, {"band_shape": [[float("nan")]] * 32}, {"shape_low": 0.4},
+     {"shape_high": 0.8}],
+)
+def test_parameters_refuse_a_band_that_does_not_rise(changes):
+    with pytest.raises(ValueError):
+        plant_values(**changes)
