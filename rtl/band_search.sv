@@ -60,7 +60,7 @@ module band_search (
                 IDLE: if (start) begin
                     phase  <= ARM;
                     window <= 1'b1;
-                    timer  <= long_count ? 10'd511 : 10'd127;
+                    timer  <= long_count ? 10'd1023 : 10'd127;
                 end
                 ARM: begin
                     timer <= timer - 10'd1;

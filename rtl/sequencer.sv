@@ -44,6 +44,7 @@ module sequencer (
     output logic        cal_fail,
     output logic [2:0]  cause,
     output logic [11:0] low_count,
+    output logic [11:0] mid_count,
     output logic [11:0] high_count
 );
 
@@ -52,12 +53,14 @@ module sequencer (
     localparam logic [3:0] SEARCH = 4'd2;
     localparam logic [3:0] NEIGHBOUR = 4'd3;
     localparam logic [3:0] COVER = 4'd4;
-    localparam logic [3:0] ICP = 4'd5;
+    localparam logic [3:0] JUDGE = 4'd5;
     localparam logic [3:0] ACQUIRE = 4'd6;
     localparam logic [3:0] SETTLE = 4'd7;
     localparam logic [3:0] TRAIN = 4'd8;
     localparam logic [3:0] DETECT = 4'd9;
     localparam logic [3:0] LOCKED = 4'd10;
+    localparam logic [3:0] MEASURE = 4'd11;
+    localparam logic [3:0] TRIM = 4'd12;
     localparam logic [3:0] FAIL = 4'd15;
 
     localparam logic [2:0] NO_BAND = 3'd1;
@@ -71,7 +74,11 @@ module sequencer (
 
     logic [15:0] timer;
     logic        counting;
-    logic        high_side;
+    logic        cover_step;
+    logic [1:0]  measure_step;
+    logic [1:0]  first_tap;
+    logic [11:0] cover_low;
+    logic [11:0] cover_high;
     logic [2:0]  bit_index;
     logic [4:0]  prefix;
     logic [4:0]  trial;
@@ -88,8 +95,8 @@ module sequencer (
     logic [24:0] trial_distance;
     logic [12:0] count_sum;
     logic [12:0] count_span;
-    logic [22:0] centre;
-    logic [22:0] offset;
+    logic [25:0] centre;
+    logic [25:0] offset;
     logic        covered;
     logic        integer_channel;
 
@@ -104,14 +111,14 @@ module sequencer (
                           ? (25'(trial_count) * 25'(n_int) << 9) - 25'(channel)
                           : 25'(channel) - (25'(trial_count) * 25'(n_int) << 9);
 
-    // The vctrl that reaches the channel, from counts over 512 cycles 100 mV apart, must lie
-    // within half_window (mV) of mid, which is |N - 64 n_int (low + high)| 25 <= 32 W n_int (high - low).
-    assign count_sum = {1'b0, low_count} + {1'b0, high_count};
-    assign count_span = {1'b0, high_count} - {1'b0, low_count};
-    assign centre = 23'(count_sum) * 23'(n_int) << 6;
-    assign offset = 23'(channel) > centre ? 23'(channel) - centre : centre - 23'(channel);
-    assign covered = high_count > low_count
-                  && 32'(offset) * 32'd25 <= 32'(count_span) * 32'(half_window) * 32'(n_int) << 5;
+    // The vctrl that reaches the channel, from counts over 128 cycles 100 mV apart, must lie
+    // within half_window (mV) of mid, which is |N - 256 n_int (low + high)| 25 <= 128 W n_int (high - low).
+    assign count_sum = {1'b0, cover_low} + {1'b0, cover_high};
+    assign count_span = {1'b0, cover_high} - {1'b0, cover_low};
+    assign centre = 26'(count_sum) * 26'(n_int) << 8;
+    assign offset = 26'(channel) > centre ? 26'(channel) - centre : centre - 26'(channel);
+    assign covered = cover_high > cover_low
+                  && 40'(offset) * 40'd25 <= 40'(count_span) * 40'(half_window) * 40'(n_int) << 7;
 
     assign integer_channel = frac == 16'd0;
 
@@ -120,7 +127,11 @@ module sequencer (
             state        <= IDLE;
             timer        <= 16'd0;
             counting     <= 1'b0;
-            high_side    <= 1'b0;
+            cover_step   <= 1'b0;
+            measure_step <= 2'd0;
+            first_tap    <= 2'd1;
+            cover_low    <= 12'd0;
+            cover_high   <= 12'd0;
             bit_index    <= 3'd4;
             prefix       <= 5'd0;
             trial        <= 5'd0;
@@ -143,6 +154,7 @@ module sequencer (
             cal_fail     <= 1'b0;
             cause        <= 3'd0;
             low_count    <= 12'd0;
+            mid_count    <= 12'd0;
             high_count   <= 12'd0;
             count_start  <= 1'b0;
             long_count   <= 1'b0;
@@ -225,7 +237,7 @@ module sequencer (
                                     state        <= COVER;
                                     second       <= 1'b0;
                                     reached      <= 1'b0;
-                                    high_side    <= 1'b0;
+                                    cover_step   <= 1'b0;
                                     force_mode   <= 2'd1;
                                     timer        <= force_time;
                                 end else begin
@@ -251,8 +263,8 @@ module sequencer (
                             has_second <= 1'b1;
                             second     <= 1'b0;
                             reached    <= 1'b0;
-                            high_side  <= 1'b0;
-                            force_mode      <= 2'd1;
+                            cover_step <= 1'b0;
+                            force_mode <= 2'd1;
                             timer      <= force_time;
                             state      <= COVER;
                             if (distance < trial_distance) begin
@@ -266,49 +278,83 @@ module sequencer (
                         end
                     end
 
-                    // counts at mid -50 mV and +50 mV over 512 cycles
+                    // coverage: counts over 128 cycles on the forced tap and then on the other one
                     COVER: begin
+                        if (!counting && timer == 16'd0 && !count_busy) begin
+                            count_start <= 1'b1;
+                            long_count  <= 1'b0;
+                            counting    <= 1'b1;
+                        end else if (counting && count_done) begin
+                            counting <= 1'b0;
+                            if (force_mode == 2'd1)
+                                cover_low <= count;
+                            else
+                                cover_high <= count;
+                            if (!cover_step) begin
+                                cover_step <= 1'b1;
+                                force_mode <= force_mode == 2'd1 ? 2'd3 : 2'd1;
+                                timer      <= force_time;
+                            end else begin
+                                state <= JUDGE;
+                            end
+                        end
+                    end
+
+                    // the neighbour if the first band misses the window, else the k_f counts
+                    JUDGE: begin
+                        if (!covered) begin
+                            if (has_second && !second) begin
+                                second     <= 1'b1;
+                                band       <= candidate[1];
+                                cover_step <= 1'b0;
+                                timer      <= BAND_SETTLE;
+                                state      <= COVER;
+                            end else begin
+                                force_mode <= 2'd2;
+                                state      <= FAIL;
+                                cal_fail   <= 1'b1;
+                                cause      <= reached ? NO_ACQUISITION : NO_BAND;
+                            end
+                        end else begin
+                            first_tap    <= force_mode;
+                            measure_step <= 2'd0;
+                            state        <= MEASURE;
+                        end
+                    end
+
+                    // k_f counts over 1024 cycles on the tap left by coverage, on mid and on the other tap
+                    MEASURE: begin
                         if (!counting && timer == 16'd0 && !count_busy) begin
                             count_start <= 1'b1;
                             long_count  <= 1'b1;
                             counting    <= 1'b1;
                         end else if (counting && count_done) begin
-                            counting <= 1'b0;
-                            timer    <= force_time;
-                            if (!high_side) begin
-                                low_count <= count;
-                                high_side <= 1'b1;
-                                force_mode     <= 2'd3;
-                            end else begin
-                                high_count <= count;
-                                high_side  <= 1'b0;
-                                force_mode      <= 2'd2;
-                                state      <= ICP;
-                            end
+                            counting     <= 1'b0;
+                            timer        <= force_time;
+                            measure_step <= measure_step + 2'd1;
+                            case (force_mode)
+                                2'd1: low_count <= count;
+                                2'd2: mid_count <= count;
+                                default: high_count <= count;
+                            endcase
+                            if (measure_step == 2'd0)
+                                force_mode <= 2'd2;
+                            else if (measure_step == 2'd1)
+                                force_mode <= first_tap == 2'd1 ? 2'd3 : 2'd1;
+                            else
+                                state <= TRIM;
                         end
                     end
 
-                    ICP: begin
-                        if (!covered) begin
-                            if (has_second && !second) begin
-                                second <= 1'b1;
-                                band   <= candidate[1];
-                                force_mode  <= 2'd1;
-                                timer  <= force_time;
-                                state  <= COVER;
-                            end else begin
-                                state    <= FAIL;
-                                cal_fail <= 1'b1;
-                                cause    <= reached ? NO_ACQUISITION : NO_BAND;
-                            end
-                        end else if (!counting) begin
+                    TRIM: begin
+                        if (!counting) begin
                             trim_start <= 1'b1;
                             counting   <= 1'b1;
                         end else if (trim_done) begin
                             counting   <= 1'b0;
                             icp_code   <= trim_code;
                             reached    <= 1'b1;
-                            force_mode      <= 2'd0;
+                            force_mode <= 2'd0;
                             accumulate <= 1'b1;
                             timer      <= acquire_time;
                             state      <= ACQUIRE;
@@ -326,11 +372,12 @@ module sequencer (
                             counting   <= 1'b0;
                             accumulate <= 1'b0;
                             if (has_second && !second) begin
-                                second <= 1'b1;
-                                band   <= candidate[1];
-                                force_mode  <= 2'd1;
-                                timer  <= force_time;
-                                state  <= COVER;
+                                second     <= 1'b1;
+                                band       <= candidate[1];
+                                cover_step <= 1'b0;
+                                force_mode <= 2'd1;
+                                timer      <= force_time;
+                                state      <= COVER;
                             end else begin
                                 force_mode    <= 2'd2;
                                 state    <= FAIL;

@@ -1,11 +1,10 @@
+import random
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from tests.logic.plants import ICP_C0, ICP_K0, icp_code
-
-PAIRS = [(500, 530), (530, 500), (520, 541), (510, 540), (500, 560), (480, 600), (530, 532), (400, 700), (600, 606)]
-
+from model import trim
 
 async def tick(clock, period_ps=4000):
     clock.value = 1
@@ -22,33 +21,59 @@ async def reset(dut, clock):
     await tick(clock)
 
 
+# (low, mid, high, n_int, frac, shape): a straight line, a bent one, the lock point beyond
+# either tap, a falling pair, a flat pair, a quotient past 32 bits and the largest counts
+TRIPLES = [
+    (988, 1024, 1060, 8, 0, 0), (988, 1024, 1060, 8, 0, 46), (1047, 1093, 1129, 6, 26214, 46),
+    (1101, 1150, 1189, 9, 39322, 46), (990, 1040, 1083, 7, 65535, 46), (1060, 1024, 988, 8, 0, 46),
+    (1024, 1024, 1024, 8, 0, 46), (1000, 1000, 1001, 6, 0, 255), (4095, 0, 4095, 15, 65535, 255),
+    (1, 2048, 4095, 1, 0, 0), (0, 0, 4095, 15, 65535, 128),
+]
+
+
+async def trim_once(dut, low, mid, high, n_int, frac, shape):
+    dut.low_count.value = low
+    dut.mid_count.value = mid
+    dut.high_count.value = high
+    dut.n_int.value = n_int
+    dut.frac.value = frac
+    dut.shape.value = shape
+    dut.start.value = 1
+    await tick(dut.clk)
+    dut.start.value = 0
+    for _ in range(60):
+        await tick(dut.clk)
+        if int(dut.done.value):
+            return int(dut.quotient.value), int(dut.code.value)
+    raise AssertionError("no done")
+
+
 @cocotb.test()
 async def icp_trim_relation(dut):
-    """The pump code from two counts 100 mV apart against clamp(round(c0 + log_1.155(k0 / k_f)))."""
+    """The pump code and the quotient floor(k_f 2^26) from three counts against model.trim, integer for integer."""
     dut.start.value = 0
-    dut.c0.value = ICP_C0
-    dut.k0.value = round(ICP_K0 * 4096)
+    dut.c0.value = trim.ICP_C0
+    dut.k0.value = trim.ICP_K0
     await reset(dut, dut.clk)
-    for low, high in PAIRS:
-        dut.low_count.value = low
-        dut.high_count.value = high
-        dut.start.value = 1
-        await tick(dut.clk)
-        dut.start.value = 0
-        for _ in range(12):
-            await tick(dut.clk)
-            if int(dut.done.value):
-                break
-        else:
-            raise AssertionError("no done")
-        k_f = 20 * (high - low) / (high + low)
-        wanted = icp_code(k_f) if high > low else 7
-        assert int(dut.code.value) == wanted, (low, high, k_f, int(dut.code.value), wanted)
+    draw = random.Random(7)
+    drawn = []
+    for _ in range(300):
+        n_int = draw.randint(6, 9)
+        centre = draw.uniform(900, 1300)
+        slope = draw.uniform(-5, 120)
+        bow = draw.uniform(-12, 12)
+        drawn.append((round(centre - slope / 2 + bow), round(centre), round(centre + slope / 2 + bow), n_int,
+                      draw.randrange(65536), draw.randrange(256)))
+    for values in TRIPLES + drawn:
+        quotient, code = await trim_once(dut, *values)
+        wanted = trim.quotient(*values)
+        assert quotient == wanted, (values, quotient, wanted)
+        assert code == trim.code(wanted), (values, code, trim.code(wanted))
 
 
 @cocotb.test()
 async def band_search_count(dut):
-    """div at 4000/3766 and 4000/5334 of ref reads within one of 136 and 96 over 128 cycles, four times that over 512."""
+    """div at 4000/3766 and 4000/5334 of ref reads within one of 136 and 96 over 128 cycles, eight times that over 1024."""
     dut.start.value = 0
     dut.long_count.value = 0
     dut.rst_n.value = 0
@@ -63,7 +88,7 @@ async def band_search_count(dut):
         divider = Clock(dut.div, div_period, unit="ps")
         divider.start()
         for long_count in (0, 1):
-            length = 512 if long_count else 128
+            length = 1024 if long_count else 128
             wanted = length * 4000 / div_period
             await RisingEdge(dut.ref_clk)
             while int(dut.busy.value):

@@ -1,0 +1,98 @@
+import itertools
+import math
+
+# The pump trim as the logic computes it, integer for integer, from its three k_f counts.
+#
+# The counts run over COUNT_LENGTH reference cycles with vctrl forced to the low, mid and high
+# taps, taken as 50 mV apart. The lock point u (in tap spacings from mid) is the straight line's
+# through the low and high counts, and the slope there is that of a cubic through the three counts
+# whose cubic term is -rho times its linear one, rho = shape / 2^SHAPE_BITS:
+#
+#   slope = [B^2 - 3 rho A^2 + 2 (1 - rho) A D] / ((1 - rho) B)   counts per 100 mV
+#
+# with B = high - low, D = high + low - 2 mid and A = 2 c_t - low - high = u B, where c_t = L N / n
+# is the count the channel itself would give. k_f = 10 slope / c_t per volt, and the quotient
+# floor(k_f 2^26) is held against k0 1.155^(c0 + 0.5 - code) for codes 1 to 7.
+
+COUNT_BITS = 10
+COUNT_LENGTH = 1 << COUNT_BITS
+SHAPE_BITS = 10
+FRACTION_BITS = 16
+QUOTIENT_BITS = 32
+SHAPE = 46
+ICP_C0 = 3
+ICP_K0 = 3213
+# 2^14 x 1.155^(index - 6.5), the trim's thresholds
+POWERS = [6422, 7417, 8566, 9894, 11428, 13199, 15245, 17608, 20337, 23490, 27130, 31336, 36193, 41803]
+CODES = range(8)
+# the logic takes the taps as 100 mV apart
+TAP_SPAN = 0.1
+
+
+class TrimError(ValueError):
+    pass
+
+
+def terms(low, mid, high, n_int, frac, shape=SHAPE):
+    """The numerator and denominator of k_f 2^26 / 10, as the logic forms them."""
+    for name, value, bits in (("low", low, 12), ("mid", mid, 12), ("high", high, 12), ("n_int", n_int, 4),
+                              ("frac", frac, FRACTION_BITS), ("shape", shape, 8)):
+        if not (isinstance(value, int) and 0 <= value < 1 << bits):
+            raise TrimError(f"{name} {value!r} is not a {bits}-bit count")
+    if n_int == 0:
+        raise TrimError("n_int is zero")
+    channel = (n_int << FRACTION_BITS) + frac
+    scale = n_int << FRACTION_BITS
+    span = high - low
+    if span <= 0:
+        return 0, 1
+    offset = (channel << (COUNT_BITS + 1)) - scale * (low + high)
+    bend = high + low - 2 * mid
+    unit = 1 << SHAPE_BITS
+    numerator = ((span * span * scale * scale) << SHAPE_BITS) - 3 * shape * offset * offset \
+        + 2 * (unit - shape) * offset * bend * scale
+    denominator = (unit - shape) * span * scale * (channel << COUNT_BITS)
+    return max(numerator, 0), denominator
+
+
+def quotient(low, mid, high, n_int, frac, shape=SHAPE):
+    """floor(k_f 2^26) with the taps taken 100 mV apart, held at 2^32 - 1."""
+    numerator, denominator = terms(low, mid, high, n_int, frac, shape)
+    return min((10 * numerator << 26) // denominator, (1 << QUOTIENT_BITS) - 1)
+
+
+def code(value, c0=ICP_C0, k0=ICP_K0):
+    """The largest code whose threshold k0 1.155^(c0 + 0.5 - code) the quotient does not pass."""
+    found = 0
+    for step in range(1, 8):
+        if value <= k0 * POWERS[c0 + 7 - step]:
+            found = step
+    return found
+
+
+def k_f(low, mid, high, n_int, frac, span, shape=SHAPE):
+    """k_f (1/V) that the counts read, over the taps' true span."""
+    numerator, denominator = terms(low, mid, high, n_int, frac, shape)
+    return 10 * numerator / denominator * TAP_SPAN / span
+
+
+def lock_point(low, high, n_int, frac):
+    """The lock point in tap spacings from mid, from the straight line through the outer counts."""
+    channel = ((n_int << FRACTION_BITS) + frac) / (1 << FRACTION_BITS)
+    return (2 * COUNT_LENGTH * channel / n_int - low - high) / (high - low)
+
+
+def worst_phase(counts, n_int, frac, span, local, shape=SHAPE):
+    """The k_f read at the window phase that puts it furthest from local, over every choice of
+    floor or ceiling for each true count (low, mid, high). Returns the relative error, the
+    counts read, and the code they give."""
+    if len(counts) != 3 or not all(math.isfinite(c) and c > 0 for c in counts):
+        raise TrimError(f"true counts {counts} are not three positive numbers")
+    if not (math.isfinite(local) and local > 0):
+        raise TrimError(f"local k_f {local} is not positive")
+    worst = None
+    for read in itertools.product(*[sorted({math.floor(c), math.ceil(c)}) for c in counts]):
+        error = k_f(*read, n_int, frac, span, shape) / local - 1
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, read, code(quotient(*read, n_int, frac, shape)))
+    return worst
