@@ -90,12 +90,14 @@ def reset_unknowns(build_dir, folder):
     return result["count"], result["unknown"]
 
 
-def cold_start(plant_parameters, ratio, seed, folder=None):
+def cold_start(plant_parameters, ratio, seed, folder=None, writes=(), second_band_writes=()):
     """Reset to lock of the RTL top around model.plant.Plant from one reset preset.
 
     plant_parameters is a model.plant.PlantParameters, and seed sets the reference's starting
-    phase against div. Returns lock_time_us (None when it never locked), band, icp_code, gain,
-    cal_fail, the k_f counts low_count and high_count, and the force wait force_time in
+    phase against div. writes are register writes before the run, and second_band_writes those
+    made once the sequencer turns to its second band. Returns lock_time_us (None when it never
+    locked), band, icp_code, gain, cal_fail, the k_f counts low_count, mid_count and high_count,
+    second_band (1 when the first band missed the window), and the force wait force_time in
     reference cycles."""
     import tempfile
 
@@ -104,9 +106,13 @@ def cold_start(plant_parameters, ratio, seed, folder=None):
     with tempfile.TemporaryDirectory(prefix="cold_start_", dir=folder) as scratch:
         build_dir = build(scratch)
         n_int, frac = split_ratio(ratio)
-        case = {"plant": asdict(plant_parameters), "n_int": n_int, "frac": frac, "seed": seed, "stop_us": 45.0}
+        case = {
+            "plant": asdict(plant_parameters), "n_int": n_int, "frac": frac, "seed": seed, "stop_us": 45.0,
+            "writes": [list(w) for w in writes], "second_band_writes": [list(w) for w in second_band_writes],
+        }
         result = run_case(build_dir, Path(scratch) / "run", case)
-    names = ("lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count", "force_time")
+    names = ("lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "mid_count", "high_count",
+             "second_band", "force_time")
     return {name: result[name] for name in names}
 
 

@@ -55,7 +55,10 @@ def test_plants_are_what_the_generator_writes():
         assert "written by the project" in written["about"]
         generated = asdict(plant(corner))
         for name, value in generated.items():
-            assert written[name] == pytest.approx(value), (corner, name)
+            if name == "band_shape":
+                assert [pytest.approx(shape) for shape in value] == written[name], corner
+            else:
+                assert written[name] == pytest.approx(value), (corner, name)
 
 
 def test_missing_plant_fails():
@@ -83,10 +86,9 @@ def test_garbled_plant_fails(tmp_path, monkeypatch, damage):
 def good_result(case):
     parameters = plants.PlantParameters(**case["plant"])
     band = plants.covering_bands(parameters, case["ratio"] * parameters.f_ref)[0]
-    span = (parameters.v_high - parameters.v_low) / 0.1
     return {
         "lock_time_us": 18.0, "lock_times_us": [18.0], "loss_times_us": [], "cal_fail": 0, "cause": 0,
-        "band": band, "icp_code": plants.icp_code(parameters.band_k_f[band] * span), "early_trim": 6,
+        "band": band, "icp_code": cases.slope_code(parameters, band, case["ratio"] * parameters.f_ref), "early_trim": 6,
         "settled": 1, "rms_error_ps": 6.1, "mean_error_ps": 6.0, "moduli": [case["n_int"], case["n_int"] + 1],
         "max_code": 500, "end_us": 20.0, "jump_us": None,
     }
@@ -99,8 +101,10 @@ def every_case():
 
 def test_case_list(every_case):
     kinds = {case["kind"] for case in every_case.values()}
-    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end", "fail", "preset", "preset_relock"} <= kinds
+    assert {"cold", "near_integer", "no_band", "midway", "relock", "early_end", "fail", "preset", "preset_relock",
+            "fallback", "secant"} <= kinds
     assert sum(case["kind"] == "cold" for case in every_case.values()) == 9
+    assert sorted(case["corner"] for case in every_case.values() if case["kind"] == "fallback") == ["ff", "ss", "tt"]
     assert sorted(case["cause"] for case in every_case.values() if case["kind"] == "fail") == [2, 3, 4, 5]
     assert every_case["near_integer_tt"]["frac"] == 1
 
@@ -289,9 +293,58 @@ def test_cold_start_at_typical(tmp_path):
 
     result = logic.cold_start(plants.load("tt"), 9.6, seed=3, folder=tmp_path)
     assert set(result) == {
-        "lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count", "force_time",
+        "lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "mid_count", "high_count", "second_band",
+        "force_time",
     }
-    assert 0 < result["low_count"] < result["high_count"] and result["force_time"] == 800
+    assert 0 < result["low_count"] < result["mid_count"] < result["high_count"] and result["force_time"] == 100
+    assert result["second_band"] == 0
     assert result["cal_fail"] == 0
     assert 0 < result["lock_time_us"] <= 40
     assert result["gain"] == pytest.approx(1 / 2.4e9 / 1.81e-12, rel=0.1)
+
+
+def test_fallback_case_turns_to_the_second_band(every_case):
+    case = every_case["fallback_ss"]
+    parameters = plants.PlantParameters(**case["plant"])
+    result = {**good_result(case), "second_band": 1, "band": case["pair"][1], "moduli": [case["n_int"], case["n_int"] + 1]}
+    result["icp_code"] = cases.slope_code(parameters, result["band"], case["ratio"] * parameters.f_ref)
+    outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+    assert all(outcome.values()), outcome
+    for change in ({"second_band": 0}, {"band": 0}):
+        outcome = {name: passed for name, passed, _ in cases.checks(case, {**result, **change})}
+        assert outcome["second_band"] is False
+    assert case["writes"] == [["half_window", 0]] and case["second_band_writes"] == [["half_window", 130]]
+
+
+def test_fallback_channel_lies_between_its_pair():
+    parameters = plants.load("ss")
+    ratio = plants.fallback_ratio(parameters, 8.0)
+    first, second = plants.search_pair(parameters, ratio * parameters.f_ref)
+    bands = parameters.band_frequency
+    assert {first, second} == {plants.search_pair(parameters, 8.0 * parameters.f_ref)[0],
+                               plants.search_pair(parameters, 8.0 * parameters.f_ref)[1]}
+    assert ratio * parameters.f_ref == pytest.approx((bands[first] * bands[second]) ** 0.5, rel=1e-4)
+    assert set(plants.covering_bands(parameters, ratio * parameters.f_ref)) >= {first, second}
+
+
+def test_search_pair_known_answers():
+    parameters = plants.load("tt")
+    bands = parameters.band_frequency
+    assert plants.search_pair(parameters, bands[5] * 1.001) == (5, 4)
+    assert plants.search_pair(parameters, bands[5] * 0.999) == (5, 6)
+    assert plants.search_pair(parameters, bands[0] * 1.5) == (0, None)
+    assert plants.search_pair(parameters, bands[31] * 0.5) == (31, None)
+
+
+def test_secant_case_wants_the_slope_code_exactly(every_case):
+    case = every_case["secant_tt"]
+    parameters = plants.PlantParameters(**case["plant"])
+    band = cases.SECANT_BAND
+    result = {**good_result(case), "band": band, "icp_code": cases.slope_code(parameters, band, case["ratio"] * parameters.f_ref)}
+    assert result["icp_code"] == cases.SECANT_CODE
+    outcome = {name: passed for name, passed, _ in cases.checks(case, result)}
+    assert all(outcome.values()), outcome
+    secant = cases.secant_code(parameters, result["band"])
+    assert secant == cases.SECANT_CODE - 1
+    outcome = {name: passed for name, passed, _ in cases.checks(case, {**result, "icp_code": secant})}
+    assert outcome["icp_code"] is False

@@ -1,6 +1,7 @@
 import math
 from dataclasses import asdict, replace
 
+from model.plant import TuningCurve
 from tests.logic import plants
 
 COLD_RATIOS = [6.4, 7.3, 9.6]
@@ -19,6 +20,18 @@ PRESET_CONTROL = 3
 PRESET_STATES = {8, 9, 10}
 PRESET_GAIN_OFFSET = -4
 ACCUMULATOR_EDGES = 24
+FALLBACK_NEAR = 8.0
+# a plant whose secant between the taps reads 20% above its slope at the lock point, at the high
+# tap, where the slope sits at the centre of pump code 1
+SECANT_EXCESS = 1.2
+SECANT_LOCK_POINT = 1.0
+SECANT_CODE = 1
+SECANT_SPAN = 0.125
+# its bands 14% apart at mid-window, so that the search keeps the band that locks there by 3% of
+# the channel, band 12 at 2 GHz
+SECANT_STEP = 1.14
+SECANT_BAND = 12
+SECANT_BAND_HZ = 2.0e9
 
 
 class CaseError(ValueError):
@@ -45,10 +58,9 @@ def preset_case(corner, parameters, ratio):
     target = ratio * parameters.f_ref
     bands = plants.covering_bands(parameters, target)
     band = min(bands, key=lambda b: abs(plants.vctrl_for(parameters, b, target) - parameters.v_mid))
-    span = (parameters.v_high - parameters.v_low) / 0.1
     presets = {
         "band_preset": band,
-        "icp_preset": plants.icp_code(parameters.band_k_f[band] * span),
+        "icp_preset": plants.icp_code(read_k_f(parameters, band, target)),
         "gain_preset": round(ideal_gain(asdict(parameters), ratio)) + PRESET_GAIN_OFFSET,
         "coarse_preset": round(parameters.dtc_coarse_step / parameters.dtc_lsb),
         "trim_preset": round(expected_trim(asdict(parameters))),
@@ -58,6 +70,42 @@ def preset_case(corner, parameters, ratio):
         "presets": presets, "writes": [[name, value] for name, value in presets.items()],
         "control": PRESET_CONTROL, "stop_us": 45.0,
     }
+
+
+def read_k_f(parameters, band, target_hz):
+    """The local k_f at the lock point as the logic reads it, over taps it takes as 100 mV apart."""
+    return plants.local_k_f(parameters, band, target_hz) * (parameters.v_high - parameters.v_low) / 0.1
+
+
+def secant_plant(parameters):
+    """Every band of parameters bent as 1 + b1 u + b2 u^2 - rho b1 u^3 in tap spacings u from mid,
+    with rho the logic's reset shape, the secant between the taps SECANT_EXCESS times the slope
+    at u = SECANT_LOCK_POINT, and that slope at the centre of SECANT_CODE."""
+    from scipy.optimize import fsolve
+
+    half = (parameters.v_high - parameters.v_low) / 2
+    rho = 46 / 1024
+    u = SECANT_LOCK_POINT
+    slope = 0.730 * 1.155 ** (3.5 - SECANT_CODE) * 0.1 / (2 * half) * half
+
+    def conditions(terms):
+        linear, bend = terms
+        at = (linear + 2 * bend * u - 3 * rho * linear * u * u) / (1 + linear * u + bend * u * u - rho * linear * u**3)
+        secant = linear * (1 - rho) / (1 + bend)
+        return [at - slope, secant - SECANT_EXCESS * at]
+
+    linear, bend = fsolve(conditions, [slope, 0.0])
+    shape = [linear / half, bend / half**2, -rho * linear / half**3]
+    bands = [SECANT_BAND_HZ * SECANT_STEP ** (SECANT_BAND - band) for band in range(32)]
+    return replace(parameters, band_frequency=bands, band_shape=[shape] * 32, shape_low=parameters.v_mid - SECANT_SPAN,
+                   shape_high=parameters.v_mid + SECANT_SPAN)
+
+
+def secant_ratio(parameters):
+    """The channel that SECANT_BAND reaches SECANT_LOCK_POINT tap spacings above mid."""
+    half = (parameters.v_high - parameters.v_low) / 2
+    target = TuningCurve(parameters, SECANT_BAND).frequency(parameters.v_mid + SECANT_LOCK_POINT * half)
+    return round(target / parameters.f_ref * 65536) / 65536
 
 
 def ideal_gain(p, ratio):
@@ -136,6 +184,21 @@ def build_cases():
         "ratio": centre, "plant": asdict(dead_pump), **channel(centre), "stop_us": 55.0,
     }
 
+    for corner, parameters in corners.items():
+        ratio = plants.fallback_ratio(parameters, FALLBACK_NEAR)
+        cases[f"fallback_{corner}"] = {
+            "kind": "fallback", "corner": corner, "ratio": ratio, "plant": asdict(parameters), **channel(ratio),
+            "pair": list(plants.search_pair(parameters, ratio * parameters.f_ref)),
+            "writes": plants.FALLBACK_WRITES, "second_band_writes": plants.FALLBACK_SECOND_BAND_WRITES, "stop_us": 45.0,
+        }
+
+    bent = secant_plant(tt)
+    ratio = secant_ratio(bent)
+    cases["secant_tt"] = {
+        "kind": "secant", "corner": "tt", "ratio": ratio, "plant": asdict(bent), **channel(ratio),
+        "stop_us": 45.0,
+    }
+
     cases["relock_tt"] = {
         "kind": "relock", "corner": "tt", "ratio": 7.3, "plant": asdict(tt), **channel(7.3),
         "phase_jump_ps": 1500.0, "phase_jump_after_us": 1.0, "locks": 2, "stop_us": 100.0,
@@ -198,25 +261,33 @@ def checks(case, result):
         return result["lock_time_us"] is not None and result["cal_fail"] == 0
 
     kind = case["kind"]
-    if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock", "preset", "preset_relock"):
+    if kind in ("cold", "near_integer", "integer", "midway", "early_end", "relock", "preset", "preset_relock",
+                "fallback", "secant"):
         check("locked", locked_once,
               f"lock at {result.get('lock_time_us')} us, cal_fail {result.get('cal_fail')} cause {result.get('cause')}")
         check("lock_time", lambda: result["lock_time_us"] <= LOCK_LIMIT_US,
               f"{result.get('lock_time_us')} us against {LOCK_LIMIT_US}")
-    if kind in ("cold", "near_integer", "integer", "early_end"):
+    if kind in ("cold", "near_integer", "integer", "early_end", "fallback"):
         covering = plants.covering_bands(parameters, target)
         check("band", lambda: result["band"] in covering, f"band {result.get('band')}, covering {covering}")
-        span = (p["v_high"] - p["v_low"]) / 0.1
-        wanted = plants.icp_code(p["band_k_f"][result.get("band", 0)] * span)
-        check("icp_code", lambda: abs(result["icp_code"] - wanted) <= 1,
-              f"code {result.get('icp_code')}, relation gives {wanted}")
+        check("icp_code", lambda: abs(result["icp_code"] - slope_code(parameters, result["band"], target)) <= 1,
+              lambda: f"code {result['icp_code']}, the slope at the lock point gives"
+              f" {slope_code(parameters, result['band'], target)}")
         check("early_trim", lambda: abs(result["early_trim"] - expected_trim(p)) <= TRIM_TOLERANCE,
               lambda: f"trim {result['early_trim']}, offset needs {expected_trim(p):.1f}")
-    if kind in ("cold", "near_integer", "midway", "early_end", "relock", "preset", "preset_relock"):
+    if kind == "secant":
+        check("icp_code", lambda: result["icp_code"] == slope_code(parameters, result["band"], target),
+              lambda: f"code {result['icp_code']}, the slope at the lock point gives"
+              f" {slope_code(parameters, result['band'], target)}, the secant {secant_code(parameters, result['band'])}")
+    if kind == "fallback":
+        check("second_band", lambda: result["second_band"] == 1 and result["band"] in case["pair"],
+              f"second band {result.get('second_band')}, band {result.get('band')}, pair {case['pair']}")
+    if kind in ("cold", "near_integer", "midway", "early_end", "relock", "preset", "preset_relock", "fallback",
+                "secant"):
         check("lms_settled", lambda: result["settled"] == 1, f"settled {result.get('settled')}")
         check("residual", lambda: residual_ps(result) <= RESIDUAL_LIMIT_PS,
               lambda: f"{residual_ps(result):.2f} ps rms about the mean, limit {RESIDUAL_LIMIT_PS}")
-    if kind in ("cold", "midway", "early_end", "relock", "preset", "preset_relock"):
+    if kind in ("cold", "midway", "early_end", "relock", "preset", "preset_relock", "fallback", "secant"):
         n_int = case["n_int"]
         check("moduli", lambda: set(result["moduli"]) <= {n_int, n_int + 1}, f"moduli {result.get('moduli')}")
     if kind == "near_integer":
@@ -279,6 +350,16 @@ def checks(case, result):
     if kind == "early_end":
         check("trim_end", lambda: result["early_trim"] >= 28, f"trim {result.get('early_trim')}")
     return out
+
+
+def slope_code(parameters, band, target_hz):
+    return plants.icp_code(read_k_f(parameters, band, target_hz))
+
+
+def secant_code(parameters, band):
+    curve = TuningCurve(parameters, band)
+    low, high = curve.frequency(parameters.v_low), curve.frequency(parameters.v_high)
+    return plants.icp_code(2 * (high - low) / (high + low) / 0.1)
 
 
 def delay(p, code):

@@ -13,8 +13,8 @@ REGISTERS = {
     "run": 0, "channel": 1, "fraction": 2, "gain_preset": 3, "coarse_preset": 4,
     "icp_preset": 5, "trim_preset": 6, "icp_c0": 7, "icp_k0": 8, "half_window": 9,
     "bias_time": 10, "acquire_time": 11, "lms_time": 12, "lock_time": 13, "lms_rates": 14,
-    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "force_time": 18, "status": 24, "band_status": 25, "gain_status": 26,
-    "coarse_status": 27, "low_count": 28, "high_count": 29,
+    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "force_time": 18, "shape": 19, "status": 24,
+    "band_status": 25, "gain_status": 26, "coarse_status": 27, "low_count": 28, "high_count": 29, "mid_count": 30,
 }
 
 RESET_CYCLES = 8
@@ -41,7 +41,7 @@ class ClosedLoop:
     feedback edges, and a tri-state phase detector that pairs the first waiting reference
     edge with the first waiting feedback edge."""
 
-    def __init__(self, dut, parameters, n_int, frac, seed, writes=(), control=1):
+    def __init__(self, dut, parameters, n_int, frac, seed, writes=(), control=1, second_band_writes=()):
         self.dut = dut
         self.p = parameters
         self.plant = Plant(parameters)
@@ -50,6 +50,8 @@ class ClosedLoop:
         self.period = 1 / parameters.f_ref
         self.ref_phase = random.Random(seed).uniform(0.2, 0.8) * self.period
         self.writes = [("channel", n_int), ("fraction", frac), *writes, ("run", control)]
+        self.second_band_writes = list(second_band_writes)
+        self.second_band = 0
         self.heap = []
         self.order = 0
         self.now_ps = 0
@@ -134,6 +136,9 @@ class ClosedLoop:
         if self.locked and not locked:
             self.loss_times.append(time)
         self.locked = locked
+        if read(dut.control.second, "second") and not self.second_band:
+            self.writes.extend(self.second_band_writes)
+            self.second_band = 1
         cal_fail = read(dut.cal_fail, "cal_fail")
         if cal_fail and not self.cal_fail:
             self.fail_time = time
@@ -242,7 +247,9 @@ class ClosedLoop:
             "early_trim": read(self.dut.early_trim, "early_trim"),
             "settled": read(self.dut.calibration.settled, "settled"),
             "low_count": self.status("low_count"),
+            "mid_count": self.status("mid_count"),
             "high_count": self.status("high_count"),
+            "second_band": self.second_band,
             "force_time": self.status("force_time"),
             "moduli": sorted(self.moduli),
             "max_code": max(self.codes) if self.codes else 0,
@@ -277,6 +284,7 @@ async def closed_loop(dut):
     parameters = PlantParameters(**case["plant"])
     loop = ClosedLoop(
         dut, parameters, case["n_int"], case["frac"], case.get("seed", 1), case.get("writes", []), case.get("control", 1),
+        case.get("second_band_writes", []),
     )
     if case.get("phase_jump_ps"):
         loop.hooks.append(phase_jump(case["phase_jump_after_us"], case["phase_jump_ps"] * 1e-12))
