@@ -113,6 +113,14 @@ class Oscillator:
             self.runs[(band, float(v))] = result
         return [result["frequency"] / 2 for result in results]
 
+    def curve(self, band, controls=()):
+        """Every (vctrl, I frequency) run on one band, after running those of controls that
+        are not yet there, in rising vctrl."""
+        missing = [float(v) for v in controls if (band, float(v)) not in self.runs]
+        if missing:
+            self.frequencies(band, missing)
+        return sorted((v, result["frequency"] / 2) for (b, v), result in self.runs.items() if b == band)
+
 
 def carried_state(state, band_from, band_to):
     """A running state as the start of a run on another band. A plate whose bank turns on is

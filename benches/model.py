@@ -7,9 +7,9 @@ import numpy as np
 
 from benches import blocks, dtc, early_trim, measure, spice, vco
 from benches.spice import SimulationError
-from model import loop, spurs
+from model import loop, spurs, trim
 from model.parameters import LoopParameters
-from model.plant import BANDS, PlantParameters
+from model.plant import BANDS, PlantParameters, TuningCurve
 
 REFERENCE_HZ = 250e6
 CHANNELS = (6.4, 8.0, 9.6)
@@ -17,6 +17,14 @@ JITTER_CHANNEL = 9.6
 # cold starts as (ratio, measured channel whose band and pump currents it takes); on
 # 6 + 65535/65536 every second dithered edge takes one of the DTC's largest codes
 LOCK_CHANNELS = ((6.4, 6.4), (6 + 65535 / 65536, 6.4), (8.0, 8.0), (8.0 + 2**-16, 8.0), (9.6, 9.6))
+# a cold start whose first band misses the window, midway between 8.0's band and the other band of
+# its pair, with 8.0's pump currents
+FALLBACK_NEAR = 8.0
+# channels whose bands are run across the control window besides CHANNELS
+CURVE_CHANNELS = (6 + 65535 / 65536,)
+SHAPE_DEGREE = 6
+# a count read by the logic lies within one of the plant's own count, less the force's settling
+COUNT_TOLERANCE = 1.05
 # the k_f read's limit, a third of the pump trim's 1.155x step
 KF_READ_LIMIT_PCT = 5
 REFERENCE_CYCLE = 1 / 250e6
@@ -83,23 +91,104 @@ def bias_taps(corner):
     return values["tap_low"], values["tap_mid"], values["tap_high"]
 
 
-def band_frequencies(mid_window, taps_mid, k_f):
-    """I frequency of all bands at the mid tap. Bands the search never simulated are
-    interpolated in period between the simulated ones."""
+def other_band(mid_window, band, target_hz):
+    """The other band of the pair that brackets the target at mid-window, or None at an end."""
+    other = band + 1 if mid_window(band) > target_hz else band - 1
+    return other if 0 <= other < BANDS else None
+
+
+def tuning_runs(corner, mid_window, ratios, taps):
+    """Oscillator runs on the band of each channel, across the control window (both ends, the
+    outer taps and mid, beside what its search and close pair ran), and on the other band of its
+    pair at the outer taps and mid. Returns {kept band: points} and {other band: (kept band,
+    points)}, each point a (vctrl, f_I) pair."""
+    window = [blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN]
+    outer = [taps[0], taps[2]]
+    kept, others = {}, {}
+    for ratio in ratios:
+        target = ratio * REFERENCE_HZ
+        band = blocks.choose_band(mid_window, target)
+        if band not in kept:
+            kept[band] = mid_window.oscillator.curve(band, [*window, *outer, mid_window.vmid])
+        other = other_band(mid_window, band, target)
+        if other is not None and other not in others:
+            mid_window(other)
+            others[other] = band
+    others = {other: (band, mid_window.oscillator.curve(other, outer)) for other, band in others.items() if other not in kept}
+    kept = {band: mid_window.oscillator.curve(band) for band in kept}
+    return kept, others
+
+
+def fitted_shape(points, v_mid, degree=SHAPE_DEGREE):
+    """Frequency at v_mid and the shape's coefficients of (vctrl - v_mid)^j over it, from a
+    least-squares polynomial through points, and its largest misfit."""
+    volts, freqs = (np.array(x, dtype=float) for x in zip(*points))
+    degree = min(degree, volts.size - 1)
+    if volts.size < 3 or not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise measure.MeasurementError(f"a tuning curve needs three or more positive points, got {points}")
+    terms = np.polyfit(volts - v_mid, freqs, degree)[::-1]
+    misfit = np.max(np.abs(np.polyval(terms[::-1], volts - v_mid) / freqs - 1))
+    return float(terms[0]), [float(t / terms[0]) for t in terms[1:]], float(misfit)
+
+
+def shape_ratio(shape, x):
+    return 1 + sum(c * x ** (j + 1) for j, c in enumerate(shape))
+
+
+def borrowed_level(points, shape, v_mid):
+    """Frequency at v_mid of a band that takes another's shape, by least squares over its own
+    points, and their largest misfit."""
+    ratios = np.array([shape_ratio(shape, v - v_mid) for v, _ in points])
+    freqs = np.array([f for _, f in points])
+    level = float(np.sum(freqs * ratios) / np.sum(ratios * ratios))
+    return level, float(np.max(np.abs(level * ratios / freqs - 1)))
+
+
+def band_table(mid_window, kept, others, v_mid):
+    """Frequency at v_mid and shape of all bands. A band with SHAPE_DEGREE + 1 runs or more takes
+    its own fit; every other band run across the window or at the taps takes the shape of the
+    nearest fitted band at the level of its own runs; every band left takes that shape from its
+    mid-window run or, where the search never ran it, from its neighbours' runs interpolated in
+    period. Returns the frequencies, the shapes and notes."""
+    shapes, levels, notes = {}, {}, []
+    runs = {**kept, **{band: points for band, (_, points) in others.items()}}
+    for band, points in sorted(runs.items()):
+        if len(points) > SHAPE_DEGREE:
+            levels[band], shapes[band], misfit = fitted_shape(points, v_mid)
+            notes.append(f"band {band}: {len(points)} runs from {points[0][0]:.4f} to {points[-1][0]:.4f} V, a"
+                         f" degree-{SHAPE_DEGREE} fit within {misfit * 1e6:.0f} ppm")
+    fitted = sorted(shapes)
+    if not fitted:
+        raise measure.MeasurementError(f"no band has the {SHAPE_DEGREE + 1} runs a fit needs")
+    for band, points in sorted(runs.items()):
+        if band not in shapes:
+            source = min(fitted, key=lambda b: (abs(b - band), b))
+            shapes[band] = shapes[source]
+            levels[band], misfit = borrowed_level(points, shapes[band], v_mid)
+            notes.append(f"band {band}: band {source}'s shape through its {len(points)} runs from {points[0][0]:.4f} to"
+                         f" {points[-1][0]:.4f} V within {misfit * 1e6:.0f} ppm")
     known = sorted(mid_window.seen)
     periods = np.interp(np.arange(BANDS), known, [1 / mid_window.seen[b] for b in known])
-    return [float(f * (1 + k_f * (taps_mid - mid_window.vmid))) for f in 1 / periods]
+    borrowed = []
+    for band in range(BANDS):
+        if band not in shapes:
+            shapes[band] = shapes[min(fitted, key=lambda b: (abs(b - band), b))]
+            levels[band] = float(1 / periods[band] / shape_ratio(shapes[band], mid_window.vmid - v_mid))
+            borrowed.append(band)
+    notes.append(f"bands {', '.join(str(b) for b in borrowed)} take the shape of the nearest fitted band, from their"
+                 " own mid-window runs or, where the search never ran them, in period between runs")
+    return [levels[b] for b in range(BANDS)], [shapes[b] for b in range(BANDS)], notes
 
 
-def plant_parameters(corner, mid_window, lock_channel, filter_values, dtc_values, mmd_delay, pump_offset, taps,
+def plant_parameters(corner, table, currents, filter_values, dtc_values, mmd_delay, pump_offset, taps,
                      force_resistance, edges):
     r, c1, c2 = filter_values
     lsb, coarse, code0 = dtc_values
-    k_f = lock_channel["k_f"]
+    frequencies, shapes = table
     return PlantParameters(
         f_ref=REFERENCE_HZ, vdd=corner.vdd, v_low=taps[0], v_mid=taps[1], v_high=taps[2],
-        band_frequency=band_frequencies(mid_window, taps[1], k_f), band_k_f=[k_f] * BANDS,
-        icp=lock_channel["currents"], r=r, c1=c1, c2=c2,
+        band_frequency=frequencies, band_shape=shapes, shape_low=blocks.WINDOW_MARGIN,
+        shape_high=corner.vdd - blocks.WINDOW_MARGIN, icp=currents, r=r, c1=c1, c2=c2,
         dtc_lsb=lsb, dtc_coarse_step=coarse, dtc_code0_delay=code0,
         dtc_last_delay=edges["last_code0"], dtc_output_to_last=edges["last_top"] - edges["output_top"],
         early_delay=edges["fb_to_early"], force_resistance=force_resistance,
@@ -191,31 +280,56 @@ def write_noise_record(folder, corner_name, p, sources):
     return path
 
 
-def counted_k_f(plant, low_count, high_count):
-    """k_f (1/V) from the logic's two counts on the forced taps, over the plant's tap span."""
-    if not (0 < low_count < high_count):
-        raise measure.MeasurementError(f"k_f counts {low_count} and {high_count} do not rise from low to high")
-    return 2 * (high_count - low_count) / ((high_count + low_count) * (plant.v_high - plant.v_low))
+def lock_point(plant, band, ratio):
+    """The vctrl at which the band reaches the channel and the local k_f there (1/V)."""
+    curve = TuningCurve(plant, band)
+    vctrl = curve.vctrl(ratio * plant.f_ref)
+    if vctrl is None:
+        raise measure.MeasurementError(f"band {band} never reaches channel {ratio}")
+    return vctrl, curve.k_f(vctrl)
 
 
-def kf_read(rows, plant, result):
-    """The k_f that the logic's own counts read, against the plant's local k_f at its band."""
-    local = plant.band_k_f[result["band"]]
-    counted = counted_k_f(plant, result["low_count"], result["high_count"])
-    rows.note(f"k_f read {counted:.4f} per V from counts {result['low_count']} and {result['high_count']},"
-              f" local {local:.4f} per V")
-    rows.add("kf_read_error_pct", abs(counted / local - 1) * 100)
+def true_counts(plant, band, ratio):
+    """The counts over the logic's k_f window on the low, mid and high taps, unrounded."""
+    from tests.logic.plants import split_ratio
+
+    curve = TuningCurve(plant, band)
+    n_int = split_ratio(ratio)[0]
+    return [trim.COUNT_LENGTH * curve.frequency(v) / (n_int * plant.f_ref) for v in (plant.v_low, plant.v_mid, plant.v_high)]
 
 
-def add_loop_rows(rows, channels, started, filter_values, dtc_values, mmd_delay):
+def kf_read(rows, plant, ratio, result):
+    """The k_f that the logic's counts read at the worst window phase, against the local k_f at the
+    lock point of the band it kept, through the logic's own arithmetic."""
+    from tests.logic.plants import split_ratio
+
+    band = result["band"]
+    vctrl, local = lock_point(plant, band, ratio)
+    counts = true_counts(plant, band, ratio)
+    read = [result["low_count"], result["mid_count"], result["high_count"]]
+    if any(abs(r - c) > COUNT_TOLERANCE for r, c in zip(read, counts)):
+        raise measure.MeasurementError(f"the logic counted {read} where the plant gives {[round(c, 2) for c in counts]}")
+    n_int, frac = split_ratio(ratio)
+    span = plant.v_high - plant.v_low
+    error, worst, code = trim.worst_phase(counts, n_int, frac, span, local)
+    rows.note(f"k_f read on {ratio:.6f}: band {band} locks at {vctrl:.4f} V, local k_f {local:.4f} per V; the cold start"
+              f" counted {read} (true {', '.join(f'{c:.2f}' for c in counts)}) and read"
+              f" {trim.k_f(*read, n_int, frac, span):.4f} per V; at the worst window phase {list(worst)} read"
+              f" {local * (1 + error):.4f} per V, code {code}")
+    rows.add("kf_read_error_pct", abs(error) * 100)
+
+
+def add_loop_rows(rows, channels, plants, started, filter_values, dtc_values, mmd_delay):
     """Crossover, bandwidth and phase margin of each channel at the pump code that the logic's
-    own cold start chose."""
+    own cold start chose, with the local k_f at the lock point of the band it kept."""
     for ratio, found in channels.items():
-        code = started[ratio]["icp_code"]
-        chosen = {**found, "icp": found["currents"][code]}
+        result = started[ratio]
+        code = result["icp_code"]
+        vctrl, local = lock_point(plants[ratio], result["band"], ratio)
+        chosen = {**found, "icp": found["currents"][code], "k_f": local, "vctrl": vctrl}
         p = loop_parameters(chosen, filter_values, dtc_values, mmd_delay)
-        rows.note(f"channel {ratio}: the cold start chose I_cp code {code} at {chosen['icp'] * 1e6:.2f} uA"
-                  f" (nearest code {found['icp_code']})")
+        rows.note(f"channel {ratio:.6f}: the cold start chose I_cp code {code} at {chosen['icp'] * 1e6:.2f} uA on band"
+                  f" {result['band']}, k_f {local:.4f} per V at {vctrl:.4f} V (nearest code {found['icp_code']})")
         rows.add(f"icp_code_chosen_{tag(ratio)}", code)
         rows.add("crossover_mhz", loop.crossover_hz(p) / 1e6)
         rows.add("bandwidth_mhz", loop.closed_loop_bandwidth_hz(p) / 1e6)
@@ -254,8 +368,13 @@ def either(function, *args):
         return error
 
 
-def channel_points(corner, mid_window):
-    return blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+def channel_curves(corner, mid_window):
+    """Each channel's operating point and pump currents, the bias block's taps, and the tuning
+    runs across the window that the plant's bands take."""
+    points = blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
+    taps = bias_taps(corner)
+    kept, others = tuning_runs(corner, mid_window, [*CHANNELS, *CURVE_CHANNELS], taps)
+    return points, taps, kept, others
 
 
 def static_offsets(corner):
@@ -268,13 +387,14 @@ def measure_rows(corner, rows):
     jobs = [
         (blocks.filter_admittance, (corner,)),
         (dtc_delays, (corner,)),
-        (channel_points, (corner, mid_window)),
+        (channel_curves, (corner, mid_window)),
         (blocks.mmd_delay, (corner, JITTER_CHANNEL * REFERENCE_HZ)),
         (either, (static_offsets, corner)),
         (blocks.force_path_waves, (corner,)),
         (blocks.dtc_edges, (corner,)),
     ]
-    admittance, delays, points, mmd_delay, offsets, force_waves, edges = spice.run_many(jobs, workers=len(jobs))
+    admittance, delays, (points, taps, kept, others), mmd_delay, offsets, force_waves, edges = spice.run_many(
+        jobs, workers=len(jobs))
     filter_values = blocks.fit_filter(blocks.FILTER_FREQUENCIES, admittance)
     delays = {**delays, **edges["delays"]}
     force_resistance, force_taps, force_misfit = blocks.fit_force_path(*force_waves, filter_values)
@@ -334,18 +454,32 @@ def measure_rows(corner, rows):
     # the cold starts and the noise runs side by side
     cold_start = either(part, "benches.logic", "cold_start") if offsets is not None else None
     sources = either(part, "benches.noise", "sources")
-    plants = []
+    plants = {}
+    writes = {}
+    fallback = None
     if offsets is not None and not isinstance(cold_start, MissingPart):
-        taps = bias_taps(corner)
+        from tests.logic.plants import FALLBACK_SECOND_BAND_WRITES, FALLBACK_WRITES, fallback_ratio
+
         worst_offset = float(offsets[np.argmax(np.abs(offsets))])
-        for ratio, measured in LOCK_CHANNELS:
-            plant = plant_parameters(
-                corner, mid_window, channels[measured], filter_values, dtc_values, mmd_delay, worst_offset, taps,
+        table = band_table(mid_window, kept, others, taps[1])
+        for note in table[2]:
+            rows.note(f"tuning: {note}")
+        measured = {ratio: source for ratio, source in LOCK_CHANNELS}
+        for ratio, source in LOCK_CHANNELS:
+            plants[ratio] = plant_parameters(
+                corner, table[:2], channels[source]["currents"], filter_values, dtc_values, mmd_delay, worst_offset, taps,
                 force_resistance, edges,
             )
+        fallback = fallback_ratio(plants[FALLBACK_NEAR], FALLBACK_NEAR)
+        plants[fallback] = plants[FALLBACK_NEAR]
+        measured[fallback] = FALLBACK_NEAR
+        writes[fallback] = (FALLBACK_WRITES, FALLBACK_SECOND_BAND_WRITES)
+        rows.note(f"cold start on {fallback:.6f}, midway between the bands of {FALLBACK_NEAR}'s pair, with half_window 0 mV"
+                  " until the sequencer turns to its second band and 130 mV after, since on these curves no channel's"
+                  " first band misses a fixed window")
+        for ratio, plant in plants.items():
             plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
-            plants.append((ratio, plant))
-    jobs = [(cold_start, (plant, ratio, LOCK_SEED, corner.folder)) for ratio, plant in plants]
+    jobs = [(cold_start, (plant, ratio, LOCK_SEED, corner.folder, *writes.get(ratio, ((), ())))) for ratio, plant in plants.items()]
     if not isinstance(sources, MissingPart):
         jobs.append((sources, (corner, jitter_channel["band"], jitter_channel["vctrl"], jitter_channel["icp_code"])))
     results = spice.run_many(jobs, workers=max(len(jobs), 1))
@@ -356,20 +490,27 @@ def measure_rows(corner, rows):
     elif plants:
         lock_times = []
         started = {}
-        for (ratio, plant), result in zip(plants, results):
+        for (ratio, plant), result in zip(plants.items(), results):
             rows.note(f"cold start on {ratio:.6f} with the logic in Icarus around model.plant: band {result['band']},"
-                      f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']};"
-                      " bands not simulated are interpolated in period, every band takes the channel's k_f at its vctrl,"
-                      " the early flop's threshold is taken as zero at the trim's reset preset, with 1 ps a code")
+                      f" I_cp code {result['icp_code']}, DTC gain {result['gain']}, cal_fail {result['cal_fail']},"
+                      f" second band {result['second_band']}; the early flop's threshold is taken as zero at the"
+                      " trim's reset preset, with 1 ps a code")
+            if ratio == fallback and result["second_band"] != 1:
+                raise SimulationError(f"the cold start on {ratio:.6f} kept its first band")
             lock_times.append(lock_time(rows, ratio, result))
             started[ratio] = result
-            kf_read(rows, plant, result)
+            if result["lock_time_us"] is not None:
+                kf_read(rows, plant, ratio, result)
         add_lock_times(rows, lock_times)
         waits = {result["force_time"] for result in started.values()}
         if len(waits) != 1:
             raise SimulationError(f"the cold starts waited {sorted(waits)} cycles after a force change")
         rows.add("force_wait_time_constants", waits.pop() * REFERENCE_CYCLE / force_constant)
-        add_loop_rows(rows, channels, started, filter_values, dtc_values, mmd_delay)
+        looped = {**channels, fallback: {**channels[FALLBACK_NEAR], "ratio": fallback}}
+        if all(started[ratio]["lock_time_us"] is not None for ratio in looped):
+            add_loop_rows(rows, looped, plants, started, filter_values, dtc_values, mmd_delay)
+        else:
+            rows.note("no bandwidth or phase margin printed at this corner, since a cold start did not lock")
 
     jitter_by_source = either(part, "model.noise", "jitter_by_source")
     if isinstance(sources, MissingPart) or isinstance(jitter_by_source, MissingPart):

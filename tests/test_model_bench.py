@@ -146,16 +146,21 @@ def test_tuning_point_places_the_pair_once_on_a_straight_band(monkeypatch):
     assert point["k_f"] == pytest.approx(2.6e9 * (1 - 0.05 * point["band"]) * 0.5 / 2.4e9, rel=1e-9)
 
 
-def test_band_frequencies_interpolate_in_period(monkeypatch):
+def test_band_table_interpolates_in_period_between_search_runs(monkeypatch):
     periods = {b: 1 / (2.6e9) * (1 + 0.02 * b) for b in range(32)}
     fake_ring(monkeypatch, lambda band, v: 2 / periods[band])
     mid_window = blocks.MidWindow(corner())
-    blocks.choose_band(mid_window, 2.0e9)
-    frequencies = bench.band_frequencies(mid_window, 0.35, 0.4)
+    band = blocks.choose_band(mid_window, 2.0e9)
     assert 0 in mid_window.seen and 31 in mid_window.seen and len(mid_window.seen) < 6
+    volts = (0.2, 0.25, 0.3, 0.34, 0.35, 0.36, 0.4, 0.5)
+    kept = {band: [(v, shaped(1 / periods[band], v)) for v in volts]}
+    frequencies, _, _ = bench.band_table(mid_window, kept, {}, 0.35)
     assert frequencies == pytest.approx([1 / periods[b] for b in range(32)], rel=1e-9)
-    shifted = bench.band_frequencies(mid_window, 0.36, 0.4)
-    assert shifted[7] == pytest.approx(frequencies[7] * 1.004, rel=1e-9)
+    shifted, _, _ = bench.band_table(mid_window, kept, {}, 0.36)
+    unseen = next(b for b in range(32) if b not in mid_window.seen)
+    # every band moves to the new mid tap along the same shape, the fitted band's own
+    assert shifted[band] == pytest.approx(shaped(frequencies[band], 0.36), rel=1e-9)
+    assert shifted[unseen] / frequencies[unseen] == pytest.approx(shifted[band] / frequencies[band], rel=1e-9)
 
 
 def test_rows_print_a_name_once_for_each_channel(capsys):
@@ -313,14 +318,106 @@ def test_each_channel_takes_its_own_currents_and_code(monkeypatch, order):
     assert codes[0.45] > codes[0.9]
 
 
-def test_counted_k_f_reads_the_counts_over_the_tap_span():
-    from types import SimpleNamespace
+SHAPE = [0.7, -0.8, -18.0, 80.0, 280.0, -1960.0]
 
-    plant = SimpleNamespace(v_low=0.30, v_high=0.40)
-    # counts 4% apart about their mean over 100 mV read 0.4 per V
-    assert bench.counted_k_f(plant, 490, 510) == pytest.approx(0.4)
-    assert bench.counted_k_f(SimpleNamespace(v_low=0.325, v_high=0.375), 490, 510) == pytest.approx(0.8)
+
+def shaped(level, v, v_mid=0.35, shape=SHAPE):
+    return level * bench.shape_ratio(shape, v - v_mid)
+
+
+def test_fitted_shape_recovers_a_known_polynomial():
+    volts = [0.2, 0.24, 0.3, 0.33, 0.35, 0.37, 0.4, 0.45, 0.5]
+    level, shape, misfit = bench.fitted_shape([(v, shaped(2.1e9, v)) for v in volts], 0.35)
+    assert level == pytest.approx(2.1e9, rel=1e-9)
+    assert shape == pytest.approx(SHAPE, rel=1e-5)
+    assert misfit < 1e-9
+    # a mid tap 10 mV off the runs' middle moves the level along the shape
+    level, _, _ = bench.fitted_shape([(v, shaped(2.1e9, v)) for v in volts], 0.36)
+    assert level == pytest.approx(shaped(2.1e9, 0.36), rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.3, 2e9), (0.4, 2.1e9)], [(0.3, 2e9), (0.35, float("nan")), (0.4, 2.1e9)],
+                                    [(0.3, 2e9), (0.35, -1.0), (0.4, 2.1e9)]])
+def test_fitted_shape_refuses_too_few_or_garbled_points(points):
     with pytest.raises(measure.MeasurementError):
-        bench.counted_k_f(plant, 510, 490)
+        bench.fitted_shape(points, 0.35)
+
+
+def test_borrowed_level_and_its_misfit():
+    points = [(v, shaped(1.9e9, v)) for v in (0.3, 0.35, 0.4)]
+    level, misfit = bench.borrowed_level(points, SHAPE, 0.35)
+    assert level == pytest.approx(1.9e9, rel=1e-12) and misfit < 1e-12
+    points[2] = (0.4, points[2][1] * 1.001)
+    assert bench.borrowed_level(points, SHAPE, 0.35)[1] == pytest.approx(0.00067, rel=0.05)
+
+
+def test_band_table_fits_borrows_and_fills_every_band():
+    class Window:
+        vmid = 0.35
+        seen = {0: 3.0e9, 2: 2.8e9, 4: 2.6e9, 31: 1.0e9}
+
+    kept = {2: [(v, shaped(2.8e9, v)) for v in (0.2, 0.25, 0.3, 0.34, 0.35, 0.36, 0.4, 0.5)]}
+    others = {3: (2, [(v, shaped(2.7e9, v)) for v in (0.3, 0.35, 0.4)])}
+    frequencies, shapes, notes = bench.band_table(Window(), kept, others, 0.35)
+    assert len(frequencies) == len(shapes) == 32
+    assert frequencies[2] == pytest.approx(2.8e9, rel=1e-9) and frequencies[3] == pytest.approx(2.7e9, rel=1e-12)
+    assert frequencies[4] == pytest.approx(2.6e9) and frequencies[0] == pytest.approx(3.0e9)
+    # band 1 was never run: its period lies midway between bands 0 and 2
+    assert 1 / frequencies[1] == pytest.approx((1 / 3.0e9 + 1 / 2.8e9) / 2)
+    assert all(shape == pytest.approx(SHAPE, rel=1e-5) for shape in shapes)
+    assert any("band 3: band 2's shape" in note for note in notes)
+
+
+def test_band_table_needs_one_band_run_across_the_window():
+    class Window:
+        vmid = 0.35
+        seen = {2: 2.8e9}
+
     with pytest.raises(measure.MeasurementError):
-        bench.counted_k_f(plant, 0, 490)
+        bench.band_table(Window(), {2: [(v, shaped(2.8e9, v)) for v in (0.3, 0.35, 0.4)]}, {}, 0.35)
+
+
+def test_other_band_of_the_pair():
+    table = {4: 2.5e9, 5: 2.4e9, 6: 2.3e9, 0: 3e9, 31: 1e9}
+    assert bench.other_band(table.get, 5, 2.35e9) == 6
+    assert bench.other_band(table.get, 5, 2.45e9) == 4
+    assert bench.other_band(table.get, 0, 3.1e9) is None
+    assert bench.other_band(table.get, 31, 0.9e9) is None
+
+
+def bench_plant(**changes):
+    from tests.test_model_plant import plant_values
+
+    return plant_values(band_shape=[SHAPE] * 32, **changes)
+
+
+def test_true_counts_and_lock_point_known_answers():
+    plant = bench_plant()
+    counts = bench.true_counts(plant, 3, 8.0)
+    frequency = 2.6e9 * 0.97**3
+    assert counts[1] == pytest.approx(1024 * frequency / (8 * 250e6))
+    assert counts[0] == pytest.approx(1024 * shaped(frequency, 0.2) / 2e9)
+    vctrl, k_f = bench.lock_point(plant, 3, shaped(frequency, 0.38) / 250e6)
+    assert vctrl == pytest.approx(0.38, abs=1e-9)
+    from model.plant import TuningCurve
+    assert k_f == pytest.approx(TuningCurve(plant, 3).k_f(0.38))
+    with pytest.raises(measure.MeasurementError):
+        bench.lock_point(plant, 3, 20.0)
+
+
+def test_kf_read_takes_the_worst_phase_and_refuses_counts_off_the_plant(capsys):
+    plant = bench_plant()
+    ratio = shaped(2.6e9 * 0.97**3, 0.38) / 250e6
+    counts = bench.true_counts(plant, 3, ratio)
+    rows = bench.Rows()
+    result = {"band": 3, "low_count": round(counts[0]), "mid_count": round(counts[1]), "high_count": round(counts[2])}
+    bench.kf_read(rows, plant, ratio, result)
+    from tests.logic.plants import split_ratio
+    from model import trim
+
+    n_int, frac = split_ratio(ratio)
+    _, local = bench.lock_point(plant, 3, ratio)
+    worst = trim.worst_phase(counts, n_int, frac, plant.v_high - plant.v_low, local)[0]
+    assert rows == [("kf_read_error_pct", pytest.approx(abs(worst) * 100))]
+    with pytest.raises(measure.MeasurementError):
+        bench.kf_read(bench.Rows(), plant, ratio, {**result, "mid_count": result["mid_count"] + 2})
