@@ -14,13 +14,13 @@ from model.plant import BANDS, PlantParameters, TuningCurve
 REFERENCE_HZ = 250e6
 CHANNELS = (6.4, 8.0, 9.6)
 JITTER_CHANNEL = 9.6
-# cold starts as (ratio, measured channel whose band and pump currents it takes); on
+# cold starts as (ratio, measured channel whose pump currents it takes); on
 # 6 + 65535/65536 every second dithered edge takes one of the DTC's largest codes
 LOCK_CHANNELS = ((6.4, 6.4), (6 + 65535 / 65536, 6.4), (8.0, 8.0), (8.0 + 2**-16, 8.0), (9.6, 9.6))
 # a cold start whose first band misses the window, midway between 8.0's band and the other band of
 # its pair, with 8.0's pump currents
 FALLBACK_NEAR = 8.0
-# channels whose bands are run across the control window besides CHANNELS
+# channels whose bands are run at the taps besides CHANNELS
 CURVE_CHANNELS = (6 + 65535 / 65536,)
 SHAPE_DEGREE = 6
 # a count read by the logic lies within one of the plant's own count, less the force's settling
@@ -97,26 +97,26 @@ def other_band(mid_window, band, target_hz):
     return other if 0 <= other < BANDS else None
 
 
-def tuning_runs(corner, mid_window, ratios, taps):
-    """Oscillator runs on the band of each channel, across the control window (both ends, the
-    outer taps and mid, beside what its search and close pair ran), and on the other band of its
-    pair at the outer taps and mid. Returns {kept band: points} and {other band: (kept band,
-    points)}, each point a (vctrl, f_I) pair."""
-    window = [blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN]
+def tuning_runs(corner, mid_window, ratios, paired, taps):
+    """Oscillator runs on the band of each channel at the outer taps and mid, beside what its
+    search and close pair ran, on the first channel's band across the whole control window too,
+    and on the other band of the pair of each channel in paired at the outer taps and mid.
+    Returns {band of a channel: points} and {other band: points}, each point a (vctrl, f_I) pair."""
     outer = [taps[0], taps[2]]
+    # The first band runs at both window ends and two tap spacings either side of mid as well,
+    # where the ring's curve flattens, so that the shape fitted to every band's runs keeps rising.
+    across = [blocks.WINDOW_MARGIN, 3 * taps[0] - 2 * taps[1], 3 * taps[2] - 2 * taps[1], corner.vdd - blocks.WINDOW_MARGIN]
     kept, others = {}, {}
     for ratio in ratios:
-        target = ratio * REFERENCE_HZ
-        band = blocks.choose_band(mid_window, target)
+        band = blocks.choose_band(mid_window, ratio * REFERENCE_HZ)
         if band not in kept:
-            kept[band] = mid_window.oscillator.curve(band, [*window, *outer, mid_window.vmid])
-        other = other_band(mid_window, band, target)
-        if other is not None and other not in others:
-            mid_window(other)
-            others[other] = band
-    others = {other: (band, mid_window.oscillator.curve(other, outer)) for other, band in others.items() if other not in kept}
-    kept = {band: mid_window.oscillator.curve(band) for band in kept}
-    return kept, others
+            kept[band] = mid_window.oscillator.curve(band, [*outer, mid_window.vmid, *([] if kept else across)])
+    for ratio in paired:
+        target = ratio * REFERENCE_HZ
+        other = other_band(mid_window, blocks.choose_band(mid_window, target), target)
+        if other is not None and other not in kept and other not in others:
+            others[other] = mid_window.oscillator.curve(other, [*outer, mid_window.vmid])
+    return {band: mid_window.oscillator.curve(band) for band in kept}, others
 
 
 def fitted_shape(points, v_mid, degree=SHAPE_DEGREE):
@@ -145,39 +145,36 @@ def borrowed_level(points, shape, v_mid):
 
 
 def band_table(mid_window, kept, others, v_mid):
-    """Frequency at v_mid and shape of all bands. A band with SHAPE_DEGREE + 1 runs or more takes
-    its own fit; every other band run across the window or at the taps takes the shape of the
-    nearest fitted band at the level of its own runs; every band left takes that shape from its
-    mid-window run or, where the search never ran it, from its neighbours' runs interpolated in
-    period. Returns the frequencies, the shapes and notes."""
-    shapes, levels, notes = {}, {}, []
-    runs = {**kept, **{band: points for band, (_, points) in others.items()}}
-    for band, points in sorted(runs.items()):
-        if len(points) > SHAPE_DEGREE:
-            levels[band], shapes[band], misfit = fitted_shape(points, v_mid)
-            notes.append(f"band {band}: {len(points)} runs from {points[0][0]:.4f} to {points[-1][0]:.4f} V, a"
-                         f" degree-{SHAPE_DEGREE} fit within {misfit * 1e6:.0f} ppm")
-    fitted = sorted(shapes)
-    if not fitted:
-        raise measure.MeasurementError(f"no band has the {SHAPE_DEGREE + 1} runs a fit needs")
-    for band, points in sorted(runs.items()):
-        if band not in shapes:
-            source = min(fitted, key=lambda b: (abs(b - band), b))
-            shapes[band] = shapes[source]
-            levels[band], misfit = borrowed_level(points, shapes[band], v_mid)
-            notes.append(f"band {band}: band {source}'s shape through its {len(points)} runs from {points[0][0]:.4f} to"
-                         f" {points[-1][0]:.4f} V within {misfit * 1e6:.0f} ppm")
+    """Frequency at v_mid and shape of all bands. The shape is one fit to the runs of every band
+    in kept, each over its own mid-window run, since the bands of a corner share it. A band that was run takes it at the level of its own runs, and every other band at
+    the level of its mid-window run or, where the search never ran it, of its neighbours' runs
+    interpolated in period. Returns the frequencies, the shapes and notes."""
+    if not kept:
+        raise measure.MeasurementError("no band was run for the shape")
+    pooled = []
+    for band, points in sorted(kept.items()):
+        middle = dict(points).get(mid_window.vmid)
+        if middle is None:
+            raise measure.MeasurementError(f"band {band} has no run at mid-window")
+        pooled += [(v, f / middle) for v, f in points]
+    pooled.sort()
+    level, shape, misfit = fitted_shape(pooled, v_mid)
+    notes = [f"one degree-{len(shape)} shape through the {len(pooled)} runs of bands"
+             f" {', '.join(str(b) for b in sorted(kept))} from {pooled[0][0]:.4f} to {pooled[-1][0]:.4f} V, within"
+             f" {misfit * 1e6:.0f} ppm"]
+    levels = {}
+    for band, points in sorted({**kept, **others}.items()):
+        levels[band], misfit = borrowed_level(points, shape, v_mid)
+        notes.append(f"band {band}: {len(points)} runs from {points[0][0]:.4f} to {points[-1][0]:.4f} V, within"
+                     f" {misfit * 1e6:.0f} ppm of the shape")
     known = sorted(mid_window.seen)
     periods = np.interp(np.arange(BANDS), known, [1 / mid_window.seen[b] for b in known])
-    borrowed = []
     for band in range(BANDS):
-        if band not in shapes:
-            shapes[band] = shapes[min(fitted, key=lambda b: (abs(b - band), b))]
-            levels[band] = float(1 / periods[band] / shape_ratio(shapes[band], mid_window.vmid - v_mid))
-            borrowed.append(band)
-    notes.append(f"bands {', '.join(str(b) for b in borrowed)} take the shape of the nearest fitted band, from their"
-                 " own mid-window runs or, where the search never ran them, in period between runs")
-    return [levels[b] for b in range(BANDS)], [shapes[b] for b in range(BANDS)], notes
+        if band not in levels:
+            levels[band] = float(1 / periods[band] / shape_ratio(shape, mid_window.vmid - v_mid))
+    notes.append(f"bands {', '.join(str(b) for b in range(BANDS) if b not in kept and b not in others)} take the"
+                 " shape from their own mid-window runs or, where the search never ran them, in period between runs")
+    return [levels[b] for b in range(BANDS)], [shape] * BANDS, notes
 
 
 def plant_parameters(corner, table, currents, filter_values, dtc_values, mmd_delay, pump_offset, taps,
@@ -373,7 +370,7 @@ def channel_curves(corner, mid_window):
     runs across the window that the plant's bands take."""
     points = blocks.with_currents(corner, [blocks.tuning_point(corner, mid_window, ratio) for ratio in CHANNELS])
     taps = bias_taps(corner)
-    kept, others = tuning_runs(corner, mid_window, [*CHANNELS, *CURVE_CHANNELS], taps)
+    kept, others = tuning_runs(corner, mid_window, [*CHANNELS, *CURVE_CHANNELS], [FALLBACK_NEAR], taps)
     return points, taps, kept, others
 
 
@@ -464,7 +461,6 @@ def measure_rows(corner, rows):
         table = band_table(mid_window, kept, others, taps[1])
         for note in table[2]:
             rows.note(f"tuning: {note}")
-        measured = {ratio: source for ratio, source in LOCK_CHANNELS}
         for ratio, source in LOCK_CHANNELS:
             plants[ratio] = plant_parameters(
                 corner, table[:2], channels[source]["currents"], filter_values, dtc_values, mmd_delay, worst_offset, taps,
@@ -472,7 +468,6 @@ def measure_rows(corner, rows):
             )
         fallback = fallback_ratio(plants[FALLBACK_NEAR], FALLBACK_NEAR)
         plants[fallback] = plants[FALLBACK_NEAR]
-        measured[fallback] = FALLBACK_NEAR
         writes[fallback] = (FALLBACK_WRITES, FALLBACK_SECOND_BAND_WRITES)
         rows.note(f"cold start on {fallback:.6f}, midway between the bands of {FALLBACK_NEAR}'s pair, with half_window 0 mV"
                   " until the sequencer turns to its second band and 130 mV after, since on these curves no channel's"

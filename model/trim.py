@@ -1,19 +1,6 @@
 import itertools
 import math
 
-# The pump trim as the logic computes it, integer for integer, from its three k_f counts.
-#
-# The counts run over COUNT_LENGTH reference cycles with vctrl forced to the low, mid and high
-# taps, taken as 50 mV apart. The lock point u (in tap spacings from mid) is the straight line's
-# through the low and high counts, and the slope there is that of a cubic through the three counts
-# whose cubic term is -rho times its linear one, rho = shape / 2^SHAPE_BITS:
-#
-#   slope = [B^2 - 3 rho A^2 + 2 (1 - rho) A D] / ((1 - rho) B)   counts per 100 mV
-#
-# with B = high - low, D = high + low - 2 mid and A = 2 c_t - low - high = u B, where c_t = L N / n
-# is the count the channel itself would give. k_f = 10 slope / c_t per volt, and the quotient
-# floor(k_f 2^26) is held against k0 1.155^(c0 + 0.5 - code) for codes 1 to 7.
-
 COUNT_BITS = 10
 COUNT_LENGTH = 1 << COUNT_BITS
 SHAPE_BITS = 10
@@ -24,7 +11,6 @@ ICP_C0 = 3
 ICP_K0 = 3213
 # 2^14 x 1.155^(index - 6.5), the trim's thresholds
 POWERS = [6422, 7417, 8566, 9894, 11428, 13199, 15245, 17608, 20337, 23490, 27130, 31336, 36193, 41803]
-CODES = range(8)
 # the logic takes the taps as 100 mV apart
 TAP_SPAN = 0.1
 
@@ -34,7 +20,18 @@ class TrimError(ValueError):
 
 
 def terms(low, mid, high, n_int, frac, shape=SHAPE):
-    """The numerator and denominator of k_f 2^26 / 10, as the logic forms them."""
+    """The numerator and denominator of k_f 2^26 / 10, as the logic forms them.
+
+    The counts run over COUNT_LENGTH reference cycles on the low, mid and high taps, taken as
+    50 mV apart. The lock point u, in tap spacings from mid, is the straight line's through the
+    outer counts, and the slope there is that of a cubic through all three whose cubic term is
+    -rho times its linear one, rho = shape / 2^SHAPE_BITS:
+
+        slope = [B^2 - 3 rho A^2 + 2 (1 - rho) A D] / ((1 - rho) B)   counts per 100 mV
+
+    with B = high - low, D = high + low - 2 mid and A = u B = 2 c_t - low - high, where c_t = L N /
+    n_int is the channel's own count. k_f = 10 slope / c_t per volt. Both sides are scaled by
+    (n_int 2^16)^2 2^SHAPE_BITS to stay in integers."""
     for name, value, bits in (("low", low, 12), ("mid", mid, 12), ("high", high, 12), ("n_int", n_int, 4),
                               ("frac", frac, FRACTION_BITS), ("shape", shape, 8)):
         if not (isinstance(value, int) and 0 <= value < 1 << bits):

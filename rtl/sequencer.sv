@@ -278,7 +278,7 @@ module sequencer (
                         end
                     end
 
-                    // coverage: counts over 128 cycles on the forced tap and then on the other one
+                    // coverage counts over 128 cycles, forced tap first
                     COVER: begin
                         if (!counting && timer == 16'd0 && !count_busy) begin
                             count_start <= 1'b1;
@@ -300,7 +300,7 @@ module sequencer (
                         end
                     end
 
-                    // the neighbour if the first band misses the window, else the k_f counts
+                    // second band, k_f counts or failure
                     JUDGE: begin
                         if (!covered) begin
                             if (has_second && !second) begin
@@ -322,7 +322,7 @@ module sequencer (
                         end
                     end
 
-                    // k_f counts over 1024 cycles on the tap left by coverage, on mid and on the other tap
+                    // k_f counts over 1024 cycles from the forced tap
                     MEASURE: begin
                         if (!counting && timer == 16'd0 && !count_busy) begin
                             count_start <= 1'b1;

@@ -351,30 +351,33 @@ def test_borrowed_level_and_its_misfit():
     assert bench.borrowed_level(points, SHAPE, 0.35)[1] == pytest.approx(0.00067, rel=0.05)
 
 
-def test_band_table_fits_borrows_and_fills_every_band():
+def test_band_table_fits_one_shape_and_fills_every_band():
     class Window:
         vmid = 0.35
-        seen = {0: 3.0e9, 2: 2.8e9, 4: 2.6e9, 31: 1.0e9}
+        seen = {0: 3.0e9, 2: 2.8e9, 4: 2.6e9, 6: 2.4e9, 31: 1.0e9}
 
-    kept = {2: [(v, shaped(2.8e9, v)) for v in (0.2, 0.25, 0.3, 0.34, 0.35, 0.36, 0.4, 0.5)]}
-    others = {3: (2, [(v, shaped(2.7e9, v)) for v in (0.3, 0.35, 0.4)])}
+    kept = {2: [(v, shaped(2.8e9, v)) for v in (0.2, 0.25, 0.3, 0.35, 0.4, 0.5)],
+            6: [(v, shaped(2.4e9, v)) for v in (0.2, 0.3, 0.33, 0.35, 0.37, 0.4, 0.5)]}
+    others = {3: [(v, shaped(2.7e9, v)) for v in (0.3, 0.35, 0.4)]}
     frequencies, shapes, notes = bench.band_table(Window(), kept, others, 0.35)
     assert len(frequencies) == len(shapes) == 32
-    assert frequencies[2] == pytest.approx(2.8e9, rel=1e-9) and frequencies[3] == pytest.approx(2.7e9, rel=1e-12)
+    assert frequencies[2] == pytest.approx(2.8e9, rel=1e-9) and frequencies[3] == pytest.approx(2.7e9, rel=1e-9)
+    assert frequencies[6] == pytest.approx(2.4e9, rel=1e-9)
     assert frequencies[4] == pytest.approx(2.6e9) and frequencies[0] == pytest.approx(3.0e9)
     # band 1 was never run: its period lies midway between bands 0 and 2
     assert 1 / frequencies[1] == pytest.approx((1 / 3.0e9 + 1 / 2.8e9) / 2)
     assert all(shape == pytest.approx(SHAPE, rel=1e-5) for shape in shapes)
-    assert any("band 3: band 2's shape" in note for note in notes)
+    assert any(note.startswith("one degree-6 shape through the 13 runs of bands 2, 6") for note in notes)
 
 
-def test_band_table_needs_one_band_run_across_the_window():
+@pytest.mark.parametrize("kept", [{}, {2: [(v, shaped(2.8e9, v)) for v in (0.2, 0.25, 0.3, 0.34, 0.36, 0.4, 0.5)]}])
+def test_band_table_needs_a_band_run_across_the_window_and_at_mid(kept):
     class Window:
         vmid = 0.35
         seen = {2: 2.8e9}
 
     with pytest.raises(measure.MeasurementError):
-        bench.band_table(Window(), {2: [(v, shaped(2.8e9, v)) for v in (0.3, 0.35, 0.4)]}, {}, 0.35)
+        bench.band_table(Window(), kept, {}, 0.35)
 
 
 def test_other_band_of_the_pair():

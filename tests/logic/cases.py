@@ -8,10 +8,10 @@ COLD_RATIOS = [6.4, 7.3, 9.6]
 LOCK_LIMIT_US = 40.0
 RESIDUAL_LIMIT_PS = 3.0
 TRIM_TOLERANCE = 3
-# the sequence to its verdict: bias, a force wait and the band search, then for each of the
-# two bands a force wait and two 2 us counts, and for no acquisition the 8 us search on each
-NO_BAND_LIMIT_US = 30.0
-NO_ACQUISITION_LIMIT_US = 50.0
+# the sequence to its verdict: bias and the band search (4.9 us), coverage on each band (1.9 us),
+# and for no acquisition the k_f counts and the trim (13.4 us) and the 8 us search on each band
+NO_BAND_LIMIT_US = 12.0
+NO_ACQUISITION_LIMIT_US = 55.0
 RELOCK_LIMIT_US = 40.0
 LOSS_DELAY_US = 1.0
 # control register: run, and hold presets for a preset start
@@ -175,13 +175,14 @@ def build_cases():
         **channel(ratio), "stop_us": 45.0,
     }
 
-    # A dead pump leaves vctrl where the high tap's count left it, so the channel sits at a band's
-    # centre, 47.5 mV from that tap and 60 mV from it on either neighbour: no count comes within one.
+    # A dead pump leaves vctrl on the tap of the last k_f count, the low one, and the channel at a
+    # band's centre lies 47.5 mV from it on that band and further on either neighbour, so no count
+    # comes within one.
     dead_pump = replace(ss, icp=[current * 1e-3 for current in ss.icp])
     centre = round(ss.band_frequency[3] / ss.f_ref * 65536) / 65536
     cases["no_acquisition_ss"] = {
         "kind": "fail", "cause": 2, "fail_after_us": 16.0, "fail_before_us": NO_ACQUISITION_LIMIT_US, "corner": "ss",
-        "ratio": centre, "plant": asdict(dead_pump), **channel(centre), "stop_us": 55.0,
+        "ratio": centre, "plant": asdict(dead_pump), **channel(centre), "stop_us": 60.0,
     }
 
     for corner, parameters in corners.items():
