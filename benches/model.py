@@ -105,7 +105,7 @@ def tuning_runs(corner, mid_window, ratios, paired, taps):
     outer = [taps[0], taps[2]]
     # The first band runs at both window ends and two tap spacings either side of mid as well,
     # where the ring's curve flattens, so that the shape fitted to every band's runs keeps rising.
-    across = [blocks.WINDOW_MARGIN, 3 * taps[0] - 2 * taps[1], 3 * taps[2] - 2 * taps[1], corner.vdd - blocks.WINDOW_MARGIN]
+    across = [blocks.WINDOW_MARGIN, 2 * taps[0] - taps[1], 2 * taps[2] - taps[1], corner.vdd - blocks.WINDOW_MARGIN]
     kept, others = {}, {}
     for ratio in ratios:
         band = blocks.choose_band(mid_window, ratio * REFERENCE_HZ)

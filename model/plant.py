@@ -95,6 +95,14 @@ class PlantParameters:
         return cls(**json.loads(Path(path).read_text()))
 
 
+def horner(terms, x):
+    """sum(terms[j] x^j)."""
+    total = 0.0
+    for term in reversed(terms):
+        total = total * x + term
+    return total
+
+
 class TuningCurve:
     """One band's I frequency against vctrl."""
 
@@ -108,18 +116,10 @@ class TuningCurve:
         self.ends = {end: (self._polynomial(end), self._derivative(end)) for end in (self.low, self.high)}
 
     def _polynomial(self, v):
-        x = v - self.v_mid
-        total = 0.0
-        for term in reversed(self.terms):
-            total = total * x + term
-        return total
+        return horner(self.terms, v - self.v_mid)
 
     def _derivative(self, v):
-        x = v - self.v_mid
-        total = 0.0
-        for term in reversed(self.slopes):
-            total = total * x + term
-        return total
+        return horner(self.slopes, v - self.v_mid)
 
     def frequency(self, v):
         if self.low <= v <= self.high:
