@@ -316,9 +316,11 @@ def kf_read(rows, plant, ratio, result):
     rows.add("kf_read_error_pct", abs(error) * 100)
 
 
-def add_loop_rows(rows, channels, plants, started, filter_values, dtc_values, mmd_delay):
+def add_loop_rows(rows, channels, plants, started, filter_values, dtc_values, mmd_delay, names=None):
     """Crossover, bandwidth and phase margin of each channel at the pump code that the logic's
-    own cold start chose, with the local k_f at the lock point of the band it kept."""
+    own cold start chose, with the local k_f at the lock point of the band it kept. names gives
+    the row name of a channel in place of its ratio."""
+    names = names or {}
     for ratio, found in channels.items():
         result = started[ratio]
         code = result["icp_code"]
@@ -327,7 +329,7 @@ def add_loop_rows(rows, channels, plants, started, filter_values, dtc_values, mm
         p = loop_parameters(chosen, filter_values, dtc_values, mmd_delay)
         rows.note(f"channel {ratio:.6f}: the cold start chose I_cp code {code} at {chosen['icp'] * 1e6:.2f} uA on band"
                   f" {result['band']}, k_f {local:.4f} per V at {vctrl:.4f} V (nearest code {found['icp_code']})")
-        rows.add(f"icp_code_chosen_{tag(ratio)}", code)
+        rows.add(f"icp_code_chosen_{names.get(ratio, tag(ratio))}", code)
         rows.add("crossover_mhz", loop.crossover_hz(p) / 1e6)
         rows.add("bandwidth_mhz", loop.closed_loop_bandwidth_hz(p) / 1e6)
         rows.add("phase_margin_deg", loop.phase_margin_deg(p))
@@ -503,7 +505,7 @@ def measure_rows(corner, rows):
         rows.add("force_wait_time_constants", waits.pop() * REFERENCE_CYCLE / force_constant)
         looped = {**channels, fallback: {**channels[FALLBACK_NEAR], "ratio": fallback}}
         if all(started[ratio]["lock_time_us"] is not None for ratio in looped):
-            add_loop_rows(rows, looped, plants, started, filter_values, dtc_values, mmd_delay)
+            add_loop_rows(rows, looped, plants, started, filter_values, dtc_values, mmd_delay, {fallback: "fallback"})
         else:
             rows.note("no bandwidth or phase margin printed at this corner, since a cold start did not lock")
 
