@@ -417,7 +417,7 @@ def pump_sweep_deck(code, start, stop, step):
     for side, levels in (("up", "VDD VSS"), ("dn", "VSS VDD")):
         body += [
             f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias",
-            f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp",
+            f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp",
             f"Vsense{side} hold vctrl{side} 0",
         ]
     body += [
@@ -516,7 +516,7 @@ def zero_charge_error(errors, charges):
 
 
 def filter_deck(frequencies):
-    lines = ["Vsupply VDD 0 {vdd}", "Vprobe vctrl 0 dc {vdd/2} ac 1", "Xfilter vctrl VDD 0 loop_filter", ".control"]
+    lines = ["Vsupply VDD 0 {vdd}", "Vprobe vctrl 0 dc {vdd/2} ac 1", "Xfilter vctrl integ VDD 0 loop_filter", ".control"]
     for index, frequency in enumerate(frequencies):
         lines += [
             f"ac lin 1 {frequency:.6g} {frequency:.6g}",
@@ -568,11 +568,12 @@ def fit_filter(frequencies, admittance):
     return tuple(float(x) for x in np.exp(fit.x))
 
 
-# force path: mid until FORCE_LOW, then the low tap, then the high tap from FORCE_HIGH
-FORCE_LOW = 0.3e-6
-FORCE_HIGH = 3.3e-6
-FORCE_STOP = 6.3e-6
-FORCE_STEP = 5e-9
+# force path: mid from rest until FORCE_LOW, then the low tap, then the high tap from
+# FORCE_HIGH, each for the sequencer's 100-cycle wait
+FORCE_LOW = 0.4e-6
+FORCE_HIGH = 0.8e-6
+FORCE_STOP = 1.2e-6
+FORCE_STEP = 0.5e-9
 FORCE_EDGE = 20e-12
 FORCE_SAMPLES = 600
 FORCE_NETS = ["force0_source", "force1_source", "force0", "force1", "ibp_cp", "vmid", "vlo", "vhi"]
@@ -589,7 +590,8 @@ def level_source(name, levels, times, edge=FORCE_EDGE):
 def force_path_deck():
     """Bias, pump and loop filter with the force stepped from mid to the low tap and then to the
     high one, each force bit from an inverter as a logic output drives it; the pump's up and dn
-    held low. The filter starts at rest at VDD / 2, where the ladder puts the mid tap."""
+    held low. The filter starts at rest at 0 V with mid forced, as after power-up, so the first
+    span shows the follower's start from rest."""
     low, high = "{vdd}", "0"
     return "\n".join([
         "Vsupply VDD 0 {vdd}",
@@ -603,17 +605,17 @@ def force_path_deck():
         level_source("force1_source", [high, low, high], [FORCE_LOW, FORCE_HIGH]),
         "Xforce0 force0_source force0 VDD 0 cp_inverter",
         "Xforce1 force1_source force1 VDD 0 cp_inverter",
-        "Xcp 0 0 0 0 0 ibp_cp vctrl force0 force1 vmid vlo vhi VDD 0 cp",
-        "Xfilter vctrl VDD 0 loop_filter",
+        "Xcp 0 0 0 0 0 ibp_cp vctrl integ force0 force1 vmid vlo vhi VDD 0 cp",
+        "Xfilter vctrl integ VDD 0 loop_filter",
         *[f"Cwire_{net} {net} 0 {{cwire}}" for net in FORCE_NETS],
-        ".ic v(vctrl)={vdd/2} v(xfilter.integ)={vdd/2}",
+        ".ic v(vctrl)=0 v(integ)=0",
         ".options method=trap",
         f".tran {FORCE_STEP:.3e} {FORCE_STOP:.6e} 0 {FORCE_STEP:.3e}",
         ".control",
         "run",
-        "linearize v(vctrl) v(xfilter.integ)",
+        "linearize v(vctrl) v(integ)",
         "set filetype=ascii",
-        "wrdata force.txt v(vctrl) v(xfilter.integ)",
+        "wrdata force.txt v(vctrl) v(integ)",
         "quit",
         ".endc",
     ])
@@ -670,7 +672,7 @@ def fit_force_path(time, vctrl, vint, filter_values, switch_times=(FORCE_LOW, FO
         source, low, high = np.exp(values[0]), values[1], values[2]
         return forced_wave(filter_values, source, [(low, first), (high, second)], start, grid) - measured
 
-    fit = least_squares(residuals, [np.log(1e3), low_guess, high_guess], x_scale=[1.0, 0.01, 0.01])
+    fit = least_squares(residuals, [np.log(300.0), low_guess, high_guess], x_scale=[1.0, 0.01, 0.01])
     source, low, high = float(np.exp(fit.x[0])), float(fit.x[1]), float(fit.x[2])
     misfit = float(np.sqrt(np.mean(residuals(fit.x) ** 2)))
     if not (fit.success and 10 < source < 1e6 and low < high):

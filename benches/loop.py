@@ -156,8 +156,8 @@ Vreset rst_n 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
 Vpfd_reset pfd_rst_n 0 pwl(0 0 {pfd_release:.6e} 0 {pfd_release + 20e-12:.6e} {{vdd}})
 Xbias en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi VDD 0 bias
 Xpfd ref fb pfd_rst_n up dn early in_window trim4 trim3 trim2 trim1 trim0 VDD 0 pfd
-Xcp up dn icp0 icp1 icp2 ibp_cp vctrl force0 force1 vmid vlo vhi VDD 0 cp
-Xfilter vctrl VDD 0 loop_filter
+Xcp up dn icp0 icp1 icp2 ibp_cp vctrl integ force0 force1 vmid vlo vhi VDD 0 cp
+Xfilter vctrl integ VDD 0 loop_filter
 * the logic's clock and flag inputs, and the bias users' diodes
 Xref_load ref ref_logic VDD 0 loop_pin
 Xlast_load last last_clock VDD 0 loop_pin
@@ -168,7 +168,7 @@ Clast last 0 {{cwire}}
 Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4
 Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
 * the filter at rest, so its integrating node sits at vctrl
-.ic v(vctrl)={vctrl:.6f} v(xfilter.integ)={vctrl:.6f}
+.ic v(vctrl)={vctrl:.6f} v(integ)={vctrl:.6f}
 .options {options}
 """
 

@@ -602,7 +602,7 @@ def pump_noise_deck(corner, code, vctrl):
             f"Vsink_vco_{state} ibn_vco_{state} 0 {{vdd/2}}",
             f"Vsink_dtc_{state} ibn_dtc_{state} 0 {{vdd/2}}",
             f"Vsink_smp_{state} ibn_smp_{state} 0 {{vdd/2}}",
-            f"Xcp_{state} {level} {level} {bits} ibp_{state} vctrl_{state} VSS VSS "
+            f"Xcp_{state} {level} {level} {bits} ibp_{state} vctrl_{state} vctrl_{state} VSS VSS "
             f"vmid_{state} vlo_{state} vhi_{state} VDD VSS cp",
             f"Vhold_{state} vctrl_{state} 0 {vctrl:.6f} ac 1",
             f"Hsense_{state} sense_{state} 0 Vhold_{state} 1",

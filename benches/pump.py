@@ -93,7 +93,7 @@ def code_currents(corner, code, values, name):
     body = ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"Vhold hold 0 {values[0]:.6g}"]
     for side, levels in (("up", "VDD VSS"), ("dn", "VSS VDD")):
         body.append(f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias")
-        body.append(f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
+        body.append(f"Xcp{side} {levels} {bits} ibp{side} vctrl{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
         body.append(f"Vsense{side} hold vctrl{side} 0")
     body.append(f".options {OPERATING_POINT}")
     body.append(".control")
@@ -127,7 +127,7 @@ def code_step_body(corner, start, final, vhold, stop=CODE_STEP_STOP):
         body.append(f"Xicp{bit} icp{bit}_source icp{bit} VDD VSS pump_driver")
     for side, levels in (("up", "VDD VSS"), ("dn", "VSS VDD")):
         body.append(f"Xbias{side} VDD ibp{side} ibn_vco{side} ibn_dtc{side} ibn_smp{side} vmid{side} vlo{side} vhi{side} VDD VSS bias")
-        body.append(f"Xcp{side} {levels} icp0 icp1 icp2 ibp{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
+        body.append(f"Xcp{side} {levels} icp0 icp1 icp2 ibp{side} vctrl{side} vctrl{side} VSS VSS vmid{side} vlo{side} vhi{side} VDD VSS cp")
         body.append(f"Vsense{side} hold vctrl{side} 0")
     body += [
         f".options method=trap {OPERATING_POINT}",
@@ -320,7 +320,7 @@ def comparison_body(corner, ref_edges, fb_edge_times, code, vhold, stop, step=3.
         "Vsink ibn_vco 0 {vdd/2}",
         "Vsink2 ibn_dtc 0 {vdd/2}",
         "Vsink3 ibn_smp 0 {vdd/2}",
-        f"Xcp up dn {' '.join(code_bits(code))} ibp vctrl VSS VSS vmid vlo vhi VDD_CP VSS cp{mismatch}",
+        f"Xcp up dn {' '.join(code_bits(code))} ibp vctrl vctrl VSS VSS vmid vlo vhi VDD_CP VSS cp{mismatch}",
         "Rhold vctrl held 50",
         "Cfilter vctrl 0 50f",
         f"Vhold held 0 {vhold:.6g}",

@@ -1,4 +1,4 @@
-.subckt cp up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi VDD VSS sigvt=0
+.subckt cp up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi VDD VSS sigvt=0
 * ibp takes 20 uA at tt (vmid over 17.5 kohm) sourced by the bias block
 * I_cp is 8.73 uA x 1.155^code, centred on k_f of 0.73 per V at code 3.5
 
@@ -13,10 +13,16 @@ Xlo lo_n lo VDD VSS cp_inverter sigvt={sigvt}
 Xmid mid_n mid VDD VSS cp_inverter sigvt={sigvt}
 Xhi hi_n hi VDD VSS cp_inverter sigvt={sigvt}
 
-* forcing switches
-Xtie_lo vctrl vlo lo lo_n VDD VSS cp_switch sigvt={sigvt}
-Xtie_mid vctrl vmid mid mid_n VDD VSS cp_switch sigvt={sigvt}
-Xtie_hi vctrl vhi hi hi_n VDD VSS cp_switch sigvt={sigvt}
+* force path, a follower from the selected tap into the integrating node
+Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
+* 1 fin: each tap drives only the follower's gate
+NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_mid follow_in mid vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
+* 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
+* step from the low tap to the high one asks only the 0.25 mA the follower gives without slewing
+Rforce follow integ {250*rscale}
 
 * steering drive
 Xup_n up enable up_n VDD VSS cp_nand sigvt={sigvt}
@@ -240,6 +246,9 @@ Cw39 z_replica VSS {cwire}
 Cw40 y_replica VSS {cwire}
 Cw41 dummy VSS {cwire}
 Cw42 match VSS {cwire}
+Cw43 forcing VSS {cwire}
+Cw44 follow_in VSS {cwire}
+Cw45 follow VSS {cwire}
 .ends cp
 
 .subckt cp_amplifier inp inn out gn gp VDD VSS pair=8 tail=16 sigvt=0
@@ -261,6 +270,56 @@ Cw3 p_mirror VSS {cwire}
 Cw4 p_tail VSS {cwire}
 .ends cp_amplifier
 
+.subckt cp_follower in out on on_n park VDD VSS sigvt=0
+* A two-stage follower, powered only while on. Its feedback is taken after the output switch,
+* so the switch's resistance stays inside the loop.
+* rails
+* 192 and 128 fins: under 20 mV drop at a tap step's peak of up to 0.47 mA
+NPsupply rail_vdd on_n VDD VDD pmos_lvt l=20n nfin=192 delvtrand={sigvt*agauss(0,1,1)}
+NNground rail_vss on VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
+
+* own tail bias, so the pair's density does not follow the pump's trim code
+* 30 kOhm into 16 fins at 240 nm: about 11 uA at tt
+Rbias rail_vdd bias {30k*rscale}
+NNbias bias bias rail_vss VSS nmos_lvt l=240n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+* 32 fins: twice the bias branch
+NNtail tail bias rail_vss VSS nmos_lvt l=240n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+
+* input stage, an nmos pair into a pmos mirror
+* 256 fins: deep weak inversion, which leaves the tail 0.12 V or more at the low tap
+NNfeedback mirror out tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
+NNinput gate in tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
+* 12 fins: puts the mirror at the output stage's input level, so both pair drains sit equal
+* and the systematic offset stays under 0.15 mV from the low tap to the high one
+NPmirror mirror mirror rail_vdd VDD pmos_lvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+NPload gate mirror rail_vdd VDD pmos_lvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+
+* output stage
+* 64 fins: the 0.25 mA of a step to the high tap at ss with the gate no lower than 0.29 V
+NPdrive drive gate rail_vdd VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* 64 fins at 240 nm: a weak pull-down sets the stage's input near 0.4 V, so the pair's drains
+* keep 0.2 V over the tail at the high tap at ss
+NNdrive drive gate rail_vss VSS nmos_lvt l=240n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* 50 fF: Miller compensation, the follower settles a tap step without ringing at ff
+Ccompensation gate drive {50f*cscale}
+
+* output switch
+* 48 fins: 0.3 kOhm at ss, 72 mV at the 0.25 mA peak
+NNswitch drive on out VSS nmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
+NPswitch drive on_n out VDD pmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: holds the drive at vmid while off, so the open switch has both ends mid-rail and its
+* gates 0.3 V past off, as the old tie switches had
+NNpark drive on_n park VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+
+Cw1 rail_vdd VSS {cwire}
+Cw2 rail_vss VSS {cwire}
+Cw3 bias VSS {cwire}
+Cw4 tail VSS {cwire}
+Cw5 mirror VSS {cwire}
+Cw6 gate VSS {cwire}
+Cw7 drive VSS {cwire}
+.ends cp_follower
+
 .subckt cp_segment on top cascode_gate VDD VSS fins=1 sigvt=0
 * its own cascode keeps the density of every segment equal to the pump's
 * 1 fin: static gate switches
@@ -275,13 +334,6 @@ Cw1 on_n VSS {cwire}
 Cw2 gate VSS {cwire}
 Cw3 drain VSS {cwire}
 .ends cp_segment
-
-.subckt cp_switch a b on on_n VDD VSS sigvt=0
-* 8 fins: about 1 kOhm at tt and 1.5 at ss near mid-rail, beside the ladder's 0.69 kOhm; the
-* force path's slow time constant at ss is 0.77 us with them, 0.94 with 4 fins
-NN a on b VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-NP a on_n b VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-.ends cp_switch
 
 .subckt cp_pass a y VDD VSS sigvt=0
 * A main switch and its spill twin must cross together. With a faster pass gate the up side
@@ -298,7 +350,7 @@ NN y a VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_steer_inverter
 
 .subckt cp_inverter a y VDD VSS sigvt=0
-* 2 fins: drives the 8-fin switches
+* 2 fins: drives the force path's gates
 NP y a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 NN y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_inverter

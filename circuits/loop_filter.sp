@@ -1,4 +1,4 @@
-.subckt loop_filter vctrl VDD VSS sigvt=0
+.subckt loop_filter vctrl integ VDD VSS sigvt=0
 C2 vctrl VSS {4.5p*cscale}
 R1 vctrl integ {4k*rscale}
 C1 integ VSS {90p*cscale}

@@ -386,7 +386,7 @@ def synthetic_force_waves(source, taps=(0.30, 0.40), filter_values=(4e3, 90e-12,
     return time, vctrl, np.full(time.size, 0.35)
 
 
-@pytest.mark.parametrize("source", [250.0, 1.7e3])
+@pytest.mark.parametrize("source", [150.0, 300.0, 700.0])
 def test_force_path_fit_reads_the_source_resistance(source):
     fitted, taps, misfit = blocks.fit_force_path(*synthetic_force_waves(source), (4e3, 90e-12, 4.5e-12))
     assert fitted == pytest.approx(source, rel=0.01)
@@ -395,7 +395,7 @@ def test_force_path_fit_reads_the_source_resistance(source):
 
 
 def test_force_path_fit_refuses_garbled_waves():
-    time, vctrl, vint = synthetic_force_waves(2e3)
+    time, vctrl, vint = synthetic_force_waves(300.0)
     vctrl[100] = np.nan
     with pytest.raises(measure.MeasurementError):
         blocks.fit_force_path(time, vctrl, vint, (4e3, 90e-12, 4.5e-12))

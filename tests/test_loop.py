@@ -96,7 +96,7 @@ def test_transistor_deck_runs_the_logic_top(compiled, tmp_path):
     assert "Xref_load ref " in text and "Xdiv_load div " in text
     assert "Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd" in text
     assert "Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD 0 vco" in text
-    assert "Xcp up dn icp0 icp1 icp2 ibp_cp vctrl force0 force1 " in text
+    assert "Xcp up dn icp0 icp1 icp2 ibp_cp vctrl integ force0 force1 " in text
     assert not re.search(r"^V(band|icp|force)", text, re.M)
 
 
