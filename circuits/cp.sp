@@ -15,9 +15,10 @@ Xhi hi_n hi VDD VSS cp_inverter sigvt={sigvt}
 
 * force path, a follower from the selected tap into the integrating node
 Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
-* 1 fin: each tap drives only the follower's gate
+* 1 fin: each tap drives only the follower's gate. The mid switch is also on while nothing is
+* forced, since a floating input stopped the operating point at ss and 0 C.
 NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-NNtap_mid follow_in mid vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
 * 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
