@@ -299,8 +299,8 @@ def measure_rows(corner, rows):
     rows.add("dtc_lsb_ps", dtc_values[0] * 1e12)
     rows.add("dtc_coarse_step_ps", dtc_values[1] * 1e12)
     rows.add("mmd_delay_ps", mmd_delay * 1e12)
-    rows.note(f"force path: a tap behind {force_resistance / 1e3:.3f} kOhm into the fitted filter, taps"
-              f" {force_taps[0]:.4f} and {force_taps[1]:.4f} V while forced, {force_misfit * 1e3:.3f} mV rms misfit")
+    rows.note(f"force path: the tap's follower behind {force_resistance:.1f} ohm into the fitted filter's integrating"
+              f" node, taps {force_taps[0]:.4f} and {force_taps[1]:.4f} V while forced, {force_misfit * 1e3:.3f} mV rms misfit")
     rows.add("force_resistance_kohm", force_resistance / 1e3)
     rows.add("force_time_constant_us", force_constant * 1e6)
     rows.add("dtc_last_code0_ps", edges["last_code0"] * 1e12)

@@ -22,7 +22,7 @@ NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*aga
 NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
 * 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
-* step from the low tap to the high one asks only the 0.25 mA the follower gives without slewing
+* step from the low tap to the high one asks only the 0.26 mA the follower gives without slewing
 Rforce follow integ {250*rscale}
 
 * steering drive
@@ -272,53 +272,51 @@ Cw4 p_tail VSS {cwire}
 .ends cp_amplifier
 
 .subckt cp_follower in out on on_n park VDD VSS sigvt=0
-* A two-stage follower, powered only while on. Its feedback is taken after the output switch,
+* A two-stage follower, biased only while on. Its feedback is taken after the output switch,
 * so the switch's resistance stays inside the loop.
-* rails
-* 192 and 128 fins: under 20 mV drop at a tap step's peak of up to 0.47 mA
-NPsupply rail_vdd on_n VDD VDD pmos_lvt l=20n nfin=192 delvtrand={sigvt*agauss(0,1,1)}
-NNground rail_vss on VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
-
-* own tail bias, so the pair's density does not follow the pump's trim code
+* bias from the on level, so the tail is off and its gate held low while off
 * 30 kOhm into 16 fins at 240 nm: about 11 uA at tt
-Rbias rail_vdd bias {30k*rscale}
-NNbias bias bias rail_vss VSS nmos_lvt l=240n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Rbias on bias {30k*rscale}
+NNbias bias bias VSS VSS nmos_lvt l=240n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
 * 32 fins: twice the bias branch
-NNtail tail bias rail_vss VSS nmos_lvt l=240n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+NNtail tail bias VSS VSS nmos_lvt l=240n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
 
 * input stage, an nmos pair into a pmos mirror
 * 256 fins: deep weak inversion, which leaves the tail 0.12 V or more at the low tap
 NNfeedback mirror out tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
 NNinput gate in tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
-* 12 fins: puts the mirror at the output stage's input level, so both pair drains sit equal
+* 10 fins: puts the mirror at the output stage's input level, so both pair drains sit equal
 * and the systematic offset stays under 0.15 mV from the low tap to the high one
-NPmirror mirror mirror rail_vdd VDD pmos_lvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-NPload gate mirror rail_vdd VDD pmos_lvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+NPmirror mirror mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+NPload gate mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 
-* output stage
-* 64 fins: the 0.25 mA of a step to the high tap at ss with the gate no lower than 0.29 V
-NPdrive drive gate rail_vdd VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* output stage, off with its gate clamped high and its pull-down's source open
+* 64 fins: the 0.26 mA of a step to the high tap at ss with the gate no lower than 0.3 V
+NPdrive drive gate VDD VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
 * 64 fins at 240 nm: a weak pull-down sets the stage's input near 0.4 V, so the pair's drains
-* keep 0.2 V over the tail at the high tap at ss
-NNdrive drive gate rail_vss VSS nmos_lvt l=240n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* keep 0.17 V over the tail at the high tap at ss
+NNdrive drive gate pull_down VSS nmos_lvt l=240n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* 128 fins: under 10 mV at the pull-down's peak
+NNground pull_down on VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: static clamp
+NPclamp gate on VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 50 fF: Miller compensation, the follower settles a tap step without ringing at ff
 Ccompensation gate drive {50f*cscale}
 
 * output switch
-* 48 fins: 0.3 kOhm at ss, 72 mV at the 0.25 mA peak
+* 48 fins: 0.35 kOhm at ss, 89 mV at the 0.26 mA peak
 NNswitch drive on out VSS nmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
 NPswitch drive on_n out VDD pmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
 * 1 fin: holds the drive at vmid while off, so the open switch has both ends mid-rail and its
 * gates 0.3 V past off, as the old tie switches had
 NNpark drive on_n park VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 
-Cw1 rail_vdd VSS {cwire}
-Cw2 rail_vss VSS {cwire}
-Cw3 bias VSS {cwire}
-Cw4 tail VSS {cwire}
-Cw5 mirror VSS {cwire}
-Cw6 gate VSS {cwire}
-Cw7 drive VSS {cwire}
+Cw1 bias VSS {cwire}
+Cw2 tail VSS {cwire}
+Cw3 mirror VSS {cwire}
+Cw4 gate VSS {cwire}
+Cw5 drive VSS {cwire}
+Cw6 pull_down VSS {cwire}
 .ends cp_follower
 
 .subckt cp_segment on top cascode_gate VDD VSS fins=1 sigvt=0
