@@ -13,18 +13,6 @@ Xlo lo_n lo VDD VSS cp_inverter sigvt={sigvt}
 Xmid mid_n mid VDD VSS cp_inverter sigvt={sigvt}
 Xhi hi_n hi VDD VSS cp_inverter sigvt={sigvt}
 
-* force path, a follower from the selected tap into the integrating node
-Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
-* 1 fin: each tap drives only the follower's gate. The mid switch is also on while nothing is
-* forced, since a floating input stopped the operating point at ss and 0 C.
-NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
-* 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
-* step from the low tap to the high one asks only the 0.26 mA the follower gives without slewing
-Rforce follow integ {250*rscale}
-
 * steering drive
 Xup_n up enable up_n VDD VSS cp_nand sigvt={sigvt}
 Xup_on up_n up_gate VDD VSS cp_pass sigvt={sigvt}
@@ -207,6 +195,19 @@ Cmatch match VDD {0.5p*cscale}
 * unity-gain dummy
 Xfollow vctrl dummy dummy ibp gp_bias VDD VSS cp_amplifier pair=12 tail=48 sigvt={sigvt}
 Cdummy dummy VSS {1p*cscale}
+
+* force path, a follower from the selected tap into the integrating node. It comes after the
+* pump, so that the pump's seeded threshold draws do not move with the force path's devices.
+Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
+* 1 fin: each tap drives only the follower's gate. The mid switch is also on while nothing is
+* forced, since a floating input stopped the operating point at ss and 0 C.
+NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
+* 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
+* step from the low tap to the high one asks only the 0.26 mA the follower gives without slewing
+Rforce follow integ {250*rscale}
 
 Cw1 force0_n VSS {cwire}
 Cw2 force1_n VSS {cwire}
