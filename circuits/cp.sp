@@ -204,7 +204,7 @@ Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
 NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Xforce follow_in follow forcing enable vmid VDD VSS cp_follower sigvt={sigvt}
+Xforce follow_in follow forcing enable vmid vhi VDD VSS cp_follower sigvt={sigvt}
 * 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
 * step from the low tap to the high one asks only the 0.26 mA the follower gives without slewing
 Rforce follow integ {250*rscale}
@@ -272,7 +272,7 @@ Cw3 p_mirror VSS {cwire}
 Cw4 p_tail VSS {cwire}
 .ends cp_amplifier
 
-.subckt cp_follower in out on on_n park VDD VSS sigvt=0
+.subckt cp_follower in out on on_n park hold VDD VSS sigvt=0
 * A two-stage follower, biased only while on. Its feedback is taken after the output switch,
 * so the switch's resistance stays inside the loop.
 * bias from the on level, so the tail is off and its gate held low while off
@@ -291,16 +291,19 @@ NNinput gate in tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
 NPmirror mirror mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 NPload gate mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 
-* output stage, off with its gate clamped high and its pull-down's source open
+* output stage, off with both sources open and its gate held near its working level, so that
+* it starts without a kick: a gate held at a rail pulled 25 fC out of the filter in a 0.2 ns
+* force pulse at the loop bench's reset
+* 192 and 128 fins: under 20 mV drop at a tap step's peak
+NPsupply pull_up on_n VDD VDD pmos_lvt l=20n nfin=192 delvtrand={sigvt*agauss(0,1,1)}
 * 64 fins: the 0.26 mA of a step to the high tap at ss with the gate no lower than 0.3 V
-NPdrive drive gate VDD VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+NPdrive drive gate pull_up VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
 * 64 fins at 240 nm: a weak pull-down sets the stage's input near 0.4 V, so the pair's drains
 * keep 0.17 V over the tail at the high tap at ss
 NNdrive drive gate pull_down VSS nmos_lvt l=240n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
-* 128 fins: under 10 mV at the pull-down's peak
 NNground pull_down on VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
-* 1 fin: static clamp
-NPclamp gate on VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: holds the gate at the high tap, within 30 mV of where it works
+NNhold gate on_n hold VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 50 fF: Miller compensation, the follower settles a tap step without ringing at ff
 Ccompensation gate drive {50f*cscale}
 
@@ -318,6 +321,7 @@ Cw3 mirror VSS {cwire}
 Cw4 gate VSS {cwire}
 Cw5 drive VSS {cwire}
 Cw6 pull_down VSS {cwire}
+Cw7 pull_up VSS {cwire}
 .ends cp_follower
 
 .subckt cp_segment on top cascode_gate VDD VSS fins=1 sigvt=0
