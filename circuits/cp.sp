@@ -1,4 +1,4 @@
-.subckt cp up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi VDD VSS sigvt=0
+.subckt cp up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi VDD VSS sigvt=0
 * ibp takes 20 uA at tt (vmid over 17.5 kohm) sourced by the bias block
 * I_cp is 8.73 uA x 1.155^code, centred on k_f of 0.73 per V at code 3.5
 
@@ -12,11 +12,6 @@ Xhi_n force0 force1 hi_n VDD VSS cp_nand sigvt={sigvt}
 Xlo lo_n lo VDD VSS cp_inverter sigvt={sigvt}
 Xmid mid_n mid VDD VSS cp_inverter sigvt={sigvt}
 Xhi hi_n hi VDD VSS cp_inverter sigvt={sigvt}
-
-* forcing switches
-Xtie_lo vctrl vlo lo lo_n VDD VSS cp_switch sigvt={sigvt}
-Xtie_mid vctrl vmid mid mid_n VDD VSS cp_switch sigvt={sigvt}
-Xtie_hi vctrl vhi hi hi_n VDD VSS cp_switch sigvt={sigvt}
 
 * steering drive
 Xup_n up enable up_n VDD VSS cp_nand sigvt={sigvt}
@@ -201,6 +196,19 @@ Cmatch match VDD {0.5p*cscale}
 Xfollow vctrl dummy dummy ibp gp_bias VDD VSS cp_amplifier pair=12 tail=48 sigvt={sigvt}
 Cdummy dummy VSS {1p*cscale}
 
+* force path, a follower from the selected tap into the integrating node. It comes after the
+* pump, so that the pump's seeded threshold draws do not move with the force path's devices.
+Xforcing enable forcing VDD VSS cp_inverter sigvt={sigvt}
+* 1 fin: each tap drives only the follower's gate. The mid switch is also on while nothing is
+* forced, since a floating input stopped the operating point at ss and 0 C.
+NNtap_lo follow_in lo vlo VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_mid follow_in force0_n vmid VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+NNtap_hi follow_in hi vhi VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Xforce follow_in follow forcing enable vmid vhi VDD VSS cp_follower sigvt={sigvt}
+* 250 ohm: with the follower 0.33 kOhm and a 40 ns slow time constant at ss, while the 91 mV
+* step from the low tap to the high one asks only the 0.26 mA the follower gives without slewing
+Rforce follow integ {250*rscale}
+
 Cw1 force0_n VSS {cwire}
 Cw2 force1_n VSS {cwire}
 Cw3 enable VSS {cwire}
@@ -240,6 +248,9 @@ Cw39 z_replica VSS {cwire}
 Cw40 y_replica VSS {cwire}
 Cw41 dummy VSS {cwire}
 Cw42 match VSS {cwire}
+Cw43 forcing VSS {cwire}
+Cw44 follow_in VSS {cwire}
+Cw45 follow VSS {cwire}
 .ends cp
 
 .subckt cp_amplifier inp inn out gn gp VDD VSS pair=8 tail=16 sigvt=0
@@ -261,6 +272,58 @@ Cw3 p_mirror VSS {cwire}
 Cw4 p_tail VSS {cwire}
 .ends cp_amplifier
 
+.subckt cp_follower in out on on_n park hold VDD VSS sigvt=0
+* A two-stage follower, biased only while on. Its feedback is taken after the output switch,
+* so the switch's resistance stays inside the loop.
+* bias from the on level, so the tail is off and its gate held low while off
+* 30 kOhm into 16 fins at 240 nm: about 11 uA at tt
+Rbias on bias {30k*rscale}
+NNbias bias bias VSS VSS nmos_lvt l=240n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+* 32 fins: twice the bias branch
+NNtail tail bias VSS VSS nmos_lvt l=240n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+
+* input stage, an nmos pair into a pmos mirror
+* 256 fins: deep weak inversion, which leaves the tail 0.12 V or more at the low tap
+NNfeedback mirror out tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
+NNinput gate in tail VSS nmos_lvt l=40n nfin=256 delvtrand={sigvt*agauss(0,1,1)}
+* 10 fins: puts the mirror at the output stage's input level, so both pair drains sit equal
+* and the systematic offset stays under 0.15 mV from the low tap to the high one
+NPmirror mirror mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+NPload gate mirror VDD VDD pmos_lvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+
+* output stage, off with both sources open and its gate held near its working level, so that
+* it starts without a kick: a gate held at a rail pulled 25 fC out of the filter in a 0.2 ns
+* force pulse at the loop bench's reset
+* 192 and 128 fins: under 20 mV drop at a tap step's peak
+NPsupply pull_up on_n VDD VDD pmos_lvt l=20n nfin=192 delvtrand={sigvt*agauss(0,1,1)}
+* 64 fins: the 0.26 mA of a step to the high tap at ss with the gate no lower than 0.3 V
+NPdrive drive gate pull_up VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+* 64 fins at 240 nm: a weak pull-down sets the stage's input near 0.4 V, so the pair's drains
+* keep 0.17 V over the tail at the high tap at ss
+NNdrive drive gate pull_down VSS nmos_lvt l=240n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+NNground pull_down on VSS VSS nmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: holds the gate at the high tap, within 30 mV of where it works
+NNhold gate on_n hold VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 50 fF: Miller compensation, the follower settles a tap step without ringing at ff
+Ccompensation gate drive {50f*cscale}
+
+* output switch
+* 48 fins: 0.35 kOhm at ss, 89 mV at the 0.26 mA peak
+NNswitch drive on out VSS nmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
+NPswitch drive on_n out VDD pmos_lvt l=20n nfin=48 delvtrand={sigvt*agauss(0,1,1)}
+* 1 fin: holds the drive at vmid while off, so the open switch has both ends mid-rail and its
+* gates 0.3 V past off, as the old tie switches had
+NNpark drive on_n park VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+
+Cw1 bias VSS {cwire}
+Cw2 tail VSS {cwire}
+Cw3 mirror VSS {cwire}
+Cw4 gate VSS {cwire}
+Cw5 drive VSS {cwire}
+Cw6 pull_down VSS {cwire}
+Cw7 pull_up VSS {cwire}
+.ends cp_follower
+
 .subckt cp_segment on top cascode_gate VDD VSS fins=1 sigvt=0
 * its own cascode keeps the density of every segment equal to the pump's
 * 1 fin: static gate switches
@@ -275,13 +338,6 @@ Cw1 on_n VSS {cwire}
 Cw2 gate VSS {cwire}
 Cw3 drain VSS {cwire}
 .ends cp_segment
-
-.subckt cp_switch a b on on_n VDD VSS sigvt=0
-* 8 fins: about 1 kOhm at tt and 1.5 at ss near mid-rail, beside the ladder's 0.69 kOhm; the
-* force path's slow time constant at ss is 0.77 us with them, 0.94 with 4 fins
-NN a on b VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-NP a on_n b VDD pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-.ends cp_switch
 
 .subckt cp_pass a y VDD VSS sigvt=0
 * A main switch and its spill twin must cross together. With a faster pass gate the up side
@@ -298,7 +354,7 @@ NN y a VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_steer_inverter
 
 .subckt cp_inverter a y VDD VSS sigvt=0
-* 2 fins: drives the 8-fin switches
+* 2 fins: drives the force path's gates
 NP y a VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 NN y a VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 .ends cp_inverter
