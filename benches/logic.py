@@ -96,7 +96,7 @@ def cold_start(plant_parameters, ratio, seed, folder=None, writes=(), second_ban
     plant_parameters is a model.plant.PlantParameters, and seed sets the reference's starting
     phase against div. writes are register writes before the run, and second_band_writes those
     made once the sequencer turns to its second band. Returns lock_time_us (None when it never
-    locked), band, icp_code, gain, cal_fail, the k_f counts low_count, mid_count and high_count,
+    locked), band, icp_code, gain, cal_fail, the k_f counts low_count and high_count,
     second_band (1 when the first band missed the window), and the force wait force_time in
     reference cycles."""
     import tempfile
@@ -111,7 +111,7 @@ def cold_start(plant_parameters, ratio, seed, folder=None, writes=(), second_ban
             "writes": [list(w) for w in writes], "second_band_writes": [list(w) for w in second_band_writes],
         }
         result = run_case(build_dir, Path(scratch) / "run", case)
-    names = ("lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "mid_count", "high_count",
+    names = ("lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count",
              "second_band", "force_time")
     return {name: result[name] for name in names}
 

@@ -1,12 +1,12 @@
 import itertools
 import math
 
-COUNT_BITS = 10
-COUNT_LENGTH = 1 << COUNT_BITS
+COUNT_LENGTH = 1536
 SHAPE_BITS = 10
 FRACTION_BITS = 16
 QUOTIENT_BITS = 32
-SHAPE = 46
+SHAPE = 41
+TILT = -12
 ICP_C0 = 3
 ICP_K0 = 3213
 # 2^14 x 1.155^(index - 6.5), the trim's thresholds
@@ -19,23 +19,26 @@ class TrimError(ValueError):
     pass
 
 
-def terms(low, mid, high, n_int, frac, shape=SHAPE):
+def terms(low, high, n_int, frac, shape=SHAPE, tilt=TILT):
     """The numerator and denominator of k_f 2^26 / 10, as the logic forms them.
 
-    The counts run over COUNT_LENGTH reference cycles on the low, mid and high taps, taken as
-    50 mV apart. The lock point u, in tap spacings from mid, is the straight line's through the
-    outer counts, and the slope there is that of a cubic through all three whose cubic term is
-    -rho times its linear one, rho = shape / 2^SHAPE_BITS:
+    The counts run over COUNT_LENGTH reference cycles on the low and high taps, taken as 100 mV
+    apart. The lock point u, in tap spacings from mid, is the straight line's through the two
+    counts, and the slope there is the secant scaled by the design curve's ratio of slope to
+    secant, whose cubic term is -rho and quadratic term tau times its linear one, rho = shape /
+    2^SHAPE_BITS and tau = tilt / 2^SHAPE_BITS:
 
-        slope = [B^2 - 3 rho A^2 + 2 (1 - rho) A D] / ((1 - rho) B)   counts per 100 mV
+        slope = (B^2 - 3 rho A^2 + 2 tau A B) / ((1 - rho) B)   counts per 100 mV
 
-    with B = high - low, D = high + low - 2 mid and A = u B = 2 c_t - low - high, where c_t = L N /
-    n_int is the channel's own count. k_f = 10 slope / c_t per volt. Both sides are scaled by
-    (n_int 2^16)^2 2^SHAPE_BITS to stay in integers."""
-    for name, value, bits in (("low", low, 12), ("mid", mid, 12), ("high", high, 12), ("n_int", n_int, 4),
+    with B = high - low and A = u B = 2 c_t - low - high, where c_t = L N / n_int is the
+    channel's own count. k_f = 10 slope / c_t per volt. Both sides are scaled by (n_int
+    2^16)^2 2^SHAPE_BITS to stay in integers."""
+    for name, value, bits in (("low", low, 12), ("high", high, 12), ("n_int", n_int, 4),
                               ("frac", frac, FRACTION_BITS), ("shape", shape, 8)):
         if not (isinstance(value, int) and 0 <= value < 1 << bits):
             raise TrimError(f"{name} {value!r} is not a {bits}-bit count")
+    if not (isinstance(tilt, int) and -128 <= tilt < 128):
+        raise TrimError(f"tilt {tilt!r} is not a signed 8-bit value")
     if n_int == 0:
         raise TrimError("n_int is zero")
     channel = (n_int << FRACTION_BITS) + frac
@@ -43,18 +46,17 @@ def terms(low, mid, high, n_int, frac, shape=SHAPE):
     span = high - low
     if span <= 0:
         return 0, 1
-    offset = (channel << (COUNT_BITS + 1)) - scale * (low + high)
-    bend = high + low - 2 * mid
+    offset = 2 * COUNT_LENGTH * channel - scale * (low + high)
     unit = 1 << SHAPE_BITS
     numerator = ((span * span * scale * scale) << SHAPE_BITS) - 3 * shape * offset * offset \
-        + 2 * (unit - shape) * offset * bend * scale
-    denominator = (unit - shape) * span * scale * (channel << COUNT_BITS)
+        + 2 * tilt * offset * span * scale
+    denominator = (unit - shape) * span * scale * COUNT_LENGTH * channel
     return max(numerator, 0), denominator
 
 
-def quotient(low, mid, high, n_int, frac, shape=SHAPE):
+def quotient(low, high, n_int, frac, shape=SHAPE, tilt=TILT):
     """floor(k_f 2^26) with the taps taken 100 mV apart, held at 2^32 - 1."""
-    numerator, denominator = terms(low, mid, high, n_int, frac, shape)
+    numerator, denominator = terms(low, high, n_int, frac, shape, tilt)
     return min((10 * numerator << 26) // denominator, (1 << QUOTIENT_BITS) - 1)
 
 
@@ -67,29 +69,35 @@ def code(value, c0=ICP_C0, k0=ICP_K0):
     return found
 
 
-def k_f(low, mid, high, n_int, frac, span, shape=SHAPE):
+def k_f(low, high, n_int, frac, span, shape=SHAPE, tilt=TILT):
     """k_f (1/V) that the counts read, over the taps' true span."""
-    numerator, denominator = terms(low, mid, high, n_int, frac, shape)
+    numerator, denominator = terms(low, high, n_int, frac, shape, tilt)
     return 10 * numerator / denominator * TAP_SPAN / span
 
 
 def lock_point(low, high, n_int, frac):
-    """The lock point in tap spacings from mid, from the straight line through the outer counts."""
+    """The lock point in tap spacings from mid, from the straight line through the two counts."""
     channel = ((n_int << FRACTION_BITS) + frac) / (1 << FRACTION_BITS)
     return (2 * COUNT_LENGTH * channel / n_int - low - high) / (high - low)
 
 
-def worst_phase(counts, n_int, frac, span, local, shape=SHAPE):
+def slope_ratio(u, shape=SHAPE, tilt=TILT):
+    """The design curve's slope at u over its secant between the taps."""
+    rho, tau = shape / (1 << SHAPE_BITS), tilt / (1 << SHAPE_BITS)
+    return (1 - 3 * rho * u * u + 2 * tau * u) / (1 - rho)
+
+
+def worst_phase(counts, n_int, frac, span, local, shape=SHAPE, tilt=TILT):
     """The k_f read at the window phase that puts it furthest from local, over every choice of
-    floor or ceiling for each true count (low, mid, high). Returns the relative error, the
-    counts read, and the code they give."""
-    if len(counts) != 3 or not all(math.isfinite(c) and c > 0 for c in counts):
-        raise TrimError(f"true counts {counts} are not three positive numbers")
+    floor or ceiling for each true count (low, high). Returns the relative error, the counts
+    read, and the code they give."""
+    if len(counts) != 2 or not all(math.isfinite(c) and c > 0 for c in counts):
+        raise TrimError(f"true counts {counts} are not two positive numbers")
     if not (math.isfinite(local) and local > 0):
         raise TrimError(f"local k_f {local} is not positive")
     worst = None
     for read in itertools.product(*[sorted({math.floor(c), math.ceil(c)}) for c in counts]):
-        error = k_f(*read, n_int, frac, span, shape) / local - 1
+        error = k_f(*read, n_int, frac, span, shape, tilt) / local - 1
         if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, read, code(quotient(*read, n_int, frac, shape)))
+            worst = (error, read, code(quotient(*read, n_int, frac, shape, tilt)))
     return worst

@@ -12,7 +12,7 @@ module band_search (
     typedef enum logic [1:0] {IDLE, ARM, OPEN, CLOSE} phase_t;
 
     phase_t      phase;
-    logic [9:0]  timer;
+    logic [10:0] timer;
     logic        window;
     logic        counted_ref;
 
@@ -50,7 +50,7 @@ module band_search (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase  <= IDLE;
-            timer  <= 10'd0;
+            timer  <= 11'd0;
             window <= 1'b0;
             done   <= 1'b0;
             count  <= 12'd0;
@@ -60,11 +60,11 @@ module band_search (
                 IDLE: if (start) begin
                     phase  <= ARM;
                     window <= 1'b1;
-                    timer  <= long_count ? 10'd1023 : 10'd127;
+                    timer  <= long_count ? 11'd1535 : 11'd127;
                 end
                 ARM: begin
-                    timer <= timer - 10'd1;
-                    if (timer == 10'd0) begin
+                    timer <= timer - 11'd1;
+                    if (timer == 11'd0) begin
                         window <= 1'b0;
                         count  <= 12'd0;
                         done   <= 1'b1;
@@ -74,19 +74,19 @@ module band_search (
                     end
                 end
                 OPEN: begin
-                    timer <= timer - 10'd1;
-                    if (timer == 10'd0) begin
+                    timer <= timer - 11'd1;
+                    if (timer == 11'd0) begin
                         window <= 1'b0;
                         phase  <= CLOSE;
                     end
                 end
                 // a stopped div reads as a count of zero rather than a hang
-                CLOSE: if (counted_ref || timer == 10'd960) begin
+                CLOSE: if (counted_ref || timer == 11'd1984) begin
                     count <= counted_ref ? div_count : 12'd0;
                     done  <= 1'b1;
                     phase <= IDLE;
                 end else begin
-                    timer <= timer - 10'd1;
+                    timer <= timer - 11'd1;
                 end
                 default: phase <= IDLE;
             endcase

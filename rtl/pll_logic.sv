@@ -43,6 +43,7 @@ module pll_logic (
     logic [15:0] settle_time;
     logic [15:0] force_time;
     logic [7:0]  shape;
+    logic [7:0]  tilt;
 
     logic [3:0]  state;
     logic [2:0]  cause;
@@ -55,7 +56,6 @@ module pll_logic (
     logic        trim_done;
     logic [2:0]  trim_code;
     logic [11:0] low_count;
-    logic [11:0] mid_count;
     logic [11:0] high_count;
     logic        accumulate;
     logic        load;
@@ -99,10 +99,9 @@ module pll_logic (
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
         .coarse_shift(coarse_shift), .fine_shift(fine_shift), .settle_reversals(settle_reversals),
         .block_log2(block_log2), .settle_time(settle_time), .force_time(force_time), .shape(shape),
-        .state(state), .lock(lock), .cal_fail(cal_fail), .cause(cause), .fine_gear(fine_gear_ref),
+        .tilt(tilt), .state(state), .lock(lock), .cal_fail(cal_fail), .cause(cause), .fine_gear(fine_gear_ref),
         .settled(settled_ref), .band(band), .icp_code(icp), .gain(gain_seen),
-        .coarse_step(coarse_seen), .early_trim(trim_seen), .low_count(low_count),
-        .mid_count(mid_count), .high_count(high_count)
+        .coarse_step(coarse_seen), .early_trim(trim_seen), .low_count(low_count), .high_count(high_count)
     );
 
     sequencer control (
@@ -117,8 +116,7 @@ module pll_logic (
         .state(state), .bias_en(bias_en), .band(band), .force_mode(force_mode), .icp_code(icp),
         .accumulate(accumulate), .load(load), .train(train), .trim(trim), .detect(detect),
         .preset_start(preset_start),
-        .cal_fail(cal_fail), .cause(cause), .low_count(low_count), .mid_count(mid_count),
-        .high_count(high_count)
+        .cal_fail(cal_fail), .cause(cause), .low_count(low_count), .high_count(high_count)
     );
 
     band_search counter (
@@ -127,8 +125,8 @@ module pll_logic (
     );
 
     icp_trim pump_trim (
-        .clk(ref_clk), .rst_n(rst_n), .start(trim_start), .low_count(low_count), .mid_count(mid_count),
-        .high_count(high_count), .n_int(n_int), .frac(frac), .shape(shape), .c0(icp_c0), .k0(icp_k0),
+        .clk(ref_clk), .rst_n(rst_n), .start(trim_start), .low_count(low_count), .high_count(high_count),
+        .n_int(n_int), .frac(frac), .shape(shape), .tilt(tilt), .c0(icp_c0), .k0(icp_k0),
         .done(trim_done), .code(trim_code), .quotient()
     );
 

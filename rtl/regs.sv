@@ -29,6 +29,7 @@ module regs (
     output logic [15:0] settle_time,
     output logic [15:0] force_time,
     output logic [7:0]  shape,
+    output logic [7:0]  tilt,
 
     input  logic [3:0]  state,
     input  logic        lock,
@@ -42,7 +43,6 @@ module regs (
     input  logic [5:0]  coarse_step,
     input  logic [4:0]  early_trim,
     input  logic [11:0] low_count,
-    input  logic [11:0] mid_count,
     input  logic [11:0] high_count
 );
 
@@ -71,8 +71,11 @@ module regs (
             settle_time      <= 16'd256;
             // five of the follower's slow time constants at ss, 80 ns each
             force_time       <= 16'd100;
-            // the cubic term of the oscillator's tuning curve against its linear one, 0.045
-            shape            <= 8'd46;
+            // The tuning curve's cubic and quadratic terms against its linear one in tap
+            // spacings, -0.040 and -0.012, which keep the worst k_f read over every channel at
+            // tt, ss and ff smallest. The corners' own fits run from 42 to 74 and -9 to -80.
+            shape            <= 8'd41;
+            tilt             <= -8'sd12;
         end else if (we) begin
             case (addr)
                 5'd0:  {hold, run} <= wdata[1:0];
@@ -95,6 +98,7 @@ module regs (
                 5'd17: band_preset <= wdata[4:0];
                 5'd18: force_time <= wdata;
                 5'd19: shape <= wdata[7:0];
+                5'd20: tilt <= wdata[7:0];
                 default: ;
             endcase
         end
@@ -122,13 +126,13 @@ module regs (
             5'd17: rdata = {11'd0, band_preset};
             5'd18: rdata = force_time;
             5'd19: rdata = {8'd0, shape};
+            5'd20: rdata = {{8{tilt[7]}}, tilt};
             5'd24: rdata = {5'd0, settled, fine_gear, cause, cal_fail, lock, state};
             5'd25: rdata = {5'd0, icp_code, 3'd0, band};
             5'd26: rdata = {6'd0, gain};
             5'd27: rdata = {3'd0, early_trim, 2'd0, coarse_step};
             5'd28: rdata = {4'd0, low_count};
             5'd29: rdata = {4'd0, high_count};
-            5'd30: rdata = {4'd0, mid_count};
             default: rdata = 16'd0;
         endcase
     end

@@ -44,7 +44,6 @@ module sequencer (
     output logic        cal_fail,
     output logic [2:0]  cause,
     output logic [11:0] low_count,
-    output logic [11:0] mid_count,
     output logic [11:0] high_count
 );
 
@@ -75,8 +74,7 @@ module sequencer (
     logic [15:0] timer;
     logic        counting;
     logic        cover_step;
-    logic [1:0]  measure_step;
-    logic [1:0]  first_tap;
+    logic        measure_step;
     logic [11:0] cover_low;
     logic [11:0] cover_high;
     logic [2:0]  bit_index;
@@ -128,8 +126,7 @@ module sequencer (
             timer        <= 16'd0;
             counting     <= 1'b0;
             cover_step   <= 1'b0;
-            measure_step <= 2'd0;
-            first_tap    <= 2'd1;
+            measure_step <= 1'b0;
             cover_low    <= 12'd0;
             cover_high   <= 12'd0;
             bit_index    <= 3'd4;
@@ -154,7 +151,6 @@ module sequencer (
             cal_fail     <= 1'b0;
             cause        <= 3'd0;
             low_count    <= 12'd0;
-            mid_count    <= 12'd0;
             high_count   <= 12'd0;
             count_start  <= 1'b0;
             long_count   <= 1'b0;
@@ -316,13 +312,12 @@ module sequencer (
                                 cause      <= reached ? NO_ACQUISITION : NO_BAND;
                             end
                         end else begin
-                            first_tap    <= force_mode;
-                            measure_step <= 2'd0;
+                            measure_step <= 1'b0;
                             state        <= MEASURE;
                         end
                     end
 
-                    // k_f counts over 1024 cycles from the forced tap
+                    // k_f counts over 1536 cycles, the forced tap first
                     MEASURE: begin
                         if (!counting && timer == 16'd0 && !count_busy) begin
                             count_start <= 1'b1;
@@ -331,16 +326,13 @@ module sequencer (
                         end else if (counting && count_done) begin
                             counting     <= 1'b0;
                             timer        <= force_time;
-                            measure_step <= measure_step + 2'd1;
-                            case (force_mode)
-                                2'd1: low_count <= count;
-                                2'd2: mid_count <= count;
-                                default: high_count <= count;
-                            endcase
-                            if (measure_step == 2'd0)
-                                force_mode <= 2'd2;
-                            else if (measure_step == 2'd1)
-                                force_mode <= first_tap == 2'd1 ? 2'd3 : 2'd1;
+                            measure_step <= 1'b1;
+                            if (force_mode == 2'd1)
+                                low_count <= count;
+                            else
+                                high_count <= count;
+                            if (!measure_step)
+                                force_mode <= force_mode == 2'd1 ? 2'd3 : 2'd1;
                             else
                                 state <= TRIM;
                         end

@@ -293,10 +293,9 @@ def test_cold_start_at_typical(tmp_path):
 
     result = logic.cold_start(plants.load("tt"), 9.6, seed=3, folder=tmp_path)
     assert set(result) == {
-        "lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "mid_count", "high_count", "second_band",
-        "force_time",
+        "lock_time_us", "band", "icp_code", "gain", "cal_fail", "low_count", "high_count", "second_band", "force_time",
     }
-    assert 0 < result["low_count"] < result["mid_count"] < result["high_count"] and result["force_time"] == 100
+    assert 0 < result["low_count"] < result["high_count"] and result["force_time"] == 100
     assert result["second_band"] == 0
     assert result["cal_fail"] == 0
     assert 0 < result["lock_time_us"] <= 40

@@ -1,6 +1,7 @@
 import math
 from dataclasses import asdict, replace
 
+from model import trim
 from model.plant import TuningCurve
 from tests.logic import plants
 
@@ -9,7 +10,7 @@ LOCK_LIMIT_US = 40.0
 RESIDUAL_LIMIT_PS = 3.0
 TRIM_TOLERANCE = 3
 # the sequence to its verdict: bias and the band search (4.9 us), coverage on each band (1.9 us),
-# and for no acquisition the k_f counts and the trim (13.4 us) and the 8 us search on each band
+# and for no acquisition the k_f counts and the trim (12.9 us) and the 8 us search on each band
 NO_BAND_LIMIT_US = 12.0
 NO_ACQUISITION_LIMIT_US = 55.0
 RELOCK_LIMIT_US = 40.0
@@ -21,10 +22,9 @@ PRESET_STATES = {8, 9, 10}
 PRESET_GAIN_OFFSET = -4
 ACCUMULATOR_EDGES = 24
 FALLBACK_NEAR = 8.0
-# a plant whose secant between the taps reads 20% above its slope at the lock point, at the high
-# tap, where the slope sits at the centre of pump code 1
+# a plant whose secant between the taps reads 20% above its slope at the lock point, where the
+# slope sits at the centre of pump code 1
 SECANT_EXCESS = 1.2
-SECANT_LOCK_POINT = 1.0
 SECANT_CODE = 1
 SECANT_SPAN = 0.125
 # its bands 14% apart at mid-window, so that the search keeps the band that locks there by 3% of
@@ -77,34 +77,43 @@ def read_k_f(parameters, band, target_hz):
     return plants.local_k_f(parameters, band, target_hz) * (parameters.v_high - parameters.v_low) / 0.1
 
 
-def secant_plant(parameters):
-    """Every band of parameters bent as 1 + b1 u + b2 u^2 - rho b1 u^3 in tap spacings u from mid,
-    with rho the logic's reset shape, the secant between the taps SECANT_EXCESS times the slope
-    at u = SECANT_LOCK_POINT, and that slope at the centre of SECANT_CODE."""
+def secant_terms(parameters):
+    """The linear term, per tap spacing, and the lock point u of a band bent as the logic's design
+    curve 1 + b1 (u + tau u^2 - rho u^3) in tap spacings u from mid, with rho and tau the reset
+    shape and tilt, whose secant between the taps is SECANT_EXCESS times its slope at u and whose
+    slope there lies at the centre of SECANT_CODE."""
     from scipy.optimize import fsolve
 
     half = (parameters.v_high - parameters.v_low) / 2
-    rho = 46 / 1024
-    u = SECANT_LOCK_POINT
+    rho, tau = trim.SHAPE / 2**trim.SHAPE_BITS, trim.TILT / 2**trim.SHAPE_BITS
     slope = 0.730 * 1.155 ** (3.5 - SECANT_CODE) * 0.1 / (2 * half) * half
 
     def conditions(terms):
-        linear, bend = terms
-        at = (linear + 2 * bend * u - 3 * rho * linear * u * u) / (1 + linear * u + bend * u * u - rho * linear * u**3)
-        secant = linear * (1 - rho) / (1 + bend)
+        linear, u = terms
+        at = linear * (1 + 2 * tau * u - 3 * rho * u * u) / (1 + linear * (u + tau * u * u - rho * u**3))
+        secant = linear * (1 - rho) / (1 + tau * linear)
         return [at - slope, secant - SECANT_EXCESS * at]
 
-    linear, bend = fsolve(conditions, [slope, 0.0])
-    shape = [linear / half, bend / half**2, -rho * linear / half**3]
+    linear, u = fsolve(conditions, [slope, 1.0])
+    return float(linear), float(u)
+
+
+def secant_plant(parameters):
+    """Every band of parameters bent as secant_terms gives, 14% apart at mid-window."""
+    half = (parameters.v_high - parameters.v_low) / 2
+    rho, tau = trim.SHAPE / 2**trim.SHAPE_BITS, trim.TILT / 2**trim.SHAPE_BITS
+    linear, _ = secant_terms(parameters)
+    shape = [linear / half, tau * linear / half**2, -rho * linear / half**3]
     bands = [SECANT_BAND_HZ * SECANT_STEP ** (SECANT_BAND - band) for band in range(32)]
     return replace(parameters, band_frequency=bands, band_shape=[shape] * 32, shape_low=parameters.v_mid - SECANT_SPAN,
                    shape_high=parameters.v_mid + SECANT_SPAN)
 
 
 def secant_ratio(parameters):
-    """The channel that SECANT_BAND reaches SECANT_LOCK_POINT tap spacings above mid."""
+    """The channel that SECANT_BAND reaches at the lock point of secant_terms."""
     half = (parameters.v_high - parameters.v_low) / 2
-    target = TuningCurve(parameters, SECANT_BAND).frequency(parameters.v_mid + SECANT_LOCK_POINT * half)
+    _, u = secant_terms(parameters)
+    target = TuningCurve(parameters, SECANT_BAND).frequency(parameters.v_mid + u * half)
     return round(target / parameters.f_ref * 65536) / 65536
 
 

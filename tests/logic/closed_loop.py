@@ -13,8 +13,8 @@ REGISTERS = {
     "run": 0, "channel": 1, "fraction": 2, "gain_preset": 3, "coarse_preset": 4,
     "icp_preset": 5, "trim_preset": 6, "icp_c0": 7, "icp_k0": 8, "half_window": 9,
     "bias_time": 10, "acquire_time": 11, "lms_time": 12, "lock_time": 13, "lms_rates": 14,
-    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "force_time": 18, "shape": 19, "status": 24,
-    "band_status": 25, "gain_status": 26, "coarse_status": 27, "low_count": 28, "high_count": 29, "mid_count": 30,
+    "lms_gear": 15, "settle_time": 16, "band_preset": 17, "force_time": 18, "shape": 19, "tilt": 20, "status": 24,
+    "band_status": 25, "gain_status": 26, "coarse_status": 27, "low_count": 28, "high_count": 29,
 }
 
 RESET_CYCLES = 8
@@ -247,7 +247,6 @@ class ClosedLoop:
             "early_trim": read(self.dut.early_trim, "early_trim"),
             "settled": read(self.dut.calibration.settled, "settled"),
             "low_count": self.status("low_count"),
-            "mid_count": self.status("mid_count"),
             "high_count": self.status("high_count"),
             "second_band": self.second_band,
             "force_time": self.status("force_time"),

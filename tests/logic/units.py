@@ -21,23 +21,24 @@ async def reset(dut, clock):
     await tick(clock)
 
 
-# (low, mid, high, n_int, frac, shape): a straight line, a bent one, the lock point beyond
-# either tap, a falling pair, a flat pair, a quotient past 32 bits and the largest counts
-TRIPLES = [
-    (988, 1024, 1060, 8, 0, 0), (988, 1024, 1060, 8, 0, 46), (1047, 1093, 1129, 6, 26214, 46),
-    (1101, 1150, 1189, 9, 39322, 46), (990, 1040, 1083, 7, 65535, 46), (1060, 1024, 988, 8, 0, 46),
-    (1024, 1024, 1024, 8, 0, 46), (1000, 1000, 1001, 6, 0, 255), (4095, 0, 4095, 15, 65535, 255),
-    (1, 2048, 4095, 1, 0, 0), (0, 0, 4095, 15, 65535, 128),
+# (low, high, n_int, frac, shape, tilt): a straight line, bent ones, the lock point beyond either
+# tap, the largest shape and tilt, a falling pair, a flat pair, a lock point far outside the taps and
+# the largest counts
+PAIRS = [
+    (1482, 1590, 8, 0, 0, 0), (1482, 1590, 8, 0, 41, -12), (1482, 1590, 8, 0, 42, 60),
+    (1570, 1694, 6, 26214, 41, -12), (1651, 1783, 9, 39322, 42, -128), (1485, 1625, 7, 65535, 127, 127),
+    (1590, 1482, 8, 0, 41, -12), (1536, 1536, 8, 0, 41, -12), (1500, 1501, 6, 0, 255, 0),
+    (4095, 4095, 15, 65535, 255, -128), (1, 4095, 1, 0, 0, 0), (0, 4095, 15, 65535, 128, 127),
 ]
 
 
-async def trim_once(dut, low, mid, high, n_int, frac, shape):
+async def trim_once(dut, low, high, n_int, frac, shape, tilt):
     dut.low_count.value = low
-    dut.mid_count.value = mid
     dut.high_count.value = high
     dut.n_int.value = n_int
     dut.frac.value = frac
     dut.shape.value = shape
+    dut.tilt.value = tilt & 0xFF
     dut.start.value = 1
     await tick(dut.clk)
     dut.start.value = 0
@@ -50,7 +51,7 @@ async def trim_once(dut, low, mid, high, n_int, frac, shape):
 
 @cocotb.test()
 async def icp_trim_relation(dut):
-    """The pump code and the quotient floor(k_f 2^26) from three counts against model.trim, integer for integer."""
+    """The pump code and the quotient floor(k_f 2^26) from two counts against model.trim, integer for integer."""
     dut.start.value = 0
     dut.c0.value = trim.ICP_C0
     dut.k0.value = trim.ICP_K0
@@ -59,12 +60,11 @@ async def icp_trim_relation(dut):
     drawn = []
     for _ in range(300):
         n_int = draw.randint(6, 9)
-        centre = draw.uniform(900, 1300)
-        slope = draw.uniform(-5, 120)
-        bow = draw.uniform(-12, 12)
-        drawn.append((round(centre - slope / 2 + bow), round(centre), round(centre + slope / 2 + bow), n_int,
-                      draw.randrange(65536), draw.randrange(256)))
-    for values in TRIPLES + drawn:
+        centre = draw.uniform(1350, 1950)
+        slope = draw.uniform(-8, 180)
+        drawn.append((round(centre - slope / 2), round(centre + slope / 2), n_int, draw.randrange(65536),
+                      draw.randrange(256), draw.randrange(-128, 128)))
+    for values in PAIRS + drawn:
         quotient, code = await trim_once(dut, *values)
         wanted = trim.quotient(*values)
         assert quotient == wanted, (values, quotient, wanted)
@@ -73,7 +73,7 @@ async def icp_trim_relation(dut):
 
 @cocotb.test()
 async def band_search_count(dut):
-    """div at 4000/3766 and 4000/5334 of ref reads within one of 136 and 96 over 128 cycles, eight times that over 1024."""
+    """div at 4000/3766 and 4000/5334 of ref reads within one of 136 and 96 over 128 cycles, twelve times that over 1536."""
     dut.start.value = 0
     dut.long_count.value = 0
     dut.rst_n.value = 0
@@ -88,7 +88,7 @@ async def band_search_count(dut):
         divider = Clock(dut.div, div_period, unit="ps")
         divider.start()
         for long_count in (0, 1):
-            length = 1024 if long_count else 128
+            length = 1536 if long_count else 128
             wanted = length * 4000 / div_period
             await RisingEdge(dut.ref_clk)
             while int(dut.busy.value):
