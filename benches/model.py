@@ -27,6 +27,8 @@ SHAPE_DEGREE = 6
 COUNT_TOLERANCE = 1.05
 # the k_f read's limit, a third of the pump trim's 1.155x step
 KF_READ_LIMIT_PCT = 5
+# channels over which the trim's shape and tilt are fitted and its read is checked
+SWEEP_CHANNELS = tuple(np.round(np.arange(640, 961) / 100, 2))
 REFERENCE_CYCLE = 1 / 250e6
 OFFSET_SEEDS = (1, 2, 3)
 LOCK_SEED = 1
@@ -287,12 +289,12 @@ def lock_point(plant, band, ratio):
 
 
 def true_counts(plant, band, ratio):
-    """The counts over the logic's k_f window on the low, mid and high taps, unrounded."""
+    """The counts over the logic's k_f window on the low and high taps, unrounded."""
     from tests.logic.plants import split_ratio
 
     curve = TuningCurve(plant, band)
     n_int = split_ratio(ratio)[0]
-    return [trim.COUNT_LENGTH * curve.frequency(v) / (n_int * plant.f_ref) for v in (plant.v_low, plant.v_mid, plant.v_high)]
+    return [trim.COUNT_LENGTH * curve.frequency(v) / (n_int * plant.f_ref) for v in (plant.v_low, plant.v_high)]
 
 
 def kf_read(rows, plant, ratio, result):
@@ -303,7 +305,7 @@ def kf_read(rows, plant, ratio, result):
     band = result["band"]
     vctrl, local = lock_point(plant, band, ratio)
     counts = true_counts(plant, band, ratio)
-    read = [result["low_count"], result["mid_count"], result["high_count"]]
+    read = [result["low_count"], result["high_count"]]
     if any(abs(r - c) > COUNT_TOLERANCE for r, c in zip(read, counts)):
         raise measure.MeasurementError(f"the logic counted {read} where the plant gives {[round(c, 2) for c in counts]}")
     n_int, frac = split_ratio(ratio)
@@ -314,6 +316,80 @@ def kf_read(rows, plant, ratio, result):
               f" {trim.k_f(*read, n_int, frac, span):.4f} per V; at the worst window phase {list(worst)} read"
               f" {local * (1 + error):.4f} per V, code {code}")
     rows.add("kf_read_error_pct", abs(error) * 100)
+
+
+def channel_lock_points(plant, ratios, half_window):
+    """(ratio, band, vctrl) of each channel on the band that the search keeps, the nearer at
+    mid-window, or on the other band of its pair where the nearer misses the window."""
+    from tests.logic.plants import search_pair
+
+    points = []
+    for ratio in ratios:
+        target = ratio * plant.f_ref
+        for band in search_pair(plant, target):
+            vctrl = None if band is None else TuningCurve(plant, band).vctrl(target)
+            if vctrl is not None and abs(vctrl - plant.v_mid) <= half_window:
+                points.append((ratio, band, vctrl))
+                break
+    if not points:
+        raise measure.MeasurementError(f"no band reaches any of channels {ratios[0]} to {ratios[-1]} within the window")
+    return points
+
+
+def fitted_trim(plant, points):
+    """The shape and tilt, each in 1/2^SHAPE_BITS, whose design curve best matches the plant's slope
+    over its secant between the taps at the lock points, in least squares of the relative error, with
+    u from the straight line through the tap frequencies as the logic takes it."""
+    if len(points) < 2:
+        raise measure.MeasurementError("the shape and tilt need two or more lock points")
+    half = (plant.v_high - plant.v_low) / 2
+    lines, targets = [], []
+    for ratio, band, vctrl in points:
+        curve = TuningCurve(plant, band)
+        low, high = curve.frequency(plant.v_low), curve.frequency(plant.v_high)
+        target = ratio * plant.f_ref
+        u = (2 * target - low - high) / (high - low)
+        ratio_true = curve.slope(vctrl) * 2 * half / (high - low)
+        # ratio_true (1 - rho) = 1 - 3 rho u^2 + 2 tau u, over ratio_true
+        lines.append([(ratio_true - 3 * u * u) / ratio_true, 2 * u / ratio_true])
+        targets.append((ratio_true - 1) / ratio_true)
+    (rho, tau), *_ = np.linalg.lstsq(np.array(lines), np.array(targets), rcond=None)
+    unit = 1 << trim.SHAPE_BITS
+    return float(rho * unit), float(tau * unit)
+
+
+def channel_read_error(plant, points, shape=trim.SHAPE, tilt=trim.TILT):
+    """The largest k_f read error over the lock points at the worst window phase, through the logic's
+    arithmetic at the given shape and tilt, and the channel where it falls."""
+    from tests.logic.plants import split_ratio
+
+    worst = None
+    for ratio, band, vctrl in points:
+        n_int, frac = split_ratio(ratio)
+        curve = TuningCurve(plant, band)
+        error = trim.worst_phase(true_counts(plant, band, ratio), n_int, frac, plant.v_high - plant.v_low,
+                                 curve.k_f(vctrl), shape, tilt)[0]
+        if worst is None or abs(error) > worst[0]:
+            worst = (abs(error), ratio)
+    return worst
+
+
+def add_trim_rows(rows, plant):
+    """The shape and tilt that fit this corner's tuning curve over every channel, and the k_f read's
+    largest error over them at the logic's reset shape and tilt."""
+    from tests.logic.plants import HALF_WINDOW_V
+
+    points = channel_lock_points(plant, SWEEP_CHANNELS, HALF_WINDOW_V)
+    shape, tilt = fitted_trim(plant, points)
+    error, ratio = channel_read_error(plant, points)
+    rows.note(f"pump trim: over channels {SWEEP_CHANNELS[0]} to {SWEEP_CHANNELS[-1]} in steps of"
+              f" {SWEEP_CHANNELS[1] - SWEEP_CHANNELS[0]:.2f}, lock points from"
+              f" {min(v for *_, v in points) - plant.v_mid:+.4f} to {max(v for *_, v in points) - plant.v_mid:+.4f} V"
+              f" about mid, the fitted shape and tilt are {shape:.1f} and {tilt:.1f} against the reset {trim.SHAPE} and"
+              f" {trim.TILT}, which read k_f at worst {error * 100:.2f}% off on {ratio:.2f} at the worst window phase")
+    rows.add("trim_shape_fitted", shape)
+    rows.add("trim_tilt_fitted", tilt)
+    rows.add("kf_read_every_channel_pct", error * 100)
 
 
 def add_loop_rows(rows, channels, plants, started, filter_values, dtc_values, mmd_delay, names=None):
@@ -488,6 +564,7 @@ def measure_rows(corner, rows):
                   " first band misses a fixed window")
         for ratio, plant in plants.items():
             plant.save(corner.folder / f"model_plant_{ratio:.6f}.json")
+        add_trim_rows(rows, plants[FALLBACK_NEAR])
     jobs = [(cold_start, (plant, ratio, LOCK_SEED, corner.folder, *writes.get(ratio, ((), ())))) for ratio, plant in plants.items()]
     if not isinstance(sources, MissingPart):
         jobs.append((sources, (corner, jitter_channel["band"], jitter_channel["vctrl"], jitter_channel["icp_code"])))

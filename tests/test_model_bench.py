@@ -398,8 +398,9 @@ def test_true_counts_and_lock_point_known_answers():
     plant = bench_plant()
     counts = bench.true_counts(plant, 3, 8.0)
     frequency = 2.6e9 * 0.97**3
-    assert counts[1] == pytest.approx(1024 * frequency / (8 * 250e6))
-    assert counts[0] == pytest.approx(1024 * shaped(frequency, 0.2) / 2e9)
+    assert len(counts) == 2
+    assert counts[0] == pytest.approx(1536 * shaped(frequency, 0.2) / 2e9)
+    assert counts[1] == pytest.approx(1536 * shaped(frequency, 0.5) / 2e9)
     vctrl, k_f = bench.lock_point(plant, 3, shaped(frequency, 0.38) / 250e6)
     assert vctrl == pytest.approx(0.38, abs=1e-9)
     from model.plant import TuningCurve
@@ -413,7 +414,7 @@ def test_kf_read_takes_the_worst_phase_and_refuses_counts_off_the_plant(capsys):
     ratio = shaped(2.6e9 * 0.97**3, 0.38) / 250e6
     counts = bench.true_counts(plant, 3, ratio)
     rows = bench.Rows()
-    result = {"band": 3, "low_count": round(counts[0]), "mid_count": round(counts[1]), "high_count": round(counts[2])}
+    result = {"band": 3, "low_count": round(counts[0]), "high_count": round(counts[1])}
     bench.kf_read(rows, plant, ratio, result)
     from tests.logic.plants import split_ratio
     from model import trim
@@ -423,7 +424,56 @@ def test_kf_read_takes_the_worst_phase_and_refuses_counts_off_the_plant(capsys):
     worst = trim.worst_phase(counts, n_int, frac, plant.v_high - plant.v_low, local)[0]
     assert rows == [("kf_read_error_pct", pytest.approx(abs(worst) * 100))]
     with pytest.raises(measure.MeasurementError):
-        bench.kf_read(bench.Rows(), plant, ratio, {**result, "mid_count": result["mid_count"] + 2})
+        bench.kf_read(bench.Rows(), plant, ratio, {**result, "high_count": result["high_count"] + 2})
+
+
+def design_plant(rho, tau, k_f=0.1):
+    """Bands bent as the trim's design curve in tap spacings of 150 mV, 3% apart."""
+    from tests.test_model_plant import plant_values
+
+    half = 0.15
+    return plant_values(band_shape=[[k_f, k_f * tau / half, -k_f * rho / half**2]] * 32)
+
+
+def test_trim_fit_is_zero_on_straight_bands_and_finds_a_design_curve():
+    straight = design_plant(0.0, 0.0)
+    points = bench.channel_lock_points(straight, bench.SWEEP_CHANNELS, 0.13)
+    assert len(points) > 200 and all(abs(v - 0.35) <= 0.13 for *_, v in points)
+    assert bench.fitted_trim(straight, points) == (pytest.approx(0.0, abs=1e-6), pytest.approx(0.0, abs=1e-6))
+    # the straight line's lock point leans the tilt by a few units, the shape by less
+    for tau in (-0.03, 0.03):
+        bent = design_plant(0.05, tau)
+        shape, tilt = bench.fitted_trim(bent, bench.channel_lock_points(bent, bench.SWEEP_CHANNELS, 0.13))
+        assert shape == pytest.approx(0.05 * 1024, abs=2) and tilt == pytest.approx(tau * 1024, abs=5)
+
+
+def test_channel_read_error_is_small_at_the_plants_own_shape_and_picks_the_worst_in_both_orders():
+    bent = design_plant(0.05, -0.03)
+    points = bench.channel_lock_points(bent, bench.SWEEP_CHANNELS, 0.13)
+    matched, _ = bench.channel_read_error(bent, points, 51, -31)
+    flipped, _ = bench.channel_read_error(bent, points, 51, 31)
+    assert matched < 0.07 and flipped > 2 * matched
+    forward = bench.channel_read_error(bent, points, 51, 31)
+    backward = bench.channel_read_error(bent, points[::-1], 51, 31)
+    assert forward == backward and forward[0] > bench.channel_read_error(bent, points[:10], 51, 31)[0]
+
+
+def test_trim_rows_print_the_fit_and_the_worst_read(capsys):
+    rows = bench.Rows()
+    bench.add_trim_rows(rows, design_plant(0.05, -0.03))
+    names = [name for name, _ in rows]
+    assert names == ["trim_shape_fitted", "trim_tilt_fitted", "kf_read_every_channel_pct"]
+    assert rows[0][1] == pytest.approx(51.2, abs=2) and 0 < rows[2][1] < 100
+    assert "pump trim: over channels 6.4 to 9.6" in capsys.readouterr().out
+
+
+def test_trim_fit_refuses_a_plant_that_reaches_no_channel():
+    far = design_plant(0.0, 0.0)
+    far.band_frequency = [f * 3 for f in far.band_frequency]
+    with pytest.raises(measure.MeasurementError):
+        bench.channel_lock_points(far, bench.SWEEP_CHANNELS, 0.13)
+    with pytest.raises(measure.MeasurementError):
+        bench.fitted_trim(far, [(8.0, 3, 0.35)])
 
 
 def test_offsets_follow_the_dtc_edges(monkeypatch):
