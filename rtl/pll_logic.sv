@@ -99,8 +99,8 @@ module pll_logic (
         .acquire_time(acquire_time), .lms_time(lms_time), .lock_time(lock_time),
         .coarse_shift(coarse_shift), .fine_shift(fine_shift), .settle_reversals(settle_reversals),
         .block_log2(block_log2), .settle_time(settle_time), .force_time(force_time), .shape(shape),
-        .tilt(tilt), .state(state), .lock(lock), .cal_fail(cal_fail), .cause(cause), .fine_gear(fine_gear_ref),
-        .settled(settled_ref), .band(band), .icp_code(icp), .gain(gain_seen),
+        .tilt(tilt), .state(state), .lock(lock), .cal_fail(cal_fail), .cause(cause),
+        .fine_gear(fine_gear_ref), .settled(settled_ref), .band(band), .icp_code(icp), .gain(gain_seen),
         .coarse_step(coarse_seen), .early_trim(trim_seen), .low_count(low_count), .high_count(high_count)
     );
 
