@@ -38,9 +38,9 @@ CSCALE = {"tt": 1.0, "ss": 1.2, "ff": 0.8}
 
 # datasheet, fb to early at code 16 and a 30 ps lag
 EARLY_DELAY_S = {"tt": 99.6e-12, "ss": 128.6e-12, "ff": 84.1e-12}
-# the follower's source resistance into the integrating node, sized for a slow time constant of
-# 75 ns at ss with the filter's design values scaled by the corner
-FORCE_RESISTANCE = {"tt": 500.0, "ss": 650.0, "ff": 400.0}
+# the follower's source resistance into the integrating node, fitted by the force path run of
+# commit 110a291 at each corner
+FORCE_RESISTANCE = {"tt": 261.7, "ss": 328.8, "ff": 207.3}
 # the DTC's last output leaves this many fb-to-early delays after a late code's output
 LAST_AFTER_OUTPUT = 1.5
 
@@ -55,7 +55,7 @@ ABOUT = (
     "at the corner from 0.18 V to VDD - 0.18 V (schematic), and band frequencies at mid-window follow "
     "f0 / (1 + a band) between the README's output range at the window's ends. DTC steps are the dtc "
     "bench's, the coarse step "
-    "from its range. The force path's resistance is the follower's design value, and early is ready the "
+    "from its range. The force path's resistance is the follower's source resistance fitted from the force path run at the corner, and early is ready the "
     "datasheet's fb-to-early delay after feedback. Pump currents are the re-centred trim's design values, 8.73 uA x 1.155^code "
     "scaled with the supply over R. Delays and offsets are estimates, not simulations."
 )
