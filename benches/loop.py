@@ -26,8 +26,9 @@ DRIFT_LIMIT_PS = 0.5
 DRIFT_FROM = 4e-9
 # The locked run's first comparison meets the third feedback edge, near 8.4 ns, so that its
 # drift is read over ten or more I periods after the ring has settled; the settling run's
-# behavioural oscillator needs no such wait. Each stop leaves room for the DTC's delay at the
-# slowest corner after the divider edge, which comes near 4 and 8 ns.
+# behavioural oscillator needs no such wait. A held run ends at the rise of the feedback edge it
+# gives; each stop, its bound, leaves room for the DTC's delay at the slowest corner after the
+# divider edge, which comes near 4 and 8 ns.
 FIRST_FEEDBACK = 2
 HELD_STOP = {1: 6.5e-9, 2: 9.5e-9}
 MODULUS_SETUP = 200e-12
@@ -182,17 +183,22 @@ def wire_loads(nets):
     return "".join(f"Cwire_{net} {net} 0 {{cwire}}\n" for net in nets)
 
 
-def analysis_lines(stop, step, vectors, settings=""):
-    """Transient and the written vectors. A run stopped early by autostop leaves ngspice spinning
-    beside the co-simulated logic, so every run goes to its stop time."""
+def analysis_lines(stop, step, vectors, settings="", until_feedback=None):
+    """Transient and the written vectors. With until_feedback, the run ends at that rise of fb,
+    or at its stop time if fb never gets there; quit ends ngspice beside the co-simulated logic,
+    which without it ran on after autostop."""
     saved = " ".join(vectors)
+    until = ""
+    if until_feedback is not None:
+        until = f".options autostop\n.meas tran held_feedback when v(fb)={{vdd/2}} rise={until_feedback}\n"
     return f""".save {saved}
-.tran 1p {stop:.6e} 0 {step:.3g}
+{until}.tran 1p {stop:.6e} 0 {step:.3g}
 .control
 {settings}run
-rusage time
+rusage all
 set filetype=ascii
 write wave.raw {saved}
+quit
 .endc
 """
 
@@ -226,17 +232,18 @@ def preset_words(preset):
     return cosim.preset_words(N_INT, FRAC, preset.band, preset.icp_code, preset.gain, preset.coarse_step)
 
 
-def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=SETTLE_STEPS[0]):
+def settling_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=SETTLE_STEPS[0], until_feedback=None):
     step, xtrtol = step
     logic = cosim.settle_lines(folder, preset_words(preset), preset.mmd_delay)
     phase_lines = oscillator.oscillator_lines(preset.table, vctrl="vctrl", clock="iclk")
     return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl, SETTLE_OPTIONS) + phase_lines + logic + f"""
 {buffered_outputs([net for net in cosim.SETTLE_OUTPUTS if net not in cosim.SETTLE_UNREAD])}
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
-""" + analysis_lines(stop, step, SETTLE_VECTORS, f"set xtrtol={xtrtol}\n")
+""" + analysis_lines(stop, step, SETTLE_VECTORS, f"set xtrtol={xtrtol}\n", until_feedback)
 
 
-def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=TRANSISTOR_ATTEMPTS[0]):
+def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, step=TRANSISTOR_ATTEMPTS[0],
+                    until_feedback=None):
     step, xtrtol = step
     logic = cosim.logic_lines(folder, preset_words(preset))
     phases = ["i", "q", "ib", "qb"]
@@ -254,7 +261,7 @@ Xdiv2 ck ckb rst_n i q ib qb VDD 0 div2
 Xmmd i m0 m1 m2 m3 rst_n div VDD 0 mmd
 Xdtc div {' '.join(f'c{bit}' for bit in range(10))} fb last VDD 0 dtc
 {loads}{wire_loads(BETWEEN_CLOCKS)}.ic v(xvco.p0)=0 v(xvco.n0)={{vdd}}
-""" + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={xtrtol}\n")
+""" + analysis_lines(stop, step, LOCKED_VECTORS, f"set xtrtol={xtrtol}\n", until_feedback)
 
 
 def vector(raw, name):
@@ -275,6 +282,33 @@ def analysis_seconds(log):
     if not match:
         raise SimulationError("the log gives no analysis time")
     return float(match.group(1))
+
+
+RUN_COUNTS = {"timepoints": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def run_counts(log):
+    """ngspice's own counts of a transient from its rusage listing, which unlike seconds do not
+    move with the machine's load."""
+    counts = {}
+    for key, label in RUN_COUNTS.items():
+        match = re.search(rf"^{label} = ([0-9]+)\s*$", log, re.M)
+        if not match:
+            raise SimulationError(f"the log gives no {label.lower()}")
+        counts[key] = int(match.group(1))
+    return counts
+
+
+def pair_counts(folder, names):
+    """The counts of a held run and the run it places, summed, from the attempt that went through."""
+    total = dict.fromkeys(RUN_COUNTS, 0)
+    for name in names:
+        log = Path(folder) / name / "run.log"
+        if not log.is_file():
+            raise SimulationError(f"{name}: no run log to count")
+        for key, value in run_counts(log.read_text()).items():
+            total[key] += value
+    return total
 
 
 def attempt_text(step):
@@ -347,7 +381,9 @@ def held_run(corner, preset, deck, name, vctrl, first_feedback, steps=None):
     edges = reference_edges(first, 3)
     stop = HELD_STOP[first_feedback]
     raw, seconds = simulate_raw(
-        corner, name, lambda step: deck(corner, preset, folder, edges, stop + 1e-9, stop, vctrl, step=step),
+        corner, name,
+        lambda step: deck(corner, preset, folder, edges, stop + 1e-9, stop, vctrl, step=step,
+                          until_feedback=first_feedback + 1),
         steps or (SETTLE_STEPS if deck is settling_deck else TRANSISTOR_ATTEMPTS),
     )
     fb = edges_of(raw, "v(fb)", corner.vdd)
@@ -602,4 +638,6 @@ def figures(corner):
         "settle_analysis_s": settle["cpu_s"],
         "locked_analysis_s": locked["cpu_s"],
     })
+    for run, names in (("settle", ("settle_held", "settle")), ("locked", ("locked_held", "locked"))):
+        out.update({f"{run}_{key}": value for key, value in pair_counts(corner.folder, names).items()})
     return out

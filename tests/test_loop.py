@@ -214,6 +214,77 @@ def test_analysis_seconds():
         loop.analysis_seconds("no time here")
 
 
+RUSAGE = """Transient iterations = 13477
+Transient timepoints = 3956
+Accepted timepoints = 2956
+Rejected timepoints = 1000
+Transient iterations for the last time point = 0
+"""
+
+
+def test_run_counts_read_the_rusage_listing():
+    assert loop.run_counts("x\n" + RUSAGE) == {"timepoints": 2956, "rejected": 1000, "iterations": 13477}
+
+
+@pytest.mark.parametrize("missing", ["Accepted timepoints", "Rejected timepoints", "Transient iterations ="])
+def test_run_counts_without_a_count_fail(missing):
+    log = "\n".join(line for line in RUSAGE.splitlines() if not line.startswith(missing))
+    with pytest.raises(SimulationError):
+        loop.run_counts(log)
+
+
+def test_pair_counts_add_the_held_run(tmp_path):
+    for name, points in (("settle_held", 1105), ("settle", 2956)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(RUSAGE.replace("2956", str(points)))
+    counts = loop.pair_counts(tmp_path, ("settle_held", "settle"))
+    assert counts == {"timepoints": 1105 + 2956, "rejected": 2000, "iterations": 2 * 13477}
+
+
+def test_pair_counts_without_a_log_fail(tmp_path):
+    (tmp_path / "settle").mkdir()
+    (tmp_path / "settle" / "run.log").write_text(RUSAGE)
+    with pytest.raises(SimulationError):
+        loop.pair_counts(tmp_path, ("settle_held", "settle"))
+
+
+@pytest.mark.parametrize("deck", [loop.transistor_deck, loop.settling_deck])
+def test_held_deck_ends_at_its_feedback_edge(compiled, tmp_path, deck):
+    edges = loop.reference_edges(1e-9, 3)
+    held = deck(corner(folder=tmp_path), preset(), tmp_path / "deck", edges, 7e-9, 6.5e-9, 0.35, until_feedback=3)
+    assert ".meas tran held_feedback when v(fb)={vdd/2} rise=3\n" in held
+    assert re.search(r"^\.options autostop$", held, re.M)
+    placed = deck_text(deck, tmp_path)
+    assert "autostop" not in placed and ".meas" not in placed
+    for text in (held, placed):
+        assert text.rstrip().endswith("quit\n.endc")
+        assert "rusage all\n" in text
+
+
+@pytest.mark.parametrize("first_feedback", [1, 2])
+def test_held_run_asks_for_its_own_feedback_edge(monkeypatch, tmp_path, first_feedback):
+    asked = []
+
+    def deck(c, p, folder, edges, release, stop, vctrl, step=None, until_feedback=None):
+        asked.append((stop, until_feedback))
+        return "deck"
+
+    time = np.linspace(0, 9.5e-9, 9501)
+    fb_rises = [0.5e-9, 4.2e-9, 8.4e-9]
+    waves = {"time": time, "v(ref)": square(time, [1.03e-9], [3e-9]),
+             "v(fb)": square(time, fb_rises, [r + 2e-9 for r in fb_rises])}
+
+    def simulate_raw(c, name, make_body, steps=None):
+        make_body(steps[0])
+        return waves, 1.0
+
+    monkeypatch.setattr(loop, "simulate_raw", simulate_raw)
+    held = loop.held_run(corner(folder=tmp_path), preset(), deck, "held", 0.35, first_feedback, ((3e-12, 2),))
+    assert asked == [(loop.HELD_STOP[first_feedback], first_feedback + 1)]
+    assert held["feedback"] == pytest.approx(fb_rises[first_feedback], abs=1e-12)
+    assert held["reference_delay"] == pytest.approx(0.03e-9, abs=1e-12)
+
+
 def fake_held(drift, calls):
     def held(c, p, deck, name, vctrl, first_feedback, steps=None):
         calls.append((vctrl, first_feedback))
