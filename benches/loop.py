@@ -31,6 +31,10 @@ DRIFT_FROM = 4e-9
 # divider edge, which comes near 4 and 8 ns.
 FIRST_FEEDBACK = 2
 HELD_STOP = {1: 6.5e-9, 2: 9.5e-9}
+# A placed run ends this long after its last compared reference edge, past the feedback edge
+# that meets it while the loop is within its limits.
+SETTLE_TAIL = 0.5e-9
+LOCKED_TAIL = 0.2e-9
 MODULUS_SETUP = 200e-12
 REFERENCE_EDGE = 25e-12
 # ngspice's own tolerances, stated so that no start-up setting tightens them: the loop decks' edges
@@ -403,8 +407,8 @@ def settling_waves(corner, preset, attempt, cycles=SETTLING_CYCLES):
     held = held_run(corner, preset, settling_deck, "settle_held", preset.vctrl, 1, (attempt,))
     step = STEP_PS * 1e-12
     first = held["feedback"] - preset.pump_offset - step - held["reference_delay"]
-    edges = reference_edges(first, cycles + 1)
-    stop = edges[-1] + 0.3 * PERIOD
+    edges = reference_edges(first, cycles)
+    stop = edges[-1] + SETTLE_TAIL
     folder = corner.folder / "settle"
     try:
         raw, seconds = simulate_raw(
@@ -496,7 +500,7 @@ def locked_waves(corner, preset, attempt):
     first = feedback - lag - reference_delay
     jump = 2 * lag
     edges = reference_edges(first, LOCKED_CYCLES + 1, jump, JUMP_CYCLE)
-    stop = edges[-1] + 0.4e-9
+    stop = edges[-1] + LOCKED_TAIL
     folder = corner.folder / "locked"
     try:
         raw, seconds = simulate_raw(

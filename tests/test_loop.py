@@ -367,6 +367,27 @@ def test_settling_run_compares_with_the_model(stand_in_model, monkeypatch, tmp_p
     assert result["cpu_s"] == 3.0
 
 
+def test_settling_run_ends_past_its_last_compared_edge(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(loop, "held_run", lambda *a, **k: {"feedback": 9e-9, "reference_delay": 30e-12, "seconds": 1.0})
+
+    def settling_deck(c, p, folder, edges, release, stop, vctrl, step=None):
+        calls.append((edges, stop))
+        return ""
+
+    def simulate_raw(c, name, make_body, steps=None):
+        make_body(steps[0])
+        return {}, 2.0
+
+    monkeypatch.setattr(loop, "settling_deck", settling_deck)
+    monkeypatch.setattr(loop, "simulate_raw", simulate_raw)
+    loop.settling_waves(corner(folder=tmp_path), preset(), loop.SETTLE_STEPS[0], cycles=50)
+    (edges, stop), = calls
+    assert edges.size == 50
+    assert stop == pytest.approx(edges[-1] + loop.SETTLE_TAIL)
+    assert 0 < loop.SETTLE_TAIL < loop.PERIOD / 4
+
+
 STEP = 1e-12
 T_I = 1 / 2.4e9
 SENT = [9, 10, 9, 10, 10, 9, 10, 9, 10, 10, 9]
