@@ -265,13 +265,15 @@ Croute out VSS {1f*cscale}
 * The previous tap pulls s up on the rising input edge, and the reset line pulls it back on the
 * falling one. From the line's fall until the edge arrives, s keeps its low level on its own
 * charge, for at most the chain's delay.
-* 1 fin into a 59-fin varactor: about 49 ps a stage at ff, tracking the devices alone
+* 1 fin into 94 fins of varactor: about 47.5 ps a stage at ff, tracking the devices alone
 Nrise s a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 2 fins: wins over the pull-up, which the previous tap holds on until that tap has returned
 Nreset s reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-* 59 fins: the 58.4 ps step at tt that a 27-fin dummy gate gave. The dummy's bare output
-* switched within a picosecond and held the loop decks' time steps short.
-Nload VDD s VDD VDD pmos_lvt l=20n nfin=59 delvtrand={sigvt*agauss(0,1,1)}
+* 12 and 82 fins: the steps of the 27-fin dummy gate they replace, within 0.8% at tt, ss and ff,
+* so the coarse step rounds to the same count of fine steps. The dummy's bare output switched
+* within a picosecond and held the loop decks' time steps short.
+Nload_p VDD s VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nload_n VSS s VSS VSS nmos_lvt l=20n nfin=82 delvtrand={sigvt*agauss(0,1,1)}
 Xfast s y VDD VSS dtc_inverter sigvt={sigvt} fins=1
 Cs s VSS {cwire}
 .ends
@@ -280,7 +282,7 @@ Cs s VSS {cwire}
 * 1 fin into a 40-fin varactor: four stages trail the phase detector's early flag by about
 * a fifth, and track its flops over corners
 Xdrive a y VDD VSS dtc_inverter sigvt={sigvt} fins=1
-* 40 fins: the delay of the 16-fin dummy gate it replaces, within 2 ps at tt, ss and ff
+* 40 fins: four stages give the delay of 16-fin dummy gates within 2 ps at tt, ss and ff
 Nload VDD y VDD VDD pmos_lvt l=20n nfin=40 delvtrand={sigvt*agauss(0,1,1)}
 .ends
 
