@@ -292,9 +292,10 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
      - A low-impedance force path or a count that waits four time constants; the plant forces
        vctrl through the measured source impedance, and bandwidth and phase margin are printed
        for the code the logic's cold start chose.
-     - Yes. A window ladder of a quarter the resistance and 8-fin force switches bring the force
+     - Yes. A window ladder of a quarter the resistance and 8-fin force switches brought the force
        path's slow time constant to 0.52, 0.77 and 0.32 us at tt, ss and ff, and the sequencer
-       waits force_time, 800 cycles, after each force change. The model bench fits the force
+       waited force_time, 800 cycles, after each force change (a follower has since replaced the
+       switches, see U2). The model bench fits the force
        path's resistance from a transient of bias, pump and filter at each corner, its plant
        drives vctrl through it, and rows kf_read (at most 5%, met with 0.09 to 4.27%) and
        force_wait (at least four time constants, 4.13 at ss) judge it in run J, with bandwidth
@@ -335,8 +336,8 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
      - moderate
      - A 120-cycle settling run at tt and ss as a make target.
      - In part. make long-settle runs it at tt and ss (benches/long_settle.py), and the
-       datasheet records its step error over the whole run. CI does not run it, since the
-       two-core CI has no room for its CPU.
+       datasheet records its step error over the whole run, at ss again after U3's fix (commit
+       01ee126). CI does not run it, since the two-core CI has no room for its CPU.
    * - T6
      - A clean clone under taskset -c 0,1 ran 180 minutes and failed, since the loop bench's own
        time-outs stopped its settling runs while up to four ngspice runs shared two cores.
@@ -347,4 +348,73 @@ sources, the noise estimate, the loop bench's figures, the circuits and the logi
        passed in 5349 s, and run H of the same commit on eight cores, both recorded in the README.
        The earlier run F of commit 3007c8b passed in 6302 s, over the 90 minutes. Run K of commit
        df74241, with the fixes of T1 to T3, passed in 6230 s on two cores, within CI's 120
-       minutes but over the 90, and run J of the same commit on eight cores in 2352 s.
+       minutes but over the 90, and run J of the same commit on eight cores in 2352 s. See U1
+       for the two-core runs since.
+
+Review of the repaired calibration
+----------------------------------
+
+The repairs of T1 to T3 and T5 were read again, with the changed circuits, the logic's plant and a
+two-core CI run of commit d24a54d. The four findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered
+   * - U1
+     - On two cores the logic bench waited behind the ff loop bench for a core for all of its 10
+       signoff minutes without running a case, and the run ended SIGNOFF FAIL. Whether a bench
+       starved depended on the order in which the benches met.
+     - serious
+     - Each bench takes its share of the given cores from its start and waits for no core that
+       another bench holds. The README records each CI run with one fixed deck's analysis
+       seconds.
+     - Yes. benches/cores.py gives a bench under signoff one simulation at a time and a bench
+       run by hand every given core, with no pool between benches, held by tests/test_cores.py.
+       .ci/run prints the tt settling run's analysis seconds with its held run, and the README
+       records runs RUN_TWO on two cores and RUN_FULL on eight with it.
+   * - U2
+     - Three force waits of 800 cycles add 9.6 us to every cold start, a channel whose first band
+       fails coverage repeats two waits and both counts, and no cold start of lock_time takes
+       that path.
+     - serious
+     - A follower force path with waits of about 100 cycles, force_wait still met, and a cold
+       start that falls back to its second band in lock_time and in the logic bench.
+     - Yes. cp_follower drives the filter's integrating node through 250 Ohm, with slow time
+       constants of 27.1, 40.5 and 17.2 ns at tt, ss and ff, and force_time is 100 cycles.
+       Rows force_wait and lock_time, whose cold starts include a fallback on a channel midway
+       between 8.0's band and its pair at every corner, are judged in runs RUN_FULL and
+       RUN_TWO. The logic bench runs the fallback at every corner (cases fallback_tt,
+       fallback_ss and fallback_ff).
+   * - U3
+     - The pump offset was measured with fb from a 2-fin driver, 4.4 and 6.0 ps from 20 to 80%
+       at tt and ss, while the loop's fb is the DTC's output, 10.2 and 17.0 ps, and the ss
+       settling run sat 4.9 ps below the model from cycle 35 on.
+     - moderate
+     - Measure the offset with fb through the DTC's output stage and loads, in the loop bench's
+       presets and in the model's plant, and record the 120-cycle ss run after it.
+     - Yes. blocks.dtc_feedback drives fb through the whole DTC at code 16 in both benches. The
+       offset moved from 1.84 to 0.40 ps at tt and from 3.52 to 0.39 ps at ss, and the
+       120-cycle ss run (commit 01ee126) reads 11.16%, its mean difference from cycle 35 on
+       0.00 ps. Row model_agreement takes it in runs RUN_FULL and RUN_TWO. The design notes
+       keep the 3 to 4 ps over cycles 10 to 30 that is not explained.
+   * - U4
+     - The plant gave every band one straight line with the channel's local k_f, so kf_read
+       could not fail, while on transistors the counts read the secant, 20% above the slope at
+       ss on 6.4, and counts of 512 cycles were coarse.
+     - serious
+     - Plant bands that follow the transistor oscillator's curve at the corner, a trim from the
+       slope at the lock point with counts well under 5% an edge, and kf_read judged at the
+       worst window phase.
+     - In part. The plant's bands take a shape fitted to the transistor runs of the cold
+       starts' bands (model/plant.py), the trim reads two counts of 1536 cycles scaled by a
+       design curve's slope over secant, and the model bench reads kf_read at the worst window
+       phase with bandwidth and phase margin at the chosen code. tests/test_trim.py and the
+       logic bench's case secant_tt hold a plant whose secant is 20% above its slope to the
+       slope's code. kf_read stands in signoff/pending with four recorded attempts, best 4.47,
+       4.54 and 6.58% at tt, ss and ff.

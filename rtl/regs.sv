@@ -69,7 +69,7 @@ module regs (
             settle_reversals <= 4'd4;
             block_log2       <= 4'd5;
             settle_time      <= 16'd256;
-            // five of the follower's slow time constants at ss, 80 ns each
+            // about ten of the force path's 40.5 ns slow time constant at ss
             force_time       <= 16'd100;
             // The tuning curve's cubic and quadratic terms against its linear one in tap
             // spacings, -0.040 and -0.012, which keep the worst k_f read over every channel at

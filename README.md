@@ -78,7 +78,7 @@ VCO, reads vctrl and the local k_f from a close pair of oscillator runs 5 mV eit
 operating point, placed again about vctrl until it holds it, measures all eight pump currents
 there and picks the code whose crossover is nearest 1.7 MHz, reads the DTC's fine and coarse
 steps from three static codes and the MMD's clock-to-div delay, takes the pump's static offset
-from two short comparisons, and fits R, C1 and C2 from an AC run of the loop filter for its
+from two short comparisons with fb driven through the whole DTC at code 16 as in the loop, and fits R, C1 and C2 from an AC run of the loop filter for its
 model. It then makes two runs side by side, each of which names the figures it gives.
 
 | Run | What is on transistors | Start | Figures |

@@ -19,7 +19,8 @@ through a delay of 32 codes of about 1 ps, at fb taken through a copy of that de
 current-steering charge pump whose dummy branch is held at vctrl by a unity-gain amplifier and
 whose up sources a replica amplifier matches to the dn sources. The pump's sources run at 240 nm
 in one-fin instances, so that threshold mismatch averages, and it feeds a second-order passive
-filter. The VCO is a
+filter. While the logic forces vctrl, a two-stage follower from the selected ladder tap drives the
+filter's integrating node through 250 Ohm with the pump off, and it draws no current otherwise. The VCO is a
 four-stage pseudo-differential ring with five bits of switched-capacitor bands on all eight ring
 nodes and light current starving from vctrl. A master-slave divide-by-2 gives the four phases,
 each of which drives a three-stage buffer into the PHY's 50 fF. I also clocks the MMD, an
@@ -52,19 +53,22 @@ states below, each guarded by its own time-out, and raises cal_fail with a cause
 expires. Loss of lock (4 misses in 16 cycles) restarts from the band search. The times are those of
 the logic bench's cold starts around the plant at each corner (model). Before each count on a
 forced tap the sequencer waits force_time, since vctrl reaches the tap through the force path, the
-ladder's tap and switch into R and C1, with a slow time constant of 0.52, 0.77 and 0.32 us at tt,
-ss and ff (run J). A calibration that fails takes longer than one that locks: no band is found by
-about 29 us and no acquisition by about 45 us.
+follower and 250 Ohm into C1 and on through R to C2, with a slow time constant of 27.1, 40.5 and
+17.2 ns at tt, ss and ff (model bench's force path deck on commit 110a291, schematic). The k_f
+counts run on the outer taps, so the coverage test's last count leaves the first of them forced. A
+calibration that fails is judged within 12 us when no band reaches the channel and within 55 us
+when neither band acquires.
 
 | Step | What the logic does | Time |
 |---|---|---|
 | bias settle | bias_en high, 125 reference cycles | 0.5 us |
-| band search | vctrl forced to mid-window and left force_time (800 cycles, 3.2 us) to settle on it, then five binary steps of 128-cycle div counts and the other neighbour; a band is kept only if the vctrl that reaches the channel lies in the window | about 7 us |
-| pump trim | force_time on the tap at mid -50 mV, a 512-cycle count, force_time on mid +50 mV and a second count give k_f, and the code follows clamp(round(c0 + log_1.155(k0 / k_f))) | about 10.6 us |
+| band search | vctrl forced to mid-window and left force_time (100 cycles, 0.4 us) to settle, then five binary steps of 128-cycle div counts and the other neighbour | about 4.3 us |
+| coverage | force_time and a 128-cycle count on the low tap, then on the high tap; the band is kept only if the vctrl that reaches the channel lies within half_window of mid, and otherwise the neighbour is tried the same way | about 1.8 us a band |
+| pump trim | a 1536-cycle count on the tap left forced, force_time and a count on the other tap; the secant scaled by the design curve's slope over secant at the lock point gives k_f, and the code follows clamp(round(c0 + log_1.155(k0 / k_f))) | about 12.7 us |
 | acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.6 us |
-| LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim | 5.9 to 11.5 us |
+| LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim; skipped on an integer channel | up to about 12 us |
 | lock detect | 256 consecutive cycles in the window | 1 us |
-| total | from the run bit to lock | 20.8 to 30.7 us against 40 us (run J, model) |
+| total | from the run bit to lock | RUN_TOTAL |
 
 A preset start (control bit 1 with run) skips the bias settle, band search and trim, drives the
 band and pump code from their preset registers, and closes the loop at once with the accumulator
@@ -103,15 +107,21 @@ reference cycles. Write the channel while run is 0.
 | 15 | LMS gear | [3:0] settle reversals, [7:4] block log2 | 4, 5 | reversals at the fine step before settled, 32-cycle blocks |
 | 16 | settle time | [15:0] | 256 | wait after acquisition before LMS |
 | 17 | band preset | [4:0] | 16 | band for a preset start |
-| 18 | force time | [15:0] | 800 | wait after each change of the forced tap, four of the force path's slow time constants at ss |
+| 18 | force time | [15:0] | 100 | wait after each change of the forced tap, about ten of the force path's slow time constants at ss |
+| 19 | shape | [7:0] | 41 | the design tuning curve's cubic term against its linear one, in 1/1024 |
+| 20 | tilt | [7:0] | -12 | the design curve's quadratic term against its linear one, in 1/1024, signed |
 | 24 | status (read) | [3:0] state, [4] lock, [5] cal_fail, [8:6] cause, [9] fine gear, [10] LMS settled | | |
 | 25 | band status (read) | [4:0] band, [10:8] pump code | | |
 | 26 | gain status (read) | [9:0] gain | | passes two flops from the last domain and can be torn while LMS moves it |
 | 27 | coarse status (read) | [5:0] coarse step, [12:8] early trim | | |
-| 28, 29 | k_f counts (read) | [11:0] | | counts over 512 cycles at mid -50 mV and +50 mV |
+| 28, 29 | k_f counts (read) | [11:0] | | div counts over 1536 cycles on the low and high taps |
 
 The pump trim relation's reset values match the pump's design relation
-code = round(3.5 + log_1.155(0.730 / k_f)). The logic reads k_f over taps that are VDD/14 apart
+code = round(3.5 + log_1.155(0.730 / k_f)). The trim takes the slope at the lock point u, in tap
+spacings from mid, as the secant between the two counts times (1 - 3 rho u^2 + 2 tau u) / (1 - rho),
+with rho = shape / 1024 and tau = tilt / 1024. The reset values keep the worst k_f read over every
+channel at tt, ss and ff smallest. Each corner's own curve runs from 42 to 74 in shape and from -9
+to -80 in tilt. The logic reads k_f over taps that are VDD/14 apart
 and takes them as 100 mV, so at 0.665 V it reads k_f 5% low, a third of a trim step, which the
 pump's current, a supply fraction over a resistor, cancels in the loop gain.
 
@@ -124,8 +134,8 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 |---|---|---|
 | bias | en ibp_cp ibn_vco ibn_dtc ibn_smp vmid vlo vhi | constant-gm core; ibp_cp sources vmid / (17.5 kOhm x rscale), 20 uA at tt; vmid = VDD/2, vlo and vhi about VDD/14 either side from a 2.8 kOhm ladder, 0.69 kOhm at each tap |
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
-| cp | up dn icp0 icp1 icp2 ibp vctrl force0 force1 vmid vlo vhi | force 01, 10, 11 tie vctrl to vlo, vmid, vhi through 8-fin switches with the pump off |
-| loop_filter | vctrl | C2 on vctrl, R to the internal node integ, C1 on integ |
+| cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
+| loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
 | vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |

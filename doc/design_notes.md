@@ -62,6 +62,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Forced vctrl lagged its tap.** The sequencer started each k_f count 32 reference cycles after it moved the force, while vctrl follows the tap through the ladder's 2.74 kOhm, the 4-fin force switch and R into C1. A transient of bias, pump and filter with the force stepped from mid to the low tap and then to the high one, fitted by the plant's own equations of a tap behind a resistance (blocks.force_path_waves and fit_force_path), gave 4.83, 6.29 and 3.66 kOhm and a slow time constant of 0.81, 1.22 and 0.50 us at tt, ss and ff, within 0.08 to 0.11 mV rms (bias and pump of commit 1adacd2, schematic). A wait of four of them at ss, 1250 cycles after each force change, put the cold starts at tt on 6.4 and 9.6 at 32.9 and 30.7 us (model plant of the same runs, logic in Icarus). A ladder of a quarter the resistance, 250 uA and 0.13 mW more, gave 0.94 us at ss, with 8-fin force switches 0.77 us and with 16-fin ones 0.69 us, against a floor of R C1, 0.52 us, for any force into vctrl alone. The ladder and 8-fin switches went in, since each further halving of the switch doubles its off leakage onto vctrl. The force path is now 1.74, 2.33 and 1.27 kOhm with 0.52, 0.77 and 0.32 us at tt, ss and ff (commit 41a4e0d, schematic), the sequencer waits force_time, 800 cycles or 4.1 of the ss time constant, after every force change, and the tt cold starts lock in 20.8 to 30.7 us. A switch across R while forced would bring the wait under 2 us and was not built.
 
+**Force waits held a quarter of the lock time.** The three waits of 800 cycles added 9.6 us to every cold start, and a channel whose first band failed the coverage test repeated two of them (design review, review of the repaired calibration, U2). The pump's own amplifier, tried first as a force buffer, could not hold vctrl within 0.2 mV of its tap, since its gain is about 45 and its tails, biased from ibp, follow the trim code. A two-stage follower from the selected tap (cp_follower) now drives the filter and is powered only while forcing. Its first cut drove vctrl directly and slewed on the filter's capacitors, so it now drives the integrating node through 250 Ohm, across which the 0.26 mA of a step from the low tap to the high one passes without slewing. Its output stage went from 38 to 64 fins, which ss needed for that current with the gate no lower than 0.3 V. The force path is now 261.7, 328.8 and 207.3 Ohm with a slow time constant of 27.1, 40.5 and 17.2 ns at tt, ss and ff (39.1 ns at ss and 0 C), fitted within 0.165, 0.276 and 0.125 mV rms, and vctrl settles within 0.12 mV of its tap at the three corners and about 0.3 mV at ss and 0 C (model bench's force path deck on commit 110a291, schematic). force_time is 100 cycles, 14.8, 9.9 and 23.3 of those time constants. Forcing draws 139, 108 and 213 uA. With 10 mV sigma on its devices the follower's offset is about 6.7 mV, the same at every tap, so it moves the coverage window but not the span over which k_f is read.
+
+**Follower's kick at reset.** With the output stage's gate held at VDD while off, the 0.2 ns force pulse of the logic's reset in the loop bench moved the filter by 57 to 110 fC, and the settling run missed model_agreement with 21%. The gate is now held at the high tap while off, within 30 mV of where it works, and the switch's inner side is parked at vmid, so both ends of the open switch sit mid-rail as the old tie switches' did. The pulse now moves the filter by 10 to 37 fC (commit 110a291, schematic). While off, the follower's leakage moves the pump's static offset by at most 0.16 ps at ss and 0.054 ps at ff.
+
+**Follower off without a DC path.** With nothing forced, the first cut left the follower's input floating, and the operating point stopped at ss and 0 C. The mid tap's 1-fin switch is now on whenever nothing is forced, and the hold and park devices give the output stage's nodes a path while off.
+
+**Pump offsets moved by the follower.** The threshold draws follow the netlist's order, so the follower's devices ahead of the pump's sources changed every seeded draw of the pump. The force path now sits after the pump in the netlist, so that later changes to it leave the pump's draws alone.
+
 **Pump operating point at ss and 0 C.** The DC and transient pump decks found no operating point there (NaN, then "timestep too small"). They skip the plain Newton attempt and allow 500 gmin-stepping iterations (noopiter itl1=500).
 
 **Mismatch offset of the first cut.** With 10 mV sigma on every device the first cut's locked static offset was -48 to +58 ps over 8 seeds at each corner (sigma about 33 ps). On the worst seed the pump gave 54 of 56 ps: its four mirror devices sat in weak inversion, about 30% current for 10 mV each, times the 46 ps overlap. Several seeds exceeded the 50 ps in_window flag, so lock detect never asserted on them and the model's cold starts raised cal_fail.
@@ -81,6 +89,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Threshold bench cost.** A 32 ns deck of PFD, drivers and loads at a 1 ps largest step under the start-up file's tolerances took 8 minutes, 21 ms a time point. The bench runs KLU and a 2 ps largest step under ngspice's own tolerances, and bisects every code's threshold in the same deck, ten halvings of a 64 ps bracket after one deck that checks both ends. A 3 ps step read thresholds within 0.13 ps of the 1 ps run at codes 0, 16 and 31 at tt, but see the next entry. The bench still takes about 20 minutes a corner on two processes (tt 21, ss 22, ff 19), so it is not in CI.
 
 **Short step near code 2.** The bench reads the step from code 1 to code 2 as 0.62 ps at tt, 0.83 ps at ss and 0.78 ps at ff, against 0.87 to 1.12 ps elsewhere. A 1 ps step under the start-up file's tolerances on codes 1 to 3 at tt read -13.73, -12.79 and -12.15 ps against the bench's -13.74, -13.13 and -12.16 ps, so the bench's 2 ps step reads a threshold within about 0.35 ps, not the 0.13 ps of the first comparison, and in the finer run the short step, 0.64 ps, lies between codes 2 and 3. Both runs keep every step positive. The fixed copy's delay also moves with the trimmed delay's code, 50.05, 50.18 and 51.34 ps at codes 0, 16 and 31 for a 20 ps lag at tt, since the early and twin flops' pin loads depend on which of their inputs has risen; the bisection measures the threshold with that load in place. The cause of the short step is not found yet.
+
+**Load twin flop in every loop deck.** The twin flop that gives ref_late and fb_late equal loads cost 33 devices at every time point of both loop decks. Two varactor pairs stand in for its pins, 4 and 4 fins for the clock pin and 6 and 6 for the data pin, and hold the early flag's threshold at codes 0, 16 and 31 within 0.3 ps of the twin flop's at tt, ss and ff. The fb copy of the trim delay, held at code 24 by tied bits, is now that code wired, without its bit inverters. The loop decks lose 41 devices, and the pump's static offset in the phase detector's own comparison deck moved by 0.01, 0.14 and 0.01 ps at tt, ss and ff (commit bb22055, schematic).
 
 ## Logic in the loop deck
 
@@ -129,6 +139,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **last led the largest codes' output.** last was taken three inverters after tap 15, so a late code's edge left after it (code 1023 at ff near 914 ps against last at 730 ps) and the early flag settled 84 to 129 ps later still, which let the code register switch the fine loads under a live edge and LMS read the previous flag. last is now the later of tap 15's path and out, through a 1-fin NAND and four 1-fin inverters, each loaded by a 16-fin dummy gate, into the 4-fin driver. With 12-fin dummies out to last was 117.8 ps against fb to early of 100.6 ps at tt, and the ff margin was estimated near 11 ps, so the dummies went to 16 fins: the margin of last over the output plus fb to early at codes 0 and 1023 is then 45.0, 61.0 and 35.7 ps at tt, ss and ff and 53.7, 73.0 and 42.1 ps with doubled wire loads (dtc bench on commit 7af02fc, schematic). At ss with doubled wire loads the code-1023 deck first gave no last edge, since last came about 2.0 ns after the input, after the bench's 1.8 ns input pulse had fallen and the reset line had dropped l0. The decks that measure last hold the input high 2.6 ns.
 
 **div's high time against last at code 1023.** Taken at code 1023 and div's four-clock high time at 2.4 GHz (1674 ps), the margin was -171 ps at ss and -330 ps with doubled wire loads. Neither is a state of the loop. The logic sends at most 1.25 I periods over code 0, and div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10, so the shortest high time of the frequency plan is modulus 7 at (8 + 1/64) x 250 MHz, about 2.0 ns, where the largest code sent leaves before tap 15's path. The row takes that case, 640 ps at ss (commit aa23e25, schematic).
+
+**Dummy gates held the loop decks' steps short.** The coarse chain's stages and last's four stages were loaded by dummy inverter gates, whose bare outputs switched within about a picosecond and held the loop decks' time steps short while the chain ran. Each chain stage's load is now a varactor pair of 12 pmos and 82 nmos fins, which gives the coarse step of the 27-fin dummy within 0.8% at tt, ss and ff, so the coarse step rounds to the same count of fine steps (32.15, 25.00 and 42.68), and each of last's stages a 40-fin pmos varactor, within 2 ps of four 16-fin dummies. The last margin at codes 0 and 1023 is 43.1, 60.8 and 35.0 ps at tt, ss and ff against 45.0, 61.0 and 35.7 ps with the dummies (dtc bench on commit 5231f1a, schematic).
 
 ## Loop deck
 
@@ -202,6 +214,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **CI's CPU after the force waits and the DTC's last.** Run J (commit df74241, eight cores, while two 120-cycle settling runs held two of the cores) took 191.3 core-minutes against run H's 169.4. The dtc bench grew from about 1 to 2 to 3 CPU-minutes a corner with its last decks, the fb-to-early deck (about 18 s each) and the MMD's high time, the logic bench from 1.8 to 2.4 minutes with the force waits in every case, and the model bench by about half a minute a corner. The loop bench's settling and locked runs took 8584 s of analysis against 7999 s in run G, 355 s of it in the ff settling run. Run alone on one otherwise idle core, that run with its held run took 1712 s against run G's 1317 s, so the growth is the deck's own and not the shared cores. The same run with the bias and pump of commit 1adacd2 (the old ladder and force switches) took 1695 s, so the force path's change costs it almost nothing and the DTC's new last stages hold the 30%, which a cheaper last path would win back.
 
+**A bench starved of cores on two cores.** A clean clone of commit d24a54d under `taskset -c 0,1` ended SIGNOFF FAIL after 2583 s (design review, review of the repaired calibration, U1). The pool of lock files let a bench hold every core of the process: the ss loop bench's settling and locked runs held both cores while the ff loop bench waited in its presets, and the logic bench, started as the ss bench ended, waited behind the ff bench for all of its 10 signoff minutes without running a case. Whether a bench starved depended on the order in which the benches met. Each bench now takes its own share of the given cores from its start and waits only for its own runs (benches/cores.py): under signoff, which runs as many benches as the larger of two and the core count, a bench runs one simulation at a time, and by hand it has every given core. The pool is gone.
+
+**Pump offset read from a fast feedback edge.** The loop bench and the model took the pump's static offset with fb from a 2-fin driver, 4.4 ps from 20 to 80% at tt and 6.0 ps at ss, while in the loop fb is the DTC's output, 10.2 and 17.0 ps (design review, review of the repaired calibration, U3). The offset deck now takes fb through the whole DTC at code 16, driven and loaded as in the loop (blocks.dtc_feedback), in the loop bench's presets and in the model bench's seeded offsets, and the offset moved from 1.84 to 0.40 ps at tt and from 3.52 to 0.39 ps at ss. The settling run's step error against the model then read 1.78% at tt and 11.16% at ss against run J's 3.76 and 12.70 (loop bench on commit 01ee126, schematic). The deck costs 37.8 s at tt against 15 s, and the early_trim bench and the noise model's reset overlap still drive fb from the fast driver.
+
+**Undershoot at ss after the offset.** Over 120 cycles at ss (make long-settle on commit 01ee126, schematic) the step error is 11.16%, the transistors undershoot to -11.84 ps at cycle 78 against the model's -9.21 ps at cycle 83, and from cycle 35 on the transistors sit 0.00 ps from the model on average, where run J's circuits sat 4.9 ps below. The run took 2961.7 s of analysis. Most of what remains comes from the DTC's residue before LMS has learned the coarse step: the preset gain of 133 and coarse step of 25 leave the codes up to 4.63 ps off, and the event model with those delays reads 5.98%. A further 3 to 4 ps below the model over cycles 10 to 30 is not explained. There the pump's gain in the loop reads 14.1 to 14.6 uA against 13.85 uA at DC, and the reference reaches the phase detector with a slower edge in the loop (5.16 against 7.15 ps), which the offset deck does not include.
+
+**Loop decks ran past the edges they compare.** The held runs stopped at fixed times after the feedback edge they give, the settling run ran to a fixed stop past its fiftieth reference edge and the locked run past its last. Each held run now ends at the rise of that feedback edge, the settling run half a nanosecond past the fiftieth reference edge and the locked run 0.2 ns past its last, since no later edge is compared. Every loop run lists ngspice's counts, and the bench prints the settling and locked runs' time points and Newton iterations.
+
 ## Logic
 
 **Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
@@ -223,6 +243,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Acquisition judged by frequency only.** With a dead pump on a channel near a band centre, the div count passed and the failure showed as no lock, so the no-acquisition case took a channel midway between two bands. Once the plant drove vctrl through the force path, the midway channel acquired on its second band, since vctrl, left near the high tap by the last count, sat 15 mV from the channel there. The case now takes the centre of band 3 at ss, 47.5 mV from the high tap and 60 mV on either neighbour, and raises cause 2 at 44.9 us.
 
 **Calibration verdicts later.** The force waits move the no-band verdict to about 29 us and the no-acquisition verdict to about 45 us, past the 40 us lock limit, which bounds a cold start that locks. The logic bench's limits for them are 30 and 50 us.
+
+**Calibration verdicts with the follower.** With waits of 100 cycles the no-band verdict comes within 12 us, and the no-acquisition verdict, which now follows two k_f counts of 1536 cycles on each band, within 55 us. The logic bench's limits for them are 12 and 55 us.
 
 **Coarse step walked off in a preset start.** In the first fine-gear preset start the coarse step learned while the loop was still acquiring and went from 33 to 36 against the DTC's 32.8. It now learns only after two gain reversals.
 
@@ -285,3 +307,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Ring flicker summed in amplitude.** The ring's flicker term was the node's whole flicker under one sensitivity, nodes x mean(h sqrt(K))^2, so the pull-down lobe of h cancelled the pull-up lobe although their devices' noise is independent. The ring noise deck now reads each device on p1 at every held phase (.noise with per-device output) and adds mean(h sqrt(K_d))^2 over the devices. At tt ring flicker went from 2.6e-14 to 1.16e-13, the 1/f^3 corner from 184 to 482 kHz and VCO jitter from 0.650 to 0.711 ps, and at ss from 0.905 to 0.959 ps (noise bench on commit 4574b03 with run G's loop, model). The stage pull-down gives 9.4e-14 of the 1.16e-13 at tt. Split in two groups instead of by device the term is 9.9e-14, since the stage and latch pull-ups act at different phases.
 
 **Pump flicker weighted by the duty.** A slow current noise leaves share x itself as charge each cycle, so its weight is share squared, 1.3e-4 at tt, where the duty itself had been used. The off state takes (1 - share)^2. Pump jitter moved from 0.221 to 0.219 ps at tt.
+
+## Calibration
+
+**Plant bands were straight lines.** The logic's plant gave every band one straight tuning line with the channel's local k_f, so the logic's counts read that k_f by construction, while on transistors they read the secant between the taps, up to 20% above the slope at the lock point (design review, review of the repaired calibration, U4). The plant's bands now follow the transistor oscillator's curve at the corner: one shape, a polynomial in vctrl fitted to runs of the bands the cold starts use, scaled to each band's own runs (model/plant.py, TuningCurve). Fitting each band on its own with a sixth-degree polynomial wiggled between the runs and put local slopes off by more than the trim's step, so every band takes the pooled shape. The path through the force and the filter is integrated exactly in the plant, and model/trim.py holds the logic's trim arithmetic for the model bench.
+
+**A parabola read the secant.** Every band's curve is S-shaped, with its inflection near mid-window, and k_f falls by about 2.5 times toward the window's ends. A parabola through counts at the low, mid and high taps, evaluated at the lock point, has near mid the same slope as the secant, since the cubic term that bends the curve cancels between the outer taps, so the first attempt read 7.7, 29.5 and 10.0% at tt, ss and ff (counts of 1024 cycles, worst window phase, model).
+
+**No channel fell back to its second band.** lock_time's cold starts all passed the coverage test on their first band, and none of the channels of the frequency plan fails it at every corner. The fallback cold start is built on a channel midway between 8.0's band and its neighbour (8.071, 7.929 and 8.042 at tt, ss and ff) by writing half_window to 0 mV, so that the first band fails the coverage test, and back to 130 mV when the sequencer turns to its second band.
+
+**k_f read against the slope at the lock point.** kf_read stands in the pending list. Four attempts were made, each on every corner with the logic in Icarus around the model's plant and k_f read at the worst window phase against the slope at the lock point (model).
+
+| Attempt | Read | tt | ss | ff |
+|---|---|---|---|---|
+| run J's secant | two counts of 512 cycles at the outer taps | 16.0% | 15.0% | 12.5% |
+| 1 | slope at the lock point of a parabola through counts of 1024 cycles at the low, mid and high taps | 7.7% | 29.5% | 10.0% |
+| 2 | slope of a cubic through the same three counts, its cubic term set by a shape register (commit 14f5970) | 6.54% | 10.47% | 7.95% |
+| 3 | the same cubic through counts of 2048 cycles | 3.1% | 6.2% | 4.6% |
+| 4 | two counts of 1536 cycles at the outer taps, the secant scaled by a design curve's slope over secant at the lock point (commit 1ea5b6b) | 4.47% | 4.54% | 6.58% |
+
+The third attempt's counts took a cold start to about 49 us against the 40 us of lock_time. The fourth scales the secant by (1 - 3 rho u^2 + 2 tau u) / (1 - rho), with u the lock point in tap spacings from mid, rho the design curve's cubic term and tau its quadratic term against its linear one, from the shape register (41, rho 0.040) and the tilt register (-12, tau -0.012). A mid count would weigh each count by 8|u| and adds more error than it removes. The corners' own curves run from 42 to 74 in shape and -9 to -80 in tilt, and their quadratic term from -0.025 (ss) to -0.108 (ff) of the linear one, so no one design curve holds 5% at ff. Over every channel of the plan the fourth attempt reads 5.85, 8.20 and 8.21% at its worst. A rational form of the curve was not built.
