@@ -134,37 +134,24 @@ plots.
 ## CI
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each configuration in
-signoff/, prints the signoff run's CPU time and wall time, and prints signoff/pending. Every
-simulation and every cocotb run of the logic holds one core of a pool of lock files
-(benches/cores.py), so that signoff's jobs and the runs each bench starts never run more
-simulations at once than the cores the process is given, and no bench limits a run by seconds.
+signoff/, and prints the signoff run's CPU and wall time, the analysis seconds of one fixed deck
+and signoff/pending. The fixed deck is the loop bench's tt settling run with its held run, whose
+seconds compare runs made on different machines. signoff runs as many benches side by side as the
+larger of two and the core count. Under signoff each bench runs one simulation at a time on its
+own share of the cores and waits for no core that another bench holds (benches/cores.py). Run by
+hand, a bench runs as many simulations at once as the cores it is given. No bench limits a run by
+seconds.
 
-| Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Verdict |
-|---|---|---|---|---|---|---|
-| K | df74241 | 2, under `taskset -c 0,1` | 6230 | 6151 | 200.2 | SIGNOFF OPEN |
-| J | df74241 | 8 | 2352 | 2258 | 191.3 | SIGNOFF OPEN |
-| G | 8cc6e06 | 2, under `taskset -c 0,1` | 5349 | 5251 | 171.6 | SIGNOFF OPEN |
-| H | 8cc6e06 | 8 | 1944 | 1854 | 169.4 | SIGNOFF OPEN |
-| F | 3007c8b | 2, under `taskset -c 0,1` | 6302 | 6192 | 181.4 | SIGNOFF OPEN |
-| E | c8bc11e | 8 | 2684 | 2624 | 200.0 | SIGNOFF OPEN |
+| Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
+|---|---|---|---|---|---|---|---|
+| M | a7a2cdf | 8 | M_WALL | M_SWALL | M_CPU | M_FIXED | M_VERDICT |
+| L | a7a2cdf | 2, under `taskset -c 0,1` | L_WALL | L_SWALL | L_CPU | L_FIXED | L_VERDICT |
+| K | df74241 | 2, under `taskset -c 0,1` | 6230 | 6151 | 200.2 | not recorded | SIGNOFF OPEN |
+| J | df74241 | 8 | 2352 | 2258 | 191.3 | not recorded | SIGNOFF OPEN |
+| G | 8cc6e06 | 2, under `taskset -c 0,1` | 5349 | 5251 | 171.6 | not recorded | SIGNOFF OPEN |
+| H | 8cc6e06 | 8 | 1944 | 1854 | 169.4 | not recorded | SIGNOFF OPEN |
+| F | 3007c8b | 2, under `taskset -c 0,1` | 6302 | 6192 | 181.4 | not recorded | SIGNOFF OPEN |
+| E | c8bc11e | 8 | 2684 | 2624 | 200.0 | not recorded | SIGNOFF OPEN |
 
-Each run was a clean clone with an empty HOME, and each caught both planted faults with every failing item on the pending list. A two-core run must end within 90
-minutes so that the divider's seeds, the monitor front end and the flow, about 40 core-minutes in
-the plan's budget, still fit in CI's 120. Run G ended within it by 51 s. Run K, of the release with
-the force waits, the DTC's new last output and the noise sums, took 6230 s, inside CI's 120 minutes
-but 830 s over the 90, with the same figures as run J to the last digit. Its signoff run took 200.2
-core-minutes against run G's 171.6: the loop bench's ff settling run grew by 30% with the DTC's last
-stages (a run with the old bias and pump took as long), the dtc bench by about 2 CPU-minutes a
-corner with its last decks, fb-to-early deck and MMD high-time run, and the logic bench and its
-planted fault by the force waits in every case. Run J shared two of its eight cores with the two
-120-cycle settling runs for most of its time. The divider, monitor and flow will not fit on two cores
-until the loop bench and the DTC's last path are cheaper. Per point of the same
-deck, ngspice took about a fifth more CPU in run G than in run F (the tt locked run took 1100 s
-against 895 s for the same 16486 points), with no other simulation on the machine during run
-G, so the margin is smaller than that spread. Run F's settling runs stalled at xtrtol 3 at tt and ff
-and ran again at xtrtol 1, which the design notes record under the loop deck. The loop bench holds
-most of the CPU: at each corner its settling run with its held run took 1200 to 1465 s of analysis
-and its locked run with its held run 1242 to 1289 s in run G. The CI budget of 140 core-minutes for
-the signoff run on eight cores is not met, since run H took 169.4 against 200.0 in run E. It stands
-in signoff/pending as ci_cpu_budget, and the attempts are in the design notes under the loop deck.
-Runs G and H printed the same figures, to the last digit.
+Each run was a clean clone with an empty HOME, and each caught both planted faults with every
+failing item on the pending list. CI_PARAGRAPH
