@@ -374,10 +374,11 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Each bench takes its share of the given cores from its start and waits for no core that
        another bench holds. The README records each CI run with one fixed deck's analysis
        seconds.
-     - Yes. benches/cores.py gives a bench under signoff one simulation at a time and a bench
+     - In part. benches/cores.py gives a bench under signoff one simulation at a time and a bench
        run by hand every given core, with no pool between benches, held by tests/test_cores.py.
        .ci/run prints the tt settling run's analysis seconds with its held run, and the README
-       records runs RUN_TWO on two cores and RUN_FULL on eight with it.
+       records runs L and N on two cores and run M on eight with it. No bench of runs L and N waited
+       for another's core, but neither ended within the 90 minutes (README, CI).
    * - U2
      - Three force waits of 800 cycles add 9.6 us to every cold start, a channel whose first band
        fails coverage repeats two waits and both counts, and no cold start of lock_time takes
@@ -388,8 +389,7 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Yes. cp_follower drives the filter's integrating node through 250 Ohm, with slow time
        constants of 27.1, 40.5 and 17.2 ns at tt, ss and ff, and force_time is 100 cycles.
        Rows force_wait and lock_time, whose cold starts include a fallback on a channel midway
-       between 8.0's band and its pair at every corner, are judged in runs RUN_FULL and
-       RUN_TWO. The logic bench runs the fallback at every corner (cases fallback_tt,
+       between 8.0's band and its pair at every corner, are judged in run M. The logic bench runs the fallback at every corner (cases fallback_tt,
        fallback_ss and fallback_ff).
    * - U3
      - The pump offset was measured with fb from a 2-fin driver, 4.4 and 6.0 ps from 20 to 80%
@@ -401,7 +401,7 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Yes. blocks.dtc_feedback drives fb through the whole DTC at code 16 in both benches. The
        offset moved from 1.84 to 0.40 ps at tt and from 3.52 to 0.39 ps at ss, and the
        120-cycle ss run (commit 01ee126) reads 11.16%, its mean difference from cycle 35 on
-       0.00 ps. Row model_agreement takes it in runs RUN_FULL and RUN_TWO. The design notes
+       0.00 ps. Row model_agreement takes it in run M. The design notes
        keep the 3 to 4 ps over cycles 10 to 30 that is not explained.
    * - U4
      - The plant gave every band one straight line with the channel's local k_f, so kf_read

@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Short step near code 2.** The bench reads the step from code 1 to code 2 as 0.62 ps at tt, 0.83 ps at ss and 0.78 ps at ff, against 0.87 to 1.12 ps elsewhere. A 1 ps step under the start-up file's tolerances on codes 1 to 3 at tt read -13.73, -12.79 and -12.15 ps against the bench's -13.74, -13.13 and -12.16 ps, so the bench's 2 ps step reads a threshold within about 0.35 ps, not the 0.13 ps of the first comparison, and in the finer run the short step, 0.64 ps, lies between codes 2 and 3. Both runs keep every step positive. The fixed copy's delay also moves with the trimmed delay's code, 50.05, 50.18 and 51.34 ps at codes 0, 16 and 31 for a 20 ps lag at tt, since the early and twin flops' pin loads depend on which of their inputs has risen; the bisection measures the threshold with that load in place. The cause of the short step is not found yet.
 
-**Load twin flop in every loop deck.** The twin flop that gives ref_late and fb_late equal loads cost 33 devices at every time point of both loop decks. Two varactor pairs stand in for its pins, 4 and 4 fins for the clock pin and 6 and 6 for the data pin, and hold the early flag's threshold at codes 0, 16 and 31 within 0.3 ps of the twin flop's at tt, ss and ff. The fb copy of the trim delay, held at code 24 by tied bits, is now that code wired, without its bit inverters. The loop decks lose 41 devices, and the pump's static offset in the phase detector's own comparison deck moved by 0.01, 0.14 and 0.01 ps at tt, ss and ff (commit bb22055, schematic).
+**Load twin flop in every loop deck.** The twin flop that gives ref_late and fb_late equal loads costs 33 devices at every time point of both loop decks. Two varactor pairs in place of its pins, 4 and 4 fins for the clock pin and 6 and 6 for the data pin, held the early flag's threshold at codes 0, 16 and 31 within 0.3 ps of the twin flop's at tt, ss and ff, and took 41 devices out of every loop deck with the fb copy of the trim delay wired at code 24 (commit bb22055, schematic). They were taken out with the DTC's tied varactors (see the DTC's notes), since their channels are tied the same way.
 
 ## Logic in the loop deck
 
@@ -140,7 +140,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **div's high time against last at code 1023.** Taken at code 1023 and div's four-clock high time at 2.4 GHz (1674 ps), the margin was -171 ps at ss and -330 ps with doubled wire loads. Neither is a state of the loop. The logic sends at most 1.25 I periods over code 0, and div is high four clocks at moduli 6 and 7, six at 8 and 9 and eight at 10, so the shortest high time of the frequency plan is modulus 7 at (8 + 1/64) x 250 MHz, about 2.0 ns, where the largest code sent leaves before tap 15's path. The row takes that case, 640 ps at ss (commit aa23e25, schematic).
 
-**Dummy gates held the loop decks' steps short.** The coarse chain's stages and last's four stages were loaded by dummy inverter gates, whose bare outputs switched within about a picosecond and held the loop decks' time steps short while the chain ran. Each chain stage's load is now a varactor pair of 12 pmos and 82 nmos fins, which gives the coarse step of the 27-fin dummy within 0.8% at tt, ss and ff, so the coarse step rounds to the same count of fine steps (32.15, 25.00 and 42.68), and each of last's stages a 40-fin pmos varactor, within 2 ps of four 16-fin dummies. The last margin at codes 0 and 1023 is 43.1, 60.8 and 35.0 ps at tt, ss and ff against 45.0, 61.0 and 35.7 ps with the dummies (dtc bench on commit 5231f1a, schematic).
+**Tied varactors in place of dummy gates.** The dummy gates that load the coarse chain's stages and last's stages switch their bare outputs within about a picosecond, which holds the loop decks' time steps short while the chain runs. A varactor pair of 12 pmos and 82 nmos fins with its channels tied to the rails gave the 27-fin dummy's coarse step within 0.8% at tt, ss and ff, and a 40-fin pmos varactor in each of last's stages the delay of four 16-fin dummies within 2 ps, with the last margins at 42.9, 60.6 and 34.2 ps at tt, ss and ff. With these and the phase detector's twin flop as varactors (see the phase detector's notes), the tt settling run took 30428 time points and 1027 s of analysis with its held run on one otherwise idle core (commit a7a2cdf, schematic), against 32512 points and about 1200 s on commit d24a54d, and in run L the ss settling run read step_error_pct 4.16, since the coarse step at ss came to 25.00 fine steps, where the preset's 25 leaves almost no residue. In the same run the model bench stopped at tt in the DTC's noise deck, which holds the DTC's nets at each edge's crossing and finds an operating point there. ngspice reported the thermal node of each varactor in last's stages as singular, each operating point went into gmin stepping, and one failed on the reset line with t0 held at mid-rail ("timestep too small" on xdtc.reset). A copy of the deck run again got past that edge and failed on a later one. A 1 Tohm shunt on every node did not reach the thermal nodes. The dummy gates and the twin flop are back (commit 801842f). A load that keeps the varactor's step but carries some channel current, or a noise deck that starts each operating point from the transient's node voltages, was not tried.
 
 ## Loop deck
 
@@ -216,9 +216,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **A bench starved of cores on two cores.** A clean clone of commit d24a54d under `taskset -c 0,1` ended SIGNOFF FAIL after 2583 s (design review, review of the repaired calibration, U1). The pool of lock files let a bench hold every core of the process: the ss loop bench's settling and locked runs held both cores while the ff loop bench waited in its presets, and the logic bench, started as the ss bench ended, waited behind the ff bench for all of its 10 signoff minutes without running a case. Whether a bench starved depended on the order in which the benches met. Each bench now takes its own share of the given cores from its start and waits only for its own runs (benches/cores.py): under signoff, which runs as many benches as the larger of two and the core count, a bench runs one simulation at a time, and by hand it has every given core. The pool is gone.
 
+**Two-core run still over 90 minutes.** With each bench on its own core, run L (commit a7a2cdf, `taskset -c 0,1`) took 6646 s. signoff ran the three loop benches in row order, tt and ss side by side from about 15 minutes in, and ff when tt ended. Each took 41 to 43 minutes, since two simulations side by side took 17 to 25% longer each than one alone, and the ff bench ran alone for its last 31 minutes while the other core stood idle, with the planted faults after it. Each bench's share is fixed at its start, so the idle core could not take the ff bench's locked run. The loop bench's settling and locked runs hold about 117 of the 182 core-minutes.
+
 **Pump offset read from a fast feedback edge.** The loop bench and the model took the pump's static offset with fb from a 2-fin driver, 4.4 ps from 20 to 80% at tt and 6.0 ps at ss, while in the loop fb is the DTC's output, 10.2 and 17.0 ps (design review, review of the repaired calibration, U3). The offset deck now takes fb through the whole DTC at code 16, driven and loaded as in the loop (blocks.dtc_feedback), in the loop bench's presets and in the model bench's seeded offsets, and the offset moved from 1.84 to 0.40 ps at tt and from 3.52 to 0.39 ps at ss. The settling run's step error against the model then read 1.78% at tt and 11.16% at ss against run J's 3.76 and 12.70 (loop bench on commit 01ee126, schematic). The deck costs 37.8 s at tt against 15 s, and the early_trim bench and the noise model's reset overlap still drive fb from the fast driver.
 
-**Undershoot at ss after the offset.** Over 120 cycles at ss (make long-settle on commit 01ee126, schematic) the step error is 11.16%, the transistors undershoot to -11.84 ps at cycle 78 against the model's -9.21 ps at cycle 83, and from cycle 35 on the transistors sit 0.00 ps from the model on average, where run J's circuits sat 4.9 ps below. The run took 2961.7 s of analysis. Most of what remains comes from the DTC's residue before LMS has learned the coarse step: the preset gain of 133 and coarse step of 25 leave the codes up to 4.63 ps off, and the event model with those delays reads 5.98%. A further 3 to 4 ps below the model over cycles 10 to 30 is not explained. There the pump's gain in the loop reads 14.1 to 14.6 uA against 13.85 uA at DC, and the reference reaches the phase detector with a slower edge in the loop (5.16 against 7.15 ps), which the offset deck does not include.
+**Undershoot at ss after the offset.** Over 120 cycles at ss (make long-settle on commit 01ee126, schematic) the step error is 11.16%, the transistors undershoot to -11.84 ps at cycle 78 against the model's -9.21 ps at cycle 83, and from cycle 35 on the transistors sit 0.00 ps from the model on average, where run J's circuits sat 4.9 ps below. The run took 2961.7 s of analysis. Most of what remains comes from the DTC's residue before LMS has learned the coarse step: the preset gain of 133 and coarse step of 25 leave the codes up to 4.63 ps off, and the event model with those delays reads 5.98%. A further 3 to 4 ps below the model over cycles 10 to 30 is not explained. There the pump's gain in the loop reads 14.1 to 14.6 uA against 13.85 uA at DC, and the reference reaches the phase detector with a slower edge in the loop (5.16 against 7.15 ps), which the offset deck does not include. In run M (commit 801842f, with the follower force path) the ss settling run read 6.68%, following the model within the DTC residue's five-cycle pattern from the first cycle, largest difference -4.68 ps at cycle 3, and the 3 to 4 ps over cycles 10 to 30 did not appear. The follower force path and the settling run's new end came in between and were not run apart.
 
 **Loop decks ran past the edges they compare.** The held runs stopped at fixed times after the feedback edge they give, the settling run ran to a fixed stop past its fiftieth reference edge and the locked run past its last. Each held run now ends at the rise of that feedback edge, the settling run half a nanosecond past the fiftieth reference edge and the locked run 0.2 ns past its last, since no later edge is compared. Every loop run lists ngspice's counts, and the bench prints the settling and locked runs' time points and Newton iterations.
 
