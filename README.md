@@ -144,7 +144,7 @@ seconds.
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
 |---|---|---|---|---|---|---|---|
-| N | 801842f | 2, under `taskset -c 0,1` | N_WALL | N_SWALL | N_CPU | N_FIXED | N_VERDICT |
+| N | 801842f | 2, under `taskset -c 0,1` | 7219 | 7099 | 196.1 | 1534.3 | SIGNOFF OPEN |
 | M | 801842f | 8 | 4035 | 3957 | 212.6 | 1551.7 | SIGNOFF OPEN |
 | L | a7a2cdf | 2, under `taskset -c 0,1` | 6646 | 6561 | 181.8 | 1204.2 | SIGNOFF FAIL |
 | K | df74241 | 2, under `taskset -c 0,1` | 6230 | 6151 | 200.2 | not recorded | SIGNOFF OPEN |
@@ -163,19 +163,20 @@ Run L was made on commit a7a2cdf, whose DTC and phase detector carried tied vara
 their dummy gates and twin flop. Every loop, DTC, oscillator and logic row was met at every
 corner, but the model bench stopped at tt in its DTC noise deck, so its rows had no value there
 and the planted C2 fault could catch nothing, and the run ended SIGNOFF FAIL. The planted LMS
-fault was caught. The varactors were taken out (commit
-801842f, design notes under the DTC), and commit 801842f has had no two-core run. Run L took
-6646 s, 1246 s over the 90 minutes. Its signoff run spent 181.8 core-minutes in 6561 s, against
-the 218.7 that two cores give in that time. The three loop benches took 41 to 43 minutes each, the
-ff loop bench ran alone for its last 31 minutes while the other core stood idle, and the planted
-faults ran after it, for 570 s. Two simulations side by side on this machine each took 17 to 25% longer than alone (the tt
-settling run with its held run 1204.2 s against 1026.7 s, the locked run with its held run 1193.5
-s against 956.5 s). The loop bench holds most of the CPU, and the two-core run will not fall under
-the 90 minutes until a loop bench costs about a quarter less.
+fault was caught. The varactors were taken out in commit 801842f (design notes under the DTC).
+Run L took 6646 s, 1246 s over the 90 minutes. Its signoff run spent 181.8 core-minutes in 6561
+s, against the 218.7 that two cores give in that time. The three loop benches took 41 to 43
+minutes each, the ff loop bench ran alone for its last 31 minutes while the other core stood
+idle, and the planted faults ran after it, for 570 s. Two simulations side by side on this
+machine each took 17 to 25% longer than alone (the tt settling run with its held run 1204.2 s
+against 1026.7 s on the same commit, the locked run with its held run 1193.5 s against 956.5 s).
 
 Run M, on commit 801842f with eight cores, passed in 4035 s with every failing item on the
-pending list and both planted faults caught. Run N ran beside it on cores 0 and 1 for all of run
-M's time, so ten simulations shared the eight cores, and run M's signoff CPU, 212.6 core-minutes,
-and its fixed deck, 1551.7 s against 1204.2 s in run L and 1026.7 s alone on one core, carry that
-contention. The CI budget of 140 core-minutes for the signoff run on eight cores is not met and
-stands in signoff/pending as ci_cpu_budget. N_PARAGRAPH
+pending list and both planted faults caught. Run N, the two-core run of the same commit, ran
+beside it on cores 0 and 1 for all of run M's time, so ten simulations shared the eight cores.
+Run M's signoff CPU, 212.6 core-minutes, and its fixed deck, 1551.7 s against about 1200 s for the
+same deck alone on one core (commit d24a54d), carry that contention, as do the first 66 minutes of
+run N. Run N ended SIGNOFF OPEN in 7219 s, 1819 s over the 90 minutes, with both planted faults caught and every failing item on the pending list; its signoff run spent 196.1 core-minutes in 7099 s. The CI budget of 140 core-minutes for the signoff run on eight cores is not met
+and stands in signoff/pending as ci_cpu_budget, and the two-core time as ci_two_core_time. The
+loop bench holds about two thirds of the CPU, and a two-core run will not end within 90 minutes
+until it costs about a quarter less.
