@@ -389,8 +389,8 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Yes. cp_follower drives the filter's integrating node through 250 Ohm, with slow time
        constants of 27.1, 40.5 and 17.2 ns at tt, ss and ff, and force_time is 100 cycles.
        Rows force_wait and lock_time, whose cold starts include a fallback on a channel midway
-       between 8.0's band and its pair at every corner, are judged in run M. The logic bench runs the fallback at every corner (cases fallback_tt,
-       fallback_ss and fallback_ff).
+       between 8.0's band and its pair at every corner, are judged in run M. The logic bench
+       runs the fallback at every corner (cases fallback_tt, fallback_ss and fallback_ff).
    * - U3
      - The pump offset was measured with fb from a 2-fin driver, 4.4 and 6.0 ps from 20 to 80%
        at tt and ss, while the loop's fb is the DTC's output, 10.2 and 17.0 ps, and the ss
@@ -401,8 +401,9 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Yes. blocks.dtc_feedback drives fb through the whole DTC at code 16 in both benches. The
        offset moved from 1.84 to 0.40 ps at tt and from 3.52 to 0.39 ps at ss, and the
        120-cycle ss run (commit 01ee126) reads 11.16%, its mean difference from cycle 35 on
-       0.00 ps. Row model_agreement takes it in run M. The design notes
-       keep the 3 to 4 ps over cycles 10 to 30 that is not explained.
+       0.00 ps. Row model_agreement takes it in run M, 6.68% at ss, where the 3 to 4 ps below
+       the model over cycles 10 to 30 of commit 01ee126 did not appear; which change removed it
+       was not run apart (design notes, loop deck).
    * - U4
      - The plant gave every band one straight line with the channel's local k_f, so kf_read
        could not fail, while on transistors the counts read the secant, 20% above the slope at
