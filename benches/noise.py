@@ -127,6 +127,24 @@ def channel_devices(netlist, name, net, path=""):
     return found
 
 
+def subckt_nets(netlist, name, path=""):
+    """ngspice names of the nets inside subcircuit name and through its instances, leaving out
+    its ports. path is the instance path of name in the deck."""
+    lines = subckt_text(netlist, name)
+    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
+    found = set()
+    for line in lines[1:-1]:
+        words = [w for w in line.split() if "=" not in w]
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].upper()
+        nets = {"N": words[1:5], "X": words[1:-1]}.get(kind, words[1:3])
+        found |= {f"{path}{net}".lower() for net in nets if net.lower() not in ports}
+        if kind == "X":
+            found |= subckt_nets(netlist, words[-1], f"{path}{words[0]}.".lower())
+    return found
+
+
 def band_lines(band):
     if not 0 <= band < 2**BAND_BITS:
         raise ValueError(f"band {band} outside 0 to {2**BAND_BITS - 1}")
@@ -758,6 +776,13 @@ def dtc_names(net):
     return "in" if net == "in" else "out" if net == "out" else f"dtc_{net}"
 
 
+def dtc_nodes(netlist):
+    """Every net of the DTC as the noise decks name it, its own nets and ports but the rails
+    and code inputs."""
+    ports = ["in", "out", "last"] + [dtc_names(n) for n in DTC_NETS + DTC_STAGES]
+    return sorted(set(ports) | subckt_nets(dtc_probe(netlist) + netlist, "dtc_probe", "xdtc."))
+
+
 def dtc_transient_deck(corner):
     """The DTC at its slowest code as its own bench drives and loads it, one rising edge."""
     state = blocks.dtc_rest_state(DTC_CODE, corner.vdd)
@@ -772,7 +797,7 @@ def dtc_transient_deck(corner):
         else:
             renamed[node] = value
     renamed.update({"in": 0.0, "div": corner.vdd, "out": 0.0, "last": 0.0})
-    saved = " ".join(f"v({dtc_names(n)})" for n in ["in"] + DTC_PATH)
+    saved = " ".join(f"v({n})" for n in dtc_nodes(corner.netlist.read_text()))
     lines = [
         dtc_probe(corner.netlist.read_text()),
         "Vdd VDD 0 {vdd}",
@@ -802,24 +827,28 @@ def dtc_transient_deck(corner):
     return "\n".join(lines)
 
 
-def dtc_noise_deck(corner, rows, waves, time):
-    """Every inverter-driven net of the path held. The mux nets between the tap buffer and the
-    fine predriver stay free, since a held net on each side of an off pass gate leaves its
-    inner nodes without a DC path, and their own noise is left out."""
-    held = ["in"] + [n for n in DTC_PATH if n not in DTC_MUX]
-    counted = [row["net"] for row in rows]
+def dtc_noise_deck(corner, rows, row, waves, time):
+    """Every inverter-driven net of the path held at its value when the row's net crosses, and
+    every other net of the DTC given its value then as a .nodeset, since the operating point
+    from zero found singular matrices in the DTC's loads. The mux nets between the tap buffer
+    and the fine predriver stay free, since a held net on each side of an off pass gate leaves
+    its inner nodes without a DC path, and their own noise is left out. Every counted net's
+    hold carries the AC source, in each row's deck alike."""
+    held = [dtc_names(n) for n in ["in"] + [n for n in DTC_PATH if n not in DTC_MUX]]
+    counted = [dtc_names(r["net"]) for r in rows]
+    netlist = corner.netlist.read_text()
+    free = {n: float(np.interp(row["time"], time, waves[n])) for n in dtc_nodes(netlist) if n not in held}
     lines = [
-        dtc_probe(corner.netlist.read_text()),
+        dtc_probe(netlist),
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
         dtc_instance(),
     ]
     lines += [f"Vc{k} c{k} 0 {{vdd}}" for k in range(10)]
-    lines.append(edge_hold_lines([dtc_names(n) for n in held], [dtc_names(n) for n in counted]))
-    lines += [".options method=trap", ".control"]
-    named_rows = [dict(row, net=dtc_names(row["net"])) for row in rows]
-    named_waves = {dtc_names(n): waves[n] for n in held}
-    lines.append(edge_noise_control(named_rows, [dtc_names(n) for n in held], named_waves, time))
+    lines.append(edge_hold_lines(held, counted))
+    lines += [nodeset_lines(free), ".options method=trap", ".control"]
+    named_row = dict(row, net=dtc_names(row["net"]))
+    lines.append(edge_noise_control([named_row], held, {n: waves[n] for n in held}, time))
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -838,24 +867,29 @@ def dtc_noise(corner, name="noise_dtc"):
     spice.simulate(corner, name, dtc_transient_deck(corner), ["output_edge"])
     raw = raw_waves(corner, name, "dtc.raw")
     time = raw["time"]
-    waves = {n: raw[f"v({dtc_names(n)})"] for n in ["in"] + DTC_PATH}
+    waves = {n: raw[f"v({n})"] for n in dtc_nodes(corner.netlist.read_text())}
+    path_waves = {n: waves[dtc_names(n)] for n in ["in"] + DTC_PATH}
     start = measure.edges(time, waves["in"], corner.vdd / 2, rising=True)
     start = start[start > blocks.DTC_SETTLE]
     if start.size == 0:
         raise measure.MeasurementError(f"{name}: no rising input edge")
-    rows = edge_path(time, waves, DTC_PATH, corner.vdd, start[0])
+    rows = edge_path(time, path_waves, DTC_PATH, corner.vdd, start[0])
     if not rows[-1]["rising"]:
         raise measure.MeasurementError(f"{name}: the output edge is not rising")
     rows = [row for row in rows if row["net"] not in DTC_MUX]
     shown = [row for row in rows if representative(row["net"]) == row["net"]]
-    labels = [f"edge_{k}" for k in range(len(shown))]
-    found = simulate_values(corner, f"{name}_hold", dtc_noise_deck(corner, shown, waves, time), noise_measures(labels))
+    jobs = [
+        (simulate_values, (corner, f"{name}_hold{k}", dtc_noise_deck(corner, shown, row, waves, time),
+                           noise_measures(["edge_0"])))
+        for k, row in enumerate(shown)
+    ]
+    found = spice.run_many(jobs)
     index = {row["net"]: k for k, row in enumerate(shown)}
     values = {}
     for k, row in enumerate(rows):
-        source = index[representative(row["net"])]
+        source = found[index[representative(row["net"])]]
         for value in ("low", "high", "capacitance", "conductance", "current"):
-            values[f"edge_{k}_{value}"] = found[f"edge_{source}_{value}"]
+            values[f"edge_{k}_{value}"] = source[f"edge_0_{value}"]
     jitter, flicker = edge_jitter(rows, values)
     return jitter, flicker, {"rows": rows, "delay_s": rows[-1]["time"] - start[0]}
 

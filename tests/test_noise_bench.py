@@ -237,6 +237,8 @@ def test_the_dtc_transient_runs_once(tmp_path):
     deck = noise.dtc_transient_deck(corner)
     control = deck[deck.index(".control"):deck.index(".endc")].split("\n")
     assert ".meas tran output_edge" in deck
+    written = next(line for line in control if line.startswith("write dtc.raw")).split()[2:]
+    assert written == [f"v({n})" for n in noise.dtc_nodes(corner.netlist.read_text())]
     assert control[-2:] == ["quit", ""] or control[-1] == "quit"
 
 
@@ -391,6 +393,76 @@ def test_channel_devices_follow_the_net_through_instances():
     assert {"n.xvco.xstage_p0.npull_up", "n.xvco.xlatch1.ndown_b"} <= {name for name, _ in ring}
     with pytest.raises(spice.SimulationError):
         noise.channel_devices(NESTED.replace(".subckt pair", ".subckt other"), "ring", "q")
+
+
+INNER = """.subckt stage a y VDD VSS
+Nn mid a VSS VSS nmos_lvt l=20n nfin=1
+Np mid a VDD VDD pmos_lvt l=20n nfin=1
+Xout mid y VDD VSS buffer
+Cmid mid VSS {cwire}
+.ends stage
+.subckt buffer a y VDD VSS
+Nn y a VSS VSS nmos_lvt l=20n nfin=2
+Np y a VDD VDD pmos_lvt l=20n nfin=2
+Rtail y tail {1k*rscale}
+Ctail tail VSS {1f*cscale}
+.ends buffer
+.subckt chain in out VDD VSS
+* two stages
+Xfirst in between VDD VSS stage
+Xsecond between out VDD VSS stage
+.ends chain
+"""
+
+
+def test_subckt_nets_name_every_inner_net_by_its_path():
+    assert noise.subckt_nets(INNER, "chain", "xchain.") == {
+        "xchain.between", "xchain.xfirst.mid", "xchain.xsecond.mid",
+        "xchain.xfirst.xout.tail", "xchain.xsecond.xout.tail",
+    }
+    assert noise.subckt_nets(INNER, "buffer") == {"tail"}
+    with pytest.raises(spice.SimulationError):
+        noise.subckt_nets(INNER.replace(".subckt buffer", ".subckt other"), "chain")
+
+
+def test_dtc_nodes_hold_its_path_and_inner_nets():
+    netlist = (spice.ROOT / "circuits" / "dtc.sp").read_text()
+    nodes = noise.dtc_nodes(netlist)
+    assert {noise.dtc_names(n) for n in ["in"] + noise.DTC_PATH} <= set(nodes)
+    assert {"last", "xdtc.reset", "xdtc.l0", "xdtc.xlast_both.stack", "xdtc.w5"} <= set(nodes)
+    assert not {"vdd", "vss", "c0", "dtc_s6"} & set(nodes)
+    assert "xdtc.t5" not in nodes and "xdtc.xstage5.s" not in nodes
+    assert len(nodes) == len(set(nodes))
+
+
+def dtc_rows():
+    return [{"net": "t0", "time": 1e-10}, {"net": "stage8", "time": 5e-10}, {"net": "out", "time": 9e-10}]
+
+
+def test_each_dtc_noise_deck_starts_from_the_transient_at_its_crossing(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    nodes = noise.dtc_nodes(corner.netlist.read_text())
+    time = np.array([0.0, 1e-9])
+    waves = {n: np.array([0.1, 0.1 + 0.5 * k / len(nodes)]) for k, n in enumerate(nodes)}
+    rows = dtc_rows()
+    deck = noise.dtc_noise_deck(corner, rows, rows[1], waves, time)
+    held = {line.split()[0][len("Vhold_"):] for line in deck.splitlines() if line.startswith("Vhold_")}
+    nodesets = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", deck, re.M))
+    assert set(nodesets) == set(nodes) - held
+    assert {"dtc_t0", "dtc_stage8", "out", "in"} <= held and "dtc_mx" in nodesets
+    for node in ("last", "xdtc.l0", "dtc_mx"):
+        assert float(nodesets[node]) == pytest.approx(np.interp(5e-10, time, waves[node]), rel=1e-8)
+    early = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", noise.dtc_noise_deck(corner, rows, rows[0], waves, time), re.M))
+    assert float(early["last"]) < float(nodesets["last"])
+    alters = dict(re.findall(r"^alter Vhold_(\S+) dc=(\S+)$", deck, re.M))
+    assert set(alters) == held
+    assert float(alters["dtc_stage8"]) == pytest.approx(np.interp(5e-10, time, waves["dtc_stage8"]), abs=1e-6)
+    assert deck.count(" ac 1\n") == len(rows) and deck.count("\nnoise v(sense_dtc_stage8) Vhold_dtc_stage8 ") == 1
+    assert "\nnoise " not in deck.replace("\nnoise v(sense_dtc_stage8)", "")
+    with pytest.raises(KeyError):
+        noise.dtc_noise_deck(corner, rows, rows[1], {n: w for n, w in waves.items() if n != "last"}, time)
+    with pytest.raises(KeyError):
+        noise.dtc_noise_deck(corner, rows, rows[1], {n: w for n, w in waves.items() if n != "dtc_stage8"}, time)
 
 
 def test_noise_lines_read_each_device_of_a_node(tmp_path):
