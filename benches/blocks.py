@@ -324,9 +324,9 @@ def mean_step(values):
 
 def dtc_rest_state(code, vdd, name="xdtc"):
     """Voltages of the DTC's nets with in low."""
-    high = {"r0", "o0", "reset", "both", "e2", "e4", "xlast_delay1.d", "xlast_delay3.d", "xlast_both.stack"}
-    low = {"l0", "mx", "f", "release", "e1", "e3", "xlast_delay2.d", "xlast_delay4.d"}
-    high |= {f"t{k}" for k in range(DTC_COARSE_TAPS)} | {f"xstage{k}.d" for k in range(1, DTC_COARSE_TAPS)}
+    high = {"r0", "o0", "reset", "both", "e2", "e4", "xlast_both.stack"}
+    low = {"l0", "mx", "f", "release", "e1", "e3"}
+    high |= {f"t{k}" for k in range(DTC_COARSE_TAPS)}
     low |= {f"u{k}" for k in range(DTC_COARSE_TAPS)} | {f"xstage{k}.s" for k in range(1, DTC_COARSE_TAPS)}
     low |= {f"m1_{j}" for j in range(8)} | {f"m2_{j}" for j in range(4)} | {f"m3_{j}" for j in range(2)}
     low |= {f"w{b}" for b in range(DTC_FINE_BITS)}

@@ -265,22 +265,25 @@ Croute out VSS {1f*cscale}
 * The previous tap pulls s up on the rising input edge, and the reset line pulls it back on the
 * falling one. From the line's fall until the edge arrives, s keeps its low level on its own
 * charge, for at most the chain's delay.
-* 1 fin into 27 fins of dummy gate: about 48 ps a stage at ff, tracking the devices alone
+* 1 fin into 94 fins of varactor: about 47.5 ps a stage at ff, tracking the devices alone
 Nrise s a VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 2 fins: wins over the pull-up, which the previous tap holds on until that tap has returned
 Nreset s reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Xload s d VDD VSS dtc_inverter sigvt={sigvt} fins=27
+* 12 and 82 fins: the steps of the 27-fin dummy gate they replace, within 0.8% at tt, ss and ff,
+* so the coarse step rounds to the same count of fine steps. The dummy's bare output switched
+* within a picosecond and held the loop decks' time steps short.
+Nload_p VDD s VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nload_n VSS s VSS VSS nmos_lvt l=20n nfin=82 delvtrand={sigvt*agauss(0,1,1)}
 Xfast s y VDD VSS dtc_inverter sigvt={sigvt} fins=1
 Cs s VSS {cwire}
-Cd d VSS {cwire}
 .ends
 
 .subckt dtc_delay a y VDD VSS sigvt=0
-* 1 fin into 16 fins of dummy gate: four stages trail the phase detector's early flag by about
+* 1 fin into a 40-fin varactor: four stages trail the phase detector's early flag by about
 * a fifth, and track its flops over corners
 Xdrive a y VDD VSS dtc_inverter sigvt={sigvt} fins=1
-Xload y d VDD VSS dtc_inverter sigvt={sigvt} fins=16
-Cd d VSS {cwire}
+* 40 fins: four stages give the delay of 16-fin dummy gates within 2 ps at tt, ss and ff
+Nload VDD y VDD VDD pmos_lvt l=20n nfin=40 delvtrand={sigvt*agauss(0,1,1)}
 .ends
 
 .subckt dtc_nand a b y VDD VSS sigvt=0
