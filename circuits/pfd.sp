@@ -19,11 +19,14 @@ Cbias bias_n VSS {50f*cscale}
 * early flag: ref through the trimmed delay, sampled by fb through a copy held at code 24,
 * which takes up most of the flop's own setup, 6 to 13 ps over the corners
 Xref_trim ref ref_late trim4 trim3 trim2 trim1 trim0 VDD VSS pfd_trim_delay sigvt={sigvt}
-Xfb_trim fb fb_late VDD VDD VSS VSS VSS VDD VSS pfd_trim_delay sigvt={sigvt}
+Xfb_trim fb fb_late VDD VSS pfd_fixed_delay sigvt={sigvt}
 Xearly_flop VSS VDD fb_late ref_late VDD VDD early_n DFFASRHQNx1_ASAP7_75t_L
 Xearly_driver early_n early VDD VSS pfd_inverter sigvt={sigvt}
 * load twin: ref_late and fb_late each see one clock pin and one data pin
-Xtwin_flop VSS VDD ref_late fb_late VDD VDD twin_n DFFASRHQNx1_ASAP7_75t_L
+* 4 and 4 fins: the flop's clock pin, its 2-fin input inverter with its Miller charge
+Xtwin_clock ref_late VDD VSS pfd_pin_load sigvt={sigvt} nfins=4 pfins=4
+* 6 and 6 fins: the flop's data pin, 3-fin clocked inverter inputs
+Xtwin_data fb_late VDD VSS pfd_pin_load sigvt={sigvt} nfins=6 pfins=6
 
 * window flag
 Xup_late1 up up_late1 bias_n VDD VSS pfd_starved_stage sigvt={sigvt}
@@ -47,7 +50,6 @@ Cw18 bias_n VSS {cwire}
 Cw6 reset VSS {cwire}
 Cw7 reset_n VSS {cwire}
 Cw8 early_n VSS {cwire}
-Cw9 twin_n VSS {cwire}
 Cw21 ref_late VSS {cwire}
 Cw22 fb_late VSS {cwire}
 Cw10 up_late1 VSS {cwire}
@@ -146,6 +148,25 @@ Xgroup1 t1 x VDD VSS pfd_trim_group sigvt={sigvt} fins=2
 Xgroup0 t0 x VDD VSS pfd_trim_group sigvt={sigvt} fins=1
 Cw x VSS {cwire}
 .ends pfd_trim_delay
+
+.subckt pfd_fixed_delay a y VDD VSS sigvt=0
+* the trim delay held at code 24, wired
+Xdriver a x VDD VSS pfd_inverter sigvt={sigvt}
+Xoutput x y VDD VSS pfd_inverter sigvt={sigvt}
+* 24 fins: groups 16 and 8, channel at VSS as a set bit holds it
+NC_set VSS x VSS VSS nmos_lvt l=51n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+* 7 fins: groups 4, 2 and 1, channel at VDD as a clear bit holds it
+NC_clear VDD x VDD VSS nmos_lvt l=51n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Cw x VSS {cwire}
+.ends pfd_fixed_delay
+
+.subckt pfd_pin_load a VDD VSS sigvt=0 nfins=1 pfins=1
+* A flop pin's gate charge as two varactors, since a whole flop as the load twin cost 33 devices
+* at every time point of the loop decks. It holds the early flag's threshold at codes 0, 16 and
+* 31 within 0.3 ps of the twin flop's at tt, ss and ff.
+NN VSS a VSS VSS nmos_lvt l=20n nfin={nfins} delvtrand={sigvt*agauss(0,1,1)}
+NP VDD a VDD VDD pmos_lvt l=20n nfin={pfins} delvtrand={sigvt*agauss(0,1,1)}
+.ends pfd_pin_load
 
 .subckt pfd_trim_group t x VDD VSS sigvt=0 fins=1
 * A set bit pulls the varactor's channel to VSS, so it holds charge while x falls to the
