@@ -827,15 +827,15 @@ def dtc_transient_deck(corner):
     return "\n".join(lines)
 
 
-def dtc_noise_deck(corner, rows, row, waves, time):
+def dtc_noise_deck(corner, row, waves, time):
     """Every inverter-driven net of the path held at its value when the row's net crosses, and
     every other net of the DTC given its value then as a .nodeset, since the operating point
     from zero found singular matrices in the DTC's loads. The mux nets between the tap buffer
     and the fine predriver stay free, since a held net on each side of an off pass gate leaves
-    its inner nodes without a DC path, and their own noise is left out. Every counted net's
-    hold carries the AC source, in each row's deck alike."""
+    its inner nodes without a DC path, and their own noise is left out. Only the row's own hold
+    carries the AC source, so that its conductance leaves out the drivers of the nets around it."""
     held = [dtc_names(n) for n in ["in"] + [n for n in DTC_PATH if n not in DTC_MUX]]
-    counted = [dtc_names(r["net"]) for r in rows]
+    counted = [dtc_names(row["net"])]
     netlist = corner.netlist.read_text()
     free = {n: float(np.interp(row["time"], time, waves[n])) for n in dtc_nodes(netlist) if n not in held}
     lines = [
@@ -879,7 +879,7 @@ def dtc_noise(corner, name="noise_dtc"):
     rows = [row for row in rows if row["net"] not in DTC_MUX]
     shown = [row for row in rows if representative(row["net"]) == row["net"]]
     jobs = [
-        (simulate_values, (corner, f"{name}_hold{k}", dtc_noise_deck(corner, shown, row, waves, time),
+        (simulate_values, (corner, f"{name}_hold{k}", dtc_noise_deck(corner, row, waves, time),
                            noise_measures(["edge_0"])))
         for k, row in enumerate(shown)
     ]
@@ -927,6 +927,13 @@ write reference.raw {saved}
 """
 
 
+def reference_noise_deck(row, held, waves, time):
+    """The reference path with every net held at its value when the row's net crosses, and only
+    the row's own hold carrying the AC source, so that its conductance leaves out its driver."""
+    deck = reference_circuit() + "Vsupply VDD 0 {vdd}\n" + edge_hold_lines(held, [row["net"]])
+    return deck + ".options method=trap\n.control\n" + edge_noise_control([row], held, waves, time) + "\n.endc\n"
+
+
 def reference_noise(corner, name="noise_reference"):
     """Edge jitter of the reference path (the 50 ohm source, its pad and two inverters) from
     .noise at each net, held at its values when that net crosses on a rising edge."""
@@ -941,9 +948,12 @@ def reference_noise(corner, name="noise_reference"):
     rows = edge_path(time, waves, REFERENCE_PATH, corner.vdd, start[0])
     if not rows[-1]["rising"]:
         raise measure.MeasurementError(f"{name}: ref does not rise")
-    deck = reference_circuit() + "Vsupply VDD 0 {vdd}\n" + edge_hold_lines(held, REFERENCE_PATH)
-    deck += ".options method=trap\n.control\n" + edge_noise_control(rows, held, waves, time) + "\n.endc\n"
-    values = simulate_values(corner, f"{name}_hold", deck, noise_measures([f"edge_{k}" for k in range(len(rows))]))
+    jobs = [
+        (simulate_values, (corner, f"{name}_hold{k}", reference_noise_deck(row, held, waves, time), noise_measures(["edge_0"])))
+        for k, row in enumerate(rows)
+    ]
+    found = spice.run_many(jobs)
+    values = {f"edge_{k}_{key[len('edge_0_'):]}": value for k, one in enumerate(found) for key, value in one.items()}
     jitter, flicker = edge_jitter(rows, values)
     return jitter, flicker, {"rows": rows}
 

@@ -445,24 +445,25 @@ def test_each_dtc_noise_deck_starts_from_the_transient_at_its_crossing(tmp_path)
     time = np.array([0.0, 1e-9])
     waves = {n: np.array([0.1, 0.1 + 0.5 * k / len(nodes)]) for k, n in enumerate(nodes)}
     rows = dtc_rows()
-    deck = noise.dtc_noise_deck(corner, rows, rows[1], waves, time)
+    deck = noise.dtc_noise_deck(corner, rows[1], waves, time)
     held = {line.split()[0][len("Vhold_"):] for line in deck.splitlines() if line.startswith("Vhold_")}
     nodesets = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", deck, re.M))
     assert set(nodesets) == set(nodes) - held
     assert {"dtc_t0", "dtc_stage8", "out", "in"} <= held and "dtc_mx" in nodesets
     for node in ("last", "xdtc.l0", "dtc_mx"):
         assert float(nodesets[node]) == pytest.approx(np.interp(5e-10, time, waves[node]), rel=1e-8)
-    early = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", noise.dtc_noise_deck(corner, rows, rows[0], waves, time), re.M))
+    early = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", noise.dtc_noise_deck(corner, rows[0], waves, time), re.M))
     assert float(early["last"]) < float(nodesets["last"])
     alters = dict(re.findall(r"^alter Vhold_(\S+) dc=(\S+)$", deck, re.M))
     assert set(alters) == held
     assert float(alters["dtc_stage8"]) == pytest.approx(np.interp(5e-10, time, waves["dtc_stage8"]), abs=1e-6)
-    assert deck.count(" ac 1\n") == len(rows) and deck.count("\nnoise v(sense_dtc_stage8) Vhold_dtc_stage8 ") == 1
+    assert re.findall(r"^Vhold_(\S+) .* ac 1$", deck, re.M) == ["dtc_stage8"]
+    assert deck.count("\nnoise v(sense_dtc_stage8) Vhold_dtc_stage8 ") == 1
     assert "\nnoise " not in deck.replace("\nnoise v(sense_dtc_stage8)", "")
     with pytest.raises(KeyError):
-        noise.dtc_noise_deck(corner, rows, rows[1], {n: w for n, w in waves.items() if n != "last"}, time)
+        noise.dtc_noise_deck(corner, rows[1], {n: w for n, w in waves.items() if n != "last"}, time)
     with pytest.raises(KeyError):
-        noise.dtc_noise_deck(corner, rows, rows[1], {n: w for n, w in waves.items() if n != "dtc_stage8"}, time)
+        noise.dtc_noise_deck(corner, rows[1], {n: w for n, w in waves.items() if n != "dtc_stage8"}, time)
 
 
 def test_noise_lines_read_each_device_of_a_node(tmp_path):
@@ -549,3 +550,28 @@ def test_ring_flicker_adds_the_pull_up_and_pull_down_devices_in_power(tmp_path, 
     del values["p1_5_device2_high"]
     with pytest.raises(spice.SimulationError):
         noise.vco_noise(corner, 4, 0.35, ring_sensitivity(phases))
+
+
+def test_a_held_net_reads_its_own_conductance_and_not_its_drivers(tmp_path):
+    corner = spice.local_corner("tt", folder=tmp_path)
+    # b's driver is a 1 mS transconductance from the held net a, b's own load is 1 kOhm to ground
+    circuit = "Gdrive b 0 a 0 1m\nRload b 0 1k\nCload b 0 1f\n"
+    own = circuit + noise.edge_hold_lines(["a", "b"], ["b"]) + ".control\n" + noise.noise_lines("sense_b", "Vhold_b", "edge_0", 0) + ".endc\n"
+    values = noise.simulate_values(corner, "own", own, noise.noise_measures(["edge_0"]))
+    assert values["edge_0_conductance"] == pytest.approx(1e-3, rel=1e-3)
+    both = circuit + noise.edge_hold_lines(["a", "b"], ["a", "b"]) + ".control\n" + noise.noise_lines("sense_b", "Vhold_b", "edge_0", 0) + ".endc\n"
+    values = noise.simulate_values(corner, "both", both, noise.noise_measures(["edge_0"]))
+    assert values["edge_0_conductance"] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_each_reference_noise_deck_drives_only_its_own_hold():
+    held = ["ref_source"] + noise.REFERENCE_PATH
+    time = np.array([0.0, 1e-9])
+    waves = {n: np.array([0.0, 0.7]) for n in held}
+    row = {"net": "ref_mid", "time": 5e-10}
+    deck = noise.reference_noise_deck(row, held, waves, time)
+    assert re.findall(r"^Vhold_(\S+) .* ac 1$", deck, re.M) == ["ref_mid"]
+    assert deck.count("\nnoise v(sense_ref_mid) Vhold_ref_mid ") == 1 and deck.count("\nnoise ") == 1
+    assert set(re.findall(r"^alter Vhold_(\S+) dc=", deck, re.M)) == set(held)
+    with pytest.raises(KeyError):
+        noise.reference_noise_deck(row, held, {n: w for n, w in waves.items() if n != "ref"}, time)
