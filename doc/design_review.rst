@@ -377,8 +377,11 @@ two-core CI run of commit d24a54d. The four findings are below.
      - In part. benches/cores.py gives a bench under signoff one simulation at a time and a bench
        run by hand every given core, with no pool between benches, held by tests/test_cores.py.
        .ci/run prints the tt settling run's analysis seconds with its held run, and the README
-       records runs L and N on two cores and run M on eight with it. No bench of runs L and N waited
-       for another's core, but neither ended within the 90 minutes (README, CI).
+       records runs L, N and P on two cores and runs M and Q on more with it. No bench of these
+       runs waited for another's core, but none on two cores ended within the 90 minutes, which
+       two loop benches in a row and two model benches bound (README, CI; design notes, loop
+       deck). The varactor loads took 6 to 7% of the settling runs' time points away in run Q,
+       and its loop runs took 7116 s of analysis against 8518 s in run M.
    * - U2
      - Three force waits of 800 cycles add 9.6 us to every cold start, a channel whose first band
        fails coverage repeats two waits and both counts, and no cold start of lock_time takes

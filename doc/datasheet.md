@@ -68,7 +68,7 @@ when neither band acquires.
 | acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.6 us |
 | LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim; skipped on an integer channel | up to about 12 us |
 | lock detect | 256 consecutive cycles in the window | 1 us |
-| total | from the run bit to lock | 22.2 to 34.0 us against 40 us (run M, model) |
+| total | from the run bit to lock | 22.2 to 38.3 us against 40 us (run Q, model) |
 
 A preset start (control bit 1 with run) skips the bias settle, band search and trim, drives the
 band and pump code from their preset registers, and closes the loop at once with the accumulator
@@ -181,38 +181,39 @@ one transistor inverter of its output cell, the early trim included.
 
 ## Results
 
-Run M is the `signoff run` that `.ci/run` made on a clean clone of commit 801842f with an empty
-HOME on eight cores, which gives every figure below but those whose run column names another.
+Run Q is the `signoff run` that `.ci/run` made on a clean clone of commit 93395d5 with an empty
+HOME on six cores (taskset -c 2-7), which gives every figure below but those whose run column
+names another.
 Schematic figures come from ngspice on the hand-written netlists, and model figures from the
 phase-domain model fed by schematic block runs at the same corner. No layout is drawn.
 
 | Figure | tt | ss | ff | Limit | Smallest margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | M, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | M, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | M, schematic |
-| DTC range (ps) | 991.2 | 1359.2 | 782.5 | at least 700 | 82.5 (ff) | M, schematic |
-| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 45.0 | 61.0 | 35.7 | at least 0 (project row) | 35.7 (ff) | M, dtc bench, schematic |
-| The same with wire loads doubled (ps) | 53.6 | 73.0 | 42.1 | at least 0 (project row) | 42.1 (ff) | M, dtc bench, schematic |
-| div high at modulus 7 and 2.0 GHz, less last at the largest code sent there (ps) | 965.9 | 635.7 | 1134.2 | at least 0 (project row) | 635.7 (ss) | M, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1073.8 | 1476.7 | 842.4 | at least 700 | 142.4 (ff) | M, schematic |
-| Starting phase error (ps) | 70.5 | 70.5 | 70.5 | at least 50 | 20.5 (ss) | M, settling run, schematic |
-| Phase error, last ten of 50 cycles (ps) | 2.82 | 5.55 | 8.75 | at most 20 | 11.3 (ff) | M, settling run, schematic |
-| Model against transistors (% of the step) | 1.67 | 6.68 | 3.84 | at most 20 | 13.3 (ss) | M, settling run against the model |
-| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | M, locked run, schematic |
-| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | M, locked run, schematic |
-| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | M, locked run, schematic |
-| Lag charge, measured and expected (fC) | 2.66, 2.61 | 2.75, 2.68 | 3.61, 3.48 | within 25% | 21.4 points (ff) | M, locked run, schematic |
-| Lead charge, measured and expected (fC) | -2.90, -2.86 | -3.15, -3.07 | -3.80, -3.84 | within 25% | 22.6 points (ss) | M, locked run, schematic |
-| Drift before the first comparison (ps a cycle) | 0.038 | -0.110 | 0.133 | under 0.5 | 0.37 (ff) | M, locked run, schematic |
-| Loop power at 2.4 GHz (mW) | 8.38 | 5.25 | 12.63 | at most 32 at tt | 23.6 (tt) | M, locked run, schematic |
-| Bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code the cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | 0.60 (ff on 9.6, tt on the fallback) | M, model |
-| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | 11.0 (ff, fallback) | M, model |
-| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.24 | 1.71 | 0.98 | at most 5 | 3.29 (ss) | M, model, an estimate from .noise and ISF sensitivities |
-| Worst fractional spur (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | 6.9 (ss) | M, model |
-| Lock time, slowest of six cold starts (us) | 32.1 | 29.8 | 34.0 | at most 40 | 6.0 (ff) | M, model |
-| k_f read at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 (project row) | missed by 1.58 (ff) | M, model |
-| Force wait over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 (project row) | 5.89 (ss) | M, model bench, schematic force path |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | Q, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | Q, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | Q, schematic |
+| DTC range (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | 83.0 (ff) | Q, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 (project row) | 34.2 (ff) | Q, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 (project row) | 40.5 (ff) | Q, dtc bench, schematic |
+| div high at modulus 7 and 2.0 GHz, less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 (project row) | 626.7 (ss) | Q, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | 150.4 (ff) | Q, schematic |
+| Starting phase error (ps) | 70.4 | 70.3 | 70.3 | at least 50 | 20.3 (ff) | Q, settling run, schematic |
+| Phase error, last ten of 50 cycles (ps) | 3.22 | 4.53 | 8.90 | at most 20 | 11.1 (ff) | Q, settling run, schematic |
+| Model against transistors (% of the step) | 1.70 | 4.16 | 4.40 | at most 20 | 15.6 (ff) | Q, settling run against the model |
+| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | Q, locked run, schematic |
+| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | Q, locked run, schematic |
+| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | Q, locked run, schematic |
+| Lag charge, measured and expected (fC) | 2.66, 2.62 | 2.70, 2.64 | 3.60, 3.47 | within 25% | 21.4 points (ff) | Q, locked run, schematic |
+| Lead charge, measured and expected (fC) | -2.90, -2.86 | -3.18, -3.10 | -3.81, -3.85 | within 25% | 22.7 points (ss) | Q, locked run, schematic |
+| Drift before the first comparison (ps a cycle) | 0.012 | -0.167 | 0.150 | under 0.5 | 0.33 (ss) | Q, locked run, schematic |
+| Loop power at 2.4 GHz (mW) | 8.36 | 5.23 | 12.61 | at most 32 at tt | 23.6 (tt) | Q, locked run, schematic |
+| Bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code the cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | 0.60 (ff on 9.6, tt on the fallback) | Q, model |
+| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | 11.0 (ff, fallback) | Q, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.38 | 1.49 | 1.00 | at most 5 | 3.51 (ss) | Q, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | 6.9 (ss) | Q, model |
+| Lock time, slowest of six cold starts (us) | 27.9 | 38.3 | 33.4 | at most 40 | 1.7 (ss) | Q, model |
+| k_f read at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 (project row) | missed by 1.58 (ff) | Q, model |
+| Force wait over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 (project row) | 5.89 (ss) | Q, model bench, schematic force path |
 
 The lock time runs from reset to lock detect with LMS converged, through the logic's own
 sequence in Icarus around the model's plant, from the one reset preset. The cold starts run on
@@ -223,14 +224,14 @@ channel of the plan misses a fixed window on its first band at these corners. On
 65535/65536 every second dithered edge takes one of the DTC's largest codes. The plant's bands
 follow the transistor oscillator's curve at the corner, one shape fitted to the runs of the cold
 starts' bands and scaled to each band's own runs. The plant carries the worst of the pump's static
-offsets over three mismatch seeds, taken with fb through the DTC at code 16 (-4.87 to +1.66 ps at
-tt, -5.15 to +0.75 ps at ss and -5.20 to +1.08 ps at ff), takes the early flop's threshold as zero
+offsets over three mismatch seeds, taken with fb through the DTC at code 16 (-0.32 to +3.79 ps at
+tt, -1.92 to +3.92 ps at ss and -0.08 to +3.12 ps at ff in run Q), takes the early flop's threshold as zero
 at the trim's reset preset, drives a forced vctrl through the follower's fitted resistance into
 the fitted filter's integrating node, puts last at the later of the measured code-0 last and the
 code's output plus the measured trail, and readies early the measured fb-to-early delay after fb.
-All eighteen cold starts lock, in 22.25 to 32.11 us at tt, 22.27 to 29.84 us at ss and 22.24 to
-34.03 us at ff, and the fallback takes its second band at every corner, in 28.76, 28.66 and 28.62
-us. The two k_f counts of 1536 cycles take 12.7 us of each.
+All eighteen cold starts lock, in 22.25 to 27.86 us at tt, 22.27 to 38.29 us at ss and 22.24 to
+33.39 us at ff, and the fallback takes its second band at every corner, in 27.86, 29.43 and 27.60
+us (run Q). The two k_f counts of 1536 cycles take 12.7 us of each.
 
 kf_read compares the k_f that the logic's two counts read, at the worst phase of the count window
 against div, with the plant's slope at the lock point. It reads within 1.09 to 4.47% at tt, 1.26
@@ -243,14 +244,14 @@ at tt, where code 3, 4 and 3 lie nearest the design crossover, 5, 5 and 5 at ss 
 5, and 3, 4 and 4 at ff against 4, 4 and 3, and bandwidth and phase margin are judged at the codes
 chosen.
 
-At ss the settling run's error repeats a five-cycle pattern of up to 4.7 ps against the model,
-whose step response carries no fractional residue, and the DTC residue after LMS in the jitter
-table is 0.95 ps there. Both come from the DTC's coarse step at ss, 24.80 fine steps, which the
-preset rounds to 25 (design notes, loop deck). In run M the ss step error is 6.68%, against 12.70%
-in run J and 11.16% on commit 01ee126, where the transistors also sat 3 to 4 ps below the model
-over cycles 10 to 30. In run M they follow the model within the five-cycle pattern from the first
-cycle. The follower force path and the settling run's new end, 0.5 ns past the fiftieth
-reference edge, both came in between, and they were not run apart.
+At ss the settling run's error repeated a five-cycle pattern of up to 4.7 ps against the model,
+whose step response carries no fractional residue, while the DTC's coarse step at ss was 24.80
+fine steps, which the preset rounds to 25 (design notes, loop deck). With the varactor loads the
+ss coarse step is 25.00 fine steps, and the ss step error is 4.16% in run Q, against 6.68% in run
+M, 12.70% in run J and 11.16% on commit 01ee126. At tt the coarse step is 32.15 fine steps, and
+the DTC residue after LMS in the jitter table rose from 0.11 ps in run M to 0.58 ps, while at ss
+it fell from 0.95 to 0.23 ps. The DTC noise rose when the edge-noise decks came to read each
+net's conductance with its own source alone (design notes, noise).
 
 The settling run of CI ends at cycle 50, just past the first zero crossing. `make long-settle`
 (benches/long_settle.py) runs the same deck over 120 reference cycles at tt and ss, past the
@@ -277,14 +278,14 @@ below the model over cycles 10 to 30 is not explained (design notes, loop deck).
 | VCO | 0.71 | 0.96 | 0.53 |
 | charge pump | 0.23 | 0.25 | 0.20 |
 | filter resistor | 0.97 | 1.00 | 0.80 |
-| reference path | 0.007 | 0.009 | 0.006 |
-| DTC noise | 0.14 | 0.23 | 0.11 |
-| DTC residue after LMS (deterministic, from the spur model) | 0.11 | 0.95 | 0.06 |
-| total | 1.24 | 1.71 | 0.98 |
+| reference path | 0.010 | 0.014 | 0.009 |
+| DTC noise | 0.25 | 0.44 | 0.19 |
+| DTC residue after LMS (deterministic, from the spur model) | 0.58 | 0.23 | 0.06 |
+| total | 1.38 | 1.49 | 1.00 |
 
 The jitter figures are estimates from .noise at the ring's bias points and the impulse
 sensitivity from 24 charge kicks on four ring sites in one transient, with BSIM-CMG default noise
-parameters, since the kit's model cards carry none (run M). Each ring device's flicker is weighted
+parameters, since the kit's model cards carry none (run Q). Each ring device's flicker is weighted
 by the impulse sensitivity and the devices are summed in power, and the pump's flicker takes the
 square of its share of the cycle (design notes, noise). The divide-by-2, MMD and output
 buffers are not in the estimate, and the DTC's mux pass gates are left out.
@@ -292,11 +293,11 @@ buffers are not in the estimate, and the DTC's mux pass gates are left out.
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Pump current over codes 0 to 7 at mid-window (uA) | 8.78 to 23.72 | | | pump.trim_currents on commit ac549e1, schematic |
-| Pump code the cold start chose on 6.4, 8.0, 9.6 | 4, 4, 4 | 5, 5, 5 | 3, 4, 4 | M, model bench, the logic in Icarus around the plant |
-| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | M, model bench, schematic |
-| Force path, source resistance and slow time constant (Ohm, ns) | 261.7, 27.1 | 328.8, 40.5 | 207.3, 17.2 | M, model bench, bias, pump and filter stepped from mid to each tap, schematic |
-| Pump static offset, no mismatch, fb through the DTC at code 16 (ps) | 0.41 | 0.39 | 0.39 | M, loop bench presets, schematic |
-| Pump static offset over the model bench's seeds 1 to 3, fb through the DTC (ps) | -4.87 to +1.66 | -5.15 to +0.75 | -5.20 to +1.08 | M, model bench, schematic |
+| Pump code the cold start chose on 6.4, 8.0, 9.6 | 4, 4, 4 | 5, 5, 5 | 3, 4, 4 | Q, model bench, the logic in Icarus around the plant |
+| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | Q, model bench, schematic |
+| Force path, source resistance and slow time constant (Ohm, ns) | 261.7, 27.1 | 328.8, 40.5 | 207.3, 17.2 | Q, model bench, bias, pump and filter stepped from mid to each tap, schematic |
+| Pump static offset, no mismatch, fb through the DTC at code 16 (ps) | 0.36 | 0.40 | 0.37 | Q, loop bench presets, schematic |
+| Pump static offset over the model bench's seeds 1 to 3, fb through the DTC (ps) | -0.32 to +3.79 | -1.92 to +3.92 | -0.08 to +3.12 | Q, model bench, schematic |
 | Pump static offset over seeds 1 to 8, fb from a 2-fin driver (ps) | -2.19 to 7.68 | -1.31 to 9.15 | -2.63 to 6.28 | pump.static_offsets on commit ac549e1, before the PFD's early trim moved the seeded draws, schematic |
 | Up current within 1% of dn after a trim step 0 to 7, 7 to 0 (ns) | 2.3, 3.8 | 7.0, 7.2 | 1.0, 2.3 | pump.code_steps on commit ac549e1, schematic |
 | PFD reset pulse (ps) | 46.04 | 59.70 | 40.55 | pump.reset_pulse on commit eddb94b, schematic (46.08, 59.69, 40.58 on the PFD of commit 40f3f1b, without the trim) |
@@ -304,15 +305,15 @@ buffers are not in the estimate, and the DTC's mux pass gates are left out.
 | Early threshold at codes 0 and 31 (ps) | -14.68, +14.81 | -10.58, +19.68 | -18.22, +13.23 | early_trim on commit eddb94b, schematic |
 | Early trim step, mean, smallest and largest (ps) | 0.95, 0.62, 1.04 | 0.98, 0.83, 1.03 | 1.01, 0.78, 1.12 | early_trim on commit eddb94b, schematic |
 | Early threshold at code 16 over seeds 1 to 8, 10 mV sigma on the PFD's own devices (ps) | -1.30 to +4.14 | | | early_trim seeded search on commit eddb94b, schematic |
-| fb to early at code 16, the slower of a 30 ps lag and lead (ps) | 100.6 | 128.7 | 85.2 | M, dtc bench, schematic |
-| DTC fine and coarse step (ps) | 1.82, 58.5 | 3.12, 77.5 | 1.11, 47.5 | M, schematic |
-| DTC last after the input's rise at codes 0 and 1023 (ps) | 1036.0, 1320.7 | 1367.9, 1845.2 | 844.7, 1025.1 | M, dtc bench, schematic |
-| DTC out's fall after the input's fall (ps) | 264.6 | 358.1 | 174.3 | M, dtc bench, schematic |
-| div high time at modulus 7 and (8 + 1/64) x 250 MHz (ps) | 2001.9 | 2003.6 | 2000.8 | M, dtc bench, schematic |
+| fb to early at code 16, the slower of a 30 ps lag and lead (ps) | 100.8 | 128.9 | 86.1 | Q, dtc bench, schematic |
+| DTC fine and coarse step (ps) | 1.82, 58.4 | 3.12, 78.1 | 1.11, 47.5 | Q, schematic |
+| DTC last after the input's rise at codes 0 and 1023 (ps) | 1033.6, 1318.5 | 1376.9, 1854.3 | 844.5, 1024.9 | Q, dtc bench, schematic |
+| DTC out's fall after the input's fall (ps) | 275.9 | 369.1 | 186.0 | Q, dtc bench, schematic |
+| div high time at modulus 7 and (8 + 1/64) x 250 MHz (ps) | 2001.9 | 2003.6 | 2000.8 | Q, dtc bench, schematic |
 | DTC INL, coarse taps and fine codes (ps) | 0.34, 0.18 | 0.45, 0.24 | 0.31, 0.40 | make dtc-linearity, DTC of commit 69219b3, schematic |
 | DTC supply power over the 80-code sweep (uW) | 72.5 | 76.1 | 76.9 | make dtc-linearity, DTC of commit 69219b3, schematic |
-| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | M, schematic |
-| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | M, schematic |
+| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | Q, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | Q, schematic |
 
 The early flag's threshold is the lag of fb behind ref, at the PFD's pins, beyond which early reads
 1. The early_trim bench (`python -m benches early_trim`) finds it for every code by bisection, ten
@@ -349,10 +350,10 @@ the logic's OpenROAD flow are not built, and their rows stand in signoff/pending
 
 The plots are generated and committed with their generators (`make plots` remakes them).
 doc/vco_tuning.png holds the tuning curves of all 32 bands at tt, from `benches.vco_plot`.
-doc/lock_transient.png holds the phase error of run M's settling run at tt with the model's
+doc/lock_transient.png holds the phase error of run Q's settling run at tt with the model's
 trajectory from the same start over it (schematic and model). `python -m benches.plots` drew it
 from the settling record that the loop bench writes into its run folder. doc/phase_noise.png holds
-the phase noise by source at tt on 9.6 in run M, which `python -m benches.noise_plot` drew from the
+the phase noise by source at tt on 9.6 in run Q, which `python -m benches.noise_plot` drew from the
 noise record that the model bench writes into its run folder, an estimate from .noise and ISF
-sensitivities with BSIM-CMG default noise parameters (model). Its total, 1.23 ps, is the random
+sensitivities with BSIM-CMG default noise parameters (model). Its total, 1.25 ps, is the random
 part, to which the jitter row adds the DTC residue after LMS in power.

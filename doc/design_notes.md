@@ -142,6 +142,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Tied varactors in place of dummy gates.** The dummy gates that load the coarse chain's stages and last's stages switch their bare outputs within about a picosecond, which holds the loop decks' time steps short while the chain runs. A varactor pair of 12 pmos and 82 nmos fins with its channels tied to the rails gave the 27-fin dummy's coarse step within 0.8% at tt, ss and ff, and a 40-fin pmos varactor in each of last's stages the delay of four 16-fin dummies within 2 ps, with the last margins at 42.9, 60.6 and 34.2 ps at tt, ss and ff. With these and the phase detector's twin flop as varactors (see the phase detector's notes), the tt settling run took 30428 time points and 1027 s of analysis with its held run on one otherwise idle core (commit a7a2cdf, schematic), against 32512 points and about 1200 s on commit d24a54d, and in run L the ss settling run read step_error_pct 4.16, since the coarse step at ss came to 25.00 fine steps, where the preset's 25 leaves almost no residue. In the same run the model bench stopped at tt in the DTC's noise deck, which holds the DTC's nets at each edge's crossing and finds an operating point there. ngspice reported the thermal node of each varactor in last's stages as singular, each operating point went into gmin stepping, and one failed on the reset line with t0 held at mid-rail ("timestep too small" on xdtc.reset). A copy of the deck run again got past that edge and failed on a later one. A 1 Tohm shunt on every node did not reach the thermal nodes. The dummy gates and the twin flop are back (commit 801842f). A load that keeps the varactor's step but carries some channel current, or a noise deck that starts each operating point from the transient's node voltages, was not tried.
 
+**Varactors back, with a noise deck that starts at the crossing.** Each operating point of the DTC noise deck started from zero, and some nets hold their level only on their own charge at a crossing (l0 and the last NAND's stack sit between two off devices), so three crossings (stage8, t8 and u15) failed plain Newton even with the dummy gates and went into gmin stepping, which then met the varactors' internal nodes as singular. Each crossing now has a deck of its own in which every free net of the DTC takes its transient voltage at that crossing as a .nodeset (commit d03ec2c). On the dummy gates it gave the same DTC jitter and flicker to a few parts per million at tt, ss and ff. The varactor loads of commit a7a2cdf are back in the DTC and the phase detector (commits 2e7a89e and 283d4c1), and the deck converged on every crossing at tt, ss, ff and the crossing corners ss_cold, ff_hot_low_supply and ss_passives_low. The coarse step is 58.42, 78.11 and 47.52 ps at tt, ss and ff, which rounds to 32, 25 and 43 fine steps as before, and the last margins are 42.9, 60.6 and 34.2 ps, and 51.6, 72.7 and 40.5 ps with doubled wire loads (dtc bench on commit 283d4c1, schematic). By hand at ss on three cores the loop bench's settling run took 26844 points and 1001 s of analysis against 28743 and 1244 s, and its locked run 19237 points and 1015 s against 1182 s, with step_error_pct 4.16 against 6.68 and every loop row met (commit 283d4c1 against f116e50, schematic).
+
+**The phase detector's varactors moved the pump's seeded draws.** The offset deck places the phase detector ahead of the bias and pump, and with the load twin as varactors the phase detector draws 10 mismatch values ahead of them instead of 19, so every seeded pump offset moved, as with the follower and the trim delay before. Over seeds 1 to 3 the offsets became -0.32 to 3.79 ps at tt, -1.92 to 3.92 at ss and -0.08 to 3.12 at ff, against -4.87 to 1.66, -5.15 to 0.75 and -5.20 to 1.08, and the worst lock time at ss rose from 29.84 to 38.29 us against the 40 us limit (model bench on commit 283d4c1). No arrangement of the loads that keeps the draw count was found.
+
+**LMS on the near-integer channel at ff hangs on the coarse step.** With the DTC's varactors alone (commit 2e7a89e) the ff cold start on 8 + 2^-16 ended with cal_fail 1 after the LMS time-out, although its coarse step had moved only from 47.486 to 47.520 ps. A sweep of the plant's coarse step on that channel at ff failed calibration at 46.9, 47.1, 47.3 and 47.55 ps, and at 47.40 ps with one of the two offsets, and locked at 47.45 and 47.50 ps and from 47.7 to 48.5 ps; the plant of commit 801842f also fails at 47.3 ps. Where it locks the LMS has learned a coarse step of 33 to 34 fine steps against a true 42.7. The cause is not found, and a change of the DTC as small as this one can take the lock away. Not fixed yet.
+
 ## Loop deck
 
 **Time step stalls on ASAP7 decks.** Every deck with ASAP7 devices stopped with "timestep too small" once the largest step was 5 to 10 ps or more, whatever the Newton settings (iteration limit, gmin, shunt resistance, Gear integration). ngspice's default charge tolerance (chgtol, 1e-14 C) is 100 to 1000 times the charge on an ASAP7 node, so the truncation error never limited the step. The step grew to the deck's largest, a step across an edge failed Newton, and the retries failed at every shorter step down to 1e-23 s. The start-up file now sets chgtol=1e-16 and trtol=1, which keeps the error check active on femtofarad nodes. A kit inverter chain then runs at a 50 ps largest step within 0.005 ps of its 1 ps answer, and the DTC deck at 10 ps within 0.06 ps. A pytest case keeps a deck with the old defaults stalling, so that the cause stays on record.
@@ -223,6 +229,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Undershoot at ss after the offset.** Over 120 cycles at ss (make long-settle on commit 01ee126, schematic) the step error is 11.16%, the transistors undershoot to -11.84 ps at cycle 78 against the model's -9.21 ps at cycle 83, and from cycle 35 on the transistors sit 0.00 ps from the model on average, where run J's circuits sat 4.9 ps below. The run took 2961.7 s of analysis. Most of what remains comes from the DTC's residue before LMS has learned the coarse step: the preset gain of 133 and coarse step of 25 leave the codes up to 4.63 ps off, and the event model with those delays reads 5.98%. A further 3 to 4 ps below the model over cycles 10 to 30 is not explained. There the pump's gain in the loop reads 14.1 to 14.6 uA against 13.85 uA at DC, and the reference reaches the phase detector with a slower edge in the loop (5.16 against 7.15 ps), which the offset deck does not include. In run M (commit 801842f, with the follower force path) the ss settling run read 6.68%, following the model within the DTC residue's five-cycle pattern from the first cycle, largest difference -4.68 ps at cycle 3, and the 3 to 4 ps over cycles 10 to 30 did not appear. The follower force path and the settling run's new end came in between and were not run apart.
 
 **Loop decks ran past the edges they compare.** The held runs stopped at fixed times after the feedback edge they give, the settling run ran to a fixed stop past its fiftieth reference edge and the locked run past its last. Each held run now ends at the rise of that feedback edge, the settling run half a nanosecond past the fiftieth reference edge and the locked run 0.2 ns past its last, since no later edge is compared. Every loop run lists ngspice's counts, and the bench prints the settling and locked runs' time points and Newton iterations.
+
+**Two-core time set by two loop benches in a row.** signoff starts the benches in the order of the locked rows (oscillator, divider, DTC, model, loop, logic), as many at once as the larger of two and the core count, each on one core, and the planted faults once every bench has ended. On two cores one core therefore runs two of the three loop benches back to back, and the run lasts about as long as the oscillator and DTC benches, one model bench, two loop benches and the planted C2 fault's model bench at tt in turn. In run L these took 5.4, 10.9, 42.4, 41.2 and about 9.5 minutes of its 109, and the other core stood idle for the ff loop bench's last 31 minutes. Ending within 90 minutes needs the two loop benches and two model benches under about 80 minutes together, against about 104 in run L. About 70% of a loop deck's CPU goes to evaluating BSIM-CMG devices (perf on the tt locked deck), 886 of them in the settling deck and 1513 in the all-transistor deck, and the steps are set by the edges: the all-transistor deck takes 98% of its steps at its 3 ps cap, and the settling deck about 630 points a reference cycle, a third while div's edge runs the DTC's chain, two fifths in the nanosecond after the reference edge (phase detector, pump, last and the code bits), a fifth at the chain's return and a fourteenth at the 20 ps cap between events (run N, tt). The model bench took 511 s at tt on one core (commit f116e50, by hand), of which its 38 oscillator runs take 123 s, the three seeded offsets 90 s, the ISF deck 68 s, the six cold starts in Icarus 46 s, the DTC noise decks 42 s, the MMD delay 22 s and the DTC's codes and edges 24 s. Source stepping for the pump sweeps and the noise decks' rest listings, one DTC rest listing in place of two, a 1 ns largest step for the force path, one build of the logic for the six cold starts and an earlier end to the fb-to-early run cut it by 3 to 7% at each corner with every printed figure within 1e-4, and are not in this release, which has not been run through CI with them. Placing each channel's k_f pair once from the runs at the bias taps saved five oscillator runs but moved k_f by up to 0.57% and lock_time by up to 1.15 us, and was dropped.
 
 ## Logic
 
@@ -309,6 +317,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Ring flicker summed in amplitude.** The ring's flicker term was the node's whole flicker under one sensitivity, nodes x mean(h sqrt(K))^2, so the pull-down lobe of h cancelled the pull-up lobe although their devices' noise is independent. The ring noise deck now reads each device on p1 at every held phase (.noise with per-device output) and adds mean(h sqrt(K_d))^2 over the devices. At tt ring flicker went from 2.6e-14 to 1.16e-13, the 1/f^3 corner from 184 to 482 kHz and VCO jitter from 0.650 to 0.711 ps, and at ss from 0.905 to 0.959 ps (noise bench on commit 4574b03 with run G's loop, model). The stage pull-down gives 9.4e-14 of the 1.16e-13 at tt. Split in two groups instead of by device the term is 9.9e-14, since the stage and latch pull-ups act at different phases.
 
 **Pump flicker weighted by the duty.** A slow current noise leaves share x itself as charge each cycle, so its weight is share squared, 1.3e-4 at tt, where the duty itself had been used. The off state takes (1 - share)^2. Pump jitter moved from 0.221 to 0.219 ps at tt.
+
+**Edge conductance took the driver's gain.** The edge-noise decks of the DTC and the reference path held every net of the path at once with an AC source on each counted hold, so the AC current read at a net also carried its driver's transconductance from the net before it, and the net's conductance came out 1.98 mS at the DTC's fine node against 0.78 mS with its own source alone. A larger conductance shortens the net's noise memory, so the edge jitter read low. Each crossing's deck now drives only its own hold (commit 93395d5), and the DTC's edge jitter at code 1023 rose from 0.80, 1.29 and 0.58 to 1.51, 2.65 and 1.08 ps rms at tt, ss and ff, and the reference path's from 0.040, 0.056 and 0.032 to 0.062, 0.084 and 0.051 ps (schematic). A test drives a held net through 1 mS from a held neighbour and reads 1 mS with its own source and 2 mS with both.
 
 ## Calibration
 
