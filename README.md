@@ -25,37 +25,37 @@ planned and not yet built.
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-801842f with an empty HOME on eight cores (run M below), which ended SIGNOFF OPEN. The loop power
+93395d5 with an empty HOME on six cores (run Q below), which ended SIGNOFF OPEN. The loop power
 row is judged at tt only.
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | M, vco bench, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | M, vco bench, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | M, vco bench, schematic |
-| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | M, vco bench, schematic |
-| DTC range, code 0 to 1023 (ps) | 991.2 | 1359.2 | 782.5 | at least 700 | dtc_range | met | M, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1073.8 | 1476.7 | 842.4 | at least 700 | dtc_range_wire2x | met | M, dtc bench at cwire 0.3 fF, schematic |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | M, dtc bench, schematic |
-| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 45.0 | 61.0 | 35.7 | at least 0 | dtc_last_margin (project row) | met | M, dtc bench, schematic |
-| The same with wire loads doubled (ps) | 53.6 | 73.0 | 42.1 | at least 0 | dtc_last_margin_wire2x (project row) | met | M, dtc bench at cwire 0.3 fF, schematic |
-| div's shortest high time in the plan less last at the largest code sent there (ps) | 965.9 | 635.7 | 1134.2 | at least 0 | dtc_div_high_margin (project row) | met | M, dtc bench, schematic |
-| Starting phase error (ps) | 70.5 | 70.5 | 70.5 | at least 50 | lock_start | met | M, loop bench, settling run, schematic |
-| Phase error, last ten of 50 reference cycles (ps) | 2.82 | 5.55 | 8.75 | at most 20 | lock_typical, lock_corners | met | M, loop bench, settling run, schematic |
-| Model against transistors over the step (% of the step) | 1.67 | 6.68 | 3.84 | at most 20 | model_agreement | met | M, loop bench, settling run against the model from the same start |
-| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | M, loop bench, locked run, schematic |
-| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | M, loop bench, locked run, schematic |
-| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | M, loop bench, locked run, schematic |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.38 | | | at most 32 (tt) | loop_power | met | M, loop bench, locked run, schematic |
-| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code each cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | bandwidth | met | M, model bench, model |
-| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | M, model bench, model |
-| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.24 | 1.71 | 0.98 | at most 5, stretch 4 | jitter, jitter_stretch | met | M, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
-| Worst fractional spur after LMS (dBc) | -46.4 | -41.9 | -49.7 | stretch, at most -35 | spur_stretch | met | M, model bench, model |
-| Reset to lock with LMS converged, slowest of six cold starts (us) | 32.1 | 29.8 | 34.0 | at most 40 | lock_time | met | M, model bench, the logic in Icarus around the model's plant |
-| k_f read by the logic's counts at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 | kf_read (project row) | missed at ff, pending | M, model bench, the logic in Icarus around the model's plant |
-| The sequencer's wait after a force change over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 | force_wait (project row) | met | M, model bench, schematic force path |
-| Logic bench failures, cases | 0, 27 | | | 0, at least 6 | logic_bench, logic_cases | met | M, logic bench, RTL in Icarus around the model's plant |
-| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | M, Icarus reset test |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | Q, vco bench, schematic |
+| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | Q, vco bench, schematic |
+| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | Q, vco bench, schematic |
+| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | Q, vco bench, schematic |
+| DTC range, code 0 to 1023 (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | dtc_range | met | Q, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | dtc_range_wire2x | met | Q, dtc bench at cwire 0.3 fF, schematic |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | Q, dtc bench, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 | dtc_last_margin (project row) | met | Q, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 | dtc_last_margin_wire2x (project row) | met | Q, dtc bench at cwire 0.3 fF, schematic |
+| div's shortest high time in the plan less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 | dtc_div_high_margin (project row) | met | Q, dtc bench, schematic |
+| Starting phase error (ps) | 70.4 | 70.3 | 70.3 | at least 50 | lock_start | met | Q, loop bench, settling run, schematic |
+| Phase error, last ten of 50 reference cycles (ps) | 3.22 | 4.53 | 8.90 | at most 20 | lock_typical, lock_corners | met | Q, loop bench, settling run, schematic |
+| Model against transistors over the step (% of the step) | 1.70 | 4.16 | 4.40 | at most 20 | model_agreement | met | Q, loop bench, settling run against the model from the same start |
+| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | Q, loop bench, locked run, schematic |
+| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | Q, loop bench, locked run, schematic |
+| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | Q, loop bench, locked run, schematic |
+| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.36 | | | at most 32 (tt) | loop_power | met | Q, loop bench, locked run, schematic |
+| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code each cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | bandwidth | met | Q, model bench, model |
+| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | Q, model bench, model |
+| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.38 | 1.49 | 1.00 | at most 5, stretch 4 | jitter, jitter_stretch | met | Q, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
+| Worst fractional spur after LMS (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | spur_stretch | met | Q, model bench, model |
+| Reset to lock with LMS converged, slowest of six cold starts (us) | 27.9 | 38.3 | 33.4 | at most 40 | lock_time | met | Q, model bench, the logic in Icarus around the model's plant |
+| k_f read by the logic's counts at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 | kf_read (project row) | missed at ff, pending | Q, model bench, the logic in Icarus around the model's plant |
+| The sequencer's wait after a force change over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 | force_wait (project row) | met | Q, model bench, schematic force path |
+| Logic bench failures, cases | 0, 27 | | | 0, at least 6 | logic_bench, logic_cases | met | Q, logic bench, RTL in Icarus around the model's plant |
+| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | Q, Icarus reset test |
 
 The divider, wire-study and monitor rows, kf_read and the logic's flow rows stand in
 signoff/pending with their reasons, as do the monitor front end, the planted circuit and layout
@@ -64,7 +64,7 @@ its reset test are RTL runs, which no corner bears on. The loop power is the sup
 analog block of the loop at 2.4 GHz, including the four buffers into 50 fF. The logic runs in
 d_cosim and draws no power in the deck, so its 0.4 mW budget is not included.
 
-Two faults are planted by patches in tests/faults/, and run M caught both: the LMS's update sign
+Two faults are planted by patches in tests/faults/, and run Q caught both: the LMS's update sign
 reversed (the logic bench counted 102 failed checks) and the loop filter's C2 written as 45 pF (the
 model bench's phase margin at tt fell to 28.7 to 29.5 degrees on the four channels, against the
 project row phase_margin_typical's 50).
@@ -144,6 +144,8 @@ seconds.
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
 |---|---|---|---|---|---|---|---|
+| P | 93395d5 | 2, under `taskset -c 0,1` | 6052 | 5928 | 168.4 | 1208.8 | SIGNOFF OPEN |
+| Q | 93395d5 | 6, under `taskset -c 2-7` | 3443 | 3340 | 187.3 | 1191.9 | SIGNOFF OPEN |
 | N | 801842f | 2, under `taskset -c 0,1` | 7219 | 7099 | 196.1 | 1534.3 | SIGNOFF OPEN |
 | M | 801842f | 8 | 4035 | 3957 | 212.6 | 1551.7 | SIGNOFF OPEN |
 | L | a7a2cdf | 2, under `taskset -c 0,1` | 6646 | 6561 | 181.8 | 1204.2 | SIGNOFF FAIL |
@@ -159,24 +161,27 @@ failing item on the pending list, but run L. A two-core run must end within 90 m
 divider's seeds, the monitor front end and the flow, about 40 core-minutes in the plan's budget,
 still fit in CI's 120. Run G ended within it by 51 s, and no run since has.
 
-Run L was made on commit a7a2cdf, whose DTC and phase detector carried tied varactors in place of
-their dummy gates and twin flop. Every loop, DTC, oscillator and logic row was met at every
-corner, but the model bench stopped at tt in its DTC noise deck, so its rows had no value there
-and the planted C2 fault could catch nothing, and the run ended SIGNOFF FAIL. The planted LMS
-fault was caught. The varactors were taken out in commit 801842f (design notes under the DTC).
-Run L took 6646 s, 1246 s over the 90 minutes. Its signoff run spent 181.8 core-minutes in 6561
-s, against the 218.7 that two cores give in that time. The three loop benches took 41 to 43
-minutes each, the ff loop bench ran alone for its last 31 minutes while the other core stood
-idle, and the planted faults ran after it, for 570 s. Two simulations side by side on this
-machine each took 17 to 25% longer than alone (the tt settling run with its held run 1204.2 s
-against 1026.7 s on the same commit, the locked run with its held run 1193.5 s against 956.5 s).
+Runs P and Q are commit 93395d5, with the varactor loads in the DTC and the phase detector and
+the DTC noise decks that start each operating point at its crossing. They ran side by side on
+disjoint cores, P on cores 0 and 1 and Q on cores 2 to 7, so neither waited for a core of the
+other, but they shared the machine's memory and caches while Q ran. Q ended SIGNOFF OPEN in 3443 s
+with both planted faults caught (the LMS sign reversal failed 102 checks of the logic bench, and
+the C2 fault put the phase margin at tt at 28.7 to 29.5 degrees). Its fixed deck took 1191.9 s,
+against 1551.7 s in run M. P ended SIGNOFF OPEN in 6052 s, 652 s over the 90 minutes, with both
+planted faults caught and every figure equal to Q's. Its loop bench at tt took 40.6 minutes while
+Q ran, and at ff, alone on the machine, 36.0 minutes, with the settling run's analysis at 956 s
+against 1381 s in Q.
 
-Run M, on commit 801842f with eight cores, passed in 4035 s with every failing item on the
-pending list and both planted faults caught. Run N, the two-core run of the same commit, ran
-beside it on cores 0 and 1 for all of run M's time, so ten simulations shared the eight cores.
-Run M's signoff CPU, 212.6 core-minutes, and its fixed deck, 1551.7 s against about 1200 s for the
-same deck alone on one core (commit d24a54d), carry that contention, as do the first 66 minutes of
-run N. Run N ended SIGNOFF OPEN in 7219 s, 1819 s over the 90 minutes, with both planted faults caught and every failing item on the pending list; its signoff run spent 196.1 core-minutes in 7099 s. The CI budget of 140 core-minutes for the signoff run on eight cores is not met
-and stands in signoff/pending as ci_cpu_budget, and the two-core time as ci_two_core_time. The
-loop bench holds about two thirds of the CPU, and a two-core run will not end within 90 minutes
-until it costs about a quarter less.
+signoff starts the benches in the order of the locked rows, two at a time on two cores, so one
+core runs two of the three loop benches back to back and the run lasts about as long as the
+oscillator and DTC benches, one model bench, two loop benches and the planted C2 fault's model
+bench in turn (design notes, loop deck). Ending within 90 minutes needs the two loop benches and
+two model benches under about 80 minutes together. The two-core time stands in signoff/pending as
+ci_two_core_time, and the CPU budget of 140 core-minutes for the signoff run on eight cores as
+ci_cpu_budget.
+
+Run L was made on commit a7a2cdf, which first carried the varactor loads. Every loop, DTC,
+oscillator and logic row was met at every corner, but the model bench stopped at tt in its DTC
+noise deck, so the planted C2 fault could catch nothing, and the run ended SIGNOFF FAIL in 6646 s.
+Runs M and N, on commit 801842f with the dummy gates back, ran side by side on the same cores,
+ten simulations on eight, and ended SIGNOFF OPEN in 4035 and 7219 s.
