@@ -320,6 +320,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Edge conductance took the driver's gain.** The edge-noise decks of the DTC and the reference path held every net of the path at once with an AC source on each counted hold, so the AC current read at a net also carried its driver's transconductance from the net before it, and the net's conductance came out 1.98 mS at the DTC's fine node against 0.78 mS with its own source alone. A larger conductance shortens the net's noise memory, so the edge jitter read low. Each crossing's deck now drives only its own hold (commit 93395d5), and the DTC's edge jitter at code 1023 rose from 0.80, 1.29 and 0.58 to 1.51, 2.65 and 1.08 ps rms at tt, ss and ff, and the reference path's from 0.040, 0.056 and 0.032 to 0.062, 0.084 and 0.051 ps (schematic). A test drives a held net through 1 mS from a held neighbour and reads 1 mS with its own source and 2 mS with both.
 
+**Reference noise deck loads ref with three flops.** The reference path's noise transient loads ref with the clock or data pins of three kit flops, a reference flop, a twin and the early flop, while in the phase detector ref reaches one flop's clock pin and the trim delay's 1-fin input, and the twin and early flop hang on ref_late. The deck was not changed, since the reference path gives 0.010 ps of the 1.38 ps at tt (run Q), and its loads are to follow the phase detector when the deck is next touched.
+
 ## Calibration
 
 **Plant bands were straight lines.** The logic's plant gave every band one straight tuning line with the channel's local k_f, so the logic's counts read that k_f by construction, while on transistors they read the secant between the taps, up to 20% above the slope at the lock point (design review, review of the repaired calibration, U4). The plant's bands now follow the transistor oscillator's curve at the corner: one shape, a polynomial in vctrl fitted to runs of the bands the cold starts use, scaled to each band's own runs (model/plant.py, TuningCurve). Fitting each band on its own with a sixth-degree polynomial wiggled between the runs and put local slopes off by more than the trim's step, so every band takes the pooled shape. The path through the force and the filter is integrated exactly in the plant, and model/trim.py holds the logic's trim arithmetic for the model bench.
