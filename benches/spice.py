@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "daedal_quad.limits.toml"
+DECKS = ROOT / "benches" / "decks"
 BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_stub"]
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
@@ -182,10 +183,14 @@ def simulate(corner, name, body, measures=(), extra_init=""):
     deck.write_text(
         f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n"
     )
+    return run_ngspice(folder, deck, measures, name)
+
+
+def run_ngspice(folder, deck, measures, name):
     log = folder / "run.log"
     with cores.core():
         result = subprocess.run(
-            ["ngspice", "-b", "deck.sp"],
+            ["ngspice", "-b", str(deck)],
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
@@ -194,6 +199,26 @@ def simulate(corner, name, body, measures=(), extra_init=""):
         )
     log.write_text(result.stdout)
     return parse_log(result.stdout, measures, name, result.returncode)
+
+
+def run_deck(corner, name, deck, params=None, measures=(), seed=None):
+    """Run the plain deck benches/decks/DECK.sp in its own folder and return its measured values.
+
+    The deck includes corner.spice, which by hand is the typical corner beside it. Here it is
+    written into the run folder, where ngspice looks first, with the corner's header and cells,
+    the mismatch seed and the parameters set over the deck's own defaults."""
+    path = DECKS / f"{deck}.sp"
+    if not path.is_file():
+        raise SimulationError(f"{name}: no deck {path}")
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    (folder / "corner.spice").write_text("\n".join(lines) + "\n")
+    return run_ngspice(folder, path, measures, name)
 
 
 def parse_log(text, measures, name, returncode=0):

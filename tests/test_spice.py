@@ -116,3 +116,52 @@ def test_start_up_file_sets_step_control(tmp_path):
     assert float(options["chgtol"]) == pytest.approx(1e-16)
     assert float(options["trtol"]) == pytest.approx(1.0)
     assert "set num_threads=1" in text
+
+
+def write_deck(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+
+
+RESISTOR_DECK = """resistor divider
+.param rtop=1k
+.include corner.spice
+Vin top 0 {vdd}
+Rtop top mid {rtop}
+Rbottom mid 0 1k
+.control
+op
+print v(mid)
+quit
+.endc
+.end
+"""
+
+
+def test_run_deck_sets_parameters_over_the_defaults(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    write_deck(decks, "divider", RESISTOR_DECK)
+    monkeypatch.setattr(spice, "DECKS", decks)
+    corner = spice.local_corner("tt", folder=tmp_path / "run")
+    by_default = spice.run_deck(corner, "plain", "divider", measures=["v(mid)"])
+    assert by_default["v(mid)"] == pytest.approx(0.35, rel=1e-6)
+    raised = spice.run_deck(corner, "raised", "divider", params={"rtop": "3k"}, measures=["v(mid)"], seed=7)
+    assert raised["v(mid)"] == pytest.approx(0.175, rel=1e-6)
+    assert ".option seed=7" in (tmp_path / "run" / "raised" / "corner.spice").read_text()
+
+
+def test_run_deck_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DECKS", tmp_path)
+    corner = spice.local_corner("tt", folder=tmp_path / "run")
+    with pytest.raises(spice.SimulationError, match="no deck"):
+        spice.run_deck(corner, "missing", "absent")
+
+
+def test_by_hand_start_up_file_is_the_benches_own():
+    assert (spice.DECKS / ".spiceinit").read_text() == spice.SPICEINIT.format(osdi=spice.OSDI)
+
+
+def test_by_hand_corner_includes_every_block():
+    text = (spice.DECKS / "corner.spice").read_text()
+    for block in spice.BLOCKS:
+        assert f".include ../../circuits/{block}.sp" in text
