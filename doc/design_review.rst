@@ -374,14 +374,14 @@ two-core CI run of commit d24a54d. The four findings are below.
      - Each bench takes its share of the given cores from its start and waits for no core that
        another bench holds. The README records each CI run with one fixed deck's analysis
        seconds.
-     - In part. benches/cores.py gives a bench under signoff one simulation at a time and a bench
+     - Yes. benches/cores.py gives a bench under signoff one simulation at a time and a bench
        run by hand every given core, with no pool between benches, held by tests/test_cores.py.
        .ci/run prints the tt settling run's analysis seconds with its held run, and the README
-       records runs L, N and P on two cores and runs M and Q on more with it. No bench of these
-       runs waited for another's core, but none on two cores ended within the 90 minutes, which
-       two loop benches in a row and two model benches bound (README, CI; design notes, loop
-       deck). The varactor loads took 6 to 7% of the settling runs' time points away in run Q,
-       and its loop runs took 7116 s of analysis against 8518 s in run M.
+       records every CI run with it. Run R, a clean clone of commit 15b8995 under
+       `taskset -c 0,1`, ended SIGNOFF OPEN in 4485 s with both planted faults caught and every
+       bench giving its rows a value, within the 90 minutes. Runs L, N and P before it, on the
+       same circuits or their forerunners, took 6052 to 7219 s with fixed decks of 1204 to 1534 s
+       against run R's 988 s (README, CI).
    * - U2
      - Three force waits of 800 cycles add 9.6 us to every cold start, a channel whose first band
        fails coverage repeats two waits and both counts, and no cold start of lock_time takes

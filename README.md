@@ -144,6 +144,7 @@ seconds.
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
 |---|---|---|---|---|---|---|---|
+| R | 15b8995 | 2, under `taskset -c 0,1` | 4485 | 4429 | 121.7 | 987.8 | SIGNOFF OPEN |
 | P | 93395d5 | 2, under `taskset -c 0,1` | 6052 | 5928 | 168.4 | 1208.8 | SIGNOFF OPEN |
 | Q | 93395d5 | 6, under `taskset -c 2-7` | 3443 | 3340 | 187.3 | 1191.9 | SIGNOFF OPEN |
 | N | 801842f | 2, under `taskset -c 0,1` | 7219 | 7099 | 196.1 | 1534.3 | SIGNOFF OPEN |
@@ -159,26 +160,28 @@ seconds.
 Each run was a clean clone with an empty HOME, and each caught both planted faults with every
 failing item on the pending list, but run L. A two-core run must end within 90 minutes so that the
 divider's seeds, the monitor front end and the flow, about 40 core-minutes in the plan's budget,
-still fit in CI's 120. Run G ended within it by 51 s, and no run since has.
+still fit in CI's 120.
 
-Runs P and Q are commit 93395d5, with the varactor loads in the DTC and the phase detector and
-the DTC noise decks that start each operating point at its crossing. They ran side by side on
-disjoint cores, P on cores 0 and 1 and Q on cores 2 to 7, so neither waited for a core of the
-other, but they shared the machine's memory and caches while Q ran. Q ended SIGNOFF OPEN in 3443 s
-with both planted faults caught (the LMS sign reversal failed 102 checks of the logic bench, and
-the C2 fault put the phase margin at tt at 28.7 to 29.5 degrees). Its fixed deck took 1191.9 s,
-against 1551.7 s in run M. P ended SIGNOFF OPEN in 6052 s, 652 s over the 90 minutes, with both
-planted faults caught and every figure equal to Q's. Its loop bench at tt took 40.6 minutes while
-Q ran, and at ff, alone on the machine, 36.0 minutes, with the settling run's analysis at 956 s
-against 1381 s in Q.
+Run R is commit 15b8995 under `taskset -c 0,1`, and it ended SIGNOFF OPEN in 4485 s, within the 90
+minutes, with both planted faults caught (the LMS sign reversal failed 102 checks of the logic
+bench, and the C2 fault put the phase margin at tt at 28.7 to 29.5 degrees) and every figure equal
+to run Q's. Its signoff run took 121.7 core-minutes. No other CI run shared the machine, but cores
+2 to 7 carried up to six single-threaded design simulations for most of it. The loop benches took
+29.5 to 30 minutes each, and the same tt loop bench alone on one otherwise quiet core took 26.6
+minutes, with 753 s for the fixed deck against run R's 987.8 s. Runs P and Q, of commit 93395d5
+with the same circuits, took 1208.8 and 1191.9 s for it; whether their machine was slower or
+more loaded was not measured apart.
+
+Runs P and Q ran side by side on disjoint cores, P on cores 0 and 1 and Q on cores 2 to 7, so
+neither waited for a core of the other, but they shared the machine's memory and caches while Q
+ran. Q ended SIGNOFF OPEN in 3443 s and P in 6052 s, 652 s over the 90 minutes, with every figure
+equal to Q's.
 
 signoff starts the benches in the order of the locked rows, two at a time on two cores, so one
 core runs two of the three loop benches back to back and the run lasts about as long as the
-oscillator and DTC benches, one model bench, two loop benches and the planted C2 fault's model
-bench in turn (design notes, loop deck). Ending within 90 minutes needs the two loop benches and
-two model benches under about 80 minutes together. The two-core time stands in signoff/pending as
-ci_two_core_time, and the CPU budget of 140 core-minutes for the signoff run on eight cores as
-ci_cpu_budget.
+oscillator and DTC benches, one model bench, two loop benches and the planted faults in turn
+(design notes, loop deck). The CPU budget of 140 core-minutes for the signoff run on eight cores
+stands in signoff/pending as ci_cpu_budget until an eight-core run of this release is recorded.
 
 Run L was made on commit a7a2cdf, which first carried the varactor loads. Every loop, DTC,
 oscillator and logic row was met at every corner, but the model bench stopped at tt in its DTC

@@ -232,6 +232,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Two-core time set by two loop benches in a row.** signoff starts the benches in the order of the locked rows (oscillator, divider, DTC, model, loop, logic), as many at once as the larger of two and the core count, each on one core, and the planted faults once every bench has ended. On two cores one core therefore runs two of the three loop benches back to back, and the run lasts about as long as the oscillator and DTC benches, one model bench, two loop benches and the planted C2 fault's model bench at tt in turn. In run L these took 5.4, 10.9, 42.4, 41.2 and about 9.5 minutes of its 109, and the other core stood idle for the ff loop bench's last 31 minutes. Ending within 90 minutes needs the two loop benches and two model benches under about 80 minutes together, against about 104 in run L. About 70% of a loop deck's CPU goes to evaluating BSIM-CMG devices (perf on the tt locked deck), 886 of them in the settling deck and 1513 in the all-transistor deck, and the steps are set by the edges: the all-transistor deck takes 98% of its steps at its 3 ps cap, and the settling deck about 630 points a reference cycle, a third while div's edge runs the DTC's chain, two fifths in the nanosecond after the reference edge (phase detector, pump, last and the code bits), a fifth at the chain's return and a fourteenth at the 20 ps cap between events (run N, tt). The model bench took 511 s at tt on one core (commit f116e50, by hand), of which its 38 oscillator runs take 123 s, the three seeded offsets 90 s, the ISF deck 68 s, the six cold starts in Icarus 46 s, the DTC noise decks 42 s, the MMD delay 22 s and the DTC's codes and edges 24 s. Source stepping for the pump sweeps and the noise decks' rest listings, one DTC rest listing in place of two, a 1 ns largest step for the force path, one build of the logic for the six cold starts and an earlier end to the fb-to-early run cut it by 3 to 7% at each corner with every printed figure within 1e-4, and are not in this release, which has not been run through CI with them. Placing each channel's k_f pair once from the runs at the bias taps saved five oscillator runs but moved k_f by up to 0.57% and lock_time by up to 1.15 us, and was dropped.
 
+**Two-core run within 90 minutes again.** A clean clone of commit 15b8995 under `taskset -c 0,1` with an empty HOME (run R) ended SIGNOFF OPEN in 4485 s with 121.7 core-minutes in its signoff run, every figure equal to run Q's and both planted faults caught. Its circuits and benches are run P's, which took 6052 s. The fixed deck took 987.8 s against P's 1208.8 s, and the tt loop bench alone on one quiet core of the same machine took 26.6 minutes with 753 s for the fixed deck, so the same decks ran about a fifth to two fifths faster than in run P. No change to the benches made the difference, and the margin of about 15 minutes is the machine's. The loop benches still set the run's length, two in a row on one core.
+
 ## Logic
 
 **Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
