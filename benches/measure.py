@@ -261,3 +261,68 @@ def step_error_pct(measured, predicted, step):
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted)) and np.isfinite(step)) or step == 0:
         raise MeasurementError("trajectories and step must be finite and the step not zero")
     return float(100 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def edge_times(values, name, count):
+    """The times name_1 to name_count from a run's printed values, which must rise."""
+    try:
+        times = np.array([values[f"{name}_{k}"] for k in range(1, count + 1)], dtype=float)
+    except KeyError as missing:
+        raise MeasurementError(f"no edge {missing.args[0]}") from None
+    if not np.all(np.isfinite(times)) or np.any(times <= 0) or np.any(np.diff(times) <= 0):
+        raise MeasurementError(f"the edges of {name} do not advance in time")
+    return times
+
+
+def quadrature_errors(i, q, ib, qb):
+    """Mean error of the spacings I to Q, Q to IB, IB to QB and QB to the next I against a
+    quarter of each cycle's period, from the rising edges of the four phases.
+
+    Each I edge but the last starts a cycle, whose phases must follow it in that order and
+    close on the next I edge; a phase edge that is missing, out of order or more than half a
+    period after the one before it fails."""
+    phases = [np.asarray(edges, dtype=float) for edges in (i, q, ib, qb)]
+    if phases[0].size < 2:
+        raise MeasurementError("fewer than two I edges")
+    errors = []
+    for start, end in zip(phases[0][:-1], phases[0][1:]):
+        period = end - start
+        chain = [start]
+        for edges in phases[1:]:
+            later = edges[edges > chain[-1]]
+            if later.size == 0 or later[0] >= end:
+                raise MeasurementError(f"a cycle from {start:.6g} s lacks a phase edge before the next I")
+            chain.append(later[0])
+        chain.append(end)
+        spacings = np.diff(chain)
+        if np.any(spacings > period / 2):
+            raise MeasurementError(f"a phase more than half a period after the one before it, cycle from {start:.6g} s")
+        errors.append(spacings - period / 4)
+    return np.mean(errors, axis=0)
+
+
+def duty_from_edges(rises, falls):
+    """Mean share of each period between two rising edges that lies before the one falling edge
+    between them."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise MeasurementError("fewer than two rising edges")
+    highs = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in the period from {start:.6g} s")
+        highs.append((inside[0] - start) / (end - start))
+    return float(np.mean(highs))
+
+
+def extreme(records, key, pick):
+    """The value of key that pick (min or max) chooses over records, and its record."""
+    if not records:
+        raise MeasurementError("no records")
+    values = [record[key] for record in records]
+    if not all(np.isfinite(v) for v in values):
+        raise MeasurementError(f"a value of {key} is not finite")
+    chosen = pick(range(len(values)), key=lambda k: values[k])
+    return values[chosen], records[chosen]

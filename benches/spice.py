@@ -14,7 +14,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "daedal_quad.limits.toml"
 DECKS = ROOT / "benches" / "decks"
-BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_stub"]
+BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_stub", "monitor_fe"]
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
 # The default chgtol of 1e-14 C is far above an ASAP7 node's charge, so the
@@ -48,6 +48,9 @@ ERROR_PATTERNS = [
         r"mismatched xspice/co-simulator",
     )
 ]
+
+
+SEED_OPTION = re.compile(r"^\.options?\s+seed\s*=", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -213,9 +216,13 @@ def run_deck(corner, name, deck, params=None, measures=(), seed=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    if seed is not None:
+    if seed is None:
+        lines = [f".include {corner.header}"]
+    else:
+        # ngspice keeps the first seed option it reads, so the header's own one is left out
+        lines = [line for line in corner.header.read_text().splitlines() if not SEED_OPTION.match(line.strip())]
         lines.append(f".option seed={int(seed)}")
+    lines.append(f".include {corner.netlist}")
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     (folder / "corner.spice").write_text("\n".join(lines) + "\n")
     return run_ngspice(folder, path, measures, name)

@@ -57,7 +57,7 @@ Rbias4 plate4 bandb4 {2.5k*rscale}
 Cwire_plate4 plate4 VSS {cwire}
 .ends vco_bank
 
-.subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0
+.subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0 sigvt_output=0
 * enable and band complements
 * 16 and 8 fins: drives the crossing stages' enable gates
 Nenable_up enb en VDD VDD pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
@@ -127,21 +127,25 @@ Nhold_p0 p0 en VDD VDD pmos_lvt l=20n nfin=240 delvtrand={sigvt*agauss(0,1,1)}
 Nhold_n0 n0 enb VSS VSS nmos_lvt l=20n nfin=120 delvtrand={sigvt*agauss(0,1,1)}
 
 * output buffers
-* 6 and 3 fins: light on the ring
-Nfirst_up_ck xck p0 VDD VDD pmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nfirst_down_ck xck p0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nfirst_up_ckb xckb n0 VDD VDD pmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nfirst_down_ckb xckb n0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-* 4 and 2 fins: puts the crossing of ck and ckb where p0 and n0 cross
-Nacross_up_ck xckb xck VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Nacross_down_ck xckb xck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nacross_up_ckb xck xckb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Nacross_down_ckb xck xckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-* 12 and 6 fins: drives the divider's clock gates
-Nsecond_up_ck ck xck VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Nsecond_down_ck ck xck VSS VSS nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nsecond_up_ckb ckb xckb VDD VDD pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Nsecond_down_ckb ckb xckb VSS VSS nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+* sigvt_output mismatches these stages alone, so that a bench can keep the ring on its
+* tuning point
+* 16 and 8 fins: under 3% of a ring node's load; at 6 and 3 fins the slow xck edge let the
+* later stages' offsets move the ck duty by 0.9 ps rms at ss
+Nfirst_up_ck xck p0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nfirst_down_ck xck p0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nfirst_up_ckb xckb n0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nfirst_down_ckb xckb n0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+* 4 and 2 fins: puts the crossing of ck and ckb where p0 and n0 cross; a pair as strong as
+* the first stage passed its own offsets into the ck duty
+Nacross_up_ck xckb xck VDD VDD pmos_lvt l=20n nfin=4 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nacross_down_ck xckb xck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nacross_up_ckb xck xckb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nacross_down_ckb xck xckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+* 24 and 12 fins: sharp edges on the divider's 5-fin clock gates
+Nsecond_up_ck ck xck VDD VDD pmos_lvt l=20n nfin=24 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nsecond_down_ck ck xck VSS VSS nmos_lvt l=20n nfin=12 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nsecond_up_ckb ckb xckb VDD VDD pmos_lvt l=20n nfin=24 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nsecond_down_ckb ckb xckb VSS VSS nmos_lvt l=20n nfin=12 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
 
 Cwire_p0 p0 VSS {cwire}
 Cwire_p1 p1 VSS {cwire}

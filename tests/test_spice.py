@@ -165,3 +165,34 @@ def test_by_hand_corner_includes_every_block():
     text = (spice.DECKS / "corner.spice").read_text()
     for block in spice.BLOCKS:
         assert f".include ../../circuits/{block}.sp" in text
+
+
+MISMATCH_DECK = """resistor divider with a random top resistor
+.param spread=0.1
+.include corner.spice
+.param rtop={1k*(1+spread*agauss(0,1,1))}
+Vin top 0 {vdd}
+Rtop top mid {rtop}
+Rbottom mid 0 1k
+.control
+op
+print v(mid)
+quit
+.endc
+.end
+"""
+
+
+def test_run_deck_seed_sets_the_draws(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    write_deck(decks, "random", MISMATCH_DECK)
+    monkeypatch.setattr(spice, "DECKS", decks)
+    corner = spice.local_corner("tt", folder=tmp_path / "run")
+    first = spice.run_deck(corner, "first", "random", measures=["v(mid)"], seed=3)["v(mid)"]
+    again = spice.run_deck(corner, "again", "random", measures=["v(mid)"], seed=3)["v(mid)"]
+    other = spice.run_deck(corner, "other", "random", measures=["v(mid)"], seed=4)["v(mid)"]
+    header = spice.run_deck(corner, "header", "random", measures=["v(mid)"])["v(mid)"]
+    assert first == again
+    assert abs(first - other) > 1e-4
+    assert abs(first - header) > 1e-4
+    assert (tmp_path / "run" / "other" / "corner.spice").read_text().lower().count(".option seed") == 1

@@ -17,3 +17,4 @@
 .include ../../circuits/dtc.sp
 .include ../../circuits/clock_dummy.sp
 .include ../../circuits/monitor_stub.sp
+.include ../../circuits/monitor_fe.sp
