@@ -136,7 +136,7 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
 | loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
-| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high |
+| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high; sigvt_output sets the mismatch of the ck and ckb output stages alone |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
@@ -325,6 +325,43 @@ mismatch, and with the 240 nm pump's mismatch) with 4.0 ps to spare at ff's top 
 ss's bottom end. In the model the threshold is early_offset + early_trim x early_trim_step, with
 early_offset the threshold at code 0.
 
+## Divider and buffers
+
+The divider bench drives the divide-by-2 from the transistor VCO's own output stages, with the
+band and vctrl that the loop bench's block measurements find for 2.4 GHz (ratio 9.6) and 1.6 GHz
+(ratio 6.4) at the corner. Every phase carries a copy of the MMD's clock input (the full MMD on I
+doubles the run's cost and moves no edge by 0.01 ps at tt), its own always-on tap inverter of the
+monitor front end with the monitor off, and its buffer into the PHY's 50 fF. Threshold mismatch of
+10 mV sigma is set on every device of the VCO's ck and ckb output stages, the divider, the taps,
+the clock-input copies and the buffers, while the ring's core stays nominal so that it holds its
+tuning point. Each of eight fixed seeds runs two I cycles after a 0.7 ns start, and the figures
+are the worst over the seeds. The spacing error is the largest of the four mean spacings (I to Q,
+Q to IB, IB to QB and QB to I, rising edges at the PHY pins) less a quarter period, and the duty
+covers all four PHY pins. A 2 ps step cap and two cycles read every seed's spacings within 0.034
+ps and its duties within 0.016 points of a 1 ps run over six cycles at tt.
+
+The figures below come from `python -m benches divider` on the schematic of commit e359f52, by
+hand at each corner with every wire load at its estimate and doubled (cwire = 3e-16 F). The tt
+figures equal those of `signoff sim` on the same commit. The monitor front end was not yet in the
+tree, so these runs took a netlist of monitor_fe with its ports and only its four tap inverters (2
+and 2 fins at 20 nm), and the figures are to be taken again with the full cell.
+
+| Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled | Limit |
+|---|---|---|---|---|---|---|---|
+| I/Q spacing error at 2.4 GHz (ps) | 1.61 | 2.29 | 1.28 | 1.76 | 2.52 | 1.28 | at most 3 |
+| Lowest PHY duty at 2.4 GHz (%) | 49.62 | 49.45 | 49.67 | 49.57 | 49.35 | 49.64 | at least 48 |
+| Highest PHY duty at 2.4 GHz (%) | 50.21 | 50.32 | 50.14 | 50.22 | 50.30 | 50.11 | at most 52 |
+| I/Q spacing error at 1.6 GHz (ps) | 1.61 | 2.29 | 1.21 | 1.76 | 2.51 | 1.27 | none |
+| Lowest and highest PHY duty at 1.6 GHz (%) | 49.70, 50.09 | 49.60, 50.19 | 49.72, 50.01 | 49.66, 50.09 | 49.54, 50.17 | 49.70, 50.02 | none |
+| Worst seed for spacing, lowest and highest duty | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 6 | |
+| Band and vctrl at 2.4 GHz (V) | 4, 0.346 | 0, 0.289 | 10, 0.360 | 4, 0.348 | 0, 0.293 | 10, 0.361 | |
+
+Doubling the wire loads moves the spacing error by 0.15 ps at tt, 0.22 ps at ss and under 0.01
+ps at ff, and the duty by under 0.1 points. The errors are fixed delays, so they are nearly equal
+at 1.6 and 2.4 GHz. The margin rests on the fixed seeds. Sixteen other seeds at ss on a copy of
+the deck gave an rms of each seed's worst spacing of 1.82 ps and 3.29 ps at worst, of which the
+buffers take the largest share (design notes, divider bench).
+
 ## Crossings
 
 Each block's shortest check was run once outside CI at the crossings of the specification's
@@ -343,8 +380,8 @@ Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at s
 
 ## Parts not yet built
 
-The divider bench, the wire study, the stochastic monitor (front end, controller and model) and
-the logic's OpenROAD flow are not built, and their rows stand in signoff/pending.
+The stochastic monitor (front end, controller and model) and the logic's OpenROAD flow are not
+built, and their rows stand in signoff/pending.
 
 ## Plots
 

@@ -12,6 +12,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Floating bench ground.** The first divider check found no operating point (NaN on every node) because the bench's VSS was not tied to ground. A 0 V source now ties it.
 
+## Divider bench
+
+**Every seed drew the same offsets.** benches.spice.run_deck wrote the seed option after the corner header's own, and ngspice keeps the first seed option it reads, so all eight seeds of the first divider run gave identical figures. run_deck now leaves the header's seed line out when it is given a seed, and a test checks that two seeds draw differently.
+
+**A kicked ring skewed ck for nanoseconds.** Kicked from the rails, each bank plate starts up to VDD/2 away from its running bias and settles through its bias resistor with a time constant of about 1.1 ns. Meanwhile ck's duty moved the spacings by an alternating 1.2 ps at 0.7 ns, still 0.12 ps at 3.6 ns. The deck now starts the ring nodes at mid-rail with a 50 mV kick on p0 and n0, which puts every spacing within 0.05 ps of its settled value from the first I cycle after 0.7 ns.
+
+**First time point failed.** With the ring at mid-rail, ck and ckb sat between the rails at the operating point, and two runs in about two hundred stopped with "Timestep too small; initial timepoint" in the divider's master latch. The deck now also sets the first output stage's nodes to the levels the kick gives (xck high, xckb low), so that the divider starts from a clean clock.
+
+**Spacing error over 3 ps at ss with doubled wires.** With the first cut's sizes the bench gave 2.76 ps at ss and 3.01 ps at ss with every wire load doubled, against 3 ps. Sixteen seeds of a copy of the deck at ss reached 4.15 ps, with an rms of each seed's worst spacing of 2.49 ps. With mismatch on one group at a time the rms was 1.01 ps from the VCO's output stages (16 seeds), and 1.04 ps from the divider, 1.74 ps from the buffers and 0.1 ps from the loads (8 seeds). The buffers' last stage alone gave 1.47 ps. A threshold offset moves an edge by a share of the stage's delay and by the offset over the input's slope, so the slow stages were made faster. The buffers went to 6, 24 and 22, and 116 and 84 fins, the latches' clocked inverters to 5 fins with reset devices of 4 and 7 fins so that reset still wins, and the VCO's first output stage to 16 and 8 fins and its second to 24 and 12. The cross-coupled pair stayed at 4 and 2 fins, since a 6 and 3-fin pair raised the VCO's share to 1.45 ps. The same sixteen seeds now give 0.71 ps from the VCO, 0.82 ps from the divider, 1.15 ps from the buffers and 1.82 ps with all of them, 3.29 ps at worst. The bench's eight seeds give 2.29 ps at ss and 2.52 ps at ss with doubled wires (commit e359f52).
+
+**PHY duty low after the buffer change.** With a 100-fin pmos in the last stage the duty without mismatch was 49.76, 49.62 and 49.78% at tt, ss and ff, since the larger last stage moved the balance between the rising and falling delays. A 116-fin pmos gives 50.01, 50.03 and 49.95%.
+
 ## VCO
 
 **Ring stuck at start-up.** Enabling from a rest state with every node high let the ring settle into the even-ring latch state (each p node equal to its n node), which the quarter-size cross-coupled pairs cannot break, so it never oscillated. en now opens the two crossing stages, which gives a static differential rest state, and the ring restarts from it with a known sign.
