@@ -57,11 +57,18 @@ def deck(fin, cycles=12, settle=4, reset=RESET_RELEASE, step=1e-12):
         lines += [
             f"Xmmd{phase} {phase} vload VSS clock_dummy",
             f"Xbuf{phase} {phase} y{phase} vbuf VSS buffer",
-            f"Xmon{phase} {phase} vload VSS monitor_stub",
             f"Cphy{phase} y{phase} VSS {{50f*cscale}}",
             f"Cw{phase} {phase} VSS {{cwire}}",
         ]
-    for node in ["ck", "ckb", "rst_n"]:
+    # the monitor off, en, selects, skew_en and trim low, with a stand-in for the bias block's
+    # sampler output
+    lines += [
+        f"Xmonitor i q ib qb {' '.join(['VSS'] * 11)} monitor_bias monitor_smp monitor_hit vload VSS monitor_fe",
+        "Nmonitor_sink monitor_bias monitor_bias VSS VSS nmos_lvt l=40n nfin=3",
+        "Cmonitor_smp monitor_smp VSS {1f*cscale}",
+        "Cmonitor_hit monitor_hit VSS {1f*cscale}",
+    ]
+    for node in ["ck", "ckb", "rst_n", "monitor_bias", "monitor_smp", "monitor_hit"]:
         lines.append(f"Cw{node} {node} VSS {{cwire}}")
     vectors = " ".join(
         [f"v({p})" for p in PHASES] + [f"v(y{p})" for p in PHASES] + ["v(ck)", "v(ckb)", "i(vdiv)", "i(vbuf)", "i(vclock)"]

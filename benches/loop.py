@@ -154,7 +154,7 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
-def common_lines(corner, preset, edges, pfd_release, vctrl, options=OPTIONS):
+def common_lines(corner, preset, edges, pfd_release, vctrl, options=OPTIONS, sampler_diode=True):
     return f"""
 Vsupply VDD 0 {{vdd}}
 Vref ref_source 0 {reference_source(edges, corner.vdd)}
@@ -179,12 +179,14 @@ Xwindow_load in_window window_logic VDD 0 loop_pin
 Clast last 0 {{cwire}}
 {wire_loads(BETWEEN_BLOCKS)}Nibn_vco ibn_vco ibn_vco VDD VDD pmos_lvt l=40n nfin=4
 Nibn_dtc ibn_dtc ibn_dtc VDD VDD pmos_lvt l=40n nfin=4
-Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4
-* the filter at rest, so its integrating node sits at vctrl
+{SAMPLER_DIODE if sampler_diode else ""}* the filter at rest, so its integrating node sits at vctrl
 .ic v(vctrl)={vctrl:.6f} v(integ)={vctrl:.6f}
 .options {options}
 """
 
+
+# the stand-in for monitor_fe's sampler diode, in a deck without the monitor
+SAMPLER_DIODE = "Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4\n"
 
 # nets between blocks that no block loads itself, as the block benches load them
 BETWEEN_BLOCKS = ["fb", "up", "dn", "early", "in_window", "ibp_cp", "ibn_vco", "ibn_dtc", "ibn_smp", "vmid", "vlo", "vhi"]
@@ -258,13 +260,14 @@ def transistor_deck(corner, preset, folder, edges, pfd_release, stop, vctrl, ste
                     until_feedback=None):
     step, xtrtol = step
     logic = cosim.logic_lines(folder, preset_words(preset))
-    phases = ["i", "q", "ib", "qb"]
-    loads = "".join(f"Xstub_{p} {p} VDD 0 monitor_stub\n" for p in phases)
+    # the monitor off while the loop runs: en, selects, skew_en and trim low
+    loads = f"Xmonitor i q ib qb {' '.join(['0'] * 11)} ibn_smp monitor_smp monitor_hit VDD 0 monitor_fe\n"
+    loads += pin_loads(["monitor_smp", "monitor_hit"]) + wire_loads(["monitor_smp", "monitor_hit"])
     loads += "".join(f"Xdummy_{p} {p} VDD 0 clock_dummy\n" for p in ["q", "ib", "qb"])
     # three inverters invert, so the buffer of ib drives the PHY's I
     outputs = {"i": "phy_ib", "ib": "phy_i", "q": "phy_qb", "qb": "phy_q"}
     loads += "".join(f"Xbuffer_{p} {p} {o} VDD 0 buffer\nCphy_{p} {o} 0 {{50f*cscale}}\n" for p, o in outputs.items())
-    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl) + logic + f"""
+    return DRIVERS + common_lines(corner, preset, edges, pfd_release, vctrl, sampler_diode=False) + logic + f"""
 {buffered_outputs(cosim.LOOP_OUTPUTS)}{pin_loads(UNREAD_OUTPUTS)}
 * the logic's divider input
 Xdiv_load div div_logic VDD 0 loop_pin

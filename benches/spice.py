@@ -14,7 +14,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "daedal_quad.limits.toml"
 DECKS = ROOT / "benches" / "decks"
-BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_stub"]
+BLOCKS = ["bias", "pfd", "cp", "loop_filter", "vco", "div2", "buffer", "mmd", "dtc", "clock_dummy", "monitor_fe"]
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
 # The default chgtol of 1e-14 C is far above an ASAP7 node's charge, so the

@@ -15,6 +15,7 @@ STEPS_PER_CYCLE = 60
 LONGEST_STEP = 3e-12
 OUTPUT_LOAD = "1f"
 PHASES = ("i", "q", "ib", "qb")
+MONITOR_NETS = ("monitor_bias", "monitor_smp", "monitor_hit")
 
 # A ring is never quiet, so the tight truncation-error check of the start-up
 # file (trtol=1, chgtol=1e-16) holds every step near 0.8 ps and triples the
@@ -80,9 +81,17 @@ def loop_loads(corner):
         "Xdtc_input div dtc_in vdd 0 dtc_inverter fins=1",
     ]
     lines += [f"Xdummy_{p} {p} vdd 0 clock_dummy" for p in ("q", "ib", "qb")]
-    lines += [f"Xstub_{p} {p} vdd 0 monitor_stub" for p in PHASES]
+    lines += [
+        "* the monitor off, as in the loop: en, selects, skew_en and trim low",
+        f"Xmonitor i q ib qb {' '.join(['0'] * 11)} monitor_bias monitor_smp monitor_hit vdd 0 monitor_fe",
+        "* 3 fins: about the 16 uA of the bias block's sampler output at tt, which this deck does not hold",
+        "Nmonitor_sink monitor_bias monitor_bias 0 0 nmos_lvt l=40n nfin=3",
+        "Cmonitor_smp monitor_smp 0 {1f*cscale}",
+        "Cmonitor_hit monitor_hit 0 {1f*cscale}",
+    ]
     lines += [f"Xbuffer_{p} {p} {o} vdd 0 buffer\nCphy_{p} {o} 0 {{50f*cscale}}" for p, o in outputs.items()]
-    lines += [f"Cwire_{n} {n} 0 {{cwire}}" for n in ("ck", "ckb", "div", "dtc_in") + PHASES + tuple(outputs.values())]
+    lines += [f"Cwire_{n} {n} 0 {{cwire}}" for n in ("ck", "ckb", "div", "dtc_in") + PHASES + tuple(outputs.values())
+              + MONITOR_NETS]
     return "\n".join(lines)
 
 

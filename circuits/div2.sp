@@ -28,7 +28,7 @@ Cw_nqb nqb VSS {cwire}
 .ends div2_latch
 
 .subckt div2_inverter a y VDD VSS sigvt=0
-* 4 and 5 fins: one mmd clock input, a buffer and a monitor stub
+* 4 and 5 fins: one mmd clock input, a buffer and a monitor tap
 * the strong nmos offsets the latch's slow pmos stack in the duty cycle
 Np y a VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nn y a VSS VSS nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}

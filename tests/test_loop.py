@@ -659,3 +659,18 @@ def test_nets_between_blocks_carry_a_wire_load(compiled, tmp_path, deck):
         nets += ["ck", "ckb", "i", "q", "ib", "qb", "div"]
     for net in nets:
         assert re.search(rf"^C\w* {net} 0 \{{cwire\}}$", text, re.M), net
+
+
+def test_transistor_deck_carries_the_monitor_off_on_the_bias_output(compiled, tmp_path):
+    text = deck_text(loop.transistor_deck, tmp_path)
+    assert f"Xmonitor i q ib qb {' '.join(['0'] * 11)} ibn_smp monitor_smp monitor_hit VDD 0 monitor_fe" in text
+    for net in ["monitor_smp", "monitor_hit"]:
+        assert f"Cpin_{net} {net} 0 {{1f*cscale}}" in text
+    assert "Nibn_smp" not in text
+    assert "monitor_stub" not in text
+
+
+def test_settling_deck_keeps_the_sampler_diode(compiled, tmp_path):
+    text = deck_text(loop.settling_deck, tmp_path)
+    assert "Nibn_smp ibn_smp ibn_smp VDD VDD pmos_lvt l=40n nfin=4" in text
+    assert "monitor_fe" not in text

@@ -312,8 +312,9 @@ def test_loop_loads_match_the_loop_deck():
     assert "Xmmd i m0 m1 m2 m3 mmd_rst_n div vdd 0 mmd" in text
     for phase in ("q", "ib", "qb"):
         assert f"Xdummy_{phase} {phase} vdd 0 clock_dummy" in text
-    for phase in ("i", "q", "ib", "qb"):
-        assert f"Xstub_{phase} {phase} vdd 0 monitor_stub" in text
+    assert f"Xmonitor i q ib qb {' '.join(['0'] * 11)} monitor_bias monitor_smp monitor_hit vdd 0 monitor_fe" in text
+    assert "Cmonitor_smp monitor_smp 0 {1f*cscale}" in text and "Cmonitor_hit monitor_hit 0 {1f*cscale}" in text
+    assert "monitor_stub" not in text
     assert "Xbuffer_i i phy_ib vdd 0 buffer" in text
     assert text.count("{50f*cscale}") == 4
     # modulus 8

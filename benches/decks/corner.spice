@@ -16,4 +16,4 @@
 .include ../../circuits/mmd.sp
 .include ../../circuits/dtc.sp
 .include ../../circuits/clock_dummy.sp
-.include ../../circuits/monitor_stub.sp
+.include ../../circuits/monitor_fe.sp
