@@ -7,7 +7,8 @@ modulus, and a DTC on the feedback edge delays each edge by the accumulator's re
 period, so the phase detector sees no fractional ramp. The logic calibrates the loop from reset
 and learns the DTC's gain by LMS. Every analog block is on transistors, and a phase-domain model
 fed by block simulations at each corner gives the loop's bandwidth, margin, jitter and spurs,
-and runs the logic's cold start. The stochastic monitor of duty and I/Q skew is not yet built.
+and runs the logic's cold start. The stochastic monitor of duty and I/Q skew has its front end on
+transistors, and its controller and sampling model are not yet built.
 
 ## Operation
 
@@ -142,7 +143,7 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
 | dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last rises after the later of the final coarse tap and out, four loaded stages on, so that it trails every code's output by more than the PFD's fb-to-early delay; out carries 1 fF for its route to the PFD and one 1-fin gate of last's NAND |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
-| monitor_stub | in | two off monitor mux legs on each phase, standing in for the monitor front end |
+| monitor_fe | i q ib qb sel1_2 .. sel1_0 sel2_2 .. sel2_0 skew_en trim2 .. trim0 en ibn_smp smp hit | the monitor front end, described below; in the loop decks en, the selects, skew_en and trim are held low |
 
 The logic is one top, pll_logic, in rtl/.
 
@@ -325,6 +326,95 @@ mismatch, and with the 240 nm pump's mismatch) with 4.0 ps to spare at ff's top 
 ss's bottom end. In the model the threshold is early_offset + early_trim x early_trim_step, with
 early_offset the threshold at code 0.
 
+## Monitor front end
+
+monitor_fe reads two of the four phases, or a constant, with two sense flops clocked by a noisy
+sampling ring, and gives their AND as hit. Each phase drives one always-on tap inverter of 2 pmos
+and 2 nmos fins, so a phase sees the same load whichever phase the muxes select (review C5). The
+four tap outputs feed both 6:1 muxes, each a tree of three 2-fin transmission gates, so every tap
+sees the same load too (review R8). Each mux output drives a data inverter whose supply switches
+open while its flop evaluates, so the inverter holds the level it had at the sampling edge. The
+sense flop is a StrongARM comparator of the held data against a 100 kOhm divider at mid-supply,
+followed by a NAND latch that keeps the decision for the whole sampler cycle, and hit is a NOR of
+the two latches' complements. The cell has 124 devices, four more than the 120 aimed at, for the
+held data inverters, without which a data edge 5 ps after the sampling edge still overturned the
+comparator (design notes, monitor front end).
+
+The sampler is a three-stage ring whose first stage, a NAND with en, charges its output ring0 from
+a 1-fin pmos that mirrors about a tenth of ibn_smp through a 1 MOhm gate resistor. ring0 drives the
+second stage through a second 1 MOhm gate resistor, and the third stage resets ring0 to VSS,
+kicking the second stage's gate through 0.3 fF so that the reset lasts the gate resistor's time
+constant. The timing load on ring0 is pmos varactors, whose inversion charge follows the starved
+current over the corners, and trim2..trim0 switch in binary varactors of 12, 6 and 3 fins, so a
+higher code is slower. A flop's sampling edge is the end of the reset, taken from the ring through
+smp's buffer and a 1-fin and a 3-fin inverter; skew_en switches 1.5 fF onto flop B's first clock
+inverter, and flop A carries the same load held off. With en low the ring rests with ring0 high,
+both flops precharge with their data inverters following the muxes, and only the taps and the
+muxes' first two levels switch.
+
+| Port | Direction | Function |
+|---|---|---|
+| i, q, ib, qb | in | the divider's phases, each into its own tap |
+| sel1_2..sel1_0, sel2_2..sel2_0 | in | select codes of mux 1 (flop A) and mux 2 (flop B) |
+| skew_en | in | delays flop B's sampling edge by tau_d |
+| trim2..trim0 | in | sampler trim, code 0 fastest |
+| en | in | runs the sampler; low, the sampler and both flops are still |
+| ibn_smp | in | the bias block's sampler current, about 16 uA at tt into a 4-fin diode |
+| smp | out | sampler clock to the logic, high for most of each cycle, rising at each sampling edge |
+| hit | out | flop A's decision AND flop B's; it changes shortly after smp rises (48 and 55 ps at ff in the bench's last placed run) and holds until the next rise |
+
+The taps invert, and the data inverter inverts again, so a flop reads 1 while its selected phase is
+high. A constant choice is named by what the flop then reads.
+
+| sel_2 sel_1 sel_0 | Choice | Mux output | Flop reads 1 while |
+|---|---|---|---|
+| 000, 010 | 0 | VDD | never |
+| 001, 011 | VDD | VSS | always |
+| 100 | I | I inverted | I is high |
+| 101 | IB | IB inverted | IB is high |
+| 110 | Q | Q inverted | Q is high |
+| 111 | QB | QB inverted | QB is high |
+
+The monitor_fe bench (`python -m benches monitor_fe`, deck benches/decks/monitor_fe.sp) runs the
+cell with the bias block, each phase driven from a pulse through an inverter and the divider's own
+output inverter, smp and hit each into 1 fF. One run steps the trim through its eight codes and
+times both flops' sampling edges, and skew_en rises with code 4. Two short runs then place one data
+edge a sampling edge on each flop, 5 ps before or after it at the flop's input (the mux output) and
+in both directions, the second run correcting each edge by the offset the first one reached; the
+second run's sampling edges are compared with the first's. The figures below are from `signoff sim`
+of the bench on commit 7348ee8 (schematic).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Sampler at trim codes 0 to 7 (MHz) | 471.6, 385.1, 327.4, 285.0, 253.3, 227.4, 206.5, 189.1 | 388.8, 328.7, 285.9, 253.2, 228.2, 207.0, 189.7, 175.0 | 626.7, 498.1, 415.6, 357.2, 314.9, 280.7, 253.3, 230.9 | slowest at most 300, fastest at least 300 (project rows) |
+| Wrong decisions of A, B and hit over the eight cases | 0 | 0 | 0 | 0 (project rows) |
+| Sampling edges of the second placed run against the first (ps) | 0.22 | 0.05 | 0.02 | under 0.5, or the bench fails |
+| Data edge at the flop input against its place (ps) | 0.17 | 0.14 | 0.01 | under 0.5, or the bench fails |
+| B's sampling edge less A's with skew_en low (ps) | 0.036 | 0.053 | 0.028 | |
+| tau_d, the delay skew_en adds to B (ps) | 14.81 | 24.09 | 8.88 | about 15 |
+| CPU of the bench (s) | 61 | 68 | 75 | |
+
+Without mismatch, flop A and flop B each read an input edge 2 ps before its sampling edge as the
+new level and 2 ps after it as the old one, in both directions, and the flip of each direction
+lies between -1.1 and +1.4 ps of the sampling edge at tt and ss (placed runs of the bench's deck
+with edges from -3 to +2 ps, commit 7348ee8, schematic; not run at ff). The aperture and path
+skew under mismatch are not yet characterised.
+
+The loop's transistor deck carries one monitor_fe, off, on the four phases, with ibn_smp from the
+bias block and 1 fF on smp and hit. The loop bench at tt with it (`signoff sim`, commit 7348ee8,
+schematic) met every loop row: 3.22 ps over the last ten settling cycles, no count or divider
+period error, correction sign 1 and 8.371 mW of loop power. That power includes the off monitor's
+taps and first mux levels, which follow the phases, and its 3.5 uA reference divider. The settling
+and locked runs took 706.8 and 818.0 s of analysis.
+
+The sampler's random jitter is not characterised. An estimate by hand at tt on code 3 (285 MHz, a
+ramp of about 3 ns) gives 62 ps rms a cycle, from the starving gate resistor's thermal noise
+(1.7 mV averaged over the ramp, at the starving device's gm/I of 11.5 per volt, 57 ps), the second
+gate resistor's kT/C on about 0.55 fF at the ramp's 0.13 mV/ps (20 ps), and the starving device's
+channel noise with gamma taken as 1 (14 ps). Flicker is left out. The operating point that gives
+the starving device's 1.51 uA and gm was taken with the bias block at tt on commit 7348ee8's
+sizes (schematic); the rest are hand figures.
+
 ## Crossings
 
 Each block's shortest check was run once outside CI at the crossings of the specification's
@@ -343,8 +433,9 @@ Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at s
 
 ## Parts not yet built
 
-The divider bench, the wire study, the stochastic monitor (front end, controller and model) and
-the logic's OpenROAD flow are not built, and their rows stand in signoff/pending.
+The divider bench, the wire study, the monitor's controller and sampling model and the logic's
+OpenROAD flow are not built, and their rows stand in signoff/pending. The monitor front end has
+not yet been run at the crossing corners.
 
 ## Plots
 

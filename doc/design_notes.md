@@ -341,3 +341,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 | 4 | two counts of 1536 cycles at the outer taps, the secant scaled by a design curve's slope over secant at the lock point (commit 1ea5b6b) | 4.47% | 4.54% | 6.58% |
 
 The third attempt's counts took a cold start to about 49 us against the 40 us of lock_time. The fourth scales the secant by (1 - 3 rho u^2 + 2 tau u) / (1 - rho), with u the lock point in tap spacings from mid, rho the design curve's cubic term and tau its quadratic term against its linear one, from the shape register (41, rho 0.040) and the tilt register (-12, tau -0.012). A mid count would weigh each count by 8|u| and adds more error than it removes. The corners' own curves run from 42 to 74 in shape and -9 to -80 in tilt, and their quadratic term from -0.025 (ss) to -0.108 (ff) of the linear one, so no one design curve holds 5% at ff. Over every channel of the plan the fourth attempt reads 5.85, 8.20 and 8.21% at its worst. A rational form of the curve was not built.
+
+## Monitor front end
+
+**Sampler trim bunched at the slow codes.** The first ring had one slow stage, a NAND whose output ramps on the starved current, and two plain inverters. The inverters undid the reset as soon as ring0 fell back through their threshold, so at large trim loads ring0 fell only to about 0.15 V before the next ramp, and the eight codes spanned 204 to 401 MHz at tt with codes 4 to 7 within 12%. A 0.3 fF capacitor from the third stage onto the second stage's gate, behind its 1 MOhm gate resistor, now kicks that gate past the threshold it has just crossed, so the reset lasts about the resistor's time constant and ring0 returns to VSS at every code. The periods then step almost evenly with the trim load.
+
+**Sampler spread with ideal capacitors.** With the timing load and trim as ideal capacitors the first ring ran about twice as fast at ff as at ss at every code (493 against 248 MHz at code 0), since the bias block's sampler current goes from 11.6 uA at ss to 27.3 uA at ff and the capacitors follow cscale the other way. Pmos varactors, whose inversion charge rises and falls with the starved current, bring the ratio to 1.3 to 1.6, and codes 0 to 7 now cover 175 to 389 MHz at ss and 231 to 627 MHz at ff (monitor_fe bench on commit 7348ee8, schematic).
+
+**Singular varactors at the operating point.** The varactors' internal nodes showed as singular whenever the operating point went into gmin stepping, which the bench's deck does at every corner. At ff with a 1e-4 relative tolerance source stepping failed as well. The bench keeps 2e-4 in its placed runs, where the operating point holds at tt, ss and ff, and the loop decks keep ngspice's own tolerance.
+
+**Flops read edges after their sampling edge.** With the comparator taking the mux output against a mid-supply reference, and later against the output and its inverse, a data edge that reached the flop 5 to 8 ps after the clock's mid-supply crossing still read as the new level at tt. The mux output rises over about 60 ps, and the comparator's outputs took 10 to 20 ps to regenerate, during which a late edge either overtook the reference side or switched off the side that was winning. A stronger cross-coupled pair and an equaliser on the pair's sources did not move it. The mux output now drives a data inverter whose supply switches open as the flop's clock rises, so the comparator sees the level held at the sampling edge. With the switches' gates driven through 12 and 40 kOhm the flip of both edge directions lies within -1.1 to +1.4 ps of the sampling edge at tt and ss. This cost four devices over the 120 aimed at.
+
+**Precharge from the ring stalled the comparator.** Precharging the comparator from the ring's second stage, one stage ahead of its clock, left the precharge devices half on, since that stage's output rises slowly behind its gate resistor, and the outputs sat near mid-supply for 20 ps before a late edge decided them. The precharge is back on the flop's own clock.
+
+**Sampling edges that moved between runs.** The placed runs, which differ only in where their data edges lie, moved the later sampling edges by up to 2.3 ps from each other. The reset's end is set by ring0's gate decaying through 1 MOhm, and Newton's default 0.1% tolerance on that node, about 0.35 mV, is about 0.6 ps of its crossing. At a relative tolerance of 2e-4 the runs agree within 0.22 ps at tt, ss and ff. The first run, which also times the trim sweep, keeps the default tolerance and a 7 ps step, so the placement is corrected once from a placed run and the second placed run is judged against the first.
+
+**Time step stalls in the bench.** The bench's long run stopped with "timestep too small" at a 10 ps largest step at tt and ff. It runs at 7 ps, with 5 ps as a second attempt, and the placed runs at 5 ps with 3 ps as a second attempt.
+
+**Short first period after a trim change.** A code change puts the trim pins' charge onto ring0, and when it came just before a reset the next period at tt ran 5% short and moved code 2's reading from 324.5 to 343.8 MHz between two runs. Periods that start within 0.3 ns of a change are left out, and each code runs 13 ns.
+
+**Bench CPU at ff.** The bench takes 61, 68 and 75 CPU-seconds at tt, ss and ff, over the minute aimed at by 15 s at ff, where the sampler's shorter periods put 18100 points in the 107 ns sweep at a 7 ps step.
