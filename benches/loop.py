@@ -54,9 +54,11 @@ TRANSISTOR_ATTEMPTS = ((3e-12, 2), (3e-12, 1), (2e-12, 1), (1e-12, 1))
 # fewer with the DTC's reset return; at 4 fb moved by up to 2.1 ps at ss, and at 6 the copy
 # stalled at 6.5 ns at tt. The whole run at 3 stalled at a kit flop's edge at tt and ff, where
 # Newton failed at every shorter step, and a stall costs the attempt and its held run. At 2 the
-# whole run went through at tt, ss and ff in 12 to 22% less CPU than at 1.
+# whole run went through at tt, ss and ff in 12 to 22% less CPU than at 1. A stall at xtrtol 2 comes
+# from one failed solve on an edge and moves with the time points: at ff a copy placed 0.15 ps
+# away went through at 20, 18 and 16 ps, so the first retry keeps xtrtol 2 under an 18 ps cap.
 SETTLE_OPTIONS = "method=trap klu trtol=7"
-SETTLE_STEPS = ((20e-12, 2), (20e-12, 1), (3e-12, 1), (1e-12, 1))
+SETTLE_STEPS = ((20e-12, 2), (18e-12, 2), (20e-12, 1), (3e-12, 1), (1e-12, 1))
 LOGIC_RELEASE = 50e-12
 MODULUS_BITS = cosim.MODULUS_NETS
 

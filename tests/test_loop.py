@@ -507,7 +507,9 @@ def test_xtrtol_acts_over_a_loose_trtol(compiled, tmp_path, deck, attempts):
         options = re.search(r"^\.options (.*)$", text, re.M).group(1)
         assert int(re.search(r"\btrtol=(\d+)", options).group(1)) > 1
         assert f"set xtrtol={xtrtol}\nrun" in text
-    assert attempts[0][1] > 1 and all(x == 1 for _, x in attempts[1:])
+    xtrtols = [x for _, x in attempts]
+    assert xtrtols[0] > 1 and xtrtols[-1] == 1
+    assert all(later <= earlier for earlier, later in zip(xtrtols, xtrtols[1:]))
 
 
 def test_stalled_run_walks_the_attempts_in_order(monkeypatch, tmp_path):

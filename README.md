@@ -8,8 +8,9 @@ ramp, so the phase detector sees a clean edge at every fractional ratio from 6.4
 logic calibrates the loop from reset: it searches the oscillator band, measures the oscillator's
 gain and trims the pump current to it, closes the loop, learns the DTC's gain and coarse step by
 LMS and detects lock. A phase-domain model, fed by block simulations at each corner, predicts
-bandwidth, phase margin, jitter, spurs and lock time. A stochastic monitor of duty and I/Q skew is
-planned and not yet built.
+bandwidth, phase margin, jitter, spurs and lock time. The front end of a stochastic monitor of duty
+and I/Q skew (taps on the four phases, two muxes, two sense flops and a noisy sampling ring) is
+built and loads the divider; its controller and sampling model are not yet built.
 
 ```
  ref 250 MHz ──► PFD ──up/dn──► CP ──► loop filter ──vctrl──► VCO 3.2-4.8 GHz ─ck/ckb─► DIV2 ──► I Q IB QB ──► BUF ──► PHY (4 x 50 fF)
@@ -84,7 +85,7 @@ model. It then makes two runs side by side, each of which names the figures it g
 | Run | What is on transistors | Start | Figures |
 |---|---|---|---|
 | settling | PFD, CP, bias, filter, DTC and every logic buffer; the product's logic top pll_logic and a behavioural MMD in one Icarus image through d_cosim, from the logic's preset start with LMS acting; a behavioural oscillator (XSPICE d_osc) with the band's tuning table | the filter at its locked state and only the reference moved by 70 ps, 50 reference cycles | start_error_ps, phase_error_ps (last ten cycles), step_error_pct against the model's step response from the same state with the same corner's measured parameters |
-| locked | every analog block of the loop, the four buffers into 50 fF, the MMD's clock dummies and the monitor stubs; pll_logic through d_cosim from its preset start with LMS acting, driving the band, pump code, modulus, DTC code and early trim | in lock with feedback 40 ps behind the reference at the PFD pins, vctrl set from a run of the same deck with the phase detector held in reset; the reference jumps after five cycles so that the lag becomes a 40 ps lead | count_error and divider_miscounts against the moduli sent, correction_sign (lag and lead each within 25% of I_cp times the error sum), power_mw, the drift before the first comparison |
+| locked | every analog block of the loop, the four buffers into 50 fF, the MMD's clock dummies and the monitor front end, off; pll_logic through d_cosim from its preset start with LMS acting, driving the band, pump code, modulus, DTC code and early trim | in lock with feedback 40 ps behind the reference at the PFD pins, vctrl set from a run of the same deck with the phase detector held in reset; the reference jumps after five cycles so that the lag becomes a 40 ps lead | count_error and divider_miscounts against the moduli sent, correction_sign (lag and lead each within 25% of I_cp times the error sum), power_mw, the drift before the first comparison |
 
 Both runs are preceded by a run with the phase detector held in reset, which gives the feedback
 edge and the reference path's delay, so the reference is placed against the PFD's own pins. The
@@ -125,7 +126,8 @@ plots.
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | synthesisable SystemVerilog, one module a file, under pll_logic |
 | model/ | the phase-domain model: linear loop, event-driven loop and plant, spurs, noise |
-| benches/ | the bench script (`python -m benches vco\|dtc\|loop\|model\|logic`), shared block runs (blocks.py), measurements, d_cosim glue, crossings, plots |
+| benches/ | the bench script (`python -m benches vco\|divider\|dtc\|monitor_fe\|loop\|model\|logic`), shared block runs (blocks.py), measurements, d_cosim glue, crossings, plots |
+| benches/decks/ | plain decks that a bench script includes, each runnable by hand from that folder on the typical corner beside them |
 | benches/behavioural/ | behavioural oscillator and MMD, used only by the loop's settling run |
 | tests/ | pytest and cocotb tests; tests/logic/ holds the logic bench, tests/cases/ inputs written by the project, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

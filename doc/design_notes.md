@@ -246,6 +246,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Two-core run within 90 minutes again.** A clean clone of commit 15b8995 under `taskset -c 0,1` with an empty HOME (run R) ended SIGNOFF OPEN in 4485 s with 121.7 core-minutes in its signoff run, every figure equal to run Q's and both planted faults caught. Its circuits and benches are run P's, which took 6052 s. The fixed deck took 987.8 s against P's 1208.8 s, and the tt loop bench alone on one quiet core of the same machine took 26.6 minutes with 753 s for the fixed deck, so the same decks ran about a fifth to two fifths faster than in run P. No change to the benches made the difference, and the margin of about 15 minutes is the machine's. The loop benches still set the run's length, two in a row on one core.
 
+**Settling run stalled at ff after the divider's resizing.** The VCO's new output stages moved the ff tuning table, so the loop bench's presets put vctrl 0.6 mV higher and the reference 0.15 ps earlier than in run R. The ff settling run's first attempt (20 ps, xtrtol 2) then stopped with "timestep too small" at 19.9 ns on node ref, and its retry at xtrtol 1 took 41727 points against run R's 33272, 2154 s of analysis in all (`signoff sim` at ff, commit 9a4bd69, schematic, on a core shared with another run for part of it). Copies of that deck with the retry's reference placement went through at xtrtol 2 under 20, 18 and 16 ps caps, in 32513, 33190 and 34124 points and 976 to 999 s, so the stall is one failed solve on an edge that moves with the time points. The first retry now keeps xtrtol 2 under an 18 ps cap, and xtrtol 1 comes after it.
+
 ## Logic
 
 **Keyword ports.** ref and force are SystemVerilog keywords, so the top's ports are ref_clk and force_mode.
