@@ -105,9 +105,12 @@ def tuning_runs(corner, mid_window, ratios, paired, taps):
     and on the other band of the pair of each channel in paired at the outer taps and mid.
     Returns {band of a channel: points} and {other band: points}, each point a (vctrl, f_I) pair."""
     outer = [taps[0], taps[2]]
-    # The first band runs at both window ends and two tap spacings either side of mid as well,
-    # where the ring's curve flattens, so that the shape fitted to every band's runs keeps rising.
-    across = [blocks.WINDOW_MARGIN, 2 * taps[0] - taps[1], 2 * taps[2] - taps[1], corner.vdd - blocks.WINDOW_MARGIN]
+    # The first band runs at both window ends, two tap spacings either side of mid and halfway
+    # between, where the ring's curve flattens, so that the shape fitted to every band's runs
+    # keeps rising. Without the halfway runs the ff fit fell at the top end.
+    low, high = blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN
+    below, above = 2 * taps[0] - taps[1], 2 * taps[2] - taps[1]
+    across = [low, (low + below) / 2, below, above, (above + high) / 2, high]
     kept, others = {}, {}
     for ratio in ratios:
         band = blocks.choose_band(mid_window, ratio * REFERENCE_HZ)

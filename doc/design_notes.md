@@ -310,6 +310,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Forced taps tied to vctrl.** The plant held vctrl on the forced tap, so no cold start saw the force path's lag. It now drives vctrl from the tap through the force path's fitted resistance into the fitted filter, an exact two-pole solution, and the model bench prints the k_f that the logic's counts read over the tap span against the plant's local k_f (within 0.09 to 1.59% at tt, commit 812ed9b, model), and the loop rows at the pump code each cold start chose. The first solution used scipy's matrix exponential, whose threads took the logic bench from about 2 to 22 CPU-minutes on three cores. A closed form in plain floats takes 2.5 us a step.
 
+**Fitted tuning shape fell at the top of the window at ff.** After the divider's resizing of the VCO's output stages, CI's model bench stopped at ff before any cold start ("band 0 does not rise with vctrl over its span"), so bandwidth, phase margin, lock time, jitter, force_wait and kf_read had no ff value (CI's run of commit 7c35fc4 on eight cores). The degree-6 shape fitted to the pooled runs of bands 10, 16, 17, 22 and 27 fell at the window's top end, a slope of -0.044 per volt of its mid-window frequency at 0.535 V, across the 67 mV gap between the first band's run two tap spacings above mid and the window's end, where the ring's curve flattens (band 27 at ff rises 1.5% over that gap and 2.0% over the 51 mV below it). Runs halfway into both end gaps now join the first band's runs, two oscillator runs a corner of about 2 s each. With them the ff fit rises over the whole window, its smallest slope 0.093 per volt, and meets every run within 739 ppm (the same runs fitted by hand, commit 7c35fc4, schematic).
+
 ## Noise
 
 **Kicked ring drifted against its own period.** Fitting each stretch between kicks with one period left 78 fs residuals against kick responses of 100 to 400 fs, because the band plates settle through their bias resistors over about 1 ns. Each step is now read against an identical run without kicks.
