@@ -62,7 +62,8 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - serious
      - Exchange the flops and average, take flop offsets from the I/IB and Q/QB duty pairs, and
        read the sign from a skew_en count.
-     - Not yet. The monitor is not built; monitor_skew is pending.
+     - Not yet. The monitor's front end is built, but its controller and sampling model are
+       not, and monitor_skew is pending.
    * - R7
      - One count at N = 360,000 spreads by T/1200, so the counting spread alone reaches 1.2 to
        1.6 ps at 3 sigma.
@@ -74,8 +75,10 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - moderate
      - I, Q, IB and QB see equal loads: the MMD input on I, a transistor copy of it on the
        other three, and equal monitor loads on all four.
-     - Partly. The loop deck loads the four phases equally. The divider bench rows iq_spacing
-       and duty are pending until that bench is built.
+     - Yes. The loop deck loads the four phases equally, and the divider bench (benches/divider.py,
+       deck benches/decks/divider.sp) carries the MMD's clock input on I, a transistor copy of it
+       on Q, IB and QB and monitor_fe's taps on all four. Rows iq_spacing, duty_low and duty_high
+       and their wire-doubled twins are met in run S, 2.28 and 2.56 ps at worst against 3 ps.
    * - R9
      - A realistic ring at 3 mW gives about 5.2 ps, over the 5 ps jitter limit.
      - moderate
@@ -122,8 +125,8 @@ found three more cases (S1 to S3), which are entered here in the project's own w
      - Compute the delay as count(I, VDD) - count(I, Q), averaged over exchanged flops, which
        measures I rising to Q rising, and give the model independent edge errors on all four
        phases.
-     - Not yet. The monitor is not built; the rule stands in its description and the case is
-       pending.
+     - Not yet. The monitor's controller and sampling model are not built; the rule stands in
+       its description and the case is pending.
 
 Review of the first transistor cut
 ----------------------------------
@@ -147,8 +150,12 @@ says what covers each finding in CI today.
      - serious
      - Drive the divider bench from the transistor VCO's output path, with mismatch on its
        buffers.
-     - Not yet. The divider bench is built with the monitor front end; rows iq_spacing and duty
-       are pending.
+     - Yes. The divider bench drives the divide-by-2 from the transistor VCO at the band and
+       vctrl that give 2.4 GHz at the corner, with 10 mV sigma of threshold mismatch on the VCO's
+       output stages, the divider, the taps, the clock-input copies and the buffers over eight
+       fixed seeds. Run S meets iq_spacing, duty_low and duty_high at every corner with both wire
+       loads. Sixteen seeds used while sizing reached 3.29 ps at ss, over the limit (datasheet,
+       divider and buffers).
    * - C2
      - The loop bench chose the pump code from the design current divided by rscale again, so
        the crossover was 1.35 MHz at ss and 2.3 MHz at ff.
@@ -175,13 +182,18 @@ says what covers each finding in CI today.
        loads grow.
      - serious
      - Keep the range with wire loads doubled at every corner, as project rows.
-     - Not yet. The wire study comes with the divider bench.
+     - Yes. Project rows output_low_wire2x, output_high_wire2x and band_overlap_wire2x hold the
+       range with every wire load doubled, and run S gives 2.634 GHz at the top of band 0 at ss
+       with the wires doubled, 9.8% over 2.4 GHz. The datasheet's wire table gives every moved
+       margin at each corner.
    * - C5
      - The monitor stub loads only switched-off mux legs, while the selected phase also drives
        its comparator.
      - moderate
      - Each phase drives the monitor through its own always-on tap inverter.
-     - Not yet. The monitor front end is not built.
+     - Yes. monitor_fe gives each phase an always-on tap inverter of 2 and 2 fins, and both muxes
+       read the tap outputs. It loads the phases in the divider bench and in the loop's
+       all-transistor deck, where run S meets every loop row with it.
    * - C6
      - The loop bench chose pump code 0, the bottom of the trim, at tt and ss.
      - serious
@@ -420,5 +432,6 @@ two-core CI run of commit d24a54d. The four findings are below.
        design curve's slope over secant, and the model bench reads kf_read at the worst window
        phase with bandwidth and phase margin at the chosen code. tests/test_trim.py and the
        logic bench's case secant_tt hold a plant whose secant is 20% above its slope to the
-       slope's code. kf_read stands in signoff/pending with four recorded attempts, best 4.47,
-       4.54 and 6.58% at tt, ss and ff.
+       slope's code. kf_read stands in signoff/pending with four recorded attempts. Run S reads
+       5.18, 4.04 and 6.34% at tt, ss and ff, against run Q's 4.47, 4.54 and 6.58% before the
+       VCO's output stages were resized for the divider.

@@ -118,16 +118,19 @@ def test_start_up_file_sets_step_control(tmp_path):
     assert "set num_threads=1" in text
 
 
-def write_deck(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
+def deck_corner(tmp_path, monkeypatch, name, text):
+    decks = tmp_path / "decks"
+    decks.mkdir(parents=True, exist_ok=True)
+    (decks / f"{name}.sp").write_text(text)
+    monkeypatch.setattr(spice, "DECKS", decks)
+    return spice.local_corner("tt", folder=tmp_path / "run")
 
 
-RESISTOR_DECK = """resistor divider
-.param rtop=1k
-.include corner.spice
-Vin top 0 {vdd}
-Rtop top mid {rtop}
+def resistor_deck(parameters):
+    return f"""resistor divider
+{parameters}
+Vin top 0 {{vdd}}
+Rtop top mid {{rtop}}
 Rbottom mid 0 1k
 .control
 op
@@ -138,11 +141,11 @@ quit
 """
 
 
+RESISTOR_DECK = resistor_deck(".param rtop=1k\n.include corner.spice")
+
+
 def test_run_deck_sets_parameters_over_the_defaults(tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    write_deck(decks, "divider", RESISTOR_DECK)
-    monkeypatch.setattr(spice, "DECKS", decks)
-    corner = spice.local_corner("tt", folder=tmp_path / "run")
+    corner = deck_corner(tmp_path, monkeypatch, "divider", RESISTOR_DECK)
     by_default = spice.run_deck(corner, "plain", "divider", measures=["v(mid)"])
     assert by_default["v(mid)"] == pytest.approx(0.35, rel=1e-6)
     raised = spice.run_deck(corner, "raised", "divider", params={"rtop": "3k"}, measures=["v(mid)"], seed=7)
@@ -167,27 +170,11 @@ def test_by_hand_corner_includes_every_block():
         assert f".include ../../circuits/{block}.sp" in text
 
 
-MISMATCH_DECK = """resistor divider with a random top resistor
-.param spread=0.1
-.include corner.spice
-.param rtop={1k*(1+spread*agauss(0,1,1))}
-Vin top 0 {vdd}
-Rtop top mid {rtop}
-Rbottom mid 0 1k
-.control
-op
-print v(mid)
-quit
-.endc
-.end
-"""
+MISMATCH_DECK = resistor_deck(".param spread=0.1\n.include corner.spice\n.param rtop={1k*(1+spread*agauss(0,1,1))}")
 
 
 def test_run_deck_seed_sets_the_draws(tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    write_deck(decks, "random", MISMATCH_DECK)
-    monkeypatch.setattr(spice, "DECKS", decks)
-    corner = spice.local_corner("tt", folder=tmp_path / "run")
+    corner = deck_corner(tmp_path, monkeypatch, "random", MISMATCH_DECK)
     first = spice.run_deck(corner, "first", "random", measures=["v(mid)"], seed=3)["v(mid)"]
     again = spice.run_deck(corner, "again", "random", measures=["v(mid)"], seed=3)["v(mid)"]
     other = spice.run_deck(corner, "other", "random", measures=["v(mid)"], seed=4)["v(mid)"]

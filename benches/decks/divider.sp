@@ -1,6 +1,6 @@
 divider, buffers and their loads driven by the transistor VCO
 .param band=4 vctrl=0.345 sigvt=0 period=417p
-.param release=0.3n start=0.7n cycles=2 step=2p
+.param release=0.3n start=0.5n cycles=2 step=2p
 .include corner.spice
 .csparam half={vdd/2}
 .csparam start={start}
@@ -74,7 +74,10 @@ Cwire_ibp_cp ibp_cp VSS {cwire}
 * The ring starts from mid-rail with a small kick, so that its bank plates start near their
 * running bias; from a rail they take over 3 ns to settle and skew ck against ckb meanwhile.
 .ic v(xvco.xck)={vdd} v(xvco.xckb)=0 v(xvco.p0)={vdd/2-0.05} v(xvco.n0)={vdd/2+0.05} v(xvco.p1)={vdd/2} v(xvco.n1)={vdd/2} v(xvco.p2)={vdd/2} v(xvco.n2)={vdd/2} v(xvco.p3)={vdd/2} v(xvco.n3)={vdd/2}
-.options method=trap trtol=7 chgtol=1e-14
+* The monitor's tied trim varactors leave a node singular at the operating point, where plain
+* Newton and both gmin steppings fail after about 5 s and source stepping then converges, so the
+* operating point goes to source stepping at once.
+.options method=trap trtol=7 chgtol=1e-14 noopiter gminsteps=0
 .tran {step} {start+(cycles+1.2)*period} 0 {step}
 
 * edge times after start, cycles + 1 of each

@@ -26,49 +26,63 @@ built and loads the divider; its controller and sampling model are not yet built
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-93395d5 with an empty HOME on six cores (run Q below), which ended SIGNOFF OPEN. The loop power
-row is judged at tt only.
+1fdf460 with an empty HOME on six cores (run S below), which ended SIGNOFF OPEN. The loop power
+row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 0.3 fF).
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | Q, vco bench, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | output_high | met | Q, vco bench, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | band_overlap | met | Q, vco bench, schematic |
-| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | Q, vco bench, schematic |
-| DTC range, code 0 to 1023 (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | dtc_range | met | Q, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | dtc_range_wire2x | met | Q, dtc bench at cwire 0.3 fF, schematic |
-| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | Q, dtc bench, schematic |
-| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 | dtc_last_margin (project row) | met | Q, dtc bench, schematic |
-| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 | dtc_last_margin_wire2x (project row) | met | Q, dtc bench at cwire 0.3 fF, schematic |
-| div's shortest high time in the plan less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 | dtc_div_high_margin (project row) | met | Q, dtc bench, schematic |
-| Starting phase error (ps) | 70.4 | 70.3 | 70.3 | at least 50 | lock_start | met | Q, loop bench, settling run, schematic |
-| Phase error, last ten of 50 reference cycles (ps) | 3.22 | 4.53 | 8.90 | at most 20 | lock_typical, lock_corners | met | Q, loop bench, settling run, schematic |
-| Model against transistors over the step (% of the step) | 1.70 | 4.16 | 4.40 | at most 20 | model_agreement | met | Q, loop bench, settling run against the model from the same start |
-| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | Q, loop bench, locked run, schematic |
-| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | Q, loop bench, locked run, schematic |
-| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | Q, loop bench, locked run, schematic |
-| Loop power at 2.4 GHz, monitor and logic excluded (mW) | 8.36 | | | at most 32 (tt) | loop_power | met | Q, loop bench, locked run, schematic |
-| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code each cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | bandwidth | met | Q, model bench, model |
-| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | Q, model bench, model |
-| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.38 | 1.49 | 1.00 | at most 5, stretch 4 | jitter, jitter_stretch | met | Q, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
-| Worst fractional spur after LMS (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | spur_stretch | met | Q, model bench, model |
-| Reset to lock with LMS converged, slowest of six cold starts (us) | 27.9 | 38.3 | 33.4 | at most 40 | lock_time | met | Q, model bench, the logic in Icarus around the model's plant |
-| k_f read by the logic's counts at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 | kf_read (project row) | missed at ff, pending | Q, model bench, the logic in Icarus around the model's plant |
-| The sequencer's wait after a force change over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 | force_wait (project row) | met | Q, model bench, schematic force path |
-| Logic bench failures, cases | 0, 27 | | | 0, at least 6 | logic_bench, logic_cases | met | Q, logic bench, RTL in Icarus around the model's plant |
-| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | Q, Icarus reset test |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low | met | S, vco bench, schematic |
+| Highest I/Q output in the window (GHz) | 3.306 | 2.642 | 3.711 | at least 2.4 | output_high | met | S, vco bench, schematic |
+| Smallest adjacent band overlap (%) | 54.4 | 32.0 | 71.7 | at least 25 | band_overlap | met | S, vco bench, schematic |
+| Lowest I/Q output, wire loads doubled (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | output_low_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
+| Highest I/Q output, wire loads doubled (GHz) | 3.299 | 2.634 | 3.705 | at least 2.4 | output_high_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
+| Smallest band overlap, wire loads doubled (%) | 54.7 | 32.5 | 72.0 | at least 25 | band_overlap_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
+| ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | S, vco bench, schematic |
+| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.57 | 2.28 | 1.08 | at most 3 | iq_spacing | met | S, divider bench, schematic |
+| Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.64 | 49.49 | 49.68 | at least 48 | duty_low | met | S, divider bench, schematic |
+| Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.40 | 50.60 | 50.24 | at most 52 | duty_high | met | S, divider bench, schematic |
+| I/Q spacing error, wire loads doubled (ps) | 1.77 | 2.56 | 1.23 | at most 3 | iq_spacing_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
+| Lowest PHY duty, wire loads doubled (%) | 49.62 | 49.42 | 49.67 | at least 48 | duty_low_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
+| Highest PHY duty, wire loads doubled (%) | 50.41 | 50.60 | 50.26 | at most 52 | duty_high_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
+| DTC range, code 0 to 1023 (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | dtc_range | met | S, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | dtc_range_wire2x | met | S, dtc bench at cwire 0.3 fF, schematic |
+| Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | S, dtc bench, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 | dtc_last_margin (project row) | met | S, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 | dtc_last_margin_wire2x (project row) | met | S, dtc bench at cwire 0.3 fF, schematic |
+| div's shortest high time in the plan less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 | dtc_div_high_margin (project row) | met | S, dtc bench, schematic |
+| Starting phase error (ps) | 70.3 | 70.3 | 70.3 | at least 50 | lock_start | met | S, loop bench, settling run, schematic |
+| Phase error, last ten of 50 reference cycles (ps) | 3.17 | 4.63 | 8.95 | at most 20 | lock_typical, lock_corners | met | S, loop bench, settling run, schematic |
+| Model against transistors over the step (% of the step) | 1.24 | 4.04 | 4.29 | at most 20 | model_agreement | met | S, loop bench, settling run against the model from the same start |
+| I cycles between the ten cycles' feedback edges, less the moduli sent | 0 | 0 | 0 | at most 0 | lock_count | met | S, loop bench, locked run, schematic |
+| Divider periods whose count differs from the modulus sent | 0 | 0 | 0 | at most 0 | divider_count (project row) | met | S, loop bench, locked run, schematic |
+| Pump charge corrects both the 40 ps lag and the 40 ps lead | 1 | 1 | 1 | at least 1 | lock_correction | met | S, loop bench, locked run, schematic |
+| Loop power at 2.4 GHz with the monitor off, logic excluded (mW) | 8.46 | | | at most 32 (tt) | loop_power | met | S, loop bench, locked run, schematic |
+| Closed-loop -3 dB bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code each cold start chose (MHz) | 2.64, 2.40, 2.62, 2.24 | 2.48, 2.49, 2.52, 2.62 | 2.84, 2.56, 2.77, 2.46 | 1.625 to 3.375 | bandwidth | met | S, model bench, model |
+| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 64.9 | 62.8, 61.7, 62.5, 61.1 | at least 50 | phase_margin, phase_margin_typical (project row, tt) | met | S, model bench, model |
+| Integrated jitter at 2.4 GHz on 9.6, 10 kHz to 100 MHz (ps rms) | 1.38 | 1.49 | 0.99 | at most 5, stretch 4 | jitter, jitter_stretch | met | S, model bench, model: an estimate from .noise and ISF sensitivities with BSIM-CMG default noise parameters |
+| Worst fractional spur after LMS (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | spur_stretch | met | S, model bench, model |
+| Reset to lock with LMS converged, slowest of six cold starts (us) | 28.1 | 38.3 | 30.3 | at most 40 | lock_time | met | S, model bench, the logic in Icarus around the model's plant |
+| k_f read by the logic's counts at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 5.18 | 4.04 | 6.34 | at most 5 | kf_read (project row) | missed at tt and ff, pending | S, model bench, the logic in Icarus around the model's plant |
+| The sequencer's wait after a force change over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 | force_wait (project row) | met | S, model bench, schematic force path |
+| Wrong sense flop and hit decisions, data 5 ps either side of each sampling edge | 0 | 0 | 0 | at most 0 | monitor_resolve, monitor_resolve_typical (project rows) | met | S, monitor_fe bench, schematic |
+| Sampler at the slowest trim code (MHz) | 189.1 | 175.0 | 230.9 | at most 300 | sampler_low (project row) | met | S, monitor_fe bench, schematic |
+| Sampler at the fastest trim code (MHz) | 471.6 | 388.8 | 626.7 | at least 300 | sampler_high (project row) | met | S, monitor_fe bench, schematic |
+| Logic bench failures, cases | 0, 27 | | | 0, at least 6 | logic_bench, logic_cases | met | S, logic bench, RTL in Icarus around the model's plant |
+| Unknown outputs after reset | 0 | | | 0 | logic_reset | met | S, Icarus reset test |
 
-The divider, wire-study and monitor rows, kf_read and the logic's flow rows stand in
-signoff/pending with their reasons, as do the monitor front end, the planted circuit and layout
-faults, one review case and CI's CPU and two-core time; CI prints that list. The logic bench and
-its reset test are RTL runs, which no corner bears on. The loop power is the supply of every
-analog block of the loop at 2.4 GHz, including the four buffers into 50 fF. The logic runs in
-d_cosim and draws no power in the deck, so its 0.4 mW budget is not included.
+The monitor's skew row, kf_read and the logic's flow rows stand in signoff/pending with their
+reasons, as do the planted layout fault, one review case and CI's CPU budget; CI prints that list.
+The logic bench and its reset test are RTL runs, which no corner bears on. The loop power is the
+supply of every analog block of the loop at 2.4 GHz, including the four buffers into 50 fF and the
+monitor front end while off, whose taps and first mux levels follow the phases and whose reference
+divider draws 3.5 uA. The logic runs in d_cosim and draws no power in the deck, so its 0.4 mW
+budget is not included.
 
-Two faults are planted by patches in tests/faults/, and run Q caught both: the LMS's update sign
-reversed (the logic bench counted 102 failed checks) and the loop filter's C2 written as 45 pF (the
-model bench's phase margin at tt fell to 28.7 to 29.5 degrees on the four channels, against the
-project row phase_margin_typical's 50).
+Three faults are planted by patches in tests/faults/, and run S caught all three: the LMS's update
+sign reversed (the logic bench counted 102 failed checks), the loop filter's C2 written as 45 pF
+(the model bench's phase margin at tt fell to 28.7 to 29.5 degrees on the four channels, against
+the project row phase_margin_typical's 50) and one comparator's inputs swapped in the monitor
+front end (6 wrong decisions at tt, against the project row monitor_resolve_typical's 0).
 
 ## Closed-loop runs
 

@@ -69,7 +69,7 @@ when neither band acquires.
 | acquire and settle | force released, div count within one of its target, 256 cycles of settling | about 1.6 us |
 | LMS | gear-shifted sign LMS of the gain and the coarse step on block covariances, with the early-flop trim; skipped on an integer channel | up to about 12 us |
 | lock detect | 256 consecutive cycles in the window | 1 us |
-| total | from the run bit to lock | 22.2 to 38.3 us against 40 us (run Q, model) |
+| total | from the run bit to lock | 22.2 to 38.3 us against 40 us (run S, model) |
 
 A preset start (control bit 1 with run) skips the bias settle, band search and trim, drives the
 band and pump code from their preset registers, and closes the loop at once with the accumulator
@@ -182,7 +182,7 @@ one transistor inverter of its output cell, the early trim included.
 
 ## Results
 
-Run Q is the `signoff run` that `.ci/run` made on a clean clone of commit 93395d5 with an empty
+Run S is the `signoff run` that `.ci/run` made on a clean clone of commit 1fdf460 with an empty
 HOME on six cores (taskset -c 2-7), which gives every figure below but those whose run column
 names another.
 Schematic figures come from ngspice on the hand-written netlists, and model figures from the
@@ -190,66 +190,71 @@ phase-domain model fed by schematic block runs at the same corner. No layout is 
 
 | Figure | tt | ss | ff | Limit | Smallest margin | Run |
 |---|---|---|---|---|---|---|
-| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | Q, schematic |
-| Highest I/Q output in the window (GHz) | 3.309 | 2.643 | 3.714 | at least 2.4 | 0.243 (ss) | Q, schematic |
-| Smallest adjacent band overlap (%) | 53.8 | 32.3 | 71.6 | at least 25 | 7.3 (ss) | Q, schematic |
-| DTC range (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | 83.0 (ff) | Q, schematic |
-| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 (project row) | 34.2 (ff) | Q, dtc bench, schematic |
-| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 (project row) | 40.5 (ff) | Q, dtc bench, schematic |
-| div high at modulus 7 and 2.0 GHz, less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 (project row) | 626.7 (ss) | Q, dtc bench, schematic |
-| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | 150.4 (ff) | Q, schematic |
-| Starting phase error (ps) | 70.4 | 70.3 | 70.3 | at least 50 | 20.3 (ff) | Q, settling run, schematic |
-| Phase error, last ten of 50 cycles (ps) | 3.22 | 4.53 | 8.90 | at most 20 | 11.1 (ff) | Q, settling run, schematic |
-| Model against transistors (% of the step) | 1.70 | 4.16 | 4.40 | at most 20 | 15.6 (ff) | Q, settling run against the model |
-| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | Q, locked run, schematic |
-| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | Q, locked run, schematic |
-| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | Q, locked run, schematic |
-| Lag charge, measured and expected (fC) | 2.66, 2.62 | 2.70, 2.64 | 3.60, 3.47 | within 25% | 21.4 points (ff) | Q, locked run, schematic |
-| Lead charge, measured and expected (fC) | -2.90, -2.86 | -3.18, -3.10 | -3.81, -3.85 | within 25% | 22.7 points (ss) | Q, locked run, schematic |
-| Drift before the first comparison (ps a cycle) | 0.012 | -0.167 | 0.150 | under 0.5 | 0.33 (ss) | Q, locked run, schematic |
-| Loop power at 2.4 GHz (mW) | 8.36 | 5.23 | 12.61 | at most 32 at tt | 23.6 (tt) | Q, locked run, schematic |
-| Bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code the cold start chose (MHz) | 2.65, 2.41, 2.63, 2.22 | 2.47, 2.48, 2.51, 2.24 | 2.51, 2.57, 2.78, 2.45 | 1.625 to 3.375 | 0.60 (ff on 9.6, tt on the fallback) | Q, model |
-| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 65.3 | 61.4, 61.7, 62.6, 61.0 | at least 50 | 11.0 (ff, fallback) | Q, model |
-| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.38 | 1.49 | 1.00 | at most 5 | 3.51 (ss) | Q, model, an estimate from .noise and ISF sensitivities |
-| Worst fractional spur (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | 6.9 (ss) | Q, model |
-| Lock time, slowest of six cold starts (us) | 27.9 | 38.3 | 33.4 | at most 40 | 1.7 (ss) | Q, model |
-| k_f read at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 4.47 | 4.54 | 6.58 | at most 5 (project row) | missed by 1.58 (ff) | Q, model |
-| Force wait over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 (project row) | 5.89 (ss) | Q, model bench, schematic force path |
+| Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | S, schematic |
+| Highest I/Q output in the window (GHz) | 3.306 | 2.642 | 3.711 | at least 2.4 | 0.242 (ss) | S, schematic |
+| Smallest adjacent band overlap (%) | 54.4 | 32.0 | 71.7 | at least 25 | 7.0 (ss) | S, schematic |
+| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 seeds (ps) | 1.57 | 2.28 | 1.08 | at most 3 | 0.72 (ss) | S, divider bench, schematic |
+| PHY duty at 2.4 GHz, lowest and highest of 8 seeds (%) | 49.64, 50.40 | 49.49, 50.60 | 49.68, 50.24 | 48 to 52 | 1.40 (ss, high) | S, divider bench, schematic |
+| DTC range (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | 83.0 (ff) | S, schematic |
+| DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 (project row) | 34.2 (ff) | S, dtc bench, schematic |
+| The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 (project row) | 40.5 (ff) | S, dtc bench, schematic |
+| div high at modulus 7 and 2.0 GHz, less last at the largest code sent there (ps) | 968.3 | 626.7 | 1135.6 | at least 0 (project row) | 626.7 (ss) | S, dtc bench, schematic |
+| DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | 150.4 (ff) | S, schematic |
+| Starting phase error (ps) | 70.3 | 70.3 | 70.3 | at least 50 | 20.3 (ss) | S, settling run, schematic |
+| Phase error, last ten of 50 cycles (ps) | 3.17 | 4.63 | 8.95 | at most 20 | 11.0 (ff) | S, settling run, schematic |
+| Model against transistors (% of the step) | 1.24 | 4.04 | 4.29 | at most 20 | 15.7 (ff) | S, settling run against the model |
+| Count against the moduli sent | 0 | 0 | 0 | at most 0 | 0 | S, locked run, schematic |
+| Divider periods off their modulus | 0 | 0 | 0 | at most 0 | 0 | S, locked run, schematic |
+| Correction of lag and lead | 1 | 1 | 1 | at least 1 | 0 | S, locked run, schematic |
+| Lag charge, measured and expected (fC) | 2.62, 2.62 | 2.67, 2.64 | 3.70, 3.48 | within 25% | 18.4 points (ff) | S, locked run, schematic |
+| Lead charge, measured and expected (fC) | -2.87, -2.84 | -3.18, -3.10 | -3.87, -3.85 | within 25% | 22.6 points (ss) | S, locked run, schematic |
+| Drift before the first comparison (ps a cycle) | 0.074 | -0.097 | 0.073 | under 0.5 | 0.40 (ss) | S, locked run, schematic |
+| Loop power at 2.4 GHz, monitor off (mW) | 8.46 | 5.31 | 12.73 | at most 32 at tt | 23.5 (tt) | S, locked run, schematic |
+| Bandwidth on 6.4, 8.0, 9.6 and the fallback channel at the pump code the cold start chose (MHz) | 2.64, 2.40, 2.62, 2.24 | 2.48, 2.49, 2.52, 2.62 | 2.84, 2.56, 2.77, 2.46 | 1.625 to 3.375 | 0.54 (ff on 6.4) | S, model |
+| Phase margin on the same channels at the same codes (degrees) | 65.2, 64.9, 65.2, 64.5 | 65.1, 65.1, 65.0, 64.9 | 62.8, 61.7, 62.5, 61.1 | at least 50 | 11.1 (ff, fallback) | S, model |
+| Jitter at 2.4 GHz on 9.6 (ps rms) | 1.38 | 1.49 | 0.99 | at most 5 | 3.51 (ss) | S, model, an estimate from .noise and ISF sensitivities |
+| Worst fractional spur (dBc) | -46.1 | -41.9 | -51.5 | stretch, at most -35 | 6.9 (ss) | S, model |
+| Lock time, slowest of six cold starts (us) | 28.1 | 38.3 | 30.3 | at most 40 | 1.7 (ss) | S, model |
+| k_f read at the worst window phase against the slope at the lock point, worst of six cold starts (%) | 5.18 | 4.04 | 6.34 | at most 5 (project row) | missed by 0.18 (tt) and 1.34 (ff) | S, model |
+| Force wait over the force path's slow time constant | 14.78 | 9.89 | 23.27 | at least 4 (project row) | 5.89 (ss) | S, model bench, schematic force path |
 
 The lock time runs from reset to lock detect with LMS converged, through the logic's own
 sequence in Icarus around the model's plant, from the one reset preset. The cold starts run on
 6.4, 6 + 65535/65536, 8.0, 8 + 2^-16 and 9.6, and on a fallback channel midway between 8.0's band
-and its neighbour (8.071 at tt, 7.929 at ss and 8.042 at ff), where half_window is written to 0 mV
+and its neighbour (8.067 at tt, 7.924 at ss and 8.038 at ff), where half_window is written to 0 mV
 until the sequencer turns to its second band, so that the first band fails the coverage test. No
 channel of the plan misses a fixed window on its first band at these corners. On 6 +
 65535/65536 every second dithered edge takes one of the DTC's largest codes. The plant's bands
 follow the transistor oscillator's curve at the corner, one shape fitted to the runs of the cold
 starts' bands and scaled to each band's own runs. The plant carries the worst of the pump's static
 offsets over three mismatch seeds, taken with fb through the DTC at code 16 (-0.32 to +3.79 ps at
-tt, -1.92 to +3.92 ps at ss and -0.08 to +3.12 ps at ff in run Q), takes the early flop's threshold as zero
+tt, -1.92 to +3.92 ps at ss and -0.08 to +3.12 ps at ff in run S), takes the early flop's threshold as zero
 at the trim's reset preset, drives a forced vctrl through the follower's fitted resistance into
 the fitted filter's integrating node, puts last at the later of the measured code-0 last and the
 code's output plus the measured trail, and readies early the measured fb-to-early delay after fb.
-All eighteen cold starts lock, in 22.25 to 27.86 us at tt, 22.27 to 38.29 us at ss and 22.24 to
-33.39 us at ff, and the fallback takes its second band at every corner, in 27.86, 29.43 and 27.60
-us (run Q). The two k_f counts of 1536 cycles take 12.7 us of each.
+All eighteen cold starts lock, in 22.25 to 28.11 us at tt, 22.26 to 38.28 us at ss and 22.25 to
+30.31 us at ff, and the fallback takes its second band at every corner, in 28.11, 27.86 and 29.14
+us (run S). The two k_f counts of 1536 cycles take 12.7 us of each.
 
 kf_read compares the k_f that the logic's two counts read, at the worst phase of the count window
-against div, with the plant's slope at the lock point. It reads within 1.09 to 4.47% at tt, 1.26
-to 4.54% at ss and 2.46 to 6.58% at ff, and misses its 5% at ff on 6.4, on 6 + 65535/65536 and
-on the fallback channel. Over every channel of the plan in steps of 0.01 the reset shape and tilt read at worst
-5.85, 8.20 and 8.21% off. The ff curve bends more than the design curve of the reset registers,
-whose fit at ff would be 74 and -80 against 41 and -12. The two counts differ by 98 to 123 edges,
+against div, with the plant's slope at the lock point. It reads within 1.05 to 5.18% at tt, 1.30
+to 4.04% at ss and 3.46 to 6.34% at ff (run S), and misses its 5% at tt on the fallback channel
+and at ff on 6.4, on 6 + 65535/65536 and on the fallback channel. Over every channel of the plan
+in steps of 0.01 the reset shape and tilt read at worst 6.30, 9.83 and 7.58% off. The ff curve
+bends more than the design curve of the reset registers, whose fit at ff would be 72 and -77
+against 41 and -12. In run Q, before the VCO's output stages were resized for the divider, the
+worst at tt was 4.47%. The two counts differ by 98 to 123 edges,
 so one edge is about 1% of the read. The cold starts chose pump code 4, 4 and 4 on 6.4, 8.0 and 9.6
 at tt, where code 3, 4 and 3 lie nearest the design crossover, 5, 5 and 5 at ss against 6, 5 and
-5, and 3, 4 and 4 at ff against 4, 4 and 3, and bandwidth and phase margin are judged at the codes
-chosen.
+5, and 4, 4 and 4 at ff against 4, 4 and 3, and bandwidth and phase margin are judged at the codes
+chosen. The fallback channel at ss chose code 7, the top of the trim, for its local k_f of 0.524
+per V on band 3.
 
 At ss the settling run's error repeated a five-cycle pattern of up to 4.7 ps against the model,
 whose step response carries no fractional residue, while the DTC's coarse step at ss was 24.80
 fine steps, which the preset rounds to 25 (design notes, loop deck). With the varactor loads the
-ss coarse step is 25.00 fine steps, and the ss step error is 4.16% in run Q, against 6.68% in run
-M, 12.70% in run J and 11.16% on commit 01ee126. At tt the coarse step is 32.15 fine steps, and
+ss coarse step is 25.00 fine steps, and the ss step error is 4.04% in run S and 4.16% in run Q,
+against 6.68% in run M, 12.70% in run J and 11.16% on commit 01ee126. At tt the coarse step is 32.15 fine steps, and
 the DTC residue after LMS in the jitter table rose from 0.11 ps in run M to 0.58 ps, while at ss
 it fell from 0.95 to 0.23 ps. The DTC noise rose when the edge-noise decks came to read each
 net's conductance with its own source alone (design notes, noise).
@@ -278,15 +283,15 @@ below the model over cycles 10 to 30 is not explained (design notes, loop deck).
 |---|---|---|---|
 | VCO | 0.71 | 0.96 | 0.53 |
 | charge pump | 0.23 | 0.25 | 0.20 |
-| filter resistor | 0.97 | 1.00 | 0.80 |
+| filter resistor | 0.98 | 1.00 | 0.79 |
 | reference path | 0.010 | 0.014 | 0.009 |
 | DTC noise | 0.25 | 0.44 | 0.19 |
 | DTC residue after LMS (deterministic, from the spur model) | 0.58 | 0.23 | 0.06 |
-| total | 1.38 | 1.49 | 1.00 |
+| total | 1.38 | 1.49 | 0.99 |
 
 The jitter figures are estimates from .noise at the ring's bias points and the impulse
 sensitivity from 24 charge kicks on four ring sites in one transient, with BSIM-CMG default noise
-parameters, since the kit's model cards carry none (run Q). Each ring device's flicker is weighted
+parameters, since the kit's model cards carry none (run S). Each ring device's flicker is weighted
 by the impulse sensitivity and the devices are summed in power, and the pump's flicker takes the
 square of its share of the cycle (design notes, noise). The divide-by-2, MMD and output
 buffers are not in the estimate, and the DTC's mux pass gates are left out.
@@ -294,11 +299,11 @@ buffers are not in the estimate, and the DTC's mux pass gates are left out.
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Pump current over codes 0 to 7 at mid-window (uA) | 8.78 to 23.72 | | | pump.trim_currents on commit ac549e1, schematic |
-| Pump code the cold start chose on 6.4, 8.0, 9.6 | 4, 4, 4 | 5, 5, 5 | 3, 4, 4 | Q, model bench, the logic in Icarus around the plant |
-| Local k_f at 2.4 GHz (1/V) | 0.763 | 0.667 | 0.738 | Q, model bench, schematic |
-| Force path, source resistance and slow time constant (Ohm, ns) | 261.7, 27.1 | 328.8, 40.5 | 207.3, 17.2 | Q, model bench, bias, pump and filter stepped from mid to each tap, schematic |
-| Pump static offset, no mismatch, fb through the DTC at code 16 (ps) | 0.36 | 0.40 | 0.37 | Q, loop bench presets, schematic |
-| Pump static offset over the model bench's seeds 1 to 3, fb through the DTC (ps) | -0.32 to +3.79 | -1.92 to +3.92 | -0.08 to +3.12 | Q, model bench, schematic |
+| Pump code the cold start chose on 6.4, 8.0, 9.6 | 4, 4, 4 | 5, 5, 5 | 4, 4, 4 | S, model bench, the logic in Icarus around the plant |
+| Local k_f at 2.4 GHz (1/V) | 0.772 | 0.669 | 0.729 | S, model bench, schematic |
+| Force path, source resistance and slow time constant (Ohm, ns) | 261.7, 27.1 | 328.8, 40.5 | 207.3, 17.2 | S, model bench, bias, pump and filter stepped from mid to each tap, schematic |
+| Pump static offset, no mismatch, fb through the DTC at code 16 (ps) | 0.36 | 0.40 | 0.41 | | | S, loop bench presets, schematic |
+| Pump static offset over the model bench's seeds 1 to 3, fb through the DTC (ps) | -0.32 to +3.79 | -1.92 to +3.92 | -0.08 to +3.12 | | | S, model bench, schematic |
 | Pump static offset over seeds 1 to 8, fb from a 2-fin driver (ps) | -2.19 to 7.68 | -1.31 to 9.15 | -2.63 to 6.28 | pump.static_offsets on commit ac549e1, before the PFD's early trim moved the seeded draws, schematic |
 | Up current within 1% of dn after a trim step 0 to 7, 7 to 0 (ns) | 2.3, 3.8 | 7.0, 7.2 | 1.0, 2.3 | pump.code_steps on commit ac549e1, schematic |
 | PFD reset pulse (ps) | 46.04 | 59.70 | 40.55 | pump.reset_pulse on commit eddb94b, schematic (46.08, 59.69, 40.58 on the PFD of commit 40f3f1b, without the trim) |
@@ -306,15 +311,15 @@ buffers are not in the estimate, and the DTC's mux pass gates are left out.
 | Early threshold at codes 0 and 31 (ps) | -14.68, +14.81 | -10.58, +19.68 | -18.22, +13.23 | early_trim on commit eddb94b, schematic |
 | Early trim step, mean, smallest and largest (ps) | 0.95, 0.62, 1.04 | 0.98, 0.83, 1.03 | 1.01, 0.78, 1.12 | early_trim on commit eddb94b, schematic |
 | Early threshold at code 16 over seeds 1 to 8, 10 mV sigma on the PFD's own devices (ps) | -1.30 to +4.14 | | | early_trim seeded search on commit eddb94b, schematic |
-| fb to early at code 16, the slower of a 30 ps lag and lead (ps) | 100.8 | 128.9 | 86.1 | Q, dtc bench, schematic |
-| DTC fine and coarse step (ps) | 1.82, 58.4 | 3.12, 78.1 | 1.11, 47.5 | Q, schematic |
-| DTC last after the input's rise at codes 0 and 1023 (ps) | 1033.6, 1318.5 | 1376.9, 1854.3 | 844.5, 1024.9 | Q, dtc bench, schematic |
-| DTC out's fall after the input's fall (ps) | 275.9 | 369.1 | 186.0 | Q, dtc bench, schematic |
-| div high time at modulus 7 and (8 + 1/64) x 250 MHz (ps) | 2001.9 | 2003.6 | 2000.8 | Q, dtc bench, schematic |
+| fb to early at code 16, the slower of a 30 ps lag and lead (ps) | 100.8 | 128.9 | 86.1 | | | S, dtc bench, schematic |
+| DTC fine and coarse step (ps) | 1.82, 58.4 | 3.12, 78.1 | 1.11, 47.5 | | | S, schematic |
+| DTC last after the input's rise at codes 0 and 1023 (ps) | 1033.6, 1318.5 | 1376.9, 1854.3 | 844.5, 1024.9 | | | S, dtc bench, schematic |
+| DTC out's fall after the input's fall (ps) | 275.9 | 369.1 | 186.0 | | | S, dtc bench, schematic |
+| div high time at modulus 7 and (8 + 1/64) x 250 MHz (ps) | 2001.9 | 2003.6 | 2000.8 | | | S, dtc bench, schematic |
 | DTC INL, coarse taps and fine codes (ps) | 0.34, 0.18 | 0.45, 0.24 | 0.31, 0.40 | make dtc-linearity, DTC of commit 69219b3, schematic |
 | DTC supply power over the 80-code sweep (uW) | 72.5 | 76.1 | 76.9 | make dtc-linearity, DTC of commit 69219b3, schematic |
-| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | Q, schematic |
-| Loaded VCO at band 0, top of the window (GHz) | 6.619 | 5.289 | 7.427 | Q, schematic |
+| MMD clock to div rise, wire loads on every net (ps) | 36.8 | 49.0 | 29.8 | | | S, schematic |
+| Loaded VCO at band 0, top of the window (GHz) | 6.613 | 5.284 | 7.424 | S, schematic |
 
 The early flag's threshold is the lag of fb behind ref, at the PFD's pins, beyond which early reads
 1. The early_trim bench (`python -m benches early_trim`) finds it for every code by bisection, ten
@@ -335,33 +340,58 @@ doubles the run's cost and moves no edge by 0.01 ps at tt), its own always-on ta
 monitor front end with the monitor off, and its buffer into the PHY's 50 fF. Threshold mismatch of
 10 mV sigma is set on every device of the VCO's ck and ckb output stages, the divider, the taps,
 the clock-input copies and the buffers, while the ring's core stays nominal so that it holds its
-tuning point. Each of eight fixed seeds runs two I cycles after a 0.7 ns start, and the figures
+tuning point. Each of eight fixed seeds runs two I cycles after a 0.5 ns start, and the figures
 are the worst over the seeds. The spacing error is the largest of the four mean spacings (I to Q,
 Q to IB, IB to QB and QB to I, rising edges at the PHY pins) less a quarter period, and the duty
 covers all four PHY pins. A 2 ps step cap and two cycles read every seed's spacings within 0.034
-ps and its duties within 0.016 points of a 1 ps run over six cycles at tt.
+ps and its duties within 0.016 points of a 1 ps run over six cycles at tt. At ff and 2.4 GHz the spacings wander by about 0.1 ps from one
+window to the next even 3 ns in (design notes, divider bench).
 
-The figures below come from `python -m benches divider` on the schematic of commit e359f52, by
-hand at each corner with every wire load at its estimate and doubled (cwire = 3e-16 F). The tt
-figures equal those of `signoff sim` on the same commit. The monitor front end was not yet in the
-tree, so these runs took a netlist of monitor_fe with its ports and only its four tap inverters (2
-and 2 fins at 20 nm), and the figures are to be taken again with the full cell.
+The figures below are from the divider bench in run S (commit 1fdf460, schematic), at each
+corner with every wire load at its estimate and doubled (cwire = 3e-16 F), with the full monitor
+front end on the four phases.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled | Limit |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error at 2.4 GHz (ps) | 1.61 | 2.29 | 1.28 | 1.76 | 2.52 | 1.28 | at most 3 |
-| Lowest PHY duty at 2.4 GHz (%) | 49.62 | 49.45 | 49.67 | 49.57 | 49.35 | 49.64 | at least 48 |
-| Highest PHY duty at 2.4 GHz (%) | 50.21 | 50.32 | 50.14 | 50.22 | 50.30 | 50.11 | at most 52 |
-| I/Q spacing error at 1.6 GHz (ps) | 1.61 | 2.29 | 1.21 | 1.76 | 2.51 | 1.27 | none |
-| Lowest and highest PHY duty at 1.6 GHz (%) | 49.70, 50.09 | 49.60, 50.19 | 49.72, 50.01 | 49.66, 50.09 | 49.54, 50.17 | 49.70, 50.02 | none |
-| Worst seed for spacing, lowest and highest duty | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 4 | 3, 6, 6 | |
+| I/Q spacing error at 2.4 GHz (ps) | 1.57 | 2.28 | 1.08 | 1.77 | 2.56 | 1.23 | at most 3 |
+| Lowest PHY duty at 2.4 GHz (%) | 49.64 | 49.49 | 49.68 | 49.62 | 49.42 | 49.67 | at least 48 |
+| Highest PHY duty at 2.4 GHz (%) | 50.40 | 50.60 | 50.24 | 50.41 | 50.60 | 50.26 | at most 52 |
+| I/Q spacing error at 1.6 GHz (ps) | 1.57 | 2.27 | 1.12 | 1.79 | 2.57 | 1.25 | none |
+| Lowest and highest PHY duty at 1.6 GHz (%) | 49.71, 50.21 | 49.63, 50.37 | 49.73, 50.10 | 49.68, 50.22 | 49.59, 50.37 | 49.72, 50.11 | none |
+| Worst seed for spacing, lowest and highest duty | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | |
 | Band and vctrl at 2.4 GHz (V) | 4, 0.346 | 0, 0.289 | 10, 0.360 | 4, 0.348 | 0, 0.293 | 10, 0.361 | |
+| Band and vctrl at 1.6 GHz (V) | 13, 0.341 | 6, 0.381 | 27, 0.380 | 13, 0.342 | 6, 0.383 | 27, 0.380 | |
 
-Doubling the wire loads moves the spacing error by 0.15 ps at tt, 0.22 ps at ss and under 0.01
-ps at ff, and the duty by under 0.1 points. The errors are fixed delays, so they are nearly equal
-at 1.6 and 2.4 GHz. The margin rests on the fixed seeds. Sixteen other seeds at ss on a copy of
-the deck gave an rms of each seed's worst spacing of 1.82 ps and 3.29 ps at worst, of which the
-buffers take the largest share (design notes, divider bench).
+The errors are fixed delays, so they are nearly equal at 1.6 and 2.4 GHz. The margin rests on
+the fixed seeds. Sixteen other seeds at ss on a copy of the deck, with a stand-in for the monitor
+front end that held only its four tap inverters (commit e359f52), gave an rms of each seed's worst
+spacing of 1.82 ps and 3.29 ps at worst, over the 3 ps limit, of which the buffers take the
+largest share (design notes, divider bench). Those seeds were used while the divider and buffers
+were sized, and the eight seeds of the bench were not.
+
+## Every wire load doubled
+
+No analog layout is drawn on ASAP7, so every wire load doubled from its estimate of 0.15 fF a net
+to 0.3 fF stands in for the layout's parasitics. The table gives each figure at the estimate and
+with the wires doubled, with the margin to its limit in brackets, from run S (commit 1fdf460,
+schematic).
+
+| Figure | tt | tt, doubled | ss | ss, doubled | ff | ff, doubled | Limit |
+|---|---|---|---|---|---|---|---|
+| I/Q spacing error at 2.4 GHz (ps) | 1.57 (1.43) | 1.77 (1.23) | 2.28 (0.72) | 2.56 (0.44) | 1.08 (1.92) | 1.23 (1.77) | at most 3 |
+| Lowest PHY duty (%) | 49.64 (1.64) | 49.62 (1.62) | 49.49 (1.49) | 49.42 (1.42) | 49.68 (1.68) | 49.67 (1.67) | at least 48 |
+| Highest PHY duty (%) | 50.40 (1.60) | 50.41 (1.59) | 50.60 (1.40) | 50.60 (1.40) | 50.24 (1.76) | 50.26 (1.74) | at most 52 |
+| DTC range (ps) | 990.8 (290.8) | 1083.5 (383.5) | 1368.4 (668.4) | 1497.8 (797.8) | 783.0 (83.0) | 850.4 (150.4) | at least 700 |
+| DTC last over the output plus fb to early (ps) | 42.9 (42.9) | 51.6 (51.6) | 60.6 (60.6) | 72.7 (72.7) | 34.2 (34.2) | 40.5 (40.5) | at least 0 |
+| Lowest I/Q output in the window (GHz) | 0.903 (0.697) | 0.903 (0.697) | 0.567 (1.033) | 0.567 (1.033) | 1.356 (0.244) | 1.356 (0.244) | at most 1.6 |
+| Highest I/Q output in the window (GHz) | 3.306 (0.906) | 3.299 (0.899) | 2.642 (0.242) | 2.634 (0.234) | 3.711 (1.311) | 3.705 (1.305) | at least 2.4 |
+| Smallest adjacent band overlap (%) | 54.4 (29.4) | 54.7 (29.7) | 32.0 (7.0) | 32.5 (7.5) | 71.7 (46.7) | 72.0 (47.0) | at least 25 |
+
+Doubling the wire loads costs the I/Q spacing 0.15 to 0.28 ps and the duty under 0.1 points.
+The DTC's chain slows with the wires, so its range and its last margin grow. The oscillator's top
+end falls by 5.8 to 7.7 MHz, about 0.2 to 0.3%, and at ss it stays 0.234 GHz above 2.4 GHz, a
+margin of 9.8%. The bottom end moves by under 0.3 MHz, and the band overlap grows by 0.3 to 0.4
+points.
 
 ## Monitor front end
 
@@ -418,8 +448,9 @@ output inverter, smp and hit each into 1 fF. One run steps the trim through its 
 times both flops' sampling edges, and skew_en rises with code 4. Two short runs then place one data
 edge a sampling edge on each flop, 5 ps before or after it at the flop's input (the mux output) and
 in both directions, the second run correcting each edge by the offset the first one reached; the
-second run's sampling edges are compared with the first's. The figures below are from `signoff sim`
-of the bench on commit 7348ee8 (schematic).
+second run's sampling edges are compared with the first's. The figures below are from the bench
+in run S (commit 1fdf460, schematic), but for its CPU, which `signoff sim` of the bench on commit
+7348ee8 gave with every other figure equal to run S's.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -438,11 +469,11 @@ with edges from -3 to +2 ps, commit 7348ee8, schematic; not run at ff). The aper
 skew under mismatch are not yet characterised.
 
 The loop's transistor deck carries one monitor_fe, off, on the four phases, with ibn_smp from the
-bias block and 1 fF on smp and hit. The loop bench at tt with it (`signoff sim`, commit 7348ee8,
-schematic) met every loop row: 3.22 ps over the last ten settling cycles, no count or divider
-period error, correction sign 1 and 8.371 mW of loop power. That power includes the off monitor's
-taps and first mux levels, which follow the phases, and its 3.5 uA reference divider. The settling
-and locked runs took 706.8 and 818.0 s of analysis.
+bias block and 1 fF on smp and hit. With it, and with the divider's resized buffers and the
+VCO's resized output stages, run S met every loop row at every corner (Results), with 8.458 mW of
+loop power at tt. That power includes the off monitor's taps and first mux levels, which follow
+the phases, and its 3.5 uA reference divider. The tt settling and locked runs took 793.6 and
+796.3 s of analysis on six cores shared by the whole run.
 
 The sampler's random jitter is not characterised. An estimate by hand at tt on code 3 (285 MHz, a
 ramp of about 3 ns) gives 62 ps rms a cycle, from the starving gate resistor's thermal noise
@@ -471,17 +502,19 @@ Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at s
 ## Parts not yet built
 
 The monitor's controller and sampling model and the logic's OpenROAD flow are not built, and
-their rows stand in signoff/pending. The monitor front end and the divider bench have not been run
-at the crossing corners.
+their rows stand in signoff/pending. The sense flops' offsets and aperture under mismatch, the
+path skew between the flops and the sampler's jitter are to be characterised with the controller.
+The monitor front end and the divider bench have not been run at the crossing corners.
 
 ## Plots
 
 The plots are generated and committed with their generators (`make plots` remakes them).
-doc/vco_tuning.png holds the tuning curves of all 32 bands at tt, from `benches.vco_plot`.
-doc/lock_transient.png holds the phase error of run Q's settling run at tt with the model's
-trajectory from the same start over it (schematic and model). `python -m benches.plots` drew it
-from the settling record that the loop bench writes into its run folder. doc/phase_noise.png holds
-the phase noise by source at tt on 9.6 in run Q, which `python -m benches.noise_plot` drew from the
+doc/vco_tuning.png holds the tuning curves of all 32 bands at tt at three points of the window,
+which `python -m benches.vco_plot` drew on commit 1fdf460 (schematic). doc/lock_transient.png
+holds the phase error of run S's settling run at tt with the model's trajectory from the same
+start over it (schematic and model). `python -m benches.plots` drew it from the settling record
+that the loop bench writes into its run folder. doc/phase_noise.png holds the phase noise by
+source at tt on 9.6 in run S, which `python -m benches.noise_plot` drew from the
 noise record that the model bench writes into its run folder, an estimate from .noise and ISF
 sensitivities with BSIM-CMG default noise parameters (model). Its total, 1.25 ps, is the random
 part, to which the jitter row adds the DTC residue after LMS in power.

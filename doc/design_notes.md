@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **PHY duty low after the buffer change.** With a 100-fin pmos in the last stage the duty without mismatch was 49.76, 49.62 and 49.78% at tt, ss and ff, since the larger last stage moved the balance between the rising and falling delays. A 116-fin pmos gives 50.01, 50.03 and 49.95%.
 
+**Divider bench over its CPU budget.** In the two-core run T (commit 1fdf460) the divider bench took 300 to 345 s a corner and wire load, about 11 core-minutes a corner for both wire loads against the plan's 8 on the slower machine, and held both cores for the first 16 minutes. Each run spent 5.3 s of its 15.4 CPU-s (2.4 GHz, tt, seed 1) at the operating point, where the monitor front end's tied trim varactors leave a node singular, so that plain Newton, dynamic gmin stepping and true gmin stepping each failed before source stepping converged. The deck now goes to source stepping at once (noopiter, gminsteps 0), and the edges are read from 0.5 ns instead of 0.7 ns, 0.2 ns after the divider's reset is released. The same run then takes 10.0 CPU-s. Against run S every seed's spacings moved by at most 0.06 ps at tt and ss and 0.25 ps at ff, and its duties by at most 0.04 points (the bench by hand at each corner, schematic). The ff move is the window's and not the operating point's. At ff and 2.4 GHz the spacings still wander by about 0.1 ps from one window to the next at 3 ns, and seed 2's I-Q spacing read 0.40, 0.65 and 0.46 ps from 0.5, 0.7 and 3 ns with either operating point (seeds 2 and 4 by hand, commit 1fdf460). At tt at 2.4 GHz from 0.5 ns the old deck read every spacing of the eight seeds within 1e-4 ps of its 0.7 ns reading.
+
 ## VCO
 
 **Ring stuck at start-up.** Enabling from a rest state with every node high let the ring settle into the even-ring latch state (each p node equal to its n node), which the quarter-size cross-coupled pairs cannot break, so it never oscillated. en now opens the two crossing stages, which gives a static differential rest state, and the ring restarts from it with a known sign.
@@ -359,6 +361,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 | 4 | two counts of 1536 cycles at the outer taps, the secant scaled by a design curve's slope over secant at the lock point (commit 1ea5b6b) | 4.47% | 4.54% | 6.58% |
 
 The third attempt's counts took a cold start to about 49 us against the 40 us of lock_time. The fourth scales the secant by (1 - 3 rho u^2 + 2 tau u) / (1 - rho), with u the lock point in tap spacings from mid, rho the design curve's cubic term and tau its quadratic term against its linear one, from the shape register (41, rho 0.040) and the tilt register (-12, tau -0.012). A mid count would weigh each count by 8|u| and adds more error than it removes. The corners' own curves run from 42 to 74 in shape and -9 to -80 in tilt, and their quadratic term from -0.025 (ss) to -0.108 (ff) of the linear one, so no one design curve holds 5% at ff. Over every channel of the plan the fourth attempt reads 5.85, 8.20 and 8.21% at its worst. A rational form of the curve was not built.
+
+**kf_read at tt over 5% after the divider's resizing.** Between run Q and run S the VCO's output stages were resized and the divider's phases took the monitor front end's taps, and the tuning curves moved. Which change moved them was not run apart. In run S (commit 1fdf460) the fourth attempt's read is 5.18, 4.04 and 6.34% at tt, ss and ff at its worst, against run Q's 4.47, 4.54 and 6.58%, and the fallback channel at tt now misses (band 8 locked at 0.381 V, local k_f 0.641 per V). The corners' own curves now fit 60, 42 and 72 in shape and -33, -8 and -77 in tilt against the registers' 41 and -12, and over every channel of the plan the read is 6.30, 9.83 and 7.58% at its worst. The registers were not refitted to the new curve, since no one design curve holds 5% at ff and tt together, and kf_read stays pending.
 
 ## Monitor front end
 
