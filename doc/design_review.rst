@@ -394,6 +394,9 @@ two-core CI run of commit d24a54d. The four findings are below.
        bench giving its rows a value, within the 90 minutes. Runs L, N and P before it, on the
        same circuits or their forerunners, took 6052 to 7219 s with fixed decks of 1204 to 1534 s
        against run R's 988 s (README, CI).
+       With the divider bench, the monitor front end and the wire-doubled oscillator rows,
+       runs T and W, clean clones of commits 1fdf460 and 0226dec under `taskset -c 0,1`,
+       ended SIGNOFF OPEN in 5146 and 5226 s with all three planted faults caught.
    * - U2
      - Three force waits of 800 cycles add 9.6 us to every cold start, a channel whose first band
        fails coverage repeats two waits and both counts, and no cold start of lock_time takes

@@ -26,8 +26,10 @@ built and loads the divider; its controller and sampling model are not yet built
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-1fdf460 with an empty HOME on six cores (run S below), which ended SIGNOFF OPEN. The loop power
-row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 0.3 fF).
+1fdf460 with an empty HOME on six cores (run S below), which ended SIGNOFF OPEN, but the divider
+bench's rows. Those come from run V of commit 0226dec, whose divider deck finds its operating
+point by source stepping and reads its edges from 0.5 ns, and which printed every other figure as
+run S did. The loop power row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 0.3 fF).
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
@@ -38,12 +40,12 @@ row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 
 | Highest I/Q output, wire loads doubled (GHz) | 3.299 | 2.634 | 3.705 | at least 2.4 | output_high_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
 | Smallest band overlap, wire loads doubled (%) | 54.7 | 32.5 | 72.0 | at least 25 | band_overlap_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
 | ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | S, vco bench, schematic |
-| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.57 | 2.28 | 1.08 | at most 3 | iq_spacing | met | S, divider bench, schematic |
-| Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.64 | 49.49 | 49.68 | at least 48 | duty_low | met | S, divider bench, schematic |
-| Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.40 | 50.60 | 50.24 | at most 52 | duty_high | met | S, divider bench, schematic |
-| I/Q spacing error, wire loads doubled (ps) | 1.77 | 2.56 | 1.23 | at most 3 | iq_spacing_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
-| Lowest PHY duty, wire loads doubled (%) | 49.62 | 49.42 | 49.67 | at least 48 | duty_low_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
-| Highest PHY duty, wire loads doubled (%) | 50.41 | 50.60 | 50.26 | at most 52 | duty_high_wire2x | met | S, divider bench at cwire 0.3 fF, schematic |
+| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.56 | 2.28 | 1.18 | at most 3 | iq_spacing | met | V, divider bench, schematic |
+| Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.64 | 49.49 | 49.68 | at least 48 | duty_low | met | V, divider bench, schematic |
+| Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.40 | 50.60 | 50.23 | at most 52 | duty_high | met | V, divider bench, schematic |
+| I/Q spacing error, wire loads doubled (ps) | 1.77 | 2.56 | 1.27 | at most 3 | iq_spacing_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
+| Lowest PHY duty, wire loads doubled (%) | 49.61 | 49.42 | 49.67 | at least 48 | duty_low_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
+| Highest PHY duty, wire loads doubled (%) | 50.41 | 50.60 | 50.25 | at most 52 | duty_high_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
 | DTC range, code 0 to 1023 (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | dtc_range | met | S, dtc bench, schematic |
 | DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | dtc_range_wire2x | met | S, dtc bench at cwire 0.3 fF, schematic |
 | Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | S, dtc bench, schematic |
@@ -160,6 +162,11 @@ seconds.
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
 |---|---|---|---|---|---|---|---|
+| W | 0226dec | 2, under `taskset -c 0,1` | 5226 | 5178 | 152.6 | 921.7 | SIGNOFF OPEN |
+| V | 0226dec | 6, under `taskset -c 2-7` | 2980 | 2932 | 159.5 | 951.8 | SIGNOFF OPEN |
+| T | 1fdf460 | 2, under `taskset -c 0,1` | 5146 | 5091 | 150.6 | 633.3 | SIGNOFF OPEN |
+| S | 1fdf460 | 6, under `taskset -c 2-7` | 2776 | 2720 | 158.5 | 793.6 | SIGNOFF OPEN |
+| landing | 7c35fc4 | 8, CI's own machine | 2821 | 2738 | 179.6 | 687.6 | SIGNOFF FAIL |
 | R | 15b8995 | 2, under `taskset -c 0,1` | 4485 | 4429 | 121.7 | 987.8 | SIGNOFF OPEN |
 | P | 93395d5 | 2, under `taskset -c 0,1` | 6052 | 5928 | 168.4 | 1208.8 | SIGNOFF OPEN |
 | Q | 93395d5 | 6, under `taskset -c 2-7` | 3443 | 3340 | 187.3 | 1191.9 | SIGNOFF OPEN |
@@ -173,10 +180,33 @@ seconds.
 | F | 3007c8b | 2, under `taskset -c 0,1` | 6302 | 6192 | 181.4 | not recorded | SIGNOFF OPEN |
 | E | c8bc11e | 8 | 2684 | 2624 | 200.0 | not recorded | SIGNOFF OPEN |
 
-Each run was a clean clone with an empty HOME, and each caught both planted faults with every
-failing item on the pending list, but run L. A two-core run must end within 90 minutes so that the
-divider's seeds, the monitor front end and the flow, about 40 core-minutes in the plan's budget,
-still fit in CI's 120.
+Each run was a clean clone with an empty HOME, and each caught every planted fault with every
+failing item on the pending list, but run L, whose planted C2 fault caught nothing, and the
+landing run, which caught its three but missed the ff model rows. The landing run and runs S to W
+carried three planted faults, the runs before them two. The plan's budgets are 90 minutes on two cores before the divider, the
+monitor front end and the flow join CI, and 120 minutes and 180 core-minutes with them.
+
+Runs S and T of commit 1fdf460 are the first with the divider bench, the monitor front end and the
+oscillator's wire-doubled rows. They ran side by side on disjoint cores, T on cores 0 and 1 and S
+on cores 2 to 7, and printed the same figures to the last digit. T ended SIGNOFF OPEN in 5146 s
+with all three faults caught. Its two cores ran the oscillator, divider and DTC benches for the
+first 20 minutes, the divider holding both for 16 of them, then the model and loop benches. The ff
+loop bench started when the tt one ended, 52 minutes in, and ran alone for its last 18 minutes
+while the other core stood idle, and the planted faults took the last 5 minutes. The divider bench
+took about 11 core-minutes a corner for both wire loads, against the plan's 8 on the slower
+machine, and commit 0226dec cut each of its runs by a third (design notes, divider bench). Runs V
+and W of that commit ran side by side as S and T did and printed every figure as S did but the
+divider's. In W the divider bench held both cores for 11.5 minutes against T's 16, and took 209
+to 242 s a corner and wire load, about 7.6 core-minutes a corner. W ended SIGNOFF OPEN in 5226 s,
+within the 90 minutes, with its fixed deck at 921.7 s against T's 633.3 s, so the machine ran
+slower than in T and the saving does not show in W's total against T's. Runs V and W on one side
+and S and T on the other took 159.5 and 152.6 against 158.5 and 150.6 core-minutes.
+
+The landing run is the CI run of commit 7c35fc4 on CI's own eight-core machine. Its model bench
+stopped at ff, where the tuning shape fitted to the oscillator runs fell at the top of the window,
+so the ff model rows had no value and the run ended SIGNOFF FAIL after 2821 s. Commit 1fdf460
+adds the runs that keep the shape rising (design notes, model). Every other row was met or
+pending as in run S, with the fixed deck at 687.6 s.
 
 Run R is commit 15b8995 under `taskset -c 0,1`, and it ended SIGNOFF OPEN in 4485 s, within the 90
 minutes, with both planted faults caught (the LMS sign reversal failed 102 checks of the logic
@@ -196,8 +226,8 @@ equal to Q's.
 signoff starts the benches in the order of the locked rows, two at a time on two cores, so one
 core runs two of the three loop benches back to back and the run lasts about as long as the
 oscillator and DTC benches, one model bench, two loop benches and the planted faults in turn
-(design notes, loop deck). The CPU budget of 140 core-minutes for the signoff run on eight cores
-stands in signoff/pending as ci_cpu_budget until an eight-core run of this release is recorded.
+(design notes, loop deck). The signoff run's CPU stands over its budget of 140 core-minutes on
+eight cores, 179.6 in the landing run, and ci_cpu_budget stays in signoff/pending.
 
 Run L was made on commit a7a2cdf, which first carried the varactor loads. Every loop, DTC,
 oscillator and logic row was met at every corner, but the model bench stopped at tt in its DTC

@@ -184,7 +184,9 @@ one transistor inverter of its output cell, the early trim included.
 
 Run S is the `signoff run` that `.ci/run` made on a clean clone of commit 1fdf460 with an empty
 HOME on six cores (taskset -c 2-7), which gives every figure below but those whose run column
-names another.
+names another. Run V of commit 0226dec, whose divider deck finds its operating point by source
+stepping and reads its edges from 0.5 ns, printed every figure as run S did but the divider
+bench's, which the table takes from run V.
 Schematic figures come from ngspice on the hand-written netlists, and model figures from the
 phase-domain model fed by schematic block runs at the same corner. No layout is drawn.
 
@@ -193,8 +195,8 @@ phase-domain model fed by schematic block runs at the same corner. No layout is 
 | Lowest I/Q output in the window (GHz) | 0.903 | 0.567 | 1.356 | at most 1.6 | 0.244 (ff) | S, schematic |
 | Highest I/Q output in the window (GHz) | 3.306 | 2.642 | 3.711 | at least 2.4 | 0.242 (ss) | S, schematic |
 | Smallest adjacent band overlap (%) | 54.4 | 32.0 | 71.7 | at least 25 | 7.0 (ss) | S, schematic |
-| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 seeds (ps) | 1.57 | 2.28 | 1.08 | at most 3 | 0.72 (ss) | S, divider bench, schematic |
-| PHY duty at 2.4 GHz, lowest and highest of 8 seeds (%) | 49.64, 50.40 | 49.49, 50.60 | 49.68, 50.24 | 48 to 52 | 1.40 (ss, high) | S, divider bench, schematic |
+| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 seeds (ps) | 1.56 | 2.28 | 1.18 | at most 3 | 0.72 (ss) | V, divider bench, schematic |
+| PHY duty at 2.4 GHz, lowest and highest of 8 seeds (%) | 49.64, 50.40 | 49.49, 50.60 | 49.68, 50.23 | 48 to 52 | 1.40 (ss, high) | V, divider bench, schematic |
 | DTC range (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | 83.0 (ff) | S, schematic |
 | DTC last over the output plus fb to early, codes 0 and 1023 (ps) | 42.9 | 60.6 | 34.2 | at least 0 (project row) | 34.2 (ff) | S, dtc bench, schematic |
 | The same with wire loads doubled (ps) | 51.6 | 72.7 | 40.5 | at least 0 (project row) | 40.5 (ff) | S, dtc bench, schematic |
@@ -347,17 +349,17 @@ covers all four PHY pins. A 2 ps step cap and two cycles read every seed's spaci
 ps and its duties within 0.016 points of a 1 ps run over six cycles at tt. At ff and 2.4 GHz the spacings wander by about 0.1 ps from one
 window to the next even 3 ns in (design notes, divider bench).
 
-The figures below are from the divider bench in run S (commit 1fdf460, schematic), at each
+The figures below are from the divider bench in run V (commit 0226dec, schematic), at each
 corner with every wire load at its estimate and doubled (cwire = 3e-16 F), with the full monitor
 front end on the four phases.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled | Limit |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error at 2.4 GHz (ps) | 1.57 | 2.28 | 1.08 | 1.77 | 2.56 | 1.23 | at most 3 |
-| Lowest PHY duty at 2.4 GHz (%) | 49.64 | 49.49 | 49.68 | 49.62 | 49.42 | 49.67 | at least 48 |
-| Highest PHY duty at 2.4 GHz (%) | 50.40 | 50.60 | 50.24 | 50.41 | 50.60 | 50.26 | at most 52 |
-| I/Q spacing error at 1.6 GHz (ps) | 1.57 | 2.27 | 1.12 | 1.79 | 2.57 | 1.25 | none |
-| Lowest and highest PHY duty at 1.6 GHz (%) | 49.71, 50.21 | 49.63, 50.37 | 49.73, 50.10 | 49.68, 50.22 | 49.59, 50.37 | 49.72, 50.11 | none |
+| I/Q spacing error at 2.4 GHz (ps) | 1.56 | 2.28 | 1.18 | 1.77 | 2.56 | 1.27 | at most 3 |
+| Lowest PHY duty at 2.4 GHz (%) | 49.64 | 49.49 | 49.68 | 49.61 | 49.42 | 49.67 | at least 48 |
+| Highest PHY duty at 2.4 GHz (%) | 50.40 | 50.60 | 50.23 | 50.41 | 50.60 | 50.25 | at most 52 |
+| I/Q spacing error at 1.6 GHz (ps) | 1.56 | 2.28 | 1.13 | 1.74 | 2.57 | 1.25 | none |
+| Lowest and highest PHY duty at 1.6 GHz (%) | 49.71, 50.21 | 49.63, 50.37 | 49.73, 50.10 | 49.69, 50.22 | 49.59, 50.37 | 49.72, 50.11 | none |
 | Worst seed for spacing, lowest and highest duty | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | |
 | Band and vctrl at 2.4 GHz (V) | 4, 0.346 | 0, 0.289 | 10, 0.360 | 4, 0.348 | 0, 0.293 | 10, 0.361 | |
 | Band and vctrl at 1.6 GHz (V) | 13, 0.341 | 6, 0.381 | 27, 0.380 | 13, 0.342 | 6, 0.383 | 27, 0.380 | |
@@ -373,21 +375,21 @@ were sized, and the eight seeds of the bench were not.
 
 No analog layout is drawn on ASAP7, so every wire load doubled from its estimate of 0.15 fF a net
 to 0.3 fF stands in for the layout's parasitics. The table gives each figure at the estimate and
-with the wires doubled, with the margin to its limit in brackets, from run S (commit 1fdf460,
-schematic).
+with the wires doubled, with the margin to its limit in brackets, from run V (commit 0226dec,
+schematic), whose figures but the divider's equal run S's.
 
 | Figure | tt | tt, doubled | ss | ss, doubled | ff | ff, doubled | Limit |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error at 2.4 GHz (ps) | 1.57 (1.43) | 1.77 (1.23) | 2.28 (0.72) | 2.56 (0.44) | 1.08 (1.92) | 1.23 (1.77) | at most 3 |
-| Lowest PHY duty (%) | 49.64 (1.64) | 49.62 (1.62) | 49.49 (1.49) | 49.42 (1.42) | 49.68 (1.68) | 49.67 (1.67) | at least 48 |
-| Highest PHY duty (%) | 50.40 (1.60) | 50.41 (1.59) | 50.60 (1.40) | 50.60 (1.40) | 50.24 (1.76) | 50.26 (1.74) | at most 52 |
+| I/Q spacing error at 2.4 GHz (ps) | 1.56 (1.44) | 1.77 (1.23) | 2.28 (0.72) | 2.56 (0.44) | 1.18 (1.82) | 1.27 (1.73) | at most 3 |
+| Lowest PHY duty (%) | 49.64 (1.64) | 49.61 (1.61) | 49.49 (1.49) | 49.42 (1.42) | 49.68 (1.68) | 49.67 (1.67) | at least 48 |
+| Highest PHY duty (%) | 50.40 (1.60) | 50.41 (1.59) | 50.60 (1.40) | 50.60 (1.40) | 50.23 (1.77) | 50.25 (1.75) | at most 52 |
 | DTC range (ps) | 990.8 (290.8) | 1083.5 (383.5) | 1368.4 (668.4) | 1497.8 (797.8) | 783.0 (83.0) | 850.4 (150.4) | at least 700 |
 | DTC last over the output plus fb to early (ps) | 42.9 (42.9) | 51.6 (51.6) | 60.6 (60.6) | 72.7 (72.7) | 34.2 (34.2) | 40.5 (40.5) | at least 0 |
 | Lowest I/Q output in the window (GHz) | 0.903 (0.697) | 0.903 (0.697) | 0.567 (1.033) | 0.567 (1.033) | 1.356 (0.244) | 1.356 (0.244) | at most 1.6 |
 | Highest I/Q output in the window (GHz) | 3.306 (0.906) | 3.299 (0.899) | 2.642 (0.242) | 2.634 (0.234) | 3.711 (1.311) | 3.705 (1.305) | at least 2.4 |
 | Smallest adjacent band overlap (%) | 54.4 (29.4) | 54.7 (29.7) | 32.0 (7.0) | 32.5 (7.5) | 71.7 (46.7) | 72.0 (47.0) | at least 25 |
 
-Doubling the wire loads costs the I/Q spacing 0.15 to 0.28 ps and the duty under 0.1 points.
+Doubling the wire loads costs the I/Q spacing 0.09 to 0.28 ps and the duty under 0.1 points.
 The DTC's chain slows with the wires, so its range and its last margin grow. The oscillator's top
 end falls by 5.8 to 7.7 MHz, about 0.2 to 0.3%, and at ss it stays 0.234 GHz above 2.4 GHz, a
 margin of 9.8%. The bottom end moves by under 0.3 MHz, and the band overlap grows by 0.3 to 0.4

@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **PHY duty low after the buffer change.** With a 100-fin pmos in the last stage the duty without mismatch was 49.76, 49.62 and 49.78% at tt, ss and ff, since the larger last stage moved the balance between the rising and falling delays. A 116-fin pmos gives 50.01, 50.03 and 49.95%.
 
-**Divider bench over its CPU budget.** In the two-core run T (commit 1fdf460) the divider bench took 300 to 345 s a corner and wire load, about 11 core-minutes a corner for both wire loads against the plan's 8 on the slower machine, and held both cores for the first 16 minutes. Each run spent 5.3 s of its 15.4 CPU-s (2.4 GHz, tt, seed 1) at the operating point, where the monitor front end's tied trim varactors leave a node singular, so that plain Newton, dynamic gmin stepping and true gmin stepping each failed before source stepping converged. The deck now goes to source stepping at once (noopiter, gminsteps 0), and the edges are read from 0.5 ns instead of 0.7 ns, 0.2 ns after the divider's reset is released. The same run then takes 10.0 CPU-s. Against run S every seed's spacings moved by at most 0.06 ps at tt and ss and 0.25 ps at ff, and its duties by at most 0.04 points (the bench by hand at each corner, schematic). The ff move is the window's and not the operating point's. At ff and 2.4 GHz the spacings still wander by about 0.1 ps from one window to the next at 3 ns, and seed 2's I-Q spacing read 0.40, 0.65 and 0.46 ps from 0.5, 0.7 and 3 ns with either operating point (seeds 2 and 4 by hand, commit 1fdf460). At tt at 2.4 GHz from 0.5 ns the old deck read every spacing of the eight seeds within 1e-4 ps of its 0.7 ns reading.
+**Divider bench over its CPU budget.** In the two-core run T (commit 1fdf460) the divider bench took 300 to 345 s a corner and wire load, about 11 core-minutes a corner for both wire loads against the plan's 8 on the slower machine, and held both cores for the first 16 minutes. Each run spent 5.3 s of its 15.4 CPU-s (2.4 GHz, tt, seed 1) at the operating point, where the monitor front end's tied trim varactors leave a node singular, so that plain Newton, dynamic gmin stepping and true gmin stepping each failed before source stepping converged. The deck now goes to source stepping at once (noopiter, gminsteps 0), and the edges are read from 0.5 ns instead of 0.7 ns, 0.2 ns after the divider's reset is released. The same run then takes 10.0 CPU-s. Against run S every seed's spacings moved by at most 0.06 ps at tt and ss and 0.25 ps at ff, and its duties by at most 0.04 points (the bench by hand at each corner, schematic). The ff move is the window's and not the operating point's. At ff and 2.4 GHz the spacings still wander by about 0.1 ps from one window to the next at 3 ns, and seed 2's I-Q spacing read 0.40, 0.65 and 0.46 ps from 0.5, 0.7 and 3 ns with either operating point (seeds 2 and 4 by hand, commit 1fdf460). At tt at 2.4 GHz from 0.5 ns the old deck read every spacing of the eight seeds within 1e-4 ps of its 0.7 ns reading. In the two-core run W (commit 0226dec) the bench took 209 to 242 s a corner and wire load, about 7.6 core-minutes a corner for both wire loads, on a machine whose fixed deck ran 921.7 s against run T's 633.3 s.
 
 ## VCO
 
