@@ -108,7 +108,7 @@ def tuning_runs(corner, mid_window, ratios, paired, taps):
     # The first band runs at both window ends, two tap spacings either side of mid and halfway
     # between, where the ring's curve flattens, so that the shape fitted to every band's runs
     # keeps rising. Without the halfway runs the ff fit fell at the top end.
-    low, high = blocks.WINDOW_MARGIN, corner.vdd - blocks.WINDOW_MARGIN
+    low, high = vco.window(corner)
     below, above = 2 * taps[0] - taps[1], 2 * taps[2] - taps[1]
     across = [low, (low + below) / 2, below, above, (above + high) / 2, high]
     kept, others = {}, {}

@@ -75,8 +75,8 @@ Cwire_ibp_cp ibp_cp VSS {cwire}
 * running bias; from a rail they take over 3 ns to settle and skew ck against ckb meanwhile.
 .ic v(xvco.xck)={vdd} v(xvco.xckb)=0 v(xvco.p0)={vdd/2-0.05} v(xvco.n0)={vdd/2+0.05} v(xvco.p1)={vdd/2} v(xvco.n1)={vdd/2} v(xvco.p2)={vdd/2} v(xvco.n2)={vdd/2} v(xvco.p3)={vdd/2} v(xvco.n3)={vdd/2}
 * The monitor's tied trim varactors leave a node singular at the operating point, where plain
-* Newton and both gmin steppings fail after about 5 s and source stepping then converges, so the
-* operating point goes to source stepping at once.
+* Newton and both gmin steppings fail before source stepping converges, a third of each run's
+* CPU, so the operating point goes to source stepping at once.
 .options method=trap trtol=7 chgtol=1e-14 noopiter gminsteps=0
 .tran {step} {start+(cycles+1.2)*period} 0 {step}
 
