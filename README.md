@@ -162,6 +162,7 @@ seconds.
 
 | Run | Commit | Cores | Wall time in all (s) | Signoff wall time (s) | Signoff CPU (core-minutes) | Fixed deck (s) | Verdict |
 |---|---|---|---|---|---|---|---|
+| X | 9fa40c4 | 8 | 2506 | 2458 | 142.6 | 705.1 | SIGNOFF OPEN |
 | W | 0226dec | 2, under `taskset -c 0,1` | 5226 | 5178 | 152.6 | 921.7 | SIGNOFF OPEN |
 | V | 0226dec | 6, under `taskset -c 2-7` | 2980 | 2932 | 159.5 | 951.8 | SIGNOFF OPEN |
 | T | 1fdf460 | 2, under `taskset -c 0,1` | 5146 | 5091 | 150.6 | 633.3 | SIGNOFF OPEN |
@@ -183,7 +184,9 @@ seconds.
 Each run was a clean clone with an empty HOME, and each caught every planted fault with every
 failing item on the pending list, but run L, whose planted C2 fault caught nothing, and the
 landing run, which caught its three but missed the ff model rows. The landing run and runs S to W
-carried three planted faults, the runs before them two. The plan's budgets are 90 minutes on two cores before the divider, the
+carried three planted faults, the runs before them two. Run X, of commit 9fa40c4 on all eight cores
+with nothing else running, printed every figure as run V did and caught all three faults in 2506 s,
+with 142.6 core-minutes in its signoff run. The plan's budgets are 90 minutes on two cores before the divider, the
 monitor front end and the flow join CI, and 120 minutes and 180 core-minutes with them.
 
 Runs S and T of commit 1fdf460 are the first with the divider bench, the monitor front end and the
@@ -227,7 +230,7 @@ signoff starts the benches in the order of the locked rows, two at a time on two
 core runs two of the three loop benches back to back and the run lasts about as long as the
 oscillator and DTC benches, one model bench, two loop benches and the planted faults in turn
 (design notes, loop deck). The signoff run's CPU stands over its budget of 140 core-minutes on
-eight cores, 179.6 in the landing run, and ci_cpu_budget stays in signoff/pending.
+eight cores, 142.6 in run X, and ci_cpu_budget stays in signoff/pending.
 
 Run L was made on commit a7a2cdf, which first carried the varactor loads. Every loop, DTC,
 oscillator and logic row was met at every corner, but the model bench stopped at tt in its DTC
