@@ -46,7 +46,7 @@ early-trim: $(PY)
 	DAEDAL_CORNER=$(or $(CORNER),tt) $(PY) -m benches early_trim
 
 crossings: $(PY)
-	DAEDAL_RUN_DIR=build/crossings $(PY) -m benches.crossings pump vco dtc
+	DAEDAL_RUN_DIR=build/crossings $(PY) -m benches.crossings pump vco dtc startup
 
 clean:
 	rm -rf build sim_build

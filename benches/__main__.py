@@ -6,7 +6,7 @@ from benches.spice import SimulationError, corner
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python -m benches vco|divider|dtc|monitor_fe|loop|model|logic|early_trim", file=sys.stderr)
+        print("usage: python -m benches vco|divider|startup|dtc|monitor_fe|loop|model|logic|early_trim", file=sys.stderr)
         return 2
     module = importlib.import_module(f"benches.{argv[0]}")
     try:

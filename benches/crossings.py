@@ -97,13 +97,21 @@ def dtc_figures(c):
     return {"range_ps": (delay[blocks.DTC_FULL_CODE] - delay[0]) * 1e12}
 
 
-BLOCKS = {"pump": pump_figures, "vco": vco_figures, "dtc": dtc_figures}
+def startup_figures(c):
+    from benches import startup
+
+    found = startup.figures(c)
+    return {"stopped_seeds": found["stopped_seeds"], "restarts": found["restarts"]}
+
+
+BLOCKS = {"pump": pump_figures, "vco": vco_figures, "dtc": dtc_figures, "startup": startup_figures}
 # the specification's rows and the reset pulse's design range, as (lowest, highest)
 LIMITS = {
     "pump.reset_pulse_ps": (40, 60),
     "vco.fout_low_ghz": (None, 1.6),
     "vco.fout_high_ghz": (2.4, None),
     "dtc.range_ps": (700, None),
+    "startup.stopped_seeds": (None, 0),
 }
 
 

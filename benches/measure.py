@@ -131,6 +131,14 @@ def count_between(edges_of_clock, start, stop):
     return int(np.count_nonzero((e >= start) & (e < stop)))
 
 
+def rises_between(time, wave, level, start, stop):
+    """Rising crossings of level in [start, stop), a window that must lie within the waveform."""
+    time, wave = _checked(time, wave)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("window outside the waveform")
+    return count_between(edges(time, wave, level), start, stop)
+
+
 def integral(time, wave, start, stop):
     """Integral of wave over [start, stop], interpolated at the window's ends."""
     time, wave = _checked(time, wave)

@@ -216,10 +216,10 @@ def measured_span(time, ck, vdd, edge, cycles, skip, end, settle):
 
 
 def state_nodes(log):
-    """Node voltages that carry a running oscillator's state, from an ngspice 'print all' listing."""
+    """Nodes that carry a running oscillator's state, from an ngspice 'display' listing."""
     names = []
     for line in log.splitlines():
-        match = re.match(r"^([a-z_][\w.]*) = [-+0-9.e]+$", line.strip().lower())
+        match = re.match(r"^([a-z_][\w.]*)\s*: voltage, real, \d+ long$", line.strip().lower())
         if not match:
             continue
         name = match.group(1)
@@ -232,7 +232,10 @@ def state_nodes(log):
 
 
 def list_nodes(corner, name, loads):
-    body = circuit(corner, 0, corner.vdd / 2, loads) + "\n.control\nop\nprint all\nquit\n.endc\n"
+    # The names come from two steps started without an operating point. An enabled ring's only
+    # operating point is its balanced one, which Newton does not find, and under the loop's
+    # loads Newton failed even the resting ring at ss.
+    body = circuit(corner, 0, corner.vdd / 2, loads) + ".control\ntran 1p 2p 0 1p uic\ndisplay\nquit\n.endc\n"
     spice.simulate(corner, name, body)
     return state_nodes((corner.folder / name / "run.log").read_text())
 

@@ -58,10 +58,57 @@ Cwire_plate4 plate4 VSS {cwire}
 .ends vco_bank
 
 .subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0 sigvt_output=0
-* enable and band complements
-* 16 and 8 fins: drives the crossing stages' enable gates
-Nenable_up enb en VDD VDD pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
-Nenable_down enb en VSS VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+* enable sequence
+* Both holds let go before the crossing stages open, one stage apart. A crossing half that
+* opened while the n0 hold still pulled down left p0 and n0 low together, and the ring stayed
+* in its common-mode latch.
+* 32 fins a device: drives the n0 hold (120 fins) and the next stage (96)
+Nrest_up_en rest en VDD VDD pmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+Nrest_up_ok rest ok VDD VDD pmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+Nrest_down_en rest en rest_series VSS nmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+Nrest_down_ok rest_series ok VSS VSS nmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+* 64 and 32 fins: drives the p0 hold (240 fins) and the next stage (288)
+Nrelease_up release rest VDD VDD pmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+Nrelease_down release rest VSS VSS nmos_lvt l=20n nfin=32 delvtrand={sigvt*agauss(0,1,1)}
+* 192 and 96 fins: drives the crossing stages' pmos enables (2 x 1440 fins)
+Nopenb_up openb release VDD VDD pmos_lvt l=20n nfin=192 delvtrand={sigvt*agauss(0,1,1)}
+Nopenb_down openb release VSS VSS nmos_lvt l=20n nfin=96 delvtrand={sigvt*agauss(0,1,1)}
+* 128 and 64 fins: drives the crossing stages' nmos enables (2 x 720 fins)
+Nopen_up open openb VDD VDD pmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,1)}
+Nopen_down open openb VSS VSS nmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
+
+* latch watchdog
+* ck equal to ckb for about 0.3 ns sends the ring back to rest, since a supply ramp with en
+* already high can leave it in the common-mode latch, where no hold acts. Neither gate reads
+* two inputs at mid-rail as equal, so the ring's balanced operating point stays a solution.
+* 1-fin series pmos against 2-fin nmos: reads both low only below about a third of the supply
+Nboth_low_up_ck both_low_series ck VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_up_ckb both_low ckb both_low_series VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_down_ck both_low ck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_down_ckb both_low ckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_invert_up both_low_b both_low VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_invert_down both_low_b both_low VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 1-fin series nmos against 2-fin pmos: reads both high only above about two thirds
+Nboth_high_up_ck both_high_b ck VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_up_ckb both_high_b ckb VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_down_ck both_high_b ck both_high_series VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_down_ckb both_high_series ckb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 2 fins: charge stuck past the trigger in about 0.2 ns while ck and ckb agree
+Ncharge_low stuck both_low_b VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ncharge_high stuck both_high_b VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* 0.5 ns drain
+Rstuck stuck VSS {50k*rscale}
+Cstuck stuck VSS {10f*cscale}
+* Schmitt trigger, 2 fins a device: the rest lasts while stuck falls from the upper to the lower
+* threshold, about 0.4 ns
+Nschmitt_up_outer schmitt_up stuck VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nschmitt_up_inner ok stuck schmitt_up VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nschmitt_up_back VSS ok schmitt_up VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nschmitt_down_outer schmitt_down stuck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nschmitt_down_inner ok stuck schmitt_down VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nschmitt_down_back VDD ok schmitt_down VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+
+* band complements
 * 2 fins: static gates
 Nbandb_up0 bandb0 band0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nbandb_down0 bandb0 band0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
@@ -97,11 +144,11 @@ Nfooter_switch bottom en vfooter VSS nmos_lvt l=20n nfin=720 delvtrand={sigvt*ag
 Xstage_p0 p0 p1 top bottom VDD VSS vco_stage sigvt={sigvt}
 Xstage_p1 p1 p2 top bottom VDD VSS vco_stage sigvt={sigvt}
 Xstage_p2 p2 p3 top bottom VDD VSS vco_stage sigvt={sigvt}
-Xcross_p3 p3 n0 top bottom en enb VDD VSS vco_cross sigvt={sigvt}
+Xcross_p3 p3 n0 top bottom open openb VDD VSS vco_cross sigvt={sigvt}
 Xstage_n0 n0 n1 top bottom VDD VSS vco_stage sigvt={sigvt}
 Xstage_n1 n1 n2 top bottom VDD VSS vco_stage sigvt={sigvt}
 Xstage_n2 n2 n3 top bottom VDD VSS vco_stage sigvt={sigvt}
-Xcross_n3 n3 p0 top bottom en enb VDD VSS vco_cross sigvt={sigvt}
+Xcross_n3 n3 p0 top bottom open openb VDD VSS vco_cross sigvt={sigvt}
 Xlatch0 p0 n0 top bottom VDD VSS vco_latch sigvt={sigvt}
 Xlatch1 p1 n1 top bottom VDD VSS vco_latch sigvt={sigvt}
 Xlatch2 p2 n2 top bottom VDD VSS vco_latch sigvt={sigvt}
@@ -123,8 +170,8 @@ Xbank_n1 n1 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS
 Xbank_n2 n2 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
 Xbank_n3 n3 band0 band1 band2 band3 band4 bandb0 bandb1 bandb2 bandb3 bandb4 VSS vco_bank sigvt={sigvt}
 * 240 and 120 fins: overpower latch0 so the held state is never its balance point
-Nhold_p0 p0 en VDD VDD pmos_lvt l=20n nfin=240 delvtrand={sigvt*agauss(0,1,1)}
-Nhold_n0 n0 enb VSS VSS nmos_lvt l=20n nfin=120 delvtrand={sigvt*agauss(0,1,1)}
+Nhold_p0 p0 release VDD VDD pmos_lvt l=20n nfin=240 delvtrand={sigvt*agauss(0,1,1)}
+Nhold_n0 n0 rest VSS VSS nmos_lvt l=20n nfin=120 delvtrand={sigvt*agauss(0,1,1)}
 
 * output buffers
 * sigvt_output mismatches these stages alone, so that a bench can keep the ring on its
@@ -160,7 +207,20 @@ Cwire_bottom bottom VSS {cwire}
 Cwire_vfooter vfooter VSS {cwire}
 Cwire_vbp vbp VSS {cwire}
 Cwire_vreplica vreplica VSS {cwire}
-Cwire_enb enb VSS {cwire}
+Cwire_rest rest VSS {cwire}
+Cwire_rest_series rest_series VSS {cwire}
+Cwire_release release VSS {cwire}
+Cwire_openb openb VSS {cwire}
+Cwire_open open VSS {cwire}
+Cwire_both_low both_low VSS {cwire}
+Cwire_both_low_series both_low_series VSS {cwire}
+Cwire_both_low_b both_low_b VSS {cwire}
+Cwire_both_high_b both_high_b VSS {cwire}
+Cwire_both_high_series both_high_series VSS {cwire}
+Cwire_stuck stuck VSS {cwire}
+Cwire_ok ok VSS {cwire}
+Cwire_schmitt_up schmitt_up VSS {cwire}
+Cwire_schmitt_down schmitt_down VSS {cwire}
 Cwire_xck xck VSS {cwire}
 Cwire_xckb xckb VSS {cwire}
 Cwire_bandb0 bandb0 VSS {cwire}

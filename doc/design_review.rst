@@ -438,3 +438,24 @@ two-core CI run of commit d24a54d. The four findings are below.
        slope's code. kf_read stands in signoff/pending with four recorded attempts. Run S reads
        5.18, 4.04 and 6.34% at tt, ss and ff, against run Q's 4.47, 4.54 and 6.58% before the
        VCO's output stages were resized for the divider.
+
+Later findings
+--------------
+
+Faults found in the built design after the reviews above, each shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered
+   * - D1
+     - Enabled from rest under mismatch, the ring latched with each p node equal to its n node
+       on up to 7 of 32 runs.
+     - serious
+     - An ordered enable chain and a watchdog that restarts a latched ring.
+     - Yes, row vco_startup.

@@ -227,19 +227,24 @@ def test_measured_span_fails_on_a_miscount():
         vco.measured_span(time, ck, 0.7, "fall", 3, 60e-12, 0.75e-9, 0)
 
 
-LISTING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-band0 = 7.0000000000e-01
-ck = 3.0343802677e-04
-en = 7.0000000000e-01
-i = 2.4922602723e-02
-n.xdivider.nnrst#di = 1.8367200018e-13
-vctrl = 3.5000000000e-01
-vdd = 7.0000000000e-01
-vvco#branch = -9.4541600000e-03
-xdivider.m = 6.9000000000e-01
-xvco.bandb0 = 6.3064300000e-07
-xvco.p0 = 0.0000000000e+00
-xvco.xbank_p0.plate0 = 2.4355400000e-09
+LISTING = """Here are the vectors currently active:
+
+Title: vco_nodes
+Name: tran1 (Transient Analysis)
+
+    band0               : voltage, real, 3 long
+    ck                  : voltage, real, 3 long
+    en                  : voltage, real, 3 long
+    i                   : voltage, real, 3 long
+    n.xdivider.nnrst#di : voltage, real, 3 long
+    time                : time, real, 3 long [default scale]
+    vctrl               : voltage, real, 3 long
+    vdd                 : voltage, real, 3 long
+    vvco#branch         : current, real, 3 long
+    xdivider.m          : voltage, real, 3 long
+    xvco.bandb0         : voltage, real, 3 long
+    xvco.p0             : voltage, real, 3 long
+    xvco.xbank_p0.plate0: voltage, real, 3 long
 """
 
 
@@ -247,7 +252,7 @@ def test_state_nodes_keeps_only_free_nodes():
     assert vco.state_nodes(LISTING) == ["ck", "i", "xdivider.m", "xvco.p0", "xvco.xbank_p0.plate0"]
 
 
-@pytest.mark.parametrize("text", ["", "ck = 1.0\n", "Total iterations = 626\nxvco.p0 = abc\n"])
+@pytest.mark.parametrize("text", ["", "    ck                  : voltage, real, 3 long\n", "Total iterations = 626\nxvco.p0 = 0.1\n"])
 def test_state_nodes_garbled_listing_raises(text):
     with pytest.raises(MeasurementError):
         vco.state_nodes(text)

@@ -40,6 +40,7 @@ run S did. The loop power row is judged at tt only. Rows named wire2x take every
 | Highest I/Q output, wire loads doubled (GHz) | 3.299 | 2.634 | 3.705 | at least 2.4 | output_high_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
 | Smallest band overlap, wire loads doubled (%) | 54.7 | 32.5 | 72.0 | at least 25 | band_overlap_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
 | ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | S, vco bench, schematic |
+| Start-up runs in which ck has stopped, of 32 (8 seeds, band 0 at the top of the window and the 2.4 GHz point, en driven or tied high through a supply ramp) | 0 | 0 | 0 | at most 0 | vco_startup (project row) | met | startup bench by hand, schematic |
 | I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.56 | 2.28 | 1.18 | at most 3 | iq_spacing | met | V, divider bench, schematic |
 | Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.64 | 49.49 | 49.68 | at least 48 | duty_low | met | V, divider bench, schematic |
 | Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.40 | 50.60 | 50.23 | at most 52 | duty_high | met | V, divider bench, schematic |
@@ -131,7 +132,7 @@ make test       # creates the Python environment, then runs the pytest suite
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every
 failing item is on the pending list, which is the state of this release. `make sim BENCH=loop
 CORNER=tt` runs one bench at one corner while designing. Outside CI, `make crossings` runs the
-pump, oscillator and DTC checks at the crossings of the specification's ranges, `make
+pump, oscillator, oscillator start-up and DTC checks at the crossings of the specification's ranges, `make
 dtc-linearity` the DTC's 80-code sweep, `make early-trim` the early flop's threshold over its 32 trim codes, `make long-settle` the settling run over 120 reference cycles at tt and ss, `make logic` the logic bench, and `make plots` redraws the
 plots.
 
@@ -142,7 +143,7 @@ plots.
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | synthesisable SystemVerilog, one module a file, under pll_logic |
 | model/ | the phase-domain model: linear loop, event-driven loop and plant, spurs, noise |
-| benches/ | the bench script (`python -m benches vco\|divider\|dtc\|monitor_fe\|loop\|model\|logic`), shared block runs (blocks.py), measurements, d_cosim glue, crossings, plots |
+| benches/ | the bench script (`python -m benches vco\|divider\|startup\|dtc\|monitor_fe\|loop\|model\|logic`), shared block runs (blocks.py), measurements, d_cosim glue, crossings, plots |
 | benches/decks/ | plain decks that a bench script includes, each runnable by hand from that folder on the typical corner beside them |
 | benches/behavioural/ | behavioural oscillator and MMD, used only by the loop's settling run |
 | tests/ | pytest and cocotb tests; tests/logic/ holds the logic bench, tests/cases/ inputs written by the project, tests/faults/ the planted faults |

@@ -23,7 +23,8 @@ in one-fin instances, so that threshold mismatch averages, and it feeds a second
 filter. While the logic forces vctrl, a two-stage follower from the selected ladder tap drives the
 filter's integrating node through 250 Ohm with the pump off, and it draws no current otherwise. The VCO is a
 four-stage pseudo-differential ring with five bits of switched-capacitor bands on all eight ring
-nodes and light current starving from vctrl. A master-slave divide-by-2 gives the four phases,
+nodes and light current starving from vctrl. It starts from a held differential rest state, and a
+watchdog rests and restarts a ring that has latched with each p node equal to its n node. A master-slave divide-by-2 gives the four phases,
 each of which drives a three-stage buffer into the PHY's 50 fF. I also clocks the MMD, an
 extended-range chain of three 2/3 cells whose modulus is registered on its own output, and Q, IB
 and QB each drive a copy of its clock input. The MMD's output div passes through the DTC to become
@@ -137,7 +138,7 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
 | loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
-| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest; en low rests the ring with ck high; sigvt_output sets the mismatch of the ck and ckb output stages alone |
+| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when ck has equalled ckb for about 0.3 ns. sigvt_output sets the mismatch of the ck and ckb output stages alone |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
@@ -333,6 +334,39 @@ mismatch, and with the 240 nm pump's mismatch) with 4.0 ps to spare at ff's top 
 ss's bottom end. In the model the threshold is early_offset + early_trim x early_trim_step, with
 early_offset the threshold at code 0.
 
+## Oscillator start-up
+
+en low shuts the ring's two crossing stages and holds p0 high and n0 low. A rising en passes a
+chain of four stages that lets go of the n0 hold, then the p0 hold, then opens the crossing
+stages' pmos and then nmos halves, so that no crossing half ever opens against a hold and the
+ring leaves its rest state differentially. A supply ramp with en already high passes no such
+sequence, and the ring can then come up in its common-mode latch, in which each p node equals its
+n node and ck equals ckb. A watchdog sees that state through a NOR and a NAND of ck and ckb, each
+of which reads two inputs at mid-rail as unequal, charges a 10 fF node while both are low or both
+are high, and past the upper threshold of a Schmitt trigger holds the chain's input low until the
+node, drained by 50 kOhm, falls to the lower threshold, about 0.4 ns. The ring then starts from
+its rest state. A running ring holds the node under 1 mV.
+
+The startup bench (`python -m benches startup`, deck benches/decks/startup.sp) enables the
+oscillator from rest with no initial condition, driving the divide-by-2 and a copy of the MMD's
+clock input on each phase, with 10 mV of threshold mismatch on every device, the ring's core
+included, over seeds 1 to 8. Each seed runs on band 0 at the top of the control window and at the
+loop bench's 2.4 GHz point, once with en rising at 0.2 ns through an inverter of a kit INVx13's
+size (13 fingers of 3 fins a side) and once with en tied high while the supply ramps from zero
+over 1 ns. A run counts as stopped when ck rises fewer than three times, or swings less than half
+the supply, in the last 0.8 ns of a run that lasts 2.2 ns after en rises or the ramp ends.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Runs stopped, of 32 | 0 | 0 | 0 | at most 0 (project row vco_startup) |
+| Runs that the watchdog rested and restarted | 0 | 0 | 1 | |
+| Band and vctrl at 2.4 GHz (V) | 4, 0.3461 | 0, 0.2894 | 10, 0.3603 | |
+| Runs stopped with the oscillator of commit 28126a5 | 5 | 7 | 4 | |
+
+The figures come from the bench by hand at each corner on the oscillator of this release
+(schematic). The watchdog rested one run, the ramp at ff's 2.4 GHz point on seed 8, during the
+ramp, and it runs from about 1 ns. With the watchdog's output tied high that run stays latched.
+
 ## Divider and buffers
 
 The divider bench drives the divide-by-2 from the transistor VCO's own output stages, with the
@@ -489,7 +523,7 @@ sizes (schematic); the rest are hand figures.
 
 Each block's shortest check was run once outside CI at the crossings of the specification's
 ranges (`make crossings`), on the circuits of commit a9d0024 for the oscillator and DTC and of
-commit b9f0e45 for the pump.
+commit b9f0e45 for the pump, and the startup bench on the oscillator of this release.
 
 | Figure | ss, 0 C | ff, 105 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|
@@ -498,6 +532,7 @@ commit b9f0e45 for the pump.
 | DTC range (ps) | 1241 | 960 | 1319 | 823 | at least 700 |
 | PFD reset pulse (ps) | 50.2 | 51.0 | 59.7 | 40.6 | 40 to 60 |
 | Local k_f at 2.4 GHz (1/V), pump code | 0.649, 4 | 0.687, 4 | 0.583, 5 | 0.570, 5 | a code to spare either side |
+| Start-up runs stopped, of 32, and runs the watchdog restarted | 0, 1 | 0, 1 | 0, 0 | 0, 0 | none stopped |
 
 Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at ss and at ff.
 
