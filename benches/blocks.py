@@ -1,5 +1,6 @@
 import math
 import re
+import threading
 from collections import OrderedDict
 
 import numpy as np
@@ -354,13 +355,23 @@ def dtc_node_voltages(log):
     return values
 
 
+# The model bench asks for the listing from three jobs at once, which rewrote one another's deck
+# while ngspice read it, so the first job runs it and the others take its answer.
+_rest_listings = {}
+_rest_lock = threading.Lock()
+
+
 def dtc_rest_listing(corner):
     """Every node's voltage with the DTC at rest at code 0, from one operating point."""
-    lines = dtc_common_lines(0, corner.vdd)
-    lines += [f"Vc{k} c{k} 0 0" for k in range(10)]
-    lines += [DTC_OPTIONS, ".control", "op", "print all", "quit", ".endc"]
-    spice.simulate(corner, "dtc_rest", "\n".join(lines))
-    return dtc_node_voltages((corner.folder / "dtc_rest" / "run.log").read_text())
+    with _rest_lock:
+        key = (corner.folder.resolve(), corner.name, corner.cwire)
+        if key not in _rest_listings:
+            lines = dtc_common_lines(0, corner.vdd)
+            lines += [f"Vc{k} c{k} 0 0" for k in range(10)]
+            lines += [DTC_OPTIONS, ".control", "op", "print all", "quit", ".endc"]
+            spice.simulate(corner, "dtc_rest", "\n".join(lines))
+            _rest_listings[key] = dtc_node_voltages((corner.folder / "dtc_rest" / "run.log").read_text())
+        return dict(_rest_listings[key])
 
 
 def dtc_nodeset_lines(rest, held):

@@ -57,7 +57,7 @@ Rbias4 plate4 bandb4 {2.5k*rscale}
 Cwire_plate4 plate4 VSS {cwire}
 .ends vco_bank
 
-.subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0 sigvt_output=0
+.subckt vco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS sigvt=0
 * enable sequence
 * Both holds let go before the crossing stages open, one stage apart. A crossing half that
 * opened while the n0 hold still pulled down left p0 and n0 low together, and the ring stayed
@@ -78,22 +78,24 @@ Nopen_up open openb VDD VDD pmos_lvt l=20n nfin=128 delvtrand={sigvt*agauss(0,1,
 Nopen_down open openb VSS VSS nmos_lvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}
 
 * latch watchdog
-* ck equal to ckb for about 0.3 ns sends the ring back to rest, since a supply ramp with en
+* p0 equal to n0 for about 0.3 ns sends the ring back to rest, since a supply ramp with en
 * already high can leave it in the common-mode latch, where no hold acts. Neither gate reads
 * two inputs at mid-rail as equal, so the ring's balanced operating point stays a solution.
+* The gates read p0 and n0 themselves, because ck and ckb settle at mid-rail when the ring
+* stands still with en high.
 * 1-fin series pmos against 2-fin nmos: reads both low only below about a third of the supply
-Nboth_low_up_ck both_low_series ck VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_low_up_ckb both_low ckb both_low_series VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_low_down_ck both_low ck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_low_down_ckb both_low ckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_up_p0 both_low_series p0 VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_up_n0 both_low n0 both_low_series VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_down_p0 both_low p0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_low_down_n0 both_low n0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nboth_low_invert_up both_low_b both_low VDD VDD pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nboth_low_invert_down both_low_b both_low VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * 1-fin series nmos against 2-fin pmos: reads both high only above about two thirds
-Nboth_high_up_ck both_high_b ck VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_high_up_ckb both_high_b ckb VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_high_down_ck both_high_b ck both_high_series VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nboth_high_down_ckb both_high_series ckb VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-* 2 fins: charge stuck past the trigger in about 0.2 ns while ck and ckb agree
+Nboth_high_up_p0 both_high_b p0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_up_n0 both_high_b n0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_down_p0 both_high_b p0 both_high_series VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nboth_high_down_n0 both_high_series n0 VSS VSS nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* 2 fins: charge stuck past the trigger in about 0.2 ns while p0 and n0 agree
 Ncharge_low stuck both_low_b VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Ncharge_high stuck both_high_b VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 * 0.5 ns drain
@@ -174,25 +176,38 @@ Nhold_p0 p0 release VDD VDD pmos_lvt l=20n nfin=240 delvtrand={sigvt*agauss(0,1,
 Nhold_n0 n0 rest VSS VSS nmos_lvt l=20n nfin=120 delvtrand={sigvt*agauss(0,1,1)}
 
 * output buffers
-* sigvt_output mismatches these stages alone, so that a bench can keep the ring on its
-* tuning point
-* 16 and 8 fins: under 3% of a ring node's load; at 6 and 3 fins the slow xck edge let the
-* later stages' offsets move the ck duty by 0.9 ps rms at ss
-Nfirst_up_ck xck p0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nfirst_down_ck xck p0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nfirst_up_ckb xckb n0 VDD VDD pmos_lvt l=20n nfin=16 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nfirst_down_ckb xckb n0 VSS VSS nmos_lvt l=20n nfin=8 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-* 4 and 2 fins: puts the crossing of ck and ckb where p0 and n0 cross; a pair as strong as
-* the first stage passed its own offsets into the ck duty
-Nacross_up_ck xckb xck VDD VDD pmos_lvt l=20n nfin=4 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nacross_down_ck xckb xck VSS VSS nmos_lvt l=20n nfin=2 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nacross_up_ckb xck xckb VDD VDD pmos_lvt l=20n nfin=4 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nacross_down_ckb xck xckb VSS VSS nmos_lvt l=20n nfin=2 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+* The first stages take p0 and n0 through capacitors and sit at the mean of their own outputs,
+* so each switches near the middle of its node's swing. This about halves the ck duty error that
+* the ring's own offsets set, which the divider passes on to the I/Q spacing.
+* 10f: over three times the first stage's switching input of about 3 fF, so 90% of the swing
+Ccouple_ck p0 ck_input {10f*cscale}
+Ccouple_ckb n0 ckb_input {10f*cscale}
+* 10k and 20f: 0.2 ns, the output's mean with under 50 mV of ripple at 4.8 GHz
+Rmean_ck xck xck_mean {10k*rscale}
+Rmean_ckb xckb xckb_mean {10k*rscale}
+Cmean_ck xck_mean VSS {20f*cscale}
+Cmean_ckb xckb_mean VSS {20f*cscale}
+* 10k: the input follows the mean within about 0.15 ns, so a kicked ring's ck settles in 1 ns,
+* while the slowest band's ck at 1.1 GHz stays clean
+Rbias_ck xck_mean ck_input {10k*rscale}
+Rbias_ckb xckb_mean ckb_input {10k*rscale}
+* 4 fins each: at rest hold ck high and ckb low, as p0 and n0 are held, within about 0.15 V
+* of the rail against the 10k mean resistor
+Nhold_xck_mean xck_mean release VDD VDD pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Nhold_xckb_mean xckb_mean rest VSS VSS nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+* 16 and 8 fins: sharp xck edges for the later stages; at 6 and 3 fins the slow xck edge let
+* their offsets move the ck duty by 0.9 ps rms at ss
+Nfirst_up_ck xck ck_input VDD VDD pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_down_ck xck ck_input VSS VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_up_ckb xckb ckb_input VDD VDD pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Nfirst_down_ckb xckb ckb_input VSS VSS nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+* No cross-coupled pair joins xck and xckb. With the self-biased inputs such a pair made the two
+* stages a multivibrator, which ran at about 3.7 GHz whenever the ring stood still.
 * 24 and 12 fins: sharp edges on the divider's 5-fin clock gates
-Nsecond_up_ck ck xck VDD VDD pmos_lvt l=20n nfin=24 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nsecond_down_ck ck xck VSS VSS nmos_lvt l=20n nfin=12 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nsecond_up_ckb ckb xckb VDD VDD pmos_lvt l=20n nfin=24 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
-Nsecond_down_ckb ckb xckb VSS VSS nmos_lvt l=20n nfin=12 delvtrand={max(sigvt,sigvt_output)*agauss(0,1,1)}
+Nsecond_up_ck ck xck VDD VDD pmos_lvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_down_ck ck xck VSS VSS nmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_up_ckb ckb xckb VDD VDD pmos_lvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Nsecond_down_ckb ckb xckb VSS VSS nmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
 
 Cwire_p0 p0 VSS {cwire}
 Cwire_p1 p1 VSS {cwire}
@@ -223,6 +238,10 @@ Cwire_schmitt_up schmitt_up VSS {cwire}
 Cwire_schmitt_down schmitt_down VSS {cwire}
 Cwire_xck xck VSS {cwire}
 Cwire_xckb xckb VSS {cwire}
+Cwire_ck_input ck_input VSS {cwire}
+Cwire_ckb_input ckb_input VSS {cwire}
+Cwire_xck_mean xck_mean VSS {cwire}
+Cwire_xckb_mean xckb_mean VSS {cwire}
 Cwire_bandb0 bandb0 VSS {cwire}
 Cwire_bandb1 bandb1 VSS {cwire}
 Cwire_bandb2 bandb2 VSS {cwire}

@@ -459,3 +459,8 @@ Faults found in the built design after the reviews above, each shown with a fail
      - serious
      - An ordered enable chain and a watchdog that restarts a latched ring.
      - Yes, row vco_startup.
+   * - D2
+     - With the ring's core mismatched, the I/Q spacing error reached 4.22 ps at ss.
+     - serious
+     - ck and ckb through capacitors into first stages biased at their own output's mean.
+     - Yes, rows iq_spacing and iq_spacing_wire2x.

@@ -624,3 +624,24 @@ def test_rest_state_holds_the_chain_reset():
     state = blocks.dtc_rest_state(0, 0.7)
     assert state["xdtc.reset"] == 0.7 and state["xdtc.release"] == 0.0
     assert all(state[f"xdtc.xstage{k}.s"] == 0.0 and state[f"xdtc.t{k}"] == 0.7 for k in range(1, 16))
+
+
+def test_dtc_rest_listing_runs_once_for_jobs_side_by_side(monkeypatch, tmp_path):
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    corner = spice.local_corner("tt", folder=tmp_path)
+    calls = []
+
+    def simulate(c, name, body, measures=(), extra_init=""):
+        calls.append(name)
+        time.sleep(0.05)
+        (c.folder / name).mkdir(parents=True, exist_ok=True)
+        (c.folder / name / "run.log").write_text("xdtc.reset = 7.0000000000e-01\nout = 0.0000000000e+00\n")
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    monkeypatch.setattr(blocks, "_rest_listings", {})
+    with ThreadPoolExecutor(3) as pool:
+        listings = list(pool.map(lambda _: blocks.dtc_rest_listing(corner), range(3)))
+    assert calls == ["dtc_rest"]
+    assert all(listing == {"xdtc.reset": 0.7, "out": 0.0} for listing in listings)

@@ -119,15 +119,48 @@ def test_seed_figures_missing_edge_fails():
         divider.seed_figures(values)
 
 
-def test_seed_run_off_frequency_fails(monkeypatch, tmp_path):
-    rises = quadrature(cycles=divider.CYCLES)
-    values = printed(rises, [r + PERIOD / 2 for r in rises])
-    monkeypatch.setattr(spice, "run_deck", lambda *args, **kwargs: values)
+def off_frequency_runs(monkeypatch, shifts):
+    """A run_deck whose I period is the channel's stretched by each shift in turn, recording vctrl."""
+    seen = []
+
+    def run_deck(corner, name, deck, params=None, measures=(), seed=None):
+        shift = shifts[len(seen)]
+        seen.append(float(params["vctrl"]))
+        rises = [(r - 1e-9) * (1 + shift) + 1e-9 for r in quadrature(cycles=divider.CYCLES)]
+        period = PERIOD * (1 + shift)
+        return printed(rises, [r + period / 2 for r in rises])
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return seen
+
+
+def test_seed_run_on_frequency_runs_once(monkeypatch, tmp_path):
+    seen = off_frequency_runs(monkeypatch, [0.004])
     corner = spice.local_corner("tt", folder=tmp_path)
-    point = {"ratio": 6.4, "band": 13, "vctrl": 0.34}
-    with pytest.raises(SimulationError, match="GHz"):
-        divider.seed_run(corner, point, "_1p6", 1)
-    assert divider.seed_run(corner, dict(point, ratio=9.6), "", 1)["iq_error_ps"] == pytest.approx(0.0, abs=1e-6)
+    point = {"ratio": 9.6, "band": 4, "vctrl": 0.34, "k_f": 0.7}
+    found = divider.seed_run(corner, point, "", 1)
+    assert seen == [0.34] and not found["retuned"] and found["iq_error_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_seed_run_retunes_by_the_local_gain(monkeypatch, tmp_path, shift):
+    seen = off_frequency_runs(monkeypatch, [shift, 0.0])
+    corner = spice.local_corner("tt", folder=tmp_path)
+    point = {"ratio": 9.6, "band": 4, "vctrl": 0.34, "k_f": 0.7}
+    found = divider.seed_run(corner, point, "", 1)
+    # a period stretched by shift is a frequency off by 1 / (1 + shift) - 1
+    offset = 1 / (1 + shift) - 1
+    assert found["retuned"] and len(seen) == 2
+    assert seen[1] == pytest.approx(0.34 - offset / 0.7, abs=2e-6)
+    assert found["vctrl"] == pytest.approx(seen[1], abs=2e-6)
+
+
+def test_seed_run_still_off_after_the_retune_fails(monkeypatch, tmp_path):
+    off_frequency_runs(monkeypatch, [0.03, 0.015])
+    corner = spice.local_corner("tt", folder=tmp_path)
+    point = {"ratio": 9.6, "band": 4, "vctrl": 0.34, "k_f": 0.5}
+    with pytest.raises(SimulationError, match="retuned: I at"):
+        divider.seed_run(corner, point, "", 1)
 
 
 def subcircuit(name):
@@ -156,3 +189,10 @@ def test_deck_buffers_invert_onto_the_phy_pins():
     deck = (spice.DECKS / "divider.sp").read_text()
     buffers = dict(re.findall(r"^Xbuffer_\w+ (\w+) (\w+) VDD VSS buffer", deck, re.M))
     assert buffers == {"i": "phy_ib", "q": "phy_qb", "ib": "phy_i", "qb": "phy_q"}
+
+
+def test_doubled_wires_run_the_judged_channel_alone(tmp_path):
+    nominal = spice.local_corner("ss", folder=tmp_path / "nominal")
+    doubled = spice.local_corner("ss", folder=tmp_path / "doubled", cwire=3e-16)
+    assert divider.channels(nominal) == divider.CHANNELS
+    assert divider.channels(doubled) == divider.CHANNELS[:1] and divider.CHANNELS[0][0] == 9.6

@@ -211,7 +211,7 @@ def test_noise_lines_read_a_resistor_and_a_capacitor(tmp_path):
 def test_probes_of_the_project_circuits():
     vco = (spice.ROOT / "circuits" / "vco.sp").read_text()
     ring = noise.probe(vco, "vco", noise.RING_NODES + noise.RAILS)
-    assert ring.splitlines()[0].split()[-12:] == noise.RING_NODES + noise.RAILS + ["sigvt=0", "sigvt_output=0"]
+    assert ring.splitlines()[0].split()[-11:] == noise.RING_NODES + noise.RAILS + ["sigvt=0"]
     assert ring.count("Xstage_") == 6 and ring.count("Xcross_") == 2
     supply = noise.probe(vco, "vco", noise.RAILS, rename="vco_supply",
                          keep=lambda line: line.startswith(("Nreplica_", "Nheader_", "Nfooter_")))

@@ -148,5 +148,5 @@ def test_deck_mismatches_every_device_and_the_ring():
     instances = [line for line in deck.splitlines() if line[:1] == "X"]
     assert all("sigvt={sigvt}" in line for line in instances)
     vco = next(line for line in instances if " vco " in line)
-    assert "sigvt_output={sigvt}" in vco
+    assert "sigvt={sigvt}" in vco
     assert not re.search(r"^\.ic\b", deck, re.M | re.I)

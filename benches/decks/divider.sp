@@ -1,6 +1,6 @@
 divider, buffers and their loads driven by the transistor VCO
 .param band=4 vctrl=0.345 sigvt=0 period=417p
-.param release=0.3n start=0.5n cycles=2 step=2p
+.param release=0.3n start=1n cycles=2 step=2p
 .include corner.spice
 .csparam half={vdd/2}
 .csparam start={start}
@@ -22,8 +22,7 @@ Vreset reset VSS PWL(0 {vdd} {release} {vdd} {release+20p} 0)
 Nreset_up rst_n reset VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nreset_down rst_n reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 
-* the ring's core runs without mismatch, so that it stays on its tuning point
-Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS vco sigvt_output={sigvt}
+Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS vco sigvt={sigvt}
 Xdivider ck ckb rst_n i q ib qb VDD VSS div2 sigvt={sigvt}
 
 * the MMD's clock input on I and its copies on the other phases
@@ -73,7 +72,10 @@ Cwire_ibp_cp ibp_cp VSS {cwire}
 
 * The ring starts from mid-rail with a small kick, so that its bank plates start near their
 * running bias; from a rail they take over 3 ns to settle and skew ck against ckb meanwhile.
+* The output stages' coupling capacitors start empty and their means at mid-rail. They learn
+* the ring's own offsets over about 1 ns, so the edges are read from 1 ns.
 .ic v(xvco.xck)={vdd} v(xvco.xckb)=0 v(xvco.p0)={vdd/2-0.05} v(xvco.n0)={vdd/2+0.05} v(xvco.p1)={vdd/2} v(xvco.n1)={vdd/2} v(xvco.p2)={vdd/2} v(xvco.n2)={vdd/2} v(xvco.p3)={vdd/2} v(xvco.n3)={vdd/2}
++ v(xvco.ck_input)={vdd/2-0.05} v(xvco.ckb_input)={vdd/2+0.05} v(xvco.xck_mean)={vdd/2} v(xvco.xckb_mean)={vdd/2}
 * The monitor's tied trim varactors leave a node singular at the operating point, where plain
 * Newton and both gmin steppings fail before source stepping converges, a third of each run's
 * CPU, so the operating point goes to source stepping at once.

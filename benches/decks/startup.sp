@@ -32,7 +32,7 @@ Cwire_enable_n enable_n VSS {cwire}
 Vreset reset VSS PWL(0 {vdd} {reset_at} {vdd} {reset_at+20p} 0)
 Nreset_up rst_n reset VDD VDD pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nreset_down rst_n reset VSS VSS nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS vco sigvt={sigvt} sigvt_output={sigvt}
+Xvco vctrl band0 band1 band2 band3 band4 en ck ckb VDD VSS vco sigvt={sigvt}
 Xdivider ck ckb rst_n i q ib qb VDD VSS div2 sigvt={sigvt}
 Xdummy_i i VDD VSS clock_dummy sigvt={sigvt}
 Xdummy_q q VDD VSS clock_dummy sigvt={sigvt}

@@ -26,10 +26,9 @@ built and loads the divider; its controller and sampling model are not yet built
 Every figure below is from the schematic (ngspice on the hand-written transistor netlists, no
 layout extracted) or from the model fed by schematic block runs at the same corner, as the table
 says. Every figure was printed by the `signoff run` that `.ci/run` made on a clean clone of commit
-1fdf460 with an empty HOME on six cores (run S below), which ended SIGNOFF OPEN, but the divider
-bench's rows. Those come from run V of commit 0226dec, whose divider deck finds its operating
-point by source stepping and reads its edges from 0.5 ns, and which printed every other figure as
-run S did. The loop power row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 0.3 fF).
+1fdf460 with an empty HOME on six cores (run S below), which ended SIGNOFF OPEN, but the start-up
+and divider rows. Those come from the startup and divider benches by hand at each corner on the
+oscillator of this release, whose output stages and enable changed after run S. The loop power row is judged at tt only. Rows named wire2x take every wire load doubled (cwire 0.3 fF).
 
 | Figure | tt | ss | ff | Limit | Row | Status | Run |
 |---|---|---|---|---|---|---|---|
@@ -41,12 +40,12 @@ run S did. The loop power row is judged at tt only. Rows named wire2x take every
 | Smallest band overlap, wire loads doubled (%) | 54.7 | 32.5 | 72.0 | at least 25 | band_overlap_wire2x (project row) | met | S, vco bench at cwire 0.3 fF, schematic |
 | ck cycles less twice the I cycles, loaded run included | 0 | 0 | 0 | at most 0 | vco_division (project row) | met | S, vco bench, schematic |
 | Start-up runs in which ck has stopped, of 32 (8 seeds, band 0 at the top of the window and the 2.4 GHz point, en driven or tied high through a supply ramp) | 0 | 0 | 0 | at most 0 | vco_startup (project row) | met | startup bench by hand, schematic |
-| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.56 | 2.28 | 1.18 | at most 3 | iq_spacing | met | V, divider bench, schematic |
-| Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.64 | 49.49 | 49.68 | at least 48 | duty_low | met | V, divider bench, schematic |
-| Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.40 | 50.60 | 50.23 | at most 52 | duty_high | met | V, divider bench, schematic |
-| I/Q spacing error, wire loads doubled (ps) | 1.77 | 2.56 | 1.27 | at most 3 | iq_spacing_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
-| Lowest PHY duty, wire loads doubled (%) | 49.61 | 49.42 | 49.67 | at least 48 | duty_low_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
-| Highest PHY duty, wire loads doubled (%) | 50.41 | 50.60 | 50.25 | at most 52 | duty_high_wire2x | met | V, divider bench at cwire 0.3 fF, schematic |
+| I/Q spacing error at the PHY pins at 2.4 GHz, worst of 8 mismatch seeds (ps) | 1.87 | 2.36 | 1.73 | at most 3 | iq_spacing | met | divider bench by hand, every device mismatched, schematic |
+| Lowest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 49.87 | 49.77 | 49.92 | at least 48 | duty_low | met | divider bench by hand, schematic |
+| Highest PHY duty at 2.4 GHz, worst of 8 seeds (%) | 50.81 | 51.02 | 50.71 | at most 52 | duty_high | met | divider bench by hand, schematic |
+| I/Q spacing error, wire loads doubled (ps) | 1.97 | 2.51 | 1.71 | at most 3 | iq_spacing_wire2x | met | divider bench by hand at cwire 0.3 fF, schematic |
+| Lowest PHY duty, wire loads doubled (%) | 49.85 | 49.70 | 49.92 | at least 48 | duty_low_wire2x | met | divider bench by hand at cwire 0.3 fF, schematic |
+| Highest PHY duty, wire loads doubled (%) | 50.81 | 51.01 | 50.71 | at most 52 | duty_high_wire2x | met | divider bench by hand at cwire 0.3 fF, schematic |
 | DTC range, code 0 to 1023 (ps) | 990.8 | 1368.4 | 783.0 | at least 700 | dtc_range | met | S, dtc bench, schematic |
 | DTC range, wire loads doubled (ps) | 1083.5 | 1497.8 | 850.4 | at least 700 | dtc_range_wire2x | met | S, dtc bench at cwire 0.3 fF, schematic |
 | Extra DTC edges on a code change after last | 0 | 0 | 0 | at most 0 | dtc_single_edge (project row) | met | S, dtc bench, schematic |

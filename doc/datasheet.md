@@ -138,7 +138,7 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
 | loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
-| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when ck has equalled ckb for about 0.3 ns. sigvt_output sets the mismatch of the ck and ckb output stages alone |
+| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when p0 has equalled n0 for about 0.3 ns. ck and ckb come from p0 and n0 through capacitors into inverters biased at the mean of their own outputs |
 | div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
 | mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
@@ -341,11 +341,12 @@ chain of four stages that lets go of the n0 hold, then the p0 hold, then opens t
 stages' pmos and then nmos halves, so that no crossing half ever opens against a hold and the
 ring leaves its rest state differentially. A supply ramp with en already high passes no such
 sequence, and the ring can then come up in its common-mode latch, in which each p node equals its
-n node and ck equals ckb. A watchdog sees that state through a NOR and a NAND of ck and ckb, each
-of which reads two inputs at mid-rail as unequal, charges a 10 fF node while both are low or both
-are high, and past the upper threshold of a Schmitt trigger holds the chain's input low until the
-node, drained by 50 kOhm, falls to the lower threshold, about 0.4 ns. The ring then starts from
-its rest state. A running ring holds the node under 1 mV.
+n node. A watchdog sees that state through a NOR and a NAND of p0 and n0, each of which reads two
+inputs at mid-rail as unequal, charges a 10 fF node while both are low or both are high, and past
+the upper threshold of a Schmitt trigger holds the chain's input low until the node, drained by
+50 kOhm, falls to the lower threshold, about 0.4 ns. The ring then starts from its rest state. A
+running ring holds the node under 1 mV on band 0 at the top of the window and on band 31 at its
+bottom.
 
 The startup bench (`python -m benches startup`, deck benches/decks/startup.sp) enables the
 oscillator from rest with no initial condition, driving the divide-by-2 and a copy of the MMD's
@@ -369,41 +370,50 @@ ramp, and it runs from about 1 ns. With the watchdog's output tied high that run
 
 ## Divider and buffers
 
-The divider bench drives the divide-by-2 from the transistor VCO's own output stages, with the
-band and vctrl that the loop bench's block measurements find for 2.4 GHz (ratio 9.6) and 1.6 GHz
-(ratio 6.4) at the corner. Every phase carries a copy of the MMD's clock input (the full MMD on I
-doubles the run's cost and moves no edge by 0.01 ps at tt), its own always-on tap inverter of the
-monitor front end with the monitor off, and its buffer into the PHY's 50 fF. Threshold mismatch of
-10 mV sigma is set on every device of the VCO's ck and ckb output stages, the divider, the taps,
-the clock-input copies and the buffers, while the ring's core stays nominal so that it holds its
-tuning point. Each of eight fixed seeds runs two I cycles after a 0.5 ns start, and the figures
-are the worst over the seeds. The spacing error is the largest of the four mean spacings (I to Q,
-Q to IB, IB to QB and QB to I, rising edges at the PHY pins) less a quarter period, and the duty
-covers all four PHY pins. A 2 ps step cap and two cycles read every seed's spacings within 0.034
-ps and its duties within 0.016 points of a 1 ps run over six cycles at tt. At ff and 2.4 GHz the spacings wander by about 0.1 ps from one
-window to the next even 3 ns in (design notes, divider bench).
+The VCO's ck and ckb come from p0 and n0 through 10 fF capacitors into the first output inverters,
+whose inputs are biased through 10 kOhm from a 10 kOhm and 20 fF low-pass of their own outputs.
+Each first stage therefore switches where its output spends half its time high, which about
+halves the ck duty error that the ring's own threshold offsets set by making its two half periods
+unequal. The divide-by-2's master follows ck and its slave ckb, so a ck duty error moves Q and QB
+against I and IB, and at 4.8 GHz one per cent of ck duty is about 2 ps of I/Q spacing. Two 4-fin
+holds put ck high and ckb low while the ring rests.
 
-The figures below are from the divider bench in run V (commit 0226dec, schematic), at each
-corner with every wire load at its estimate and doubled (cwire = 3e-16 F), with the full monitor
-front end on the four phases.
+The divider bench drives the divide-by-2 from the transistor VCO, with the band and vctrl that the
+loop bench's block measurements find for 2.4 GHz (ratio 9.6) and 1.6 GHz (ratio 6.4) at the
+corner. Every phase carries a copy of the MMD's clock input (the full MMD on I doubles the run's
+cost and moves no edge by 0.01 ps at tt), its own always-on tap inverter of the monitor front end
+with the monitor off, and its buffer into the PHY's 50 fF. Threshold mismatch of 10 mV sigma is
+set on every device of the VCO, its ring included, the divider, the taps, the clock-input copies
+and the buffers. A seed whose I lands more than 1% off the channel runs once more with vctrl moved
+by the local k_f, and must then land within 1%. Each of eight fixed seeds runs two I cycles from
+1 ns, after the output stages' bias has learned the ring's offsets, and the figures are the worst
+over the seeds. The spacing error is the largest of the four mean spacings (I to Q, Q to IB, IB to
+QB and QB to I, rising edges at the PHY pins) less a quarter period, and the duty covers all four
+PHY pins. With the wire loads doubled the bench runs the 2.4 GHz channel alone.
+
+The figures below are from the divider bench by hand at each corner on this release (schematic),
+with every wire load at its estimate and doubled (cwire = 3e-16 F) and both channels in each.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled | Limit |
 |---|---|---|---|---|---|---|---|
-| I/Q spacing error at 2.4 GHz (ps) | 1.56 | 2.28 | 1.18 | 1.77 | 2.56 | 1.27 | at most 3 |
-| Lowest PHY duty at 2.4 GHz (%) | 49.64 | 49.49 | 49.68 | 49.61 | 49.42 | 49.67 | at least 48 |
-| Highest PHY duty at 2.4 GHz (%) | 50.40 | 50.60 | 50.23 | 50.41 | 50.60 | 50.25 | at most 52 |
-| I/Q spacing error at 1.6 GHz (ps) | 1.56 | 2.28 | 1.13 | 1.74 | 2.57 | 1.25 | none |
-| Lowest and highest PHY duty at 1.6 GHz (%) | 49.71, 50.21 | 49.63, 50.37 | 49.73, 50.10 | 49.69, 50.22 | 49.59, 50.37 | 49.72, 50.11 | none |
-| Worst seed for spacing, lowest and highest duty | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | 4, 3, 1 | |
-| Band and vctrl at 2.4 GHz (V) | 4, 0.346 | 0, 0.289 | 10, 0.360 | 4, 0.348 | 0, 0.293 | 10, 0.361 | |
-| Band and vctrl at 1.6 GHz (V) | 13, 0.341 | 6, 0.381 | 27, 0.380 | 13, 0.342 | 6, 0.383 | 27, 0.380 | |
+| I/Q spacing error at 2.4 GHz (ps) | 1.87 | 2.36 | 1.73 | 1.97 | 2.51 | 1.71 | at most 3 |
+| Lowest PHY duty at 2.4 GHz (%) | 49.87 | 49.77 | 49.92 | 49.85 | 49.70 | 49.92 | at least 48 |
+| Highest PHY duty at 2.4 GHz (%) | 50.81 | 51.02 | 50.71 | 50.81 | 51.01 | 50.71 | at most 52 |
+| I/Q spacing error at 1.6 GHz (ps) | 2.44 | 2.73 | 2.36 | 2.46 | 2.91 | 2.36 | none |
+| Lowest and highest PHY duty at 1.6 GHz (%) | 49.88, 50.64 | 49.83, 50.78 | 49.96, 50.63 | 49.87, 50.64 | 49.79, 50.77 | 49.95, 50.63 | none |
+| Worst seed for spacing, lowest and highest duty at 2.4 GHz | 8, 8, 4 | 2, 8, 4 | 8, 8, 4 | 2, 8, 4 | 2, 8, 4 | 2, 8, 4 | |
+| Seeds retuned at 2.4 and 1.6 GHz | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 | |
+| Band and vctrl at 2.4 GHz (V) | 4, 0.347 | 0, 0.290 | 10, 0.361 | 4, 0.348 | 0, 0.294 | 10, 0.362 | |
+| Band and vctrl at 1.6 GHz (V) | 13, 0.342 | 6, 0.382 | 27, 0.380 | 13, 0.343 | 5, 0.288 | 27, 0.381 | |
 
-The errors are fixed delays, so they are nearly equal at 1.6 and 2.4 GHz. The margin rests on
-the fixed seeds. Sixteen other seeds at ss on a copy of the deck, with a stand-in for the monitor
-front end that held only its four tap inverters (commit e359f52), gave an rms of each seed's worst
-spacing of 1.82 ps and 3.29 ps at worst, over the 3 ps limit, of which the buffers take the
-largest share (design notes, divider bench). Those seeds were used while the divider and buffers
-were sized, and the eight seeds of the bench were not.
+The ring's share of the error grows with its stage delays, so the spacing error is larger at
+1.6 GHz than at 2.4 GHz. Before the output stages were AC-coupled, the same bench read 3.33, 4.22
+and 2.83 ps at tt, ss and ff and 4.33 ps at ss with wires doubled, over 3 ps at tt and ss. Over
+seeds 1 to 16 at ss, each against the same seed with the VCO's devices nominal, the VCO's share of
+the spacing error fell from 1.67 ps rms (3.14 ps at worst) to 0.82 ps rms (1.69 ps at worst), and
+with the VCO nominal the divider and buffers alone reach 1.9 to 2.3 ps, which now sets the margin
+(a copy of the deck by hand, schematic). Those sixteen seeds were used while the output stages
+were chosen, and the bench's eight seeds were also run then.
 
 ## Every wire load doubled
 

@@ -26,13 +26,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Divider bench over its CPU budget.** In the two-core run T (commit 1fdf460) the divider bench took 300 to 345 s a corner and wire load, about 11 core-minutes a corner for both wire loads against the plan's 8 on the slower machine, and held both cores for the first 16 minutes. Each run spent 5.3 s of its 15.4 CPU-s (2.4 GHz, tt, seed 1) at the operating point, where the monitor front end's tied trim varactors leave a node singular, so that plain Newton, dynamic gmin stepping and true gmin stepping each failed before source stepping converged. The deck now goes to source stepping at once (noopiter, gminsteps 0), and the edges are read from 0.5 ns instead of 0.7 ns, 0.2 ns after the divider's reset is released. The same run then takes 10.0 CPU-s. Against run S every seed's spacings moved by at most 0.06 ps at tt and ss and 0.25 ps at ff, and its duties by at most 0.04 points (the bench by hand at each corner, schematic). The ff move is the window's and not the operating point's. At ff and 2.4 GHz the spacings still wander by about 0.1 ps from one window to the next at 3 ns, and seed 2's I-Q spacing read 0.40, 0.65 and 0.46 ps from 0.5, 0.7 and 3 ns with either operating point (seeds 2 and 4 by hand, commit 1fdf460). At tt at 2.4 GHz from 0.5 ns the old deck read every spacing of the eight seeds within 1e-4 ps of its 0.7 ns reading. In the two-core run W (commit 0226dec) the bench took 209 to 242 s a corner and wire load, about 7.6 core-minutes a corner for both wire loads, on a machine whose fixed deck ran 921.7 s against run T's 633.3 s.
 
+**Output stages without mismatch.** The deck set sigvt_output={sigvt} on the oscillator's instance line, and ngspice evaluates an instance's parameter expressions in the subcircuit's own scope, where sigvt was 0, so the VCO's output stages carried no mismatch in every divider run before the ring's core was mismatched (a two-resistor deck by hand shows it). sigvt_output is gone, and the decks pass sigvt to the whole oscillator.
+
+**I/Q spacing over 3 ps with the ring's core mismatched.** The bench held the ring's core nominal so that it kept its tuning point. With every device mismatched it read 3.33, 4.22 and 2.83 ps at tt, ss and ff, and 4.33 ps at ss with wires doubled (the bench by hand on the oscillator of commit 79d196d, schematic). The ring's offsets make its two half periods unequal, so ck's duty departs from 50%, and since the master latch follows ck and the slave ckb, Q and QB move against I and IB by the duty error, with alternating signs in the four spacings. The seeds' own offsets also move I by up to 2% from the tuning point, so a seed more than 1% off runs again with vctrl moved by the local k_f. Three repairs were tried. (1) p0 and n0 through 10 fF into the first output inverters, each with a resistor from its output to its input: with 10 kOhm ss read 2.65 ps, but at ff and 1.6 GHz the resistor pulled the input back across its threshold during the long half periods and ck's edges moved by 9.7 ps (8.66 ps spacing), and with 50 kOhm the bias took about 4 ns to settle, two to three times each run's cost. (2) The same coupling with the input biased through 10 kOhm from a 10 kOhm and 20 fF low-pass of its own output, which went in. With self-biased inputs the cross-coupled pair between the first stages made them a multivibrator at about 3.7 GHz whenever the ring stood still, so it is gone, two 4-fin holds put the mean nodes at the rest levels, and the watchdog reads p0 and n0, since ck and ckb settle at mid-rail when the ring stands still. (3) A duty loop with an amplifier was worked out and not simulated, since its offset of 7 to 14 mV over 0.7 V is 1 to 2% of duty, 2 to 4 ps at 4.8 GHz. With (2) the bench reads 1.87, 2.36 and 1.73 ps, and 2.51 ps at ss with wires doubled. Over seeds 1 to 16 at ss, each against the same seed with the VCO nominal, the VCO's share fell from 1.67 to 0.82 ps rms. Adding devices to vco.sp moves every later mismatch draw, so the bench's seeds are not the same circuits before and after.
+
+**Divider bench cost after the repair.** The output stages' bias learns the ring's offsets over about 1 ns from the deck's mid-rail start, so the edges are read from 1 ns instead of 0.5 ns (within 0.05 ps of a reading from 2.5 ns), and a run takes about 13 CPU-s against 10 at ss. With two seeds of eight retuned on each channel, a corner and wire load took about 400 s against 240 (by hand, one core each). The doubled-wire runs now take the 2.4 GHz channel alone, which the rows judge.
+
 ## VCO
 
 **Ring stuck at start-up.** Enabling from a rest state with every node high let the ring settle into the even-ring latch state (each p node equal to its n node), which the quarter-size cross-coupled pairs cannot break, so it never oscillated. en low now shuts the two crossing stages and holds p0 high and n0 low, a static differential rest state, and the ring restarts from it with a known sign.
 
-**Latched at enable under mismatch.** With 10 mV on every device, the ring's core included, the ring stayed in the common-mode latch (p0 and n0 near 0.17 V, p1 and n1 near 0.55 V at ss) in 5, 7 and 4 of the startup bench's 32 runs at tt, ss and ff on the oscillator of commit 28126a5 (the bench by hand, schematic). With en through the driver it latched on 3, 5 and 2 runs. enb came from a 16 and 8-fin inverter and fell 130 to 150 ps after en, so the crossing stages' nmos halves opened while their pmos halves were still shut and the n0 hold still pulled down, and p0 fell with n0 held low. With en tied high through the 1 ns supply ramp no hold acts, and 2 runs latched at each corner. A ten times wider enb inverter made every driven run start in a trial but could not help the ramp. en now passes a chain (rest, release, openb, open) that lets go of the n0 hold, then the p0 hold, then opens the crossing stages' pmos and then nmos halves, one stage apart. A crossing half then never opens against a hold, and pair 0's latch turns a one-sided pull into a differential start. A watchdog sends a latched ring back to rest. Dead-zone NOR and NAND gates on ck and ckb charge a 10 fF node through 2-fin devices while both are low or both are high, 50 kOhm drains it, and past the upper threshold of a Schmitt trigger the chain's input goes low for about 0.4 ns. All 32 runs start at every corner. With the watchdog's output tied high, ff's ramp run at the 2.4 GHz point stays latched on seed 8, and with the watchdog it is rested during the ramp and runs from about 1 ns (the bench by hand, schematic).
+**Latched at enable under mismatch.** With 10 mV on every device, the ring's core included, the ring stayed in the common-mode latch (p0 and n0 near 0.17 V, p1 and n1 near 0.55 V at ss) in 5, 7 and 4 of the startup bench's 32 runs at tt, ss and ff on the oscillator of commit 28126a5 (the bench by hand, schematic). With en through the driver it latched on 3, 5 and 2 runs. enb came from a 16 and 8-fin inverter and fell 130 to 150 ps after en, so the crossing stages' nmos halves opened while their pmos halves were still shut and the n0 hold still pulled down, and p0 fell with n0 held low. With en tied high through the 1 ns supply ramp no hold acts, and 2 runs latched at each corner. A ten times wider enb inverter made every driven run start in a trial but could not help the ramp. en now passes a chain (rest, release, openb, open) that lets go of the n0 hold, then the p0 hold, then opens the crossing stages' pmos and then nmos halves, one stage apart. A crossing half then never opens against a hold, and pair 0's latch turns a one-sided pull into a differential start. A watchdog sends a latched ring back to rest. Dead-zone NOR and NAND gates, then on ck and ckb, charge a 10 fF node through 2-fin devices while both are low or both are high, 50 kOhm drains it, and past the upper threshold of a Schmitt trigger the chain's input goes low for about 0.4 ns. All 32 runs start at every corner. With the watchdog's output tied high, ff's ramp run at the 2.4 GHz point stays latched on seed 8, and with the watchdog it is rested during the ramp and runs from about 1 ns (the bench by hand, schematic).
 
-**Watchdog tripped by a running ring.** The first watchdog read p0 and n0 through plain inverters. At ff on band 31 p0 and n0 cross near 0.43 V, above the inverters' threshold, so both read high at every crossing, and the running ring held the watchdog's node at 0.2 V against a trigger near 0.5 V. The gates now read ck and ckb, whose edges are sharp, and a NOR with 1-fin series pmos and a NAND with 1-fin series nmos read two inputs at mid-rail as unequal. The running ring now holds the node under 1 mV on band 0 at the top of the window and on band 31 at its bottom, at tt, ss and ff without mismatch (the startup deck by hand, schematic).
+**Watchdog tripped by a running ring.** The first watchdog read p0 and n0 through plain inverters. At ff on band 31 p0 and n0 cross near 0.43 V, above the inverters' threshold, so both read high at every crossing, and the running ring held the watchdog's node at 0.2 V against a trigger near 0.5 V. A NOR with 1-fin series pmos and a NAND with 1-fin series nmos now read two inputs at mid-rail as unequal, first on ck and ckb and, since the output stages were AC-coupled (divider bench, below), on p0 and n0 again. The running ring holds the node under 1 mV on band 0 at the top of the window and on band 31 at its bottom, at tt, ss and ff without mismatch, with the gates on either pair (the startup deck by hand, schematic).
 
 **Operating point of an enabled ring.** Without the watchdog Newton found the common-mode latch as the operating point of an enabled ring. With it the only operating point is the balanced one, which Newton does not find, and under the loop's loads it failed even for the resting ring at ss. The oscillator bench took the names of the nodes it carries from one run to the next from an operating point, and now takes them from two time steps started without one (uic), read with display. Every other deck starts the ring from initial conditions.
 
@@ -319,6 +325,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Forced taps tied to vctrl.** The plant held vctrl on the forced tap, so no cold start saw the force path's lag. It now drives vctrl from the tap through the force path's fitted resistance into the fitted filter, an exact two-pole solution, and the model bench prints the k_f that the logic's counts read over the tap span against the plant's local k_f (within 0.09 to 1.59% at tt, commit 812ed9b, model), and the loop rows at the pump code each cold start chose. The first solution used scipy's matrix exponential, whose threads took the logic bench from about 2 to 22 CPU-minutes on three cores. A closed form in plain floats takes 2.5 us a step.
 
 **Fitted tuning shape fell at the top of the window at ff.** After the divider's resizing of the VCO's output stages, CI's model bench stopped at ff before any cold start ("band 0 does not rise with vctrl over its span"), so bandwidth, phase margin, lock time, jitter, force_wait and kf_read had no ff value (CI's run of commit 7c35fc4 on eight cores). The degree-6 shape fitted to the pooled runs of bands 10, 16, 17, 22 and 27 fell at the window's top end, a slope of -0.044 per volt of its mid-window frequency at 0.535 V, across the 67 mV gap between the first band's run two tap spacings above mid and the window's end, where the ring's curve flattens (band 27 at ff rises 1.5% over that gap and 2.0% over the 51 mV below it). Runs halfway into both end gaps now join the first band's runs, two oscillator runs a corner of about 2 s each. With them the ff fit rises over the whole window, its smallest slope 0.093 per volt, and meets every run within 739 ppm (the same runs fitted by hand, commit 7c35fc4, schematic).
+
+**DTC rest listing read half-written.** The model bench's DTC delays, edges and steps each ran the DTC's rest operating point in the same folder, and when they ran side by side one job rewrote the deck while ngspice read it for another, which stopped the model bench at ss with "incomplete or empty netlist" (by hand on three cores). The first job now runs the listing and the others take its answer.
 
 ## Noise
 
