@@ -138,10 +138,10 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
 | loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
-| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when p0 has equalled n0 for about 0.3 ns. ck and ckb come from p0 and n0 through capacitors into inverters biased at the mean of their own outputs |
-| div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low |
+| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when p0 has equalled n0 for about 0.3 ns. ck and ckb come from p0 and n0 through capacitors into inverters biased at the mean of their own outputs. |
+| div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low. |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
-| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising |
+| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising. |
 | dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last rises after the later of the final coarse tap and out, four loaded stages on, so that it trails every code's output by more than the PFD's fb-to-early delay; out carries 1 fF for its route to the PFD and one 1-fin gate of last's NAND |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
 | monitor_fe | i q ib qb sel1_2 .. sel1_0 sel2_2 .. sel2_0 skew_en trim2 .. trim0 en ibn_smp smp hit | the monitor front end, described below; in the loop decks en, the selects, skew_en and trim are held low |
@@ -360,13 +360,19 @@ the supply, in the last 0.8 ns of a run that lasts 2.2 ns after en rises or the 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Runs stopped, of 32 | 0 | 0 | 0 | at most 0 (project row vco_startup) |
-| Runs that the watchdog rested and restarted | 0 | 0 | 1 | |
-| Band and vctrl at 2.4 GHz (V) | 4, 0.3461 | 0, 0.2894 | 10, 0.3603 | |
+| Runs that the watchdog rested and restarted | 0 | 0 | 2 | |
+| Band and vctrl at 2.4 GHz (V) | 4, 0.3466 | 0, 0.2900 | 10, 0.3607 | |
 | Runs stopped with the oscillator of commit 28126a5 | 5 | 7 | 4 | |
 
-The figures come from the bench by hand at each corner on the oscillator of this release
-(schematic). The watchdog rested one run, the ramp at ff's 2.4 GHz point on seed 8, during the
-ramp, and it runs from about 1 ns. With the watchdog's output tied high that run stays latched.
+The figures come from the bench by hand at each corner on the oscillator of commit c70617e
+(schematic). The watchdog rested two runs at ff, the ramps at the 2.4 GHz point on seeds 4 and 7,
+while p0 and n0 were both low during the ramp, and both run from about 1 ns. With the watchdog's
+output tied high those two run too, and no ramp run at ff latched over seeds 9 to 40. A ring
+started in the latch, each p node equal to its n node, stays there with the watchdog tied off,
+and is rested and runs with it (a copy of the deck by hand). On the oscillator of commit e850229,
+before the output stages were AC-coupled, the watchdog rested the ramp at ff's 2.4 GHz point on
+seed 8, which stayed latched with the watchdog tied off. With en rising over 500 ps instead of
+20 ps, all eight seeds start on band 0 at the top of the window at tt and ss (e850229).
 
 ## Divider and buffers
 
@@ -533,7 +539,7 @@ sizes (schematic); the rest are hand figures.
 
 Each block's shortest check was run once outside CI at the crossings of the specification's
 ranges (`make crossings`), on the circuits of commit a9d0024 for the oscillator and DTC and of
-commit b9f0e45 for the pump, and the startup bench on the oscillator of this release.
+commit b9f0e45 for the pump, and the startup bench on the oscillator of commit c70617e.
 
 | Figure | ss, 0 C | ff, 105 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 | Limit |
 |---|---|---|---|---|---|
@@ -542,7 +548,7 @@ commit b9f0e45 for the pump, and the startup bench on the oscillator of this rel
 | DTC range (ps) | 1241 | 960 | 1319 | 823 | at least 700 |
 | PFD reset pulse (ps) | 50.2 | 51.0 | 59.7 | 40.6 | 40 to 60 |
 | Local k_f at 2.4 GHz (1/V), pump code | 0.649, 4 | 0.687, 4 | 0.583, 5 | 0.570, 5 | a code to spare either side |
-| Start-up runs stopped, of 32, and runs the watchdog restarted | 0, 1 | 0, 1 | 0, 0 | 0, 0 | none stopped |
+| Start-up runs stopped, of 32, and runs the watchdog restarted | 0, 0 | 0, 1 | 0, 0 | 0, 2 | none stopped |
 
 Every figure is inside its limit. The reset pulse has under 0.5 ps to spare at ss and at ff.
 

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Ring stuck at start-up.** Enabling from a rest state with every node high let the ring settle into the even-ring latch state (each p node equal to its n node), which the quarter-size cross-coupled pairs cannot break, so it never oscillated. en low now shuts the two crossing stages and holds p0 high and n0 low, a static differential rest state, and the ring restarts from it with a known sign.
 
-**Latched at enable under mismatch.** With 10 mV on every device, the ring's core included, the ring stayed in the common-mode latch (p0 and n0 near 0.17 V, p1 and n1 near 0.55 V at ss) in 5, 7 and 4 of the startup bench's 32 runs at tt, ss and ff on the oscillator of commit 28126a5 (the bench by hand, schematic). With en through the driver it latched on 3, 5 and 2 runs. enb came from a 16 and 8-fin inverter and fell 130 to 150 ps after en, so the crossing stages' nmos halves opened while their pmos halves were still shut and the n0 hold still pulled down, and p0 fell with n0 held low. With en tied high through the 1 ns supply ramp no hold acts, and 2 runs latched at each corner. A ten times wider enb inverter made every driven run start in a trial but could not help the ramp. en now passes a chain (rest, release, openb, open) that lets go of the n0 hold, then the p0 hold, then opens the crossing stages' pmos and then nmos halves, one stage apart. A crossing half then never opens against a hold, and pair 0's latch turns a one-sided pull into a differential start. A watchdog sends a latched ring back to rest. Dead-zone NOR and NAND gates, then on ck and ckb, charge a 10 fF node through 2-fin devices while both are low or both are high, 50 kOhm drains it, and past the upper threshold of a Schmitt trigger the chain's input goes low for about 0.4 ns. All 32 runs start at every corner. With the watchdog's output tied high, ff's ramp run at the 2.4 GHz point stays latched on seed 8, and with the watchdog it is rested during the ramp and runs from about 1 ns (the bench by hand, schematic).
+**Latched at enable under mismatch.** With 10 mV on every device, the ring's core included, the ring stayed in the common-mode latch (p0 and n0 near 0.17 V, p1 and n1 near 0.55 V at ss) in 5, 7 and 4 of the startup bench's 32 runs at tt, ss and ff on the oscillator of commit 28126a5 (the bench by hand, schematic). With en through the driver it latched on 3, 5 and 2 runs. enb came from a 16 and 8-fin inverter and fell 130 to 150 ps after en, so the crossing stages' nmos halves opened while their pmos halves were still shut and the n0 hold still pulled down, and p0 fell with n0 held low. With en tied high through the 1 ns supply ramp no hold acts, and 2 runs latched at each corner. A ten times wider enb inverter made every driven run start in a trial but could not help the ramp. en now passes a chain (rest, release, openb, open) that lets go of the n0 hold, then the p0 hold, then opens the crossing stages' pmos and then nmos halves, one stage apart. A crossing half then never opens against a hold, and pair 0's latch turns a one-sided pull into a differential start. A watchdog sends a latched ring back to rest. Dead-zone NOR and NAND gates, then on ck and ckb, charge a 10 fF node through 2-fin devices while both are low or both are high, 50 kOhm drains it, and past the upper threshold of a Schmitt trigger the chain's input goes low for about 0.4 ns. All 32 runs start at every corner. With the watchdog's output tied high, ff's ramp run at the 2.4 GHz point stays latched on seed 8, and with the watchdog it is rested during the ramp and runs from about 1 ns (the bench by hand on commit e850229, schematic).
 
 **Watchdog tripped by a running ring.** The first watchdog read p0 and n0 through plain inverters. At ff on band 31 p0 and n0 cross near 0.43 V, above the inverters' threshold, so both read high at every crossing, and the running ring held the watchdog's node at 0.2 V against a trigger near 0.5 V. A NOR with 1-fin series pmos and a NAND with 1-fin series nmos now read two inputs at mid-rail as unequal, first on ck and ckb and, since the output stages were AC-coupled (divider bench, below), on p0 and n0 again. The running ring holds the node under 1 mV on band 0 at the top of the window and on band 31 at its bottom, at tt, ss and ff without mismatch, with the gates on either pair (the startup deck by hand, schematic).
 
