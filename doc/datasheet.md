@@ -138,10 +138,10 @@ mismatch sigma, 0 by default) that reaches every device's delvtrand.
 | pfd | ref fb rst_n up dn early in_window trim4 .. trim0 | two DFFASRHQNx1 with a NAND reset through a pmos-loaded delay; early samples ref through the trimmed delay at fb through a copy held at code 24, and is 1 when fb lags by more than the threshold of the code on trim4..trim0; in_window is 1 after a comparison under about 50 ps |
 | cp | up dn icp0 icp1 icp2 ibp vctrl integ force0 force1 vmid vlo vhi | force 01, 10, 11 turn the pump off and drive integ from vlo, vmid or vhi through a two-stage follower and 250 Ohm; the follower is unpowered while force is 00 |
 | loop_filter | vctrl integ | C2 on vctrl, R from vctrl to integ, C1 on integ |
-| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when p0 has equalled n0 for about 0.3 ns. ck and ckb come from p0 and n0 through capacitors into inverters biased at the mean of their own outputs. |
-| div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low. |
+| vco | vctrl band0 .. band4 en ck ckb | band 0 fastest. en low rests the ring with ck high, and a rising en lets go of the rest state's holds before the crossing stages open. A watchdog rests the ring for about 0.4 ns when p0 has equalled n0 for about 0.3 ns. ck and ckb come from p0 and n0 through capacitors into inverters biased at the mean of their own outputs. At the top level en is pll_logic's bias_en through the logic's output cell and an inverter of a kit INVx13's size (13 fingers of 3 fins a side), a 15 to 21 ps edge (20 to 80%) at ff, tt and ss (the startup deck by hand on commit c70617e, schematic). Tied to VDD instead, en lets the ring start from the supply's ramp |
+| div2 | ck ckb rst_n i q ib qb | rst_n low gives I low and Q low. At the top level rst_n is the chip's reset that pll_logic takes, through one inverter from its complement, so the divider leaves reset with the logic while the ring still rests. The benches release it 0.3 ns into a run |
 | buffer | a y | three inverters, so the buffer of ib drives the PHY's I, of qb its Q, of i its IB and of q its QB |
-| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising. |
+| mmd | clk m0 m1 m2 m3 rst_n div | modulus m3..m0 sampled at div rising. rst_n is driven as div2's |
 | dtc | in c0 .. c9 out last | c9..c6 coarse tap, c5..c0 fine load; the rising edge of in runs the coarse chain and its falling edge returns every stage at once through a reset line; last rises after the later of the final coarse tap and out, four loaded stages on, so that it trails every code's output by more than the PFD's fb-to-early delay; out carries 1 fF for its route to the PFD and one 1-fin gate of last's NAND |
 | clock_dummy | in | a copy of the MMD's clock input on Q, IB and QB |
 | monitor_fe | i q ib qb sel1_2 .. sel1_0 sel2_2 .. sel2_0 skew_en trim2 .. trim0 en ibn_smp smp hit | the monitor front end, described below; in the loop decks en, the selects, skew_en and trim are held low |
